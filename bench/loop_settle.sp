@@ -1,0 +1,71 @@
+Timba settling run, behavioural oscillator and divider around the transistor PFD, pump, filter and bias
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
+.include ../ip/pfd.spice
+.include ../ip/cp.spice
+.include ../ip/loop_filter.spice
+.include ../ip/window_monitor.spice
+
+.param vdd=1.2
+.param fref=200e6 ndiv=32 trim=7
+.param fit_c0=6.1e9 fit_c1=0.45e9 fit_c2=0 fit_c3=0
+.param vlock=0.575 phase0=0.02
+.param tstop=3u tsave=1.7u
+.option method=trap reltol=1e-4
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 1n {vdd})
+ren en_drive en 1k
+vlow low_drive 0 0
+rhold low_drive hold 1k
+rcal low_drive cal 1k
+vhigh high_drive 0 {vdd}
+rinner high_drive inner 1k
+vt0 t0_drive 0 {vdd*(trim-2*floor(trim/2))}
+vt1 t1_drive 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 t2_drive 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt3 t3_drive 0 {vdd*floor(trim/8)}
+rt0 t0_drive t0 1k
+rt1 t1_drive t1 1k
+rt2 t2_drive t2 1k
+rt3 t3_drive t3 1k
+
+* REFERENCE
+vref ref_drive 0 pulse(0 {vdd} 0 30p 30p {0.5/fref-30p} {1/fref})
+rref ref_drive ref 100
+cwref ref 0 20f
+
+* TRANSISTOR BLOCKS
+xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+xpfd ref fb hold up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb t0 t1 t2 t3 iref_cp vctrl vcal cal vdd 0 cp
+xlf vctrl vdd 0 loop_filter
+xwin vctrl inner hi lo ibias_win vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 window_monitor
+cwvctrl vctrl 0 20f
+
+* Receivers of the divider and buffer bias currents, which this run does not simulate
+xdivbias ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u
+xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
+
+* BEHAVIOURAL OSCILLATOR AND DIVIDER
+* dph integrates the divided frequency's departure from fref, in reference cycles, to keep the
+* integrated quantity small: a phase of thousands of cycles would lose picoseconds to reltol.
+bosc 0 dph i=({fit_c0} + {fit_c1}*v(vctrl) + {fit_c2}*v(vctrl)*v(vctrl) + {fit_c3}*v(vctrl)*v(vctrl)*v(vctrl))/{ndiv} - {fref}
+cdph dph 0 1
+rdph dph 0 1e12
+bfb fb_drive 0 v={vdd}/2*(1 + tanh(40*sin(2*pi*({fref}*time + v(dph)))))
+rfb fb_drive fb 100
+cwfb fb 0 20f
+
+.ic v(vctrl)={vlock} v(dph)={phase0}
+.tran 10p {tstop} {tsave} 10p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(ref) v(fb) v(vctrl)
+.endc

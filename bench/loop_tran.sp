@@ -1,0 +1,76 @@
+Timba ten reference cycles on transistors, started in lock
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../ip/bias.spice
+.include ../ip/vco_tank.spice
+.include ../ip/coil.spice
+.include ../ip/cml_divider.spice
+.include ../ip/cml_to_cmos.spice
+.include ../ip/tspc_divider.spice
+.include ../ip/pfd.spice
+.include ../ip/cp.spice
+.include ../ip/loop_filter.spice
+.include ../ip/window_monitor.spice
+.include ../ip/output_buffer.spice
+.include ../ip/divider_chain.spice
+.include ../ip/timba_analog.spice
+.include serializer_load.spice
+
+.param vdd=1.2
+.param fref=200e6 band=8 trim=7 vlock=0.575
+.param trel=40n tref=0 tstop=100n tsave=0
+.option method=trap
+
+* SUPPLIES
+* The IP alone draws from vdd, so its current gives the power row.
+vdd vdd 0 {vdd}
+vlogic logic 0 {vdd}
+vload vdd_load 0 {vdd}
+
+* CONTROLS
+* Logic levels come from the supply of the logic through 1 kOhm; hold falls at trel.
+ren logic en 1k
+vhold hold_drive 0 pwl(0 {vdd} {trel} {vdd} {trel+30p} 0)
+rhold hold_drive hold 1k
+vlow low_drive 0 0
+rcal low_drive cal 1k
+rinner logic inner 1k
+vb0 b0_drive 0 {vdd*(band-2*floor(band/2))}
+vb1 b1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 b2_drive 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 b3_drive 0 {vdd*floor(band/8)}
+rb0 b0_drive b0 1k
+rb1 b1_drive b1 1k
+rb2 b2_drive b2 1k
+rb3 b3_drive b3 1k
+vt0 t0_drive 0 {vdd*(trim-2*floor(trim/2))}
+vt1 t1_drive 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 t2_drive 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt3 t3_drive 0 {vdd*floor(trim/8)}
+rt0 t0_drive t0 1k
+rt1 t1_drive t1 1k
+rt2 t2_drive t2 1k
+rt3 t3_drive t3 1k
+
+* REFERENCE
+vref ref_drive 0 pulse(0 {vdd} {tref} 30p 30p {0.5/fref-30p} {1/fref})
+rref ref_drive ref 100
+
+* PLL AND SERIALIZER INPUT
+x1 ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo vdd 0 timba_analog
+xload outp outn vdd_load 0 serializer_load
+
+* The filter starts at the lock voltage, and 20 mV across the tank starts the oscillator.
+.ic v(x1.vctrl)={vlock} v(x1.tp)={vdd/2+0.01} v(x1.tn)={vdd/2-0.01}
+.tran 2p {tstop} {tsave} 3p
+.meas tran tfb when v(x1.fb)={vdd/2} rise=1 td={trel+1n}
+
+.control
+run
+let osc = v(x1.tp) - v(x1.tn)
+let supply = i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt osc v(x1.fb) v(ref) v(x1.vctrl) supply
+.endc

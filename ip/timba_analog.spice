@@ -1,0 +1,36 @@
+.subckt timba_analog ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo vdd vss
+
+* BIAS
+xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss bias
+
+* OSCILLATOR
+xvco tp tn vctrl vvar b0 b1 b2 b3 en vdd vss vco_tank
+xcoil tp tn vdd vss coil
+xbuf tp tn outp outn ibias_buf en vdd vss output_buffer
+
+* FEEDBACK
+xdiv tp tn fb ibias_div vdd vss divider_chain
+xrefhalf ref ref2 ref2b vdd vss tspc_divider
+xfbhalf fb fb2 fb2b vdd vss tspc_divider
+
+* PHASE DETECTOR, PUMP AND FILTER
+xpfd ref fb hold up upb dn dnb vdd vss pfd
+xcp up upb dn dnb t0 t1 t2 t3 iref_cp vctrl vcal cal vdd vss cp
+xlf vctrl vdd vss loop_filter
+xwin vctrl inner hi lo ibias_win vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss window_monitor
+
+* WIRES
+cwvctrl vctrl vss 30f      ; 150 um from the filter to the varactors
+cwfb fb vss 40f            ; 200 um from the divider to the PFD and the fb/2 halver
+cwref ref vss 40f          ; 200 um from the reference pin
+cwup up vss 4f             ; 20 um PFD to pump
+cwdn dn vss 4f
+cwupb upb vss 4f
+cwdnb dnb vss 4f
+cwiref iref_cp vss 20f     ; 100 um bias to pump
+cwvcal vcal vss 20f
+cwdiv ibias_div vss 20f
+cwbuf ibias_buf vss 20f
+cwwin ibias_win vss 20f
+cwvvar vvar vss 20f
+.ends timba_analog

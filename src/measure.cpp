@@ -1,0 +1,500 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iterator>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace timba {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& message) {
+    throw std::runtime_error(message);
+}
+
+[[noreturn]] void fail_at(const std::string& path, std::size_t line, const std::string& message) {
+    fail(path + ":" + std::to_string(line) + ": " + message);
+}
+
+std::vector<std::string> split(const std::string& line) {
+    std::istringstream stream(line);
+    std::vector<std::string> fields;
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+bool parse_number(const std::string& text, double& value) {
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    value = std::strtod(begin, &end);
+    return end != begin && *end == '\0' && std::isfinite(value);
+}
+
+bool parse_integer(const std::string& text, long& value) {
+    const char* begin = text.c_str();
+    char* end = nullptr;
+    value = std::strtol(begin, &end, 10);
+    return end != begin && *end == '\0';
+}
+
+const char* skip_space(const char* cursor) {
+    while (std::isspace(static_cast<unsigned char>(*cursor)))
+        ++cursor;
+    return cursor;
+}
+
+void check_samples(const std::vector<double>& t, const std::vector<double>& v) {
+    if (t.size() != v.size())
+        fail("time and value vectors differ in length");
+    if (t.empty())
+        fail("no samples");
+}
+
+// Linear interpolation on a non-decreasing x, at a point inside its range
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    auto upper = std::lower_bound(x.begin(), x.end(), at);
+    std::size_t k = static_cast<std::size_t>(upper - x.begin());
+    if (k == 0 || x[k] == at)
+        return y[k];
+    return y[k - 1] + (y[k] - y[k - 1]) * (at - x[k - 1]) / (x[k] - x[k - 1]);
+}
+
+// Trapezoidal integral over [from, to], interpolated at both ends
+double integral(const std::vector<double>& t, const std::vector<double>& v, double from, double to) {
+    check_samples(t, v);
+    if (!(from < to))
+        fail("empty integration window");
+    if (from < t.front() || to > t.back())
+        fail("integration window lies outside the data");
+
+    std::size_t k = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), from) - t.begin());
+    double previous_t = from;
+    double previous_v = interpolate(t, v, from);
+    double sum = 0.0;
+    for (; k < t.size() && t[k] < to; ++k) {
+        sum += 0.5 * (previous_v + v[k]) * (t[k] - previous_t);
+        previous_t = t[k];
+        previous_v = v[k];
+    }
+    sum += 0.5 * (previous_v + interpolate(t, v, to)) * (to - previous_t);
+    return sum;
+}
+
+}  // namespace
+
+// WAVEFORMS
+
+const std::vector<double>& Waveform::column(const std::string& name) const {
+    auto found = std::find(names.begin(), names.end(), name);
+    if (found == names.end())
+        fail(path + ": no column " + name);
+    return columns[static_cast<std::size_t>(found - names.begin())];
+}
+
+const std::vector<double>& Waveform::time() const {
+    if (columns.empty())
+        fail(path + ": no columns");
+    return columns.front();
+}
+
+Waveform read_waveform(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        fail(path + ": cannot open");
+
+    Waveform wave;
+    wave.path = path;
+    std::string line;
+    std::size_t line_number = 0;
+
+    // Header
+    while (wave.names.empty() && std::getline(file, line)) {
+        ++line_number;
+        wave.names = split(line);
+    }
+    if (wave.names.empty())
+        fail(path + ": empty file");
+    const std::size_t width = wave.names.size();
+    wave.columns.resize(width);
+
+    // Rows
+    auto wrong_count = [&] {
+        fail_at(path, line_number, "expected " + std::to_string(width) + " values, found " +
+                                       std::to_string(split(line).size()));
+    };
+    while (std::getline(file, line)) {
+        ++line_number;
+        const char* cursor = skip_space(line.c_str());
+        if (*cursor == '\0')
+            continue;
+
+        for (std::size_t column = 0; column < width; ++column) {
+            cursor = skip_space(cursor);
+            if (*cursor == '\0')
+                wrong_count();
+            char* end = nullptr;
+            double value = std::strtod(cursor, &end);
+            bool separated = *end == '\0' || std::isspace(static_cast<unsigned char>(*end));
+            if (end == cursor || !separated || !std::isfinite(value))
+                fail_at(path, line_number, "not a number in column " + wave.names[column]);
+            wave.columns[column].push_back(value);
+            cursor = end;
+        }
+        if (*skip_space(cursor) != '\0')
+            wrong_count();
+
+        // ngspice repeats a time point at breakpoints, so only a decrease is refused
+        const std::vector<double>& time = wave.columns.front();
+        if (time.size() > 1 && time.back() < time[time.size() - 2])
+            fail_at(path, line_number, wave.names.front() + " decreases");
+    }
+    if (wave.columns.front().empty())
+        fail(path + ": no data rows");
+    return wave;
+}
+
+// EDGES AND PHASE
+
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double level, Edge edge) {
+    if (t.size() != v.size())
+        fail("time and value vectors differ in length");
+    std::vector<double> times;
+    for (std::size_t k = 1; k < t.size(); ++k) {
+        bool crossed = edge == Edge::rising ? (v[k - 1] < level && v[k] >= level)
+                                            : (v[k - 1] > level && v[k] <= level);
+        if (crossed)
+            times.push_back(t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]));
+    }
+    return times;
+}
+
+std::vector<double> within(const std::vector<double>& times, double from, double to) {
+    std::vector<double> selected;
+    for (double time : times)
+        if (time >= from && time < to)
+            selected.push_back(time);
+    return selected;
+}
+
+int count_edges(const std::vector<double>& edges, double from, double to) {
+    return static_cast<int>(within(edges, from, to).size());
+}
+
+double frequency(const std::vector<double>& edges, double from, double to) {
+    std::vector<double> selected = within(edges, from, to);
+    if (selected.size() < 2)
+        fail("fewer than 2 edges in the frequency window");
+    double span = selected.back() - selected.front();
+    if (!(span > 0.0))
+        fail("edges in the frequency window do not advance");
+    return static_cast<double>(selected.size() - 1) / span;
+}
+
+std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                 double period) {
+    if (!(period > 0.0))
+        fail("period must be positive");
+    const double half = 0.5 * period;
+    std::vector<double> errors;
+    std::size_t next = 0;  // first fb edge still free
+
+    for (double ref : ref_edges) {
+        while (next < fb_edges.size() && fb_edges[next] < ref - half)
+            ++next;
+
+        std::size_t best = fb_edges.size();
+        for (std::size_t k = next; k < fb_edges.size() && fb_edges[k] <= ref + half; ++k)
+            if (best == fb_edges.size() || std::abs(fb_edges[k] - ref) < std::abs(fb_edges[best] - ref))
+                best = k;
+        if (best == fb_edges.size())
+            continue;
+
+        errors.push_back(fb_edges[best] - ref);
+        next = best + 1;
+    }
+    return errors;
+}
+
+// STATISTICS
+
+double peak_to_peak(const std::vector<double>& values) {
+    if (values.empty())
+        fail("peak-to-peak of no values");
+    auto [low, high] = std::minmax_element(values.begin(), values.end());
+    return *high - *low;
+}
+
+double mean(const std::vector<double>& values) {
+    if (values.empty())
+        fail("mean of no values");
+    double sum = 0.0;
+    for (double value : values)
+        sum += value;
+    return sum / static_cast<double>(values.size());
+}
+
+double ppm_error(double measured, double target) {
+    if (target == 0.0)
+        fail("ppm error against a zero target");
+    return (measured - target) / target * 1e6;
+}
+
+// INTEGRALS AND ENVELOPE
+
+double average(const std::vector<double>& t, const std::vector<double>& v, double from, double to) {
+    return integral(t, v, from, to) / (to - from);
+}
+
+double average_power(const std::vector<double>& t, const std::vector<double>& current, double vdd, double from,
+                     double to) {
+    return std::abs(vdd * integral(t, current, from, to)) / (to - from);
+}
+
+double envelope_time(const std::vector<double>& t, const std::vector<double>& v, double fraction, double final_from) {
+    check_samples(t, v);
+    if (!(fraction > 0.0 && fraction <= 1.0))
+        fail("envelope fraction must be in (0, 1]");
+
+    double final_amplitude = -1.0;
+    for (std::size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= final_from)
+            final_amplitude = std::max(final_amplitude, std::abs(v[k]));
+    if (final_amplitude < 0.0)
+        fail("no samples after the start of the final window");
+    if (final_amplitude < 1e-3)
+        fail("final amplitude is under 1 mV");
+
+    // Interpolate on v itself, towards the threshold of the sample's own sign
+    const double threshold = fraction * final_amplitude;
+    for (std::size_t k = 0; k < t.size(); ++k) {
+        if (std::abs(v[k]) < threshold)
+            continue;
+        if (k == 0)
+            return t[0];
+        double level = v[k] > 0.0 ? threshold : -threshold;
+        return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]);
+    }
+    fail("envelope never reaches the threshold");
+}
+
+// TUNING TABLES
+
+TuningTable read_tuning(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        fail(path + ": cannot open");
+
+    TuningTable table;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::size_t hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::vector<std::string> fields = split(line);
+        if (fields.empty())
+            continue;
+
+        long band = 0;
+        double vctrl = 0.0, freq_ghz = 0.0;
+        if (fields.size() != 3)
+            fail_at(path, line_number, "expected band, vctrl and frequency");
+        if (!parse_integer(fields[0], band) || band < 0 || band > 15)
+            fail_at(path, line_number, "band must be an integer from 0 to 15");
+        if (!parse_number(fields[1], vctrl) || !parse_number(fields[2], freq_ghz))
+            fail_at(path, line_number, "not a number");
+
+        TuningBand& entry = table.bands[static_cast<int>(band)];
+        if (!entry.vctrl.empty() && vctrl <= entry.vctrl.back())
+            fail_at(path, line_number, "vctrl of band " + std::to_string(band) + " does not increase");
+        entry.vctrl.push_back(vctrl);
+        entry.freq_ghz.push_back(freq_ghz);
+    }
+
+    if (table.bands.empty())
+        fail(path + ": no tuning points");
+    for (const auto& [number, band] : table.bands)
+        if (band.vctrl.size() < 2)
+            fail(path + ": band " + std::to_string(number) + " has fewer than 2 points");
+    return table;
+}
+
+double frequency_at(const TuningBand& band, double vctrl) {
+    if (band.vctrl.empty() || vctrl < band.vctrl.front() || vctrl > band.vctrl.back())
+        fail("vctrl " + std::to_string(vctrl) + " V is outside the band's table");
+    return interpolate(band.vctrl, band.freq_ghz, vctrl);
+}
+
+Range covered_range(const TuningTable& table, double target_ghz) {
+    std::vector<Range> intervals;
+    for (const auto& entry : table.bands) {
+        const TuningBand& band = entry.second;
+        double first = band.freq_ghz.front(), last = band.freq_ghz.back();
+        intervals.push_back({std::min(first, last), std::max(first, last)});
+    }
+    std::sort(intervals.begin(), intervals.end(), [](const Range& a, const Range& b) { return a.low < b.low; });
+
+    // Merge overlapping or touching bands
+    std::vector<Range> merged;
+    for (const Range& interval : intervals) {
+        if (!merged.empty() && interval.low <= merged.back().high)
+            merged.back().high = std::max(merged.back().high, interval.high);
+        else
+            merged.push_back(interval);
+    }
+
+    for (const Range& range : merged)
+        if (target_ghz >= range.low && target_ghz <= range.high)
+            return range;
+    fail("no band range contains " + std::to_string(target_ghz) + " GHz");
+}
+
+double least_overlap_pct(const TuningTable& table) {
+    double least = std::numeric_limits<double>::infinity();
+    for (auto lower = table.bands.begin(); lower != table.bands.end(); ++lower) {
+        auto upper = std::next(lower);
+        if (upper == table.bands.end() || upper->first != lower->first + 1)
+            continue;
+
+        const TuningBand& low_band = lower->second;
+        const TuningBand& high_band = upper->second;
+        double low_span = low_band.freq_ghz.back() - low_band.freq_ghz.front();
+        double high_span = high_band.freq_ghz.back() - high_band.freq_ghz.front();
+        if (!(low_span > 0.0 && high_span > 0.0))
+            fail("frequency of band " + std::to_string(lower->first) + " or " + std::to_string(upper->first) +
+                 " does not rise with vctrl");
+
+        double overlap = low_band.freq_ghz.back() - high_band.freq_ghz.front();
+        least = std::min(least, 100.0 * overlap / std::min(low_span, high_span));
+    }
+    if (std::isinf(least))
+        fail("no adjacent bands in the tuning table");
+    return least;
+}
+
+int select_band(const TuningTable& table, double target_ghz, double vcal) {
+    int selected = -1;
+    for (const auto& [number, band] : table.bands)
+        if (frequency_at(band, vcal) < target_ghz)
+            selected = number;
+    return selected;
+}
+
+// POLYNOMIAL FIT
+
+double Polynomial::eval(double x) const {
+    double sum = 0.0;
+    for (auto c = coefficients.rbegin(); c != coefficients.rend(); ++c)
+        sum = sum * x + *c;
+    return sum;
+}
+
+double Polynomial::slope(double x) const {
+    double sum = 0.0;
+    for (std::size_t k = coefficients.size(); k-- > 1;)
+        sum = sum * x + static_cast<double>(k) * coefficients[k];
+    return sum;
+}
+
+double Polynomial::solve(double target, double low, double high) const {
+    double low_error = eval(low) - target;
+    double high_error = eval(high) - target;
+    if (low_error == 0.0)
+        return low;
+    if (high_error == 0.0)
+        return high;
+    if ((low_error < 0.0) == (high_error < 0.0))
+        fail("target " + std::to_string(target) + " is not bracketed by the search interval");
+
+    for (int step = 0; step < 200; ++step) {
+        double middle = 0.5 * (low + high);
+        if (middle == low || middle == high)
+            break;
+        double middle_error = eval(middle) - target;
+        if ((middle_error < 0.0) == (low_error < 0.0)) {
+            low = middle;
+            low_error = middle_error;
+        } else {
+            high = middle;
+        }
+    }
+    return 0.5 * (low + high);
+}
+
+Polynomial fit_polynomial(const std::vector<double>& x, const std::vector<double>& y, int order) {
+    if (order < 0 || x.size() != y.size() || x.size() < static_cast<std::size_t>(order) + 1)
+        fail("polynomial fit needs more points than its order");
+    const std::size_t size = static_cast<std::size_t>(order) + 1;
+
+    // Centre and scale x to keep the normal equations well conditioned
+    double centre = mean(x);
+    double scale = 0.0;
+    for (double value : x)
+        scale = std::max(scale, std::abs(value - centre));
+    if (scale == 0.0)
+        fail("polynomial fit needs distinct x values");
+
+    // Normal equations, augmented with the right-hand side
+    std::vector<std::vector<double>> matrix(size, std::vector<double>(size + 1, 0.0));
+    for (std::size_t point = 0; point < x.size(); ++point) {
+        double u = (x[point] - centre) / scale;
+        std::vector<double> powers(2 * size - 1, 1.0);
+        for (std::size_t k = 1; k < powers.size(); ++k)
+            powers[k] = powers[k - 1] * u;
+        for (std::size_t row = 0; row < size; ++row) {
+            for (std::size_t column = 0; column < size; ++column)
+                matrix[row][column] += powers[row + column];
+            matrix[row][size] += y[point] * powers[row];
+        }
+    }
+
+    // Gaussian elimination with partial pivoting
+    for (std::size_t pivot = 0; pivot < size; ++pivot) {
+        std::size_t best = pivot;
+        for (std::size_t row = pivot + 1; row < size; ++row)
+            if (std::abs(matrix[row][pivot]) > std::abs(matrix[best][pivot]))
+                best = row;
+        if (std::abs(matrix[best][pivot]) < 1e-12 * static_cast<double>(x.size()))
+            fail("polynomial fit is singular");
+        std::swap(matrix[pivot], matrix[best]);
+        for (std::size_t row = pivot + 1; row < size; ++row) {
+            double factor = matrix[row][pivot] / matrix[pivot][pivot];
+            for (std::size_t column = pivot; column <= size; ++column)
+                matrix[row][column] -= factor * matrix[pivot][column];
+        }
+    }
+    std::vector<double> scaled(size);
+    for (std::size_t row = size; row-- > 0;) {
+        double sum = matrix[row][size];
+        for (std::size_t column = row + 1; column < size; ++column)
+            sum -= matrix[row][column] * scaled[column];
+        scaled[row] = sum / matrix[row][row];
+    }
+
+    // Expand sum a_k u^k with u = (x - centre)/scale into powers of x
+    Polynomial fit;
+    fit.coefficients.assign(size, 0.0);
+    std::vector<double> term{1.0};  // u^k in powers of x
+    for (std::size_t k = 0; k < size; ++k) {
+        for (std::size_t power = 0; power < term.size(); ++power)
+            fit.coefficients[power] += scaled[k] * term[power];
+        std::vector<double> next(term.size() + 1, 0.0);
+        for (std::size_t power = 0; power < term.size(); ++power) {
+            next[power] -= term[power] * centre / scale;
+            next[power + 1] += term[power] / scale;
+        }
+        term = next;
+    }
+    return fit;
+}
+
+}  // namespace timba

@@ -1,0 +1,83 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace timba {
+
+// WAVEFORMS
+
+struct Waveform {
+    std::string path;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;  // one per name, the scale first
+
+    const std::vector<double>& column(const std::string& name) const;
+    const std::vector<double>& time() const;
+};
+
+Waveform read_waveform(const std::string& path);
+
+// EDGES AND PHASE
+
+enum class Edge { rising, falling };
+
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double level, Edge edge);
+
+// Windows are half-open, from <= t < to, so adjacent windows never share an edge.
+std::vector<double> within(const std::vector<double>& times, double from, double to);
+int count_edges(const std::vector<double>& edges, double from, double to);
+double frequency(const std::vector<double>& edges, double from, double to);
+
+std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                 double period);
+
+// STATISTICS
+
+double peak_to_peak(const std::vector<double>& values);
+double mean(const std::vector<double>& values);
+double ppm_error(double measured, double target);
+
+// INTEGRALS AND ENVELOPE
+
+double average(const std::vector<double>& t, const std::vector<double>& v, double from, double to);
+double average_power(const std::vector<double>& t, const std::vector<double>& current, double vdd, double from,
+                     double to);
+double envelope_time(const std::vector<double>& t, const std::vector<double>& v, double fraction, double final_from);
+
+// TUNING TABLES
+
+struct TuningBand {
+    std::vector<double> vctrl;     // V, increasing
+    std::vector<double> freq_ghz;
+};
+
+struct TuningTable {
+    std::map<int, TuningBand> bands;  // by band code
+};
+
+struct Range {
+    double low;
+    double high;
+};
+
+TuningTable read_tuning(const std::string& path);
+double frequency_at(const TuningBand& band, double vctrl);
+Range covered_range(const TuningTable& table, double target_ghz);
+double least_overlap_pct(const TuningTable& table);
+int select_band(const TuningTable& table, double target_ghz, double vcal);
+
+// POLYNOMIAL FIT
+
+struct Polynomial {
+    std::vector<double> coefficients;  // c0 + c1 x + c2 x^2 + ...
+
+    double eval(double x) const;
+    double slope(double x) const;
+    double solve(double target, double low, double high) const;
+};
+
+Polynomial fit_polynomial(const std::vector<double>& x, const std::vector<double>& y, int order);
+
+}  // namespace timba

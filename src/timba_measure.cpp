@@ -1,0 +1,241 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+using namespace timba;
+
+namespace {
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+const char* usage =
+    "usage:\n"
+    "  timba_measure tuning TABLE --target GHZ\n"
+    "  timba_measure band TABLE --target GHZ --vcal V\n"
+    "  timba_measure fit TABLE --band B --target GHZ\n"
+    "  timba_measure settle WAVE --ref COL --fb COL --level V --fref HZ --end S --freq-window S --cycles N\n"
+    "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
+    "  timba_measure average WAVE --col COL --from S --to S\n"
+    "  timba_measure power WAVE --current COL --vdd V --from S --to S\n"
+    "  timba_measure startup WAVE --col COL --fraction F --start S --final-from S\n";
+
+// Every option of a subcommand is required
+class Options {
+public:
+    Options(int argc, char** argv, const std::vector<std::string>& names) {
+        for (int k = 3; k < argc; k += 2) {
+            std::string option = argv[k];
+            if (option.rfind("--", 0) != 0 || k + 1 >= argc)
+                throw std::runtime_error("expected --option value, found " + option);
+            values_[option.substr(2)] = argv[k + 1];
+        }
+        for (const auto& entry : values_)
+            if (std::find(names.begin(), names.end(), entry.first) == names.end())
+                throw std::runtime_error("unknown option --" + entry.first);
+        for (const std::string& name : names)
+            if (values_.count(name) == 0)
+                throw std::runtime_error("missing option --" + name);
+    }
+
+    const std::string& text(const std::string& name) const { return values_.at(name); }
+
+    double number(const std::string& name) const {
+        const std::string& value = text(name);
+        char* end = nullptr;
+        double result = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || !std::isfinite(result))
+            throw std::runtime_error("--" + name + " is not a number: " + value);
+        return result;
+    }
+
+    int count(const std::string& name) const {
+        const std::string& value = text(name);
+        char* end = nullptr;
+        long result = std::strtol(value.c_str(), &end, 10);
+        if (end == value.c_str() || *end != '\0' || result < 1 || result > 1000000)
+            throw std::runtime_error("--" + name + " is not a positive count: " + value);
+        return static_cast<int>(result);
+    }
+
+    int code(const std::string& name) const {
+        const std::string& value = text(name);
+        char* end = nullptr;
+        long result = std::strtol(value.c_str(), &end, 10);
+        if (end == value.c_str() || *end != '\0' || result < 0 || result > 15)
+            throw std::runtime_error("--" + name + " is not a band code from 0 to 15: " + value);
+        return static_cast<int>(result);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+std::vector<double> rising_edges(const Waveform& wave, const std::string& column, double level) {
+    return crossings(wave.time(), wave.column(column), level, Edge::rising);
+}
+
+// SUBCOMMANDS
+
+Figures run_tuning(const std::string& path, const Options& options) {
+    TuningTable table = read_tuning(path);
+    Range range = covered_range(table, options.number("target"));
+    return {{"range_low_ghz", range.low},
+            {"range_high_ghz", range.high},
+            {"band_overlap_pct", least_overlap_pct(table)}};
+}
+
+// Cubic fit of one band, its lock voltage and the flatness of its gain over the drift window
+Figures fit_band(const TuningTable& table, int band, double target_ghz) {
+    const TuningBand& entry = table.bands.at(band);
+    if (entry.vctrl.size() < 4)
+        throw std::runtime_error("band " + std::to_string(band) + " has fewer than 4 points for a cubic");
+    std::vector<double> freq_hz;
+    for (double value : entry.freq_ghz)
+        freq_hz.push_back(value * 1e9);
+    Polynomial fit = fit_polynomial(entry.vctrl, freq_hz, 3);
+    double vlock = fit.solve(target_ghz * 1e9, entry.vctrl.front(), entry.vctrl.back());
+
+    const double drift_low = 0.325, drift_high = 0.825, centre = 0.575;
+    double spread = 0.0;
+    for (int k = 0; k <= 50; ++k) {
+        double vctrl = drift_low + (drift_high - drift_low) * k / 50.0;
+        spread = std::max(spread, std::abs(fit.slope(vctrl) / fit.slope(centre) - 1.0));
+    }
+
+    Figures figures{{"band", band}};
+    for (std::size_t k = 0; k < fit.coefficients.size(); ++k)
+        figures.push_back({"fit_c" + std::to_string(k), fit.coefficients[k]});
+    figures.push_back({"vlock_v", vlock});
+    figures.push_back({"kvco_mhz_per_v", fit.slope(vlock) / 1e6});
+    figures.push_back({"kvco_spread_pct", spread * 100.0});
+    return figures;
+}
+
+Figures run_band(const std::string& path, const Options& options) {
+    TuningTable table = read_tuning(path);
+    double target_ghz = options.number("target");
+    int selected = select_band(table, target_ghz, options.number("vcal"));
+    if (selected < 0)
+        throw std::runtime_error("every band is at or above the target at vcal");
+    return fit_band(table, selected, target_ghz);
+}
+
+Figures run_fit(const std::string& path, const Options& options) {
+    TuningTable table = read_tuning(path);
+    int band = options.code("band");
+    if (table.bands.count(band) == 0)
+        throw std::runtime_error("the table has no band " + std::to_string(band));
+    return fit_band(table, band, options.number("target"));
+}
+
+Figures run_settle(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    double level = options.number("level");
+    double fref = options.number("fref");
+    double end = options.number("end");
+    int cycles = options.count("cycles");
+    if (!(fref > 0.0))
+        throw std::runtime_error("--fref must be positive");
+
+    std::vector<double> ref_edges = rising_edges(wave, options.text("ref"), level);
+    std::vector<double> fb_edges = rising_edges(wave, options.text("fb"), level);
+
+    double fb_frequency = frequency(fb_edges, end - options.number("freq-window"), end);
+    double error_ppm = std::abs(ppm_error(fb_frequency, fref));
+
+    std::vector<double> ref_before_end;
+    for (double edge : ref_edges)
+        if (edge < end)
+            ref_before_end.push_back(edge);
+    std::vector<double> errors = phase_errors(ref_before_end, fb_edges, 1.0 / fref);
+    if (errors.size() < static_cast<std::size_t>(cycles))
+        throw std::runtime_error("only " + std::to_string(errors.size()) + " paired ref edges before --end");
+    std::vector<double> last(errors.end() - cycles, errors.end());
+
+    return {{"settle_freq_error_ppm", error_ppm}, {"settle_phase_wander_ps", peak_to_peak(last) * 1e12}};
+}
+
+Figures run_count(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    std::size_t cycles = static_cast<std::size_t>(options.count("cycles"));
+    double from = options.number("from");
+    std::vector<double> fb_edges = rising_edges(wave, options.text("fb"), options.number("level"));
+    std::vector<double> osc_edges = rising_edges(wave, options.text("osc"), options.number("osc-level"));
+
+    std::size_t first = 0;
+    while (first < fb_edges.size() && fb_edges[first] < from)
+        ++first;
+    if (first + cycles >= fb_edges.size())
+        throw std::runtime_error("fewer than " + std::to_string(cycles) + " fb cycles after --from");
+
+    return {{"vco_cycles", count_edges(osc_edges, fb_edges[first], fb_edges[first + cycles])}};
+}
+
+Figures run_average(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    return {{"average", average(wave.time(), wave.column(options.text("col")), options.number("from"),
+                                options.number("to"))}};
+}
+
+Figures run_power(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    double watts = average_power(wave.time(), wave.column(options.text("current")), options.number("vdd"),
+                                 options.number("from"), options.number("to"));
+    return {{"power_mw", watts * 1e3}};
+}
+
+Figures run_startup(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    double start = options.number("start");
+    double reached = envelope_time(wave.time(), wave.column(options.text("col")), options.number("fraction"),
+                                   options.number("final-from"));
+    if (reached < start)
+        throw std::runtime_error("envelope reaches the threshold before --start");
+    return {{"startup_ns", (reached - start) * 1e9}};
+}
+
+struct Subcommand {
+    Figures (*run)(const std::string&, const Options&);
+    std::vector<std::string> options;
+};
+
+const std::map<std::string, Subcommand> subcommands{
+    {"tuning", {run_tuning, {"target"}}},
+    {"band", {run_band, {"target", "vcal"}}},
+    {"fit", {run_fit, {"band", "target"}}},
+    {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
+    {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
+    {"average", {run_average, {"col", "from", "to"}}},
+    {"power", {run_power, {"current", "vdd", "from", "to"}}},
+    {"startup", {run_startup, {"col", "fraction", "start", "final-from"}}},
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3 || subcommands.count(argv[1]) == 0) {
+        std::cerr << usage;
+        return 2;
+    }
+
+    // Figures are printed only once all of them are known
+    try {
+        const Subcommand& subcommand = subcommands.at(argv[1]);
+        Figures figures = subcommand.run(argv[2], Options(argc, argv, subcommand.options));
+        for (const auto& [name, value] : figures)
+            std::printf("%s = %.12g\n", name.c_str(), value);
+    } catch (const std::exception& error) {
+        std::cerr << "timba_measure " << argv[1] << ": " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,394 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <string>
+#include <utility>
+#include <vector>
+
+using namespace timba;
+
+namespace {
+
+// HARNESS
+
+std::string cases;    // directory of input files
+std::string failure;  // first failed check of the running case
+
+void check(bool condition, const std::string& what, int line) {
+    if (!condition && failure.empty())
+        failure = "line " + std::to_string(line) + ": " + what;
+}
+
+void check_near(double actual, double expected, double tolerance, const char* what, int line) {
+    char text[200];
+    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what, actual, expected, tolerance);
+    check(std::abs(actual - expected) <= tolerance, text, line);
+}
+
+template <typename Function>
+void check_throws(Function function, const std::string& fragment, int line) {
+    try {
+        function();
+    } catch (const std::exception& error) {
+        std::string message = error.what();
+        check(message.find(fragment) != std::string::npos, "message '" + message + "' lacks '" + fragment + "'", line);
+        return;
+    }
+    check(false, "no exception, expected one naming '" + fragment + "'", line);
+}
+
+#define CHECK(condition) check((condition), #condition, __LINE__)
+#define CHECK_NEAR(actual, expected, tolerance) check_near((actual), (expected), (tolerance), #actual, __LINE__)
+#define CHECK_THROWS(expression, fragment) check_throws([&] { (void)(expression); }, (fragment), __LINE__)
+
+std::string input(const std::string& name) {
+    return cases + "/" + name;
+}
+
+// SIGNALS
+
+struct Trace {
+    std::vector<double> t;
+    std::vector<double> v;
+};
+
+template <typename Function>
+Trace sample(double start, double step, int count, Function function) {
+    Trace trace;
+    for (int k = 0; k < count; ++k) {
+        double t = start + step * k;
+        trace.t.push_back(t);
+        trace.v.push_back(function(t));
+    }
+    return trace;
+}
+
+// 100 MHz, 0 to 1.2 V, 0.2 ns ramps starting at 1 ns and 6 ns of every period
+double square(double t) {
+    double phase = std::fmod(t, 10e-9);
+    if (phase < 1e-9)
+        return 0.0;
+    if (phase < 1.2e-9)
+        return 1.2 * (phase - 1e-9) / 0.2e-9;
+    if (phase < 6e-9)
+        return 1.2;
+    if (phase < 6.2e-9)
+        return 1.2 * (1.0 - (phase - 6e-9) / 0.2e-9);
+    return 0.0;
+}
+
+const double pi = 3.14159265358979323846;
+
+// EDGES
+
+void square_edges() {
+    Trace wave = sample(0.0, 0.03e-9, 3334, square);
+    std::vector<double> rising = crossings(wave.t, wave.v, 0.6, Edge::rising);
+    std::vector<double> falling = crossings(wave.t, wave.v, 0.6, Edge::falling);
+
+    CHECK(rising.size() == 10);
+    CHECK(falling.size() == 10);
+    for (std::size_t k = 0; k < rising.size() && k < falling.size(); ++k) {
+        CHECK_NEAR(rising[k], 1.1e-9 + 10e-9 * k, 1e-15);
+        CHECK_NEAR(falling[k], 6.1e-9 + 10e-9 * k, 1e-15);
+    }
+    CHECK_NEAR(frequency(rising, 0.0, 100e-9), 100e6, 1e-6 * 100e6);
+    CHECK_NEAR(frequency(falling, 0.0, 100e-9), 100e6, 1e-6 * 100e6);
+    CHECK(count_edges(rising, 0.0, 35e-9) == 4);
+    CHECK(count_edges(falling, 0.0, 35e-9) == 3);
+    CHECK_THROWS(frequency(rising, 0.0, 5e-9), "fewer than 2");
+}
+
+void sine_edges() {
+    auto sine = [](double t) { return 0.6 + 0.5 * std::sin(2.0 * pi * 1e9 * (t - 0.25e-9)); };
+    Trace wave = sample(0.0, 1.3e-12, 15385, sine);
+    std::vector<double> rising = crossings(wave.t, wave.v, 0.6, Edge::rising);
+    std::vector<double> falling = crossings(wave.t, wave.v, 0.6, Edge::falling);
+
+    CHECK(rising.size() == 20);
+    CHECK(falling.size() == 20);
+    if (rising.size() < 20 || falling.size() < 20)
+        return;
+    CHECK_NEAR(rising[0], 0.25e-9, 1e-15);
+    CHECK_NEAR(falling[0], 0.75e-9, 1e-15);
+    CHECK_NEAR(rising[19], 19.25e-9, 1e-15);
+    CHECK_NEAR(frequency(rising, 0.0, 20e-9), 1e9, 1e-6 * 1e9);
+    CHECK_NEAR(frequency(falling, 10e-9, 20e-9), 1e9, 1e-6 * 1e9);
+}
+
+void crossing_rules() {
+    std::vector<double> t{0.0, 1.0, 2.0, 3.0, 4.0};
+
+    // Starting at the level is not a crossing, reaching it from below is
+    std::vector<double> from_level = crossings(t, {0.6, 1.0, 0.6, 1.0, 1.0}, 0.6, Edge::rising);
+    CHECK(from_level.empty());
+    std::vector<double> falling = crossings(t, {0.6, 1.0, 0.6, 1.0, 1.0}, 0.6, Edge::falling);
+    CHECK(falling.size() == 1 && falling[0] == 2.0);
+    std::vector<double> touching = crossings(t, {0.0, 0.6, 0.0, 0.3, 0.9}, 0.6, Edge::rising);
+    CHECK(touching.size() == 2);
+    if (touching.size() == 2) {
+        CHECK_NEAR(touching[0], 1.0, 1e-12);
+        CHECK_NEAR(touching[1], 3.5, 1e-12);
+    }
+
+    std::vector<double> inside = within({1.0, 2.0, 3.0, 4.0}, 1.0, 3.0);
+    CHECK(inside.size() == 2 && inside[0] == 1.0 && inside[1] == 2.0);
+}
+
+// PHASE AND STATISTICS
+
+void phase_sign() {
+    std::vector<double> ref, fb;
+    for (int k = 0; k < 8; ++k) {
+        ref.push_back(5e-9 * k);
+        fb.push_back(5e-9 * k + 30e-12);
+    }
+
+    std::vector<double> lagging = phase_errors(ref, fb, 5e-9);
+    CHECK(lagging.size() == 8);
+    for (double error : lagging)
+        CHECK_NEAR(error, 30e-12, 1e-18);
+
+    std::vector<double> leading = phase_errors(fb, ref, 5e-9);
+    CHECK(leading.size() == 8);
+    for (double error : leading)
+        CHECK_NEAR(error, -30e-12, 1e-18);
+}
+
+void phase_pairing() {
+    std::vector<double> once = phase_errors({0.0, 0.4}, {0.2}, 1.0);
+    CHECK(once.size() == 1);
+    if (once.size() == 1)
+        CHECK_NEAR(once[0], 0.2, 1e-12);
+
+    // A missing fb edge leaves its ref edge unpaired
+    std::vector<double> missing = phase_errors({0.0, 1.0, 2.0, 3.0}, {0.1, 2.1, 3.1}, 1.0);
+    CHECK(missing.size() == 3);
+
+    std::vector<double> errors = phase_errors({0.0, 1.0, 2.0, 3.0}, {0.03, 1.01, 2.04, 3.02}, 1.0);
+    CHECK(errors.size() == 4);
+    CHECK_NEAR(peak_to_peak(errors), 0.03, 1e-12);
+    CHECK_NEAR(mean(errors), 0.025, 1e-12);
+    CHECK_THROWS(peak_to_peak({}), "no values");
+}
+
+void ppm() {
+    CHECK_NEAR(ppm_error(6.4e9 + 6400.0, 6.4e9), 1.0, 1e-9);
+    CHECK_NEAR(ppm_error(200e6 - 50.0, 200e6), -0.25, 1e-9);
+    CHECK_THROWS(ppm_error(1.0, 0.0), "zero");
+}
+
+// INTEGRALS AND ENVELOPE
+
+// ngspice gives the supply source's current as negative
+double supply_current(double t) {
+    return -(1e-3 + 1e-3 * t / 1e-9);
+}
+
+void power() {
+    Trace wave = sample(0.0, 0.1e-9, 51, supply_current);
+    CHECK_NEAR(average_power(wave.t, wave.v, 1.2, 0.0, 5e-9), 1.2 * 3.5e-3, 1e-15);
+
+    // Window ends between samples, mean current at t = 1.535 ns
+    CHECK_NEAR(average_power(wave.t, wave.v, 1.2, 0.35e-9, 2.72e-9), 1.2 * 2.535e-3, 1e-15);
+    CHECK_NEAR(average_power(wave.t, wave.v, 1.2, 1.23e-9, 1.27e-9), 1.2 * 2.25e-3, 1e-15);
+
+    CHECK_THROWS(average_power(wave.t, wave.v, 1.2, -1e-9, 2e-9), "outside");
+    CHECK_THROWS(average_power(wave.t, wave.v, 1.2, 1e-9, 6e-9), "outside");
+    CHECK_THROWS(average_power(wave.t, wave.v, 1.2, 2e-9, 2e-9), "empty");
+    CHECK_THROWS(average_power(wave.t, wave.v, 1.2, 3e-9, 2e-9), "empty");
+}
+
+void time_average() {
+    auto sine = [](double t) { return 0.6 + 0.5 * std::sin(2.0 * pi * 1e9 * t); };
+    Trace wave = sample(0.0, 1.3e-12, 7693, sine);
+    CHECK_NEAR(average(wave.t, wave.v, 0.3e-9, 5.3e-9), 0.6, 1e-6);
+    CHECK_NEAR(average(wave.t, wave.v, 0.0, 0.5e-9), 0.6 + 1.0 / pi, 1e-5);
+}
+
+void envelope_ramp() {
+    auto ramp = [](double t) { return 0.8 * std::min(t / 10e-9, 1.0); };
+    Trace rising = sample(0.0, 0.07e-9, 286, ramp);
+    CHECK_NEAR(envelope_time(rising.t, rising.v, 0.5, 15e-9), 5e-9, 1e-15);
+    CHECK_NEAR(envelope_time(rising.t, rising.v, 0.9, 15e-9), 9e-9, 1e-15);
+
+    Trace negative = sample(0.0, 0.07e-9, 286, [&](double t) { return -ramp(t); });
+    CHECK_NEAR(envelope_time(negative.t, negative.v, 0.5, 15e-9), 5e-9, 1e-15);
+
+    Trace small = sample(0.0, 0.07e-9, 286, [&](double t) { return 1e-3 * ramp(t); });
+    CHECK_THROWS(envelope_time(small.t, small.v, 0.5, 15e-9), "1 mV");
+    CHECK_THROWS(envelope_time(rising.t, rising.v, 0.5, 30e-9), "no samples");
+}
+
+void envelope_oscillator() {
+    // 5 GHz growing as 1 - exp(-t/4 ns), so 90% at 4 ns ln 10, give or take half a period
+    auto oscillator = [](double t) { return 0.4 * (1.0 - std::exp(-t / 4e-9)) * std::sin(2.0 * pi * 5e9 * t); };
+    Trace wave = sample(0.0, 2e-12, 30001, oscillator);
+    CHECK_NEAR(envelope_time(wave.t, wave.v, 0.9, 50e-9), 4e-9 * std::log(10.0), 0.1e-9);
+}
+
+// POLYNOMIAL
+
+void cubic_fit() {
+    Polynomial cubic{{5.5e9, 0.9e9, -0.3e9, 0.2e9}};
+    std::vector<double> x, y;
+    for (int k = 0; k < 7; ++k) {
+        x.push_back(0.30 + 0.55 * k / 6.0);
+        y.push_back(cubic.eval(x.back()));
+    }
+
+    Polynomial fit = fit_polynomial(x, y, 3);
+    CHECK(fit.coefficients.size() == 4);
+    for (std::size_t k = 0; k < fit.coefficients.size() && k < 4; ++k)
+        CHECK_NEAR(fit.coefficients[k], cubic.coefficients[k], 1e-6 * std::abs(cubic.coefficients[k]));
+    CHECK_NEAR(fit.slope(0.6), 0.9e9 - 2 * 0.3e9 * 0.6 + 3 * 0.2e9 * 0.36, 1.0);
+    CHECK_NEAR(fit.solve(cubic.eval(0.6), 0.30, 0.85), 0.6, 1e-9);
+    CHECK_THROWS(fit.solve(cubic.eval(0.9), 0.30, 0.85), "not bracketed");
+}
+
+void least_squares_line() {
+    Polynomial line = fit_polynomial({-1.0, 0.0, 1.0}, {1.0, 0.0, 1.0}, 1);
+    CHECK(line.coefficients.size() == 2);
+    if (line.coefficients.size() == 2) {
+        CHECK_NEAR(line.coefficients[0], 2.0 / 3.0, 1e-12);
+        CHECK_NEAR(line.coefficients[1], 0.0, 1e-12);
+    }
+    Polynomial falling = fit_polynomial({0.0, 1.0, 2.0}, {4.0, 2.0, 0.0}, 1);
+    CHECK_NEAR(falling.slope(0.5), -2.0, 1e-12);
+    CHECK_NEAR(falling.solve(1.0, 0.0, 2.0), 1.5, 1e-9);
+    CHECK_THROWS(fit_polynomial({0.3, 0.4, 0.5}, {1.0, 2.0, 3.0}, 3), "more points");
+}
+
+// TUNING TABLES
+
+void tuning_range() {
+    for (const char* name : {"tuning_ascending.txt", "tuning_descending.txt"}) {
+        TuningTable table = read_tuning(input(name));
+        CHECK(table.bands.size() == 5);
+
+        Range low = covered_range(table, 6.0);
+        CHECK_NEAR(low.low, 5.80, 1e-12);
+        CHECK_NEAR(low.high, 6.30, 1e-12);
+        Range touching = covered_range(table, 6.5);
+        CHECK_NEAR(touching.low, 6.40, 1e-12);
+        CHECK_NEAR(touching.high, 6.85, 1e-12);
+        CHECK_THROWS(covered_range(table, 6.35), "no band");
+        CHECK_THROWS(covered_range(table, 5.7), "no band");
+
+        // Overlaps 60%, 50%, a gap of -50% and 0% for touching bands
+        CHECK_NEAR(least_overlap_pct(table), -50.0, 1e-9);
+    }
+}
+
+void tuning_overlap() {
+    TuningTable table;
+    table.bands[7] = {{0.3, 0.85}, {6.00, 6.30}};
+    table.bands[8] = {{0.3, 0.85}, {6.25, 6.50}};
+    table.bands[9] = {{0.3, 0.85}, {6.30, 6.60}};
+    table.bands[12] = {{0.3, 0.85}, {8.00, 8.20}};  // not adjacent to band 9
+    CHECK_NEAR(least_overlap_pct(table), 20.0, 1e-9);
+
+    table.bands[8] = {{0.3, 0.85}, {6.12, 6.36}};
+    CHECK_NEAR(least_overlap_pct(table), 25.0, 1e-9);
+
+    TuningTable lonely;
+    lonely.bands[3] = {{0.3, 0.85}, {6.0, 6.2}};
+    CHECK_THROWS(least_overlap_pct(lonely), "no adjacent");
+}
+
+void band_selection() {
+    TuningTable table = read_tuning(input("tuning_ascending.txt"));
+    CHECK(select_band(table, 6.40, 0.575) == 2);
+    CHECK(select_band(table, 6.20, 0.575) == 1);
+    CHECK(select_band(table, 7.00, 0.575) == 4);
+    CHECK(select_band(table, 5.92, 0.575) == -1);
+
+    // Between table points, band 2 is at 6.15 GHz and band 1 at 5.975 GHz
+    CHECK_NEAR(frequency_at(table.bands.at(2), 0.4375), 6.15, 1e-12);
+    CHECK(select_band(table, 6.16, 0.4375) == 2);
+    CHECK(select_band(table, 6.10, 0.4375) == 1);
+    CHECK_THROWS(select_band(table, 6.40, 0.9), "outside");
+}
+
+// INPUT ERRORS
+
+void waveform_file() {
+    Waveform wave = read_waveform(input("wave_good.txt"));
+    CHECK(wave.names.size() == 4);
+    CHECK(wave.time().size() == 4);
+    CHECK(wave.time()[2] == 1e-10);
+    CHECK(wave.column("v(fb)")[3] == 0.0);
+    CHECK(wave.column("i(vdd)")[1] == -2e-3);
+    CHECK_THROWS(wave.column("v(out)"), "v(out)");
+}
+
+void waveform_errors() {
+    CHECK_THROWS(read_waveform(input("no_such_wave.txt")), "no_such_wave.txt");
+    CHECK_THROWS(read_waveform(input("wave_empty.txt")), "wave_empty.txt: empty");
+    CHECK_THROWS(read_waveform(input("wave_short_row.txt")), "wave_short_row.txt:3:");
+    CHECK_THROWS(read_waveform(input("wave_long_row.txt")), "wave_long_row.txt:4:");
+    CHECK_THROWS(read_waveform(input("wave_not_number.txt")), "wave_not_number.txt:2:");
+    CHECK_THROWS(read_waveform(input("wave_decreasing_time.txt")), "wave_decreasing_time.txt:5:");
+}
+
+void tuning_errors() {
+    CHECK_THROWS(read_tuning(input("no_such_table.txt")), "no_such_table.txt");
+    CHECK_THROWS(read_tuning(input("tuning_empty.txt")), "tuning_empty.txt: no tuning points");
+    CHECK_THROWS(read_tuning(input("tuning_one_point.txt")), "band 3");
+    CHECK_THROWS(read_tuning(input("tuning_not_increasing.txt")), "tuning_not_increasing.txt:3:");
+    CHECK_THROWS(read_tuning(input("tuning_bad_band.txt")), "tuning_bad_band.txt:3:");
+    CHECK_THROWS(read_tuning(input("tuning_short_line.txt")), "tuning_short_line.txt:2:");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_measure CASES_DIRECTORY\n");
+        return 1;
+    }
+    cases = argv[1];
+
+    const std::vector<std::pair<const char*, void (*)()>> tests{
+        {"square_edges", square_edges},
+        {"sine_edges", sine_edges},
+        {"crossing_rules", crossing_rules},
+        {"phase_sign", phase_sign},
+        {"phase_pairing", phase_pairing},
+        {"ppm", ppm},
+        {"power", power},
+        {"time_average", time_average},
+        {"envelope_ramp", envelope_ramp},
+        {"envelope_oscillator", envelope_oscillator},
+        {"cubic_fit", cubic_fit},
+        {"least_squares_line", least_squares_line},
+        {"tuning_range", tuning_range},
+        {"tuning_overlap", tuning_overlap},
+        {"band_selection", band_selection},
+        {"waveform_file", waveform_file},
+        {"waveform_errors", waveform_errors},
+        {"tuning_errors", tuning_errors},
+    };
+
+    int passed = 0, failed = 0;
+    for (const auto& [name, run] : tests) {
+        failure.clear();
+        try {
+            run();
+        } catch (const std::exception& error) {
+            if (failure.empty())
+                failure = std::string("exception: ") + error.what();
+        }
+        if (failure.empty()) {
+            ++passed;
+        } else {
+            ++failed;
+            std::printf("FAIL %s: %s\n", name, failure.c_str());
+        }
+    }
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
