@@ -2,7 +2,7 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools test typical check signoff clean
+.PHONY: all tools test typical check plots clean
 
 all: tools typical
 
@@ -32,6 +32,10 @@ check: clean
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# README figures, from the folder of the last signoff run
+plots:
+	gnuplot -e "run='build/signoff/timba/spec'" doc/plots.gp
 
 clean:
 	rm -rf build

@@ -32,6 +32,7 @@ compose() {
             echo ".lib $models/cornerMOSlv.lib mos_$corner"
             echo ".lib $models/cornerRES.lib res_$passives"
             echo ".lib $models/cornerCAP.lib cap_$passives"
+            echo ".lib $models/cornerHBT.lib hbt_$passives"
             echo ".temp $temp"
         fi
         tail -n +2 "$deck" | while IFS= read -r line; do

@@ -12,16 +12,19 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .param fref=200e6 ndiv=32 trim=7
 .param fit_c0=6.1e9 fit_c1=0.45e9 fit_c2=0 fit_c3=0
 .param vlock=0.575 phase0=0.02
-.param tstop=3u tsave=1.7u
-.option method=trap reltol=1e-4
+.param tstop=2u tsave=0
+.option method=trap
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 1n {vdd})
+* en is high from the operating point on, so the bias block starts settled
+ven en_drive 0 {vdd}
 ren en_drive en 1k
 vlow low_drive 0 0
-rhold low_drive hold 1k
 rcal low_drive cal 1k
+* hold keeps the PFD reset through the operating point, so that no pump current moves the preset filter
+vhold hold_drive 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
+rhold hold_drive hold 1k
 vhigh high_drive 0 {vdd}
 rinner high_drive inner 1k
 vt0 t0_drive 0 {vdd*(trim-2*floor(trim/2))}
@@ -56,12 +59,12 @@ xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
 bosc 0 dph i=({fit_c0} + {fit_c1}*v(vctrl) + {fit_c2}*v(vctrl)*v(vctrl) + {fit_c3}*v(vctrl)*v(vctrl)*v(vctrl))/{ndiv} - {fref}
 cdph dph 0 1
 rdph dph 0 1e12
-bfb fb_drive 0 v={vdd}/2*(1 + tanh(40*sin(2*pi*({fref}*time + v(dph)))))
+bfb fb_drive 0 v={vdd}/2*(1 + tanh(12*sin(2*pi*({fref}*time + v(dph)))))
 rfb fb_drive fb 100
 cwfb fb 0 20f
 
 .ic v(vctrl)={vlock} v(dph)={phase0}
-.tran 10p {tstop} {tsave} 10p
+.tran 10p {tstop} {tsave} 50p
 
 .control
 run

@@ -63,7 +63,7 @@ xload outp outn vdd_load 0 serializer_load
 
 * The filter starts at the lock voltage, and 20 mV across the tank starts the oscillator.
 .ic v(x1.vctrl)={vlock} v(x1.tp)={vdd/2+0.01} v(x1.tn)={vdd/2-0.01}
-.tran 2p {tstop} {tsave} 3p
+.tran 2p {tstop} {tsave} 4p
 .meas tran tfb when v(x1.fb)={vdd/2} rise=1 td={trel+1n}
 
 .control

@@ -1,0 +1,123 @@
+PFD and charge pump, static phase error
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../ip/pfd.spice
+.include ../ip/cp.spice
+
+.param vdd=1.2
+.param vctrl=0.575
+.param trim=8
+.param offset=0 ; fb edge delay behind ref
+.param tref=5n
+.param tedge=30p
+.param b0={trim-2*floor(trim/2)}
+.param b1={floor(trim/2)-2*floor(trim/4)}
+.param b2={floor(trim/4)-2*floor(trim/8)}
+.param b3={floor(trim/8)}
+.option method=trap
+.csparam tref={tref}
+.csparam supply={vdd}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vpfd vdd vdd_pfd 0 ; ammeter
+vcp vdd vdd_cp 0 ; ammeter
+
+* CLOCKS
+* Pulse sources drive the PFD through a kit inverter each, so the edges it sees are real.
+vrefs refs 0 pulse(0 {vdd} {1n} {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fbs 0 pulse(0 {vdd} {1n+offset} {tedge} {tedge} {tref/2-tedge} {tref})
+xmrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xmfbp fb fbs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmfbn fb fbs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+* PFD AND PUMP
+* hold is released before the first edge, so that the operating point starts with both sides parked.
+vhold hold 0 pwl(0 {vdd} 1.5n {vdd} {1.5n+tedge} 0)
+xpfd ref fb hold up upb dn dnb vdd_pfd 0 pfd
+vt0 t0 0 {vdd*b0}
+vt1 t1 0 {vdd*b1}
+vt2 t2 0 {vdd*b2}
+vt3 t3 0 {vdd*b3}
+iref vdd iref 10u
+vcal cal 0 0
+vcalsrc vcals 0 0.505
+rcal vcals vcal 3k ; ladder source resistance
+xcp up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal vdd_cp 0 cp
+vout vctrl 0 {vctrl} ; stands for the filter at this voltage
+
+.control
+* The pump current averaged over whole reference cycles is close to linear in the
+* offset near lock, so two runs usually settle the secant search. It is bounded at
+* eight runs, and far from lock it stops at 1% of the offset.
+let tstop = 5.6*tref
+let tfrom = 2*tref + 1n + tref/4
+let tto = tfrom + 3*tref
+let offsets = vector(8)
+let currents = vector(8)
+let found = 0
+let runs = 0
+let k = 0
+let next = 0
+while k < 8
+  if k = 1
+    let next = 10p
+  end
+  alterparam offset = $&next
+  reset
+  tran 10p $&tstop 0 10p
+  let iavg = 1e30
+  meas tran iavg avg i(vout) from=$&tfrom to=$&tto > /dev/null
+  if iavg > 1e29
+    break
+  end
+  let offsets[k] = next
+  let currents[k] = iavg
+  let runs = k + 1
+  if k >= 1
+    let slope = (currents[k] - currents[k-1])/(offsets[k] - offsets[k-1])
+    if slope <= 0
+      break
+    end
+    let next = offsets[k] - currents[k]/slope
+    if abs(next) > 1n
+      break
+    end
+    if abs(next - offsets[k]) < 0.2p + 0.01*abs(next)
+      let found = 1
+      break
+    end
+  end
+  let k = k + 1
+end
+if found = 1
+  let spe = abs(next)*1e12
+  echo "spe_ps = $&spe"
+end
+
+* The first slope, taken within 10 ps of lock, is the small-signal gain of PFD and
+* pump. The reset path makes it larger than the DC pump current, so a model of the
+* loop should take its pump gain from here.
+if runs >= 2
+  let gain = (currents[1] - currents[0])/(offsets[1] - offsets[0])*tref*1e6
+  echo "icp_lock_ua = $&gain"
+end
+
+* supply power, last run
+let ipfd = 1e30
+let icp = 1e30
+meas tran ipfd avg i(vpfd) from=$&tfrom to=$&tto > /dev/null
+meas tran icp avg i(vcp) from=$&tfrom to=$&tto > /dev/null
+if ipfd < 1e29
+  let pfd_power = ipfd*supply*1e3
+  echo "pfd_power_mw = $&pfd_power"
+end
+if icp < 1e29
+  let cp_power = icp*supply*1e3
+  echo "cp_power_mw = $&cp_power"
+end
+.endc
+
+.end

@@ -1,0 +1,74 @@
+Timba oscillator start-up from rest
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../ip/vco_tank.spice
+.include ../ip/coil.spice
+.include ../ip/cml_divider.spice
+.include ../ip/output_buffer.spice
+.include serializer_load.spice
+
+.param vdd=1.2
+.param band=0 vctrl=0.575 vvar=1.01
+.param ten=0.5n tramp=1n tstop=120n tstep=4p
+.option method=trap
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vosc vdd_osc 0 {vdd}
+vvar vvar 0 {vvar}
+vctrl vctrl 0 {vctrl}
+
+* CONTROLS
+ven en_drive 0 pwl(0 0 {ten} 0 {ten+tramp} {vdd})
+ren en_drive en 1k
+vb0 b0_drive 0 {vdd*(band-2*floor(band/2))}
+vb1 b1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 b2_drive 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 b3_drive 0 {vdd*floor(band/8)}
+rb0 b0_drive b0 1k
+rb1 b1_drive b1 1k
+rb2 b2_drive b2 1k
+rb3 b3_drive b3 1k
+
+* OSCILLATOR
+* The 1 mV source at one coil terminal is the only asymmetry that starts it.
+xvco tp tn vctrl vvar b0 b1 b2 b3 en vdd_osc 0 vco_tank
+vimbalance tp tp_coil 1m
+xcoil tp_coil tn vdd 0 coil
+
+* LOADS
+* Divider clock pair and buffer input pair, each fed 50 uA as the bias block will.
+xdiv tp tn divp divn ibias_div vdd 0 cml_divider
+xbuf tp tn outp outn ibias_buf en vdd 0 output_buffer
+xserializer outp outn vdd 0 serializer_load
+idiv vdd ibias_div 50u
+ibuf vdd ibias_buf 50u
+
+.csparam ten={ten}
+.csparam tstop={tstop}
+.csparam tstep={tstep}
+.control
+save tp tn
+tran $&tstep $&tstop 0 $&tstep
+let vmagnitude = abs(v(tp) - v(tn))
+
+* FINAL AMPLITUDE
+* Taken over the last 10 ns and checked against the 10 ns before, so a run still growing prints nothing.
+let tlate = tstop - 10n
+let tearlier = tstop - 20n
+let afinal = 0
+let aearlier = 0
+meas tran afinal max vmagnitude from=$&tlate to=$&tstop > /dev/null
+meas tran aearlier max vmagnitude from=$&tearlier to=$&tlate > /dev/null
+
+* FIRST CROSSING OF 90 %
+let athreshold = 0.9*afinal
+let tcross = -1
+meas tran tcross when vmagnitude=$&athreshold rise=1 > /dev/null
+if afinal gt 0.1 and abs(afinal - aearlier) lt 0.05*afinal and tcross gt ten
+  let startup = (tcross - ten)*1e9
+  echo "startup_ns = $&startup"
+end
+.endc
+.end
