@@ -68,7 +68,8 @@ run_ngspice() {
         echo "set ng_nomodcheck"
         for file in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $file"; done
     } > "$init/.spiceinit"
-    (cd "$(dirname "$deck")" && SPICE_USERINIT_DIR="$init" PDK=ihp-sg13g2 ngspice -b "$(basename "$deck")" > "$log" 2>&1)
+    # Wall, user and system seconds, for the verification budget
+    (cd "$(dirname "$deck")" && TIMEFORMAT='%R %U %S' && { time SPICE_USERINIT_DIR="$init" PDK=ihp-sg13g2 ngspice -b "$(basename "$deck")" > "$log" 2>&1; } 2> seconds.txt)
 }
 
 # Lines of an ngspice log that make its results worthless

@@ -19,7 +19,7 @@ Timba ten reference cycles on transistors, started in lock
 
 .param vdd=1.2
 .param fref=200e6 band=8 trim=7 vlock=0.575
-.param trel=40n tref=0 tstop=100n tsave=0
+.param trel=12n tref=0 tstop=70n tsave=0
 .option method=trap
 
 * SUPPLIES
@@ -61,8 +61,9 @@ rref ref_drive ref 100
 x1 ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo vdd 0 timba_analog
 xload outp outn vdd_load 0 serializer_load
 
-* The filter starts at the lock voltage, and 20 mV across the tank starts the oscillator.
-.ic v(x1.vctrl)={vlock} v(x1.tp)={vdd/2+0.01} v(x1.tn)={vdd/2-0.01}
+* The filter starts at the lock voltage. The latches' states at the operating point unbalance the
+* tank enough to start it, and an initial condition across the tank would stop the operating point.
+.ic v(x1.vctrl)={vlock}
 .tran 2p {tstop} {tsave} 4p
 .meas tran tfb when v(x1.fb)={vdd/2} rise=1 td={trel+1n}
 

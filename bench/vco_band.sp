@@ -6,7 +6,6 @@ Timba oscillator tuning curve, one band
 .include ../ip/coil.spice
 .include ../ip/cml_divider.spice
 .include ../ip/output_buffer.spice
-.include ../ip/loop_filter.spice
 .include serializer_load.spice
 
 .param vdd=1.2
@@ -37,7 +36,7 @@ rb3 b3_drive b3 1k
 
 * Seven control voltages from vlow to vhigh, each held for thold after a longer first step for the start.
 .param vstep={(vhigh-vlow)/6}
-vctrl vctrl_drive 0 pwl(0 {vlow}
+vctrl vctrl 0 pwl(0 {vlow}
 + {tfirst+1*thold} {vlow}          {tfirst+1*thold+0.1n} {vlow+1*vstep}
 + {tfirst+2*thold} {vlow+1*vstep}  {tfirst+2*thold+0.1n} {vlow+2*vstep}
 + {tfirst+3*thold} {vlow+2*vstep}  {tfirst+3*thold+0.1n} {vlow+3*vstep}
@@ -46,10 +45,6 @@ vctrl vctrl_drive 0 pwl(0 {vlow}
 + {tfirst+6*thold} {vlow+5*vstep}  {tfirst+6*thold+0.1n} {vhigh})
 
 * OSCILLATOR
-* The varactors pull a second-harmonic current from vctrl, so the node has the loop filter's
-* impedance, as in the loop, and not that of an ideal source.
-rvctrl vctrl_drive vctrl 100
-xfilter vctrl vdd 0 loop_filter
 xvco tp tn vctrl vvar b0 b1 b2 b3 en vdd_osc 0 vco_tank
 xcoil tp tn vdd 0 coil
 

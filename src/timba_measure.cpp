@@ -24,6 +24,7 @@ const char* usage =
     "  timba_measure fit TABLE --band B --target GHZ\n"
     "  timba_measure settle WAVE --ref COL --fb COL --level V --fref HZ --end S --freq-window S --cycles N\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
+    "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
     "  timba_measure average WAVE --col COL --from S --to S\n"
     "  timba_measure power WAVE --current COL --vdd V --from S --to S\n"
     "  timba_measure startup WAVE --col COL --fraction F --start S --final-from S\n";
@@ -180,6 +181,12 @@ Figures run_count(const std::string& path, const Options& options) {
     return {{"vco_cycles", count_edges(osc_edges, fb_edges[first], fb_edges[first + cycles])}};
 }
 
+Figures run_frequency(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    std::vector<double> edges = rising_edges(wave, options.text("col"), options.number("level"));
+    return {{"frequency_hz", frequency(edges, options.number("from"), options.number("to"))}};
+}
+
 Figures run_average(const std::string& path, const Options& options) {
     Waveform wave = read_waveform(path);
     return {{"average", average(wave.time(), wave.column(options.text("col")), options.number("from"),
@@ -214,6 +221,7 @@ const std::map<std::string, Subcommand> subcommands{
     {"fit", {run_fit, {"band", "target"}}},
     {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
+    {"frequency", {run_frequency, {"col", "level", "from", "to"}}},
     {"average", {run_average, {"col", "from", "to"}}},
     {"power", {run_power, {"current", "vdd", "from", "to"}}},
     {"startup", {run_startup, {"col", "fraction", "start", "final-from"}}},

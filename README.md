@@ -61,7 +61,7 @@ The configuration `signoff/timba.toml` is of kind models and includes `signoff/t
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
 | blocks | command `bench/timba_bench blocks` | bias bench at 1.14 and 1.26 V and -40, 27 and 125 °C; the tuning table (16 bands × 7 control voltages, one deck a band, vvar from the bias bench); start-up of bands 0 and 15 at the corner's temperature and both extremes; band 15 up to vctrl = vdd; the divider chain's highest input; output buffer swing at 6.5 GHz; pump calibration with fb 1% off; the oscillator's operating point |
-| loop | command `bench/timba_bench loop` | the bias bench; the band that holds 6.4 GHz, stepped once if its lock voltage is outside the inner thresholds; the settling run; a pre-roll and two ten-cycle runs on transistors, the reference 150 ps ahead of and behind the feedback |
+| loop | command `bench/timba_bench loop` | the bias bench; the band that holds 6.4 GHz, stepped once if its lock voltage is outside the inner thresholds; the settling run from a 100 ps phase error; a pre-roll of the whole loop under `hold`, whose oscillator frequency corrects the preset vctrl by one Newton step; two ten-cycle runs on transistors, the reference 150 ps ahead of and behind the feedback |
 | pfdcp | deck `bench/pfdcp.sp` | static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
 
 The one planted fault, `tests/faults/cp_replica_open.patch`, disconnects the replica amplifier from the dummy branch in a copy of the project and must fail the static phase error row.

@@ -50,6 +50,8 @@ Each entry is a failure met while designing the first release, with its cause an
 
 - **Preset filter discharged at the start.** The operating point of the settling run left the PFD in a state with dn asserted, so the pump moved the preset vctrl by 40 mV before the first edge. `hold` now keeps the PFD reset through the operating point in every loop bench.
 - **No pump current in the first microsecond.** With `en` ramped at the start, the bias block took about 1 µs to settle, so the pump had no reference current and vcal was 0 V. `en` is now high from the operating point on in the loop benches.
+- **No operating point for the whole loop.** An initial condition of ±10 mV across the tank fought the cross-coupled pairs, and gmin stepping, source stepping and the transient fallback all failed. The ten-cycle runs set only vctrl, and the asymmetric states of the divider latches at the operating point start the oscillator within 2 ns.
+- **Ten-cycle correction of the wrong sign with the reference 80 ps behind.** The feedback edge from the divider chain reaches the PFD with a slower edge than the reference, so the PFD sees the feedback later than its 50% crossing, and the fast loop (a loop time constant is a few reference cycles) had turned the correction round by the tenth cycle. The offset is now 150 ps either way, and vctrl is averaged over all ten cycles.
 - **Cycle slip at hold release.** Releasing `hold` on a reference edge let the PFD miss that edge, so the next feedback edge pumped down for 3.5 ns. The ten-cycle runs now place the reference edge 150 ps from the first feedback edge after the release.
 
 ## Testbenches
