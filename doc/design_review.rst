@@ -70,8 +70,8 @@ First review
      - A 250 µA trim ceiling leaves the low bands at 5.96 MHz of bandwidth.
      - medium
      - Trim 150 to 300 µA in 10 µA steps.
-     - ``bench/pump_current.sp`` at codes 0 and 15: built, run by hand. Per-band bandwidth table of the
-       model: pending.
+     - ``bench/pump_current.sp`` at codes 0 and 15, run by hand at tt (up current 156 and 311 µA,
+       schematic): built, not in CI. Per-band bandwidth table of the model: pending.
    * - R10
      - The CI budget left out the serial chain and the fault copies.
      - medium
@@ -111,4 +111,6 @@ Second review
      - medium
      - Bandwidth and phase margin are judged at every locked vctrl of the drift runs, at both temperature
        extremes. The varactor's Kvco flatness is budgeted over 0.325 to 0.825 V.
-     - Kvco over 0.325 to 0.825 V from the tuning table: see the README. Model rows over drift: pending.
+     - The loop bench prints the slope spread of the lock band's fitted tuning curve over 0.325 to
+       0.825 V (``kvco_spread_pct``). At tt it is 18.8% (schematic, band 9), against the ±10% that the
+       plan budgets over the inner window, so the case holds. Model rows over drift: pending.
