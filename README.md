@@ -18,7 +18,31 @@ This is the first release: every analog block is in first-cut transistors, close
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the PDK's models and estimated wire loads, by the `signoff run` of this revision. The settling run uses a behavioural oscillator and divider fitted at the corner to the oscillator bench, around the transistor PFD, pump, filter and bias. The ten-cycle runs are the whole analog top in transistors.
 
-RESULTS_TABLE
+Each cell is the worst value at that corner. Blank cells are rows that the locked limits hold at tt alone (the `lock_typical_*` rows, power, and the mismatch samples). The last four rows are the project's own, from the design review.
+
+| Row | Limit | Unit | tt | ss | ff | Bench or run | Status |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 6.20 | GHz | 5.75 | 5.78 | 5.69 | blocks | met |
+| range_high | at least 6.50 | GHz | 6.99 | 7.18 | 6.75 | blocks | met |
+| band_overlap | at least 20 | % | 69.6 | 66.6 | 72.4 | blocks | met |
+| divider_margin | at least 5 | % | 41.6 | 24.4 | 46.1 | blocks | met |
+| output_swing | at least 600 | mV | 959 | 936 | 916 | blocks | met |
+| oscillator_startup | at most 100 | ns | 3.79 | 6.04 | 2.92 | blocks | met |
+| static_phase_error | at most 50 | ps | 4.80 | 18.1 | 3.58 | pfdcp | met |
+| static_phase_error_mismatch | at most 50 | ps | 15.0 |  |  | pfdcp, 10 samples | met |
+| lock_typical_frequency | at most 10 | ppm | 0.356 |  |  | loop, settling run | met |
+| lock_typical_phase | at most 2 | ps | 0.832 |  |  | loop, settling run | met |
+| lock_typical_count | 320 |  | 320 |  |  | loop, ten-cycle runs | met |
+| lock_typical_correction | at least 0.1 | mV | 44.0 |  |  | loop, ten-cycle runs | met |
+| lock_frequency | at most 10 | ppm | 0.356 | 9.0e-04 | 0.807 | loop, settling run | met |
+| lock_phase | at most 2 | ps | 0.832 | 1.2e-07 | 2.21 | loop, settling run | pending (missed at ff) |
+| lock_count | 320 |  | 320 | 320 | 320 | loop, ten-cycle runs | met |
+| lock_correction | at least 0.1 | mV | 44.0 | 39.2 | 22.0 | loop, ten-cycle runs | met |
+| power | at most 36 | mW | 10.2 |  |  | loop, ten-cycle run | met |
+| pump_cal_offset | at most 5 | mV | 6.1e-05 | 8.9e-03 | 8.1e-05 | blocks (pump bench) | met |
+| bias_reference_error | at most 15 | mV | 1.15 | 4.57 | 4.97 | blocks (bias bench) | met |
+| pump_current_spread | at most 3 | % | 0.027 | 0.114 | 0.163 | blocks (bias bench) | met |
+| oscillator_gm | at least 2 |  | 4.87 | 3.65 | 6.65 | blocks (oscillator bench) | met |
 
 Rows not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list. The loop's bandwidth, phase margin, jitter, spur, drift and lock-time rows wait for the loop model, and the logic and flow rows wait for the controller.
 
@@ -68,7 +92,21 @@ The one planted fault, `tests/faults/cp_replica_open.patch`, disconnects the rep
 
 The measurement code (`src/measure.cpp`, `src/timba_measure.cpp`) counts edges and cycles, extracts phase errors, integrates power and fits the tuning curves. Its unit tests (`tests/test_measure.cpp`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-BENCH_TIMES
+The times below come from the logs of one whole `make check` on an 8-core machine, where signoff runs every bench and corner side by side, so each bench's wall time includes waiting for cores. CPU time is the sum of the ngspice runs (user and system) that the command started; a pfdcp run is one ngspice process, so its wall time stands for its CPU time. The whole check took 23 min 51 s of wall time and 159 CPU-minutes.
+
+| Bench | Corner | Runs | Wall time | CPU time |
+|---|---|---|---|---|
+| blocks | tt | 34 ngspice runs | 15.5 min | 25.8 min |
+| blocks | ss | 32 ngspice runs | 14.5 min | 23.3 min |
+| blocks | ff | 32 ngspice runs | 15.0 min | 24.7 min |
+| loop | tt | 7 ngspice runs | 16.2 min | 22.4 min |
+| loop | ss | 6 ngspice runs | 14.8 min | 20.7 min |
+| loop | ff | 9 ngspice runs | 18.8 min | 25.4 min |
+| pfdcp | tt, ss, ff | 3 runs a corner | 27 to 33 s a run | |
+| pfdcp | tt, mismatch | 30 runs | 32 s a run on average | |
+| faults | tt, ss, ff | pfdcp with the patch, 9 runs | 51 s in all | |
+
+Every bench stays under the 20 minutes a corner that the budget allows, though loop at ff comes within 1.2 minutes of it. The `minutes` setting of blocks and loop is 30, so that a slower machine fails on its own time-out rather than on the budget.
 
 ## Files
 

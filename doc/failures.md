@@ -65,3 +65,5 @@ Each entry is a failure met while designing the first release, with its cause an
 
 - **Varactor bias over-corrects with temperature.** The bias block's vvar follows the varactor threshold (about -0.75 mV/K), while the oscillator bench shows that the tuning curve stays centred with 0 to -0.4 mV/K. The drift over temperature at a fixed band is therefore larger than it needs to be. It is judged by the model's drift rows, which are not built yet.
 - **Bias settling of 0.86 to 1.46 µs.** This is longer than the 1 µs BIAS step of the start-up sequence. The sequencer must allow 1.5 µs before the oscillator check.
+- **Phase wander of 2.21 ps at ff in the settling run.** The locked phase error sits at -30 ps and wanders by ±1 ps over about 20 reference cycles, against the specification's 2 ps peak to peak. It is 0.83 ps at tt and under 0.001 ps at ss. The behavioural feedback edge is about 150 ps wide and the run's largest time step is 50 ps, so the PFD sees that edge at a few points a cycle, which we take to be the cause. A finer step, or feedback edges placed as breakpoints, is the next attempt. This is the first recorded attempt.
+- **Whole-loop oscillator 2% fast at ff.** Under `hold`, the oscillator of the ten-cycle runs at ff runs at 6.527 GHz with vctrl preset to 0.671 V, where the oscillator bench gives 6.40 GHz (at tt it is 0.2% slow). The cause is not found yet. The pre-roll's Newton step on vctrl takes it out of the ten-cycle runs, and the tuning table, the settling run and the range rows are those of the oscillator bench.
