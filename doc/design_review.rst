@@ -46,8 +46,9 @@ First review
      - A pump current copied from the beta multiplier moves Icp·R by 2.17:1 over temperature.
      - high
      - The bias block copies the buffered vref across an rppd of the filter's kind, so Icp·R follows vref.
-     - ``bench/bias.sp`` at -40, 27 and 125 °C and both supplies, run by ``blocks`` as the row
-       ``pump_current_spread`` (Icp·R within ±3%): built. Model bandwidth rows at the crossings: pending.
+     - ``bench/bias.sp`` at -40, 27 and 125 °C at the corner's supply, run by ``blocks`` at every corner as
+       the row ``pump_current_spread`` (iref_cp times a filter rppd within ±3%): built. The pump's own
+       mirror is not in that product. Model bandwidth rows at the crossings: pending.
    * - R6
      - A ladder across vdd moves vcal by 51 mV over the supply range.
      - medium
