@@ -92,21 +92,21 @@ The one planted fault, `tests/faults/cp_replica_open.patch`, disconnects the rep
 
 The measurement code (`src/measure.cpp`, `src/timba_measure.cpp`) counts edges and cycles, extracts phase errors, integrates power and fits the tuning curves. Its unit tests (`tests/test_measure.cpp`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The times below come from the logs of one whole `make check` on an 8-core machine, where signoff runs every bench and corner side by side, so each bench's wall time includes waiting for cores. CPU time is the sum of the ngspice runs (user and system) that the command started; a pfdcp run is one ngspice process, so its wall time stands for its CPU time. The whole check took 23 min 51 s of wall time and 159 CPU-minutes.
+The times below come from the logs of two whole `make check` runs of this revision's circuits on an 8-core machine, where signoff runs every bench and corner side by side, so each bench's wall time includes waiting for cores. CPU time is the sum of the ngspice runs (user and system) that the command started; a pfdcp run is one ngspice process, so its wall time stands for its CPU time. The two runs took 23 min 51 s and 26 min 16 s of wall time, and 159 and 172 CPU-minutes.
 
-| Bench | Corner | Runs | Wall time | CPU time |
+| Bench | Corner | ngspice runs | Wall time, first and second run | CPU time, first and second run |
 |---|---|---|---|---|
-| blocks | tt | 34 ngspice runs | 15.5 min | 25.8 min |
-| blocks | ss | 32 ngspice runs | 14.5 min | 23.3 min |
-| blocks | ff | 32 ngspice runs | 15.0 min | 24.7 min |
-| loop | tt | 7 ngspice runs | 16.2 min | 22.4 min |
-| loop | ss | 6 ngspice runs | 14.8 min | 20.7 min |
-| loop | ff | 9 ngspice runs | 18.8 min | 25.4 min |
-| pfdcp | tt, ss, ff | 3 runs a corner | 27 to 33 s a run | |
-| pfdcp | tt, mismatch | 30 runs | 32 s a run on average | |
-| faults | tt, ss, ff | pfdcp with the patch, 9 runs | 51 s in all | |
+| blocks | tt | 34 | 15.5, 16.4 min | 25.8, 27.0 min |
+| blocks | ss | 32 | 14.5, 15.1 min | 23.3, 24.1 min |
+| blocks | ff | 32 | 15.0, 15.6 min | 24.7, 25.8 min |
+| loop | tt | 7 | 16.2, 17.9 min | 22.4, 25.8 min |
+| loop | ss | 6 | 14.8, 16.6 min | 20.7, 23.7 min |
+| loop | ff | 9 | 18.8, 21.1 min | 25.4, 29.3 min |
+| pfdcp | tt, ss, ff | 3 a corner | 27 to 34 s a run | |
+| pfdcp | tt, mismatch | 30 | 31 s a run on average | |
+| faults | tt, ss, ff | 9 (pfdcp with the patch) | 50 s in all | |
 
-Every bench stays under the 20 minutes a corner that the budget allows, though loop at ff comes within 1.2 minutes of it. The `minutes` setting of blocks and loop is 30, so that a slower machine fails on its own time-out rather than on the budget.
+The loop bench at ff missed the budget of 20 minutes a corner in the second run (21.1 min), because at ff the band search walks four bands before the settling and ten-cycle runs start. It stands in `signoff/pending` as `budget_loop_ff`. The `minutes` setting of blocks and loop is 30, so that a slower machine fails on its own time-out rather than on the budget.
 
 ## Files
 

@@ -67,3 +67,4 @@ Each entry is a failure met while designing the first release, with its cause an
 - **Bias settling of 0.86 to 1.46 µs.** This is longer than the 1 µs BIAS step of the start-up sequence. The sequencer must allow 1.5 µs before the oscillator check.
 - **Phase wander of 2.21 ps at ff in the settling run.** The locked phase error sits at -30 ps and wanders by ±1 ps over about 20 reference cycles, against the specification's 2 ps peak to peak. It is 0.83 ps at tt and under 0.001 ps at ss. The behavioural feedback edge is about 150 ps wide and the run's largest time step is 50 ps, so the PFD sees that edge at a few points a cycle, which we take to be the cause. A finer step, or feedback edges placed as breakpoints, is the next attempt. This is the first recorded attempt.
 - **Whole-loop oscillator 2% fast at ff.** Under `hold`, the oscillator of the ten-cycle runs at ff runs at 6.527 GHz with vctrl preset to 0.671 V, where the oscillator bench gives 6.40 GHz (at tt it is 0.2% slow). The cause is not found yet. The pre-roll's Newton step on vctrl takes it out of the ten-cycle runs, and the tuning table, the settling run and the range rows are those of the oscillator bench.
+- **Loop bench over its time budget at ff.** It took 21.1 minutes of wall time in the second whole run (18.8 in the first), against 20 minutes a corner. At ff the band search walks from code 8 to 11, one oscillator deck each, before the settling and ten-cycle runs start. Starting the walk from a band estimated from the corner, and a shorter pre-roll, are the next steps.
