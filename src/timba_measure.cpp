@@ -20,7 +20,6 @@ using Figures = std::vector<std::pair<std::string, double>>;
 const char* usage =
     "usage:\n"
     "  timba_measure tuning TABLE --target GHZ\n"
-    "  timba_measure band TABLE --target GHZ --vcal V\n"
     "  timba_measure fit TABLE --band B --target GHZ\n"
     "  timba_measure settle WAVE --ref COL --fb COL --level V --fref HZ --end S --freq-window S --cycles N\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
@@ -121,15 +120,6 @@ Figures fit_band(const TuningTable& table, int band, double target_ghz) {
     return figures;
 }
 
-Figures run_band(const std::string& path, const Options& options) {
-    TuningTable table = read_tuning(path);
-    double target_ghz = options.number("target");
-    int selected = select_band(table, target_ghz, options.number("vcal"));
-    if (selected < 0)
-        throw std::runtime_error("every band is at or above the target at vcal");
-    return fit_band(table, selected, target_ghz);
-}
-
 Figures run_fit(const std::string& path, const Options& options) {
     TuningTable table = read_tuning(path);
     int band = options.code("band");
@@ -217,7 +207,6 @@ struct Subcommand {
 
 const std::map<std::string, Subcommand> subcommands{
     {"tuning", {run_tuning, {"target"}}},
-    {"band", {run_band, {"target", "vcal"}}},
     {"fit", {run_fit, {"band", "target"}}},
     {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
