@@ -2,22 +2,33 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Measurement library, its tools and their unit tests
+MEASURE_SOURCES := $(wildcard src/*.cpp)
+MEASURE_HEADERS := $(wildcard src/*.hpp)
+TOOLS := $(patsubst src/tools/%.cpp,build/bin/%,$(wildcard src/tools/*.cpp))
+UNIT_TESTS := $(patsubst tests/%.cpp,build/bin/%,$(wildcard tests/test_*.cpp))
+
+# Fragments of the controller, the model and the logic bench add to TOOLS, UNIT_TESTS and TEST_COMMANDS
+TEST_COMMANDS :=
+-include $(wildcard */build.mk)
+
 .PHONY: all tools test typical check plots clean
 
 all: tools typical
 
-tools: build/bin/timba_measure build/bin/test_measure
+tools: $(TOOLS) $(UNIT_TESTS)
 
-build/bin/timba_measure: src/timba_measure.cpp src/measure.cpp src/measure.hpp
+build/bin/%: src/tools/%.cpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -o $@ src/timba_measure.cpp src/measure.cpp
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $< $(MEASURE_SOURCES)
 
-build/bin/test_measure: tests/test_measure.cpp src/measure.cpp src/measure.hpp
+build/bin/test_%: tests/test_%.cpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/test_measure.cpp src/measure.cpp
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $< $(MEASURE_SOURCES)
 
 test: tools
-	build/bin/test_measure tests/cases
+	@status=0; for test in $(UNIT_TESTS); do $$test tests/cases || status=1; done; \
+	for command in $(TEST_COMMANDS); do $(MAKE) --no-print-directory $$command || status=1; done; exit $$status
 
 # Typical-corner loop and its table, not a sign-off
 typical: tools

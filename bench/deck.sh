@@ -47,13 +47,25 @@ compose() {
                 *) echo "$line" ;;
             esac
         done
-        [ "$mode" = signoff ] || echo ".param vdd=$vdd"
+        # The corner's supply comes after the deck's own, because ngspice keeps the last definition
+        if [ "$mode" = signoff ]; then
+            echo ".param vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+        else
+            echo ".param vdd=$vdd"
+        fi
         for line in "$@"; do
             case "$line" in
                 temp=*) echo ".temp ${line#temp=}" ;;
                 *) echo ".param $line" ;;
             esac
         done
+
+        # Supply and temperature as the simulator saw them
+        echo ".csparam run_supply={vdd}"
+        echo ".control"
+        echo "echo \"run_supply_v = \$&run_supply\""
+        echo "echo \"run_temp_c = \$temp\""
+        echo ".endc"
         echo ".end"
     } > "$out"
 }
@@ -79,4 +91,16 @@ check_log() {
         grep -E '^(Error|ERROR|Fatal)|aborted|Timestep too small|Unable to open|Undefined parameter|no such vector' "$1" | head -5 >&2
         return 1
     fi
+}
+
+# check_conditions LOG VDD TEMP: the run printed the supply and temperature it was meant to have
+check_conditions() {
+    local log=$1 supply temperature
+    supply=$(sed -n -E 's/^run_supply_v = ([-+0-9.eE]+)$/\1/p' "$log" | tail -n 1)
+    temperature=$(sed -n -E 's/^run_temp_c = ([-+0-9.eE]+)$/\1/p' "$log" | tail -n 1)
+    [ -n "$supply" ] && [ -n "$temperature" ] || { echo "$log does not print its supply and temperature" >&2; return 1; }
+    awk -v a="$supply" -v b="$2" -v c="$temperature" -v d="$3" 'BEGIN { exit !((a - b) ^ 2 < 1e-8 && (c - d) ^ 2 < 1e-4) }' || {
+        echo "$log ran at $supply V and $temperature C, not $2 V and $3 C" >&2
+        return 1
+    }
 }

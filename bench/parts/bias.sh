@@ -1,0 +1,32 @@
+# BIAS OVER SUPPLY AND TEMPERATURE
+
+bias_run() {
+    local supply=${1%_*} temperature=${1#*_}
+    [ "$supply" = corner ] && supply=$SIGNOFF_VDD
+    run "bias_$1" bench/bias.sp "vdd=$supply" "temp=$temperature"
+}
+
+# The varactor bias that the bias block gives at the corner's supply and a temperature
+vvar_at() { value "bias_corner_$1" vvar_v; }
+
+bias() {
+    local supply_cases="1.14_-40 1.14_125 1.26_-40 1.26_125" temperature_cases="corner_-40 corner_27 corner_125"
+    local case output nominal measured error worst=0 products=""
+    side_by_side bias_run $supply_cases $temperature_cases
+    for case in $supply_cases; do
+        for output in vcal:0.505 vth_in_hi:0.68 vth_in_lo:0.47 vth_out_hi:0.82 vth_out_lo:0.33; do
+            nominal=${output#*:}
+            measured=$(value "bias_$case" "${output%:*}_v")
+            error=$(awk -v m="$measured" -v n="$nominal" 'BEGIN { e = (m - n) * 1000; print (e < 0) ? -e : e }')
+            worst=$(awk -v a="$worst" -v b="$error" 'BEGIN { print (b > a) ? b : a }')
+        done
+    done
+    echo "bias_error_mv = $worst"
+    for case in $temperature_cases; do
+        measured=$(value "bias_$case" icp_r_v)
+        products="$products $measured"
+    done
+    echo "$products" | awk '{ low = high = $1; for (k = 2; k <= NF; k++) { if ($k < low) low = $k; if ($k > high) high = $k }
+        printf "icp_r_spread_pct = %.4f\n", (high - low) / (high + low) * 100 }'
+    vvar_corner=$(vvar_at "$corner_temp")
+}
