@@ -29,4 +29,18 @@ bias() {
     echo "$products" | awk '{ low = high = $1; for (k = 2; k <= NF; k++) { if ($k < low) low = $k; if ($k > high) high = $k }
         printf "icp_r_spread_pct = %.4f\n", (high - low) / (high + low) * 100 }'
     vvar_corner=$(vvar_at "$corner_temp")
+    bias_params
+}
+
+# Model parameters: the ladder's outputs at the corner, and vvar at each temperature
+bias_params() {
+    local file output temperature
+    file=$(params bias)
+    for output in vcal vth_in_hi vth_in_lo vth_out_hi vth_out_lo; do
+        echo "${output}_v = $(value "bias_corner_$corner_temp" "${output}_v")" >> "$file"
+    done
+    for temperature in -40 27 125; do
+        echo "vvar_t${temperature/-/m}_v = $(vvar_at "$temperature")" >> "$file"
+    done
+    echo "iref_cp_a = $(awk -v i="$(value "bias_corner_$corner_temp" iref_cp_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
 }
