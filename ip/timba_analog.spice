@@ -10,7 +10,9 @@ xbuf tp tn outp outn ibias_buf en vdd vss output_buffer
 
 * FEEDBACK
 xdiv tp tn fb ibias_div vdd vss divider_chain
-xrefhalf ref ref2 ref2b vdd vss tspc_divider
+xrefinvp refn ref vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as a chain stage's output buffer, which drives the same clock input
+xrefinvn refn ref vss vss sg13_lv_nmos w=1u l=0.13u   ; half the PMOS, as in the chain's buffers
+xrefhalf refn ref2 ref2b vdd vss tspc_divider         ; on the inverted reference, so fb/2 is sampled mid-phase
 xfbhalf fb fb2 fb2b vdd vss tspc_divider
 
 * PHASE DETECTOR, PUMP AND FILTER

@@ -223,6 +223,61 @@ std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std
     return errors;
 }
 
+// LOCK
+
+SettleFigures settle_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges, double fref,
+                             double end, double freq_window, int cycles) {
+    if (!(fref > 0.0))
+        fail("reference frequency must be positive");
+    if (!(freq_window > 0.0))
+        fail("frequency window must be positive");
+    if (cycles < 2)
+        fail("phase wander needs 2 cycles or more");
+
+    double fb_frequency = frequency(fb_edges, end - freq_window, end);
+
+    std::vector<double> ref_before_end;
+    for (double edge : ref_edges)
+        if (edge < end)
+            ref_before_end.push_back(edge);
+    std::vector<double> errors = phase_errors(ref_before_end, fb_edges, 1.0 / fref);
+    if (errors.size() < static_cast<std::size_t>(cycles))
+        fail("only " + std::to_string(errors.size()) + " paired reference edges before the end");
+
+    // The last errors must be the last reference cycles, with no edge left unpaired among them
+    std::vector<double> last(errors.end() - cycles, errors.end());
+    std::vector<double> last_ref(ref_before_end.end() - cycles, ref_before_end.end());
+    std::vector<double> last_fb = within(fb_edges, last_ref.front() - 0.5 / fref, last_ref.back() + 0.5 / fref);
+    if (last_fb.size() != static_cast<std::size_t>(cycles))
+        fail("the last " + std::to_string(cycles) + " reference cycles hold " + std::to_string(last_fb.size()) +
+             " feedback edges");
+
+    return {std::abs(ppm_error(fb_frequency, fref)), peak_to_peak(last), std::abs(mean(last))};
+}
+
+double response_difference(const std::vector<double>& circuit, const std::vector<double>& model, double step,
+                           int final_cycles) {
+    if (step == 0.0)
+        fail("the step must not be zero");
+    if (final_cycles < 1)
+        fail("the final mean needs one cycle or more");
+    const std::size_t common = std::min(circuit.size(), model.size());
+    if (common < 2 * static_cast<std::size_t>(final_cycles))
+        fail("the traces hold " + std::to_string(common) + " common cycles, fewer than twice the final window");
+
+    auto final_mean = [&](const std::vector<double>& trace) {
+        return mean(std::vector<double>(trace.begin() + static_cast<long>(common) - final_cycles,
+                                        trace.begin() + static_cast<long>(common)));
+    };
+    const double circuit_final = final_mean(circuit);
+    const double model_final = final_mean(model);
+
+    double largest = 0.0;
+    for (std::size_t k = 0; k < common; ++k)
+        largest = std::max(largest, std::abs((circuit[k] - circuit_final) - (model[k] - model_final)));
+    return largest / std::abs(step);
+}
+
 // STATISTICS
 
 double peak_to_peak(const std::vector<double>& values) {

@@ -33,6 +33,24 @@ double frequency(const std::vector<double>& edges, double from, double to);
 std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                                  double period);
 
+// LOCK
+
+struct SettleFigures {
+    double freq_error_ppm;  // magnitude, feedback against the reference frequency
+    double phase_wander_s;  // peak to peak
+    double phase_offset_s;  // magnitude of the mean
+};
+
+// Feedback frequency over [end - freq_window, end), and the phase errors (fb - ref) of the last
+// `cycles` reference edges before end
+SettleFigures settle_figures(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges, double fref,
+                             double end, double freq_window, int cycles);
+
+// Largest difference of two responses to the same step, each taken from its own final mean (the last
+// `final_cycles` entries), over the cycles both hold, as a share of the step
+double response_difference(const std::vector<double>& circuit, const std::vector<double>& model, double step,
+                           int final_cycles);
+
 // STATISTICS
 
 double peak_to_peak(const std::vector<double>& values);

@@ -181,6 +181,70 @@ void ppm() {
     CHECK_THROWS(ppm_error(1.0, 0.0), "zero");
 }
 
+// LOCK
+
+// Reference at 200 MHz from 0, feedback at fb_hz with each edge moved by shift(k)
+template <typename Function>
+std::pair<std::vector<double>, std::vector<double>> lock_edges(double fb_hz, int count, Function shift) {
+    std::vector<double> ref, fb;
+    for (int k = 0; k < count; ++k) {
+        ref.push_back(5e-9 * k);
+        fb.push_back(k / fb_hz + shift(k));
+    }
+    return {ref, fb};
+}
+
+void settle_offset_and_wander() {
+    const double pi = std::acos(-1.0);
+    auto [ref, fb] = lock_edges(200e6, 400, [&](int k) { return -30e-12 + 1e-12 * std::sin(2 * pi * k / 7.0); });
+    SettleFigures lagging = settle_figures(ref, fb, 200e6, 1.9e-6, 1e-6, 20);
+    CHECK_NEAR(lagging.phase_offset_s, 30e-12, 0.2e-12);
+    CHECK_NEAR(lagging.phase_wander_s, 2e-12, 0.1e-12);
+
+    auto [ref_late, fb_early] = lock_edges(200e6, 400, [](int) { return 42e-12; });
+    SettleFigures leading = settle_figures(ref_late, fb_early, 200e6, 1.9e-6, 1e-6, 20);
+    CHECK_NEAR(leading.phase_offset_s, 42e-12, 1e-15);
+    CHECK_NEAR(leading.phase_wander_s, 0.0, 1e-15);
+}
+
+void settle_frequency() {
+    auto [ref, fb] = lock_edges(200e6 * (1 + 10e-6), 400, [](int) { return 0.0; });
+    CHECK_NEAR(settle_figures(ref, fb, 200e6, 1.9e-6, 1e-6, 20).freq_error_ppm, 10.0, 0.01);
+    auto [ref_slow, fb_slow] = lock_edges(200e6 * (1 - 4e-6), 400, [](int) { return 0.0; });
+    CHECK_NEAR(settle_figures(ref_slow, fb_slow, 200e6, 1.9e-6, 1e-6, 20).freq_error_ppm, 4.0, 0.01);
+}
+
+void settle_errors() {
+    auto [ref, fb] = lock_edges(200e6, 400, [](int) { return 0.0; });
+    std::vector<double> gap = fb;
+    gap.erase(gap.begin() + 375);
+    CHECK_THROWS(settle_figures(ref, gap, 200e6, 1.9e-6, 1e-6, 20), "feedback edges");
+    CHECK_THROWS(settle_figures(ref, fb, 200e6, 0.05e-6, 0.04e-6, 20), "only");
+    CHECK_THROWS(settle_figures(ref, {}, 200e6, 1.9e-6, 1e-6, 20), "fewer than 2 edges");
+    CHECK_THROWS(settle_figures(ref, fb, 0.0, 1.9e-6, 1e-6, 20), "positive");
+}
+
+void model_response() {
+    std::vector<double> circuit, model, smaller;
+    for (int k = 0; k < 100; ++k) {
+        double decay = -100e-12 * std::exp(-k / 10.0);
+        circuit.push_back(decay - 30e-12);
+        model.push_back(decay);
+        smaller.push_back(0.8 * decay + 5e-12);
+    }
+    CHECK_NEAR(response_difference(circuit, model, 100e-12, 20), 0.0, 1e-9);
+    CHECK_NEAR(response_difference(circuit, smaller, 100e-12, 20), 0.2, 1e-3);
+    CHECK_NEAR(response_difference(smaller, circuit, -100e-12, 20), 0.2, 1e-3);
+
+    // Only the cycles that both traces hold are compared
+    std::vector<double> longer = model;
+    longer.resize(150, 0.0);
+    CHECK_NEAR(response_difference(circuit, longer, 100e-12, 20), 0.0, 1e-9);
+
+    CHECK_THROWS(response_difference(circuit, model, 0.0, 20), "zero");
+    CHECK_THROWS(response_difference(circuit, std::vector<double>(30, 0.0), 100e-12, 20), "common cycles");
+}
+
 // INTEGRALS AND ENVELOPE
 
 // ngspice gives the supply source's current as negative
@@ -359,6 +423,10 @@ int main(int argc, char** argv) {
         {"phase_sign", phase_sign},
         {"phase_pairing", phase_pairing},
         {"ppm", ppm},
+        {"settle_offset_and_wander", settle_offset_and_wander},
+        {"settle_frequency", settle_frequency},
+        {"settle_errors", settle_errors},
+        {"model_response", model_response},
         {"power", power},
         {"time_average", time_average},
         {"envelope_ramp", envelope_ramp},

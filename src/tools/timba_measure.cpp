@@ -22,6 +22,8 @@ const char* usage =
     "  timba_measure tuning TABLE --target GHZ\n"
     "  timba_measure fit TABLE --band B --target GHZ\n"
     "  timba_measure settle WAVE --ref COL --fb COL --level V --fref HZ --end S --freq-window S --cycles N\n"
+    "  timba_measure compare WAVE --ref COL --fb COL --level V --fref HZ --from S --model FILE --model-col COL\n"
+    "        --step S --final-cycles N\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
     "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
     "  timba_measure average WAVE --col COL --from S --to S\n"
@@ -131,28 +133,36 @@ Figures run_fit(const std::string& path, const Options& options) {
 Figures run_settle(const std::string& path, const Options& options) {
     Waveform wave = read_waveform(path);
     double level = options.number("level");
+    SettleFigures settle = settle_figures(rising_edges(wave, options.text("ref"), level),
+                                          rising_edges(wave, options.text("fb"), level), options.number("fref"),
+                                          options.number("end"), options.number("freq-window"),
+                                          options.count("cycles"));
+    return {{"settle_freq_error_ppm", settle.freq_error_ppm},
+            {"settle_phase_wander_ps", settle.phase_wander_s * 1e12},
+            {"settle_phase_offset_ps", settle.phase_offset_s * 1e12}};
+}
+
+// The settling run against the model's trace of the same step. The model writes the reference edge
+// minus the feedback edge, so its errors change sign here to match fb - ref.
+Figures run_compare(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    double level = options.number("level");
     double fref = options.number("fref");
-    double end = options.number("end");
-    int cycles = options.count("cycles");
     if (!(fref > 0.0))
         throw std::runtime_error("--fref must be positive");
+    std::vector<double> ref_edges = within(rising_edges(wave, options.text("ref"), level), options.number("from"),
+                                           wave.time().back());
+    std::vector<double> circuit = phase_errors(ref_edges, rising_edges(wave, options.text("fb"), level), 1.0 / fref);
+    if (circuit.size() != ref_edges.size())
+        throw std::runtime_error("a reference edge of the settling run has no feedback edge");
 
-    std::vector<double> ref_edges = rising_edges(wave, options.text("ref"), level);
-    std::vector<double> fb_edges = rising_edges(wave, options.text("fb"), level);
+    Waveform model_wave = read_waveform(options.text("model"));
+    std::vector<double> model;
+    for (double error : model_wave.column(options.text("model-col")))
+        model.push_back(-error);
 
-    double fb_frequency = frequency(fb_edges, end - options.number("freq-window"), end);
-    double error_ppm = std::abs(ppm_error(fb_frequency, fref));
-
-    std::vector<double> ref_before_end;
-    for (double edge : ref_edges)
-        if (edge < end)
-            ref_before_end.push_back(edge);
-    std::vector<double> errors = phase_errors(ref_before_end, fb_edges, 1.0 / fref);
-    if (errors.size() < static_cast<std::size_t>(cycles))
-        throw std::runtime_error("only " + std::to_string(errors.size()) + " paired ref edges before --end");
-    std::vector<double> last(errors.end() - cycles, errors.end());
-
-    return {{"settle_freq_error_ppm", error_ppm}, {"settle_phase_wander_ps", peak_to_peak(last) * 1e12}};
+    double share = response_difference(circuit, model, options.number("step"), options.count("final-cycles"));
+    return {{"model_error_pct", share * 100.0}};
 }
 
 Figures run_count(const std::string& path, const Options& options) {
@@ -209,6 +219,7 @@ const std::map<std::string, Subcommand> subcommands{
     {"tuning", {run_tuning, {"target"}}},
     {"fit", {run_fit, {"band", "target"}}},
     {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
+    {"compare", {run_compare, {"ref", "fb", "level", "fref", "from", "model", "model-col", "step", "final-cycles"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
     {"frequency", {run_frequency, {"col", "level", "from", "to"}}},
     {"average", {run_average, {"col", "from", "to"}}},
