@@ -1,0 +1,268 @@
+#include "loop.hpp"
+#include "oscillator.hpp"
+#include "pump.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <string>
+#include <utility>
+#include <vector>
+
+using namespace timba::model;
+
+namespace {
+
+// HARNESS
+
+std::string cases;
+std::string failure;
+
+void check(bool condition, const std::string& what, int line) {
+    if (!condition && failure.empty())
+        failure = "line " + std::to_string(line) + ": " + what;
+}
+
+void check_near(double actual, double expected, double tolerance, const char* what, int line) {
+    char text[200];
+    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what, actual, expected, tolerance);
+    check(std::abs(actual - expected) <= tolerance, text, line);
+}
+
+template <typename Function>
+void check_throws(Function function, const std::string& fragment, int line) {
+    try {
+        function();
+    } catch (const std::exception& error) {
+        std::string message = error.what();
+        check(message.find(fragment) != std::string::npos, "message '" + message + "' lacks '" + fragment + "'", line);
+        return;
+    }
+    check(false, "no exception, expected one naming '" + fragment + "'", line);
+}
+
+#define CHECK(condition) check((condition), #condition, __LINE__)
+#define CHECK_NEAR(actual, expected, tolerance) check_near((actual), (expected), (tolerance), #actual, __LINE__)
+#define CHECK_THROWS(expression, fragment) check_throws([&] { (void)(expression); }, (fragment), __LINE__)
+
+Parameters synthetic() {
+    return Parameters::read_folder(cases + "/model_params");
+}
+
+std::vector<std::string> synthetic_files(const std::string& oscillator_file) {
+    return {cases + "/model_params/bias.txt", cases + "/" + oscillator_file, cases + "/model_params/pump.txt"};
+}
+
+Controls running(int band, int trim) {
+    Controls controls;
+    controls.en = true;
+    controls.hold = false;
+    controls.cal = false;
+    controls.band = band;
+    controls.trim = trim;
+    return controls;
+}
+
+// LINEAR REFERENCE
+// Continuous loop linearised at the lock point, by Runge-Kutta at 10 ps: the pump's mean current is -Icp·fref·e for
+// a phase error e (reference edge minus feedback edge), and e grows at (f - N·fref)/(N·fref).
+struct LinearLoop {
+    double icp, r, c1, c2, kvco, f0, fref;
+    double t = 0, v = 0, v1 = 0, e = 0;  // departures from the lock point
+
+    void slope(const double x[3], double out[3]) const {
+        double through_r = (x[0] - x[1]) / r;
+        out[0] = (-icp * fref * x[2] - through_r) / c2;
+        out[1] = through_r / c1;
+        out[2] = kvco * x[0] / f0;
+    }
+
+    double error_at(double seconds) {
+        const int count = std::max(1, static_cast<int>(std::lround((seconds - t) / 10e-12)));
+        const double h = (seconds - t) / count;
+        for (int k = 0; k < count; ++k) {
+            double x[3] = {v, v1, e}, k1[3], k2[3], k3[3], k4[3], y[3];
+            slope(x, k1);
+            for (int i = 0; i < 3; ++i) y[i] = x[i] + h / 2 * k1[i];
+            slope(y, k2);
+            for (int i = 0; i < 3; ++i) y[i] = x[i] + h / 2 * k2[i];
+            slope(y, k3);
+            for (int i = 0; i < 3; ++i) y[i] = x[i] + h * k3[i];
+            slope(y, k4);
+            v += h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0]);
+            v1 += h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]);
+            e += h / 6 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2]);
+        }
+        t = seconds;
+        return e;
+    }
+};
+
+// TESTS
+
+// With vctrl clamped, feedback edges come every 32 oscillator cycles: band 7 at 0.575 V is 6.425 GHz
+void feedback_count_at_fixed_vctrl() {
+    Parameters parameters = synthetic();
+    Loop loop(parameters, 27, Control::direct);
+    loop.set_controls(running(7, 7));
+    loop.clamp_vctrl(0.575);
+    loop.run_for(10e-6);
+    const double expected = (10e-6 - 4e-9) * 6.425e9 / 32;
+    CHECK(std::abs(loop.feedback_edges() - expected) <= 1.0);
+    CHECK_NEAR(loop.output_frequency(), 6.425e9, 1.0);
+}
+
+// A small phase step with vctrl off its lock voltage, against the linear loop
+void step_against_linear() {
+    Parameters parameters = synthetic();
+    const int band = 7, trim = 7;
+    const double temp = 27, fref = 200e6, step = 60e-12, dv = 5e-3;
+    Oscillator oscillator(parameters);
+    Pump pump(parameters);
+    const double vlock = oscillator.lock_voltage(band, 32 * fref, temp);
+    CHECK_NEAR(vlock, 0.575 - 0.025 / 0.45, 1e-6);
+
+    Loop loop(parameters, temp, Control::direct);
+    Controls controls = running(band, trim);
+    controls.hold = true;
+    loop.set_controls(controls);
+    loop.preset(vlock + dv, step);
+    std::vector<std::pair<double, double>> errors;  // feedback edge, error
+    long seen = 0;
+    loop.run_for(2e-9);
+    controls.hold = false;
+    loop.set_controls(controls);
+    while (loop.time() < 1.5e-6) {
+        loop.run_for(1e-9);
+        if (loop.feedback_edges() != seen) {
+            seen = loop.feedback_edges();
+            errors.emplace_back(loop.time(), loop.phase_error());
+        }
+    }
+
+    Filter filter = filter_from(parameters, vlock);
+    double icp = 0.5 * (pump.up(trim, vlock) + pump.down(trim, vlock)) * pump.gain_ratio(vlock);
+    LinearLoop linear{icp, filter.r, filter.c1, filter.c2 + filter.c_vctrl, oscillator.gain(band, vlock, temp),
+                      32 * fref, fref};
+    linear.v = linear.v1 = dv;
+    linear.e = step;
+    double worst = 0, largest = 0;
+    for (const auto& [time, error] : errors) {
+        double expected = linear.error_at(time);
+        worst = std::max(worst, std::abs(error - expected));
+        largest = std::max(largest, std::abs(expected));
+    }
+    CHECK(errors.size() > 250);
+    CHECK(largest > 0.9 * step);
+    CHECK_NEAR(worst / largest, 0, 0.10);
+    CHECK_NEAR(errors.back().second, 0, 2e-12);
+}
+
+// The cal path pulls vctrl to vcal, and with the pump disabled the filter holds
+void cal_and_hold() {
+    Parameters parameters = synthetic();
+    Loop loop(parameters, 27, Control::direct);
+    Controls controls = running(3, 7);
+    controls.cal = true;
+    controls.hold = true;
+    loop.set_controls(controls);
+    loop.run_for(2e-6);
+    CHECK_NEAR(loop.vctrl(), 0.505, 1e-6);
+
+    loop.clamp_vctrl(0.70);
+    loop.run_for(2e-6);
+    loop.release_vctrl();
+    controls.cal = false;
+    controls.hold = false;
+    loop.set_controls(controls);
+    loop.disable_pump(true);
+    loop.run_for(1e-6);
+    CHECK_NEAR(loop.vctrl(), 0.70, 1e-6);
+    CHECK(loop.window_high());
+    CHECK(!loop.window_low());
+}
+
+// A temperature ramp reaches its end at the given rate, and the frequency follows the tables
+void temperature_ramp() {
+    Parameters parameters = synthetic();
+    Loop loop(parameters, -40, Control::direct);
+    loop.set_controls(running(0, 7));
+    loop.clamp_vctrl(0.575);
+    loop.run_for(10e-9);
+    CHECK_NEAR(loop.output_frequency(), 5.96e9, 1.0);
+    loop.set_temperature(125, 165e6);
+    loop.run_for(0.5e-6);
+    CHECK_NEAR(loop.temperature(), 42.5, 1e-6);
+    loop.run_for(1e-6);
+    CHECK_NEAR(loop.temperature(), 125, 0);
+    CHECK_NEAR(loop.output_frequency(), 5.84e9, 1.0);
+}
+
+void missing_and_garbled_parameters() {
+    CHECK_THROWS(Loop(Parameters::read_files(synthetic_files("model_no_startup.txt")), 27, Control::direct),
+                 "startup_s");
+    CHECK_THROWS(Parameters::read_files(synthetic_files("model_garbled.txt")), "model_garbled.txt:2");
+    CHECK_THROWS(Parameters::read_folder(cases + "/model_absent"), "model_absent");
+    CHECK_THROWS(Loop(synthetic(), 150, Control::direct), "outside");
+}
+
+// From enable at 6.4 GHz, the controller's whole sequence ends in LOCKED within its own time
+void lock_from_enable() {
+    Parameters parameters = synthetic();
+    Loop loop(parameters, 27);
+    loop.run_for(100e-9);
+    loop.set_reset(false);
+    loop.run_for(100e-9);
+    loop.apb_write(0x04, 6400);
+    loop.apb_write(0x00, 1);
+    double enabled = loop.time();
+    CHECK(loop.run_until([&] { return loop.locked() || loop.fail(); }, 20e-6));
+    CHECK(loop.locked());
+    CHECK(!loop.fail());
+    CHECK(loop.time() - enabled < 15e-6);
+    CHECK_NEAR(loop.band(), 7, 0);
+    loop.run_for(2e-6);
+    CHECK_NEAR(loop.phase_error(), 0, 10e-12);
+    std::uint32_t status = loop.apb_read(0x0C);
+    CHECK_NEAR(status & 0xF, 6, 0);
+    CHECK_NEAR((status >> 4) & 0xF, 7, 0);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_loop CASES_DIRECTORY\n");
+        return 1;
+    }
+    cases = argv[1];
+
+    const std::vector<std::pair<const char*, void (*)()>> tests{
+        {"feedback_count_at_fixed_vctrl", feedback_count_at_fixed_vctrl},
+        {"step_against_linear", step_against_linear},
+        {"cal_and_hold", cal_and_hold},
+        {"temperature_ramp", temperature_ramp},
+        {"missing_and_garbled_parameters", missing_and_garbled_parameters},
+        {"lock_from_enable", lock_from_enable},
+    };
+
+    int passed = 0, failed = 0;
+    for (const auto& [name, run] : tests) {
+        failure.clear();
+        try {
+            run();
+        } catch (const std::exception& error) {
+            if (failure.empty())
+                failure = std::string("exception: ") + error.what();
+        }
+        if (failure.empty()) {
+            ++passed;
+        } else {
+            ++failed;
+            std::printf("FAIL %s: %s\n", name, failure.c_str());
+        }
+    }
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
