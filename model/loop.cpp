@@ -186,25 +186,25 @@ struct Loop::Engine {
         return 0.5 * width * sum;
     }
 
-    // The instant in (t, to] at which the feedback phase reaches one cycle, by Newton's method kept in its bracket
+    // The instant in (t, to] at which the feedback phase reaches one cycle, by Newton's method kept in its bracket.
+    // It stops at 1e-11 cycles (0.05 fs), well above the rounding of the quadrature.
     double feedback_time(const FilterInterval& span, double to) const {
         const double wanted = 1 - feedback_phase;
         double low = t, high = to;
         double guess = std::clamp(t + wanted / feedback_rate(span, t), low, high);
-        for (int iteration = 0; iteration < 60; ++iteration) {
+        for (int iteration = 0; iteration < 100; ++iteration) {
             double error = feedback_gain(span, guess) - wanted;
+            if (std::abs(error) < 1e-11)
+                return guess;
             if (error < 0)
                 low = guess;
             else
                 high = guess;
             double next = guess - error / feedback_rate(span, guess);
-            if (!(next > low && next < high))
-                next = 0.5 * (low + high);
-            if (std::abs(next - guess) < 1e-18 || high - low < 1e-18)
-                return high;
-            guess = next;
+            guess = next > low && next < high ? next : 0.5 * (low + high);
         }
-        return high;
+        throw std::runtime_error("loop: no feedback edge found between " + std::to_string(t) + " and " +
+                                 std::to_string(to) + " s");
     }
 
     bool divider_running() const { return running && !feedback_stopped; }
@@ -536,6 +536,7 @@ bool Loop::window_high() const { return engine_->window_high; }
 bool Loop::window_low() const { return engine_->window_low; }
 int Loop::state() const { return engine_->state; }
 double Loop::phase_error() const { return engine_->phase_error; }
+double Loop::feedback_time() const { return engine_->last_feedback; }
 double Loop::temperature() const { return engine_->temp_c; }
 long Loop::feedback_edges() const { return engine_->feedback_count; }
 

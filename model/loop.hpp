@@ -28,7 +28,7 @@ struct Sample {
     double frequency;    // Hz, oscillator
     double temp_c;
     Controls controls;
-    int state;           // STATUS[3:0], -1 without the controller
+    int state;           // STATUS[3:0] of the latest APB read of STATUS, -1 before one
 };
 
 enum class Control {
@@ -74,8 +74,9 @@ public:
     bool fail() const;
     bool window_high() const;
     bool window_low() const;
-    int state() const;                // STATUS[3:0], -1 without the controller
+    int state() const;                // STATUS[3:0] of the latest APB read of STATUS, -1 before one
     double phase_error() const;       // s, reference edge minus feedback edge, latest feedback edge
+    double feedback_time() const;     // s, latest feedback edge
     double output_frequency() const;  // Hz, oscillator, 0 while stopped
     double temperature() const;       // °C
     long feedback_edges() const;

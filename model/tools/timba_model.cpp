@@ -1,0 +1,392 @@
+#include "loop.hpp"
+#include "oscillator.hpp"
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <fstream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace timba::model;
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  timba_model keys DIR\n"
+    "  timba_model lock DIR --temp C [--trace FILE]\n"
+    "  timba_model drift DIR --lock-points FILE\n"
+    "  timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --out FILE\n";
+
+const char* state_names[8] = {"off", "bias", "vco", "search", "acquire", "check", "locked", "fail"};
+
+constexpr std::uint8_t ctrl_address = 0x00, freq_address = 0x04, status_address = 0x0C;
+constexpr double divide_ratio = 32;
+constexpr double lock_window_s = 10e-12;   // phase error that counts as locked
+constexpr double lock_run_s = 30e-6;       // simulated after enable
+constexpr double cold_c = -40, hot_c = 125;
+
+// OPTIONS
+
+struct Options {
+    std::string command, folder;
+    std::map<std::string, std::string> named;
+
+    const std::string& get(const std::string& name) const {
+        auto found = named.find(name);
+        if (found == named.end())
+            throw std::runtime_error("missing --" + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const {
+        const std::string& text = get(name);
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+            throw std::runtime_error("--" + name + " needs a number, found '" + text + "'");
+        return value;
+    }
+
+    int code(const std::string& name) const {
+        double value = number(name);
+        if (value != std::floor(value) || value < 0 || value > 15)
+            throw std::runtime_error("--" + name + " must be a whole number from 0 to 15");
+        return static_cast<int>(value);
+    }
+};
+
+Options parse(int argc, char** argv, const std::vector<std::string>& allowed) {
+    Options options;
+    options.command = argv[1];
+    options.folder = argv[2];
+    for (int k = 3; k < argc; k += 2) {
+        std::string name = argv[k];
+        if (name.compare(0, 2, "--") != 0 || k + 1 >= argc)
+            throw std::runtime_error("expected --NAME VALUE at '" + name + "'");
+        name = name.substr(2);
+        if (std::find(allowed.begin(), allowed.end(), name) == allowed.end())
+            throw std::runtime_error("unknown option --" + name);
+        options.named[name] = argv[k + 1];
+    }
+    return options;
+}
+
+void figure(const char* name, double value) {
+    std::printf("%s = %.6g\n", name, value);
+}
+
+// KEYS
+// Every key that the loop model and the small-signal tools need from the block benches
+
+std::vector<std::string> needed_keys() {
+    std::vector<std::string> keys{"vcal_v",          "vth_in_hi_v",        "vth_in_lo_v",
+                                  "vth_out_hi_v",    "vth_out_lo_v",       "iref_cp_a",
+                                  "tuning_vctrl_v",  "vctrl_cap_vctrl_v",  "vctrl_cap_f",
+                                  "startup_s",       "pump_vctrl_v",       "pump_gain_ratio",
+                                  "pfd_reset_s",     "filter_r_ohm",       "filter_c1_f",
+                                  "filter_c2_f",     "cal_path_ohm",       "noise_pump_white_a2hz",
+                                  "noise_pump_corner_hz", "noise_vco_1mhz_dbc", "noise_vco_corner_hz",
+                                  "noise_divider_pfd_s2hz", "noise_divider_pfd_corner_hz"};
+    for (const char* temperature : {"tm40", "t27", "t125"})
+        keys.push_back(std::string("vvar_") + temperature + "_v");
+    for (int trim = 0; trim < 16; ++trim) {
+        keys.push_back("pump_up_trim" + std::to_string(trim) + "_a");
+        keys.push_back("pump_dn_trim" + std::to_string(trim) + "_a");
+    }
+    for (const char* temperature : {"tm40", "t125"})
+        for (int band : {0, 8, 15})
+            keys.push_back(std::string("tuning_") + temperature + "_band" + std::to_string(band));
+    return keys;
+}
+
+int run_keys(const Options& options) {
+    Parameters parameters = Parameters::read_folder(options.folder);
+    int missing = 0;
+    for (const std::string& key : needed_keys()) {
+        if (!parameters.has(key)) {
+            std::fprintf(stderr, "timba_model: %s holds no %s\n", options.folder.c_str(), key.c_str());
+            ++missing;
+        }
+    }
+
+    // All sixteen bands at one temperature at least, the corner's own
+    bool whole = false;
+    for (const char* temperature : {"tm40", "t27", "t125"}) {
+        bool every = true;
+        for (int band = 0; band < 16; ++band)
+            every = every && parameters.has(std::string("tuning_") + temperature + "_band" + std::to_string(band));
+        whole = whole || every;
+    }
+    if (!whole) {
+        std::fprintf(stderr, "timba_model: %s has no temperature with all 16 tuning bands\n", options.folder.c_str());
+        ++missing;
+    }
+    Oscillator oscillator(parameters);
+    if (missing > 0)
+        throw std::runtime_error(std::to_string(missing) + " model parameters missing");
+    std::printf("model_keys = %zu\n", needed_keys().size());
+    return 0;
+}
+
+// SEQUENCE FROM ENABLE
+
+// Reset, program FREQ and the reference, then enable. Returns the instant the CTRL write completes.
+double enable(Loop& loop, double freq_hz) {
+    loop.set_reference(freq_hz / divide_ratio);
+    loop.run_for(100e-9);
+    loop.set_reset(false);
+    loop.run_for(100e-9);
+    loop.apb_write(freq_address, static_cast<std::uint32_t>(std::lround(freq_hz / 1e6)));
+    loop.apb_write(ctrl_address, 1);
+    return loop.time();
+}
+
+// LOCK TIME
+// Lock time is taken from the end of the APB write that sets CTRL enable to the later of two instants: the LOCKED
+// flag rising for the last time, and the phase error at the PFD entering 10 ps for good. Both must hold to the end of
+// a 30 µs run.
+
+int run_lock(const Options& options) {
+    Parameters parameters = Parameters::read_folder(options.folder);
+    const double temp = options.number("temp");
+    Loop loop(parameters, temp);
+
+    struct Row {
+        double time, vctrl, error;
+        int band, state;
+        bool locked;
+    };
+    std::vector<Row> rows;
+    loop.set_trace([&](const Sample& sample) {
+        rows.push_back({sample.time, sample.vctrl, sample.phase_error, sample.controls.band, sample.state,
+                        sample.controls.locked});
+    });
+
+    const double start = enable(loop, 6.4e9);
+    std::vector<double> entered(8, NAN);
+    while (loop.time() < start + lock_run_s) {
+        int state = static_cast<int>(loop.apb_read(status_address) & 0xF);
+        if (std::isnan(entered[state]))
+            entered[state] = loop.time() - start;
+    }
+
+    // Flag and phase, scanned back from the end
+    double flag_since = NAN, phase_since = NAN;
+    for (auto row = rows.rbegin(); row != rows.rend() && row->time > start; ++row) {
+        if (row->locked)
+            flag_since = row->time;
+        else
+            break;
+    }
+    for (auto row = rows.rbegin(); row != rows.rend() && row->time > start; ++row) {
+        if (std::abs(row->error) <= lock_window_s)
+            phase_since = row->time;
+        else
+            break;
+    }
+
+    if (options.named.count("trace")) {
+        std::ofstream trace(options.get("trace"));
+        if (!trace)
+            throw std::runtime_error("cannot write " + options.get("trace"));
+        trace << "# time_us band vctrl_v phase_error_ps locked state\n";
+        char line[160];
+        for (const Row& row : rows) {
+            if (row.time < start)
+                continue;
+            std::snprintf(line, sizeof line, "%.5f %d %.6f %.4f %d %d\n", (row.time - start) * 1e6, row.band,
+                          row.vctrl, row.error * 1e12, row.locked ? 1 : 0, row.state);
+            trace << line;
+        }
+        if (!trace)
+            throw std::runtime_error("cannot write " + options.get("trace"));
+    }
+
+    for (int state = 0; state < 8; ++state)
+        if (!std::isnan(entered[state]))
+            std::fprintf(stderr, "timba_model: %s at %.3f us\n", state_names[state], entered[state] * 1e6);
+    if (loop.fail() || std::isnan(flag_since) || std::isnan(phase_since))
+        throw std::runtime_error("no lock within " + std::to_string(lock_run_s * 1e6) + " us of enable (band " +
+                                 std::to_string(loop.band()) + ", vctrl " + std::to_string(loop.vctrl()) +
+                                 " V, fail " + std::to_string(loop.fail()) + ")");
+
+    figure("lock_us", (std::max(flag_since, phase_since) - start) * 1e6);
+    figure("lock_flag_us", (flag_since - start) * 1e6);
+    figure("lock_phase_us", (phase_since - start) * 1e6);
+    for (int state = 1; state < 7; ++state)
+        if (!std::isnan(entered[state]))
+            std::printf("lock_state_%s_us = %.4g\n", state_names[state], entered[state] * 1e6);
+    figure("lock_band", loop.band());
+    figure("lock_vctrl_v", loop.vctrl());
+    return 0;
+}
+
+// DRIFT
+// Calibrate at one temperature extreme, ramp to the other at 8.25 °C/µs (20 µs end to end, against a loop that
+// settles in about 1 µs), and take the locked vctrl there as the mean over 64 reference cycles.
+
+struct DriftRun {
+    double freq_hz, from_c, to_c;
+    int band_from = -1, band_to = -1;
+    double vctrl_from = NAN, vctrl_to = NAN;
+    bool locked = false, lost = false;
+};
+
+double mean_vctrl(Loop& loop, int cycles) {
+    double sum = 0;
+    int count = 0;
+    loop.set_trace([&](const Sample& sample) {
+        if (count < cycles) {
+            sum += sample.vctrl;
+            ++count;
+        }
+    });
+    loop.run_until([&] { return count >= cycles; }, 2.0 * cycles / 190e6);
+    loop.set_trace(nullptr);
+    if (count < cycles)
+        throw std::runtime_error("the reference stopped while vctrl was averaged");
+    return sum / count;
+}
+
+DriftRun drift_run(const Parameters& parameters, double freq_hz, double from_c, double to_c) {
+    const double rate = 8.25e6;  // °C/s
+    DriftRun run{freq_hz, from_c, to_c};
+    Loop loop(parameters, from_c);
+    enable(loop, freq_hz);
+    if (!loop.run_until([&] { return loop.locked() || loop.fail(); }, lock_run_s) || loop.fail())
+        return run;
+    loop.run_for(2e-6);
+    run.band_from = loop.band();
+    run.vctrl_from = mean_vctrl(loop, 64);
+
+    loop.set_temperature(to_c, rate);
+    double end = loop.time() + std::abs(to_c - from_c) / rate + 3e-6;
+    while (loop.time() < end) {
+        loop.run_for(20e-9);
+        run.lost = run.lost || !loop.locked();
+    }
+    run.band_to = loop.band();
+    run.vctrl_to = mean_vctrl(loop, 64);
+    run.locked = loop.locked() && !loop.fail();
+    return run;
+}
+
+int run_drift(const Options& options) {
+    Parameters parameters = Parameters::read_folder(options.folder);
+    std::ofstream points(options.get("lock-points"));
+    if (!points)
+        throw std::runtime_error("cannot write " + options.get("lock-points"));
+    points << "# band vctrl temp_c freq_hz\n";
+
+    double low = INFINITY, high = -INFINITY;
+    int unlocked = 0, lost = 0;
+    char line[200];
+    for (int mhz = 6200; mhz <= 6500; mhz += 10) {
+        for (auto [from, to] : {std::pair{cold_c, hot_c}, std::pair{hot_c, cold_c}}) {
+            DriftRun run = drift_run(parameters, mhz * 1e6, from, to);
+            std::fprintf(stderr, "timba_model: %d MHz, %g to %g C: band %d vctrl %.4f V, then band %d vctrl %.4f V%s%s\n",
+                         mhz, from, to, run.band_from, run.vctrl_from, run.band_to, run.vctrl_to,
+                         run.locked ? "" : ", not locked", run.lost ? ", lock lost on the way" : "");
+            if (!run.locked) {
+                ++unlocked;
+                continue;
+            }
+            lost += run.lost ? 1 : 0;
+            low = std::min(low, run.vctrl_to);
+            high = std::max(high, run.vctrl_to);
+            std::snprintf(line, sizeof line, "%d %.6f %g %.6e\n%d %.6f %g %.6e\n", run.band_from, run.vctrl_from,
+                          from, run.freq_hz, run.band_to, run.vctrl_to, to, run.freq_hz);
+            points << line;
+        }
+    }
+    if (!points)
+        throw std::runtime_error("cannot write " + options.get("lock-points"));
+    if (unlocked > 0)
+        throw std::runtime_error(std::to_string(unlocked) + " drift runs were not locked at their end");
+
+    figure("drift_vctrl_min_v", low);
+    figure("drift_vctrl_max_v", high);
+    figure("drift_lock_lost", lost);
+    return 0;
+}
+
+// PHASE STEP
+// Without the controller: hold for 2 ns with the filter preset, as in the settling run, then release and write the
+// phase error at every feedback edge against the reference edge it pairs with.
+
+int run_step(const Options& options) {
+    Parameters parameters = Parameters::read_folder(options.folder);
+    const double temp = options.number("temp"), fref = 200e6;
+    const double vlock = options.number("vlock"), step = options.number("phase-step");
+    const double offset = options.number("freq-offset-v");
+    const int cycles = 400;
+
+    Loop loop(parameters, temp, Control::direct);
+    loop.set_reference(fref);
+    Controls controls;
+    controls.en = true;
+    controls.hold = true;
+    controls.cal = false;
+    controls.band = options.code("band");
+    controls.trim = options.code("trim");
+    loop.set_controls(controls);
+    loop.preset(vlock + offset, step);
+    loop.run_for(2e-9);
+    controls.hold = false;
+    loop.set_controls(controls);
+
+    std::ofstream out(options.get("out"));
+    if (!out)
+        throw std::runtime_error("cannot write " + options.get("out"));
+    out << "# reference_edge_s phase_error_s\n";
+    long seen = loop.feedback_edges();
+    int written = 0;
+    char line[80];
+    while (written < cycles) {
+        loop.run_for(0.25 / fref);
+        if (loop.feedback_edges() == seen)
+            continue;
+        if (loop.feedback_edges() > seen + 1)
+            throw std::runtime_error("two feedback edges in a quarter reference cycle");
+        seen = loop.feedback_edges();
+        std::snprintf(line, sizeof line, "%.6e %.6e\n", loop.feedback_time() + loop.phase_error(), loop.phase_error());
+        out << line;
+        ++written;
+    }
+    if (!out)
+        throw std::runtime_error("cannot write " + options.get("out"));
+    figure("step_final_error_ps", loop.phase_error() * 1e12);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    try {
+        std::string command = argv[1];
+        if (command == "keys")
+            return run_keys(parse(argc, argv, {}));
+        if (command == "lock")
+            return run_lock(parse(argc, argv, {"temp", "trace"}));
+        if (command == "drift")
+            return run_drift(parse(argc, argv, {"lock-points"}));
+        if (command == "step")
+            return run_step(parse(argc, argv, {"temp", "band", "trim", "vlock", "phase-step", "freq-offset-v", "out"}));
+        std::fputs(usage, stderr);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "timba_model: %s\n", error.what());
+        return 1;
+    }
+}
