@@ -163,6 +163,21 @@ std::string format_trim_table(const TrimTable& table) {
 
 // OPERATING POINTS
 
+LoopExtremes extremes(const std::vector<LoopRow>& rows) {
+    if (rows.empty())
+        throw std::runtime_error("loop: no rows to judge");
+    LoopExtremes worst{rows[0], rows[0], rows[0]};
+    for (const auto& row : rows) {
+        if (row.bw_hz < worst.bw_min.bw_hz)
+            worst.bw_min = row;
+        if (row.bw_hz > worst.bw_max.bw_hz)
+            worst.bw_max = row;
+        if (row.pm_deg < worst.pm_min.pm_deg)
+            worst.pm_min = row;
+    }
+    return worst;
+}
+
 Loop::Loop(const Parameters& parameters, double n, double fref_hz)
     : parameters_(parameters), oscillator_(parameters), pump_(parameters), n_(n), fref_hz_(fref_hz),
       vcal_(parameters.number("vcal_v")) {}

@@ -57,6 +57,12 @@ struct LoopRow {
     double pm_deg;
 };
 
+// Rows holding the least and greatest bandwidth and the least phase margin, the first one on a tie
+struct LoopExtremes {
+    LoopRow bw_min, bw_max, pm_min;
+};
+LoopExtremes extremes(const std::vector<LoopRow>& rows);
+
 class Loop {
 public:
     explicit Loop(const Parameters& parameters, double n = 32, double fref_hz = 200e6);

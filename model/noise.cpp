@@ -115,3 +115,17 @@ Jitter loop_jitter(const LoopPoint& point, const NoiseSources& sources, double f
 }
 
 }  // namespace timba::model
+
+namespace timba::model {
+
+std::size_t worst_jitter(const std::vector<Jitter>& jitters) {
+    if (jitters.empty())
+        throw std::runtime_error("no jitter to judge");
+    std::size_t worst = 0;
+    for (std::size_t k = 1; k < jitters.size(); ++k)
+        if (jitters[k].total > jitters[worst].total)
+            worst = k;
+    return worst;
+}
+
+}  // namespace timba::model

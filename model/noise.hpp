@@ -6,6 +6,7 @@
 #include <array>
 #include <functional>
 #include <string>
+#include <vector>
 
 namespace timba::model {
 
@@ -43,6 +44,9 @@ struct Jitter {
     SourceNoise by_source;  // s rms
     double total;           // s rms, root sum of squares
 };
+// Index of the largest total, the first one on a tie
+std::size_t worst_jitter(const std::vector<Jitter>& jitters);
+
 Jitter loop_jitter(const LoopPoint& point, const NoiseSources& sources, double f0_hz, double from_hz = 1e4,
                    double to_hz = 1e8);
 

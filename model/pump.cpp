@@ -99,7 +99,9 @@ Filter filter_from(const Parameters& parameters, double vctrl) {
     Filter filter;
     filter.r = positive(parameters, "filter_r_ohm");
     filter.c1 = positive(parameters, "filter_c1_f");
-    filter.c2 = positive(parameters, "filter_c2_f");
+    filter.c2 = parameters.number("filter_c2_f");
+    if (!(filter.c2 >= 0))
+        throw std::runtime_error(parameters.where("filter_c2_f") + ": filter_c2_f must not be negative");
     auto grid = increasing_grid(parameters, "vctrl_cap_vctrl_v");
     auto capacitance = on_grid(parameters, "vctrl_cap_f", grid.size());
     for (double c : capacitance)

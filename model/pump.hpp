@@ -29,7 +29,7 @@ private:
 struct Filter {
     double r;        // ohm, series with c1
     double c1;       // F
-    double c2;       // F, the plate across
+    double c2;       // F, the plate across, 0 where there is none
     double c_vctrl;  // F, measured on vctrl beside c2 (tank, pump, window monitor)
 };
 
