@@ -39,3 +39,21 @@ $(VERILATED_LIB): $(RTL_SOURCES) $(RTL_INCLUDES) rtl/build.mk
 	$(MAKE) -C $(VERILATED_DIR) -f Vtimba_ctrl.mk OPT_FAST=-O2 OPT_SLOW=-O1 Vtimba_ctrl__ALL.a libverilated.a
 	rm -f $@
 	printf 'create %s\naddlib %s\naddlib %s\nsave\nend\n' $(notdir $@) Vtimba_ctrl__ALL.a libverilated.a | (cd $(VERILATED_DIR) && ar -M)
+
+# LOGIC BENCH
+LOGIC_BENCH := build/bin/timba_logic_bench
+LOGIC_CHECK_TEST := build/bin/test_logic_checks
+LOGIC_SOURCES := tests/logic/logic_checks.cpp
+LOGIC_HEADERS := tests/logic/logic_checks.hpp
+LOGIC_FLAGS = -Imodel -Itests/logic $(VERILATED_CXXFLAGS)
+
+TOOLS += $(LOGIC_BENCH)
+UNIT_TESTS += $(LOGIC_CHECK_TEST)
+
+$(LOGIC_BENCH): tests/logic/logic_bench.cpp $(LOGIC_SOURCES) $(LOGIC_HEADERS) $(MODEL_LIB) $(MODEL_HEADERS) $(VERILATED_LIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(LOGIC_FLAGS) -o $@ $< $(LOGIC_SOURCES) $(MODEL_LIB) $(VERILATED_LIB) $(VERILATED_LDLIBS)
+
+$(LOGIC_CHECK_TEST): tests/logic/test_logic_checks.cpp $(LOGIC_SOURCES) $(LOGIC_HEADERS) $(MODEL_LIB) $(MODEL_HEADERS) $(VERILATED_LIB)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(LOGIC_FLAGS) -o $@ $< $(LOGIC_SOURCES) $(MODEL_LIB) $(VERILATED_LIB) $(VERILATED_LDLIBS)

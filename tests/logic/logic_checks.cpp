@@ -1,0 +1,140 @@
+#include "logic_checks.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace timba::logic {
+
+namespace {
+
+// Values of "localparam ... NAME = { ... };", in the order written
+std::vector<int> localparam_list(const std::string& text, const std::string& name, const std::string& path) {
+    std::size_t at = text.find(name + " =");
+    if (at == std::string::npos)
+        throw std::runtime_error(path + ": no " + name);
+    std::size_t open = text.find('{', at);
+    std::size_t close = text.find("};", at);
+    if (open == std::string::npos || close == std::string::npos || close < open)
+        throw std::runtime_error(path + ": " + name + " is not a braced list");
+    std::string body = text.substr(open + 1, close - open - 1);
+
+    std::vector<int> values;
+    std::stringstream items(body);
+    std::string item;
+    static const std::regex literal(R"(\s*(\d+)'d(\d+)\s*)");
+    while (std::getline(items, item, ',')) {
+        std::smatch match;
+        if (!std::regex_match(item, match, literal))
+            throw std::runtime_error(path + ": " + name + " has an entry that is not a sized decimal: " + item);
+        values.push_back(std::stoi(match[2]));
+    }
+    return values;
+}
+
+}  // namespace
+
+std::vector<TrimEntry> read_trim_table(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot read");
+    std::stringstream buffer;
+    buffer << file.rdbuf();
+    std::string text = buffer.str();
+
+    std::vector<int> freqs = localparam_list(text, "TRIM_FREQ_MHZ", path);
+    std::vector<int> codes = localparam_list(text, "TRIM_RESET_CODE", path);
+    if (freqs.size() != 16 || codes.size() != 16)
+        throw std::runtime_error(path + ": the trim table must have 16 entries in each list");
+
+    // Each list starts with entry 15
+    std::vector<TrimEntry> table(16);
+    for (int k = 0; k < 16; ++k) {
+        table[k] = {freqs[15 - k], codes[15 - k]};
+        if (table[k].code > 15)
+            throw std::runtime_error(path + ": trim code above 15");
+    }
+    return table;
+}
+
+int nearest_entry(const std::vector<TrimEntry>& table, int freq_mhz) {
+    if (table.empty())
+        throw std::runtime_error("nearest_entry: empty table");
+    int best = 0;
+    for (int k = 1; k < static_cast<int>(table.size()); ++k)
+        if (std::abs(freq_mhz - table[k].freq_mhz) < std::abs(freq_mhz - table[best].freq_mhz))
+            best = k;
+    return best;
+}
+
+int ideal_search_band(const model::Oscillator& oscillator, double target_hz, double vcal, double temp_c) {
+    int band = 0;
+    for (int k = 0; k < oscillator.bands(); ++k)
+        if (oscillator.frequency(k, vcal, temp_c) < target_hz)
+            band = k;
+    return band;
+}
+
+double edge_target(const model::Oscillator& oscillator, int end_band, const Window& window, double temp_c) {
+    const auto& grid = oscillator.vctrl_grid();
+    int last = oscillator.bands() - 1;
+    double low, high;
+    if (end_band == last) {
+        low = std::max(oscillator.frequency(last - 1, grid.back(), temp_c),
+                       oscillator.frequency(last, window.inner_high, temp_c));
+        high = oscillator.frequency(last, window.outer_high, temp_c);
+    } else if (end_band == 0) {
+        low = oscillator.frequency(0, window.outer_low, temp_c);
+        high = std::min(oscillator.frequency(1, grid.front(), temp_c),
+                        oscillator.frequency(0, window.inner_low, temp_c));
+    } else {
+        throw std::runtime_error("edge_target: band " + std::to_string(end_band) + " is not an end of the range");
+    }
+    if (!(high > low))
+        throw std::runtime_error("edge_target: no target that band " + std::to_string(end_band) +
+                                 " alone holds between the inner and outer thresholds");
+    return 0.5 * (low + high);
+}
+
+double beyond_target(const model::Oscillator& oscillator, int end_band, double margin_hz, double temp_c) {
+    const auto& grid = oscillator.vctrl_grid();
+    int last = oscillator.bands() - 1;
+    if (end_band == last)
+        return oscillator.frequency(last, grid.back(), temp_c) + margin_hz;
+    if (end_band == 0)
+        return oscillator.frequency(0, grid.front(), temp_c) - margin_hz;
+    throw std::runtime_error("beyond_target: band " + std::to_string(end_band) + " is not an end of the range");
+}
+
+double between_bands(const model::Oscillator& oscillator, int band, double vcal, double temp_c) {
+    if (band < 0 || band + 1 >= oscillator.bands())
+        throw std::runtime_error("between_bands: no band above " + std::to_string(band));
+    return 0.5 * (oscillator.frequency(band, vcal, temp_c) + oscillator.frequency(band + 1, vcal, temp_c));
+}
+
+double longest_high(const std::vector<std::pair<double, bool>>& transitions, double end_s) {
+    double longest = 0, since = 0, previous = -1e300;
+    bool level = false;
+    for (const auto& [time, high] : transitions) {
+        if (time < previous)
+            throw std::runtime_error("longest_high: transitions out of time order");
+        previous = time;
+        if (high && !level)
+            since = time;
+        if (!high && level)
+            longest = std::max(longest, time - since);
+        level = high;
+    }
+    if (level) {
+        if (end_s < since)
+            throw std::runtime_error("longest_high: end before the last transition");
+        longest = std::max(longest, end_s - since);
+    }
+    return longest;
+}
+
+}  // namespace timba::logic

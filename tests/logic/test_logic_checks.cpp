@@ -1,0 +1,140 @@
+#include "logic_checks.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <stdexcept>
+#include <string>
+
+using timba::logic::Window;
+using timba::model::Oscillator;
+using timba::model::Parameters;
+
+namespace {
+
+int failures = 0;
+
+void check(bool condition, const std::string& what) {
+    if (!condition) {
+        ++failures;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& what) {
+    check(std::abs(value - expected) <= tolerance,
+          what + ": got " + std::to_string(value) + ", expected " + std::to_string(expected));
+}
+
+void check_throws(const std::function<void()>& action, const std::string& what) {
+    try {
+        action();
+    } catch (const std::runtime_error&) {
+        return;
+    }
+    check(false, what + " did not throw");
+}
+
+// Linear tables at 27 C: f = 6 GHz + step·band + slope·(v - 0.575), with the top band's slope set apart
+Parameters linear_tables(double step, double slope, double top_slope) {
+    Parameters parameters;
+    parameters.set("tuning_vctrl_v", {0.30, 0.575, 0.85});
+    for (int band = 0; band < 16; ++band) {
+        double gain = band == 15 ? top_slope : slope;
+        std::vector<double> row;
+        for (double v : {0.30, 0.575, 0.85})
+            row.push_back(6e9 + step * band + gain * (v - 0.575));
+        parameters.set("tuning_t27_band" + std::to_string(band), row);
+    }
+    return parameters;
+}
+
+const Window window{0.47, 0.68, 0.33, 0.82};
+
+void search_band() {
+    Oscillator oscillator(linear_tables(100e6, 500e6, 500e6));
+    // f(k, 0.505) = 6 GHz + 100 MHz·k - 35 MHz
+    check(timba::logic::ideal_search_band(oscillator, 6.82e9, 0.505, 27) == 8, "search band 8");
+    check(timba::logic::ideal_search_band(oscillator, 6.87e9, 0.505, 27) == 9, "search band 9");
+    check(timba::logic::ideal_search_band(oscillator, 5.9e9, 0.505, 27) == 0, "search band below the range");
+    check(timba::logic::ideal_search_band(oscillator, 9e9, 0.505, 27) == 15, "search band above the range");
+}
+
+void edge_targets() {
+    // Top: band 14 reaches 7.5375 GHz, band 15 is 7.5525 GHz at 0.68 V and 7.6225 GHz at 0.82 V
+    Oscillator steep(linear_tables(100e6, 500e6, 500e6));
+    check_near(timba::logic::edge_target(steep, 15, window, 27), 0.5 * (7.5525e9 + 7.6225e9), 1e3,
+               "top edge, band 15's inner threshold binding");
+
+    // A flatter band 15 (250 MHz/V) leaves band 14's reach binding instead
+    Oscillator flat(linear_tables(100e6, 500e6, 250e6));
+    check_near(timba::logic::edge_target(flat, 15, window, 27), 0.5 * (7.5375e9 + 7.56125e9), 1e3,
+               "top edge, band 14's reach binding");
+
+    // Bottom: band 0 is 5.8775 GHz at 0.33 V and 5.9475 GHz at 0.47 V, band 1 reaches down to 5.9625 GHz
+    check_near(timba::logic::edge_target(steep, 0, window, 27), 0.5 * (5.8775e9 + 5.9475e9), 1e3,
+               "bottom edge, band 0's inner threshold binding");
+    Oscillator close(linear_tables(40e6, 500e6, 500e6));
+    // Band 1 reaches down to 5.9025 GHz, below band 0's 5.9475 GHz at 0.47 V
+    check_near(timba::logic::edge_target(close, 0, window, 27), 0.5 * (5.8775e9 + 5.9025e9), 1e3,
+               "bottom edge, band 1's reach binding");
+
+    // Bands that overlap past the outer thresholds leave no such target
+    Oscillator crowded(linear_tables(10e6, 500e6, 500e6));
+    check_throws([&] { timba::logic::edge_target(crowded, 15, window, 27); }, "crowded top edge");
+    check_throws([&] { timba::logic::edge_target(steep, 7, window, 27); }, "edge target of a middle band");
+
+    check_near(timba::logic::beyond_target(steep, 15, 20e6, 27), 7.6375e9 + 20e6, 1e3, "beyond the top");
+    check_near(timba::logic::beyond_target(steep, 0, 20e6, 27), 5.8625e9 - 20e6, 1e3, "beyond the bottom");
+    check_near(timba::logic::between_bands(steep, 3, 0.505, 27), 6.3e9 - 35e6 + 50e6, 1e3, "between 3 and 4");
+    check_throws([&] { timba::logic::between_bands(steep, 15, 0.505, 27); }, "between 15 and 16");
+}
+
+void spans() {
+    using Transitions = std::vector<std::pair<double, bool>>;
+    check_near(timba::logic::longest_high({{0, false}, {1, true}, {3, false}, {4, true}, {4.5, false}}, 10), 2, 1e-12,
+               "longest first");
+    check_near(timba::logic::longest_high({{0, true}, {0.5, false}, {1, true}, {3, false}}, 10), 2, 1e-12,
+               "longest second");
+    check_near(timba::logic::longest_high({{0, false}, {2, true}}, 10), 8, 1e-12, "still high at the end");
+    check_near(timba::logic::longest_high(Transitions{}, 10), 0, 0, "no transitions");
+    check_throws([] { timba::logic::longest_high({{2, true}, {1, false}}, 10); }, "transitions out of order");
+    check_throws([] { timba::logic::longest_high({{2, true}}, 1); }, "end before the last transition");
+}
+
+void trim_table(const std::string& cases) {
+    auto table = timba::logic::read_trim_table(cases + "/trim_table_good.svh");
+    check(table.size() == 16, "16 entries");
+    check(table[0].freq_mhz == 5900 && table[0].code == 13, "entry 0 from the end of each list");
+    check(table[15].freq_mhz == 6800 && table[15].code == 2, "entry 15 from the start of each list");
+    check(timba::logic::nearest_entry(table, 6405) == 8, "6405 MHz nearest entry 8, not 9");
+    check(timba::logic::nearest_entry(table, 6415) == 9, "6415 MHz nearest entry 9, not 8");
+    check(timba::logic::nearest_entry(table, 6410) == 8, "tie goes to the lower entry");
+    check(timba::logic::nearest_entry(table, 1000) == 0, "below the table");
+    check(timba::logic::nearest_entry(table, 9000) == 15, "above the table");
+
+    check_throws([&] { timba::logic::read_trim_table(cases + "/trim_table_short.svh"); }, "15 entries");
+    check_throws([&] { timba::logic::read_trim_table(cases + "/trim_table_garbled.svh"); }, "garbled entry");
+    check_throws([&] { timba::logic::read_trim_table(cases + "/no_such_table.svh"); }, "missing file");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: %s CASES_DIR\n", argv[0]);
+        return 2;
+    }
+    try {
+        search_band();
+        edge_targets();
+        spans();
+        trim_table(argv[1]);
+    } catch (const std::exception& error) {
+        ++failures;
+        std::printf("FAIL unexpected error: %s\n", error.what());
+    }
+    std::printf("test_logic_checks: %d failures\n", failures);
+    return failures == 0 ? 0 : 1;
+}
