@@ -345,7 +345,7 @@ int run_step(const Options& options) {
     std::ofstream out(options.get("out"));
     if (!out)
         throw std::runtime_error("cannot write " + options.get("out"));
-    out << "# reference_edge_s phase_error_s\n";
+    out << "reference_edge_s phase_error_s\n";
     long seen = loop.feedback_edges();
     int written = 0;
     char line[80];
