@@ -46,6 +46,7 @@ check: clean
 
 # README figures, from the folder of the last signoff run
 plots:
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	gnuplot -e "run='build/signoff/timba/spec'" doc/plots.gp
 
 clean:
