@@ -21,6 +21,8 @@ namespace {
 constexpr double never = std::numeric_limits<double>::infinity();
 constexpr double divide_ratio = 32;
 constexpr double quadrature_panel_s = 1e-9;
+constexpr double supply_v = 1.2;  // the parameters carry no supply, so the pump is cut at the nominal one
+constexpr double rail_tolerance_v = 1e-9;
 constexpr int apb_cycle_limit = 64;
 constexpr std::uint8_t status_address = 0x0C;
 
@@ -151,16 +153,38 @@ struct Loop::Engine {
             return 0;
         double v = filter_state.vctrl;
         double current = (up ? pump.up(controls.trim, v) : 0) - (down ? pump.down(controls.trim, v) : 0);
+
+        // The pump has no compliance beyond the rails, which end an interval where vctrl reaches them
+        if ((current > 0 && v >= supply_v - rail_tolerance_v) || (current < 0 && v <= rail_tolerance_v))
+            return 0;
         return pump.gain_ratio(v) * current;
     }
 
-    FilterInterval interval() const {
+    FilterInterval interval(double current) const {
         Filter here = filter_at(filter_state.vctrl);
         if (clamp)
             return FilterInterval(here, 0, *clamp, 0);
         if (controls.cal)
             return FilterInterval(here, 0, controls.en ? vcal : 0, cal_ohm);
-        return FilterInterval(here, pump_current());
+        return FilterInterval(here, current);
+    }
+
+    // The instant in (t, to] at which vctrl reaches the rail that the pump current drives it to, or `to`
+    double rail_time(const FilterInterval& span, double current, double to) const {
+        if (current == 0 || clamp || controls.cal)
+            return to;
+        double rail = current > 0 ? supply_v : 0, sign = current > 0 ? 1 : -1;
+        if (sign * (span.at(filter_state, to - t).vctrl - rail) < 0)
+            return to;
+        double low = t, high = to;
+        for (int iteration = 0; iteration < 60; ++iteration) {
+            double middle = 0.5 * (low + high);
+            if (sign * (span.at(filter_state, middle - t).vctrl - rail) < 0)
+                low = middle;
+            else
+                high = middle;
+        }
+        return high;
     }
 
     double frequency_at(double vctrl, double at) const {
@@ -221,8 +245,9 @@ struct Loop::Engine {
 
     void advance(double end) {
         while (t < end) {
-            double next = next_event(end);
-            FilterInterval span = interval();
+            double current = pump_current();
+            FilterInterval span = interval(current);
+            double next = rail_time(span, current, next_event(end));
             bool feedback_edge = false;
             if (divider_running()) {
                 double gain = feedback_gain(span, next);
