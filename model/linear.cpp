@@ -82,10 +82,11 @@ double bandwidth_hz(const LoopPoint& point) {
 int select_trim(const TrimTable& table, double freq_hz) {
     if (table.empty())
         throw std::runtime_error("trim table is empty");
-    double freq_mhz = freq_hz / 1e6;
+    // FREQ holds whole MHz
+    long freq_mhz = std::lround(freq_hz / 1e6);
     std::size_t best = 0;
     for (std::size_t k = 1; k < table.size(); ++k)
-        if (std::abs(table[k].freq_mhz - freq_mhz) < std::abs(table[best].freq_mhz - freq_mhz))
+        if (std::labs(table[k].freq_mhz - freq_mhz) < std::labs(table[best].freq_mhz - freq_mhz))
             best = k;
     return table[best].trim;
 }

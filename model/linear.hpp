@@ -28,7 +28,7 @@ double phase_margin_deg(const LoopPoint& point);
 double bandwidth_hz(const LoopPoint& point);  // highest frequency where |G/(1+G)| falls through 1/√2
 
 // TRIM TABLE
-// The controller picks the entry whose frequency is nearest the programmed one, the lower entry on a tie.
+// The controller picks the entry whose frequency is nearest the programmed one in whole MHz, the lower entry on a tie.
 
 struct TrimEntry {
     int freq_mhz;
