@@ -12,7 +12,7 @@ UNIT_TESTS := $(patsubst tests/%.cpp,build/bin/%,$(wildcard tests/test_*.cpp))
 TEST_COMMANDS :=
 -include $(wildcard */build.mk)
 
-.PHONY: all tools test typical check plots clean
+.PHONY: all tools test typical check plots crossings clean
 
 all: tools typical
 
@@ -48,6 +48,10 @@ check: clean
 plots:
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	gnuplot -e "run='build/signoff/timba/spec'" doc/plots.gp
+
+# Shortest block benches at the crossings of the ranges, outside CI; the results are committed
+crossings:
+	bench/crossings doc/crossings.md
 
 clean:
 	rm -rf build
