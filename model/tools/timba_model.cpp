@@ -1,3 +1,4 @@
+#include "lock_time.hpp"
 #include "loop.hpp"
 #include "oscillator.hpp"
 #include "params.hpp"
@@ -177,20 +178,10 @@ int run_lock(const Options& options) {
             entered[state] = loop.time() - start;
     }
 
-    // Flag and phase, scanned back from the end
-    double flag_since = NAN, phase_since = NAN;
-    for (auto row = rows.rbegin(); row != rows.rend() && row->time > start; ++row) {
-        if (row->locked)
-            flag_since = row->time;
-        else
-            break;
-    }
-    for (auto row = rows.rbegin(); row != rows.rend() && row->time > start; ++row) {
-        if (std::abs(row->error) <= lock_window_s)
-            phase_since = row->time;
-        else
-            break;
-    }
+    std::vector<LockSample> samples;
+    for (const Row& row : rows)
+        samples.push_back({row.time, row.error, row.locked});
+    LockTime lock = lock_time(samples, start, lock_window_s);
 
     if (options.named.count("trace")) {
         std::ofstream trace(options.get("trace"));
@@ -212,14 +203,14 @@ int run_lock(const Options& options) {
     for (int state = 0; state < 8; ++state)
         if (!std::isnan(entered[state]))
             std::fprintf(stderr, "timba_model: %s at %.3f us\n", state_names[state], entered[state] * 1e6);
-    if (loop.fail() || std::isnan(flag_since) || std::isnan(phase_since))
+    if (loop.fail() || std::isnan(lock.lock_s))
         throw std::runtime_error("no lock within " + std::to_string(lock_run_s * 1e6) + " us of enable (band " +
                                  std::to_string(loop.band()) + ", vctrl " + std::to_string(loop.vctrl()) +
                                  " V, fail " + std::to_string(loop.fail()) + ")");
 
-    figure("lock_us", (std::max(flag_since, phase_since) - start) * 1e6);
-    figure("lock_flag_us", (flag_since - start) * 1e6);
-    figure("lock_phase_us", (phase_since - start) * 1e6);
+    figure("lock_us", lock.lock_s * 1e6);
+    figure("lock_flag_us", lock.flag_s * 1e6);
+    figure("lock_phase_us", lock.phase_s * 1e6);
     for (int state = 1; state < 7; ++state)
         if (!std::isnan(entered[state]))
             std::printf("lock_state_%s_us = %.4g\n", state_names[state], entered[state] * 1e6);

@@ -1,3 +1,4 @@
+#include "lock_time.hpp"
 #include "loop.hpp"
 #include "oscillator.hpp"
 #include "pump.hpp"
@@ -229,6 +230,47 @@ void lock_from_enable() {
     CHECK_NEAR((status >> 4) & 0xF, 7, 0);
 }
 
+// LOCK TIME FROM SAMPLES
+// One sample a microsecond from 0 to 20 us; the flag and the phase settle at given times.
+std::vector<LockSample> samples(int flag_us, int phase_us) {
+    std::vector<LockSample> list;
+    for (int k = 0; k <= 20; ++k)
+        list.push_back({k * 1e-6, k >= phase_us ? 3e-12 : -40e-12, k >= flag_us});
+    return list;
+}
+
+void lock_time_takes_the_later() {
+    LockTime flag_later = lock_time(samples(9, 5), 1e-6, 10e-12);
+    CHECK_NEAR(flag_later.flag_s, 8e-6, 1e-15);
+    CHECK_NEAR(flag_later.phase_s, 4e-6, 1e-15);
+    CHECK_NEAR(flag_later.lock_s, 8e-6, 1e-15);
+
+    LockTime phase_later = lock_time(samples(5, 9), 1e-6, 10e-12);
+    CHECK_NEAR(phase_later.lock_s, 8e-6, 1e-15);
+    CHECK_NEAR(phase_later.flag_s, 4e-6, 1e-15);
+}
+
+void lock_time_needs_it_to_hold() {
+    std::vector<LockSample> list = samples(5, 5);
+    list[12].phase_error = 11e-12;  // one excursion just outside the window
+    CHECK_NEAR(lock_time(list, 0, 10e-12).phase_s, 13e-6, 1e-15);
+    list[12].phase_error = -9e-12;
+    CHECK_NEAR(lock_time(list, 0, 10e-12).phase_s, 5e-6, 1e-15);
+
+    list.back().locked = false;
+    LockTime lost = lock_time(list, 0, 10e-12);
+    CHECK(std::isnan(lost.flag_s));
+    CHECK(std::isnan(lost.lock_s));
+}
+
+void lock_time_rejects_bad_samples() {
+    CHECK_THROWS(lock_time({}, 0, 10e-12), "no samples");
+    CHECK_THROWS(lock_time(samples(5, 5), 30e-6, 10e-12), "no samples");
+    std::vector<LockSample> list = samples(5, 5);
+    std::swap(list[3], list[4]);
+    CHECK_THROWS(lock_time(list, 0, 10e-12), "go back");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -245,6 +287,9 @@ int main(int argc, char** argv) {
         {"temperature_ramp", temperature_ramp},
         {"missing_and_garbled_parameters", missing_and_garbled_parameters},
         {"lock_from_enable", lock_from_enable},
+        {"lock_time_takes_the_later", lock_time_takes_the_later},
+        {"lock_time_needs_it_to_hold", lock_time_needs_it_to_hold},
+        {"lock_time_rejects_bad_samples", lock_time_rejects_bad_samples},
     };
 
     int passed = 0, failed = 0;
