@@ -1,12 +1,17 @@
 .subckt loop_filter vctrl vdd vss
 
-xr1 vctrl zero vss rppd w=1u l=46.5u ; 12 kOhm, zero at 1.7 MHz with C1
-xc1a zero vss cap_cmim w=37u l=36u ; C1 is four 2 pF plates, 8 pF
+* C2 has no plate of its own. The tank's varactor channels, the idle pump and the window monitor's input put
+* 0.7 to 1.1 pF on vctrl, which is already C1/18 at mid-range and serves as C2.
+xr1 vctrl zero vss rppd w=1u l=46.5u ; 12 kOhm, fc near 5.4 MHz within the 150 to 300 uA trim
+xc1a zero vss cap_cmim w=37u l=36u ; C1 is eight 2 pF plates, 16 pF, about 18 times the capacitance on vctrl
 xc1b zero vss cap_cmim w=37u l=36u ; second plate of C1
 xc1c zero vss cap_cmim w=37u l=36u ; third plate of C1
 xc1d zero vss cap_cmim w=37u l=36u ; fourth plate of C1
-xc2 vctrl vss cap_cmim w=18.8u l=18.8u ; C2, C1/15 for the pole at 4 fc
+xc1e zero vss cap_cmim w=37u l=36u ; fifth plate of C1
+xc1f zero vss cap_cmim w=37u l=36u ; sixth plate of C1
+xc1g zero vss cap_cmim w=37u l=36u ; seventh plate of C1
+xc1h zero vss cap_cmim w=37u l=36u ; eighth plate of C1
 
-cwzero zero vss 10f ; 50 um between resistor and plates
+cwzero zero vss 20f ; 100 um from the resistor across the plate array
 
 .ends

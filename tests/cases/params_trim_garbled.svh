@@ -11,6 +11,6 @@ localparam logic [16*13-1:0] TRIM_FREQ_MHZ = {
 
 // Reset trim code
 localparam logic [16*4-1:0] TRIM_RESET_CODE = {
-  4'd5, 4'd6, 4'd6, 4'd7, 4'd8, 4'd9, 4'd9, 4'd10,
-  4'd11, 4'd12, 4'd13, 4'd13, 4'd14, 4'd15, 4'd15, 4'd15
+  4'd3, 4'd4, 4'd4, 4'd5, 4'd6, 4'd7, 4'd7, 4'd8,
+  4'd9, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13, 4'd13, 4'd14
 };

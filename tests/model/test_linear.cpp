@@ -162,10 +162,10 @@ void trim_selection() {
 void trim_table_file() {
     TrimTable table = read_trim_table(input("params_trim_typical.svh"));
     CHECK(table.size() == 16);
-    CHECK(table[0].freq_mhz == 5849 && table[0].trim == 15);
-    CHECK(table[15].freq_mhz == 6844 && table[15].trim == 5);
+    CHECK(table[0].freq_mhz == 5849 && table[0].trim == 14);
+    CHECK(table[15].freq_mhz == 6844 && table[15].trim == 3);
     CHECK(format_trim_table(table).find("  13'd6844, 13'd6763,") != std::string::npos);
-    CHECK(format_trim_table(table).find("4'd15, 4'd15, 4'd15\n};") != std::string::npos);
+    CHECK(format_trim_table(table).find("4'd13, 4'd13, 4'd14\n};") != std::string::npos);
 
     CHECK_THROWS(read_trim_table(input("params_trim_garbled.svh")), "13'hx");
     CHECK_THROWS(read_trim_table(input("params_trim_short.svh")), "16 frequencies");
