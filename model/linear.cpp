@@ -77,6 +77,30 @@ double bandwidth_hz(const LoopPoint& point) {
     return std::sqrt(low * high);
 }
 
+std::complex<double> sampled_open_loop(const LoopPoint& point, double f_hz, double fref_hz) {
+    if (!(fref_hz > 0) || !(f_hz > 0) || !(f_hz < fref_hz / 2))
+        throw std::runtime_error("sampled loop: the offset must lie between 0 and half the reference");
+    Complex sum = open_loop(point, f_hz);
+    for (int k = 1; k <= 400; ++k)
+        sum += open_loop(point, f_hz + k * fref_hz) + open_loop(point, f_hz - k * fref_hz);
+    return sum;
+}
+
+double sampled_phase_margin_deg(const LoopPoint& point, double fref_hz) {
+    double low = crossover_hz(point) / 4, high = 0.49 * fref_hz;
+    if (!(std::abs(sampled_open_loop(point, low, fref_hz)) > 1) ||
+        !(std::abs(sampled_open_loop(point, high, fref_hz)) < 1))
+        throw std::runtime_error("sampled loop: no gain crossover below half the reference");
+    for (int iteration = 0; iteration < 100; ++iteration) {
+        double middle = std::sqrt(low * high);
+        if (std::abs(sampled_open_loop(point, middle, fref_hz)) > 1)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 180 + std::arg(sampled_open_loop(point, std::sqrt(low * high), fref_hz)) * 180 / M_PI;
+}
+
 // TRIM TABLE
 
 int select_trim(const TrimTable& table, double freq_hz) {
@@ -213,6 +237,7 @@ LoopRow Loop::judge(int band, double vctrl, double temp_c, double freq_hz, int t
     row.fc_hz = crossover_hz(at);
     row.bw_hz = bandwidth_hz(at);
     row.pm_deg = phase_margin_deg(at);
+    row.pm_sampled_deg = sampled_phase_margin_deg(at, fref_hz_);
     return row;
 }
 

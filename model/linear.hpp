@@ -27,6 +27,11 @@ double crossover_hz(const LoopPoint& point);
 double phase_margin_deg(const LoopPoint& point);
 double bandwidth_hz(const LoopPoint& point);  // highest frequency where |G/(1+G)| falls through 1/√2
 
+// The PFD samples the phase once a reference period, so the loop gain it sees is the sum of G over the images
+// at k·fref. Its margin shows what the continuous approximation leaves out.
+std::complex<double> sampled_open_loop(const LoopPoint& point, double f_hz, double fref_hz);
+double sampled_phase_margin_deg(const LoopPoint& point, double fref_hz);
+
 // TRIM TABLE
 // The controller picks the entry whose frequency is nearest the programmed one in whole MHz, the lower entry on a tie.
 
@@ -55,6 +60,7 @@ struct LoopRow {
     double fc_hz;      // crossover
     double bw_hz;      // closed-loop -3 dB
     double pm_deg;
+    double pm_sampled_deg;
 };
 
 // Rows holding the least and greatest bandwidth and the least phase margin, the first one on a tie

@@ -69,17 +69,30 @@ struct Options {
     }
 };
 
+// The corner's temperature is the one whose table holds every band, unless several do
 double temperature(const Options& options, const Loop& loop) {
-    return options.has("--temp") ? options.number("--temp") : loop.oscillator().reference_temperature();
+    if (options.has("--temp"))
+        return options.number("--temp");
+    const Oscillator& oscillator = loop.oscillator();
+    int complete = 0;
+    for (double temp_c : oscillator.temperatures()) {
+        bool every = true;
+        for (int band = 0; band < oscillator.bands(); ++band)
+            every = every && oscillator.measured(band, temp_c);
+        complete += every ? 1 : 0;
+    }
+    if (complete != 1)
+        throw std::runtime_error("several tuning tables hold every band, so --temp must name the corner's");
+    return oscillator.reference_temperature();
 }
 
 void print_row(std::FILE* out, const LoopRow& row, double jitter_s) {
-    std::fprintf(out, "%4d %7.1f %9.4f %7.4f %4d %8.2f %8.1f %7.3f %7.3f %7.3f %6.2f %7.4f\n", row.band, row.temp_c,
-                 row.freq_hz / 1e9, row.vctrl, row.trim, row.icp_a * 1e6, row.kvco / 1e6, row.c_vctrl * 1e12,
-                 row.fc_hz / 1e6, row.bw_hz / 1e6, row.pm_deg, jitter_s * 1e12);
+    std::fprintf(out, "%4d %7.1f %9.4f %7.4f %4d %8.2f %8.1f %7.3f %7.3f %7.3f %6.2f %6.2f %7.4f\n", row.band,
+                 row.temp_c, row.freq_hz / 1e9, row.vctrl, row.trim, row.icp_a * 1e6, row.kvco / 1e6,
+                 row.c_vctrl * 1e12, row.fc_hz / 1e6, row.bw_hz / 1e6, row.pm_deg, row.pm_sampled_deg, jitter_s * 1e12);
 }
 
-const char* row_heading = "# band temp_c freq_ghz vctrl_v trim icp_ua kvco_mhz_v c_vctrl_pf fc_mhz bw_mhz pm_deg rj_ps\n";
+const char* row_heading = "# band temp_c freq_ghz vctrl_v trim icp_ua kvco_mhz_v c_vctrl_pf fc_mhz bw_mhz pm_deg pm_sampled_deg rj_ps\n";
 
 // ROWS
 
@@ -135,6 +148,10 @@ int rows(const Options& options) {
     std::printf("bw_max_band = %d\n", highest->band);
     std::printf("pm_min_deg = %.3f\n", margin->pm_deg);
     std::printf("pm_min_band = %d\n", margin->band);
+    double sampled = all[0].pm_sampled_deg;
+    for (const auto& row : all)
+        sampled = std::fmin(sampled, row.pm_sampled_deg);
+    std::printf("pm_sampled_min_deg = %.3f\n", sampled);
     std::printf("lock_points = %zu\n", points.size());
     std::printf("rj_ps = %.5f\n", jitters[worst].total * 1e12);
     std::printf("rj_band = %d\n", bands[worst].band);

@@ -112,6 +112,37 @@ void third_order_optimum() {
     CHECK(phase_margin_deg(bare) > margin + 5);
 }
 
+// A first-order loop G = K/s sampled at fref sums to K·cot(π·f/fref)/(2j·fref), since Σ 1/(x + k) = π·cot(π·x)
+void sampled_first_order() {
+    LoopPoint point;
+    point.filter = {1e3, 1.0, 0, 0};
+    point.n = 32;
+    point.kvco = 450e6;
+    double k = 2 * M_PI * 20e6;
+    point.kpd = k * point.n / (2 * M_PI * point.kvco * point.filter.r);
+    CHECK_NEAR(crossover_hz(point), 20e6, 1e-6 * 20e6);
+
+    double f = 10e6, fref = 200e6;
+    std::complex<double> sampled = sampled_open_loop(point, f, fref);
+    double expected = k / (std::tan(M_PI * f / fref) * 2 * fref);
+    CHECK_NEAR(std::abs(sampled), expected, 1e-4 * expected);
+    CHECK_NEAR(std::arg(sampled) * 180 / M_PI, -90, 1e-3);
+    CHECK_NEAR(sampled_phase_margin_deg(point, fref), 90, 1e-3);
+    CHECK_THROWS(sampled_open_loop(point, 120e6, fref), "half the reference");
+}
+
+// Far below the reference the sampled margin stays within a degree of the continuous one, and below it
+void sampled_third_order() {
+    LoopPoint point;
+    point.kpd = 220e-6 / (2 * M_PI);
+    point.kvco = 450e6;
+    point.filter = {12e3, 16e-12, 0, 0.88e-12};
+    point.n = 32;
+    double continuous = phase_margin_deg(point), sampled = sampled_phase_margin_deg(point, 200e6);
+    CHECK(sampled < continuous && sampled > continuous - 1);
+    CHECK_NEAR(sampled_phase_margin_deg(point, 20e9), continuous, 0.01);
+}
+
 void filter_limits() {
     Filter filter{11e3, 16e-12, 0.2e-12, 0.8e-12};
     std::complex<double> low = filter_impedance(filter, 1e3), high = filter_impedance(filter, 1e10);
@@ -219,6 +250,8 @@ void lock_points() {
 const std::vector<std::pair<const char*, void (*)()>> tests{
     {"second_order_closed_form", second_order_closed_form},
     {"third_order_optimum", third_order_optimum},
+    {"sampled_first_order", sampled_first_order},
+    {"sampled_third_order", sampled_third_order},
     {"filter_limits", filter_limits},
     {"gain_moves_bandwidth", gain_moves_bandwidth},
     {"extremes_both_orders", extremes_both_orders},
