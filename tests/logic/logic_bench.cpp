@@ -3,6 +3,7 @@
 #include "oscillator.hpp"
 #include "params.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -76,6 +77,10 @@ public:
         loop->set_trace([this](const timba::model::Sample& sample) {
             if (locked_trace.empty() || locked_trace.back().second != sample.controls.locked)
                 locked_trace.emplace_back(sample.time, sample.controls.locked);
+            if (!sample.controls.cal) {
+                vctrl_high = std::max(vctrl_high, sample.vctrl);
+                vctrl_low = std::min(vctrl_low, sample.vctrl);
+            }
         });
     }
 
@@ -134,6 +139,8 @@ public:
     double started = 0;
     unsigned states_seen = 0;
     std::vector<std::pair<double, bool>> locked_trace;
+    double vctrl_high = -1e9;  // extremes while cal is released
+    double vctrl_low = 1e9;
 };
 
 // CASES
@@ -219,7 +226,10 @@ void beyond_end(const Context& context, int end_band) {
     require(status.state() == timba::logic::fail, "ended in LOCKED");
     require(status.fail() && run.loop->fail() && !run.loop->locked(), "fail flags disagree");
     require(status.band() == end_band, format("failed in band %.0f, not %.0f", status.band(), end_band));
-    std::printf("  target %.4f GHz, vctrl %.3f V\n", target * 1e-9, run.loop->vctrl());
+    double reached = end_band == 0 ? run.vctrl_low : run.vctrl_high;
+    require(end_band == 0 ? reached < context.window.outer_low : reached > context.window.outer_high,
+            format("premise: vctrl reached %.3f V only", reached));
+    std::printf("  target %.4f GHz, vctrl reached %.3f V\n", target * 1e-9, reached);
 }
 
 int searched_band(const Context& context, double target, bool ideal_source) {
