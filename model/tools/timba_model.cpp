@@ -221,29 +221,26 @@ int run_lock(const Options& options) {
 
 // DRIFT
 // Calibrate at one temperature extreme, ramp to the other at 8.25 °C/µs (20 µs end to end, against a loop that
-// settles in about 1 µs), and take the locked vctrl there as the mean over 64 reference cycles.
+// settles in about 1 µs), and take the locked vctrl there as its mean over 64 reference cycles.
 
 struct DriftRun {
     double freq_hz, from_c, to_c;
     int band_from = -1, band_to = -1;
     double vctrl_from = NAN, vctrl_to = NAN;
+    double vctrl_static = NAN;  // the tables' lock voltage in the final band, as a cross-check
     bool locked = false, lost = false;
 };
 
-double mean_vctrl(Loop& loop, int cycles) {
+// Mean over whole reference cycles at 16 points a cycle. A sample at the reference edge alone would catch the
+// pump pulse and read low or high by its step on C2.
+double mean_vctrl(Loop& loop, double fref, int cycles) {
+    const int points = 16;
     double sum = 0;
-    int count = 0;
-    loop.set_trace([&](const Sample& sample) {
-        if (count < cycles) {
-            sum += sample.vctrl;
-            ++count;
-        }
-    });
-    loop.run_until([&] { return count >= cycles; }, 2.0 * cycles / 190e6);
-    loop.set_trace(nullptr);
-    if (count < cycles)
-        throw std::runtime_error("the reference stopped while vctrl was averaged");
-    return sum / count;
+    for (int k = 0; k < cycles * points; ++k) {
+        loop.run_for(1 / (fref * points));
+        sum += loop.vctrl();
+    }
+    return sum / (cycles * points);
 }
 
 DriftRun drift_run(const Parameters& parameters, double freq_hz, double from_c, double to_c) {
@@ -255,7 +252,7 @@ DriftRun drift_run(const Parameters& parameters, double freq_hz, double from_c, 
         return run;
     loop.run_for(2e-6);
     run.band_from = loop.band();
-    run.vctrl_from = mean_vctrl(loop, 64);
+    run.vctrl_from = mean_vctrl(loop, freq_hz / divide_ratio, 64);
 
     loop.set_temperature(to_c, rate);
     double end = loop.time() + std::abs(to_c - from_c) / rate + 3e-6;
@@ -264,7 +261,8 @@ DriftRun drift_run(const Parameters& parameters, double freq_hz, double from_c, 
         run.lost = run.lost || !loop.locked();
     }
     run.band_to = loop.band();
-    run.vctrl_to = mean_vctrl(loop, 64);
+    run.vctrl_to = mean_vctrl(loop, freq_hz / divide_ratio, 64);
+    run.vctrl_static = Oscillator(parameters).lock_voltage(run.band_to, freq_hz, to_c);
     run.locked = loop.locked() && !loop.fail();
     return run;
 }
@@ -282,8 +280,10 @@ int run_drift(const Options& options) {
     for (int mhz = 6200; mhz <= 6500; mhz += 10) {
         for (auto [from, to] : {std::pair{cold_c, hot_c}, std::pair{hot_c, cold_c}}) {
             DriftRun run = drift_run(parameters, mhz * 1e6, from, to);
-            std::fprintf(stderr, "timba_model: %d MHz, %g to %g C: band %d vctrl %.4f V, then band %d vctrl %.4f V%s%s\n",
-                         mhz, from, to, run.band_from, run.vctrl_from, run.band_to, run.vctrl_to,
+            std::fprintf(stderr,
+                         "timba_model: %d MHz, %g to %g C: band %d vctrl %.4f V, then band %d vctrl %.4f V "
+                         "(tables %.4f V)%s%s\n",
+                         mhz, from, to, run.band_from, run.vctrl_from, run.band_to, run.vctrl_to, run.vctrl_static,
                          run.locked ? "" : ", not locked", run.lost ? ", lock lost on the way" : "");
             if (!run.locked) {
                 ++unlocked;

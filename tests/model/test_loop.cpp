@@ -160,6 +160,24 @@ void step_against_linear() {
     CHECK_NEAR(errors.back().second, 0, 2e-12);
 }
 
+// A locked loop whose reference moves 50 ps earlier sees that error at the next feedback edge
+void reference_shift() {
+    Parameters parameters = synthetic();
+    Oscillator oscillator(parameters);
+    const double vlock = oscillator.lock_voltage(7, 6.4e9, 27);
+    Loop loop(parameters, 27, Control::direct);
+    loop.set_controls(running(7, 7));
+    loop.preset(vlock, 0);
+    loop.run_for(3e-6);
+    double settled = loop.phase_error();
+    CHECK_NEAR(settled, 1.5e-12, 0.5e-12);
+    loop.shift_reference(-50e-12);
+    long edges = loop.feedback_edges();
+    while (loop.feedback_edges() == edges)
+        loop.run_for(0.2e-9);
+    CHECK_NEAR(loop.phase_error() - settled, -50e-12, 1e-12);
+}
+
 // The cal path pulls vctrl to vcal, and with the pump disabled the filter holds
 void cal_and_hold() {
     Parameters parameters = synthetic();
@@ -283,6 +301,7 @@ int main(int argc, char** argv) {
     const std::vector<std::pair<const char*, void (*)()>> tests{
         {"feedback_count_at_fixed_vctrl", feedback_count_at_fixed_vctrl},
         {"step_against_linear", step_against_linear},
+        {"reference_shift", reference_shift},
         {"cal_and_hold", cal_and_hold},
         {"temperature_ramp", temperature_ramp},
         {"missing_and_garbled_parameters", missing_and_garbled_parameters},
