@@ -1,0 +1,53 @@
+# Loop model
+
+The loop model is an event-driven simulator of the whole PLL around the Verilated `timba_ctrl`. It takes its parameters from the block benches of one corner and runs the cases that are too long for ngspice: lock from enable with the band search, calibration followed by drift over temperature, and the phase step that is compared with the settling run.
+
+## Events
+
+Time advances from one event to the next. The events are:
+
+- reference rising edges at k/fref, and falling edges half a period later, on which ref/2 toggles (the halver is clocked on the inverted reference);
+- feedback rising edges, where the oscillator phase reaches another 32 cycles, and fb/2, which toggles on each of them;
+- the PFD reset, `pfd_reset_s` after both up and dn are set;
+- pclk edges (50 MHz by default, with its own phase), on which the APB master drives and samples the bus;
+- the oscillator start, `startup_s` after `en` rises, and the end of a temperature ramp;
+- the instant at which vctrl reaches a rail while the pump drives it there.
+
+Between events the two capacitor voltages of the filter follow the exact solution of the linear 2×2 system for a constant input. C2 is the plate plus the capacitance measured on vctrl (tank oscillating, idle pump, window monitor), taken at the start of each interval. With `cal` asserted, vctrl is tied to vcal through `cal_path_ohm` and the pump currents are parked, as in the circuit. With `hold` asserted the PFD stays reset.
+
+The oscillator phase integrates f(band, vctrl, T) from the tuning tables, with vctrl from the closed form, by five-point Gauss-Legendre on panels of at most 1 ns. A feedback edge is found by Newton's method on the phase, kept within its bracket, to 1e-11 feedback cycles.
+
+The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, and the window comparators) are set in event order, and the logic is evaluated after each change. Its outputs take effect at the same instant.
+
+## Approximations
+
+- The pump currents are the pump bench's DC currents at the interval's vctrl, scaled by `pump_gain_ratio`, so that the small-signal gain near lock is the measured one.
+- The pump is cut at 0 and 1.2 V. The parameters carry no supply, so the nominal one is used at every corner.
+- The window comparators are ideal and are evaluated at every event, which is at most 2.5 ns apart while the reference runs.
+- The bias block is taken as settled when `en` rises. The controller's BIAS wait covers its settling.
+- Edges carry no jitter. Noise is handled by the small-signal tools.
+
+## Commands
+
+| Command | What it does | Figures |
+|---|---|---|
+| `timba_model keys DIR` | Checks that every parameter the model and the small-signal tools need is present | `model_keys` |
+| `timba_model lock DIR --temp C [--trace FILE]` | Lock from enable at 6.4 GHz, polling STATUS over APB for 30 µs | `lock_us`, `lock_flag_us`, `lock_phase_us`, `lock_state_*_us`, `lock_band`, `lock_vctrl_v` |
+| `timba_model drift DIR --lock-points FILE` | Calibration at -40 °C then a ramp to 125 °C, and the reverse, for every target from 6.20 to 6.50 GHz in 10 MHz steps | `drift_vctrl_min_v`, `drift_vctrl_max_v`, `drift_lock_lost` |
+| `timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --out FILE` | The settling run's case without the controller | `step_final_error_ps` |
+
+The blocks bench runs `keys`, `lock` and `drift` at its corner after the oscillator, pump and noise parts, and then the small-signal rows from the lock points.
+
+Lock time is measured from the end of the APB write that sets CTRL enable. It is the later of two instants: the last rise of `locked`, and the start of the last stretch in which the phase error at the PFD (reference edge minus feedback edge, sampled at each reference edge) stays within 10 ps. Both must hold to the end of the run, else the command fails.
+
+For drift, each target is calibrated with the whole sequence at one extreme, held for 2 µs, ramped to the other extreme at 8.25 °C/µs (20 µs end to end), and held for 3 µs. The locked vctrl is the mean over 64 reference cycles at 16 points a cycle. A reading at the reference edge alone would include the step that the pump pulse puts on C2. A target that is not locked at the end fails the command. The lock points file has one line `band vctrl temp_c freq_hz` for each end of each run.
+
+The step trace has a header row `reference_edge_s phase_error_s` and one line for each of 400 feedback edges. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge.
+
+## Results
+
+So far the model has run only on the synthetic parameter set in the unit tests (linear tuning curves, 75 MHz a band, 450 MHz/V, 120 MHz of drift from -40 to 125 °C, which is more than the real tank). On that set at 27 °C, lock takes 13.9 µs from enable: the search ends one band low, the check steps it up, and `locked` rises last. The figure below is that run. It will be redrawn from a blocks run at tt once the oscillator, pump and noise parts write their parameters.
+
+![Lock transient](lock_transient.png)
+
+Each corner's `lock` run takes about 0.1 CPU-seconds and the 62 drift runs about 5 CPU-seconds.
