@@ -25,10 +25,10 @@ xmdn2 nd rd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; latch stack, minimum
 * e = nand(a, c, rd), active-low up
 xmep e a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; nand3 driving the output split
 xmep2 e c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; parallel pull-up, same width
-xmep3 e rd vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ; reset pull-up, ends the up pulse, width trims the overlap
-xmen e a ne1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ; three in series, twice a single device for speed
-xmen2 ne1 c ne2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked
-xmen3 ne2 rd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked
+xmep3 e rd vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 ; reset pull-up, ends the up pulse, strong so that e rises the same way from either state
+xmen e a ne1 vss sg13_lv_nmos w=8u l=0.13u ng=1 ; three in series, wide so that e settles low before the reset
+xmen2 ne1 c ne2 vss sg13_lv_nmos w=8u l=0.13u ng=1 ; stacked
+xmen3 ne2 rd vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ; stacked
 
 * DOWN LATCHES
 * b = nand(vi, f)
@@ -49,18 +49,21 @@ xmhn2 nh rd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; latch stack, minimum
 * f = nand(b, g, rd), active-low down
 xmfp f b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; mirror of e
 xmfp2 f g vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; parallel pull-up, same width
-xmfp3 f rd vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 ; reset pull-up, ends the down pulse, as for e
-xmfn f b nf1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ; three in series, as for e
-xmfn2 nf1 g nf2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked
-xmfn3 nf2 rd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; stacked
+xmfp3 f rd vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 ; reset pull-up, ends the down pulse, as for e
+xmfn f b nf1 vss sg13_lv_nmos w=8u l=0.13u ng=1 ; three in series, as for e
+xmfn2 nf1 g nf2 vss sg13_lv_nmos w=8u l=0.13u ng=1 ; stacked
+xmfn3 nf2 rd vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ; stacked
 
 * RESET PATH
-* The reset path is the delay chain. Inverter, nor2, aoi and the nand3 reset edge set
-* the up/down overlap to 145 ps at tt, 200 ps at ss and 103 ps at ff, which outlasts
-* the pump's switching, so there is no dead zone.
+* The reset path is the delay chain. Inverter, nor2, nand3 and the reset edge of e and f
+* set the up/down overlap, which outlasts the pump's switching, so there is no dead zone.
 * a and b each drive one inverter into it, so that their load does not depend on
-* whether the other side has fired. Inside the reset stack, the side that fires first
-* sees a lighter load and switches sooner, which roughly doubles the gain near lock.
+* whether the other side has fired.
+* The side that fired first ends its pulse later if e or f, or the output split behind
+* them, is still settling when the reset arrives. With the e and f stacks, the reset
+* pull-ups and the output split at their first-cut sizes this raised the gain near lock
+* to about 1.6 times the pump current, so those devices are sized to settle well inside
+* the shortest pulse.
 xmra1p ar1 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; isolating inverter, light load on a
 xmra1n ar1 a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half the pmos width
 xmrb1p br1 b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; isolating inverter, twin of the up side
@@ -82,23 +85,23 @@ xmrn3 nr2 g vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ; stacked
 xmrh rd hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; hold pull-down, static, small
 
 * OUTPUT SPLIT
-xmu1p eb e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; first inverter of the upb path
-xmu1n eb e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half the pmos width
-xmu2p upb eb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; upb driver, pump gate and 30 um of wire
-xmu2n upb eb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the pmos width
-xmutn e vdd ep vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; always-on pass gate, width trimmed so up and upb cross together
-xmutp e vss ep vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ; pass gate, pmos half
-xmu3p up ep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; up driver, pump gate and 30 um of wire
-xmu3n up ep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the pmos width
+xmu1p eb e vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; first inverter of the upb path, settles within the shortest pulse
+xmu1n eb e vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half the pmos width
+xmu2p upb eb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; upb driver, pump gate and 30 um of wire, full swing within the shortest pulse
+xmu2n upb eb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; half the pmos width
+xmutn e vdd ep vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ; always-on pass gate, twice first-cut so that ep has no slow tail, narrow enough that up and upb still cross close together
+xmutp e vss ep vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 ; pass gate, pmos half
+xmu3p up ep vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; up driver, as upb
+xmu3n up ep vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; half the pmos width
 
-xmd1p2 fb1 f vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; first inverter of the dnb path
-xmd1n2 fb1 f vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half the pmos width
-xmd2p2 dnb fb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; dnb driver, as upb
-xmd2n2 dnb fb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the pmos width
-xmdtn f vdd fp vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; always-on pass gate, as on the up side
-xmdtp f vss fp vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ; pass gate, pmos half
-xmd3p2 dn fp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; dn driver, as up
-xmd3n2 dn fp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the pmos width
+xmd1p2 fb1 f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; first inverter of the dnb path
+xmd1n2 fb1 f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; half the pmos width
+xmd2p2 dnb fb1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; dnb driver, as upb
+xmd2n2 dnb fb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; half the pmos width
+xmdtn f vdd fp vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ; always-on pass gate, as on the up side
+xmdtp f vss fp vdd sg13_lv_pmos w=2.8u l=0.13u ng=1 ; pass gate, pmos half
+xmd3p2 dn fp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; dn driver, as up
+xmd3n2 dn fp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; half the pmos width
 
 * WIRES
 cwup up vss 6f ; 30 um to the pump
