@@ -178,6 +178,20 @@ void reference_shift() {
     CHECK_NEAR(loop.phase_error() - settled, -50e-12, 1e-12);
 }
 
+// With the feedback stopped the PFD pumps up every cycle, and vctrl must stop at the supply
+void pump_stops_at_the_rail() {
+    Parameters parameters = synthetic();
+    Loop loop(parameters, 27, Control::direct);
+    loop.set_controls(running(7, 15));
+    loop.stop_feedback(true);
+    double highest = 0;
+    loop.set_trace([&](const Sample& sample) { highest = std::max(highest, sample.vctrl); });
+    loop.run_for(2e-6);
+    CHECK(highest <= 1.2 + 1e-6);
+    CHECK(loop.vctrl() > 1.1);
+    CHECK_NEAR(loop.feedback_edges(), 0, 0);
+}
+
 // The cal path pulls vctrl to vcal, and with the pump disabled the filter holds
 void cal_and_hold() {
     Parameters parameters = synthetic();
@@ -302,6 +316,7 @@ int main(int argc, char** argv) {
         {"feedback_count_at_fixed_vctrl", feedback_count_at_fixed_vctrl},
         {"step_against_linear", step_against_linear},
         {"reference_shift", reference_shift},
+        {"pump_stops_at_the_rail", pump_stops_at_the_rail},
         {"cal_and_hold", cal_and_hold},
         {"temperature_ramp", temperature_ramp},
         {"missing_and_garbled_parameters", missing_and_garbled_parameters},
