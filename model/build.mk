@@ -34,3 +34,19 @@ $(MODEL_TOOLS): build/bin/%: model/tools/%.cpp $(MODEL_LIB) $(MODEL_VERILATED) $
 $(MODEL_TESTS): build/bin/%: tests/model/%.cpp $(MODEL_LIB) $(MODEL_VERILATED) $(MODEL_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(MODEL_LINK)
+
+# MODEL TOOL ON THE SYNTHETIC SET
+# A lock and a phase step must run, and a folder without the noise parameters or without any file must be refused.
+TEST_COMMANDS += model-tool-test
+.PHONY: model-tool-test
+
+model-tool-test: build/bin/timba_model
+	@mkdir -p build/model/test
+	build/bin/timba_model lock tests/cases/model_params --temp 27 > build/model/test/lock.txt 2> /dev/null
+	grep -q '^lock_us = ' build/model/test/lock.txt
+	build/bin/timba_model step tests/cases/model_params --temp 27 --band 7 --trim 7 --vlock 0.519444 \
+		--phase-step 100e-12 --freq-offset-v 0 --out build/model/test/step.txt > /dev/null
+	test "$$(wc -l < build/model/test/step.txt)" -eq 401
+	! build/bin/timba_model keys tests/cases/model_params 2> /dev/null
+	! build/bin/timba_model lock tests/cases/model_absent --temp 27 2> /dev/null
+	@echo "model tool checks passed"
