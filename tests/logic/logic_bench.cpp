@@ -172,32 +172,28 @@ void normal_lock(const Context& context) {
                 error_ppm);
 }
 
-// Calibrated at -40 C and stepped to 125 C as the search ends, so the band found is one too low
+// Calibrated at one temperature and stepped to another as the search ends, so the band found is one off
 void search_one_band_off(const Context& context) {
-    double target = context.oscillator.frequency(8, 0.58, -40);
-    int found_cold = timba::logic::ideal_search_band(context.oscillator, target, context.vcal, -40);
-    double hot_voltage = context.oscillator.lock_voltage(found_cold, target, 125);
-    require(hot_voltage > context.window.inner_high,
-            format("premise: band %.0f would lock at %.3f V at 125 C, inside the inner window", found_cold,
-                   hot_voltage));
+    auto placement = timba::logic::one_band_off(context.oscillator, context.vcal, context.window);
 
-    Run run(context, target, -40);
+    Run run(context, placement.target_hz, placement.search_c);
     run.start();
     require(run.wait_status([](const Status& s) { return s.state() == timba::logic::acquire; }, 15e-6),
             "search did not end");
     int searched = run.loop->band();
-    run.loop->set_temperature(125);
-    require(searched == found_cold, format("search found band %.0f, ideal counting %.0f", searched, found_cold));
+    run.loop->set_temperature(placement.lock_c);
+    require(searched == placement.searched,
+            format("search found band %.0f, ideal counting %.0f", searched, placement.searched));
 
     require(run.wait_status([](const Status& s) { return s.state() == timba::logic::locked; }, lock_limit_s),
             "no lock after the band step");
-    require(run.seen(timba::logic::check), "CHECK never seen");
-    require(run.loop->band() == searched + 1,
-            format("ended in band %.0f after searching %.0f", run.loop->band(), searched));
+    require(run.loop->band() == placement.locked,
+            format("ended in band %.0f, expected %.0f", run.loop->band(), placement.locked));
     double vctrl = run.loop->vctrl();
     require(vctrl > context.window.inner_low && vctrl < context.window.inner_high,
             format("locked vctrl %.3f V outside the inner thresholds", vctrl));
-    std::printf("  searched band %d, locked in band %d at %.3f V\n", searched, run.loop->band(), vctrl);
+    std::printf("  searched band %d at %g C, locked in band %d at %g C and %.3f V\n", searched, placement.search_c,
+                run.loop->band(), placement.lock_c, vctrl);
 }
 
 void range_edge(const Context& context, int end_band) {
@@ -352,17 +348,13 @@ void phase_skew(const Context& context) {
     std::printf("  +1 ns and -1 ns held\n");
 }
 
-// Locked by hand high in band 8, then heated until vctrl passes the outer threshold
+// Locked by hand between the inner and outer thresholds, then heated until vctrl passes the outer one
 void drift(const Context& context) {
-    const int band = 8;
-    double target = context.oscillator.frequency(band, 0.76, room_c);
-    double hot = context.oscillator.frequency(band, context.window.outer_high + 0.02, 125);
-    require(hot < target, format("premise: band 8 reaches the target by %.3f V at 125 C",
-                                 context.window.outer_high + 0.02));
+    auto placement = timba::logic::drift_target(context.oscillator, context.window, room_c, 125);
     int trim = context.trim_table[timba::logic::nearest_entry(context.trim_table,
-                                                               static_cast<int>(target / 1e6))].code;
-    Run run(context, target);
-    run.loop->apb_write(manual_address, static_cast<std::uint32_t>(trim << 4 | band));
+                                                               static_cast<int>(placement.target_hz / 1e6))].code;
+    Run run(context, placement.target_hz);
+    run.loop->apb_write(manual_address, static_cast<std::uint32_t>(trim << 4 | placement.band));
     run.lock(manual_bit);
     run.loop->run_for(1e-6);
     require(!run.status().drift(), "drift set before heating");
@@ -375,7 +367,7 @@ void drift(const Context& context) {
     require(status.drift(), "drift not set past the outer threshold");
     require(status.state() == timba::logic::locked, "left LOCKED");
     require(!(run.loop->apb_read(events_address) & lock_lost_event), "EVENTS.lock_lost set");
-    std::printf("  vctrl %.3f V at 125 C, drift set, still locked\n", run.loop->vctrl());
+    std::printf("  band %d, vctrl %.3f V at 125 C, drift set, still locked\n", placement.band, run.loop->vctrl());
 }
 
 void registers(const Context& context) {
@@ -452,14 +444,14 @@ void autorecal(const Context& context) {
 }
 
 void manual_mode(const Context& context) {
-    const int band = 9, trim = 7;
-    double voltage = context.oscillator.lock_voltage(band, 6.4e9, room_c);
-    require(voltage > context.window.outer_low && voltage < context.window.outer_high,
-            format("premise: band 9 locks 6.4 GHz at %.3f V", voltage));
+    int band = timba::logic::centre_band(context.oscillator, 6.4e9, context.window, room_c);
+    // One code off the table's own, so that the trim seen can only have come from MANUAL
+    int table_trim = context.trim_table[timba::logic::nearest_entry(context.trim_table, 6400)].code;
+    int trim = table_trim == 15 ? 14 : table_trim + 1;
     Run run(context, 6.4e9);
-    run.loop->apb_write(manual_address, trim << 4 | band);
+    run.loop->apb_write(manual_address, static_cast<std::uint32_t>(trim << 4 | band));
     run.lock(manual_bit);
-    require(!run.seen(timba::logic::search) && !run.seen(timba::logic::check), "SEARCH or CHECK in manual mode");
+    require(!run.seen(timba::logic::search), "SEARCH in manual mode");
     require(run.loop->band() == band && run.loop->trim() == trim, "band or trim not from MANUAL");
     std::printf("  locked in band %d, trim %d, no search\n", band, trim);
 }

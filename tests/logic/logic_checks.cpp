@@ -116,6 +116,66 @@ double between_bands(const model::Oscillator& oscillator, int band, double vcal,
     return 0.5 * (oscillator.frequency(band, vcal, temp_c) + oscillator.frequency(band + 1, vcal, temp_c));
 }
 
+BandOffPlacement one_band_off(const model::Oscillator& oscillator, double vcal, const Window& window) {
+    const double count_margin_hz = 25e6, voltage_margin = 0.02;
+    const std::pair<double, double> temperatures[] = {{-40, 125}, {125, -40}, {27, 125}, {-40, 27}, {27, -40}, {125, 27}};
+    int last = oscillator.bands() - 1;
+    for (const auto& [cold, hot] : temperatures) {
+        for (int millivolts = 500; millivolts <= 660; millivolts += 10) {
+            double target = oscillator.frequency(8, millivolts / 1000.0, cold);
+            int searched = ideal_search_band(oscillator, target, vcal, cold);
+            if (searched == last || target - oscillator.frequency(searched, vcal, cold) < count_margin_hz ||
+                oscillator.frequency(searched + 1, vcal, cold) - target < count_margin_hz)
+                continue;
+            double off = oscillator.lock_voltage(searched, target, hot);
+            int step = off > window.inner_high + voltage_margin ? 1 : off < window.inner_low - voltage_margin ? -1 : 0;
+            if (!std::isfinite(off) || step == 0 || searched + step < 0 || searched + step > last)
+                continue;
+            double back = oscillator.lock_voltage(searched + step, target, hot);
+            if (std::isfinite(back) && back > window.inner_low + voltage_margin &&
+                back < window.inner_high - voltage_margin)
+                return {target, cold, hot, searched, searched + step};
+        }
+    }
+    throw std::runtime_error("one_band_off: no temperature step leaves the search exactly one band off");
+}
+
+int centre_band(const model::Oscillator& oscillator, double target_hz, const Window& window, double temp_c) {
+    double centre = 0.5 * (window.inner_low + window.inner_high);
+    int best = -1;
+    double best_distance = 0;
+    for (int band = 0; band < oscillator.bands(); ++band) {
+        double v = oscillator.lock_voltage(band, target_hz, temp_c);
+        if (std::isfinite(v) && (best < 0 || std::abs(v - centre) < best_distance)) {
+            best = band;
+            best_distance = std::abs(v - centre);
+        }
+    }
+    if (best < 0)
+        throw std::runtime_error("centre_band: no band reaches the target");
+    return best;
+}
+
+DriftPlacement drift_target(const model::Oscillator& oscillator, const Window& window, double temp_c, double hot_c) {
+    const double margin = 0.025;
+    int last = oscillator.bands() - 1;
+    for (int offset = 0; offset <= last; ++offset) {
+        for (int band : {8 + offset, 8 - offset}) {
+            if (band < 0 || band > last || (offset == 0 && band != 8 + offset))
+                continue;
+            for (int millivolts = 700; millivolts <= 1000 * window.outer_high - 30; millivolts += 10) {
+                double v = millivolts / 1000.0;
+                if (v <= window.inner_high)
+                    continue;
+                double target = oscillator.frequency(band, v, temp_c);
+                if (oscillator.frequency(band, window.outer_high + margin, hot_c) < target)
+                    return {target, band};
+            }
+        }
+    }
+    throw std::runtime_error("drift_target: heating moves no lock past the outer threshold");
+}
+
 double longest_high(const std::vector<std::pair<double, bool>>& transitions, double end_s) {
     double longest = 0, since = 0, previous = -1e300;
     bool level = false;

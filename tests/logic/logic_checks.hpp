@@ -53,6 +53,27 @@ double beyond_target(const model::Oscillator& oscillator, int end_band, double m
 // Midpoint between band k and band k + 1 at vcal
 double between_bands(const model::Oscillator& oscillator, int band, double vcal, double temp_c);
 
+// Search at one temperature that ends one band off at another, where one band step puts the lock back inside
+// the inner thresholds. Tried for band 8's lock voltages 0.50 to 0.66 V at the search temperature, with the
+// target at least 25 MHz from either band at vcal so that the count decides it. Throws when no pair works.
+struct BandOffPlacement {
+    double target_hz;
+    double search_c, lock_c;
+    int searched, locked;
+};
+BandOffPlacement one_band_off(const model::Oscillator& oscillator, double vcal, const Window& window);
+
+// Band whose lock voltage for the target is nearest the middle of the inner window
+int centre_band(const model::Oscillator& oscillator, double target_hz, const Window& window, double temp_c);
+
+// Target locked by hand between the inner and outer upper thresholds at temp_c, which the move to hot_c takes at
+// least 25 mV past the outer one. Bands from 8 outward, lock voltages from 0.70 V up. Throws when none works.
+struct DriftPlacement {
+    double target_hz;
+    int band;
+};
+DriftPlacement drift_target(const model::Oscillator& oscillator, const Window& window, double temp_c, double hot_c);
+
 // Longest time a flag stays set, from its transitions (time, level) in time order, up to end_s
 double longest_high(const std::vector<std::pair<double, bool>>& transitions, double end_s);
 

@@ -6,6 +6,8 @@
 #include <functional>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 using timba::logic::Window;
 using timba::model::Oscillator;
@@ -51,6 +53,48 @@ Parameters linear_tables(double step, double slope, double top_slope) {
 }
 
 const Window window{0.47, 0.68, 0.33, 0.82};
+
+// The linear tables at -40, 27 and 125 C, shifted by a fixed amount at each extreme
+Parameters tables_with_temperature(double cold_shift, double hot_shift) {
+    Parameters parameters;
+    parameters.set("tuning_vctrl_v", {0.30, 0.575, 0.85});
+    for (auto [tag, shift] : {std::pair<const char*, double>{"tm40", cold_shift}, {"t27", 0.0}, {"t125", hot_shift}}) {
+        for (int band = 0; band < 16; ++band) {
+            std::vector<double> row;
+            for (double v : {0.30, 0.575, 0.85})
+                row.push_back(6e9 + 100e6 * band + 500e6 * (v - 0.575) + shift);
+            parameters.set(std::string("tuning_") + tag + "_band" + std::to_string(band), row);
+        }
+    }
+    return parameters;
+}
+
+void placements() {
+    Oscillator oscillator(tables_with_temperature(40e6, -50e6));
+
+    // Band 8 at -40 C needs 0.555 < v < 0.655 for 25 MHz of count margin, so 0.56 V (6.8325 GHz) comes first.
+    // At 125 C band 8 locks it at 0.74 V and band 9 at 0.54 V.
+    auto off = timba::logic::one_band_off(oscillator, 0.505, window);
+    check_near(off.target_hz, 6.8325e9, 1e3, "one band off, target");
+    check(off.search_c == -40 && off.lock_c == 125, "one band off, temperatures");
+    check(off.searched == 8 && off.locked == 9, "one band off, bands");
+
+    // With no temperature shift the search is never off
+    Oscillator steady(tables_with_temperature(0, 0));
+    check_throws([&] { timba::logic::one_band_off(steady, 0.505, window); }, "one band off with no shift");
+
+    // 6.4 GHz sits at 0.575 V in band 4; 6.43 GHz at 0.635 V in band 4 and 0.435 V in band 5
+    check(timba::logic::centre_band(oscillator, 6.4e9, window, 27) == 4, "centre band for 6.4 GHz");
+    check(timba::logic::centre_band(oscillator, 6.43e9, window, 27) == 4, "centre band for 6.43 GHz");
+    check(timba::logic::centre_band(oscillator, 6.47e9, window, 27) == 5, "centre band for 6.47 GHz");
+    check_throws([&] { timba::logic::centre_band(oscillator, 9e9, window, 27); }, "centre band out of reach");
+
+    // Band 8 at 125 C is 6.885 GHz at 0.845 V, so the lock at 27 C must be above 0.745 V: 0.75 V, 6.8875 GHz
+    auto drifting = timba::logic::drift_target(oscillator, window, 27, 125);
+    check(drifting.band == 8, "drift band");
+    check_near(drifting.target_hz, 6.8875e9, 1e3, "drift target");
+    check_throws([&] { timba::logic::drift_target(steady, window, 27, 125); }, "drift with no shift");
+}
 
 void search_band() {
     Oscillator oscillator(linear_tables(100e6, 500e6, 500e6));
@@ -130,6 +174,7 @@ int main(int argc, char** argv) {
         search_band();
         edge_targets();
         spans();
+        placements();
         trim_table(argv[1]);
     } catch (const std::exception& error) {
         ++failures;

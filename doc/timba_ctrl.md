@@ -127,12 +127,12 @@ We lint the RTL with `verilator --lint-only -Wall` (one waiver, the unused upper
 
 The reset test (`tests/rtl/reset_test`) runs `timba_ctrl` in Icarus with every input driven and all three clocks running at unrelated periods. It checks all 48 output bits for X or Z four times in reset, ten times after release, during an APB read of every address from 0x00 to 0x7C, thirty times after enable and four times in a second reset, and prints `reset_unknowns`. `make rtl-reset-test` also checks that it counts unknowns in a stand-in with an unreset register (`tests/cases/rtl_reset_unknown.sv`) and that it fails on a missing source.
 
-The logic bench (`bench/logic_bench`) runs the Verilated controller inside the event-driven loop model, case by case, and then the reset test. Its parameter set, `tests/cases/logic_params`, is illustrative and was not produced by a run. It comes from the architecture's typical figures (bands 5.875 to 6.86 GHz at 0.575 V, 450 MHz/V at 6.4 GHz, and a locked vctrl going from 0.68 V at -40 °C to about 0.85 V at 125 °C). Targets at the range edges and beyond them are placed from these tables by `tests/logic/logic_checks.cpp`, whose unit tests are `tests/logic/test_logic_checks.cpp`.
+The logic bench (`bench/logic_bench`) runs the Verilated controller inside the event-driven loop model, case by case, and then the reset test. Its parameter set, `tests/cases/logic_params`, is illustrative and was not produced by a run. It comes from the architecture's typical figures (bands 5.875 to 6.86 GHz at 0.575 V, 450 MHz/V at 6.4 GHz, and a locked vctrl going from 0.68 V at -40 °C to about 0.85 V at 125 °C). Every target, band and temperature step that a case depends on is placed from these tables by `tests/logic/logic_checks.cpp`, whose unit tests are `tests/logic/test_logic_checks.cpp`, so the cases also run on the model's own synthetic set.
 
 | Case | Checks |
 |---|---|
 | normal_lock | 6.4 GHz locks within 20 µs, stays locked, within 10 ppm and 50 ps, vctrl inside the inner thresholds, trim from the nearest entry, last count 384 ± 12 |
-| search_one_band_off | Search at -40 °C, then a step to 125 °C. The check steps one band up and the loop locks inside the inner thresholds |
+| search_one_band_off | Search at one temperature extreme and lock at the other, chosen from the tables so that the search ends exactly one band off. The check steps the band once and the loop locks inside the inner thresholds |
 | range_edge_top, range_edge_bottom | A target that only band 15 (band 0) holds locks there with `range_edge` set |
 | beyond_top, beyond_bottom | 20 MHz beyond the end band's reach ends in FAIL, vctrl past the outer threshold |
 | cal_source_search | Between bands 3 and 4, 8 and 9, 12 and 13, the search finds the same band through the ladder's source resistance as through an ideal source, and the band that the tables give |
@@ -142,10 +142,10 @@ The logic bench (`bench/logic_bench`) runs the Verilated controller inside the e
 | feedback_stop | fb/2 stopped: lock lost within 1 µs, EVENTS.lock_lost and fb_stopped set. Relocks in the same band with no search |
 | reference_stop | Reference stopped: `locked` low within 1 µs, STATUS.ref_lost and EVENTS.ref_lost set. Relocks when it resumes |
 | phase_skew | Reference steps of +1 ns and -1 ns in lock: no loss of lock |
-| drift | Manual lock at 0.76 V, heated to 125 °C: vctrl passes 0.82 V, `drift` set, still locked, no lock_lost event |
+| drift | Manual lock between the inner and outer upper thresholds, heated to 125 °C at 10 °C/µs: vctrl passes 0.82 V, `drift` set, still locked, no lock_lost event |
 | registers | Reset values, read-back, restart reading 0, STATUS ignoring writes, `pslverr` on unmapped addresses, FREQ selecting the nearest entry, W1C |
 | autorecal | After a loss of lock, a new search and a relock in the same band |
-| manual_mode | Band and trim from MANUAL, no SEARCH or CHECK |
+| manual_mode | Band and trim from MANUAL (a trim one code off the table's), no SEARCH |
 | oscillator_dead | fb/2 never starts: FAIL after VCO, no search |
 
 Results of this revision, from the RTL in the loop model with the illustrative tables (not a transistor or layout run):
