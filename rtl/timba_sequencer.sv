@@ -158,7 +158,9 @@ module timba_sequencer (
           ACQUIRE: begin
             if (manual) band <= manual_band;
             if (timer == ACQUIRE_SETTLE_CYCLES - 9'd1) lock_enable <= 1'b1;
-            if (phase_locked) begin
+
+            // The detector clears its flag a cycle after lock_enable falls, so a flag without it is stale
+            if (lock_enable && phase_locked) begin
               if (manual) current <= LOCKED;
               else        current <= CHECK;
               timer <= '0;
