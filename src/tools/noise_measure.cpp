@@ -1,0 +1,331 @@
+#include "measure.hpp"
+#include "noise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace timba;
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  noise_measure points WAVE --log LOG --points N --out FILE\n"
+    "  noise_measure vco WAVE --log LOG --noise-log LOG --coil-henry H --offset HZ --target-hz HZ\n"
+    "  noise_measure pump LOG --reset-log LOG --fref HZ --fit-from HZ --white-from HZ --white-to HZ\n"
+    "  noise_measure divider LOG --fref HZ\n";
+
+const double pi = 3.14159265358979323846;
+
+// Crossings closer than this after a kick are skipped, and the sensitivity has this many harmonics
+const double settle_periods = 3.0;
+const int harmonics = 5;
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::vector<std::string>& names) {
+        for (int k = 3; k < argc; k += 2) {
+            std::string option = argv[k];
+            if (option.rfind("--", 0) != 0 || k + 1 >= argc)
+                throw std::runtime_error("expected --option value, found " + option);
+            values_[option.substr(2)] = argv[k + 1];
+        }
+        for (const auto& entry : values_)
+            if (std::find(names.begin(), names.end(), entry.first) == names.end())
+                throw std::runtime_error("unknown option --" + entry.first);
+        for (const std::string& name : names)
+            if (values_.count(name) == 0)
+                throw std::runtime_error("missing option --" + name);
+    }
+
+    const std::string& text(const std::string& name) const { return values_.at(name); }
+    double number(const std::string& name) const { return parse_number(text(name), "--" + name); }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void print(const std::string& name, double value) {
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+// ISF run: the kick train it printed, and its period
+struct IsfRun {
+    Waveform wave;
+    double period;
+    KickTrain train;
+};
+
+IsfRun read_isf(const std::string& wave_path, const std::string& log_path) {
+    std::vector<std::string> log = read_lines(log_path);
+    IsfRun run{read_waveform(wave_path), log_figure(log, "isf_period_s", log_path), {}};
+    run.train.first = log_figure(log, "isf_kick_first_s", log_path);
+    run.train.spacing = log_figure(log, "isf_kick_spacing_s", log_path);
+    run.train.charge = log_figure(log, "isf_kick_charge_c", log_path);
+    double count = log_figure(log, "isf_kicks", log_path);
+    if (count < 1 || count > 1000 || count != std::floor(count))
+        throw std::runtime_error(log_path + ": isf_kicks is not a count");
+    run.train.count = static_cast<int>(count);
+    return run;
+}
+
+// POINTS
+
+int points(int argc, char** argv) {
+    Options options(argc, argv, {"log", "points", "out"});
+    IsfRun run = read_isf(argv[2], options.text("log"));
+    double count = options.number("points");
+    if (count < 4 || count > 64 || count != std::floor(count))
+        throw std::runtime_error("--points must be a count from 4 to 64");
+
+    std::vector<FrozenPoint> frozen = frozen_points(run.wave.time(), run.wave.column("v(tp)"),
+                                                    run.wave.column("v(tn)"), run.train.first, run.period,
+                                                    static_cast<int>(count));
+    std::ofstream out(options.text("out"));
+    if (!out)
+        throw std::runtime_error(options.text("out") + ": cannot write");
+    char line[200];
+    for (std::size_t k = 0; k < frozen.size(); ++k) {
+        std::snprintf(line, sizeof line, "vtp_%zu=%.9g\nvtn_%zu=%.9g\n", k, frozen[k].vp, k, frozen[k].vn);
+        out << line;
+    }
+    std::snprintf(line, sizeof line, "fosc=%.9g\n", 1.0 / run.period);
+    out << line;
+    if (!out)
+        throw std::runtime_error(options.text("out") + ": write failed");
+    return 0;
+}
+
+// VCO
+
+// Density printed by the noise deck for one point, output and (for flicker) device
+NodeNoise node_noise(const std::map<std::string, double>& by_output, const std::string& where) {
+    for (const char* output : {"noisep", "noisen", "noisesum"})
+        if (by_output.count(output) == 0)
+            throw std::runtime_error(where + ": no density for output " + output);
+    return {by_output.at("noisep"), by_output.at("noisen"), by_output.at("noisesum")};
+}
+
+int vco(int argc, char** argv) {
+    Options options(argc, argv, {"log", "noise-log", "coil-henry", "offset", "target-hz"});
+    IsfRun run = read_isf(argv[2], options.text("log"));
+    const std::vector<double>& t = run.wave.time();
+
+    // Sensitivity
+    std::vector<KickStep> steps =
+        kick_steps(t, run.wave.column("vdiff"), run.period, run.train, settle_periods * run.period);
+    Sensitivity sensitivity = fit_sensitivity(steps, harmonics);
+    double residual = fit_residual_rms(sensitivity, steps) / sensitivity.rms();
+    if (residual > 0.2)
+        throw std::runtime_error("the sensitivity fit leaves " + std::to_string(residual * 100) +
+                                 "% of its rms unexplained");
+
+    // Charge swing of one node, for the normalized ISF
+    const std::vector<double>& vp = run.wave.column("v(tp)");
+    std::vector<double> late = within(t, run.train.first - 5.0 * run.period, run.train.first);
+    double high = -1e30, low = 1e30;
+    for (std::size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= run.train.first - 5.0 * run.period && t[k] < run.train.first) {
+            high = std::max(high, vp[k]);
+            low = std::min(low, vp[k]);
+        }
+    if (late.size() < 20 || !(high > low))
+        throw std::runtime_error("no steady swing before the first kick");
+    const double omega = 2.0 * pi / run.period;
+    const double node_capacitance = 2.0 / (omega * omega * options.number("coil-henry"));
+    const double qmax = node_capacitance * 0.5 * (high - low);
+
+    // Noise at the frozen points
+    const std::string noise_path = options.text("noise-log");
+    std::vector<std::string> log = read_lines(noise_path);
+    const double fosc = log_figure(log, "vco_noise_fosc_hz", noise_path);
+    const double f_flicker = log_figure(log, "vco_noise_fflicker_hz", noise_path);
+    const double count = log_figure(log, "vco_noise_points", noise_path);
+    if (std::abs(fosc * run.period - 1.0) > 1e-3)
+        throw std::runtime_error(noise_path + ": noise taken at " + std::to_string(fosc) +
+                                 " Hz, not at the oscillation frequency");
+    const int point_count = static_cast<int>(count);
+
+    std::vector<std::map<std::string, double>> white(point_count);
+    for (const auto& fields : log_records(log, "vco_noise_white")) {
+        if (fields.size() != 3)
+            throw std::runtime_error(noise_path + ": vco_noise_white line with " + std::to_string(fields.size()) +
+                                     " fields");
+        int point = static_cast<int>(parse_number(fields[0], "point"));
+        if (point < 0 || point >= point_count)
+            throw std::runtime_error(noise_path + ": point " + fields[0] + " out of range");
+        double density = parse_number(fields[2], noise_path + ": white density");
+        white[point][fields[1]] = density * density;
+    }
+
+    std::map<std::string, std::vector<std::map<std::string, double>>> devices;
+    for (const auto& fields : log_records(log, "vco_noise_device")) {
+        if (fields.size() != 5)
+            throw std::runtime_error(noise_path + ": vco_noise_device line with " + std::to_string(fields.size()) +
+                                     " fields");
+        int point = static_cast<int>(parse_number(fields[0], "point"));
+        if (point < 0 || point >= point_count)
+            throw std::runtime_error(noise_path + ": point " + fields[0] + " out of range");
+        double low_density = parse_number(fields[3], noise_path + ": flicker density");
+        double high_density = parse_number(fields[4], noise_path + ": white density");
+        auto& device = devices[fields[2]];
+        device.resize(point_count);
+        device[point][fields[1]] = low_density * low_density - high_density * high_density;
+    }
+    if (devices.empty())
+        throw std::runtime_error(noise_path + ": no device flicker lines");
+
+    std::vector<double> angles;
+    std::vector<NodeNoise> white_points;
+    for (int k = 0; k < point_count; ++k) {
+        angles.push_back(2.0 * pi * k / point_count);
+        white_points.push_back(node_noise(white[k], noise_path + ": point " + std::to_string(k)));
+    }
+    std::vector<std::vector<NodeNoise>> flicker;
+    for (const auto& [name, device] : devices) {
+        std::vector<NodeNoise> points;
+        for (int k = 0; k < point_count; ++k)
+            points.push_back(node_noise(device[k], noise_path + ": " + name + " point " + std::to_string(k)));
+        flicker.push_back(points);
+    }
+
+    OscillatorNoise noise = oscillator_noise(sensitivity, angles, white_points, flicker, f_flicker);
+    const double offset = options.number("offset");
+    const double target = options.number("target-hz");
+
+    // The oscillator runs near target, and L(f) is referred to target as 20 log of the ratio
+    print("isf_kicks", steps.size());
+    print("isf_gamma_rms", sensitivity.rms() * qmax);
+    print("isf_gamma_dc", sensitivity.dc * qmax);
+    print("isf_fit_residual_pct", residual * 100.0);
+    print("isf_qmax_c", qmax);
+    print("vco_noise_freq_ghz", 1.0 / run.period / 1e9);
+    print("vco_pn_1mhz_dbc", dbc(noise.ssb(offset)) + 20.0 * std::log10(target * run.period));
+    print("vco_corner_hz", noise.corner_hz());
+    return 0;
+}
+
+// PUMP
+
+WhiteCorner pump_state(const std::vector<std::string>& log, const std::string& state, const std::string& path,
+                       const Options& options) {
+    std::vector<double> f, psd;
+    for (const auto& fields : log_records(log, "pump_noise")) {
+        if (fields.size() != 3)
+            throw std::runtime_error(path + ": pump_noise line with " + std::to_string(fields.size()) + " fields");
+        if (fields[0] != state)
+            continue;
+        f.push_back(parse_number(fields[1], path + ": frequency"));
+        double density = parse_number(fields[2], path + ": density");
+        psd.push_back(density * density);
+    }
+    if (f.empty())
+        throw std::runtime_error(path + ": no pump_noise lines for state " + state);
+    return fit_white_corner(f, psd, options.number("fit-from"), options.number("white-from"),
+                            options.number("white-to"));
+}
+
+int pump(int argc, char** argv) {
+    Options options(argc, argv, {"reset-log", "fref", "fit-from", "white-from", "white-to"});
+    const std::string path = argv[2];
+    std::vector<std::string> log = read_lines(path);
+    WhiteCorner on = pump_state(log, "on", path, options);
+    WhiteCorner off = pump_state(log, "off", path, options);
+
+    // Both sources flow for their own pulse, so their mean sets the share of the cycle
+    const std::string reset_path = options.text("reset-log");
+    std::vector<double> widths;
+    for (const auto& fields : log_records(read_lines(reset_path), "pump_on_s")) {
+        if (fields.size() != 2)
+            throw std::runtime_error(reset_path + ": pump_on_s line with " + std::to_string(fields.size()) +
+                                     " fields");
+        widths.push_back(parse_number(fields[1], reset_path + ": " + fields[0] + " width"));
+    }
+    if (widths.size() != 2)
+        throw std::runtime_error(reset_path + ": expected the up and down widths, found " +
+                                 std::to_string(widths.size()));
+    const double width = 0.5 * (widths[0] + widths[1]);
+    const double duty = width * options.number("fref");
+
+    WhiteCorner cycle = add(windowed(on, duty), windowed(off, 1.0 - duty));
+    print("pump_on_width_ps", width * 1e12);
+    print("pump_on_white_a2hz", on.white);
+    print("pump_on_corner_hz", on.corner);
+    print("pump_off_white_a2hz", off.white);
+    print("noise_pump_white_a2hz", cycle.white);
+    print("noise_pump_corner_hz", cycle.corner);
+    return 0;
+}
+
+// DIVIDER AND PFD
+
+int divider(int argc, char** argv) {
+    Options options(argc, argv, {"fref"});
+    const std::string path = argv[2];
+    std::vector<std::string> log = read_lines(path);
+    const double f_flicker = log_figure(log, "edge_fflicker_hz", path);
+
+    std::vector<SwitchingNode> nodes;
+    for (const auto& fields : log_records(log, "edge_node")) {
+        if (fields.size() != 7)
+            throw std::runtime_error(path + ": edge_node line with " + std::to_string(fields.size()) + " fields");
+        const std::string& name = fields[0];
+        double low = parse_number(fields[1], path + ": " + name + " low density");
+        double high = parse_number(fields[2], path + ": " + name + " white density");
+        SwitchingNode node;
+        node.name = name;
+        node.white = high * high;
+        node.flicker = std::max(low * low - high * high, 0.0);
+        node.current = std::abs(parse_number(fields[3], path + ": " + name + " current"));
+        node.slew = std::abs(parse_number(fields[4], path + ": " + name + " slew"));
+        node.swing = std::abs(parse_number(fields[5], path + ": " + name + " swing"));
+        parse_number(fields[6], path + ": " + name + " crossing time");
+        nodes.push_back(node);
+    }
+    const double expected = log_figure(log, "edge_nodes", path);
+    if (static_cast<double>(nodes.size()) != expected)
+        throw std::runtime_error(path + ": " + std::to_string(nodes.size()) + " switching nodes, the deck names " +
+                                 std::to_string(static_cast<int>(expected)));
+
+    WhiteCorner jitter = edge_jitter(nodes, options.number("fref"), f_flicker);
+    double rms = 0.0;
+    for (const SwitchingNode& node : nodes)
+        rms += node.white * node.swing / node.slew / (2.0 * node.current * node.current);
+    print("edge_jitter_white_fs", std::sqrt(rms) * 1e15);
+    print("noise_divider_pfd_s2hz", jitter.white);
+    print("noise_divider_pfd_corner_hz", jitter.corner);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        if (command == "points")
+            return points(argc, argv);
+        if (command == "vco")
+            return vco(argc, argv);
+        if (command == "pump")
+            return pump(argc, argv);
+        if (command == "divider")
+            return divider(argc, argv);
+        std::fputs(usage, stderr);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "noise_measure %s: %s\n", command.c_str(), error.what());
+        return 1;
+    }
+}
