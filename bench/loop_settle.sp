@@ -11,8 +11,8 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .param vdd=1.2
 .param fref=200e6 ndiv=32 trim=7
 .param fit_c0=6.1e9 fit_c1=0.45e9 fit_c2=0 fit_c3=0
-.param vlock=0.575 phase0=0.02
-.param tstop=2u tsave=0
+.param vlock=0.575 dvctrl=0.03 phase0=0.02 cvctrl=0
+.param tstop=2u tsave=0 tmax=50p
 .option method=trap
 
 * SUPPLY AND CONTROLS
@@ -59,16 +59,29 @@ xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
 bosc 0 dph i=({fit_c0} + {fit_c1}*v(vctrl) + {fit_c2}*v(vctrl)*v(vctrl) + {fit_c3}*v(vctrl)*v(vctrl)*v(vctrl))/{ndiv} - {fref}
 cdph dph 0 1
 rdph dph 0 1e12
+* cvar is the capacitance on vctrl that the oscillator's capacitance bench measures at this corner,
+* with the tank oscillating beside an idle pump and the window monitor. It is a plain capacitor because
+* the measurement already holds the corner's spread. The pump and monitor here add their own share
+* (about 0.2 of 0.9 pF at mid-range, by the design review's F3) a second time.
+cvar vctrl 0 {cvctrl}
 bfb fb_drive 0 v={vdd}/2*(1 + tanh(12*sin(2*pi*({fref}*time + v(dph)))))
 rfb fb_drive fb 100
 cwfb fb 0 20f
 
-.ic v(vctrl)={vlock} v(dph)={phase0}
-.tran 10p {tstop} {tsave} 50p
+.ic v(vctrl)={vlock+dvctrl} v(dph)={phase0}
+.tran 10p {tstop} {tsave} {tmax}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(ref) v(fb) v(vctrl)
+wrdata settle.txt v(ref) v(fb) v(vctrl) v(dph)
+
+* FILTER AT THE CORNER
+let filter_r = @n.xlf.xr1.nr1[r_dc]
+let filter_c1 = @c.xlf.xc1a.c1[capacitance] + @c.xlf.xc1b.c1[capacitance] + @c.xlf.xc1c.c1[capacitance] + @c.xlf.xc1d.c1[capacitance]
+let filter_c2 = @c.xlf.xc2.c1[capacitance]
+echo "filter_r_ohm = $&filter_r"
+echo "filter_c1_f = $&filter_c1"
+echo "filter_c2_f = $&filter_c2"
 .endc

@@ -18,8 +18,8 @@ Timba ten reference cycles on transistors, started in lock
 .include serializer_load.spice
 
 .param vdd=1.2
-.param fref=200e6 band=8 trim=7 vlock=0.575
-.param trel=12n tref=0 tstop=70n tsave=0
+.param fref=200e6 band=8 trim=7 vlock=0.575 kick=0
+.param trel=10n offset=150p cycles=10 tstop=75n tsave=0
 .option method=trap
 
 * SUPPLIES
@@ -54,24 +54,58 @@ rt2 t2_drive t2 1k
 rt3 t3_drive t3 1k
 
 * REFERENCE
-vref ref_drive 0 pulse(0 {vdd} {tref} 30p 30p {0.5/fref-30p} {1/fref})
+vref ref_drive 0 pulse(0 {vdd} 0 30p 30p {0.5/fref-30p} {1/fref})
 rref ref_drive ref 100
 
 * PLL AND SERIALIZER INPUT
 x1 ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo vdd 0 timba_analog
 xload outp outn vdd_load 0 serializer_load
 
-* The filter starts at the lock voltage. The latches' states at the operating point unbalance the
-* tank enough to start it, and an initial condition across the tank would stop the operating point.
-.ic v(x1.vctrl)={vlock}
+* The latches' states at the operating point unbalance the tank enough to start it, and an initial
+* condition across the tank would stop the operating point. The start-up lifts vctrl by a kick of
+* charge, so vctrl starts that much below C1 and the two meet at vlock once the tank runs.
+.ic v(x1.vctrl)={vlock-kick} v(x1.xlf.zero)={vlock}
 .tran 2p {tstop} {tsave} 4p
-.meas tran tfb when v(x1.fb)={vdd/2} rise=1 td={trel+1n}
 
+.csparam trel={trel}
+.csparam offset={offset}
+.csparam cycles={cycles}
+.csparam tstop={tstop}
+.csparam level={vdd/2}
+.csparam high={vdd}
+.csparam fref={fref}
 .control
+* The run stops when hold falls and places the reference from the feedback edges so far, so that its
+* first edge after the release lies offset ahead of the feedback edge that follows trel + 1 ns
+* (behind it for a negative offset). A pre-roll (tstop at trel) ends there.
+stop when time > $&trel
 run
+if tstop gt trel
+  let tlast = -1
+  let tprevious = -1
+  meas tran tlast when v(x1.fb)=$&level rise=last
+  let tback = tlast - 1.5/fref
+  meas tran tprevious when v(x1.fb)=$&level rise=1 td=$&tback
+  let period = tlast - tprevious
+  if tlast lt 0 or tprevious lt 0 or period lt 0.9/fref or period gt 1.1/fref
+    echo "Error: no steady feedback edges before hold falls"
+    quit 1
+  end
+  let tfirst = tlast + period*ceil((trel + 1n - tlast)/period)
+  let tedge = tfirst - offset - 15p
+  let thigh = 0.5/fref - 30p
+  let tperiod = 1/fref
+  alter @vref[pulse] = [ 0 $&high $&tedge 30p 30p $&thigh $&tperiod ]
+  let tend = tfirst + (cycles + 0.5)*period
+  delete all
+  stop when time > $&tend
+  resume
+  echo "tfb = $&tfirst"
+  echo "tref = $&tedge"
+end
 let osc = v(x1.tp) - v(x1.tn)
 let supply = i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt osc v(x1.fb) v(ref) v(x1.vctrl) supply
+wrdata wave.txt osc v(x1.fb) v(ref) v(x1.vctrl) v(x1.xlf.zero) supply
 .endc

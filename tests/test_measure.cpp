@@ -245,6 +245,33 @@ void model_response() {
     CHECK_THROWS(response_difference(circuit, std::vector<double>(30, 0.0), 100e-12, 20), "common cycles");
 }
 
+// PRE-ROLL
+
+void preroll_step() {
+    Polynomial line{{6.4e9 - 0.5e9 * 0.6, 0.5e9}};  // 500 MHz/V through 6.4 GHz at 0.6 V
+    PrerollInput slow{6.39e9, 0.625, 0.62, 0.595, 0.596, 0.59, 6.4e9};
+    PrerollFigures figures = preroll_figures(slow, line);
+    CHECK_NEAR(figures.table_hz, 6.41e9, 1.0);
+    CHECK_NEAR(figures.agreement_pct, 100.0 * (1.0 - 6.39 / 6.41), 1e-9);
+    CHECK_NEAR(figures.capacitance_ratio, 5.0, 1e-9);
+    CHECK_NEAR(figures.kick_v, 0.06, 1e-12);
+    CHECK_NEAR(figures.preset_v, 0.64, 1e-12);
+
+    PrerollInput fast = slow;
+    fast.frequency_hz = 6.43e9;
+    CHECK_NEAR(preroll_figures(fast, line).agreement_pct, 100.0 * (6.43 / 6.41 - 1.0), 1e-9);
+    CHECK_NEAR(preroll_figures(fast, line).preset_v, 0.56, 1e-12);
+
+    PrerollInput still = slow;
+    still.zero_late = still.zero_early;
+    CHECK_THROWS(preroll_figures(still, line), "does not move");
+    PrerollInput rising = slow;
+    rising.vctrl_early = 0.61;
+    CHECK_THROWS(preroll_figures(rising, line), "outside 1 to 50");
+    Polynomial falling{{7e9, -0.5e9}};
+    CHECK_THROWS(preroll_figures(slow, falling), "does not rise");
+}
+
 // INTEGRALS AND ENVELOPE
 
 // ngspice gives the supply source's current as negative
@@ -441,6 +468,7 @@ int main(int argc, char** argv) {
         {"settle_frequency", settle_frequency},
         {"settle_errors", settle_errors},
         {"model_response", model_response},
+        {"preroll_step", preroll_step},
         {"power", power},
         {"time_average", time_average},
         {"ramp_charge", ramp_charge},

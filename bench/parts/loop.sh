@@ -1,56 +1,42 @@
 # LOOP
 
-# centre_band: the band whose fine range holds the target, walking from the middle code
+# Bands that held 6.4 GHz at each corner in recorded runs. The search starts there and still walks.
+loop_first_band() {
+    case "${SIGNOFF_CORNER:-tt}" in
+        ss) echo 8 ;;
+        ff) echo 11 ;;
+        *) echo 9 ;;
+    esac
+}
+
+# band_ends BAND: the band's frequencies at 0.30 and 0.85 V, from a run of its two end points
+band_ends() {
+    [ -f "$SIGNOFF_DIR/band$1/run.log" ] || run "band$1" bench/vco_band.sp "band=$1" "vvar=$vvar_corner" points=2
+    echo "$(value "band$1" freq_ghz_1) $(value "band$1" "freq_ghz_$(band_last_point "$1")")"
+}
+
+band_last_point() { grep -q '^freq_ghz_7 =' "$SIGNOFF_DIR/band$1/run.log" && echo 7 || echo 2; }
+
+# centre_band: the band whose fine range holds the target. The first band gets its whole table,
+# the walk only each band's ends, and the band found its whole table if it lacks one.
 centre_band() {
-    local band=8 step low high
+    local band step ends
+    band=$(loop_first_band)
+    band_run "$band"
     for step in 1 2 3 4 5 6; do
-        band_run "$band"
-        low=$(value "band$band" freq_ghz_1)
-        high=$(value "band$band" freq_ghz_7)
-        if awk -v t="$target_ghz" -v f="$low" 'BEGIN { exit !(t < f) }'; then
+        ends=$(band_ends "$band")
+        if awk -v t="$target_ghz" -v f="${ends% *}" 'BEGIN { exit !(t < f) }'; then
             band=$((band - 1))
-        elif awk -v t="$target_ghz" -v f="$high" 'BEGIN { exit !(t > f) }'; then
+        elif awk -v t="$target_ghz" -v f="${ends#* }" 'BEGIN { exit !(t > f) }'; then
             band=$((band + 1))
         else
+            [ "$(band_last_point "$band")" = 7 ] || { rm -rf "${SIGNOFF_DIR:?}/band$band"; band_run "$band"; }
             echo "$band"
             return 0
         fi
         [ "$band" -ge 0 ] && [ "$band" -le 15 ] || fail "no band holds $target_ghz GHz"
     done
     fail "no band found for $target_ghz GHz within six steps"
-}
-
-# ten_run lead|lag: ten reference cycles from hold release, ref ahead of or behind fb
-ten_run() {
-    local sign=1 start
-    [ "$1" = lag ] && sign=-1
-    start=$(awk -v t="$first_fb" -v s="$sign" -v d="$offset" -v p="$period" 'BEGIN { x = t - s * d - 15e-12; x -= p * int(x / p); print x }')
-    run "ten_$1" bench/loop_tran.sp "band=$band" "trim=$trim" "vlock=$vlock" "trel=$release" "tref=$start" "tstop=$ten_stop"
-}
-
-# The pre-roll finds the first feedback edge after hold falls. The two runs then place the
-# reference edge 150 ps ahead of it or behind it; until hold falls both runs are the pre-roll.
-transistor_runs() {
-    local running kvco
-    run preroll bench/loop_tran.sp "band=$band" "trim=$trim" "vlock=$vlock" "trel=$release" "tstop=$(awk -v r="$release" -v p="$period" 'BEGIN { print r + 1e-9 + 1.2 * p }')"
-    first_fb=$(value preroll tfb)
-
-    # The tuning table comes from the oscillator bench, whose loads differ slightly from the loop's.
-    # One Newton step on the oscillator's frequency in the pre-roll, under hold, presets the filter.
-    running=$("$measure" frequency "$SIGNOFF_DIR/preroll/wave.txt" --col osc --level 0 \
-        --from "$(awk -v r="$release" 'BEGIN { print r - 5e-9 }')" --to "$release")
-    kvco=$(figure "$SIGNOFF_DIR/fit.txt" kvco_mhz_per_v)
-    vlock=$(awk -v v="$vlock" -v f="${running##*= }" -v t="$target_ghz" -v k="$kvco" 'BEGIN { print v + (t * 1e9 - f) / (k * 1e6) }')
-    echo "$vlock" > "$SIGNOFF_DIR/preset.txt"
-    ten_stop=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t + 10.5 * p }')
-    side_by_side ten_run lead lag
-}
-
-loop_run() {
-    case "$1" in
-        settle) run settle bench/loop_settle.sp "trim=$trim" "vlock=$vlock" "phase0=0.02" "tstop=2u" "tsave=0" "${fit[@]}" ;;
-        transistors) transistor_runs ;;
-    esac
 }
 
 # fit_band: the cubic fit of $band's finished run, and its lock voltage
@@ -60,8 +46,61 @@ fit_band() {
     vlock=$(figure "$SIGNOFF_DIR/fit.txt" vlock_v)
 }
 
+# PRE-ROLL AND TEN-CYCLE RUNS
+# The pre-roll holds the PFD while the oscillator starts. Its oscillator frequency and mean vctrl
+# late in the hold give the oscillator agreement and a Newton step for the ten-cycle preset.
+preroll_figures() {
+    local wave=$SIGNOFF_DIR/preroll/wave.txt early late
+    early=$(awk -v r="$release" 'BEGIN { print r - 4e-9 }')
+    late=$(awk -v r="$release" 'BEGIN { print r - 2e-9 }')
+    "$measure" preroll "$wave" --osc osc --vctrl "v(x1.vctrl)" --zero "v(x1.xlf.zero)" --table "$SIGNOFF_DIR/centre.txt" \
+        --band "$band" --target "$target_ghz" --preset "$vlock" --early "$early" --late "$late" --end "$release" \
+        > "$SIGNOFF_DIR/preroll.txt"
+}
+
+ten_run() {
+    local sign=1
+    [ "$1" = lag ] && sign=-1
+    run "ten_$1" bench/loop_tran.sp "band=$band" "trim=$trim" "vlock=$(figure "$SIGNOFF_DIR/preroll.txt" preset_vctrl_v)" \
+        "kick=$(figure "$SIGNOFF_DIR/preroll.txt" start_kick_v)" "trel=$release" "offset=$(awk -v s="$sign" -v d="$offset" 'BEGIN { print s * d }')" \
+        "tstop=$(awk -v r="$release" -v p="$period" 'BEGIN { print r + 13 * p }')"
+}
+
+# CAPACITANCE ON VCTRL AND PUMP CURRENTS
+vctrl_cap_run() {
+    run vctrl_cap bench/vctrl_cap.sp "band=$band" "vvar=$vvar_corner" "trim=$trim"
+    "$measure" capacitance "$SIGNOFF_DIR/vctrl_cap/ramp.txt" --v "v(vctrl)" --i charging --at "$vlock" --half-width 0.02 \
+        > "$SIGNOFF_DIR/vctrl_cap.txt"
+}
+
+pump_run_trim() { run "pump_trim$1" bench/pump_current.sp "vctrl=$vlock" "trim=$1"; }
+
+# POOL
+# Two lanes keep at most two simulations running. The lag run waits for the pre-roll of the other lane.
+loop_lane() {
+    local trim_code
+    case "$1" in
+        first)
+            run preroll bench/loop_tran.sp "band=$band" "trim=$trim" "vlock=$vlock" kick=0 "trel=$release" "tstop=$release"
+            preroll_figures || { touch "$SIGNOFF_DIR/preroll.failed"; return 1; }
+            ten_run lead
+            ;;
+        second)
+            vctrl_cap_run
+            for trim_code in $(seq 0 15); do pump_run_trim "$trim_code"; done
+            run settle bench/loop_settle.sp "trim=$trim" "vlock=$vlock" "dvctrl=$settle_offset" "phase0=$settle_phase" \
+                "tstop=$settle_stop" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" capacitance_f)" "${fit[@]}"
+            while [ ! -s "$SIGNOFF_DIR/preroll.txt" ]; do
+                [ -e "$SIGNOFF_DIR/preroll.failed" ] && fail "the pre-roll failed, so the lag run has no preset"
+                sleep 5
+            done
+            ten_run lag
+            ;;
+    esac
+}
+
 loop() {
-    local level term coefficient case sign before after from to
+    local case sign before after from to first_fb
     bias_run "corner_$corner_temp"
     vvar_corner=$(vvar_at "$corner_temp")
     band=$(centre_band)
@@ -71,49 +110,103 @@ loop() {
     step=$(awk -v v="$vlock" 'BEGIN { print (v > 0.68) ? 1 : (v < 0.47) ? -1 : 0 }')
     if [ "$step" != 0 ] && [ $((band + step)) -ge 0 ] && [ $((band + step)) -le 15 ]; then
         band=$((band + step))
+        rm -rf "${SIGNOFF_DIR:?}/band$band"
         band_run "$band"
         fit_band
     fi
     grep -E '^(band|vlock_v|kvco_mhz_per_v|kvco_spread_pct) =' "$SIGNOFF_DIR/fit.txt" | sed 's/^band =/lock_band =/'
     fit=()
     for term in 0 1 2 3; do
-        coefficient=$(figure "$SIGNOFF_DIR/fit.txt" "fit_c$term")
-        fit+=("fit_c$term=$coefficient")
+        fit+=("fit_c$term=$(figure "$SIGNOFF_DIR/fit.txt" "fit_c$term")")
     done
     trim=7
     release=12e-9
     period=5e-9
     offset=150e-12
+    settle_offset=0.03
+    settle_phase=0.02
+    settle_stop=1.4e-6
+    settle_step=20e-12
     level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-    # The settling run and the transistor runs are independent
-    side_by_side loop_run settle transistors
-    vlock=$(cat "$SIGNOFF_DIR/preset.txt")
-    echo "preset_vctrl_v = $vlock"
+    rm -f "$SIGNOFF_DIR/preroll.txt" "$SIGNOFF_DIR/preroll.failed"
+    if [ "$jobs" -ge 2 ]; then
+        side_by_side loop_lane first second
+    else
+        loop_lane first
+        loop_lane second
+    fi
+    grep -E '^(oscillator_agreement_pct|preroll_frequency_hz|preroll_vctrl_v|table_frequency_hz|preset_vctrl_v|start_kick_v) =' "$SIGNOFF_DIR/preroll.txt"
+    echo "vctrl_cap_pf = $(awk -v c="$(figure "$SIGNOFF_DIR/vctrl_cap.txt" capacitance_f)" 'BEGIN { print c * 1e12 }')"
 
     # SETTLING RUN
     "$measure" settle "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" \
-        --fref "$fref" --end 2e-6 --freq-window 1e-6 --cycles 20
+        --fref "$fref" --end "$settle_stop" --freq-window 1e-6 --cycles 20
 
     # TEN CYCLES ON TRANSISTORS
     # vctrl is averaged over whole feedback cycles: the one before hold falls, and the ten after.
-    first_fb=$(value preroll tfb)
     for case in lead lag; do
         sign=1
         [ "$case" = lag ] && sign=-1
         wave=$SIGNOFF_DIR/ten_$case/wave.txt
+        first_fb=$(value "ten_$case" tfb)
         "$measure" count "$wave" --fb "v(x1.fb)" --osc osc --level "$level" --osc-level 0 --from "$release" --cycles 10 |
             sed 's/^vco_cycles/tran_vco_cycles/'
         from=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t - 2 * p }')
         to=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t - p }')
         before=$("$measure" average "$wave" --col "v(x1.vctrl)" --from "$from" --to "$to")
-        from=$first_fb
         to=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t + 10 * p }')
-        after=$("$measure" average "$wave" --col "v(x1.vctrl)" --from "$from" --to "$to")
+        after=$("$measure" average "$wave" --col "v(x1.vctrl)" --from "$first_fb" --to "$to")
         awk -v s="$sign" -v b="${before##*= }" -v a="${after##*= }" 'BEGIN { printf "tran_correction_mv = %.4f\n", s * (a - b) * 1000 }'
         if [ "$case" = lead ]; then
             "$measure" power "$wave" --current supply --vdd "$SIGNOFF_VDD" --from "$first_fb" --to "$to"
         fi
     done
+
+    loop_model
 }
 
+# MODEL COMPARISON
+# The model's parameters from this bench's own runs, then the model's step from the settling run's
+# preset against the settling run itself. A missing tool or parameter leaves model_error_pct unprinted.
+loop_params() {
+    local file tag k frequencies="" output
+    file=$(params loop)
+    tag=t${corner_temp/-/m}
+    for output in vcal vth_in_hi vth_in_lo vth_out_hi vth_out_lo; do
+        echo "${output}_v = $(value "bias_corner_$corner_temp" "${output}_v")" >> "$file"
+    done
+    echo "tuning_vctrl_v = $vctrl_points" >> "$file"
+    for k in 1 2 3 4 5 6 7; do
+        frequencies="$frequencies $(awk -v f="$(value "band$band" "freq_ghz_$k")" 'BEGIN { print f * 1e9 }')"
+    done
+    echo "tuning_${tag}_band$band =$frequencies" >> "$file"
+    echo "pump_vctrl_v = $vlock" >> "$file"
+    for k in $(seq 0 15); do
+        echo "pump_up_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
+        echo "pump_dn_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
+    done
+    for output in filter_r_ohm filter_c1_f filter_c2_f; do
+        echo "$output = $(value settle "$output")" >> "$file"
+    done
+    echo "vctrl_cap_vctrl_v = $vlock" >> "$file"
+    echo "vctrl_cap_f = $(figure "$SIGNOFF_DIR/vctrl_cap.txt" capacitance_f)" >> "$file"
+}
+
+loop_model() {
+    local model=$root/build/bin/timba_model phase_step
+    loop_params
+    if [ ! -x "$model" ]; then
+        echo "timba_bench: $model is missing, so model_error_pct is not measured" >&2
+        return 0
+    fi
+    phase_step=$(awk -v p="$settle_phase" -v f="$fref" 'BEGIN { print p / f }')
+    if ! "$model" step "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" --vlock "$vlock" \
+        --phase-step "$phase_step" --freq-offset-v "$settle_offset" --out "$SIGNOFF_DIR/model_step.txt" > "$SIGNOFF_DIR/model_step.log" 2>&1; then
+        echo "timba_bench: the model's step failed, so model_error_pct is not measured:" >&2
+        tail -n 3 "$SIGNOFF_DIR/model_step.log" >&2
+        return 0
+    fi
+    "$measure" compare "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" --fref "$fref" \
+        --from 2e-9 --model "$SIGNOFF_DIR/model_step.txt" --model-col phase_error_s --step "$phase_step" --final-cycles 20
+}
