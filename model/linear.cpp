@@ -203,11 +203,11 @@ LoopExtremes extremes(const std::vector<LoopRow>& rows) {
     return worst;
 }
 
-Loop::Loop(const Parameters& parameters, double n, double fref_hz)
+LinearLoop::LinearLoop(const Parameters& parameters, double n, double fref_hz)
     : parameters_(parameters), oscillator_(parameters), pump_(parameters), n_(n), fref_hz_(fref_hz),
       vcal_(parameters.number("vcal_v")) {}
 
-LoopPoint Loop::point(int band, double vctrl, double temp_c, int trim) const {
+LoopPoint LinearLoop::point(int band, double vctrl, double temp_c, int trim) const {
     LoopPoint point;
     point.kpd = pump_.gain(trim, vctrl);
     point.kvco = oscillator_.gain(band, vctrl, temp_c);
@@ -219,7 +219,7 @@ LoopPoint Loop::point(int band, double vctrl, double temp_c, int trim) const {
     return point;
 }
 
-LoopRow Loop::judge(int band, double vctrl, double temp_c, double freq_hz, int trim) const {
+LoopRow LinearLoop::judge(int band, double vctrl, double temp_c, double freq_hz, int trim) const {
     if (!std::isfinite(vctrl))
         throw std::runtime_error("loop: band " + std::to_string(band) + " can't hold " + std::to_string(freq_hz / 1e9) +
                                  " GHz inside the tuning grid");
@@ -241,14 +241,14 @@ LoopRow Loop::judge(int band, double vctrl, double temp_c, double freq_hz, int t
     return row;
 }
 
-double Loop::middle_frequency(int band, double temp_c) const {
+double LinearLoop::middle_frequency(int band, double temp_c) const {
     double own = oscillator_.frequency(band, vcal_, temp_c);
     double next = band + 1 < oscillator_.bands() ? oscillator_.frequency(band + 1, vcal_, temp_c)
                                                  : 2 * own - oscillator_.frequency(band - 1, vcal_, temp_c);
     return 0.5 * (own + next);
 }
 
-std::vector<LoopRow> Loop::bands(double temp_c, const TrimTable& table) const {
+std::vector<LoopRow> LinearLoop::bands(double temp_c, const TrimTable& table) const {
     std::vector<LoopRow> rows;
     for (int band = 0; band < oscillator_.bands(); ++band) {
         double f = middle_frequency(band, temp_c);
@@ -258,7 +258,7 @@ std::vector<LoopRow> Loop::bands(double temp_c, const TrimTable& table) const {
     return rows;
 }
 
-int Loop::best_trim(int band, double vctrl, double temp_c, double target_hz) const {
+int LinearLoop::best_trim(int band, double vctrl, double temp_c, double target_hz) const {
     int best = 0;
     double best_distance = HUGE_VAL;
     for (int trim = 0; trim < pump_.trims(); ++trim) {
@@ -269,7 +269,7 @@ int Loop::best_trim(int band, double vctrl, double temp_c, double target_hz) con
     return best;
 }
 
-std::vector<LoopRow> Loop::lock_points(const std::string& path, const TrimTable& table) const {
+std::vector<LoopRow> LinearLoop::lock_points(const std::string& path, const TrimTable& table) const {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error(path + ": lock points cannot be read");

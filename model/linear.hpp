@@ -69,9 +69,9 @@ struct LoopExtremes {
 };
 LoopExtremes extremes(const std::vector<LoopRow>& rows);
 
-class Loop {
+class LinearLoop {
 public:
-    explicit Loop(const Parameters& parameters, double n = 32, double fref_hz = 200e6);
+    explicit LinearLoop(const Parameters& parameters, double n = 32, double fref_hz = 200e6);
 
     const Oscillator& oscillator() const { return oscillator_; }
     const Pump& pump() const { return pump_; }

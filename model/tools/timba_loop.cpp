@@ -70,7 +70,7 @@ struct Options {
 };
 
 // The corner's temperature is the one whose table holds every band, unless several do
-double temperature(const Options& options, const Loop& loop) {
+double temperature(const Options& options, const LinearLoop& loop) {
     if (options.has("--temp"))
         return options.number("--temp");
     const Oscillator& oscillator = loop.oscillator();
@@ -100,7 +100,7 @@ int rows(const Options& options) {
     if (options.words.size() != 1)
         return usage();
     Parameters parameters = Parameters::read_folder(options.words[0]);
-    Loop loop(parameters, divide_ratio, fref_hz);
+    LinearLoop loop(parameters, divide_ratio, fref_hz);
     double temp_c = temperature(options, loop);
     TrimTable table = read_trim_table(options.text("--trim-table", "rtl/timba_trim_table.svh"));
     NoiseSources sources = NoiseSources::from(parameters, options.number("--ref-floor-dbc"), fref_hz, temp_c);
@@ -169,7 +169,7 @@ int trim_table(const Options& options) {
     if (options.words.size() != 1)
         return usage();
     Parameters parameters = Parameters::read_folder(options.words[0]);
-    Loop loop(parameters, divide_ratio, fref_hz);
+    LinearLoop loop(parameters, divide_ratio, fref_hz);
     double temp_c = temperature(options, loop);
     double target_hz = std::sqrt(bandwidth_low_hz * bandwidth_high_hz);
 
@@ -196,7 +196,7 @@ int noise_table(const Options& options) {
     if (options.words.size() != 2)
         return usage();
     Parameters parameters = Parameters::read_folder(options.words[0]);
-    Loop loop(parameters, divide_ratio, fref_hz);
+    LinearLoop loop(parameters, divide_ratio, fref_hz);
     double temp_c = temperature(options, loop);
     TrimTable table = read_trim_table(options.text("--trim-table", "rtl/timba_trim_table.svh"));
     NoiseSources sources = NoiseSources::from(parameters, options.number("--ref-floor-dbc"), fref_hz, temp_c);

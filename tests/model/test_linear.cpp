@@ -208,7 +208,7 @@ void trim_table_file() {
 
 void band_rows() {
     Parameters parameters = Parameters::read_folder(input("params_typical"));
-    Loop loop(parameters);
+    LinearLoop loop(parameters);
     TrimTable table = read_trim_table(input("params_trim_typical.svh"));
     std::vector<LoopRow> rows = loop.bands(27, table);
     CHECK(rows.size() == 16);
@@ -235,7 +235,7 @@ void band_rows() {
 
 void lock_points() {
     Parameters parameters = Parameters::read_folder(input("params_typical"));
-    Loop loop(parameters);
+    LinearLoop loop(parameters);
     TrimTable table = read_trim_table(input("params_trim_typical.svh"));
     std::vector<LoopRow> rows = loop.lock_points(input("params_lock_points.txt"), table);
     CHECK(rows.size() == 2);
