@@ -36,10 +36,6 @@ enum class Control {
     direct,  // the caller drives the controller outputs with set_controls
 };
 
-// The inline namespace gives this class symbols of its own, apart from the small-signal Loop of the linear model,
-// so that a program linking both never merges their members.
-inline namespace events {
-
 // Event-driven loop: reference, PFD and pump, filter in closed form, oscillator and divider, window monitor and
 // the controller. Simulated time starts at 0 with the filter discharged, the controller in reset and the
 // reference running at 200 MHz.
@@ -101,7 +97,5 @@ private:
     struct Engine;
     std::unique_ptr<Engine> engine_;
 };
-
-}  // namespace events
 
 }  // namespace timba::model
