@@ -43,15 +43,15 @@ vctrl vctrl 0 {vctrl} ; stands for the filter at this voltage
 .csparam tref={tref}
 .csparam supply={vdd}
 .control
-* Widths of the third up and down pulses, each checked for both edges
-tran 5p 17n 0 5p
+* Widths of the second up and down pulses, each checked for both edges
+tran 5p 11n 0 5p
 let half = supply/2
 foreach output up dn
   let rise = -1
   let fall = -1
-  meas tran rise when v($output)=half rise=3 > /dev/null
-  meas tran fall when v($output)=half fall=3 > /dev/null
-  if rise gt 2*tref and fall gt rise and fall lt rise + tref/2
+  meas tran rise when v($output)=half rise=2 > /dev/null
+  meas tran fall when v($output)=half fall=2 > /dev/null
+  if rise gt tref and fall gt rise and fall lt rise + tref/2
     let width = fall - rise
     echo "pump_on_s $output $&width"
   end

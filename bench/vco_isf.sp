@@ -10,7 +10,7 @@ Timba oscillator impulse sensitivity from charge kicks into tp
 
 .param vdd=1.2
 .param band=8 vctrl=0.575 vvar=1.01
-.param kicks=30 qkick=10f tkick=6p spacing=6.618
+.param kicks=24 qkick=10f tkick=6p spacing=6.618
 .param tsettle=6n steps=50
 .option method=trap
 
