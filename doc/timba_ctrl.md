@@ -161,6 +161,6 @@ Results of this revision, from the RTL in the loop model with the illustrative t
 | `locked` low after the reference stops | 0.38 µs |
 | Longest lock with the pump off | 0.78 µs |
 
-The bench takes about 2 s of CPU time to run and about a minute to build from clean. The planted fault `tests/faults/lock_after_six.patch` declares lock after 6 samples, and the feedback_one_percent case fails on it.
+The bench takes under 1 s of CPU time to run, and about 50 s to build the model and the Verilated controller from clean. The planted fault `tests/faults/lock_after_six.patch` declares lock after 6 samples, and the feedback_one_percent case fails on it.
 
 Not run yet: the controller has not been through the OpenROAD flow, and no gate-level or timing simulation has been made.
