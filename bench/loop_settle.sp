@@ -6,7 +6,6 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .include ../ip/pfd.spice
 .include ../ip/cp.spice
 .include ../ip/loop_filter.spice
-.include ../ip/window_monitor.spice
 
 .param vdd=1.2
 .param fref=200e6 ndiv=32 trim=7
@@ -25,8 +24,6 @@ rcal low_drive cal 1k
 * hold keeps the PFD reset through the operating point, so that no pump current moves the preset filter
 vhold hold_drive 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
 rhold hold_drive hold 1k
-vhigh high_drive 0 {vdd}
-rinner high_drive inner 1k
 vt0 t0_drive 0 {vdd*(trim-2*floor(trim/2))}
 vt1 t1_drive 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vt2 t2_drive 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
@@ -46,12 +43,13 @@ xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth
 xpfd ref fb hold up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb t0 t1 t2 t3 iref_cp vctrl vcal cal vdd 0 cp
 xlf vctrl vdd 0 loop_filter
-xwin vctrl inner hi lo ibias_win vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 window_monitor
 cwvctrl vctrl 0 20f
 
-* Receivers of the divider and buffer bias currents, which this run does not simulate
+* Receivers of the divider, buffer and window monitor bias currents, which this run does not simulate.
+* The monitor's load on vctrl is part of cvar.
 xdivbias ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u
 xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
+xwinbias ibias_win ibias_win 0 0 sg13_lv_nmos w=4u l=1u
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * dph integrates the divided frequency's departure from fref, in reference cycles, to keep the
@@ -61,8 +59,8 @@ cdph dph 0 1
 rdph dph 0 1e12
 * cvar is the capacitance on vctrl that the oscillator's capacitance bench measures at this corner,
 * with the tank oscillating beside an idle pump and the window monitor. It is a plain capacitor because
-* the measurement already holds the corner's spread. The pump and monitor here add their own share
-* (about 0.2 of 0.9 pF at mid-range, by the design review's F3) a second time.
+* the measurement already holds the corner's spread. The pump here adds its own idle share (about
+* 0.12 of 0.9 pF at mid-range, by the design review's F3) a second time.
 cvar vctrl 0 {cvctrl}
 bfb fb_drive 0 v={vdd}/2*(1 + tanh(12*sin(2*pi*({fref}*time + v(dph)))))
 rfb fb_drive fb 100

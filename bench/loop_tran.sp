@@ -63,8 +63,9 @@ xload outp outn vdd_load 0 serializer_load
 
 * The latches' states at the operating point unbalance the tank enough to start it, and an initial
 * condition across the tank would stop the operating point. The start-up lifts vctrl by a kick of
-* charge, so vctrl starts that much below C1 and the two meet at vlock once the tank runs.
-.ic v(x1.vctrl)={vlock-kick} v(x1.xlf.zero)={vlock}
+* charge, so vctrl starts below vlock by the kick that the pre-roll saw late in its hold. A second
+* condition on the filter's zero node stops the operating point at ff.
+.ic v(x1.vctrl)={vlock-kick}
 .tran 2p {tstop} {tsave} 4p
 
 .csparam trel={trel}
@@ -107,5 +108,5 @@ let osc = v(x1.tp) - v(x1.tn)
 let supply = i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt osc v(x1.fb) v(ref) v(x1.vctrl) v(x1.xlf.zero) supply
+wrdata wave.txt osc v(x1.fb) v(ref) v(x1.vctrl) supply
 .endc

@@ -285,23 +285,14 @@ PrerollFigures preroll_figures(const PrerollInput& input, const Polynomial& fit)
         fail("frequencies must be positive");
 
     PrerollFigures figures;
-    figures.table_hz = fit.eval(input.vctrl_late);
+    figures.table_hz = fit.eval(input.vctrl);
     figures.agreement_pct = std::abs(input.frequency_hz / figures.table_hz - 1.0) * 100.0;
+    figures.kick_v = input.vctrl - input.preset;
 
-    const double vctrl_change = input.vctrl_late - input.vctrl_early;
-    const double zero_change = input.zero_late - input.zero_early;
-    if (zero_change == 0.0)
-        fail("the zero node does not move between the windows");
-    figures.capacitance_ratio = -vctrl_change / zero_change;
-    if (!(figures.capacitance_ratio > 1.0 && figures.capacitance_ratio < 50.0))
-        fail("the slopes of vctrl and the zero node give a capacitance ratio of " +
-             std::to_string(figures.capacitance_ratio) + ", outside 1 to 50");
-    figures.kick_v = (input.vctrl_late - input.preset) + figures.capacitance_ratio * (input.zero_late - input.preset);
-
-    const double slope = fit.slope(input.vctrl_late);
+    const double slope = fit.slope(input.vctrl);
     if (!(slope > 0.0))
         fail("the band's fit does not rise at the pre-roll's vctrl");
-    figures.preset_v = input.vctrl_late + (input.target_hz - input.frequency_hz) / slope;
+    figures.preset_v = input.vctrl + (input.target_hz - input.frequency_hz) / slope;
     return figures;
 }
 

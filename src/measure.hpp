@@ -104,25 +104,21 @@ struct Polynomial {
 Polynomial fit_polynomial(const std::vector<double>& x, const std::vector<double>& y, int order);
 
 // PRE-ROLL
-// The oscillator under hold, late in the hold, against its band's fit. The start-up moves vctrl
-// by a charge that then shares itself with C1 through R, so the kick that vctrl alone would see is
-// the charge over vctrl's own capacitance: (v - preset) + (C1/Cv)(zero - preset), where C1/Cv is
-// the ratio of the two nodes' slopes between the early and late windows.
+// The oscillator late in the hold against its band's fit. The start-up lifts vctrl by a kick of charge
+// that then shares itself with C1, so the mean vctrl late in the hold is not the preset.
 
 struct PrerollInput {
-    double frequency_hz;          // oscillator over the late window
-    double vctrl_early, vctrl_late;  // mean vctrl over each window
-    double zero_early, zero_late;    // mean of the node between R and C1
-    double preset;                // vctrl and the zero node at the operating point
+    double frequency_hz;  // oscillator over the late window
+    double vctrl;         // mean vctrl over the same window
+    double preset;        // vctrl at the operating point
     double target_hz;
 };
 
 struct PrerollFigures {
-    double table_hz;         // the band's fit at the late mean vctrl
-    double agreement_pct;    // magnitude
-    double capacitance_ratio;  // C1 over the capacitance on vctrl
-    double kick_v;
-    double preset_v;         // mean vctrl for the target, one Newton step on the fit
+    double table_hz;       // the band's fit at the mean vctrl
+    double agreement_pct;  // magnitude
+    double kick_v;         // mean vctrl late in the hold minus the preset
+    double preset_v;       // mean vctrl for the target, one Newton step on the fit
 };
 
 PrerollFigures preroll_figures(const PrerollInput& input, const Polynomial& fit);

@@ -249,12 +249,11 @@ void model_response() {
 
 void preroll_step() {
     Polynomial line{{6.4e9 - 0.5e9 * 0.6, 0.5e9}};  // 500 MHz/V through 6.4 GHz at 0.6 V
-    PrerollInput slow{6.39e9, 0.625, 0.62, 0.595, 0.596, 0.59, 6.4e9};
+    PrerollInput slow{6.39e9, 0.62, 0.59, 6.4e9};
     PrerollFigures figures = preroll_figures(slow, line);
     CHECK_NEAR(figures.table_hz, 6.41e9, 1.0);
     CHECK_NEAR(figures.agreement_pct, 100.0 * (1.0 - 6.39 / 6.41), 1e-9);
-    CHECK_NEAR(figures.capacitance_ratio, 5.0, 1e-9);
-    CHECK_NEAR(figures.kick_v, 0.06, 1e-12);
+    CHECK_NEAR(figures.kick_v, 0.03, 1e-12);
     CHECK_NEAR(figures.preset_v, 0.64, 1e-12);
 
     PrerollInput fast = slow;
@@ -262,14 +261,14 @@ void preroll_step() {
     CHECK_NEAR(preroll_figures(fast, line).agreement_pct, 100.0 * (6.43 / 6.41 - 1.0), 1e-9);
     CHECK_NEAR(preroll_figures(fast, line).preset_v, 0.56, 1e-12);
 
-    PrerollInput still = slow;
-    still.zero_late = still.zero_early;
-    CHECK_THROWS(preroll_figures(still, line), "does not move");
-    PrerollInput rising = slow;
-    rising.vctrl_early = 0.61;
-    CHECK_THROWS(preroll_figures(rising, line), "outside 1 to 50");
+    PrerollInput dropped = slow;
+    dropped.preset = 0.65;
+    CHECK_NEAR(preroll_figures(dropped, line).kick_v, -0.03, 1e-12);
     Polynomial falling{{7e9, -0.5e9}};
     CHECK_THROWS(preroll_figures(slow, falling), "does not rise");
+    PrerollInput stopped = slow;
+    stopped.frequency_hz = 0.0;
+    CHECK_THROWS(preroll_figures(stopped, line), "positive");
 }
 
 // INTEGRALS AND ENVELOPE

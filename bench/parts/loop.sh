@@ -47,15 +47,12 @@ fit_band() {
 }
 
 # PRE-ROLL AND TEN-CYCLE RUNS
-# The pre-roll holds the PFD while the oscillator starts. Its oscillator frequency and mean vctrl
-# late in the hold give the oscillator agreement and a Newton step for the ten-cycle preset.
+# The pre-roll holds the PFD while the oscillator starts. Its oscillator frequency and mean vctrl over
+# the last 2 ns of the hold give the oscillator agreement and a Newton step for the ten-cycle preset.
 preroll_figures() {
-    local wave=$SIGNOFF_DIR/preroll/wave.txt early late
-    early=$(awk -v r="$release" 'BEGIN { print r - 4e-9 }')
-    late=$(awk -v r="$release" 'BEGIN { print r - 2e-9 }')
-    "$measure" preroll "$wave" --osc osc --vctrl "v(x1.vctrl)" --zero "v(x1.xlf.zero)" --table "$SIGNOFF_DIR/centre.txt" \
-        --band "$band" --target "$target_ghz" --preset "$vlock" --early "$early" --late "$late" --end "$release" \
-        > "$SIGNOFF_DIR/preroll.txt"
+    "$measure" preroll "$SIGNOFF_DIR/preroll/wave.txt" --osc osc --vctrl "v(x1.vctrl)" --table "$SIGNOFF_DIR/centre.txt" \
+        --band "$band" --target "$target_ghz" --preset "$vlock" --from "$(awk -v r="$release" 'BEGIN { print r - 2e-9 }')" \
+        --to "$release" > "$SIGNOFF_DIR/preroll.txt"
 }
 
 ten_run() {
@@ -81,8 +78,10 @@ loop_lane() {
     local trim_code
     case "$1" in
         first)
+            trap 'touch "$SIGNOFF_DIR/preroll.failed"' EXIT
             run preroll bench/loop_tran.sp "band=$band" "trim=$trim" "vlock=$vlock" kick=0 "trel=$release" "tstop=$release"
-            preroll_figures || { touch "$SIGNOFF_DIR/preroll.failed"; return 1; }
+            preroll_figures
+            trap - EXIT
             ten_run lead
             ;;
         second)

@@ -24,8 +24,7 @@ const char* usage =
     "  timba_measure settle WAVE --ref COL --fb COL --level V --fref HZ --end S --freq-window S --cycles N\n"
     "  timba_measure compare WAVE --ref COL --fb COL --level V --fref HZ --from S --model FILE --model-col COL\n"
     "        --step S --final-cycles N\n"
-    "  timba_measure preroll WAVE --osc COL --vctrl COL --zero COL --table TABLE --band B --target GHZ --preset V\n"
-    "        --early S --late S --end S\n"
+    "  timba_measure preroll WAVE --osc COL --vctrl COL --table TABLE --band B --target GHZ --preset V --from S --to S\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
     "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
     "  timba_measure average WAVE --col COL --from S --to S\n"
@@ -170,9 +169,7 @@ Figures run_compare(const std::string& path, const Options& options) {
 
 Figures run_preroll(const std::string& path, const Options& options) {
     Waveform wave = read_waveform(path);
-    double early = options.number("early"), late = options.number("late"), end = options.number("end");
-    if (!(early < late && late < end))
-        throw std::runtime_error("--early, --late and --end must increase");
+    double from = options.number("from"), to = options.number("to");
 
     TuningTable table = read_tuning(options.text("table"));
     int band = options.code("band");
@@ -184,24 +181,17 @@ Figures run_preroll(const std::string& path, const Options& options) {
         freq_hz.push_back(value * 1e9);
     Polynomial fit = fit_polynomial(entry.vctrl, freq_hz, 3);
 
-    const std::vector<double>& t = wave.time();
-    const std::vector<double>& vctrl = wave.column(options.text("vctrl"));
-    const std::vector<double>& zero = wave.column(options.text("zero"));
     PrerollInput input;
-    input.frequency_hz = frequency(rising_edges(wave, options.text("osc"), 0.0), late, end);
-    input.vctrl_early = average(t, vctrl, early, late);
-    input.vctrl_late = average(t, vctrl, late, end);
-    input.zero_early = average(t, zero, early, late);
-    input.zero_late = average(t, zero, late, end);
+    input.frequency_hz = frequency(rising_edges(wave, options.text("osc"), 0.0), from, to);
+    input.vctrl = average(wave.time(), wave.column(options.text("vctrl")), from, to);
     input.preset = options.number("preset");
     input.target_hz = options.number("target") * 1e9;
     PrerollFigures figures = preroll_figures(input, fit);
 
     return {{"preroll_frequency_hz", input.frequency_hz},
-            {"preroll_vctrl_v", input.vctrl_late},
+            {"preroll_vctrl_v", input.vctrl},
             {"table_frequency_hz", figures.table_hz},
             {"oscillator_agreement_pct", figures.agreement_pct},
-            {"capacitance_ratio", figures.capacitance_ratio},
             {"start_kick_v", figures.kick_v},
             {"preset_vctrl_v", figures.preset_v}};
 }
@@ -268,7 +258,7 @@ const std::map<std::string, Subcommand> subcommands{
     {"fit", {run_fit, {"band", "target"}}},
     {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
     {"compare", {run_compare, {"ref", "fb", "level", "fref", "from", "model", "model-col", "step", "final-cycles"}}},
-    {"preroll", {run_preroll, {"osc", "vctrl", "zero", "table", "band", "target", "preset", "early", "late", "end"}}},
+    {"preroll", {run_preroll, {"osc", "vctrl", "table", "band", "target", "preset", "from", "to"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
     {"frequency", {run_frequency, {"col", "level", "from", "to"}}},
     {"average", {run_average, {"col", "from", "to"}}},
