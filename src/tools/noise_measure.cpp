@@ -130,14 +130,15 @@ int vco(int argc, char** argv) {
 
     // Charge swing of one node, for the normalized ISF
     const std::vector<double>& vp = run.wave.column("v(tp)");
-    std::vector<double> late = within(t, run.train.first - 5.0 * run.period, run.train.first);
     double high = -1e30, low = 1e30;
+    int samples = 0;
     for (std::size_t k = 0; k < t.size(); ++k)
         if (t[k] >= run.train.first - 5.0 * run.period && t[k] < run.train.first) {
             high = std::max(high, vp[k]);
             low = std::min(low, vp[k]);
+            ++samples;
         }
-    if (late.size() < 20 || !(high > low))
+    if (samples < 20 || !(high > low))
         throw std::runtime_error("no steady swing before the first kick");
     const double omega = 2.0 * pi / run.period;
     const double node_capacitance = 2.0 / (omega * omega * options.number("coil-henry"));
@@ -149,6 +150,8 @@ int vco(int argc, char** argv) {
     const double fosc = log_figure(log, "vco_noise_fosc_hz", noise_path);
     const double f_flicker = log_figure(log, "vco_noise_fflicker_hz", noise_path);
     const double count = log_figure(log, "vco_noise_points", noise_path);
+    if (count < 4 || count > 64 || count != std::floor(count))
+        throw std::runtime_error(noise_path + ": vco_noise_points is not a count");
     if (std::abs(fosc * run.period - 1.0) > 1e-3)
         throw std::runtime_error(noise_path + ": noise taken at " + std::to_string(fosc) +
                                  " Hz, not at the oscillation frequency");
