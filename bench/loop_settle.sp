@@ -76,10 +76,12 @@ set wr_vecnames
 wrdata settle.txt v(ref) v(fb) v(vctrl) v(dph)
 
 * FILTER AT THE CORNER
+* The filter has no C2 plate, so the capacitance on vctrl is the measured cvar and the pump.
 let filter_r = @n.xlf.xr1.nr1[r_dc]
-let filter_c1 = @c.xlf.xc1a.c1[capacitance] + @c.xlf.xc1b.c1[capacitance] + @c.xlf.xc1c.c1[capacitance] + @c.xlf.xc1d.c1[capacitance]
-let filter_c2 = @c.xlf.xc2.c1[capacitance]
+let filter_c1 = 0
+foreach plate a b c d e f g h
+  let filter_c1 = filter_c1 + @c.xlf.xc1{$plate}.c1[capacitance]
+end
 echo "filter_r_ohm = $&filter_r"
 echo "filter_c1_f = $&filter_c1"
-echo "filter_c2_f = $&filter_c2"
 .endc
