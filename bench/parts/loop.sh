@@ -185,9 +185,10 @@ loop_params() {
         echo "pump_up_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
         echo "pump_dn_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
     done
-    for output in filter_r_ohm filter_c1_f filter_c2_f; do
+    for output in filter_r_ohm filter_c1_f; do
         echo "$output = $(value settle "$output")" >> "$file"
     done
+    echo "filter_c2_f = 0" >> "$file"
     echo "vctrl_cap_vctrl_v = $vlock" >> "$file"
     echo "vctrl_cap_f = $(figure "$SIGNOFF_DIR/vctrl_cap.txt" capacitance_f)" >> "$file"
 }
