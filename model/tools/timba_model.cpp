@@ -29,7 +29,8 @@ const char* state_names[8] = {"off", "bias", "vco", "search", "acquire", "check"
 
 constexpr std::uint8_t ctrl_address = 0x00, freq_address = 0x04, status_address = 0x0C;
 constexpr double divide_ratio = 32;
-constexpr double lock_window_s = 10e-12;   // phase error that counts as locked
+constexpr double lock_window_s = 10e-12;   // phase error from its settled value that counts as locked
+constexpr int settled_cycles = 64;
 constexpr double lock_run_s = 30e-6;       // simulated after enable
 constexpr double cold_c = -40, hot_c = 125;
 
@@ -151,8 +152,8 @@ double enable(Loop& loop, double freq_hz) {
 
 // LOCK TIME
 // Lock time is taken from the end of the APB write that sets CTRL enable to the later of two instants: the LOCKED
-// flag rising for the last time, and the phase error at the PFD entering 10 ps for good. Both must hold to the end of
-// a 30 µs run.
+// flag rising for the last time, and the phase error at the PFD coming within 10 ps of its settled value (the mean
+// of the last 64 reference cycles) for good. Both must hold to the end of a 30 µs run.
 
 int run_lock(const Options& options) {
     Parameters parameters = Parameters::read_folder(options.folder);
@@ -181,7 +182,7 @@ int run_lock(const Options& options) {
     std::vector<LockSample> samples;
     for (const Row& row : rows)
         samples.push_back({row.time, row.error, row.locked});
-    LockTime lock = lock_time(samples, start, lock_window_s);
+    LockTime lock = lock_time(samples, start, lock_window_s, settled_cycles);
 
     if (options.named.count("trace")) {
         std::ofstream trace(options.get("trace"));
@@ -211,6 +212,7 @@ int run_lock(const Options& options) {
     figure("lock_us", lock.lock_s * 1e6);
     figure("lock_flag_us", lock.flag_s * 1e6);
     figure("lock_phase_us", lock.phase_s * 1e6);
+    figure("lock_static_error_ps", lock.settled_error_s * 1e12);
     for (int state = 1; state < 7; ++state)
         if (!std::isnan(entered[state]))
             std::printf("lock_state_%s_us = %.4g\n", state_names[state], entered[state] * 1e6);

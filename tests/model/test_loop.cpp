@@ -272,35 +272,42 @@ std::vector<LockSample> samples(int flag_us, int phase_us) {
 }
 
 void lock_time_takes_the_later() {
-    LockTime flag_later = lock_time(samples(9, 5), 1e-6, 10e-12);
+    LockTime flag_later = lock_time(samples(9, 5), 1e-6, 10e-12, 4);
     CHECK_NEAR(flag_later.flag_s, 8e-6, 1e-15);
     CHECK_NEAR(flag_later.phase_s, 4e-6, 1e-15);
     CHECK_NEAR(flag_later.lock_s, 8e-6, 1e-15);
 
-    LockTime phase_later = lock_time(samples(5, 9), 1e-6, 10e-12);
+    LockTime phase_later = lock_time(samples(5, 9), 1e-6, 10e-12, 4);
     CHECK_NEAR(phase_later.lock_s, 8e-6, 1e-15);
     CHECK_NEAR(phase_later.flag_s, 4e-6, 1e-15);
 }
 
 void lock_time_needs_it_to_hold() {
     std::vector<LockSample> list = samples(5, 5);
-    list[12].phase_error = 11e-12;  // one excursion just outside the window
-    CHECK_NEAR(lock_time(list, 0, 10e-12).phase_s, 13e-6, 1e-15);
-    list[12].phase_error = -9e-12;
-    CHECK_NEAR(lock_time(list, 0, 10e-12).phase_s, 5e-6, 1e-15);
+    list[12].phase_error = 14e-12;  // 11 ps from the settled 3 ps, just outside the window
+    CHECK_NEAR(lock_time(list, 0, 10e-12, 4).phase_s, 13e-6, 1e-15);
+    list[12].phase_error = -6e-12;
+    CHECK_NEAR(lock_time(list, 0, 10e-12, 4).phase_s, 5e-6, 1e-15);
+    CHECK_NEAR(lock_time(list, 0, 10e-12, 4).settled_error_s, 3e-12, 1e-18);
+
+    // A static error far outside the window around zero still settles
+    for (LockSample& sample : list)
+        sample.phase_error += 30e-12;
+    CHECK_NEAR(lock_time(list, 0, 10e-12, 4).phase_s, 5e-6, 1e-15);
 
     list.back().locked = false;
-    LockTime lost = lock_time(list, 0, 10e-12);
+    LockTime lost = lock_time(list, 0, 10e-12, 4);
     CHECK(std::isnan(lost.flag_s));
     CHECK(std::isnan(lost.lock_s));
 }
 
 void lock_time_rejects_bad_samples() {
-    CHECK_THROWS(lock_time({}, 0, 10e-12), "no samples");
-    CHECK_THROWS(lock_time(samples(5, 5), 30e-6, 10e-12), "no samples");
+    CHECK_THROWS(lock_time({}, 0, 10e-12, 4), "no samples");
+    CHECK_THROWS(lock_time(samples(5, 5), 30e-6, 10e-12, 4), "no samples");
+    CHECK_THROWS(lock_time(samples(5, 5), 18e-6, 10e-12, 4), "fewer samples");
     std::vector<LockSample> list = samples(5, 5);
     std::swap(list[3], list[4]);
-    CHECK_THROWS(lock_time(list, 0, 10e-12), "go back");
+    CHECK_THROWS(lock_time(list, 0, 10e-12, 4), "go back");
 }
 
 }  // namespace
