@@ -11,7 +11,7 @@ PFD and charge pump, small-signal gain over a sliding feedback edge
 .param tref=5n
 .param slide=1p ; fb edge moves this much later every cycle
 .param span=50p ; offsets run from -span to +span
-.param settle=4 ; cycles before the first measured one
+.param settle=12 ; cycles before the first measured one, for the replica amplifier to settle after hold
 .param tedge=30p
 .param tstart={1n+tref} ; first ref edge after hold is released
 .param cycles={2*span/slide+1}
