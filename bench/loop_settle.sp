@@ -6,6 +6,7 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .include ../ip/pfd.spice
 .include ../ip/cp.spice
 .include ../ip/loop_filter.spice
+.include ../ip/window_monitor.spice
 
 .param vdd=1.2
 .param fref=200e6 ndiv=32 trim=7
@@ -32,6 +33,8 @@ rt0 t0_drive t0 1k
 rt1 t1_drive t1 1k
 rt2 t2_drive t2 1k
 rt3 t3_drive t3 1k
+vhigh high_drive 0 {vdd}
+rinner high_drive inner 1k
 
 * REFERENCE
 vref ref_drive 0 pulse(0 {vdd} 0 30p 30p {0.5/fref-30p} {1/fref})
@@ -45,11 +48,11 @@ xcp up upb dn dnb t0 t1 t2 t3 iref_cp vctrl vcal cal vdd 0 cp
 xlf vctrl vdd 0 loop_filter
 cwvctrl vctrl 0 20f
 
-* Receivers of the divider, buffer and window monitor bias currents, which this run does not simulate.
-* The monitor's load on vctrl is part of cvar.
+xwin vctrl inner hi lo ibias_win vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 window_monitor
+
+* Receivers of the divider and buffer bias currents, which this run does not simulate
 xdivbias ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u
 xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
-xwinbias ibias_win ibias_win 0 0 sg13_lv_nmos w=4u l=1u
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * dph integrates the divided frequency's departure from fref, in reference cycles, to keep the
@@ -57,10 +60,8 @@ xwinbias ibias_win ibias_win 0 0 sg13_lv_nmos w=4u l=1u
 bosc 0 dph i=({fit_c0} + {fit_c1}*v(vctrl) + {fit_c2}*v(vctrl)*v(vctrl) + {fit_c3}*v(vctrl)*v(vctrl)*v(vctrl))/{ndiv} - {fref}
 cdph dph 0 1
 rdph dph 0 1e12
-* cvar is the capacitance on vctrl that the oscillator's capacitance bench measures at this corner,
-* with the tank oscillating beside an idle pump and the window monitor. It is a plain capacitor because
-* the measurement already holds the corner's spread. The pump here adds its own idle share (about
-* 0.12 of 0.9 pF at mid-range, by the design review's F3) a second time.
+* cvar is the tank's capacitance on vctrl, measured with the tank oscillating at this corner and the
+* lock voltage. It is a plain capacitor because the measurement already holds the corner's spread.
 cvar vctrl 0 {cvctrl}
 bfb fb_drive 0 v={vdd}/2*(1 + tanh(12*sin(2*pi*({fref}*time + v(dph)))))
 rfb fb_drive fb 100
@@ -76,7 +77,7 @@ set wr_vecnames
 wrdata settle.txt v(ref) v(fb) v(vctrl) v(dph)
 
 * FILTER AT THE CORNER
-* The filter has no C2 plate, so the capacitance on vctrl is the measured cvar and the pump.
+* The filter has no C2 plate, so vctrl carries only cvar, the pump and the window monitor.
 let filter_r = @n.xlf.xr1.nr1[r_dc]
 let filter_c1 = 0
 foreach plate a b c d e f g h

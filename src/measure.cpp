@@ -358,22 +358,6 @@ double envelope_time(const std::vector<double>& t, const std::vector<double>& v,
     fail("envelope never reaches the threshold");
 }
 
-double ramp_capacitance(const std::vector<double>& t, const std::vector<double>& v, const std::vector<double>& current,
-                        double at, double half_width) {
-    check_samples(t, v);
-    check_samples(t, current);
-    if (!(half_width > 0.0))
-        fail("capacitance window must have a positive width");
-
-    std::vector<double> low = crossings(t, v, at - half_width, Edge::rising);
-    std::vector<double> high = crossings(t, v, at + half_width, Edge::rising);
-    if (low.size() != 1 || high.size() != 1)
-        fail("the ramp must cross " + std::to_string(at) + " V +- " + std::to_string(half_width) + " V once");
-    if (!(high.front() > low.front()))
-        fail("the ramp does not rise through " + std::to_string(at) + " V");
-    return integral(t, current, low.front(), high.front()) / (2.0 * half_width);
-}
-
 // TUNING TABLES
 
 TuningTable read_tuning(const std::string& path) {

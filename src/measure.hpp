@@ -64,11 +64,6 @@ double average_power(const std::vector<double>& t, const std::vector<double>& cu
                      double to);
 double envelope_time(const std::vector<double>& t, const std::vector<double>& v, double fraction, double final_from);
 
-// Capacitance on a node that a source ramps: the charge delivered while v moves from at - half_width
-// to at + half_width, over that voltage. The ramp must cross the window once, rising.
-double ramp_capacitance(const std::vector<double>& t, const std::vector<double>& v, const std::vector<double>& current,
-                        double at, double half_width);
-
 // TUNING TABLES
 
 struct TuningBand {

@@ -299,20 +299,6 @@ void time_average() {
     CHECK_NEAR(average(wave.t, wave.v, 0.0, 0.5e-9), 0.6 + 1.0 / pi, 1e-5);
 }
 
-// 1.4 pF charged by 35 uA (25 mV/ns) from 0.2 V, with a ripple on the current that averages out
-void ramp_charge() {
-    const double pi = std::acos(-1.0);
-    Trace voltage = sample(0.0, 1e-12, 30001, [](double t) { return 0.2 + 25e6 * t; });
-    Trace current = sample(0.0, 1e-12, 30001, [&](double t) { return 35e-6 + 20e-6 * std::sin(2 * pi * 6.4e9 * t); });
-    CHECK_NEAR(ramp_capacitance(voltage.t, voltage.v, current.v, 0.575, 0.05), 1.4e-12, 0.01e-12);
-
-    std::vector<double> falling(voltage.v.rbegin(), voltage.v.rend());
-    CHECK_THROWS(ramp_capacitance(voltage.t, falling, current.v, 0.575, 0.05), "once");
-    CHECK_THROWS(ramp_capacitance(voltage.t, voltage.v, current.v, 0.95, 0.05), "once");
-    CHECK_THROWS(ramp_capacitance(voltage.t, voltage.v, current.v, 0.575, 0.0), "positive");
-    CHECK_THROWS(ramp_capacitance(voltage.t, voltage.v, std::vector<double>(10, 0.0), 0.575, 0.05), "differ");
-}
-
 void envelope_ramp() {
     auto ramp = [](double t) { return 0.8 * std::min(t / 10e-9, 1.0); };
     Trace rising = sample(0.0, 0.07e-9, 286, ramp);
@@ -470,7 +456,6 @@ int main(int argc, char** argv) {
         {"preroll_step", preroll_step},
         {"power", power},
         {"time_average", time_average},
-        {"ramp_charge", ramp_charge},
         {"envelope_ramp", envelope_ramp},
         {"envelope_oscillator", envelope_oscillator},
         {"cubic_fit", cubic_fit},

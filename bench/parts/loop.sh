@@ -64,10 +64,18 @@ ten_run() {
 }
 
 # CAPACITANCE ON VCTRL AND PUMP CURRENTS
+# The tank's share with the tank oscillating, from its ramp up and back, and the idle pump's and the
+# window monitor's from their small-signal admittance
 vctrl_cap_run() {
-    run vctrl_cap bench/vctrl_cap.sp "band=$band" "vvar=$vvar_corner" "trim=$trim"
-    "$measure" capacitance "$SIGNOFF_DIR/vctrl_cap/ramp.txt" --v "v(vctrl)" --i charging --at "$vlock" --half-width 0.02 \
+    local loads
+    run vctrl_cap bench/vctrl_cap.sp "band=$band" "vvar=$vvar_corner"
+    run vctrl_load bench/vctrl_load.sp "trim=$trim" v1=0.30 "v2=$vlock" v3=0.85
+    "$oscillator_measure" capacitance "$SIGNOFF_DIR/vctrl_cap/ramp.txt" --vctrl "v(vctrl)" --current charging --osc osc \
+        --at "$vlock" --span 0.04 --passes 2 --add-pf 0 --print figures | sed 's/^vctrl_cap_pf_1/tank_cap_pf/' \
         > "$SIGNOFF_DIR/vctrl_cap.txt"
+    loads=$(value vctrl_load load_cap_pf_1),$(value vctrl_load load_cap_pf_2),$(value vctrl_load load_cap_pf_3)
+    "$oscillator_measure" capacitance "$SIGNOFF_DIR/vctrl_cap/ramp.txt" --vctrl "v(vctrl)" --current charging --osc osc \
+        --at "0.30,$vlock,0.85" --span 0.04 --passes 2 --add-pf "$loads" --print params > "$SIGNOFF_DIR/vctrl_cap_params.txt"
 }
 
 pump_run_trim() { run "pump_trim$1" bench/pump_current.sp "vctrl=$vlock" "trim=$1"; }
@@ -88,7 +96,7 @@ loop_lane() {
             vctrl_cap_run
             for trim_code in $(seq 0 15); do pump_run_trim "$trim_code"; done
             run settle bench/loop_settle.sp "trim=$trim" "vlock=$vlock" "dvctrl=$settle_offset" "phase0=$settle_phase" \
-                "tstop=$settle_stop" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" capacitance_f)" "${fit[@]}"
+                "tstop=$settle_stop" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)p" "${fit[@]}"
             while [ ! -s "$SIGNOFF_DIR/preroll.txt" ]; do
                 [ -e "$SIGNOFF_DIR/preroll.failed" ] && fail "the pre-roll failed, so the lag run has no preset"
                 sleep 5
@@ -136,7 +144,7 @@ loop() {
         loop_lane second
     fi
     grep -E '^(oscillator_agreement_pct|preroll_frequency_hz|preroll_vctrl_v|table_frequency_hz|preset_vctrl_v|start_kick_v) =' "$SIGNOFF_DIR/preroll.txt"
-    echo "vctrl_cap_pf = $(awk -v c="$(figure "$SIGNOFF_DIR/vctrl_cap.txt" capacitance_f)" 'BEGIN { print c * 1e12 }')"
+    echo "tank_cap_pf = $(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)"
 
     # SETTLING RUN
     "$measure" settle "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" \
@@ -189,8 +197,7 @@ loop_params() {
         echo "$output = $(value settle "$output")" >> "$file"
     done
     echo "filter_c2_f = 0" >> "$file"
-    echo "vctrl_cap_vctrl_v = $vlock" >> "$file"
-    echo "vctrl_cap_f = $(figure "$SIGNOFF_DIR/vctrl_cap.txt" capacitance_f)" >> "$file"
+    cat "$SIGNOFF_DIR/vctrl_cap_params.txt" >> "$file"
 }
 
 loop_model() {

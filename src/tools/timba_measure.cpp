@@ -28,7 +28,6 @@ const char* usage =
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
     "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
     "  timba_measure average WAVE --col COL --from S --to S\n"
-    "  timba_measure capacitance WAVE --v COL --i COL --at V --half-width V\n"
     "  timba_measure power WAVE --current COL --vdd V --from S --to S\n"
     "  timba_measure startup WAVE --col COL --fraction F --start S --final-from S\n";
 
@@ -224,13 +223,6 @@ Figures run_average(const std::string& path, const Options& options) {
                                 options.number("to"))}};
 }
 
-Figures run_capacitance(const std::string& path, const Options& options) {
-    Waveform wave = read_waveform(path);
-    double farads = ramp_capacitance(wave.time(), wave.column(options.text("v")), wave.column(options.text("i")),
-                                     options.number("at"), options.number("half-width"));
-    return {{"capacitance_f", farads}};
-}
-
 Figures run_power(const std::string& path, const Options& options) {
     Waveform wave = read_waveform(path);
     double watts = average_power(wave.time(), wave.column(options.text("current")), options.number("vdd"),
@@ -262,7 +254,6 @@ const std::map<std::string, Subcommand> subcommands{
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
     {"frequency", {run_frequency, {"col", "level", "from", "to"}}},
     {"average", {run_average, {"col", "from", "to"}}},
-    {"capacitance", {run_capacitance, {"v", "i", "at", "half-width"}}},
     {"power", {run_power, {"current", "vdd", "from", "to"}}},
     {"startup", {run_startup, {"col", "fraction", "start", "final-from"}}},
 };
