@@ -9,9 +9,19 @@ Divide-by-32 chain from the tank, highest input frequency and power
 
 .param vdd=1.2
 .param fin=6.4e9
-.param amp=0.35
-.csparam fin_deck={fin}
+.param tankamp=0.7 flowest=5.8e9 fhighest=7e9
+.param amp={tankamp/2}
+.param fstep=0.25e9
+.param fstart={fstep*floor(flowest/fstep-1e-6)}
+.param fstop={1.1*fhighest}
+.csparam fstart_deck={fstart}
+.csparam fstep_deck={fstep}
+.csparam fstop_deck={fstop}
 .option method=trap
+
+* tankamp is the differential amplitude that the oscillator bench prints, so each node swings half of it.
+* The sweep starts on the 0.25 GHz grid below the lowest band's frequency and stops 10% above the
+* tank's highest, so a margin past 10% is printed as that of the last step, which keeps the run short.
 
 * SUPPLIES
 * The chain has its own branch so that its current can be measured alone.
@@ -20,8 +30,8 @@ vss vss 0 0
 vmeter vdd vchain 0
 
 * TANK STAND-IN
-vtankp tankp 0 sin(0.6 {amp} {fin} 0 0 0)
-vtankn tankn 0 sin(0.6 {amp} {fin} 0 0 180)
+vtankp tankp 0 sin({vdd/2} {amp} {fin} 0 0 0)
+vtankn tankn 0 sin({vdd/2} {amp} {fin} 0 0 180)
 rtankp tankp inp 100
 rtankn tankn inn 100
 
@@ -43,72 +53,63 @@ cwfb fb 0 20f
 set noaskquit
 save vdd fb vmeter#branch
 
-* The first run is at the deck's own fin, 6.4 GHz unless overridden, and the
-* sweep follows. The sweep stops at the first failure, so every frequency
-* below fmax has been divided correctly. A meas that misses its edge prints
-* an error, so the rising edges of fb are counted before any meas.
+* FREQUENCY SWEEP
+* From fstart in fstep steps, stopping at the first input that is not divided by 32 or past fstop.
+* fmax is the last input of an unbroken run of passes from fstart, so a miss at fstart prints none.
+* The first fb edge comes within half an fb period of the start but its timing still shows the start,
+* so the period from the second edge to the third must hold 32 input periods to within 1%, which a
+* count of 31 or 33 cannot meet.
 let fmax = 0
 let failed = 0
-let fin_first = fin_deck
-foreach f 0 7e9 7.5e9 8e9 8.5e9 9e9 9.5e9 10e9
-  if failed = 0
-    if $f = 0
-      let fin = fin_first
-    else
-      alterparam fin = $f
-      reset
-      let fin = $f
-    end
+let fin = fstart_deck
+let ratio = 0
+let power_mw = 0
+while failed = 0 and fin le fstop_deck*1.000001
+  alterparam fin = $&fin
+  reset
+  let step = 1/(50*fin)
+  let stop = 2.8*32/fin
+  tran $&step $&stop 0 $&step
 
-    * Start-up takes at most one fb period, then four periods are counted.
-    * The count spans an even number of periods because the fb/2 load makes
-    * alternate fb periods differ by a few picoseconds.
-    let step = 1/(50*fin)
-    let stop = 7*32/fin
-    tran $&step $&stop 0 $&step
-
-    let half = 0.5*v(vdd)[0]
-    let points = length(time)
-    let edges = (v(fb)[1,points-1] gt half) - (v(fb)[0,points-2] gt half)
-    let rises = mean(edges gt 0)*(points-1)
-    let good = 0
-    if rises > 5.5
-      meas tran start trig at=0 targ v(fb) val=half rise=2
-      meas tran span trig v(fb) val=half rise=2 targ v(fb) val=half rise=6
-      let ratio = fin*span/4
-      if abs(ratio/32-1) < 1e-3
+  * A meas that misses its edge keeps its old value, so the edges are counted first
+  let half = 0.5*v(vdd)[0]
+  let points = length(time)
+  let edges = (v(fb)[1,points-1] gt half) - (v(fb)[0,points-2] gt half)
+  let rises = mean(edges gt 0)*(points-1)
+  let good = 0
+  if rises > 2.5
+    let first = -1
+    let second = -1
+    meas tran first when v(fb)=$&half rise=2 > /dev/null
+    meas tran second when v(fb)=$&half rise=3 > /dev/null
+    let ratio = (second - first)*fin
+    if first gt 0 and second gt first
+      if abs(ratio/32 - 1) < 0.01
         let good = 1
       end
-      if $f = 0
-        let finish = start + span
-        meas tran supply avg vmeter#branch from=$&start to=$&finish
-        let power_mw = 1e3*supply*v(vdd)[0]
-        let fb_ratio = ratio
-        echo "power_mw = $&power_mw"
-        echo "fb_ratio = $&fb_ratio"
-      end
     end
-    if $f = 0
-      if good = 0
-        echo "fb is not fin/32 at the first frequency"
-      end
-    else
-      if good = 1
-        let fmax = fin
-      else
-        let failed = 1
-      end
+    if good = 1 and fmax = 0
+      let supply = 0
+      meas tran supply avg vmeter#branch from=$&first to=$&second > /dev/null
+      let power_mw = 1e3*supply*v(vdd)[0]
     end
-    echo "fin $&fin rises $&rises good $&good"
-    destroy all
   end
+  echo "fin $&fin rises $&rises good $&good periods $&ratio"
+  if good = 1
+    let fmax = fin
+    let fin = fin + fstep_deck
+  else
+    let failed = 1
+  end
+  destroy all
 end
 
 if fmax > 0
   let fmax_ghz = fmax/1e9
   echo "fmax_ghz = $&fmax_ghz"
+  echo "power_mw = $&power_mw"
 else
-  echo "no tested input frequency was divided correctly"
+  echo "the first input frequency was not divided by 32"
 end
 .endc
 .end

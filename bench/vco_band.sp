@@ -9,18 +9,23 @@ Timba oscillator tuning curve, one band
 .include serializer_load.spice
 
 .param vdd=1.2
-.param band=8 vvar=1.01 vlow=0.30 vhigh=0.85
-.param tfirst=4n thold=12n twindow=5n tstep=2.8p
+.param band=8 vvar=1.01 vlow=0.30 vhigh=0.85 points=7 vextra=0
+.param tpoint=2n twindow=0.9n vpoint=0.30 kick=1m
 .option method=trap
 
 * vvar centres the tuning curve at tt and 27 C. The bias block moves it with process and
 * temperature, to about 1.03 V at ss and 125 C and 0.93 V at ff and -40 C.
+
+* Each point is a run of its own from the operating point at its control voltage. A step of
+* vctrl within one run couples into the AC-coupled varactor gates, which take 3 ns to recover,
+* while a kicked start settles to within 3 MHz in 2 ns.
 
 * SUPPLIES
 * vosc feeds the oscillator alone, so its current gives the oscillator's power.
 vdd vdd 0 {vdd}
 vosc vdd_osc 0 {vdd}
 vvar vvar 0 {vvar}
+vctrl vctrl 0 {vpoint}
 
 * CONTROLS
 ven en_drive 0 {vdd}
@@ -34,22 +39,12 @@ rb1 b1_drive b1 1k
 rb2 b2_drive b2 1k
 rb3 b3_drive b3 1k
 
-* Seven control voltages from vlow to vhigh, each held for thold after a longer first step for the start.
-.param vstep={(vhigh-vlow)/6}
-vctrl vctrl 0 pwl(0 {vlow}
-+ {tfirst+1*thold} {vlow}          {tfirst+1*thold+0.1n} {vlow+1*vstep}
-+ {tfirst+2*thold} {vlow+1*vstep}  {tfirst+2*thold+0.1n} {vlow+2*vstep}
-+ {tfirst+3*thold} {vlow+2*vstep}  {tfirst+3*thold+0.1n} {vlow+3*vstep}
-+ {tfirst+4*thold} {vlow+3*vstep}  {tfirst+4*thold+0.1n} {vlow+4*vstep}
-+ {tfirst+5*thold} {vlow+4*vstep}  {tfirst+5*thold+0.1n} {vlow+5*vstep}
-+ {tfirst+6*thold} {vlow+5*vstep}  {tfirst+6*thold+0.1n} {vhigh})
-
 * OSCILLATOR
 xvco tp tn vctrl vvar b0 b1 b2 b3 en vdd_osc 0 vco_tank
 xcoil tp tn vdd 0 coil
 
-* A 200 uA kick into one side starts the oscillation at a known time.
-ikick 0 tp pulse(0 200u 0.2n 20p 20p 200p 1)
+* A 1 mA kick into one side starts the oscillation within a nanosecond.
+ikick 0 tp pulse(0 {kick} 0.1n 20p 20p 200p 1)
 
 * LOADS
 * Divider clock pair and buffer input pair, each fed 50 uA as the bias block will.
@@ -59,49 +54,91 @@ xserializer outp outn vdd 0 serializer_load
 idiv vdd ibias_div 50u
 ibuf vdd ibias_buf 50u
 
-.csparam tfirst={tfirst}
-.csparam thold={thold}
+* The first point's time step allows 50 steps in a period of the band's guessed highest
+* frequency. Each later point takes 50 steps in a period 8% shorter than the last one's.
+.csparam points={points}
+.csparam vlow={vlow}
+.csparam vstep={(vhigh-vlow)/max(points-1,1)}
+.csparam vextra={vextra}
+.csparam tpoint={tpoint}
 .csparam twindow={twindow}
-.csparam tstep={tstep}
-.csparam tstop={tfirst+7*thold}
+.csparam tguess={1/(50*1.06*(6.0e9+0.085e9*band))}
 .csparam vsupply={vdd}
 .control
 save tp tn vosc#branch
-tran $&tstep $&tstop 0 $&tstep
-let vdiff = v(tp) - v(tn)
-let isupply = -vosc#branch
-
-* FREQUENCY AT EACH POINT
-* 25 periods late in each step; a point whose edges are not all inside its step prints nothing.
-let k = 1
-while k le 7
-  let tend = tfirst + k*thold
-  let tbegin = tend - twindow
-  let tedge1 = -1
-  let tedge26 = -1
-  meas tran tedge1 when vdiff=0 rise=1 td=$&tbegin > /dev/null
-  meas tran tedge26 when vdiff=0 rise=26 td=$&tbegin > /dev/null
-  if tedge1 gt 0 and tedge26 gt tedge1 and tedge26 lt tend
-    let freq = 25/(tedge26 - tedge1)/1e9
-    echo "freq_ghz_$&k = $&freq"
-  end
-  let k = k + 1
+let ampmin = 10
+let middle = floor((points + 1)/2)
+let tstep = tguess
+let tbegin = tpoint - twindow
+let last = points
+if vextra gt 0
+  let last = points + 1
 end
 
-* AMPLITUDE AND POWER AT THE CENTRE POINT
-let tend = tfirst + 4*thold
-let tbegin = tend - twindow
-let vhigh = 0
-let vlow = 0
-let iavg = 0
-meas tran vhigh max vdiff from=$&tbegin to=$&tend > /dev/null
-meas tran vlow min vdiff from=$&tbegin to=$&tend > /dev/null
-meas tran iavg avg isupply from=$&tbegin to=$&tend > /dev/null
-let amp = (vhigh - vlow)/2
-let power = iavg*vsupply*1e3
-if amp gt 0.05
-  echo "amp_v = $&amp"
-  echo "power_mw = $&power"
+* FREQUENCY AND AMPLITUDE AT EACH POINT, POWER AT THE MIDDLE ONE
+* A point prints no frequency when its window holds fewer than four periods or when it had
+* fewer than 50 time steps a period.
+let k = 1
+while k le last
+  if k gt points
+    let vpoint = vextra
+    set label = extra
+  else
+    let vpoint = vlow + (k - 1)*vstep
+    set label = "$&k"
+  end
+  alterparam vpoint = $&vpoint
+  reset
+  tran $&tstep $&tpoint 0 $&tstep
+  let vdiff = v(tp) - v(tn)
+  echo "vctrl_v_$label = $&vpoint"
+
+  let samples = length(time)
+  let late = time gt tbegin
+  let rising = (vdiff[1,samples-1] ge 0) * (vdiff[0,samples-2] lt 0) * late[1,samples-1]
+  let rises = mean(rising)*(samples - 1)
+  if rises ge 5
+    let tedgefirst = -1
+    let tedgelast = -1
+    meas tran tedgefirst when vdiff=0 rise=1 td=$&tbegin > /dev/null
+    meas tran tedgelast when vdiff=0 rise=$&rises td=$&tbegin > /dev/null
+    if tedgefirst gt tbegin and tedgelast gt tedgefirst
+      let freq = (rises - 1)/(tedgelast - tedgefirst)
+      let stepsper = 1/(freq*tstep)
+      if stepsper ge 50
+        let freq_ghz = freq/1e9
+        echo "freq_ghz_$label = $&freq_ghz"
+      else
+        echo "point $label had $&stepsper time steps a period, fewer than 50"
+      end
+      let tstep = 1/(50*1.08*freq)
+
+      let peak = 0
+      let trough = 0
+      meas tran peak max vdiff from=$&tedgefirst to=$&tedgelast > /dev/null
+      meas tran trough min vdiff from=$&tedgefirst to=$&tedgelast > /dev/null
+      let amp = (peak - trough)/2
+      echo "amp_v_$label = $&amp"
+      if amp lt ampmin
+        let ampmin = amp
+      end
+      if k eq middle
+        let iavg = 0
+        meas tran iavg avg vosc#branch from=$&tedgefirst to=$&tedgelast > /dev/null
+        let power = -iavg*vsupply*1e3
+        if power gt 0
+          echo "power_mw = $&power"
+        end
+      end
+    end
+  else
+    echo "point $label: $&rises rising edges in its window, too few"
+  end
+  destroy all
+  let k = k + 1
+end
+if ampmin lt 10
+  echo "amp_v = $&ampmin"
 end
 .endc
 .end

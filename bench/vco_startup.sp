@@ -10,7 +10,7 @@ Timba oscillator start-up from rest
 
 .param vdd=1.2
 .param band=0 vctrl=0.575 vvar=1.01
-.param ten=0.5n tramp=1n tstop=120n tstep=4p
+.param ten=0.5n tramp=1n tshort=16n tlong=120n twindow=3n tstep=4p
 .option method=trap
 
 * SUPPLIES
@@ -46,29 +46,49 @@ idiv vdd ibias_div 50u
 ibuf vdd ibias_buf 50u
 
 .csparam ten={ten}
-.csparam tstop={tstop}
+.csparam tshort={tshort}
+.csparam tlong={tlong}
+.csparam twindow={twindow}
 .csparam tstep={tstep}
 .control
 save tp tn
-tran $&tstep $&tstop 0 $&tstep
-let vmagnitude = abs(v(tp) - v(tn))
 
-* FINAL AMPLITUDE
-* Taken over the last 10 ns and checked against the 10 ns before, so a run still growing prints nothing.
-let tlate = tstop - 10n
-let tearlier = tstop - 20n
-let afinal = 0
-let aearlier = 0
-meas tran afinal max vmagnitude from=$&tlate to=$&tstop > /dev/null
-meas tran aearlier max vmagnitude from=$&tearlier to=$&tlate > /dev/null
+* A short run first, and a long one only when the short one has not settled by its end
+let attempt = 1
+let done = 0
+while attempt le 2 and done = 0
+  if attempt = 1
+    let tstop = tshort
+  else
+    let tstop = tlong
+  end
+  tran $&tstep $&tstop 0 $&tstep
+  let vmagnitude = abs(v(tp) - v(tn))
 
-* FIRST CROSSING OF 90 %
-let athreshold = 0.9*afinal
-let tcross = -1
-meas tran tcross when vmagnitude=$&athreshold rise=1 > /dev/null
-if afinal gt 0.1 and abs(afinal - aearlier) lt 0.05*afinal and tcross gt ten
-  let startup = (tcross - ten)*1e9
-  echo "startup_ns = $&startup"
+  * FINAL AMPLITUDE
+  * The last window against the one before, so a run still growing prints nothing.
+  let tlate = tstop - twindow
+  let tearlier = tstop - 2*twindow
+  let afinal = 0
+  let aearlier = 0
+  meas tran afinal max vmagnitude from=$&tlate to=$&tstop > /dev/null
+  meas tran aearlier max vmagnitude from=$&tearlier to=$&tlate > /dev/null
+
+  * FIRST CROSSING OF 90 %
+  let athreshold = 0.9*afinal
+  let tcross = -1
+  meas tran tcross when vmagnitude=$&athreshold rise=1 > /dev/null
+  if afinal gt 0.1 and abs(afinal - aearlier) lt 0.05*afinal and tcross gt ten and tcross lt tearlier
+    let startup = tcross - ten
+    let startup_ns = startup*1e9
+    echo "startup_ns = $&startup_ns"
+    echo "startup_s = $&startup"
+    echo "final_amp_v = $&afinal"
+    let done = 1
+  else
+    echo "not settled after $&tstop s"
+  end
+  let attempt = attempt + 1
 end
 .endc
 .end
