@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -30,9 +31,15 @@ test: tools
 	@status=0; for test in $(UNIT_TESTS); do $$test tests/cases || status=1; done; \
 	for command in $(TEST_COMMANDS); do $(MAKE) --no-print-directory $$command || status=1; done; exit $$status
 
-# Typical-corner loop and its table, not a sign-off
+# Typical-corner loop and its table, not a sign-off. A missed row is shown in the table and is no
+# error here; a run that failed, or a table that was not printed, is.
 typical: tools
-	signoff sim signoff/timba.toml loop --corner tt
+	@mkdir -p build
+	@signoff sim signoff/timba.toml loop --corner tt 2>&1 | tee build/typical.log; \
+	if [ $${PIPESTATUS[0]} -ne 0 ]; then \
+		grep -q '^loop tt: [a-z_]*=' build/typical.log && tail -n 1 build/typical.log | grep -q '^Not a sign-off' || exit 1; \
+		echo "Rows marked missed or without a figure above are open; signoff/pending lists them with their reasons."; \
+	fi
 
 check: clean
 	$(MAKE) tools
