@@ -71,7 +71,7 @@ let tlast = -1
 meas tran tfirst when vdiff=0 rise=1 td=$&tbegin > /dev/null
 meas tran tlast when vdiff=0 rise=11 td=$&tbegin > /dev/null
 if tfirst le 0 or tlast le tfirst
-  echo "vco_isf: the oscillator did not start"
+  echo "Error: the oscillator did not start"
   quit 1
 end
 let period = (tlast - tfirst)/10

@@ -52,6 +52,8 @@ std::vector<FrozenPoint> frozen_points(const std::vector<double>& t, const std::
                                        const std::vector<double>& vn, double before, double period, int count);
 
 // OSCILLATOR PHASE NOISE
+// L(f) = mean(dphi/dq^2 * S_i) / (2 (2 pi f)^2), the form of Hajimiri and Lee (A General Theory of Phase
+// Noise in Electrical Oscillators, IEEE JSSC 1998) with the noise taken at each frozen point of the cycle.
 
 // Noise current of one source, or of all sources, into the tank nodes held at a frozen point: into tp alone,
 // into tn alone and into both together, so that the correlation of the two follows.
