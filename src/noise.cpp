@@ -3,6 +3,7 @@
 #include "measure.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -440,6 +441,126 @@ std::vector<std::vector<std::string>> log_records(const std::vector<std::string>
         records.push_back(fields);
     }
     return records;
+}
+
+namespace {
+
+int index_of(const std::string& field, int count, const std::string& what) {
+    double value = parse_number(field, what);
+    if (value != std::floor(value) || value < 0 || value >= count)
+        fail(what + " " + field + " is not a point from 0 to " + std::to_string(count - 1));
+    return static_cast<int>(value);
+}
+
+int output_of(const std::string& name, const std::string& where) {
+    if (name == "noisep")
+        return 0;
+    if (name == "noisen")
+        return 1;
+    if (name == "noisesum")
+        return 2;
+    fail(where + ": unknown output " + name);
+}
+
+// Three outputs a point, each set once
+struct Filling {
+    std::vector<std::array<double, 3>> values;
+    std::vector<std::array<bool, 3>> set;
+
+    explicit Filling(int count) : values(count), set(count, {false, false, false}) {}
+
+    void put(int point, int output, double value, const std::string& where) {
+        if (set[point][output])
+            fail(where + ": point " + std::to_string(point) + " is given twice");
+        set[point][output] = true;
+        values[point][output] = value;
+    }
+
+    std::vector<NodeNoise> points(const std::string& where) const {
+        std::vector<NodeNoise> result;
+        for (std::size_t k = 0; k < values.size(); ++k) {
+            if (!(set[k][0] && set[k][1] && set[k][2]))
+                fail(where + ": point " + std::to_string(k) + " lacks an output");
+            result.push_back({values[k][0], values[k][1], values[k][2]});
+        }
+        return result;
+    }
+};
+
+}  // namespace
+
+FrozenNoise read_frozen_noise(const std::vector<std::string>& lines, const std::string& origin) {
+    FrozenNoise noise;
+    noise.fosc = log_figure(lines, "vco_noise_fosc_hz", origin);
+    noise.f_flicker = log_figure(lines, "vco_noise_fflicker_hz", origin);
+    double count = log_figure(lines, "vco_noise_points", origin);
+    if (count < 4 || count > 64 || count != std::floor(count))
+        fail(origin + ": vco_noise_points is not a count from 4 to 64");
+    const int points = static_cast<int>(count);
+    for (int k = 0; k < points; ++k)
+        noise.angles.push_back(2.0 * pi * k / points);
+
+    Filling white(points);
+    for (const auto& fields : log_records(lines, "vco_noise_white")) {
+        if (fields.size() != 3)
+            fail(origin + ": vco_noise_white line with " + std::to_string(fields.size()) + " fields");
+        double density = parse_number(fields[2], origin + ": white density");
+        white.put(index_of(fields[0], points, origin + ": point"), output_of(fields[1], origin), density * density,
+                  origin + ": white");
+    }
+    noise.white = white.points(origin + ": white");
+
+    std::vector<Filling> devices;
+    for (const auto& fields : log_records(lines, "vco_noise_device")) {
+        if (fields.size() != 5)
+            fail(origin + ": vco_noise_device line with " + std::to_string(fields.size()) + " fields");
+        auto found = std::find(noise.devices.begin(), noise.devices.end(), fields[2]);
+        if (found == noise.devices.end()) {
+            noise.devices.push_back(fields[2]);
+            devices.emplace_back(points);
+            found = noise.devices.end() - 1;
+        }
+        double low = parse_number(fields[3], origin + ": " + fields[2] + " density at the flicker frequency");
+        double high = parse_number(fields[4], origin + ": " + fields[2] + " density at the white frequency");
+        devices[found - noise.devices.begin()].put(index_of(fields[0], points, origin + ": point"),
+                                                   output_of(fields[1], origin), low * low - high * high,
+                                                   origin + ": " + fields[2]);
+    }
+    if (devices.empty())
+        fail(origin + ": no device flicker lines");
+    for (std::size_t d = 0; d < devices.size(); ++d)
+        noise.flicker.push_back(devices[d].points(origin + ": " + noise.devices[d]));
+    return noise;
+}
+
+std::vector<SwitchingNode> read_switching_nodes(const std::vector<std::string>& lines, const std::string& origin,
+                                                double& f_flicker) {
+    f_flicker = log_figure(lines, "edge_fflicker_hz", origin);
+    std::vector<SwitchingNode> nodes;
+    for (const auto& fields : log_records(lines, "edge_node")) {
+        if (fields.size() != 7)
+            fail(origin + ": edge_node line with " + std::to_string(fields.size()) + " fields");
+        const std::string& name = fields[0];
+        for (const SwitchingNode& node : nodes)
+            if (node.name == name)
+                fail(origin + ": switching node " + name + " is given twice");
+        double low = parse_number(fields[1], origin + ": " + name + " density at the flicker frequency");
+        double high = parse_number(fields[2], origin + ": " + name + " density at the white frequency");
+        SwitchingNode node;
+        node.name = name;
+        node.white = high * high;
+        node.flicker = std::max(low * low - high * high, 0.0);
+        node.current = std::abs(parse_number(fields[3], origin + ": " + name + " current"));
+        node.slew = std::abs(parse_number(fields[4], origin + ": " + name + " slew"));
+        node.swing = std::abs(parse_number(fields[5], origin + ": " + name + " swing"));
+        parse_number(fields[6], origin + ": " + name + " crossing time");
+        nodes.push_back(node);
+    }
+    double expected = log_figure(lines, "edge_nodes", origin);
+    if (static_cast<double>(nodes.size()) != expected)
+        fail(origin + ": " + std::to_string(nodes.size()) + " switching nodes printed, " +
+             std::to_string(static_cast<int>(expected)) + " named");
+    return nodes;
 }
 
 }  // namespace timba

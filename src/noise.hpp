@@ -135,4 +135,21 @@ std::vector<std::vector<std::string>> log_records(const std::vector<std::string>
 
 double parse_number(const std::string& text, const std::string& what);
 
+// What the frozen-point noise deck printed: white densities of every source at each point, and the flicker
+// part of each listed device, both squared into A^2/Hz. Every point needs all three outputs.
+struct FrozenNoise {
+    double fosc;
+    double f_flicker;
+    std::vector<double> angles;
+    std::vector<NodeNoise> white;
+    std::vector<std::string> devices;
+    std::vector<std::vector<NodeNoise>> flicker;  // by device, then point
+};
+
+FrozenNoise read_frozen_noise(const std::vector<std::string>& lines, const std::string& origin);
+
+// What the divider and PFD deck printed, one line for each switching node it names
+std::vector<SwitchingNode> read_switching_nodes(const std::vector<std::string>& lines, const std::string& origin,
+                                                double& f_flicker);
+
 }  // namespace timba

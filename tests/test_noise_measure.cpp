@@ -210,10 +210,13 @@ void correlation_of_the_two_nodes() {
     sensitivity.sine = {1e12};
     std::vector<double> angles = even_angles(16);
     const double density = 1e-22;
-    double single = oscillator_noise(sensitivity, angles, std::vector<NodeNoise>(16, {density, 0.0, density}), {}, 1e5).white;
-    double across = oscillator_noise(sensitivity, angles, std::vector<NodeNoise>(16, {density, density, 0.0}), {}, 1e5).white;
-    double apart = oscillator_noise(sensitivity, angles, std::vector<NodeNoise>(16, {density, density, 2.0 * density}), {}, 1e5).white;
-    double together = oscillator_noise(sensitivity, angles, std::vector<NodeNoise>(16, {density, density, 4.0 * density}), {}, 1e5).white;
+    auto drive = [&](NodeNoise noise) {
+        return oscillator_noise(sensitivity, angles, std::vector<NodeNoise>(16, noise), {}, 1e5).white;
+    };
+    double single = drive({density, 0.0, density});
+    double across = drive({density, density, 0.0});
+    double apart = drive({density, density, 2.0 * density});
+    double together = drive({density, density, 4.0 * density});
     CHECK_NEAR(across / single, 4.0, 1e-9);
     CHECK_NEAR(apart / single, 2.0, 1e-9);
     CHECK_NEAR(together / single, 0.0, 1e-9);
@@ -342,6 +345,48 @@ void log_reading() {
     CHECK_THROWS(read_lines(cases + "/noise_log_empty.txt"), "empty");
 }
 
+void frozen_noise_log() {
+    FrozenNoise noise = read_frozen_noise(read_lines(cases + "/noise_frozen_good.txt"), "good");
+    CHECK_NEAR(noise.fosc, 6.4e9, 1.0);
+    CHECK_NEAR(noise.f_flicker, 1e5, 1e-6);
+    CHECK(noise.angles.size() == 4 && noise.white.size() == 4);
+    if (noise.angles.size() == 4)
+        CHECK_NEAR(noise.angles[1], pi / 2, 1e-12);
+    if (noise.white.size() == 4) {
+        CHECK_NEAR(noise.white[2].p, 1e-22, 1e-30);
+        CHECK_NEAR(noise.white[2].sum, 4e-22, 1e-30);
+    }
+    CHECK(noise.devices.size() == 1 && noise.flicker.size() == 1);
+    if (noise.flicker.size() == 1 && noise.flicker[0].size() == 4) {
+        CHECK_NEAR(noise.flicker[0][3].p, 8e-22, 1e-30);
+        CHECK_NEAR(noise.flicker[0][3].n, 0.0, 1e-30);
+    }
+
+    CHECK_THROWS(read_frozen_noise(read_lines(cases + "/noise_frozen_missing.txt"), "missing"), "lacks an output");
+    CHECK_THROWS(read_frozen_noise(read_lines(cases + "/noise_frozen_twice.txt"), "twice"), "given twice");
+    CHECK_THROWS(read_frozen_noise(read_lines(cases + "/noise_frozen_bad_point.txt"), "bad"), "not a point");
+    CHECK_THROWS(read_frozen_noise(read_lines(cases + "/noise_log_good.txt"), "other"), "vco_noise_fosc_hz");
+}
+
+void switching_node_log() {
+    double f_flicker = 0.0;
+    std::vector<SwitchingNode> nodes =
+        read_switching_nodes(read_lines(cases + "/noise_edges_good.txt"), "good", f_flicker);
+    CHECK_NEAR(f_flicker, 1e5, 1e-6);
+    CHECK(nodes.size() == 2);
+    if (nodes.size() == 2) {
+        CHECK(nodes[0].name == "q");
+        CHECK_NEAR(nodes[0].white, 1e-22, 1e-30);
+        CHECK_NEAR(nodes[0].flicker, 8e-22, 1e-30);
+        CHECK_NEAR(nodes[0].current, 2.5e-4, 1e-12);
+        CHECK_NEAR(nodes[0].slew, 1.8e10, 1.0);
+        CHECK_NEAR(nodes[1].flicker, 0.0, 1e-30);
+    }
+    CHECK_THROWS(read_switching_nodes(read_lines(cases + "/noise_edges_short.txt"), "short", f_flicker), "3 named");
+    CHECK_THROWS(read_switching_nodes(read_lines(cases + "/noise_log_garbled.txt"), "garbled", f_flicker),
+                 "edge_fflicker_hz");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -359,6 +404,8 @@ int main(int argc, char** argv) {
         {"white_and_corner_of_a_spectrum", white_and_corner_of_a_spectrum},
         {"edge_jitter_of_switching_nodes", edge_jitter_of_switching_nodes},
         {"log_reading", log_reading},
+        {"frozen_noise_log", frozen_noise_log},
+        {"switching_node_log", switching_node_log},
     };
 
     int passed = 0, failed = 0;

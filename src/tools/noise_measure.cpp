@@ -106,14 +106,6 @@ int points(int argc, char** argv) {
 
 // VCO
 
-// Density printed by the noise deck for one point, output and (for flicker) device
-NodeNoise node_noise(const std::map<std::string, double>& by_output, const std::string& where) {
-    for (const char* output : {"noisep", "noisen", "noisesum"})
-        if (by_output.count(output) == 0)
-            throw std::runtime_error(where + ": no density for output " + output);
-    return {by_output.at("noisep"), by_output.at("noisen"), by_output.at("noisesum")};
-}
-
 int vco(int argc, char** argv) {
     Options options(argc, argv, {"log", "noise-log", "coil-henry", "offset", "target-hz"});
     IsfRun run = read_isf(argv[2], options.text("log"));
@@ -147,60 +139,13 @@ int vco(int argc, char** argv) {
     // Noise at the frozen points
     const std::string noise_path = options.text("noise-log");
     std::vector<std::string> log = read_lines(noise_path);
-    const double fosc = log_figure(log, "vco_noise_fosc_hz", noise_path);
-    const double f_flicker = log_figure(log, "vco_noise_fflicker_hz", noise_path);
-    const double count = log_figure(log, "vco_noise_points", noise_path);
-    if (count < 4 || count > 64 || count != std::floor(count))
-        throw std::runtime_error(noise_path + ": vco_noise_points is not a count");
-    if (std::abs(fosc * run.period - 1.0) > 1e-3)
-        throw std::runtime_error(noise_path + ": noise taken at " + std::to_string(fosc) +
+    FrozenNoise frozen = read_frozen_noise(log, noise_path);
+    if (std::abs(frozen.fosc * run.period - 1.0) > 1e-3)
+        throw std::runtime_error(noise_path + ": noise taken at " + std::to_string(frozen.fosc) +
                                  " Hz, not at the oscillation frequency");
-    const int point_count = static_cast<int>(count);
 
-    std::vector<std::map<std::string, double>> white(point_count);
-    for (const auto& fields : log_records(log, "vco_noise_white")) {
-        if (fields.size() != 3)
-            throw std::runtime_error(noise_path + ": vco_noise_white line with " + std::to_string(fields.size()) +
-                                     " fields");
-        int point = static_cast<int>(parse_number(fields[0], "point"));
-        if (point < 0 || point >= point_count)
-            throw std::runtime_error(noise_path + ": point " + fields[0] + " out of range");
-        double density = parse_number(fields[2], noise_path + ": white density");
-        white[point][fields[1]] = density * density;
-    }
-
-    std::map<std::string, std::vector<std::map<std::string, double>>> devices;
-    for (const auto& fields : log_records(log, "vco_noise_device")) {
-        if (fields.size() != 5)
-            throw std::runtime_error(noise_path + ": vco_noise_device line with " + std::to_string(fields.size()) +
-                                     " fields");
-        int point = static_cast<int>(parse_number(fields[0], "point"));
-        if (point < 0 || point >= point_count)
-            throw std::runtime_error(noise_path + ": point " + fields[0] + " out of range");
-        double low_density = parse_number(fields[3], noise_path + ": flicker density");
-        double high_density = parse_number(fields[4], noise_path + ": white density");
-        auto& device = devices[fields[2]];
-        device.resize(point_count);
-        device[point][fields[1]] = low_density * low_density - high_density * high_density;
-    }
-    if (devices.empty())
-        throw std::runtime_error(noise_path + ": no device flicker lines");
-
-    std::vector<double> angles;
-    std::vector<NodeNoise> white_points;
-    for (int k = 0; k < point_count; ++k) {
-        angles.push_back(2.0 * pi * k / point_count);
-        white_points.push_back(node_noise(white[k], noise_path + ": point " + std::to_string(k)));
-    }
-    std::vector<std::vector<NodeNoise>> flicker;
-    for (const auto& [name, device] : devices) {
-        std::vector<NodeNoise> points;
-        for (int k = 0; k < point_count; ++k)
-            points.push_back(node_noise(device[k], noise_path + ": " + name + " point " + std::to_string(k)));
-        flicker.push_back(points);
-    }
-
-    OscillatorNoise noise = oscillator_noise(sensitivity, angles, white_points, flicker, f_flicker);
+    OscillatorNoise noise =
+        oscillator_noise(sensitivity, frozen.angles, frozen.white, frozen.flicker, frozen.f_flicker);
     const double offset = options.number("offset");
     const double target = options.number("target-hz");
 
@@ -274,29 +219,8 @@ int divider(int argc, char** argv) {
     Options options(argc, argv, {"fref"});
     const std::string path = argv[2];
     std::vector<std::string> log = read_lines(path);
-    const double f_flicker = log_figure(log, "edge_fflicker_hz", path);
-
-    std::vector<SwitchingNode> nodes;
-    for (const auto& fields : log_records(log, "edge_node")) {
-        if (fields.size() != 7)
-            throw std::runtime_error(path + ": edge_node line with " + std::to_string(fields.size()) + " fields");
-        const std::string& name = fields[0];
-        double low = parse_number(fields[1], path + ": " + name + " low density");
-        double high = parse_number(fields[2], path + ": " + name + " white density");
-        SwitchingNode node;
-        node.name = name;
-        node.white = high * high;
-        node.flicker = std::max(low * low - high * high, 0.0);
-        node.current = std::abs(parse_number(fields[3], path + ": " + name + " current"));
-        node.slew = std::abs(parse_number(fields[4], path + ": " + name + " slew"));
-        node.swing = std::abs(parse_number(fields[5], path + ": " + name + " swing"));
-        parse_number(fields[6], path + ": " + name + " crossing time");
-        nodes.push_back(node);
-    }
-    const double expected = log_figure(log, "edge_nodes", path);
-    if (static_cast<double>(nodes.size()) != expected)
-        throw std::runtime_error(path + ": " + std::to_string(nodes.size()) + " switching nodes, the deck names " +
-                                 std::to_string(static_cast<int>(expected)));
+    double f_flicker = 0.0;
+    std::vector<SwitchingNode> nodes = read_switching_nodes(log, path, f_flicker);
 
     WhiteCorner jitter = edge_jitter(nodes, options.number("fref"), f_flicker);
     double rms = 0.0;
