@@ -120,8 +120,10 @@ vctrl_capacitance() {
 
 oscillator_figures() {
     local band case runs=() starts=() amplitude lowest highest fastest file temperature
-    for band in $(seq 0 15); do band_rows "$band"; done > "$SIGNOFF_DIR/tuning.txt"
-    "$measure" tuning "$SIGNOFF_DIR/tuning.txt" --target "$target_ghz"
+    # The rows judge the simulated ends, and later parts read the table filled to the whole grid
+    for band in $(seq 0 15); do band_rows "$band"; done > "$SIGNOFF_DIR/tuning_simulated.txt"
+    "$measure" tuning "$SIGNOFF_DIR/tuning_simulated.txt" --target "$target_ghz"
+    "$oscillator_measure" fill "$SIGNOFF_DIR/tuning_simulated.txt" > "$SIGNOFF_DIR/tuning.txt"
 
     for case in $(startup_cases); do starts+=("startup_$case"); done
     "$oscillator_measure" largest startup_ns $(values startup_ns "${starts[@]}")
@@ -136,6 +138,7 @@ oscillator_figures() {
     run divider bench/divider.sp "tankamp=$amplitude" "flowest=${lowest}e9" "fhighest=${highest}e9"
     fastest=$(value divider fmax_ghz)
     echo "divider_amp_v = $amplitude"
+    echo "top_frequency_ghz = $highest"
     "$oscillator_measure" margin --fmax "$fastest" --highest "$highest"
 
     echo "output_swing_mvppd = $(value buffer output_swing_mvppd)"
@@ -144,7 +147,7 @@ oscillator_figures() {
 
     # MODEL PARAMETERS
     file=$(params oscillator)
-    "$oscillator_measure" tuning "$SIGNOFF_DIR/tuning.txt" --temp "$corner_temp" --bands all --grid yes >> "$file"
+    "$oscillator_measure" tuning "$SIGNOFF_DIR/tuning_simulated.txt" --temp "$corner_temp" --bands all --grid yes >> "$file"
     for temperature in $(other_extremes); do
         for band in 0 8 15; do band_rows "$band" "band${band}_$temperature"; done > "$SIGNOFF_DIR/tuning_$temperature.txt"
         "$oscillator_measure" tuning "$SIGNOFF_DIR/tuning_$temperature.txt" --temp "$temperature" --bands 0,8,15 \

@@ -20,6 +20,7 @@ const char* usage =
     "  oscillator_measure largest|smallest NAME VALUE...\n"
     "  oscillator_measure margin --fmax GHZ --highest GHZ\n"
     "  oscillator_measure tuning TABLE --temp C --bands all|K,K,... --grid yes|no\n"
+    "  oscillator_measure fill TABLE\n"
     "  oscillator_measure capacitance WAVE --vctrl COL --current COL --osc COL --at V,V,... --span V --passes N --add-pf PF,PF,... --print params|figures\n";
 
 double number(const std::string& text, const std::string& what) {
@@ -108,6 +109,25 @@ void run_tuning(int argc, char** argv) {
         std::printf("%s\n", line.c_str());
 }
 
+// The table with every band on the whole grid, in the format that read_tuning takes
+void run_fill(int argc, char** argv) {
+    if (argc != 3)
+        throw std::runtime_error("fill takes a table and no options");
+    TuningTable table = read_tuning(argv[2]);
+    std::vector<int> filled = fill_from_ends(table);
+    std::printf("# band vctrl_v freq_ghz");
+    if (!filled.empty()) {
+        std::printf(", inner points of bands");
+        for (int band : filled)
+            std::printf(" %d", band);
+        std::printf(" from their simulated ends and the capacitance relation");
+    }
+    std::printf("\n");
+    for (const auto& [band, entry] : table.bands)
+        for (std::size_t k = 0; k < entry.vctrl.size(); ++k)
+            std::printf("%d %.6g %.9g\n", band, entry.vctrl[k], entry.freq_ghz[k]);
+}
+
 void run_capacitance(int argc, char** argv) {
     if (argc < 3)
         throw std::runtime_error("capacitance needs a waveform");
@@ -162,6 +182,8 @@ int main(int argc, char** argv) {
             run_margin(argc, argv);
         else if (command == "tuning")
             run_tuning(argc, argv);
+        else if (command == "fill")
+            run_fill(argc, argv);
         else if (command == "capacitance")
             run_capacitance(argc, argv);
         else {
