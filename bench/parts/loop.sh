@@ -81,7 +81,15 @@ vctrl_cap_run() {
 pump_run_trim() { run "pump_trim$1" bench/pump_current.sp "vctrl=$vlock" "trim=$1"; }
 
 # POOL
-# Two lanes keep at most two simulations running. The lag run waits for the pre-roll of the other lane.
+# With two jobs the lag run follows the settling run in the second lane, and with three it has a lane
+# of its own. Either way it waits for the pre-roll of the first lane.
+wait_preroll() {
+    while [ ! -s "$SIGNOFF_DIR/preroll.txt" ]; do
+        [ -e "$SIGNOFF_DIR/preroll.failed" ] && fail "the pre-roll failed, so the lag run has no preset"
+        sleep 5
+    done
+}
+
 loop_lane() {
     local trim_code
     case "$1" in
@@ -92,15 +100,18 @@ loop_lane() {
             trap - EXIT
             ten_run lead
             ;;
-        second)
+        second|blocks)
             vctrl_cap_run
             for trim_code in $(seq 0 15); do pump_run_trim "$trim_code"; done
             run settle bench/loop_settle.sp "trim=$trim" "vlock=$vlock" "dvctrl=$settle_offset" "phase0=$settle_phase" \
                 "tstop=$settle_stop" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)p" "${fit[@]}"
-            while [ ! -s "$SIGNOFF_DIR/preroll.txt" ]; do
-                [ -e "$SIGNOFF_DIR/preroll.failed" ] && fail "the pre-roll failed, so the lag run has no preset"
-                sleep 5
-            done
+            if [ "$1" = second ]; then
+                wait_preroll
+                ten_run lag
+            fi
+            ;;
+        lag)
+            wait_preroll
             ten_run lag
             ;;
     esac
@@ -137,7 +148,9 @@ loop() {
     level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
     rm -f "$SIGNOFF_DIR/preroll.txt" "$SIGNOFF_DIR/preroll.failed"
-    if [ "$jobs" -ge 2 ]; then
+    if [ "$jobs" -ge 3 ]; then
+        side_by_side loop_lane first lag blocks
+    elif [ "$jobs" -ge 2 ]; then
         side_by_side loop_lane first second
     else
         loop_lane first
@@ -151,7 +164,8 @@ loop() {
         --fref "$fref" --end "$settle_stop" --freq-window 1e-6 --cycles 20
 
     # TEN CYCLES ON TRANSISTORS
-    # vctrl is averaged over whole feedback cycles: the one before hold falls, and the ten after.
+    # vctrl is averaged over the feedback cycle before the first reference edge after the release,
+    # which stops 0.2 ns short of the first feedback edge, and over the ten whole cycles after it.
     for case in lead lag; do
         sign=1
         [ "$case" = lag ] && sign=-1
@@ -159,8 +173,8 @@ loop() {
         first_fb=$(value "ten_$case" tfb)
         "$measure" count "$wave" --fb "v(x1.fb)" --osc osc --level "$level" --osc-level 0 --from "$release" --cycles 10 |
             sed 's/^vco_cycles/tran_vco_cycles/'
-        from=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t - 2 * p }')
-        to=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t - p }')
+        from=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t - p }')
+        to=$(awk -v t="$first_fb" 'BEGIN { print t - 0.2e-9 }')
         before=$("$measure" average "$wave" --col "v(x1.vctrl)" --from "$from" --to "$to")
         to=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t + 10 * p }')
         after=$("$measure" average "$wave" --col "v(x1.vctrl)" --from "$first_fb" --to "$to")
@@ -177,17 +191,12 @@ loop() {
 # The model's parameters from this bench's own runs, then the model's step from the settling run's
 # preset against the settling run itself. A missing tool or parameter leaves model_error_pct unprinted.
 loop_params() {
-    local file tag k frequencies="" output
+    local file k output
     file=$(params loop)
-    tag=t${corner_temp/-/m}
     for output in vcal vth_in_hi vth_in_lo vth_out_hi vth_out_lo; do
         echo "${output}_v = $(value "bias_corner_$corner_temp" "${output}_v")" >> "$file"
     done
-    echo "tuning_vctrl_v = $vctrl_points" >> "$file"
-    for k in 1 2 3 4 5 6 7; do
-        frequencies="$frequencies $(awk -v f="$(value "band$band" "freq_ghz_$k")" 'BEGIN { print f * 1e9 }')"
-    done
-    echo "tuning_${tag}_band$band =$frequencies" >> "$file"
+    "$oscillator_measure" tuning "$SIGNOFF_DIR/centre.txt" --temp "$corner_temp" --bands "$band" --grid yes >> "$file"
     echo "pump_vctrl_v = $vlock" >> "$file"
     for k in $(seq 0 15); do
         echo "pump_up_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
