@@ -15,7 +15,7 @@ PFD and charge pump, static phase error
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
 .param b3={floor(trim/8)}
-.option method=trap
+.option method=trap trtol=1
 .csparam tref={tref}
 .csparam supply={vdd}
 
@@ -52,6 +52,8 @@ vout vctrl 0 {vctrl} ; stands for the filter at this voltage
 * The pump current averaged over whole reference cycles is close to linear in the
 * offset near lock, so two runs usually settle the secant search. It is bounded at
 * eight runs, and far from lock it stops at 1% of the offset.
+* A tight truncation error with a 100 ps step limit places the switching edges as well as a
+* 10 ps limit did, within 0.4 ps of static phase error, in half the time.
 let tstop = 5.6*tref
 let tfrom = 2*tref + 1n + tref/4
 let tto = tfrom + 3*tref
@@ -67,7 +69,7 @@ while k < 8
   end
   alterparam offset = $&next
   reset
-  tran 10p $&tstop 0 10p
+  tran 10p $&tstop 0 100p
   let iavg = 1e30
   meas tran iavg avg i(vout) from=$&tfrom to=$&tto > /dev/null
   if iavg > 1e29
