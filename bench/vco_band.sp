@@ -17,8 +17,9 @@ Timba oscillator tuning curve, one band
 * temperature, to about 1.03 V at ss and 125 C and 0.93 V at ff and -40 C.
 
 * Each point is a run of its own from the operating point at its control voltage. A step of
-* vctrl within one run couples into the AC-coupled varactor gates, which take 3 ns to recover,
-* while a kicked start settles to within 3 MHz in 2 ns.
+* vctrl within one run couples into the AC-coupled varactor gates, whose 3 ns time constant
+* needs 12 ns to settle to 1 MHz, while a kicked start is within about 4 MHz (0.06%) of its
+* settled frequency after 2 ns.
 
 * SUPPLIES
 * vosc feeds the oscillator alone, so its current gives the oscillator's power.
