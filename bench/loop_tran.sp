@@ -76,32 +76,37 @@ xload outp outn vdd_load 0 serializer_load
 .csparam high={vdd}
 .csparam fref={fref}
 .control
-* The run stops when hold falls and places the reference from the feedback edges so far, so that its
+* The run stops when hold falls and places the reference from the last feedback edge, so that its
 * first edge after the release lies offset ahead of the feedback edge that follows trel + 1 ns
-* (behind it for a negative offset). A pre-roll (tstop at trel) ends there.
+* (behind it for a negative offset). The feedback period is taken as the reference's, because at ss
+* the divider gives one edge only before trel, and the edge is checked once it comes. A pre-roll
+* (tstop at trel) ends there.
 stop when time > $&trel
 run
 if tstop gt trel
   let tlast = -1
-  let tprevious = -1
-  meas tran tlast when v(x1.fb)=$&level rise=last
-  let tback = tlast - 1.5/fref
-  meas tran tprevious when v(x1.fb)=$&level rise=1 td=$&tback
-  let period = tlast - tprevious
-  if tlast lt 0 or tprevious lt 0 or period lt 0.9/fref or period gt 1.1/fref
-    echo "Error: no steady feedback edges before hold falls"
+  meas tran tlast when v(x1.fb)=$&level rise=last > /dev/null
+  if tlast lt 0
+    echo "Error: no feedback edge before hold falls"
     quit 1
   end
+  let period = 1/fref
   let tfirst = tlast + period*ceil((trel + 1n - tlast)/period)
   let tedge = tfirst - offset - 15p
   let thigh = 0.5/fref - 30p
-  let tperiod = 1/fref
-  alter @vref[pulse] = [ 0 $&high $&tedge 30p 30p $&thigh $&tperiod ]
+  alter @vref[pulse] = [ 0 $&high $&tedge 30p 30p $&thigh $&period ]
   let tend = tfirst + (cycles + 0.5)*period
   delete all
   stop when time > $&tend
   resume
-  echo "tfb = $&tfirst"
+  let tfrom = tfirst - 1n
+  let tfb = -1
+  meas tran tfb when v(x1.fb)=$&level rise=1 td=$&tfrom > /dev/null
+  if abs(tfb - tfirst) gt 30p
+    echo "Error: the feedback edge came at $&tfb s, not at $&tfirst s as placed"
+    quit 1
+  end
+  echo "tfb = $&tfb"
   echo "tref = $&tedge"
 end
 let osc = v(x1.tp) - v(x1.tn)
