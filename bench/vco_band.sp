@@ -77,8 +77,8 @@ if vextra gt 0
 end
 
 * FREQUENCY AND AMPLITUDE AT EACH POINT, POWER AT THE MIDDLE ONE
-* A point prints no frequency when its window holds fewer than four periods or when it had
-* fewer than 50 time steps a period.
+* A point prints no frequency when its window holds fewer than three whole periods or when it
+* had fewer than 50 time steps a period.
 let k = 1
 while k le last
   if k gt points
@@ -98,13 +98,16 @@ while k le last
   let late = time gt tbegin
   let rising = (vdiff[1,samples-1] ge 0) * (vdiff[0,samples-2] lt 0) * late[1,samples-1]
   let rises = mean(rising)*(samples - 1)
+  * A crossing between the samples either side of tbegin can be counted here and not by meas,
+  * so the last edge that meas is asked for is one short of the count.
   if rises ge 5
+    let lastrise = rises - 1
     let tedgefirst = -1
     let tedgelast = -1
     meas tran tedgefirst when vdiff=0 rise=1 td=$&tbegin > /dev/null
-    meas tran tedgelast when vdiff=0 rise=$&rises td=$&tbegin > /dev/null
+    meas tran tedgelast when vdiff=0 rise=$&lastrise td=$&tbegin > /dev/null
     if tedgefirst gt tbegin and tedgelast gt tedgefirst
-      let freq = (rises - 1)/(tedgelast - tedgefirst)
+      let freq = (lastrise - 1)/(tedgelast - tedgefirst)
       let stepsper = 1/(freq*tstep)
       if stepsper ge 50
         let freq_ghz = freq/1e9
