@@ -46,8 +46,21 @@ The step trace has a header row `reference_edge_s phase_error_s` and one line fo
 
 ## Results
 
-So far the model has run only on the synthetic parameter set in the unit tests (linear tuning curves, 75 MHz a band, 450 MHz/V, 120 MHz of drift from -40 to 125 °C, which is more than the real tank). On that set at 27 °C, lock takes 13.9 µs from enable: the search ends one band low, the check steps it up, and `locked` rises last. The figure below is that run. It will be redrawn from a blocks run at tt once the oscillator, pump and noise parts write their parameters.
+The model has run at tt on the parameters of one blocks bench run (schematic). The oscillator and bias parameters are that run's own. Its pump part stopped at the spur measure before writing its file, so the pump parameters were taken from the same run's pump simulations with the pump part's own extraction, by hand. The noise part did not run, so the small-signal rows were not run on this set. Nothing has run at ss or ff.
+
+| Figure | tt | Limit |
+|---|---|---|
+| Lock time from enable (`lock_us`) | 12.09 µs | at most 20 µs |
+| `locked` rises | 12.09 µs | |
+| Phase error within 10 ps of its settled value | 10.59 µs | |
+| Settled phase error | 5.2 ps | |
+| Band found, vctrl at lock | 9, 0.592 V | |
+| Least locked vctrl after drift (`drift_vctrl_min_v`) | 0.376 V | at least 0.30 V |
+| Greatest locked vctrl after drift (`drift_vctrl_max_v`) | 0.825 V | at most 0.85 V |
+| Drift runs that lost lock on the way | 0 of 62 | |
+
+The search walks bands 8, 12, 10 and 9, ends in band 9 with its lock voltage inside the inner thresholds, and the check makes no step. In every drift run the locked vctrl at the far extreme agrees with the tuning tables' lock voltage in that band to 0.1 mV.
 
 ![Lock transient](lock_transient.png)
 
-Each corner's `lock` run takes about 0.1 CPU-seconds and the 62 drift runs about 5 CPU-seconds.
+At tt the lock run takes 0.08 CPU-seconds and the 62 drift runs 8.2 CPU-seconds.
