@@ -38,8 +38,6 @@ std::string hex(unsigned value) {
     return text;
 }
 
-}  // namespace
-
 // APB MASTER
 // Signals change on the falling edge of pclk and the slave samples them on the rising edge.
 struct Transfer {
@@ -51,6 +49,8 @@ struct Transfer {
     std::uint32_t read = 0;
     bool error = false;
 };
+
+}  // namespace
 
 struct Loop::Engine {
     // PARAMETERS
