@@ -10,11 +10,11 @@ Timba oscillator start-up from rest
 
 .param vdd=1.2
 .param band=0 vctrl=0.575 vvar=1.01
-.param ten=0.5n tramp=1n tshort=16n tlong=120n twindow=3n tstep=5p
+.param ten=0.5n tramp=1n tshort=16n tlong=120n twindow=3n tstep=4p
 .option method=trap
 
 * The time step serves the envelope alone, so it is coarser than the 50 steps a period that a
-* frequency needs. At 4 ps the start-up time moved by 0.1%.
+* frequency needs. At 5 ps band 15 stopped on a time step too small at ss and -40 C.
 
 * SUPPLIES
 vdd vdd 0 {vdd}
