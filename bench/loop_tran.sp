@@ -20,7 +20,10 @@ Timba ten reference cycles on transistors, started in lock
 .param vdd=1.2
 .param fref=200e6 band=8 trim=7 vlock=0.575 kick=0
 .param trel=10n offset=150p cycles=10 tstop=75n tsave=0
-.option method=trap
+* rshunt puts 10 Gohm from every node to ground. Without it the operating point at ff fails, or finds
+* the bias block off (vvar 0.55 V, vcal 0.19 V), which ran the oscillator 2% fast. It draws 60 pA
+* from vctrl, which moves it by microvolts over a run.
+.option method=trap rshunt=1e10
 
 * SUPPLIES
 * The IP alone draws from vdd, so its current gives the power row.
