@@ -10,7 +10,7 @@ Timba oscillator tuning curve, one band
 
 .param vdd=1.2
 .param band=8 vvar=1.01 vlow=0.30 vhigh=0.85 points=7 vextra=0
-.param tpoint=2n twindow=0.9n vpoint=0.30 kick=1m
+.param tpoint=2.5n twindow=1n vpoint=0.30 kick=3m
 .option method=trap
 
 * vvar centres the tuning curve at tt and 27 C. The bias block moves it with process and
@@ -18,8 +18,8 @@ Timba oscillator tuning curve, one band
 
 * Each point is a run of its own from the operating point at its control voltage. A step of
 * vctrl within one run couples into the AC-coupled varactor gates, whose 3 ns time constant
-* needs 12 ns to settle to 1 MHz, while a kicked start is within about 4 MHz (0.06%) of its
-* settled frequency after 2 ns.
+* needs 12 ns to settle to 1 MHz, while a kicked start is within about 3 MHz (0.05%) of its
+* settled frequency after 2.5 ns.
 
 * SUPPLIES
 * vosc feeds the oscillator alone, so its current gives the oscillator's power.
@@ -44,8 +44,10 @@ rb3 b3_drive b3 1k
 xvco tp tn vctrl vvar b0 b1 b2 b3 en vdd_osc 0 vco_tank
 xcoil tp tn vdd 0 coil
 
-* A 1 mA kick into one side starts the oscillation within a nanosecond.
-ikick 0 tp pulse(0 {kick} 0.1n 20p 20p 200p 1)
+* The kick puts the tank close to its final amplitude at once. The frequency follows the amplitude
+* (38 MHz low in band 0 at ss with the tank at 80% of it), and at ss and -40 C a smaller kick
+* left it growing for several nanoseconds.
+ikick tn tp pulse(0 {kick} 0.1n 20p 20p 200p 1)
 
 * LOADS
 * Divider clock pair and buffer input pair, each fed 50 uA as the bias block will.

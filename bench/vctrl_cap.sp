@@ -39,7 +39,7 @@ rb3 b3_drive b3 1k
 * OSCILLATOR
 xvco tp tn vctrl vvar b0 b1 b2 b3 en vdd_osc 0 vco_tank
 xcoil tp tn vdd 0 coil
-ikick 0 tp pulse(0 1m 0.1n 20p 20p 200p 1)
+ikick tn tp pulse(0 3m 0.1n 20p 20p 200p 1)
 
 * TANK LOADS
 xdiv tp tn divp divn ibias_div vdd 0 cml_divider
