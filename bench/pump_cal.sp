@@ -46,20 +46,14 @@ xlf vctrl vdd 0 loop_filter
 .control
 * The first 0.2 us lets the filter settle, then 2 us are averaged. fb slips a
 * whole cycle every 0.5 us, so the window holds every phase.
-foreach held 1 0
-  alterparam hold_on = $held
-  reset
-  tran 200p 2.2u 0 200p
-  let offset = abs(v(vctrl) - v(ladder))*1e3
-  let mean = 1e30
-  meas tran mean avg offset from=0.2u to=2.2u > /dev/null
-  if mean < 1e29
-    if $held = 1
-      echo "cal_offset_mv = $&mean"
-    else
-      echo "cal_offset_nohold_mv = $&mean"
-    end
-  end
+* Only the held case is run. The same run without hold read 0.15 mV at tt, because cal
+* already parks both currents, and it doubled the cost of this deck to about 11 CPU-minutes.
+tran 200p 2.2u 0 200p
+let offset = abs(v(vctrl) - v(ladder))*1e3
+let mean = 1e30
+meas tran mean avg offset from=0.2u to=2.2u > /dev/null
+if mean < 1e29
+  echo "cal_offset_mv = $&mean"
 end
 .endc
 
