@@ -123,10 +123,10 @@ Figures run_spur(const std::string& path, const Options& options) {
                                       options.count("cycles"));
     OscillatorGain gain = oscillator_gain(read_tuning(options.text("table")), options.number("target"),
                                           options.number("centre"));
-    return {{"ripple_mv", ripple * 1e3},
+    return {{"spur_ripple_mv", ripple * 1e3},
             {"spur_band", gain.band},
             {"spur_vlock_v", gain.vctrl},
-            {"kvco_mhz_per_v", gain.kvco_hz_per_v / 1e6},
+            {"spur_kvco_mhz_per_v", gain.kvco_hz_per_v / 1e6},
             {"spur_dbc", spur_dbc(gain.kvco_hz_per_v, ripple, fref)}};
 }
 
