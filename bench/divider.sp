@@ -56,8 +56,9 @@ save vdd fb vmeter#branch
 * FREQUENCY SWEEP
 * From fstart in fstep steps, stopping at the first input that is not divided by 32 or past fstop.
 * fmax is the last input of an unbroken run of passes from fstart, so a miss at fstart prints none.
-* The first fb edge comes within half an fb period of the start but its timing still shows the start,
-* so the period from the second edge to the third must hold 32 input periods to within 1%, which a
+* The first fb edge comes 0.35 fb periods after the start at tt but 1.2 at ss, where the converter
+* takes 6 ns to bias itself, and its timing still shows the start. So each run lasts 4 fb periods,
+* and the period from the second edge to the third must hold 32 input periods to within 1%, which a
 * count of 31 or 33 cannot meet.
 let fmax = 0
 let failed = 0
@@ -68,7 +69,7 @@ while failed = 0 and fin le fstop_deck*1.000001
   alterparam fin = $&fin
   reset
   let step = 1/(50*fin)
-  let stop = 2.8*32/fin
+  let stop = 4*32/fin
   tran $&step $&stop 0 $&step
 
   * A meas that misses its edge keeps its old value, so the edges are counted first
