@@ -15,16 +15,16 @@ The settling run differs from the first attempt in more than its step, so the fi
 
 ## Figures
 
-Loop bench, settling run (behavioural oscillator and divider around the schematic PFD, pump, filter, bias and window monitor), 20 ps largest step.
+Loop bench run by `signoff sim` at each corner: the settling run (behavioural oscillator and divider around the schematic PFD, pump, filter, bias and window monitor) with a 20 ps largest step.
 
 | Corner | settle_phase_wander_ps | settle_phase_offset_ps | settle_freq_error_ppm | Tank capacitance on vctrl |
 |---|---|---|---|---|
 | tt | 0.0084 | 24.3 | 4.23 | 0.567 pF |
-| ss | SS_WANDER | SS_OFFSET | SS_FREQ | SS_CAP |
-| ff | FF_WANDER | FF_OFFSET | FF_FREQ | FF_CAP |
+| ss | 0.045 | 20.8 | 7.77 | 0.560 pF |
+| ff | 0.0006 | 24.4 | 2.16 | 0.538 pF |
 
 The phase error now settles smoothly onto its static value. The frequency error comes from a slow tail of the settling (the filter's zero lies near 0.8 MHz), in which the phase error still moves by a few picoseconds over the last microsecond.
 
 ## Conclusion
 
-The row is met at every corner with a 20 ps step. Since the filter changed in the same revision, we do not claim that the step alone removed the wander, and a run with the new filter at 50 ps was not made. The settling run costs about 10 CPU-minutes a corner at this step.
+The row is met at every corner with a 20 ps step. Since the filter changed in the same revision, we do not claim that the step alone removed the wander, and a run with the new filter at 50 ps was not made. The settling run costs 10 to 12 CPU-minutes a corner at this step.
