@@ -1,10 +1,11 @@
 # LOOP
 
-# Bands that held 6.4 GHz at each corner in recorded runs. The search starts there and still walks.
+# Bands that held 6.4 GHz inside the inner thresholds at each corner in recorded runs. The search
+# starts there and still walks.
 loop_first_band() {
     case "${SIGNOFF_CORNER:-tt}" in
-        ss) echo 8 ;;
-        ff) echo 11 ;;
+        ss) echo 7 ;;
+        ff) echo 12 ;;
         *) echo 9 ;;
     esac
 }
