@@ -1,8 +1,10 @@
 # Phase noise and bandwidth plots for the README, from the parameter folders of a signoff run.
 # gnuplot -e "run='build/signoff/timba/spec'" doc/model_plots.gp
+# Set corners='tt ff' for fewer corners, and trim='FILE' for a trim table other than the controller's.
 
 if (!exists("run")) run = 'build/signoff/timba/spec'
 if (!exists("corners")) corners = 'tt ss ff'
+if (!exists("trim")) trim = 'rtl/timba_trim_table.svh'
 tool = 'build/bin/timba_loop'
 if (!exists("out")) out = 'build/plots'
 system('mkdir -p '.out)
@@ -15,14 +17,14 @@ worst = ''
 worst_rj = -1
 do for [corner in corners] {
     params = run.'/blocks/'.corner.'/params'
-    status = system(sprintf('%s rows %s --ref-floor-dbc -150 --table %s/rows_%s.txt > %s/rows_%s.log 2>&1; echo $?', \
-                            tool, params, out, corner, out, corner))
+    status = system(sprintf('%s rows %s --ref-floor-dbc -150 --trim-table %s --table %s/rows_%s.txt > %s/rows_%s.log 2>&1; echo $?', \
+                            tool, params, trim, out, corner, out, corner))
     if (status ne '0') { print 'timba_loop rows failed for '.params; exit status 1 }
     rj = real(system(sprintf("sed -n 's/^rj_ps = //p' %s/rows_%s.log", out, corner)))
     if (rj > worst_rj) { worst_rj = rj; worst = corner }
 }
-status = system(sprintf('%s noise-table %s/blocks/%s/params %s/noise_%s.txt --ref-floor-dbc -150 > /dev/null; echo $?', \
-                        tool, run, worst, out, worst))
+status = system(sprintf('%s noise-table %s/blocks/%s/params %s/noise_%s.txt --ref-floor-dbc -150 --trim-table %s > /dev/null; echo $?', \
+                        tool, run, worst, out, worst, trim))
 if (status ne '0') { print 'timba_loop noise-table failed'; exit status 1 }
 
 # BANDWIDTH AND MARGIN BY BAND
