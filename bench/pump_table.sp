@@ -29,7 +29,7 @@ vdnbu dnbu 0 {vdd}
 irefu vdd irefu 10u
 rcalu vcals vcalu 3k
 xcpu upu upbu dnu dnbu t0 t1 t2 t3 irefu vctrlu vcalu cal vdd 0 cp
-voutu vctrlu 0 {vctrl}
+vmeteru vctrl vctrlu 0 ; ammeter
 
 * DOWN HELD ON
 vupd upd 0 0
@@ -39,39 +39,38 @@ vdnbd dnbd 0 0
 irefd vdd irefd 10u
 rcald vcals vcald 3k
 xcpd upd upbd dnd dnbd t0 t1 t2 t3 irefd vctrld vcald cal vdd 0 cp
-voutd vctrld 0 {vctrl}
+vmeterd vctrl vctrld 0 ; ammeter
+
+* CONTROL VOLTAGE
+vout vctrl 0 {vctrl}
 
 .control
-* Trim bits and control voltage are altered in place, so each operating point starts from the last one
-let grid = vector(3)
-let grid[0] = 0.30
-let grid[1] = 0.575
-let grid[2] = 0.85
-let point = 0
-while point < 3
-  let v = grid[point]
-  alter voutu = $&v
-  alter voutd = $&v
-  let code = 0
-  while code < 16
-    let b0 = supply*(code - 2*floor(code/2))
-    let b1 = supply*(floor(code/2) - 2*floor(code/4))
-    let b2 = supply*(floor(code/4) - 2*floor(code/8))
-    let b3 = supply*floor(code/8)
-    alter vt0 = $&b0
-    alter vt1 = $&b1
-    alter vt2 = $&b2
-    alter vt3 = $&b3
-    op
-    let up = i(voutu)
-    let down = -i(voutd)
+* One DC sweep of the control voltage a trim code, at 0.30, 0.575 and 0.85 V. The stop lies
+* past 0.85 V so that rounding of the step can't drop the last point.
+let code = 0
+while code < 16
+  let b0 = supply*(code - 2*floor(code/2))
+  let b1 = supply*(floor(code/2) - 2*floor(code/4))
+  let b2 = supply*(floor(code/4) - 2*floor(code/8))
+  let b3 = supply*floor(code/8)
+  alter vt0 = $&b0
+  alter vt1 = $&b1
+  alter vt2 = $&b2
+  alter vt3 = $&b3
+  dc vout 0.30 0.86 0.275
+  let up = -i(vmeteru)
+  let down = i(vmeterd)
+  let point = 0
+  while point < 3
     let index = point + 1
-    echo "table up $&index $&code = $&up"
-    echo "table dn $&index $&code = $&down"
-    destroy all
-    let code = code + 1
+    let upvalue = up[point]
+    let downvalue = down[point]
+    echo "table up $&index $&code = $&upvalue"
+    echo "table dn $&index $&code = $&downvalue"
+    let point = point + 1
   end
-  let point = point + 1
+  destroy all
+  let code = code + 1
 end
 .endc
 
