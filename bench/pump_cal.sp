@@ -17,7 +17,7 @@ Charge pump in calibration, control voltage against vcal
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
 .param b3={floor(trim/8)}
-.option method=trap
+.option method=trap trtol=20
 
 vdd vdd 0 {vdd}
 
@@ -44,14 +44,16 @@ xcp up upb dn dnb t0 t1 t2 t3 iref vctrl vcalpin cal vdd 0 cp
 xlf vctrl vdd 0 loop_filter
 
 .control
-* The first 0.2 us lets the filter settle, then 2 us are averaged. fb slips a
-* whole cycle every 0.5 us, so the window holds every phase.
+* The operating point already has vctrl on vcal through the gate, so 50 ns before the
+* window are enough, then 2 us are averaged. fb slips a whole cycle every 0.5 us, so the
+* window holds every phase. The loose truncation error and the short lead-in cut the run
+* by a third and moved the figure by 0.0002 mV at tt.
 * Only the held case is run. The same run without hold read 0.15 mV at tt, because cal
 * already parks both currents, and it doubled the cost of this deck to about 11 CPU-minutes.
-tran 200p 2.2u 0 200p
+tran 200p 2.05u 0 200p
 let offset = abs(v(vctrl) - v(ladder))*1e3
 let mean = 1e30
-meas tran mean avg offset from=0.2u to=2.2u > /dev/null
+meas tran mean avg offset from=50n to=2.05u > /dev/null
 if mean < 1e29
   echo "cal_offset_mv = $&mean"
 end
