@@ -33,8 +33,10 @@ Then on the row's own bench (1 ps slide, 10 ps windows, trim 7), with the 325 ps
 
 The first release's pump read 1.267, 1.032 and 1.310 at tt, 0.575 V on the same bench. With the 3 pF capacitor the static phase error was 2.0 ps at tt and 8.5 ps at ss (0.575 V, nominal devices). The mismatch samples, the calibration offset and the fault were not run on these netlists.
 
+Doubling both down switches to 20 µm on the 3 pF netlist left the gain near lock at 1.12 on the diagnostic bench, the same as without it, so a wider switch does not help.
+
 The charges per cycle carry a ripple of about ±0.1 fC that does not follow the dummy capacitor. At tt, 0.575 V with the 3 pF capacitor, a largest step of 20 ps instead of the bench's 100 ps moved `pump_gain_max` from 1.146 to 1.114 and `pump_gain_min` from 0.971 to 0.956, so part of the spread between windows is the time step.
 
 ## Conclusion
 
-The row was missed at every corner tried, although the excess fell by about half. The 10 pF capacitor also slows the replica amplifier enough that the dummy node still drifts by about 2 mV over the sweep. What is left points to the pump itself. The switching nodes must settle within the pulse, which needs less capacitance on sp and sn or a switch with more transconductance, and the dummy node must be restored within one reference cycle, which needs a faster replica loop rather than a larger capacitor. The row's bench should also be checked for step convergence at a 20 ps largest step before it is used to judge a design near the limits.
+The row was missed at every corner tried, although the excess fell by about half. The 10 pF capacitor also slows the replica amplifier enough that the dummy node still drifts by about 2 mV over the sweep. What is left points to the pump itself. The switching nodes must settle within the pulse, which needs less capacitance on sp and sn (the 600 µm of up sources and 180 µm of down sources now sit on them), and the dummy node must be restored within one reference cycle, which needs a faster replica loop rather than a larger capacitor. The row's bench should also be checked for step convergence at a 20 ps largest step before it is used to judge a design near the limits.
