@@ -46,21 +46,25 @@ The step trace has a header row `reference_edge_s phase_error_s` and one line fo
 
 ## Results
 
-The model has run at tt on the parameters of one blocks bench run (schematic). The oscillator and bias parameters are that run's own. Its pump part stopped at the spur measure before writing its file, so the pump parameters were taken from the same run's pump simulations with the pump part's own extraction, by hand. The noise part did not run, so the small-signal rows were not run on this set. Nothing has run at ss or ff.
+The model has run on block parameters from the schematic at two corners, and nothing has run at ss.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Lock time from enable (`lock_us`) | 12.09 µs | at most 20 µs |
-| `locked` rises | 12.09 µs | |
-| Phase error within 10 ps of its settled value | 10.59 µs | |
-| Settled phase error | 5.2 ps | |
-| Band found, vctrl at lock | 9, 0.592 V | |
-| Least locked vctrl after drift (`drift_vctrl_min_v`) | 0.376 V | at least 0.30 V |
-| Greatest locked vctrl after drift (`drift_vctrl_max_v`) | 0.825 V | at most 0.85 V |
-| Drift runs that lost lock on the way | 0 of 62 | |
+- At ff the blocks bench ran whole, every part writing its own parameters, and the model part ran as the bench runs it.
+- At tt the blocks run stopped in the pump part's spur measure before that part wrote its file. The oscillator and bias parameters are that run's own, and the pump parameters were taken from the same run's pump simulations with the pump part's own extraction, by hand. The small-signal rows were not run at tt.
 
-The search walks bands 8, 12, 10 and 9, ends in band 9 with its lock voltage inside the inner thresholds, and the check makes no step. In every drift run the locked vctrl at the far extreme agrees with the tuning tables' lock voltage in that band to 0.1 mV.
+| Figure | tt | ff | Limit |
+|---|---|---|---|
+| Lock time from enable (`lock_us`) | 12.09 µs | 12.09 µs | at most 20 µs |
+| Phase error within 10 ps of its settled value | 10.59 µs | 10.85 µs | |
+| Settled phase error | 5.2 ps | 5.6 ps | |
+| Band found, vctrl at lock | 9, 0.592 V | 12, 0.643 V | |
+| Least locked vctrl after drift (`drift_vctrl_min_v`) | 0.376 V | 0.245 V | at least 0.30 V |
+| Greatest locked vctrl after drift (`drift_vctrl_max_v`) | 0.825 V | 0.951 V | at most 0.85 V |
+| Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | |
+
+The lock time is the same at both corners because the sequence is fixed in ref/2 cycles and no band step was needed after the search. `locked` rises last in both.
+
+At ff the drift rows are missed. The tank moves about 110 MHz from -40 to 125 °C at 0.575 V (band 8), against about 65 MHz at tt, which at about 380 MHz/V is 0.29 V of vctrl. The search lands vctrl between 0.52 and 0.67 V, so a calibration at 125 °C ends above 0.85 V at -40 °C for about half the targets (0.951 V at 6.22 GHz), and a calibration at -40 °C ends below 0.30 V at 125 °C for others (0.252 V at 6.35 GHz). Beyond 0.85 V and below 0.30 V the model continues the tuning tables along their end tangent, since the tables stop there. Wherever the far end stays inside the tables, the locked vctrl agrees with the tables' lock voltage in that band to 0.2 mV.
 
 ![Lock transient](lock_transient.png)
 
-At tt the lock run takes 0.08 CPU-seconds and the 62 drift runs 8.2 CPU-seconds.
+The figure is the ff run. Each corner's lock run takes about 0.1 CPU-seconds and the 62 drift runs about 8 CPU-seconds.
