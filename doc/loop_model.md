@@ -63,7 +63,7 @@ The model has run on block parameters from the schematic at two corners, and not
 
 The lock time is the same at both corners because the sequence is fixed in ref/2 cycles and no band step was needed after the search. `locked` rises last in both.
 
-At ff the drift rows are missed. The tank moves about 110 MHz from -40 to 125 °C at 0.575 V (band 8), against about 65 MHz at tt, which at about 380 MHz/V is 0.29 V of vctrl. The search lands vctrl between 0.52 and 0.67 V, so a calibration at 125 °C ends above 0.85 V at -40 °C for about half the targets (0.951 V at 6.22 GHz), and a calibration at -40 °C ends below 0.30 V at 125 °C for others (0.252 V at 6.35 GHz). Beyond 0.85 V and below 0.30 V the model continues the tuning tables along their end tangent, since the tables stop there. Wherever the far end stays inside the tables, the locked vctrl agrees with the tables' lock voltage in that band to 0.2 mV.
+At ff the drift rows are missed. The tank moves about 110 MHz from -40 to 125 °C at 0.575 V (band 8), against about 65 MHz at tt, which at about 380 MHz/V is 0.29 V of vctrl. The search lands vctrl between 0.52 and 0.67 V, so a calibration at 125 °C ends above 0.85 V at -40 °C for 20 of the 31 targets (0.951 V at 6.22 GHz), and a calibration at -40 °C ends below 0.30 V at 125 °C for 11 (0.252 V at 6.35 GHz). Beyond 0.85 V and below 0.30 V the model continues the tuning tables along their end tangent, since the tables stop there. Wherever the far end stays inside the tables, the locked vctrl agrees with the tables' lock voltage in that band to 0.2 mV.
 
 ![Lock transient](lock_transient.png)
 
