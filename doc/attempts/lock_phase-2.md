@@ -20,7 +20,7 @@ Loop bench run by `signoff sim` at each corner: the settling run (behavioural os
 | Corner | settle_phase_wander_ps | settle_phase_offset_ps | settle_freq_error_ppm | Tank capacitance on vctrl |
 |---|---|---|---|---|
 | tt | 0.0084 | 24.3 | 4.23 | 0.567 pF |
-| ss | 0.045 | 20.8 | 7.77 | 0.560 pF |
+| ss | 0.046 | 20.6 | 7.82 | 0.541 pF |
 | ff | 0.0006 | 24.4 | 2.16 | 0.538 pF |
 
 The phase error now settles smoothly onto its static value. The frequency error comes from a slow tail of the settling (the filter's zero lies near 0.8 MHz), in which the phase error still moves by a few picoseconds over the last microsecond.
