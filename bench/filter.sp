@@ -11,7 +11,7 @@ vin drive 0 dc {vbias} ac 1
 xlf drive vdd 0 loop_filter
 
 .control
-ac dec 20 10k 10g
+ac dec 20 10k 100meg
 let admittance = -i(vin)
 let g = real(admittance)
 let b = imag(admittance)

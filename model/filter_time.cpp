@@ -13,8 +13,8 @@ double integral_of_exponential(double lambda, double t) {
 }
 
 void check(const Filter& filter) {
-    if (!(filter.r > 0 && filter.c1 > 0 && filter.c2 > 0 && filter.c_vctrl >= 0))
-        throw std::runtime_error("filter: R, C1 and C2 must be positive and the capacitance on vctrl not negative");
+    if (!(filter.r > 0 && filter.c1 > 0 && filter.c2 >= 0 && filter.c_vctrl >= 0 && filter.c2 + filter.c_vctrl > 0))
+        throw std::runtime_error("filter: R and C1 must be positive, C2 and the capacitance on vctrl not negative, and their sum positive");
 }
 
 }  // namespace

@@ -16,6 +16,7 @@ model_figures() {
         cat "$out/drift.log" >&2
         fail "the model's drift runs failed"
     fi
-    "$calculator" rows "$folder" --lock-points "$out/lock_points.txt" --ref-floor-dbc -150 ||
+    "$calculator" rows "$folder" --lock-points "$out/lock_points.txt" --ref-floor-dbc -150 \
+        --trim-table "$root/rtl/timba_trim_table.svh" --temp "$SIGNOFF_TEMP" ||
         fail "the small-signal rows failed"
 }

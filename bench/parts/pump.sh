@@ -3,10 +3,13 @@
 pump_grid="0.30 0.575 0.85"
 pump_trim=7
 pump_slide=1p
-pump_span=50p
+
+# The blocks bench needs the gain near lock and the static offset, which +-20 ps holds at every corner.
+# The pump bench judges the gain over the whole +-50 ps.
+pump_span=20p
 
 pump_runs() {
-    echo pump:spur pump:gain_0.30 pump:gain_0.85 pump:table pump:pump_cal pump:cal_path pump:filter
+    echo pump:spur pump:gain_0.30 pump:gain_0.85 pump:table pump:cal_path pump:filter
 }
 
 pump_gain_run() {
@@ -49,26 +52,31 @@ pump_table_entry() {
     echo "$found"
 }
 
-pump_figures() {
-    local measure_pump=$root/build/bin/pump_measure point=1 vctrl figures ratios="" lows="" highs="" reset="" file code side
+# pump_gain_figures: the gain runs' figures; sets pump_ratios, pump_lows, pump_highs and pump_reset
+pump_gain_figures() {
+    local measure_pump=$root/build/bin/pump_measure point=1 vctrl figures
     [ -x "$measure_pump" ] || fail "$measure_pump is missing, run make tools"
-    echo "cal_offset_mv = $(value pump_cal cal_offset_mv)"
-
-    # GAIN NEAR LOCK
+    pump_ratios="" pump_lows="" pump_highs="" pump_reset=""
     for vctrl in $pump_grid; do
         figures=$("$measure_pump" gain "$SIGNOFF_DIR/pump_gain_$vctrl/pump_gain.txt" $(pump_gain_options "pump_gain_$vctrl") \
             --up "$(pump_table_entry up $point $pump_trim)" --down "$(pump_table_entry dn $point $pump_trim)" \
             --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD") ||
             fail "pump_measure gain failed at vctrl $vctrl"
         echo "$figures" | sed "s/^/pump_${vctrl}_/" >&2
-        ratios="$ratios $(figure <(echo "$figures") gain_ratio)"
-        lows="$lows $(figure <(echo "$figures") gain_min)"
-        highs="$highs $(figure <(echo "$figures") gain_max)"
-        [ "$vctrl" = 0.575 ] && reset=$(figure <(echo "$figures") reset_s) && echo "pfd_reset_ps = $(figure <(echo "$figures") reset_ps)"
+        pump_ratios="$pump_ratios $(figure <(echo "$figures") gain_ratio)"
+        pump_lows="$pump_lows $(figure <(echo "$figures") gain_min)"
+        pump_highs="$pump_highs $(figure <(echo "$figures") gain_max)"
+        if [ "$vctrl" = 0.575 ]; then
+            pump_reset=$(figure <(echo "$figures") reset_s)
+            echo "pfd_reset_ps = $(figure <(echo "$figures") reset_ps)"
+        fi
         point=$((point + 1))
     done
-    echo "pump_gain_min = $(printf '%s\n' $lows | sort -g | head -n 1)"
-    echo "pump_gain_max = $(printf '%s\n' $highs | sort -g | tail -n 1)"
+}
+
+pump_figures() {
+    local measure_pump=$root/build/bin/pump_measure file code side point
+    pump_gain_figures
 
     # REFERENCE SPUR
     [ -r "$SIGNOFF_DIR/tuning.txt" ] || fail "no tuning table for the oscillator gain"
@@ -84,8 +92,27 @@ pump_figures() {
             echo "pump_${side}_trim${code}_a = $(for point in 1 2 3; do pump_table_entry $side $point $code; done | xargs)" >> "$file"
         done
     done
-    echo "pump_gain_ratio =$ratios" >> "$file"
-    echo "pfd_reset_s = $reset" >> "$file"
+    echo "pump_gain_ratio =$pump_ratios" >> "$file"
+    echo "pfd_reset_s = $pump_reset" >> "$file"
     "$measure_pump" filter "$SIGNOFF_DIR/pump_filter/filter.txt" --g g --b b >> "$file" || fail "pump_measure filter failed"
     echo "cal_path_ohm = $(value pump_cal_path cal_path_ohm)" >> "$file"
+}
+
+# PUMP BENCH
+# The gain over +-50 ps at every control voltage, and the calibration offset, for the project's own rows
+pump_bench_run() {
+    case "$1" in
+        gain_*) pump_gain_run "${1#gain_}" ;;
+        table) run pump_table bench/pump_table.sp ;;
+        pump_cal) run pump_cal bench/pump_cal.sp ;;
+    esac
+}
+
+pump_bench() {
+    pump_span=50p
+    side_by_side pump_bench_run pump_cal gain_0.30 gain_0.575 gain_0.85 table
+    pump_gain_figures
+    echo "pump_gain_min = $(printf '%s\n' $pump_lows | sort -g | head -n 1)"
+    echo "pump_gain_max = $(printf '%s\n' $pump_highs | sort -g | tail -n 1)"
+    echo "cal_offset_mv = $(value pump_cal cal_offset_mv)"
 }
