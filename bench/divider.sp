@@ -13,15 +13,15 @@ Divide-by-32 chain from the tank, highest input frequency and power
 .param amp={tankamp/2}
 .param fstep=0.25e9
 .param fstart={fstep*floor(flowest/fstep-1e-6)}
-.param fstop={1.1*fhighest}
+.param fstop={1.15*fhighest}
 .csparam fstart_deck={fstart}
 .csparam fstep_deck={fstep}
 .csparam fstop_deck={fstop}
 .option method=trap
 
 * tankamp is the differential amplitude that the oscillator bench prints, so each node swings half of it.
-* The sweep starts on the 0.25 GHz grid below the lowest band's frequency and stops 10% above the
-* tank's highest, so a margin past 10% is printed as that of the last step, which keeps the run short.
+* The sweep starts on the 0.25 GHz grid below the lowest band's frequency and stops 15% above the
+* tank's highest, so a margin past 15% is printed as that of the last step, which keeps the run short.
 
 * SUPPLIES
 * The chain has its own branch so that its current can be measured alone.
