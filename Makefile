@@ -31,6 +31,12 @@ test: tools
 	@status=0; for test in $(UNIT_TESTS); do $$test tests/cases || status=1; done; \
 	for command in $(TEST_COMMANDS); do $(MAKE) --no-print-directory $$command || status=1; done; exit $$status
 
+# The model's small-signal rows at tt for the filter as drawn
+TEST_COMMANDS += model-rows-typical
+.PHONY: model-rows-typical
+model-rows-typical: tools
+	tests/model_rows_typical
+
 # Typical-corner loop and its table, not a sign-off. A missed row is shown in the table and is no
 # error here; a run that failed, or a table that was not printed, is.
 typical: tools

@@ -348,26 +348,35 @@ void phase_skew(const Context& context) {
     std::printf("  +1 ns and -1 ns held\n");
 }
 
-// Locked by hand between the inner and outer thresholds, then heated until vctrl passes the outer one
+// Locked by hand between the inner and outer thresholds at one temperature extreme, then taken to the other
+// until vctrl passes the outer threshold. Which way the tank drifts is read from the tables.
 void drift(const Context& context) {
-    auto placement = timba::logic::drift_target(context.oscillator, context.window, room_c, 125);
+    double start_c = -40, end_c = 125;
+    timba::logic::DriftPlacement placement{};
+    try {
+        placement = timba::logic::drift_target(context.oscillator, context.window, start_c, end_c);
+    } catch (const std::runtime_error&) {
+        std::swap(start_c, end_c);
+        placement = timba::logic::drift_target(context.oscillator, context.window, start_c, end_c);
+    }
     int trim = context.trim_table[timba::logic::nearest_entry(context.trim_table,
                                                                static_cast<int>(placement.target_hz / 1e6))].code;
-    Run run(context, placement.target_hz);
+    Run run(context, placement.target_hz, start_c);
     run.loop->apb_write(manual_address, static_cast<std::uint32_t>(trim << 4 | placement.band));
     run.lock(manual_bit);
     run.loop->run_for(1e-6);
     require(!run.status().drift(), "drift set before heating");
 
-    run.loop->set_temperature(125, 1e7);
-    require(!run.loop->run_until([&] { return !run.loop->locked(); }, 12e-6), "lock lost while heating");
+    run.loop->set_temperature(end_c, 1e7);
+    require(!run.loop->run_until([&] { return !run.loop->locked(); }, 20e-6), "lock lost on the way");
     Status status = run.status();
     require(run.loop->vctrl() > context.window.outer_high,
-            format("premise: vctrl %.3f V after heating", run.loop->vctrl()));
+            format("premise: vctrl %.3f V at %.0f C", run.loop->vctrl(), end_c));
     require(status.drift(), "drift not set past the outer threshold");
     require(status.state() == timba::logic::locked, "left LOCKED");
     require(!(run.loop->apb_read(events_address) & lock_lost_event), "EVENTS.lock_lost set");
-    std::printf("  band %d, vctrl %.3f V at 125 C, drift set, still locked\n", placement.band, run.loop->vctrl());
+    std::printf("  band %d, locked at %.0f C, vctrl %.3f V at %.0f C, drift set, still locked\n", placement.band, start_c,
+                run.loop->vctrl(), end_c);
 }
 
 void registers(const Context& context) {

@@ -127,7 +127,7 @@ We lint the RTL with `verilator --lint-only -Wall` (one waiver, the unused upper
 
 The reset test (`tests/rtl/reset_test`) runs `timba_ctrl` in Icarus with every input driven and all three clocks running at unrelated periods. It checks all 48 output bits for X or Z four times in reset, ten times after release, during an APB read of every address from 0x00 to 0x7C, thirty times after enable and four times in a second reset, and prints `reset_unknowns`. `make rtl-reset-test` also checks that it counts unknowns in a stand-in with an unreset register (`tests/cases/rtl_reset_unknown.sv`) and that it fails on a missing source.
 
-The logic bench (`bench/logic_bench`) runs the Verilated controller inside the event-driven loop model, case by case, and then the reset test. Its parameter set, `tests/cases/logic_params`, is illustrative and was not produced by a run. It comes from the architecture's typical figures (bands 5.875 to 6.86 GHz at 0.575 V, 450 MHz/V at 6.4 GHz, and a locked vctrl going from 0.68 V at -40 °C to about 0.85 V at 125 °C). Every target, band and temperature step that a case depends on is placed from these tables by `tests/logic/logic_checks.cpp`, whose unit tests are `tests/logic/test_logic_checks.cpp`, so the cases also run on the model's own synthetic set.
+The logic bench (`bench/logic_bench`) runs the Verilated controller inside the event-driven loop model, case by case, and then the reset test. Its parameter set, `tests/cases/typical_params`, is the model parameter folder of a blocks bench run at tt on the schematic, copied by `tests/cases/typical_params.sh`, the same set from which the trim table's reset values are generated. Every target, band and temperature step that a case depends on is placed from these tables by `tests/logic/logic_checks.cpp`, whose unit tests are `tests/logic/test_logic_checks.cpp`, so the cases also run on the model's own synthetic set.
 
 | Case | Checks |
 |---|---|
