@@ -23,9 +23,9 @@ build/bin/%: src/tools/%.cpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $< $(MEASURE_SOURCES)
 
-build/bin/test_%: tests/test_%.cpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
+build/bin/test_%: tests/test_%.cpp tests/check.hpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -o $@ $< $(MEASURE_SOURCES)
+	$(CXX) $(CXXFLAGS) -Isrc -Itests -o $@ $< $(MEASURE_SOURCES)
 
 test: tools
 	@status=0; for test in $(UNIT_TESTS); do $$test tests/cases || status=1; done; \

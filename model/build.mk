@@ -31,9 +31,9 @@ $(MODEL_TOOLS): build/bin/%: model/tools/%.cpp $(MODEL_LIB) $(MODEL_VERILATED) $
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(MODEL_LINK)
 
-$(MODEL_TESTS): build/bin/%: tests/model/%.cpp $(MODEL_LIB) $(MODEL_VERILATED) $(MODEL_HEADERS)
+$(MODEL_TESTS): build/bin/%: tests/model/%.cpp tests/check.hpp $(MODEL_LIB) $(MODEL_VERILATED) $(MODEL_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(MODEL_LINK)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -Itests -o $@ $< $(MODEL_LINK)
 
 # MODEL TOOL ON THE SYNTHETIC SET
 # A lock and a phase step must run, and a folder without the noise parameters or without any file must be refused.

@@ -1,4 +1,5 @@
 #include "noise.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -10,38 +11,6 @@
 using namespace timba;
 
 namespace {
-
-// HARNESS
-
-std::string cases;
-std::string failure;
-
-void check(bool condition, const std::string& what, int line) {
-    if (!condition && failure.empty())
-        failure = "line " + std::to_string(line) + ": " + what;
-}
-
-void check_near(double actual, double expected, double tolerance, const char* what, int line) {
-    char text[200];
-    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what, actual, expected, tolerance);
-    check(std::abs(actual - expected) <= tolerance, text, line);
-}
-
-template <typename Function>
-void check_throws(Function function, const std::string& fragment, int line) {
-    try {
-        function();
-    } catch (const std::exception& error) {
-        std::string message = error.what();
-        check(message.find(fragment) != std::string::npos, "message '" + message + "' lacks '" + fragment + "'", line);
-        return;
-    }
-    check(false, "no exception, expected one naming '" + fragment + "'", line);
-}
-
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_NEAR(actual, expected, tolerance) check_near((actual), (expected), (tolerance), #actual, __LINE__)
-#define CHECK_THROWS(expression, fragment) check_throws([&] { (void)(expression); }, (fragment), __LINE__)
 
 const double pi = 3.14159265358979323846;
 
@@ -408,22 +377,5 @@ int main(int argc, char** argv) {
         {"switching_node_log", switching_node_log},
     };
 
-    int passed = 0, failed = 0;
-    for (const auto& [name, run] : tests) {
-        failure.clear();
-        try {
-            run();
-        } catch (const std::exception& error) {
-            if (failure.empty())
-                failure = std::string("exception: ") + error.what();
-        }
-        if (failure.empty()) {
-            ++passed;
-        } else {
-            ++failed;
-            std::printf("FAIL %s: %s\n", name, failure.c_str());
-        }
-    }
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests);
 }

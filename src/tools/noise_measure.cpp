@@ -1,4 +1,5 @@
 #include "measure.hpp"
+#include "options.hpp"
 #include "noise.hpp"
 
 #include <algorithm>
@@ -29,28 +30,11 @@ const double pi = 3.14159265358979323846;
 const double settle_periods = 3.0;
 const int harmonics = 5;
 
-class Options {
+class Options : public CommandLine {
 public:
-    Options(int argc, char** argv, const std::vector<std::string>& names) {
-        for (int k = 3; k < argc; k += 2) {
-            std::string option = argv[k];
-            if (option.rfind("--", 0) != 0 || k + 1 >= argc)
-                throw std::runtime_error("expected --option value, found " + option);
-            values_[option.substr(2)] = argv[k + 1];
-        }
-        for (const auto& entry : values_)
-            if (std::find(names.begin(), names.end(), entry.first) == names.end())
-                throw std::runtime_error("unknown option --" + entry.first);
-        for (const std::string& name : names)
-            if (values_.count(name) == 0)
-                throw std::runtime_error("missing option --" + name);
-    }
+    using CommandLine::CommandLine;
 
-    const std::string& text(const std::string& name) const { return values_.at(name); }
     double number(const std::string& name) const { return parse_number(text(name), "--" + name); }
-
-private:
-    std::map<std::string, std::string> values_;
 };
 
 void print(const std::string& name, double value) {

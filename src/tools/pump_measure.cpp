@@ -1,4 +1,5 @@
 #include "measure.hpp"
+#include "options.hpp"
 #include "pump.hpp"
 
 #include <algorithm>
@@ -25,46 +26,12 @@ const char* usage =
     "  pump_measure spur WAVE --col COL --fref HZ --from S --cycles N --table TUNING --target GHZ --centre V\n"
     "  pump_measure filter WAVE --g COL --b COL\n";
 
-// Every option of a subcommand is required
-class Options {
+// Every option of a subcommand is required, and a count may be zero
+class Options : public CommandLine {
 public:
-    Options(int argc, char** argv, const std::vector<std::string>& names) {
-        for (int k = 3; k < argc; k += 2) {
-            std::string option = argv[k];
-            if (option.rfind("--", 0) != 0 || k + 1 >= argc)
-                throw std::runtime_error("expected --option value, found " + option);
-            values_[option.substr(2)] = argv[k + 1];
-        }
-        for (const auto& entry : values_)
-            if (std::find(names.begin(), names.end(), entry.first) == names.end())
-                throw std::runtime_error("unknown option --" + entry.first);
-        for (const std::string& name : names)
-            if (values_.count(name) == 0)
-                throw std::runtime_error("missing option --" + name);
-    }
+    using CommandLine::CommandLine;
 
-    const std::string& text(const std::string& name) const { return values_.at(name); }
-
-    double number(const std::string& name) const {
-        const std::string& value = text(name);
-        char* end = nullptr;
-        double result = std::strtod(value.c_str(), &end);
-        if (end == value.c_str() || *end != '\0' || !std::isfinite(result))
-            throw std::runtime_error("--" + name + " is not a number: " + value);
-        return result;
-    }
-
-    int count(const std::string& name) const {
-        const std::string& value = text(name);
-        char* end = nullptr;
-        long result = std::strtol(value.c_str(), &end, 10);
-        if (end == value.c_str() || *end != '\0' || result < 0 || result > 1000000)
-            throw std::runtime_error("--" + name + " is not a count: " + value);
-        return static_cast<int>(result);
-    }
-
-private:
-    std::map<std::string, std::string> values_;
+    int count(const std::string& name) const { return integer(name, 0, 1000000, "not a count"); }
 };
 
 // SUBCOMMANDS

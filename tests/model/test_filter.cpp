@@ -1,4 +1,5 @@
 #include "filter_time.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -10,24 +11,6 @@
 using namespace timba::model;
 
 namespace {
-
-// HARNESS
-
-std::string failure;
-
-void check(bool condition, const std::string& what, int line) {
-    if (!condition && failure.empty())
-        failure = "line " + std::to_string(line) + ": " + what;
-}
-
-void check_near(double actual, double expected, double tolerance, const char* what, int line) {
-    char text[200];
-    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what, actual, expected, tolerance);
-    check(std::abs(actual - expected) <= tolerance, text, line);
-}
-
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_NEAR(actual, expected, tolerance) check_near((actual), (expected), (tolerance), #actual, __LINE__)
 
 // REFERENCE INTEGRATION
 // Classical Runge-Kutta on the circuit equations at 1 ps, far finer than the filter's fastest time constant.
@@ -142,7 +125,7 @@ void zero_time_and_bad_filter() {
 }  // namespace
 
 int main() {
-    const std::vector<std::pair<const char*, void (*)()>> tests{
+    const std::vector<TestCase> tests{
         {"pump_current_against_integration", pump_current_against_integration},
         {"source_against_integration", source_against_integration},
         {"charge_and_settled_drop", charge_and_settled_drop},
@@ -151,22 +134,5 @@ int main() {
         {"zero_time_and_bad_filter", zero_time_and_bad_filter},
     };
 
-    int passed = 0, failed = 0;
-    for (const auto& [name, run] : tests) {
-        failure.clear();
-        try {
-            run();
-        } catch (const std::exception& error) {
-            if (failure.empty())
-                failure = std::string("exception: ") + error.what();
-        }
-        if (failure.empty()) {
-            ++passed;
-        } else {
-            ++failed;
-            std::printf("FAIL %s: %s\n", name, failure.c_str());
-        }
-    }
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests);
 }

@@ -2,6 +2,7 @@
 #include "loop.hpp"
 #include "oscillator.hpp"
 #include "pump.hpp"
+#include "check.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -14,38 +15,6 @@
 using namespace timba::model;
 
 namespace {
-
-// HARNESS
-
-std::string cases;
-std::string failure;
-
-void check(bool condition, const std::string& what, int line) {
-    if (!condition && failure.empty())
-        failure = "line " + std::to_string(line) + ": " + what;
-}
-
-void check_near(double actual, double expected, double tolerance, const char* what, int line) {
-    char text[200];
-    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what, actual, expected, tolerance);
-    check(std::abs(actual - expected) <= tolerance, text, line);
-}
-
-template <typename Function>
-void check_throws(Function function, const std::string& fragment, int line) {
-    try {
-        function();
-    } catch (const std::exception& error) {
-        std::string message = error.what();
-        check(message.find(fragment) != std::string::npos, "message '" + message + "' lacks '" + fragment + "'", line);
-        return;
-    }
-    check(false, "no exception, expected one naming '" + fragment + "'", line);
-}
-
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_NEAR(actual, expected, tolerance) check_near((actual), (expected), (tolerance), #actual, __LINE__)
-#define CHECK_THROWS(expression, fragment) check_throws([&] { (void)(expression); }, (fragment), __LINE__)
 
 Parameters synthetic() {
     return Parameters::read_folder(cases + "/model_params");
@@ -319,7 +288,7 @@ int main(int argc, char** argv) {
     }
     cases = argv[1];
 
-    const std::vector<std::pair<const char*, void (*)()>> tests{
+    const std::vector<TestCase> tests{
         {"feedback_count_at_fixed_vctrl", feedback_count_at_fixed_vctrl},
         {"step_against_linear", step_against_linear},
         {"reference_shift", reference_shift},
@@ -333,22 +302,5 @@ int main(int argc, char** argv) {
         {"lock_time_rejects_bad_samples", lock_time_rejects_bad_samples},
     };
 
-    int passed = 0, failed = 0;
-    for (const auto& [name, run] : tests) {
-        failure.clear();
-        try {
-            run();
-        } catch (const std::exception& error) {
-            if (failure.empty())
-                failure = std::string("exception: ") + error.what();
-        }
-        if (failure.empty()) {
-            ++passed;
-        } else {
-            ++failed;
-            std::printf("FAIL %s: %s\n", name, failure.c_str());
-        }
-    }
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests);
 }

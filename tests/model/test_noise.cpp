@@ -1,6 +1,7 @@
 #include "linear.hpp"
 #include "noise.hpp"
 #include "params.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -13,42 +14,6 @@
 using namespace timba::model;
 
 namespace {
-
-// HARNESS
-
-std::string cases;
-std::string failure;
-
-void check(bool condition, const std::string& what, int line) {
-    if (!condition && failure.empty())
-        failure = "line " + std::to_string(line) + ": " + what;
-}
-
-void check_near(double actual, double expected, double tolerance, const char* what, int line) {
-    char text[200];
-    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what, actual, expected, tolerance);
-    check(std::abs(actual - expected) <= tolerance, text, line);
-}
-
-template <typename Function>
-void check_throws(Function function, const std::string& fragment, int line) {
-    try {
-        function();
-    } catch (const std::exception& error) {
-        std::string message = error.what();
-        check(message.find(fragment) != std::string::npos, "message '" + message + "' lacks '" + fragment + "'", line);
-        return;
-    }
-    check(false, "no exception, expected one naming '" + fragment + "'", line);
-}
-
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_NEAR(actual, expected, tolerance) check_near((actual), (expected), (tolerance), #actual, __LINE__)
-#define CHECK_THROWS(expression, fragment) check_throws([&] { (void)(expression); }, (fragment), __LINE__)
-
-std::string input(const std::string& name) {
-    return cases + "/" + name;
-}
 
 const double boltzmann = 1.380649e-23;
 
@@ -207,7 +172,7 @@ void source_parameters() {
     CHECK_THROWS(source_name(source_count), "no noise source");
 }
 
-const std::vector<std::pair<const char*, void (*)()>> tests{
+const std::vector<TestCase> tests{
     {"flat_spectrum", flat_spectrum},
     {"power_law", power_law},
     {"integration_errors", integration_errors},
@@ -228,22 +193,5 @@ int main(int argc, char** argv) {
     }
     cases = argv[1];
 
-    int passed = 0, failed = 0;
-    for (const auto& [name, run] : tests) {
-        failure.clear();
-        try {
-            run();
-        } catch (const std::exception& error) {
-            if (failure.empty())
-                failure = std::string("exception: ") + error.what();
-        }
-        if (failure.empty()) {
-            ++passed;
-        } else {
-            ++failed;
-            std::printf("FAIL %s: %s\n", name, failure.c_str());
-        }
-    }
-    std::printf("%s: %d passed, %d failed\n", argv[0], passed, failed);
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests, std::string(argv[0]) + ": ");
 }

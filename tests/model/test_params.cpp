@@ -1,6 +1,7 @@
 #include "oscillator.hpp"
 #include "params.hpp"
 #include "pump.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -14,42 +15,6 @@
 using namespace timba::model;
 
 namespace {
-
-// HARNESS
-
-std::string cases;
-std::string failure;
-
-void check(bool condition, const std::string& what, int line) {
-    if (!condition && failure.empty())
-        failure = "line " + std::to_string(line) + ": " + what;
-}
-
-void check_near(double actual, double expected, double tolerance, const char* what, int line) {
-    char text[200];
-    std::snprintf(text, sizeof text, "%s = %.12g, expected %.12g within %.3g", what, actual, expected, tolerance);
-    check(std::abs(actual - expected) <= tolerance, text, line);
-}
-
-template <typename Function>
-void check_throws(Function function, const std::string& fragment, int line) {
-    try {
-        function();
-    } catch (const std::exception& error) {
-        std::string message = error.what();
-        check(message.find(fragment) != std::string::npos, "message '" + message + "' lacks '" + fragment + "'", line);
-        return;
-    }
-    check(false, "no exception, expected one naming '" + fragment + "'", line);
-}
-
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_NEAR(actual, expected, tolerance) check_near((actual), (expected), (tolerance), #actual, __LINE__)
-#define CHECK_THROWS(expression, fragment) check_throws([&] { (void)(expression); }, (fragment), __LINE__)
-
-std::string input(const std::string& name) {
-    return cases + "/" + name;
-}
 
 // SYNTHETIC TANK
 // 1/f² = L·C with C falling by a bank step a band and by the varactor with vctrl, and a temperature term that
@@ -288,7 +253,7 @@ void pump_errors() {
     CHECK_THROWS(Pump(wrong), "pump_gain_ratio has 2 values");
 }
 
-const std::vector<std::pair<const char*, void (*)()>> tests{
+const std::vector<TestCase> tests{
     {"good_file", good_file},
     {"folder", folder},
     {"garbled_files", garbled_files},
@@ -314,22 +279,5 @@ int main(int argc, char** argv) {
     }
     cases = argv[1];
 
-    int passed = 0, failed = 0;
-    for (const auto& [name, run] : tests) {
-        failure.clear();
-        try {
-            run();
-        } catch (const std::exception& error) {
-            if (failure.empty())
-                failure = std::string("exception: ") + error.what();
-        }
-        if (failure.empty()) {
-            ++passed;
-        } else {
-            ++failed;
-            std::printf("FAIL %s: %s\n", name, failure.c_str());
-        }
-    }
-    std::printf("%s: %d passed, %d failed\n", argv[0], passed, failed);
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests, std::string(argv[0]) + ": ");
 }
