@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation. The findings are kept here with the
 test or run that covers each one and its state in this release. "Built" means the test exists and runs in
-CI; "pending" means the part it needs is not built yet, and the case stands in ``signoff/pending``.
+CI, "met" or "missed" gives its outcome in the last whole run, and "pending" means that the part it needs
+is not built yet or that the row is missed, so the case stands in ``signoff/pending``.
 
 First review
 ------------
@@ -23,25 +24,33 @@ First review
      - high
      - ``hold`` keeps both PFD flops reset. ``cal`` steers both unit currents into the dummy branch and ties
        vctrl to vcal through a transmission gate.
-     - ``bench/pump_cal.sp`` with ``cal`` and ``hold`` asserted and fb 1% off, run by ``blocks`` at every
-       corner as the row ``pump_cal_offset`` (under 5 mV): built. Logic bench case of the search with the
-       real source resistance: pending, no logic yet.
+     - ``bench/pump_cal.sp`` with ``cal`` and ``hold`` asserted and fb 1% off, run by the ``pump`` bench at
+       every corner as the row ``pump_cal_offset`` (under 5 mV): built, met. Logic bench case
+       ``cal_source_search``, in which the model's search with the measured calibration path (8.3 kΩ at tt)
+       picks the band that ideal counting picks: built, met.
    * - R2
      - A 0.14 V band step leaves too little room for drift after calibration at one temperature extreme.
      - high
      - The window monitor's inner thresholds (0.47 and 0.68 V) step the band once after acquisition.
-     - Window monitor and its thresholds: ``bench/window.sp``, built. Drift rows of the model and the logic
-       case of a search one band off: pending, no model or logic yet.
+     - Window monitor and its thresholds: ``bench/window.sp``, built. Logic bench case
+       ``search_one_band_off``: built, met. Model drift rows ``drift_low`` and ``drift_high`` at every corner,
+       both orders, 6.20 to 6.50 GHz in 10 MHz steps: built, missed at ff and pending (the tank drifts about
+       110 MHz over temperature there).
    * - R3
      - The search saturates at code 15 or never counts code 0, and raises FAIL on a band that would lock.
      - high
      - FAIL only when a step beyond code 0 or 15 is needed and vctrl is outside the outer thresholds.
-     - Logic bench cases at 193.75 and 203.1 MHz on the ss and ff tables: pending, no logic yet.
+     - Logic bench cases ``range_edge_top`` and ``range_edge_bottom`` (targets that only band 15 or only band 0
+       holds, placed from the typical tables, lock there and report the range edge) and ``beyond_top`` and
+       ``beyond_bottom`` (targets past each end end in FAIL with vctrl past the outer threshold): built, met.
+       The cases run on the typical tables only, because the logic bench has no corners.
    * - R4
      - Trim indexed by the band found gives 0.86 of the needed current at ss.
      - high
      - The trim table is indexed by the programmed output frequency.
-     - Model bandwidth rows at 6.20 and 6.50 GHz targets: pending, no model yet.
+     - The controller's trim table is indexed by FREQ. The model's rows ``bandwidth_low``,
+       ``bandwidth_high`` and ``phase_margin`` judge every band at its own frequency with the entry that
+       FREQ selects, and every lock point of the drift runs (6.20 to 6.50 GHz): built.
    * - R5
      - A pump current copied from the beta multiplier moves Icp·R by 2.17:1 over temperature.
      - high
@@ -66,19 +75,22 @@ First review
      - A frequency-count lock detector resolves only 3%, and a stopped clock leaves LOCKED high.
      - medium
      - Phase lock detection by sampling fb/2, loss of lock on the first change or a stopped clock.
-     - Logic bench cases: pending, no logic yet.
+     - Logic bench cases ``pump_off``, ``feedback_one_percent``, ``vctrl_clamp_short`` (loss of lock within
+       2 µs), ``feedback_stop`` and ``reference_stop``: built, met. The planted fault ``lock_after_six`` is
+       caught by ``feedback_one_percent``.
    * - R9
      - A 250 µA trim ceiling leaves the low bands at 5.96 MHz of bandwidth.
      - medium
      - Trim 150 to 300 µA in 10 µA steps.
-     - ``bench/pump_current.sp`` at codes 0 and 15, run by hand at tt (up current 156 and 311 µA,
-       schematic): built, not in CI. Per-band bandwidth table of the model: pending.
+     - The pump table (``bench/pump_table.sp``, every code at 0.30, 0.575 and 0.85 V) in ``blocks`` at every
+       corner, and the model's per-band bandwidth table, band 0 included: built.
    * - R10
      - The CI budget left out the serial chain and the fault copies.
      - medium
      - Every band's seven points in one deck, ``minutes`` on every bench, the loop bench measures only the
        band it locks in, and the fault is aimed at the short ``pfdcp`` deck.
-     - The CPU and wall time of each bench, from the logs of a whole run, in the README: built.
+     - The CPU and wall time of each bench, from the logs of a whole run, in the README: built. The whole
+       run is over its 150 CPU-minute budget, pending as ``budget_cpu``.
 
 Second review
 -------------
@@ -98,14 +110,18 @@ Second review
      - high
      - The ref/2 halver is clocked from the inverted reference, so that fb/2 is sampled about 2.5 ns from
        its edges.
-     - Logic bench cases with small phase errors of both signs and with clock skew: pending, no logic yet.
+     - An inverter of kit transistors now clocks the ref/2 halver in ``ip/timba_analog.spice``, and the
+       ten-cycle runs were run again on it. Logic bench case ``phase_skew`` (steps of +1 and -1 ns in lock
+       hold lock): built, met.
    * - 2
      - Drift that the specification allows takes a locked vctrl past the outer thresholds, which the plan
        reports as loss of lock and may answer with a recalibration.
      - high
      - The outer thresholds only raise a drift flag while locked. Loss of lock comes from the phase samples
        and stopped clocks alone.
-     - Lock flag checked in the model's drift runs: pending, no model or logic yet.
+     - Logic bench case ``drift`` (locked between the inner and outer thresholds at one temperature extreme
+       and taken to the other until vctrl passes the outer threshold: drift flag, no loss of lock): built,
+       met. The model's drift runs fail when a run is not locked at its end.
    * - 3
      - After drift the loop may sit 0.25 V from the centre, where the Kvco slope moves the bandwidth out of
        6 to 12 MHz while rows judged at one frequency still pass.
@@ -114,4 +130,55 @@ Second review
        extremes. The varactor's Kvco flatness is budgeted over 0.325 to 0.825 V.
      - The loop bench prints the slope spread of the lock band's fitted tuning curve over 0.325 to
        0.825 V (``kvco_spread_pct``). At tt it is 18.8% (schematic, band 9), against the ±10% that the
-       plan budgets over the inner window, so the case holds. Model rows over drift: pending.
+       plan budgets over the inner window, so the case holds. The model's bandwidth and phase margin rows
+       include every lock point of the drift runs at both temperature extremes: built.
+
+Review of the first release
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - F1
+     - The command benches ran at 1.20 V at every corner, because the deck's own ``.param vdd`` came after
+       the corner's.
+     - high
+     - The composer appends the corner's supply after the deck's lines, and every command-bench deck prints
+       the supply and temperature it ran at.
+     - ``bench/timba_bench`` fails a run whose printed supply or temperature differs from the one it was
+       meant to have: built. Every block row was run again at ss (1.14 V) and ff (1.26 V), the cold start
+       at 1.14 V included: met.
+   * - F2
+     - The settling run started exactly on frequency, so a dead pump passed the lock rows.
+     - high
+     - The settling run starts 30 mV above the lock voltage as well as 100 ps early.
+     - The project's row ``settle_phase_offset`` (mean phase error at the PFD over the last 20 cycles, at
+       most 50 ps) at every corner: built, met.
+   * - F3
+     - C2 left out the capacitance that the varactors, the pump and the window monitor put on vctrl.
+     - high
+     - The capacitance on vctrl is measured with the tank oscillating (``bench/vctrl_cap.sp``) and with the
+       idle pump and window monitor (``bench/vctrl_load.sp``), 0.82 pF at 0.575 V and tt. The filter is now
+       12 kΩ and 16 pF with no C2 plate, so the measured capacitance serves as C2.
+     - The measured capacitance is in the model and the settling run, and the model's ``phase_margin`` row
+       judges every band and drift lock point at every corner: built.
+   * - F4
+     - The PFD and pump gain near lock is 1.4 to 1.9 times the DC pump current.
+     - medium
+     - The PFD's latches, reset pull-ups and output split were resized, which brought its own share from
+       about 1.35 to 1.07. The rest comes from the pump.
+     - The project's rows ``pump_gain_low`` and ``pump_gain_high`` (10 ps slopes over ±50 ps at a 1 ps
+       slide, 0.9 to 1.1) in the ``pump`` bench at every corner and control voltage: built, missed after
+       three recorded attempts, pending. The model takes the measured gain near lock.
+   * - F5
+     - The divider bench could not show a failure below 7 GHz.
+     - medium
+     - The divider sweep starts on the 0.25 GHz grid below band 0's lowest frequency, fails on the first
+       miss, and is driven at the smallest tank amplitude that the oscillator bench prints.
+     - ``divider_margin`` from that sweep at every corner: built, met.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first release, with its cause and the fix now in the design. Figures are from schematic runs of the block benches.
+Each entry is a failure met while designing, with its cause and the fix now in the design. Figures are from schematic runs of the block benches. The first release's failures come first, then those of the release that added the controller, the loop model and every corner.
 
 ## Oscillator
 
@@ -61,10 +61,31 @@ Each entry is a failure met while designing the first release, with its cause an
 - **Comparisons in `.control`.** `let x = a < b` is read as input redirection. The decks use `lt`, `gt` and `and`.
 - **Names that clash in the kit or in `.control`.** A `.param` named `ln` breaks the kit's MOS model ("Undefined parameter [l]"), and a `.csparam vdd` is shadowed by the node vector `v(vdd)`.
 
+## Second release: benches and corners
+
+- **Every command-bench deck ran at 1.20 V.** The deck's own `.param vdd` came after the corner's header, and ngspice keeps the last definition. The composer now appends the corner's supply after the deck, and each run prints the supply and temperature it saw, which the bench checks.
+- **Band 0 at ss read up to 68 MHz high.** A 1 mA kick into one side and 2 ns a point left the amplitude still growing when the frequency was read. Each point now starts with a differential 3 mA kick and is read after 2.5 ns.
+- **Stepping vctrl inside one tuning run needs about 12 ns a point,** because the varactor gates couple the step and settle with a 3 ns time constant. Each point is now a run of its own from its operating point, and 13 of the 16 bands are simulated at their ends only, with the inner points filled from the 1/f² capacitance relation (within 0.15 MHz of simulated points on the ss table).
+- **Too few time steps at the top of band 15.** A fixed 2.8 ps step gave fewer than 50 steps a period at ss. The step is now set per point, and a point with fewer steps prints no frequency.
+- **Start-up run stopped on "timestep too small"** for band 15 at ss and -40 °C with a 5 ps step. It stays at 4 ps.
+- **Divider runs missed edges.** At ss the chain's first feedback edge comes 1.2 periods after the start, and the first period holds 32.3 input periods. Each run now lasts four feedback periods and is judged from the second edge.
+- **The capacitance on vctrl read differently up and down** (1.07 and 0.87 pF) with the pump attached, because the replica amplifier slews. The tank's share is read from a ramp up and back, and the idle pump and window monitor from a small-signal deck of their own.
+- **PFD gain of 1.35 near lock on its own.** The latch outputs and the output split were still settling when the reset arrived, so the side that fired first ended its pulse later. They were resized, and the PFD's share is now about 1.07. The reset pulse grew to 185 ps at tt, 258 ps at ss and 133 ps at ff.
+- **Gain deck windows ended on the PFD's edge,** because the clock inverter turns the source's falling edge into the PFD's rising edge. The sources are now inverted pulses.
+- **Scattered cycle charges in the gain deck.** The default truncation error scattered each cycle's charge by about 1 fC at a 1 ps slide. The deck runs with `trtol=1`, and the static phase error deck with a tight truncation error and a 100 ps step limit, which halves its cost and moves no figure by more than 0.4 ps.
+- **Filter phase margin of 48° at most.** With about 0.82 pF on vctrl from the varactors, pump and window monitor beside the 0.53 pF plate, b = C1/C2 fell to about 6. The filter is now 12 kΩ and 16 pF with no C2 plate, so the measured capacitance serves as C2 (b of 16 to 25, phase margin near 62° in the model at tt).
+- **Filter values pulled at high frequency.** Fitting R, C1 and C2 to an admittance swept to 10 GHz read 11.4 kΩ for 12.0 kΩ, because the route capacitor and rppd's own capacitance take over. The sweep now stops at 100 MHz.
+- **The whole loop's operating point at ff found the bias block off** (vvar 0.55 V, vcal 0.19 V), which made the oscillator 2.25% fast against the oscillator bench. `rshunt=1e10` in the ten-cycle runs lets the operating point converge with the bias on, and the two now agree within 0.01%.
+- **A second initial condition on the filter's zero node stopped the whole loop's operating point at ff.** Only vctrl is preset, lowered by the start-up kick that the pre-roll measures, because the oscillator's start lifts the floating vctrl by about 20 mV.
+- **Ten-cycle reference placed wrongly** whenever the Newton step on vctrl moved the oscillator, because it came from the pre-roll's feedback edge. Each run now stops when hold falls and places its own reference from its last feedback edge.
+- **A stale lock flag after a band step.** The controller accepted the lock detector's flag from before the step. Lock is now taken in ACQUIRE only while the detector is enabled.
+- **The logic bench's drift case found no target on the real typical tables,** because the tank runs faster when heated, so vctrl falls with temperature. The case now reads the direction of drift from the tables and locks at the extreme from which the other takes vctrl past the outer threshold.
+- **Two unit tests built to the same binary name.** The noise measurement's tests are now `test_noise_measure`.
+
 ## Open
 
-- **Varactor bias over-corrects with temperature.** The bias block's vvar follows the varactor threshold (about -0.75 mV/K), while the oscillator bench shows that the tuning curve stays centred with 0 to -0.4 mV/K. The drift over temperature at a fixed band is therefore larger than it needs to be. It is judged by the model's drift rows, which are not built yet.
-- **Bias settling of 0.86 to 1.46 µs.** This is longer than the 1 µs BIAS step of the start-up sequence. The sequencer must allow 1.5 µs before the oscillator check.
-- **Phase wander of 2.21 ps at ff in the settling run.** The locked phase error sits at -30 ps and wanders by ±1 ps over about 20 reference cycles, against the specification's 2 ps peak to peak. It is 0.83 ps at tt and under 0.001 ps at ss. The behavioural feedback edge is about 150 ps wide and the run's largest time step is 50 ps, so the PFD sees that edge at a few points a cycle, which we take to be the cause. A finer step, or feedback edges placed as breakpoints, is the next attempt. This is the first recorded attempt.
-- **Whole-loop oscillator 2% fast at ff.** Under `hold`, the oscillator of the ten-cycle runs at ff runs at 6.527 GHz with vctrl preset to 0.671 V, where the oscillator bench gives 6.40 GHz (at tt it is 0.2% slow). The cause is not found yet. The pre-roll's Newton step on vctrl takes it out of the ten-cycle runs, and the tuning table, the settling run and the range rows are those of the oscillator bench.
-- **Loop bench over its time budget at ff.** It took 21.1 minutes of wall time in the second whole run (18.8 in the first), against 20 minutes a corner. At ff the band search walks from code 8 to 11, one oscillator deck each, before the settling and ten-cycle runs start. Starting the walk from a band estimated from the corner, and a shorter pre-roll, are the next steps.
+- **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the measured gain, so the bandwidth rows hold with it.
+- **Drift over temperature at ff.** The tank moves about 110 MHz from -40 to 125 °C at ff, against about 65 MHz at tt, and the tank runs faster when hot at every corner. The model's drift runs reach 0.245 and 0.951 V at ff against 0.30 and 0.85 V. The varactor bias follows the varactor's threshold at about -0.75 mV/K, more than the tuning curve needs, so it over-corrects. A smaller temperature coefficient of vvar in the bias block is the next attempt.
+- **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
+- **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.
+- **CPU budget.** The loop bench takes 32 to 38 CPU-minutes a corner, mostly the settling run at a 20 ps step and the two ten-cycle runs, and the whole CI is over its 150 CPU-minutes (see the README's times).
