@@ -2,7 +2,7 @@
 
 Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. Its oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), and a current-steering pump with a replica-biased dummy branch drives a passive second-order filter. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
 
-This is the first release: every analog block is in first-cut transistors, closed into the loop and locking at the typical corner. The controller logic, the loop model, the drawn tank and the datasheet come in later releases.
+This is the second release: the controller `timba_ctrl` (doc/timba_ctrl.md), the event-driven loop model around it (doc/loop_model.md), its logic bench, and every row at tt, ss and ff. The results table below is still the first release's and has not been redone from a whole run of this revision; the open rows and their best figures are in `signoff/pending`, the design review's states in `doc/design_review.rst`, and the crossings in `doc/crossings.md`. The drawn tank, the OpenROAD flow and the datasheet come in later releases.
 
 ```
  ref 200 MHz ──┬──────────────► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
@@ -58,7 +58,7 @@ Rows not met or not built yet stand in `signoff/pending` with their reasons, and
 | `make check` | Builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` whole on each configuration in `signoff/` |
 | `make plots` | Redraws `doc/tuning.png` and `doc/lock.png` from the last `signoff run` (needs gnuplot) |
 
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, g++, GNU make and `signoff`, the project's sign-off command. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, g++, GNU make and `signoff`, the project's sign-off command. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Blocks
 
