@@ -13,7 +13,7 @@ UNIT_TESTS := $(patsubst tests/%.cpp,build/bin/%,$(wildcard tests/test_*.cpp))
 TEST_COMMANDS :=
 -include $(wildcard */build.mk)
 
-.PHONY: all tools test typical check plots crossings clean
+.PHONY: all tools test typical check plots results crossings clean
 
 all: tools typical
 
@@ -57,10 +57,19 @@ check: clean
 		signoff run $$config || exit 1; \
 	done
 
-# README figures, from the folder of the last signoff run
-plots:
+# README figures and results table, from the folder of the last signoff run
+plots: tools
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	gnuplot -e "run='build/signoff/timba/spec'" doc/plots.gp
+	gnuplot -e "run='build/signoff/timba/spec'" doc/model_plots.gp
+	gnuplot -e "trace='build/signoff/timba/spec/blocks/tt/model/lock_trace.txt'" doc/lock_plot.gp
+
+# The README's results table is generated: the rows from "| Row | Limit" to the next blank line are replaced
+results:
+	doc/results_table build/signoff/timba > build/results.md
+	awk 'FNR == NR { table = table $$0 "\n"; next } /^\| Row \| Limit/ { printf "%s", table; skip = 1; next } \
+		skip && /^\|/ { next } { skip = 0; print }' build/results.md README.md > build/README.md
+	mv build/README.md README.md
 
 # Shortest block benches at the crossings of the ranges, outside CI; the results are committed
 crossings:

@@ -36,7 +36,7 @@ $(MODEL_TESTS): build/bin/%: tests/model/%.cpp tests/check.hpp $(MODEL_LIB) $(MO
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -Itests -o $@ $< $(MODEL_LINK)
 
 # MODEL TOOL ON THE SYNTHETIC SET
-# A lock and a phase step must run, and a folder without the noise parameters or without any file must be refused.
+# A lock, a phase step and a ten-cycle correction must run, and a folder without the noise parameters or without any file must be refused.
 TEST_COMMANDS += model-tool-test
 .PHONY: model-tool-test
 
@@ -47,6 +47,11 @@ model-tool-test: build/bin/timba_model
 	build/bin/timba_model step tests/cases/model_params --temp 27 --band 7 --trim 7 --vlock 0.519444 \
 		--phase-step 100e-12 --freq-offset-v 0 --out build/model/test/step.txt > /dev/null
 	test "$$(wc -l < build/model/test/step.txt)" -eq 401
+	build/bin/timba_model correction tests/cases/model_params --temp 27 --band 7 --trim 7 --target-ghz 6.4 \
+		--offset 150e-12 --cycles 10 > build/model/test/correction.txt
+	grep -q '^model_correction_mv = [0-9]' build/model/test/correction.txt
+	! build/bin/timba_model correction tests/cases/model_params --temp 27 --band 7 --trim 7 --target-ghz 6.4 \
+		--offset 0 --cycles 10 2> /dev/null
 	! build/bin/timba_model keys tests/cases/model_params 2> /dev/null
 	! build/bin/timba_model lock tests/cases/model_absent --temp 27 2> /dev/null
 	@echo "model tool checks passed"

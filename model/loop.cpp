@@ -122,7 +122,7 @@ struct Loop::Engine {
         cal_ohm = pump.cal_path_ohm();
         if (!(startup_s >= 0))
             throw std::runtime_error("loop: startup_s must not be negative");
-        oscillator.frequency(0, vcal, temperature);  // the tables must cover this temperature
+        oscillator.frequency(oscillator.first_band(), vcal, temperature);  // the tables must cover this temperature
 
         if (control == Control::logic) {
             controller = std::make_unique<Controller>();

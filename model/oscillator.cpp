@@ -176,38 +176,44 @@ Oscillator::Oscillator(const Parameters& parameters) {
     if (points.empty())
         throw std::runtime_error("model parameters hold no tuning table (tuning_t<T>_band<k>)");
 
-    // Reference: a temperature with every band, the one nearest 27 C if several
+    // Reference: the temperature with the most bands, the one nearest 27 C among equals. A band that the reference
+    // lacks has no table at any temperature, and asking for it throws.
     bool found = false;
+    std::size_t most = 0;
     for (const auto& [temp_c, table] : points) {
-        if (static_cast<int>(table.size()) != bands_)
-            continue;
-        if (!found || std::abs(temp_c - 27) < std::abs(reference_ - 27))
-            reference_ = temp_c;
+        bool nearer = std::abs(temp_c - 27) < std::abs(reference_ - 27);
+        if (!found || table.size() > most || (table.size() == most && nearer))
+            reference_ = temp_c, most = table.size();
         found = true;
     }
-    if (!found)
-        throw std::runtime_error("no tuning table holds every band 0.." + std::to_string(bands_ - 1));
     const auto& reference = points[reference_];
 
     for (auto& [temp_c, table] : points) {
         Table built;
         built.measured.assign(bands_, false);
+        built.present.assign(bands_, false);
         std::vector<int> common;
         for (const auto& entry : table) {
+            if (reference.count(entry.first) == 0)
+                throw std::runtime_error("tuning table at " + temperature_tag(temp_c) + " holds band " +
+                                         std::to_string(entry.first) + ", which the table at " +
+                                         temperature_tag(reference_) + " lacks");
             built.measured[entry.first] = true;
+            built.present[entry.first] = true;
             common.push_back(entry.first);
         }
 
-        // Fill the missing bands point by point in vctrl
+        // Fill the bands that the reference holds and this temperature lacks, point by point in vctrl
         std::vector<std::vector<double>> frequencies(bands_);
-        for (int band = 0; band < bands_; ++band) {
-            if (built.measured[band]) {
+        for (const auto& entry : reference) {
+            int band = entry.first;
+            built.present[band] = true;
+            if (built.measured[band])
                 frequencies[band] = table.at(band);
-                continue;
-            }
-            frequencies[band].resize(grid_.size());
+            else
+                frequencies[band].resize(grid_.size());
         }
-        if (static_cast<int>(common.size()) < bands_) {
+        if (common.size() < reference.size()) {
             for (std::size_t j = 0; j < grid_.size(); ++j) {
                 double sx = 0, sy = 0, sxx = 0, sxy = 0;
                 int count = static_cast<int>(common.size());
@@ -222,10 +228,11 @@ Oscillator::Oscillator(const Parameters& parameters) {
                     slope = (sxy - sx * sy / count) / spread;
                     offset = (sy - slope * sx) / count;
                 }
-                for (int band = 0; band < bands_; ++band) {
+                for (const auto& entry : reference) {
+                    int band = entry.first;
                     if (built.measured[band])
                         continue;
-                    double inverse = offset + slope / std::pow(reference.at(band)[j], 2);
+                    double inverse = offset + slope / std::pow(entry.second[j], 2);
                     if (!(inverse > 0))
                         throw std::runtime_error("tuning fill at " + temperature_tag(temp_c) + " band " +
                                                  std::to_string(band) + " gives no frequency");
@@ -233,10 +240,23 @@ Oscillator::Oscillator(const Parameters& parameters) {
                 }
             }
         }
+        built.curves.resize(bands_);
         for (int band = 0; band < bands_; ++band)
-            built.curves.emplace_back(grid_, frequencies[band]);
+            if (built.present[band])
+                built.curves[band] = Spline(grid_, frequencies[band]);
         tables_[temp_c] = std::move(built);
     }
+}
+
+bool Oscillator::has(int band) const {
+    return band >= 0 && band < bands_ && tables_.begin()->second.present[band];
+}
+
+int Oscillator::first_band() const {
+    for (int band = 0; band < bands_; ++band)
+        if (has(band))
+            return band;
+    throw std::runtime_error("oscillator: no band has a table");
 }
 
 std::vector<double> Oscillator::temperatures() const {
@@ -269,15 +289,20 @@ double Oscillator::across_temperature(double temp_c, Function function) const {
     return (1 - weight) * function(lower->second) + weight * function(upper->second);
 }
 
-double Oscillator::frequency(int band, double vctrl, double temp_c) const {
+void Oscillator::check_band(int band) const {
     if (band < 0 || band >= bands_)
         throw std::runtime_error("oscillator: no band " + std::to_string(band));
+    if (!has(band))
+        throw std::runtime_error("oscillator: band " + std::to_string(band) + " has no tuning table");
+}
+
+double Oscillator::frequency(int band, double vctrl, double temp_c) const {
+    check_band(band);
     return across_temperature(temp_c, [&](const Table& table) { return table.curves[band](vctrl); });
 }
 
 double Oscillator::gain(int band, double vctrl, double temp_c) const {
-    if (band < 0 || band >= bands_)
-        throw std::runtime_error("oscillator: no band " + std::to_string(band));
+    check_band(band);
     return across_temperature(temp_c, [&](const Table& table) { return table.curves[band].slope(vctrl); });
 }
 

@@ -278,6 +278,15 @@ double response_difference(const std::vector<double>& circuit, const std::vector
     return largest / std::abs(step);
 }
 
+double correction_difference(const std::vector<double>& circuit, const std::vector<double>& model) {
+    if (circuit.empty() || circuit.size() != model.size())
+        fail("the circuit's and the model's corrections must pair, one or more");
+    const double circuit_mean = mean(circuit);
+    if (circuit_mean == 0.0)
+        fail("a mean circuit correction of zero gives no share");
+    return std::abs(mean(model) - circuit_mean) / std::abs(circuit_mean);
+}
+
 // PRE-ROLL
 
 PrerollFigures preroll_figures(const PrerollInput& input, const Polynomial& fit) {

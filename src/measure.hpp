@@ -51,6 +51,10 @@ SettleFigures settle_figures(const std::vector<double>& ref_edges, const std::ve
 double response_difference(const std::vector<double>& circuit, const std::vector<double>& model, double step,
                            int final_cycles);
 
+// Difference of the mean corrections (the ten-cycle runs' vctrl moves from a leading and a lagging start), as a
+// share of the circuit's mean. The mean cancels a drift of vctrl that both starts share.
+double correction_difference(const std::vector<double>& circuit, const std::vector<double>& model);
+
 // STATISTICS
 
 double peak_to_peak(const std::vector<double>& values);

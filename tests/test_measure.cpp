@@ -208,6 +208,14 @@ void model_response() {
 
     CHECK_THROWS(response_difference(circuit, model, 0.0, 20), "zero");
     CHECK_THROWS(response_difference(circuit, std::vector<double>(30, 0.0), 100e-12, 20), "common cycles");
+
+    // Corrections: a drift shared by both starts cancels in the mean
+    CHECK_NEAR(correction_difference({40.0, 50.0}, {44.0, 46.0}), 0.0, 1e-12);
+    CHECK_NEAR(correction_difference({51.0, 25.0}, {45.0, 40.0}), 4.5 / 38.0, 1e-12);
+    CHECK_NEAR(correction_difference({-20.0}, {-25.0}), 0.25, 1e-12);
+    CHECK_THROWS(correction_difference({40.0, 50.0}, {44.0}), "pair");
+    CHECK_THROWS(correction_difference({}, {}), "pair");
+    CHECK_THROWS(correction_difference({10.0, -10.0}, {1.0, 1.0}), "zero");
 }
 
 // PRE-ROLL

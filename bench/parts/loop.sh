@@ -104,6 +104,7 @@ loop_lane() {
         second|blocks)
             vctrl_cap_run
             for trim_code in $(seq 0 15); do pump_run_trim "$trim_code"; done
+            loop_model_runs
             run settle bench/loop_settle.sp "trim=$trim" "vlock=$vlock" "dvctrl=$settle_offset" "phase0=$settle_phase" \
                 "tstop=$settle_stop" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)p" "${fit[@]}"
             if [ "$1" = second ]; then
@@ -120,6 +121,7 @@ loop_lane() {
 
 loop() {
     local case sign before after from to first_fb
+    local -A correction
     bias_run "corner_$corner_temp"
     vvar_corner=$(vvar_at "$corner_temp")
     band=$(centre_band)
@@ -179,20 +181,28 @@ loop() {
         before=$("$measure" average "$wave" --col "v(x1.vctrl)" --from "$from" --to "$to")
         to=$(awk -v t="$first_fb" -v p="$period" 'BEGIN { print t + 10 * p }')
         after=$("$measure" average "$wave" --col "v(x1.vctrl)" --from "$first_fb" --to "$to")
-        awk -v s="$sign" -v b="${before##*= }" -v a="${after##*= }" 'BEGIN { printf "tran_correction_mv = %.4f\n", s * (a - b) * 1000 }'
+        correction[$case]=$(awk -v s="$sign" -v b="${before##*= }" -v a="${after##*= }" 'BEGIN { printf "%.4f", s * (a - b) * 1000 }')
+        echo "tran_correction_mv = ${correction[$case]}"
         if [ "$case" = lead ]; then
             "$measure" power "$wave" --current supply --vdd "$SIGNOFF_VDD" --from "$first_fb" --to "$to"
         fi
     done
 
-    loop_model
+    loop_model "${correction[lead]}" "${correction[lag]}"
 }
 
 # MODEL COMPARISON
-# The model's parameters from this bench's own runs, then the model's step from the settling run's
-# preset against the settling run itself. A missing tool or parameter leaves model_error_pct unprinted.
+# The model's parameters from this bench's own runs: the locked band's table, the pump at the lock voltage, the
+# PFD and pump gain near lock with the reset pulse, the calibration path, the band's start-up, the filter and the
+# capacitance on vctrl. The model then takes the settling run's phase step and the ten-cycle runs' starts.
+loop_model_runs() {
+    pump_gain_run "$vlock"
+    run pump_cal_path bench/cal_path.sp "trim=$trim"
+    startup_run "${band}_$corner_temp"
+}
+
 loop_params() {
-    local file k output
+    local file k output gain
     file=$(params loop)
     for output in vcal vth_in_hi vth_in_lo vth_out_hi vth_out_lo; do
         echo "${output}_v = $(value "bias_corner_$corner_temp" "${output}_v")" >> "$file"
@@ -203,6 +213,17 @@ loop_params() {
         echo "pump_up_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
         echo "pump_dn_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
     done
+    gain=$("$root/build/bin/pump_measure" gain "$SIGNOFF_DIR/pump_gain_$vlock/pump_gain.txt" \
+        $(pump_gain_options "pump_gain_$vlock") \
+        --up "$(awk -v i="$(value "pump_trim$trim" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" \
+        --down "$(awk -v i="$(value "pump_trim$trim" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')" \
+        --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD") ||
+        fail "pump_measure gain failed at the lock voltage"
+    echo "$gain" | sed 's/^/loop_pump_/' >&2
+    echo "pump_gain_ratio = $(figure <(echo "$gain") gain_ratio)" >> "$file"
+    echo "pfd_reset_s = $(figure <(echo "$gain") reset_s)" >> "$file"
+    echo "cal_path_ohm = $(value pump_cal_path cal_path_ohm)" >> "$file"
+    echo "startup_s = $(value "startup_${band}_$corner_temp" startup_s)" >> "$file"
     for output in filter_r_ohm filter_c1_f; do
         echo "$output = $(value settle "$output")" >> "$file"
     done
@@ -210,20 +231,26 @@ loop_params() {
     cat "$SIGNOFF_DIR/vctrl_cap_params.txt" >> "$file"
 }
 
+# loop_model CIRCUIT_LEAD_MV CIRCUIT_LAG_MV: model_error_pct, from the phase step and the two ten-cycle corrections
 loop_model() {
-    local model=$root/build/bin/timba_model phase_step
+    local model=$root/build/bin/timba_model phase_step case sign corrections=""
     loop_params
-    if [ ! -x "$model" ]; then
-        echo "timba_bench: $model is missing, so model_error_pct is not measured" >&2
-        return 0
-    fi
+    [ -x "$model" ] || fail "$model is missing, run make tools"
     phase_step=$(awk -v p="$settle_phase" -v f="$fref" 'BEGIN { print p / f }')
-    if ! "$model" step "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" --vlock "$vlock" \
-        --phase-step "$phase_step" --freq-offset-v "$settle_offset" --out "$SIGNOFF_DIR/model_step.txt" > "$SIGNOFF_DIR/model_step.log" 2>&1; then
-        echo "timba_bench: the model's step failed, so model_error_pct is not measured:" >&2
-        tail -n 3 "$SIGNOFF_DIR/model_step.log" >&2
-        return 0
-    fi
+    "$model" step "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" --vlock "$vlock" \
+        --phase-step "$phase_step" --freq-offset-v "$settle_offset" --out "$SIGNOFF_DIR/model_step.txt" \
+        > "$SIGNOFF_DIR/model_step.log" || fail "the model's phase step failed"
+    for case in lead lag; do
+        sign=1
+        [ "$case" = lag ] && sign=-1
+        "$model" correction "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" \
+            --target-ghz "$target_ghz" --offset "$(awk -v s="$sign" -v d="$offset" 'BEGIN { print s * d }')" --cycles 10 \
+            > "$SIGNOFF_DIR/model_$case.txt" || fail "the model's $case correction failed"
+        corrections="$corrections,$(figure "$SIGNOFF_DIR/model_$case.txt" model_correction_mv)"
+    done
+    echo "model_correction_lead_mv = $(figure "$SIGNOFF_DIR/model_lead.txt" model_correction_mv)"
+    echo "model_correction_lag_mv = $(figure "$SIGNOFF_DIR/model_lag.txt" model_correction_mv)"
     "$measure" compare "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" --fref "$fref" \
-        --from 2e-9 --model "$SIGNOFF_DIR/model_step.txt" --model-col phase_error_s --step "$phase_step" --final-cycles 20
+        --from 2e-9 --model "$SIGNOFF_DIR/model_step.txt" --model-col phase_error_s --step "$phase_step" --final-cycles 20 \
+        --corrections "$1,$2" --model-corrections "${corrections#,}"
 }

@@ -23,7 +23,8 @@ const char* usage =
     "  timba_model keys DIR\n"
     "  timba_model lock DIR --temp C [--trace FILE]\n"
     "  timba_model drift DIR --lock-points FILE\n"
-    "  timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --out FILE\n";
+    "  timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --out FILE\n"
+    "  timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N\n";
 
 const char* state_names[8] = {"off", "bias", "vco", "search", "acquire", "check", "locked", "fail"};
 
@@ -338,7 +339,7 @@ int run_step(const Options& options) {
     std::ofstream out(options.get("out"));
     if (!out)
         throw std::runtime_error("cannot write " + options.get("out"));
-    out << "reference_edge_s phase_error_s\n";
+    out << "reference_edge_s phase_error_s vctrl_v\n";
     long seen = loop.feedback_edges();
     int written = 0;
     char line[80];
@@ -349,13 +350,71 @@ int run_step(const Options& options) {
         if (loop.feedback_edges() > seen + 1)
             throw std::runtime_error("two feedback edges in a quarter reference cycle");
         seen = loop.feedback_edges();
-        std::snprintf(line, sizeof line, "%.6e %.6e\n", loop.feedback_time() + loop.phase_error(), loop.phase_error());
+        std::snprintf(line, sizeof line, "%.6e %.6e %.6f\n", loop.feedback_time() + loop.phase_error(), loop.phase_error(),
+                      loop.vctrl());
         out << line;
         ++written;
     }
     if (!out)
         throw std::runtime_error("cannot write " + options.get("out"));
     figure("step_final_error_ps", loop.phase_error() * 1e12);
+    return 0;
+}
+
+// TEN-CYCLE CORRECTION
+// As the ten-cycle run on transistors: the filter preset where the band runs at the target, so that the oscillator
+// starts on frequency; hold released with the reference edge --offset ahead of the feedback edge (negative: behind);
+// vctrl averaged over N feedback cycles from the first feedback edge after the release, less the held vctrl, in
+// the direction that the offset asks for.
+
+int run_correction(const Options& options) {
+    Parameters parameters = Parameters::read_folder(options.folder);
+    const double temp = options.number("temp"), fref = 200e6, offset = options.number("offset");
+    const int band = options.code("band");
+    const double cycles = options.number("cycles");
+    if (offset == 0)
+        throw std::runtime_error("--offset must not be zero");
+    if (!(cycles >= 1) || cycles != std::floor(cycles))
+        throw std::runtime_error("--cycles must be a whole number from 1");
+
+    const double preset = Oscillator(parameters).lock_voltage(band, options.number("target-ghz") * 1e9, temp);
+    if (std::isnan(preset))
+        throw std::runtime_error("band " + std::to_string(band) + " does not reach the target on its grid");
+    Loop loop(parameters, temp, Control::direct);
+    loop.set_reference(fref);
+    Controls controls;
+    controls.en = true;
+    controls.hold = true;
+    controls.cal = false;
+    controls.band = band;
+    controls.trim = options.code("trim");
+    loop.set_controls(controls);
+    loop.preset(preset, -offset);  // the model's phase error is the reference edge less the feedback edge
+    loop.run_for(2e-9);
+    const double before = loop.vctrl();
+    controls.hold = false;
+    loop.set_controls(controls);
+
+    // The mean as a sum over 1 ps steps, which leaves under 1e-4 of a 5 ns cycle to either end
+    const double step = 1e-12;
+    const long seen = loop.feedback_edges();
+    const double release = loop.time();
+    while (loop.feedback_edges() == seen) {
+        if (loop.time() > release + 2 / fref)
+            throw std::runtime_error("no feedback edge within two reference cycles of the release");
+        loop.run_for(step);
+    }
+    const double end = loop.feedback_time() + cycles / fref;
+    double sum = 0;
+    long samples = 0;
+    while (loop.time() < end) {
+        loop.run_for(step);
+        sum += loop.vctrl();
+        ++samples;
+    }
+    const double after = sum / static_cast<double>(samples);
+    figure("model_held_vctrl_v", before);
+    figure("model_correction_mv", (offset > 0 ? 1 : -1) * (after - before) * 1e3);
     return 0;
 }
 
@@ -376,6 +435,9 @@ int main(int argc, char** argv) {
             return run_drift(parse(argc, argv, {"lock-points"}));
         if (command == "step")
             return run_step(parse(argc, argv, {"temp", "band", "trim", "vlock", "phase-step", "freq-offset-v", "out"}));
+        if (command == "correction")
+            return run_correction(
+                parse(argc, argv, {"temp", "band", "trim", "target-ghz", "offset", "cycles"}));
         std::fputs(usage, stderr);
         return 2;
     } catch (const std::exception& error) {

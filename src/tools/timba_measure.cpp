@@ -24,7 +24,7 @@ const char* usage =
     "  timba_measure fit TABLE --band B --target GHZ\n"
     "  timba_measure settle WAVE --ref COL --fb COL --level V --fref HZ --end S --freq-window S --cycles N\n"
     "  timba_measure compare WAVE --ref COL --fb COL --level V --fref HZ --from S --model FILE --model-col COL\n"
-    "        --step S --final-cycles N\n"
+    "        --step S --final-cycles N --corrections MV,MV --model-corrections MV,MV\n"
     "  timba_measure preroll WAVE --osc COL --vctrl COL --table TABLE --band B --target GHZ --preset V --from S --to S\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
     "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
@@ -40,6 +40,23 @@ public:
     int count(const std::string& name) const { return integer(name, 1, 1000000, "not a positive count"); }
     int code(const std::string& name) const { return integer(name, 0, 15, "not a band code from 0 to 15"); }
 };
+
+// A comma-separated list of numbers
+std::vector<double> number_list(const Options& options, const std::string& name) {
+    std::vector<double> list;
+    std::string text = options.text(name) + ",";
+    std::size_t start = 0;
+    for (std::size_t comma = text.find(','); comma != std::string::npos; comma = text.find(',', start)) {
+        std::string item = text.substr(start, comma - start);
+        char* end = nullptr;
+        double value = std::strtod(item.c_str(), &end);
+        if (item.empty() || *end != '\0' || !std::isfinite(value))
+            throw std::runtime_error("--" + name + " holds '" + item + "', not a number");
+        list.push_back(value);
+        start = comma + 1;
+    }
+    return list;
+}
 
 std::vector<double> rising_edges(const Waveform& wave, const std::string& column, double level) {
     return crossings(wave.time(), wave.column(column), level, Edge::rising);
@@ -121,8 +138,12 @@ Figures run_compare(const std::string& path, const Options& options) {
     for (double error : model_wave.column(options.text("model-col")))
         model.push_back(-error);
 
-    double share = response_difference(circuit, model, options.number("step"), options.count("final-cycles"));
-    return {{"model_error_pct", share * 100.0}};
+    double step_share = response_difference(circuit, model, options.number("step"), options.count("final-cycles"));
+    double correction_share =
+        correction_difference(number_list(options, "corrections"), number_list(options, "model-corrections"));
+    return {{"model_step_error_pct", step_share * 100.0},
+            {"model_correction_error_pct", correction_share * 100.0},
+            {"model_error_pct", std::max(step_share, correction_share) * 100.0}};
 }
 
 Figures run_preroll(const std::string& path, const Options& options) {
@@ -208,7 +229,8 @@ const std::map<std::string, Subcommand> subcommands{
     {"tuning", {run_tuning, {"target"}}},
     {"fit", {run_fit, {"band", "target"}}},
     {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
-    {"compare", {run_compare, {"ref", "fb", "level", "fref", "from", "model", "model-col", "step", "final-cycles"}}},
+    {"compare", {run_compare, {"ref", "fb", "level", "fref", "from", "model", "model-col", "step", "final-cycles",
+                                "corrections", "model-corrections"}}},
     {"preroll", {run_preroll, {"osc", "vctrl", "table", "band", "target", "preset", "from", "to"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
     {"frequency", {run_frequency, {"col", "level", "from", "to"}}},

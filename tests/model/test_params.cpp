@@ -184,7 +184,25 @@ void lock_voltage() {
 }
 
 void oscillator_errors() {
-    CHECK_THROWS(Oscillator(tank(false)), "every band");
+    // Bands that no table holds are refused when asked for, as a loop bench's single band is
+    Oscillator some(tank(false));
+    CHECK(some.has(8) && !some.has(4) && some.first_band() == 0 && some.bands() == 16);
+    CHECK_THROWS(some.frequency(4, 0.5, 27), "band 4 has no tuning table");
+    CHECK_THROWS(some.gain(4, 0.5, 27), "band 4 has no tuning table");
+    Parameters single;
+    single.set("tuning_vctrl_v", grid);
+    std::vector<double> band9;
+    for (double v : grid)
+        band9.push_back(tank_frequency(9, v, 125));
+    single.set("tuning_t125_band9", band9);
+    Oscillator one(single);
+    CHECK(one.has(9) && !one.has(8) && one.first_band() == 9 && one.reference_temperature() == 125);
+    CHECK_NEAR(one.frequency(9, grid[2], 125), band9[2], 1e-9 * band9[2]);
+    CHECK_THROWS(one.frequency(9, grid[2], 27), "outside the tables");
+    Parameters stray = tank(false);
+    stray.set("tuning_tm40_band3", band9);
+    stray.set("tuning_t125_band5", band9);
+    CHECK_THROWS(Oscillator(stray), "tuning table at t125 holds band 5, which the table at tm40 lacks");
     CHECK_THROWS(Oscillator(Parameters::read_files({input("params_bad_tuning_key.txt")})),
                  "unknown tuning key tuning_t27_bandX");
     Parameters short_table;

@@ -26,6 +26,7 @@ The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, and the wind
 - The window comparators are ideal and are evaluated at every event, which is at most 2.5 ns apart while the reference runs.
 - The bias block is taken as settled when `en` rises. The controller's BIAS wait covers its settling.
 - Edges carry no jitter. Noise is handled by the small-signal tools.
+- The tuning table may hold only some bands, as the loop bench's does (its locked band alone). A band without a table is refused when it is asked for.
 
 ## Commands
 
@@ -35,6 +36,7 @@ The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, and the wind
 | `timba_model lock DIR --temp C [--trace FILE]` | Lock from enable at 6.4 GHz, polling STATUS over APB for 30 µs | `lock_us`, `lock_flag_us`, `lock_phase_us`, `lock_static_error_ps`, `lock_state_*_us`, `lock_band`, `lock_vctrl_v` |
 | `timba_model drift DIR --lock-points FILE` | Calibration at -40 °C then a ramp to 125 °C, and the reverse, for every target from 6.20 to 6.50 GHz in 10 MHz steps | `drift_vctrl_min_v`, `drift_vctrl_max_v`, `drift_lock_lost` |
 | `timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --out FILE` | The settling run's case without the controller | `step_final_error_ps` |
+| `timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N` | The ten-cycle run's case: preset where the band runs at the target, hold released with the reference `S` ahead of the feedback (behind when negative), vctrl averaged over N cycles from the first feedback edge | `model_held_vctrl_v`, `model_correction_mv` |
 
 The blocks bench runs `keys`, `lock` and `drift` at its corner after the oscillator, pump and noise parts, and then the small-signal rows from the lock points.
 
@@ -42,7 +44,7 @@ Lock time is measured from the end of the APB write that sets CTRL enable. It is
 
 For drift, each target is calibrated with the whole sequence at one extreme, held for 2 µs, ramped to the other extreme at 8.25 °C/µs (20 µs end to end), and held for 3 µs. The locked vctrl is the mean over 64 reference cycles at 16 points a cycle. A reading at the reference edge alone would include the step that the pump pulse puts on C2. A target that is not locked at the end fails the command. The lock points file has one line `band vctrl temp_c freq_hz` for each end of each run.
 
-The step trace has a header row `reference_edge_s phase_error_s` and one line for each of 400 feedback edges. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge.
+The step trace has a header row `reference_edge_s phase_error_s vctrl_v` and one line for each of 400 feedback edges. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge.
 
 ## Results
 
