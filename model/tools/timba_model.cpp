@@ -311,6 +311,26 @@ int run_drift(const Options& options) {
     return 0;
 }
 
+// START FROM A PRESET
+// As the settling and ten-cycle runs: the filter preset and the PFD held for 2 ns, then released. Returns the held
+// vctrl.
+double start_released(Loop& loop, double fref, int band, int trim, double vctrl, double phase_error_s) {
+    loop.set_reference(fref);
+    Controls controls;
+    controls.en = true;
+    controls.hold = true;
+    controls.cal = false;
+    controls.band = band;
+    controls.trim = trim;
+    loop.set_controls(controls);
+    loop.preset(vctrl, phase_error_s);
+    loop.run_for(2e-9);
+    const double held = loop.vctrl();
+    controls.hold = false;
+    loop.set_controls(controls);
+    return held;
+}
+
 // PHASE STEP
 // Without the controller: hold for 2 ns with the filter preset, as in the settling run, then release and write the
 // phase error at every feedback edge against the reference edge it pairs with.
@@ -323,18 +343,7 @@ int run_step(const Options& options) {
     const int cycles = 400;
 
     Loop loop(parameters, temp, Control::direct);
-    loop.set_reference(fref);
-    Controls controls;
-    controls.en = true;
-    controls.hold = true;
-    controls.cal = false;
-    controls.band = options.code("band");
-    controls.trim = options.code("trim");
-    loop.set_controls(controls);
-    loop.preset(vlock + offset, step);
-    loop.run_for(2e-9);
-    controls.hold = false;
-    loop.set_controls(controls);
+    start_released(loop, fref, options.code("band"), options.code("trim"), vlock + offset, step);
 
     std::ofstream out(options.get("out"));
     if (!out)
@@ -381,19 +390,8 @@ int run_correction(const Options& options) {
     if (std::isnan(preset))
         throw std::runtime_error("band " + std::to_string(band) + " does not reach the target on its grid");
     Loop loop(parameters, temp, Control::direct);
-    loop.set_reference(fref);
-    Controls controls;
-    controls.en = true;
-    controls.hold = true;
-    controls.cal = false;
-    controls.band = band;
-    controls.trim = options.code("trim");
-    loop.set_controls(controls);
-    loop.preset(preset, -offset);  // the model's phase error is the reference edge less the feedback edge
-    loop.run_for(2e-9);
-    const double before = loop.vctrl();
-    controls.hold = false;
-    loop.set_controls(controls);
+    // The model's phase error is the reference edge less the feedback edge
+    const double before = start_released(loop, fref, band, options.code("trim"), preset, -offset);
 
     // The mean as a sum over 1 ps steps, which leaves under 1e-4 of a 5 ns cycle to either end
     const double step = 1e-12;
