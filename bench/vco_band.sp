@@ -14,7 +14,7 @@ Timba oscillator tuning curve, one band
 .option method=trap
 
 * vvar centres the tuning curve at tt and 27 C. The bias block moves it with process and
-* temperature, to about 1.03 V at ss and 125 C and 0.93 V at ff and -40 C.
+* temperature, to about 1.05 V at ss and 125 C and 0.95 V at ff and -40 C.
 
 * Each point is a run of its own from the operating point at its control voltage. A step of
 * vctrl within one run couples into the AC-coupled varactor gates, whose 3 ns time constant

@@ -132,21 +132,27 @@ xobuf4 ibias_buf rgate vdd vdd sg13_lv_pmos w=10u l=2u ng=2 ; as xobuf1
 xobuf5 ibias_buf rgate vdd vdd sg13_lv_pmos w=10u l=2u ng=2 ; as xobuf1
 
 * VARACTOR BIAS
-* vvar = vcal + Vgs of the replica + 2.6 uA times xroff. xroff alone moves vvar, by 1.4 mV per
-* micron of length, and vvar regulates up to about 30 mV below vdd.
-xorep repd cgate vdd vdd sg13_lv_pmos w=8u l=8u ng=2 ; half of xcp1, so vvar need not wait for the current reference
-xnrep repd repd vss vss sg13_lv_nmos w=2u l=2u ; replica sink mirror
-xnsink rsrc repd vss vss sg13_lv_nmos w=2u l=2u ; replica sink, 2.6 uA
+* vvar = vcal + Vgs of the replica + the replica current times xroff. The replica carries four
+* multiplier units less half a core branch, which grows about threefold from -40 to 125 C, so the
+* drop across xroff outgrows the fall of Vgs and vvar rises about 0.3 mV/K. Measured against vvar,
+* the tank needs about +1.0 mV/K at ff and -0.4 mV/K at ss, and 0.3 mV/K sits between them.
+* The replica current is a difference and is smallest at ss and -40 C (1.26 uA).
+* xroff alone moves vvar, by 1.6 mV per micron of length. rsrc settles up to 3 mV below vcal at ss
+* and 125 C, where vvar is highest, and further below as the supply falls under 1.14 V.
+xorep rsrc cgate vdd vdd sg13_lv_pmos w=8u l=8u ng=2 ; half of xcp1, the flat share taken out of the replica
+xptat rsrc ptatg vss vss sg13_lv_nmos w=16u l=2u ng=4 ; four units of xmn1, the multiplier's rising current
+xrptat ngate ptatg vss rppd w=0.5u l=385u ; 200 kohm, with xcptat keeps the multiplier's noise out of vvar above 0.8 MHz
+xcptat ptatg vss cap_cmim w=26u l=26u ; 1 pF
 xrep rgt rgt rsrc vss sg13_lv_nmos w=8.8u l=0.2u ng=4 rfmode=1 ; four varactor fingers, source at vcal like the varactor's
-xroff vbuf rgt vss rppd w=0.5u l=92.3u ; offset, 1.00 V at 27 C
+xroff vbuf rgt vss rppd w=0.5u l=80.2u ; offset, 1.00 V at 27 C and 0.14 V more at 125 C than at -40 C
 xa4m1 a4d rsrc tail4 vss sg13_lv_nmos w=8u l=2u ng=2 ; input pair
 xa4m2 a4o vcal tail4 vss sg13_lv_nmos w=8u l=2u ng=2 ; input pair
 xa4l1 a4d a4d vdd vdd sg13_lv_pmos w=5u l=1u ; load, current density of xa4out
 xa4l2 a4o a4d vdd vdd sg13_lv_pmos w=5u l=1u ; load, current density of xa4out
 xa4out vbuf a4o vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; output, weak inversion so vvar reaches near vdd
-xa4snk vbuf ngate vss vss sg13_lv_nmos w=4u l=2u ; output sink, raises the second pole
+xa4snk vbuf ngate vss vss sg13_lv_nmos w=8u l=2u ng=2 ; output sink, two units so the second pole holds with the replica current low at -40 C
 xa4rz a4o a4z vss rppd w=0.5u l=60u ; zero nulling, 30 kohm
-xa4cc a4z vbuf cap_cmim w=14u l=14u ; Miller compensation
+xa4cc a4z vbuf cap_cmim w=16u l=16u ; Miller compensation, sized with xa4snk for the low replica current at -40 C
 xa4off a4o en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; off switch
 xriso vbuf vvar vss rppd w=0.5u l=40u ; 20 kohm, keeps the tank's capacitance out of the loop
 xcdec vvar vss cap_cmim w=26u l=26u ; 1 pF, shunts tank feedthrough
