@@ -15,14 +15,14 @@ Limits: start_ok at least 1, the ladder outputs within 15 mV of nominal, start-u
 |---|---|---|---|---|---|
 | bias | start_ok | 1 (met) | 1 (met) | 1 (met) | 1 (met) |
 | bias | vcal_v | 0.506034 (met) | 0.501767 (met) | 0.500972 (met) | 0.506676 (met) |
-| bias | vth_in_hi_v | 0.681474 (met) | 0.675725 (met) | 0.674654 (met) | 0.682339 (met) |
+| bias | vth_in_hi_v | 0.681474 (met) | 0.675724 (met) | 0.674654 (met) | 0.682339 (met) |
 | bias | vth_in_lo_v | 0.471008 (met) | 0.467023 (met) | 0.466283 (met) | 0.471606 (met) |
-| bias | vth_out_hi_v | 0.821963 (met) | 0.815029 (met) | 0.813737 (met) | 0.823006 (met) |
-| bias | vth_out_lo_v | 0.330519 (met) | 0.32772 (met) | 0.3272 (met) | 0.330939 (met) |
-| startup0 | startup_ns | 8.25708 (met) | 3.27958 (met) | 6.12672 (met) | 2.33476 (met) |
-| startup15 | startup_ns | 3.99577 (met) | 2.61119 (met) | 3.83878 (met) | 1.91601 (met) |
+| bias | vth_out_hi_v | 0.821963 (met) | 0.815028 (met) | 0.813737 (met) | 0.823006 (met) |
+| bias | vth_out_lo_v | 0.330519 (met) | 0.327719 (met) | 0.3272 (met) | 0.330939 (met) |
+| startup0 | startup_ns | 7.93617 (met) | 3.29179 (met) | 6.15762 (met) | 2.3327 (met) |
+| startup15 | startup_ns | 3.98022 (met) | 2.62183 (met) | 3.91766 (met) | 1.91353 (met) |
 | vco_op | gm_ratio | 2.92707 (met) | 5.14152 (met) | 3.19731 (met) | 7.51469 (met) |
-| top | freq_ghz_7 | 7.28997 (recorded) | 6.94307 (recorded) | 7.3097 (recorded) | 6.7642 (recorded) |
+| top | freq_ghz_7 | 7.29382 (recorded) | 6.93513 (recorded) | 7.30585 (recorded) | 6.76678 (recorded) |
 | divider | fmax_ghz | 8 (met) | 8 (met) | 8 (met) | 8 (met) |
 | tspc | fmax_ghz | 5.75 (recorded) | 8 (recorded) | 5.5 (recorded) | 8 (recorded) |
 | buffer | output_swing_mvppd | 1046.86 (met) | 836.751 (met) | 787.505 (met) | 1072.3 (met) |
@@ -30,5 +30,5 @@ Limits: start_ok at least 1, the ladder outputs within 15 mV of nominal, start-u
 | pfdcp_030 | spe_ps | 5.89072 (met) | 2.71568 (met) | 10.9764 (met) | 7.73708 (met) |
 | pfdcp_0575 | spe_ps | 15.6706 (met) | 6.38106 (met) | 15.3666 (met) | 4.38198 (met) |
 | pfdcp_085 | spe_ps | 15.5304 (met) | 0.653029 (met) | 12.0269 (met) | 3.0029 (met) |
-| window | trip_hi_v | 0.682716 (recorded) | 0.676579 (recorded) | 0.675529 (recorded) | 0.683481 (recorded) |
-| window | trip_lo_v | 0.469285 (recorded) | 0.465422 (recorded) | 0.464524 (recorded) | 0.470184 (recorded) |
+| window | trip_hi_v | 0.682711 (recorded) | 0.67658 (recorded) | 0.675529 (recorded) | 0.683481 (recorded) |
+| window | trip_lo_v | 0.469285 (recorded) | 0.465421 (recorded) | 0.464524 (recorded) | 0.470184 (recorded) |
