@@ -34,8 +34,8 @@ First review
      - The window monitor's inner thresholds (0.47 and 0.68 V) step the band once after acquisition.
      - Window monitor and its thresholds: ``bench/window.sp``, built. Logic bench case
        ``search_one_band_off``: built, met. Model drift rows ``drift_low`` and ``drift_high`` at every corner,
-       both orders, 6.20 to 6.50 GHz in 10 MHz steps: built, missed at ff and pending (the tank drifts about
-       110 MHz over temperature there).
+       both orders, 6.20 to 6.50 GHz in 10 MHz steps: built, met at every corner since vvar rises about 0.3 mV/K
+       (second attempt, ``doc/attempts/drift-2.md``).
    * - R3
      - The search saturates at code 15 or never counts code 0, and raises FAIL on a band that would lock.
      - high
@@ -57,7 +57,8 @@ First review
      - The bias block copies the buffered vref across an rppd of the filter's kind, so Icp·R follows vref.
      - ``bench/bias.sp`` at -40, 27 and 125 °C at the corner's supply, run by ``blocks`` at every corner as
        the row ``pump_current_spread`` (iref_cp times a filter rppd within ±3%): built. The pump's own
-       mirror is not in that product. Model bandwidth rows at the crossings: pending.
+       mirror is not in that product. The model's bandwidth rows were not run at the crossings, which run the
+       shortest block benches only.
    * - R6
      - A ladder across vdd moves vcal by 51 mV over the supply range.
      - medium

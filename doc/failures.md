@@ -81,11 +81,13 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **A stale lock flag after a band step.** The controller accepted the lock detector's flag from before the step. Lock is now taken in ACQUIRE only while the detector is enabled.
 - **The logic bench's drift case found no target on the real typical tables,** because the tank runs faster when heated, so vctrl falls with temperature. The case now reads the direction of drift from the tables and locks at the extreme from which the other takes vctrl past the outer threshold.
 - **Two unit tests built to the same binary name.** The noise measurement's tests are now `test_noise_measure`.
+- **Drift over temperature at ff.** vvar fell 0.8 mV/K, while the tank needs vvar to rise by 0.9 to 1.2 mV/K at ff and to fall by 0.3 to 0.45 mV/K at ss, so the locked vctrl moved 0.28 V at ff and the drift rows read 0.245 and 0.951 V. The replica now carries four multiplier units less half a core branch, which gives vvar about +0.3 mV/K at every corner, and the rows read 0.421 and 0.783 V at ff in the second attempt's runs (`doc/attempts/drift-2.md`).
+- **The loop bench could not build the model for model_agreement.** The model's oscillator wanted every band, and the bench measured neither the pump's gain near lock nor its reset pulse. The oscillator now takes a table of some bands and refuses the others, and the loop bench runs its own gain, calibration-path and start-up decks at the lock voltage.
 
 ## Open
 
 - **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the measured gain, so the bandwidth rows hold with it.
-- **Drift over temperature at ff.** The tank moves about 110 MHz from -40 to 125 °C at ff, against about 65 MHz at tt, and the tank runs faster when hot at every corner. The model's drift runs reach 0.245 and 0.951 V at ff against 0.30 and 0.85 V. The varactor bias follows the varactor's threshold at about -0.75 mV/K, more than the tuning curve needs, so it over-corrects. A smaller temperature coefficient of vvar in the bias block is the next attempt.
+- **The pump loses charge when vctrl moves (model_agreement).** With vctrl on the filter the pump delivers 55 to 75% of the charge that it delivers with vctrl on a source, so the settling run pulls in about 1.6 times slower than the model and the step share of model_agreement is 42.6% at ss. The replica amplifier lets the dummy node lag vctrl by 16 to 25 mV at each pulse (`doc/attempts/model_agreement-1.md`). A faster amplifier brought the lag to a few mV and the share to 35.6%, but widened the pump gain's spread and was not adopted (`doc/attempts/model_agreement-2.md`). What remains is the charge that the switches' source nodes take from vctrl while it moves within the pulse, so less capacitance on those nodes is the next step.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
 - **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.
 - **CPU budget.** The loop bench takes 32 to 38 CPU-minutes a corner, mostly the settling run at a 20 ps step and the two ten-cycle runs, and the whole CI is over its 150 CPU-minutes (see the README's times).
