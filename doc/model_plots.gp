@@ -65,4 +65,5 @@ plot file using 1:2 with lines lw 1.5 title 'reference', \
      file using 1:4 with lines lw 1.5 title 'filter resistor', \
      file using 1:5 with lines lw 1.5 title 'oscillator', \
      file using 1:6 with lines lw 1.5 title 'dividers and PFD', \
-     file using 1:7 with lines lw 2.5 lc rgb 'black' title 'total'
+     file using 1:7 with lines lw 1.5 title 'varactor bias', \
+     file using 1:8 with lines lw 2.5 lc rgb 'black' title 'total'

@@ -1,5 +1,6 @@
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -23,7 +24,7 @@ double from_db(double db) {
 }  // namespace
 
 const char* source_name(int source) {
-    static const char* names[source_count] = {"ref", "pump", "resistor", "vco", "divider"};
+    static const char* names[source_count] = {"ref", "pump", "resistor", "vco", "divider", "vvar"};
     if (source < 0 || source >= source_count)
         throw std::runtime_error("no noise source " + std::to_string(source));
     return names[source];
@@ -40,7 +41,32 @@ NoiseSources NoiseSources::from(const Parameters& parameters, double ref_floor_d
     sources.divider_s2hz = non_negative(parameters, "noise_divider_pfd_s2hz");
     sources.divider_corner_hz = non_negative(parameters, "noise_divider_pfd_corner_hz");
     sources.temp_c = temp_c;
+
+    // Varactor bias
+    sources.vvar_f_hz = parameters.values("noise_vvar_f_hz");
+    sources.vvar_v2hz = parameters.values("noise_vvar_v2hz");
+    sources.vvar_kvco_ratio = parameters.number("noise_vvar_kvco_ratio");
+    const std::vector<double>& f = sources.vvar_f_hz;
+    const std::string where = parameters.where("noise_vvar_v2hz");
+    if (f.size() < 2 || sources.vvar_v2hz.size() != f.size())
+        throw std::runtime_error(where + ": noise_vvar_v2hz needs one density for each of two or more frequencies");
+    for (std::size_t k = 0; k < f.size(); ++k) {
+        if (!(f[k] > 0) || (k > 0 && !(f[k] > f[k - 1])))
+            throw std::runtime_error(where + ": noise_vvar_f_hz must be positive and increasing");
+        if (!(sources.vvar_v2hz[k] > 0))
+            throw std::runtime_error(where + ": noise_vvar_v2hz must be positive");
+    }
     return sources;
+}
+
+double NoiseSources::vvar_psd(double f_hz) const {
+    if (f_hz <= vvar_f_hz.front())
+        return vvar_v2hz.front();
+    if (f_hz >= vvar_f_hz.back())
+        return vvar_v2hz.back();
+    std::size_t k = std::upper_bound(vvar_f_hz.begin(), vvar_f_hz.end(), f_hz) - vvar_f_hz.begin();
+    double weight = std::log(f_hz / vvar_f_hz[k - 1]) / std::log(vvar_f_hz[k] / vvar_f_hz[k - 1]);
+    return vvar_v2hz[k - 1] * std::pow(vvar_v2hz[k] / vvar_v2hz[k - 1], weight);
 }
 
 // OUTPUT PHASE NOISE
@@ -77,6 +103,10 @@ SourceNoise phase_noise(const LoopPoint& point, const NoiseSources& sources, dou
     // Edge-time jitter at the PFD input is phase 2π·fref·t
     double edge_s2hz = sources.divider_s2hz * (1 + sources.divider_corner_hz / f_hz);
     ssb[divider] = 0.5 * std::pow(2 * M_PI * sources.fref_hz, 2) * edge_s2hz * through_h;
+
+    // vvar moves the varactor gates, so it tunes the oscillator like vctrl scaled by the measured ratio
+    double vvar_radians_per_volt = std::norm(2 * M_PI * sources.vvar_kvco_ratio * point.kvco / s);
+    ssb[varactor_bias] = 0.5 * sources.vvar_psd(f_hz) * vvar_radians_per_volt * through_e;
     return ssb;
 }
 

@@ -12,9 +12,9 @@ namespace timba::model {
 
 // Output phase noise as single-sideband L(f) in 1/Hz, L = S_phi/2 with S_phi one-sided in rad²/Hz.
 
-enum Source { reference, pump_current, resistor, oscillator_phase, divider, source_count };
+enum Source { reference, pump_current, resistor, oscillator_phase, divider, varactor_bias, source_count };
 
-const char* source_name(int source);  // "ref", "pump", "resistor", "vco", "divider"
+const char* source_name(int source);  // "ref", "pump", "resistor", "vco", "divider", "vvar"
 
 struct NoiseSources {
     double ref_floor_dbc;     // at the reference frequency
@@ -27,6 +27,12 @@ struct NoiseSources {
     double divider_s2hz;      // edge-time jitter, one-sided, referred to the PFD input
     double divider_corner_hz;
     double temp_c;            // of the filter resistor
+    std::vector<double> vvar_f_hz;  // increasing
+    std::vector<double> vvar_v2hz;  // one-sided at vvar, at each of vvar_f_hz
+    double vvar_kvco_ratio;         // df/dvvar over df/dvctrl
+
+    // Log-log between the table's points, held at its ends
+    double vvar_psd(double f_hz) const;
 
     static NoiseSources from(const Parameters& parameters, double ref_floor_dbc, double fref_hz, double temp_c);
 };

@@ -4,8 +4,9 @@
 
 noise_tool=$root/build/bin/noise_measure
 noise_points=16
+vvar_step=0.04
 
-noise_runs() { echo noise:vco noise:divider noise:reset noise:pump; }
+noise_runs() { echo noise:vco noise:divider noise:reset noise:pump noise:vvar noise:vvar_low noise:vvar_high; }
 
 noise_run() {
     case "$1" in
@@ -13,6 +14,9 @@ noise_run() {
         divider) run noise_divider bench/noise_divider.sp ;;
         reset) run noise_reset bench/noise_reset.sp ;;
         pump) run noise_pump bench/noise_pump.sp ;;
+        vvar) run noise_vvar bench/noise_vvar.sp band=8 vctrl=0.575 ;;
+        vvar_low) vvar_band "$1" -0.5 ;;
+        vvar_high) vvar_band "$1" 0.5 ;;
         *) fail "no noise run $1" ;;
     esac
 }
@@ -27,6 +31,13 @@ noise_vco() {
     run vco_noise bench/vco_noise.sp "vvar=$vvar_corner" $(cat "$folder/points.txt")
 }
 
+# Band 8 at vvar half a step either side of the corner's, at two vctrl points around the lock point
+vvar_band() {
+    local shifted
+    shifted=$(awk -v v="$vvar_corner" -v s="$vvar_step" -v k="$2" 'BEGIN { printf "%.6f", v + k * s }')
+    run "$1" bench/vco_band.sp band=8 "vvar=$shifted" vlow=0.55 vhigh=0.60 points=2
+}
+
 noise_figures() {
     local file name
     [ -x "$noise_tool" ] || fail "$noise_tool is missing, run make tools"
@@ -38,7 +49,11 @@ noise_figures() {
         > "$SIGNOFF_DIR/noise_pump.txt" || fail "the pump noise estimate failed"
     "$noise_tool" divider "$SIGNOFF_DIR/noise_divider/run.log" --fref "$fref" \
         > "$SIGNOFF_DIR/noise_divider.txt" || fail "the divider and PFD noise estimate failed"
+    "$noise_tool" vvar "$SIGNOFF_DIR/noise_vvar/run.log" --low-log "$SIGNOFF_DIR/vvar_low/run.log" \
+        --high-log "$SIGNOFF_DIR/vvar_high/run.log" --step "$vvar_step" --fit-from 1e3 --white-from 3e4 --white-to 3e5 \
+        > "$SIGNOFF_DIR/noise_vvar.txt" || fail "the varactor bias noise estimate failed"
     cat "$SIGNOFF_DIR/noise_vco.txt" "$SIGNOFF_DIR/noise_pump.txt" "$SIGNOFF_DIR/noise_divider.txt"
+    grep -v '^noise_vvar_[fv]' "$SIGNOFF_DIR/noise_vvar.txt"
 
     file=$(params noise)
     echo "noise_vco_1mhz_dbc = $(figure "$SIGNOFF_DIR/noise_vco.txt" vco_pn_1mhz_dbc)" >> "$file"
@@ -48,5 +63,12 @@ noise_figures() {
     done
     for name in noise_divider_pfd_s2hz noise_divider_pfd_corner_hz; do
         echo "$name = $(figure "$SIGNOFF_DIR/noise_divider.txt" "$name")" >> "$file"
+    done
+
+    # The density at vvar goes in as a table, because the filter behind xriso rolls it off inside the loop's band
+    echo "noise_vvar_kvco_ratio = $(figure "$SIGNOFF_DIR/noise_vvar.txt" noise_vvar_kvco_ratio)" >> "$file"
+    for name in noise_vvar_f_hz noise_vvar_v2hz; do
+        grep -E "^$name = [-+0-9.eE ]+\$" "$SIGNOFF_DIR/noise_vvar.txt" >> "$file" ||
+            fail "$SIGNOFF_DIR/noise_vvar.txt holds no $name"
     done
 }

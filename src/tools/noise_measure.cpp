@@ -22,7 +22,8 @@ const char* usage =
     "  noise_measure points WAVE --log LOG --points N --out FILE\n"
     "  noise_measure vco WAVE --log LOG --noise-log LOG --coil-henry H --offset HZ --target-hz HZ\n"
     "  noise_measure pump LOG --reset-log LOG --fref HZ --fit-from HZ --white-from HZ --white-to HZ\n"
-    "  noise_measure divider LOG --fref HZ\n";
+    "  noise_measure divider LOG --fref HZ\n"
+    "  noise_measure vvar LOG --low-log LOG --high-log LOG --step V --fit-from HZ --white-from HZ --white-to HZ\n";
 
 const double pi = 3.14159265358979323846;
 
@@ -216,6 +217,77 @@ int divider(int argc, char** argv) {
     return 0;
 }
 
+// VARACTOR BIAS
+
+// Tuning of one band run at its two vctrl points: frequencies in Hz, and the vctrl step
+struct BandPoints {
+    double low;
+    double high;
+    double vctrl_step;
+};
+
+BandPoints band_points(const std::string& path) {
+    std::vector<std::string> log = read_lines(path);
+    double step = log_figure(log, "vctrl_v_2", path) - log_figure(log, "vctrl_v_1", path);
+    if (!(step > 0.0))
+        throw std::runtime_error(path + ": the two vctrl points are not increasing");
+    return {log_figure(log, "freq_ghz_1", path) * 1e9, log_figure(log, "freq_ghz_2", path) * 1e9, step};
+}
+
+int vvar(int argc, char** argv) {
+    Options options(argc, argv, {"low-log", "high-log", "step", "fit-from", "white-from", "white-to"});
+    const std::string path = argv[2];
+    std::vector<double> f, psd;
+    for (const auto& fields : log_records(read_lines(path), "vvar_noise")) {
+        if (fields.size() != 2)
+            throw std::runtime_error(path + ": vvar_noise line with " + std::to_string(fields.size()) + " fields");
+        f.push_back(parse_number(fields[0], path + ": frequency"));
+        double density = parse_number(fields[1], path + ": density");
+        psd.push_back(density * density);
+    }
+    if (f.size() < 2)
+        throw std::runtime_error(path + ": fewer than 2 vvar_noise lines");
+    WhiteCorner fit = fit_white_corner(f, psd, options.number("fit-from"), options.number("white-from"),
+                                       options.number("white-to"));
+
+    // Where the filter at vvar has taken the density to half its white level
+    double rolloff = 0.0;
+    for (std::size_t k = 1; k < f.size() && rolloff == 0.0; ++k)
+        if (f[k] > options.number("white-to") && psd[k] < 0.5 * fit.white)
+            rolloff = f[k - 1] * std::pow(f[k] / f[k - 1], std::log(0.5 * fit.white / psd[k - 1]) /
+                                                                std::log(psd[k] / psd[k - 1]));
+    if (rolloff == 0.0)
+        throw std::runtime_error(path + ": the density never falls to half its white level");
+
+    // Both band runs share their vctrl points, and differ in vvar by --step
+    BandPoints low = band_points(options.text("low-log"));
+    BandPoints high = band_points(options.text("high-log"));
+    if (std::abs(low.vctrl_step - high.vctrl_step) > 1e-9)
+        throw std::runtime_error("the two band runs have different vctrl points");
+    const double step = options.number("step");
+    if (!(step > 0.0))
+        throw std::runtime_error("--step must be positive");
+    double by_vvar = 0.5 * ((high.low - low.low) + (high.high - low.high)) / step;
+    double by_vctrl = 0.5 * ((low.high - low.low) + (high.high - high.low)) / low.vctrl_step;
+
+    print("vvar_white_nv", std::sqrt(fit.white) * 1e9);
+    print("vvar_corner_hz", fit.corner);
+    print("vvar_rolloff_hz", rolloff);
+    print("vvar_df_dvvar_mhz_v", by_vvar / 1e6);
+    print("vvar_kvco_mhz_v", by_vctrl / 1e6);
+    print("noise_vvar_kvco_ratio", by_vvar / by_vctrl);
+    std::string frequencies = "noise_vvar_f_hz =", densities = "noise_vvar_v2hz =";
+    char number[40];
+    for (std::size_t k = 0; k < f.size(); ++k) {
+        std::snprintf(number, sizeof number, " %.6g", f[k]);
+        frequencies += number;
+        std::snprintf(number, sizeof number, " %.6g", psd[k]);
+        densities += number;
+    }
+    std::printf("%s\n%s\n", frequencies.c_str(), densities.c_str());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -233,6 +305,8 @@ int main(int argc, char** argv) {
             return pump(argc, argv);
         if (command == "divider")
             return divider(argc, argv);
+        if (command == "vvar")
+            return vvar(argc, argv);
         std::fputs(usage, stderr);
         return 2;
     } catch (const std::exception& error) {

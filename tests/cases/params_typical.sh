@@ -5,6 +5,7 @@
 # + (7 fF - 0.2 fF·band)·(T - 27)/100 °C, which gives about 450 MHz/V at 6.4 GHz. Bands 0, 8 and 15 alone at
 # -40 and 125 °C. The capacitance on vctrl is that of the first release's re-measurement, the pump's gain ratio is
 # the 1.0 that the pump_gain row asks for, and the filter is the one in ip/loop_filter.spice.
+# vvar: 700 nV/sqrt(Hz) with a 25 kHz 1/f corner behind two poles at 1 MHz, tuning at -0.9 times Kvco.
 set -euo pipefail
 out=$(dirname "$0")/params_typical
 mkdir -p "$out"
@@ -75,4 +76,14 @@ grid="0.30 0.391667 0.483333 0.575 0.666667 0.758333 0.85"
     echo "noise_vco_corner_hz = 200e3"
     echo "noise_divider_pfd_s2hz = 8e-34"
     echo "noise_divider_pfd_corner_hz = 100e3"
+    echo "noise_vvar_kvco_ratio = -0.9"
+    awk 'BEGIN {
+        for (k = 0; k <= 12; k++) {
+            f = 10 ^ (3 + k / 2)
+            frequencies = frequencies sprintf(" %.6g", f)
+            densities = densities sprintf(" %.6g", 4.9e-13 * (1 + 25e3 / f) / (1 + (f / 1e6) ^ 2) ^ 2)
+        }
+        print "noise_vvar_f_hz =" frequencies
+        print "noise_vvar_v2hz =" densities
+    }'
 } > "$out/noise.txt"

@@ -37,7 +37,18 @@ NoiseSources typical_sources() {
     sources.divider_s2hz = 8e-34;
     sources.divider_corner_hz = 100e3;
     sources.temp_c = 27;
+    sources.vvar_f_hz = {1e3, 1e5, 1e6, 1e7, 1e9};
+    sources.vvar_v2hz = {4e-12, 5e-13, 1e-13, 5e-17, 5e-25};
+    sources.vvar_kvco_ratio = -0.9;
     return sources;
+}
+
+Parameters without(const Parameters& parameters, const std::string& key) {
+    Parameters result;
+    for (const auto& other : parameters.keys())
+        if (other != key)
+            result.set(other, parameters.values(other));
+    return result;
 }
 
 Jitter jitter_of(double total) {
@@ -114,6 +125,47 @@ void outside_the_loop() {
                1e-9 * ssb[oscillator_phase]);
 }
 
+// VARACTOR BIAS
+
+// A white vvar density tunes like vctrl scaled by the ratio: L = S_v/2·(ratio·Kvco/f)²·|1/(1 + G)|²
+void vvar_white() {
+    LoopPoint point = typical_point();
+    NoiseSources sources = typical_sources();
+    sources.vvar_f_hz = {1e3, 1e9};
+    sources.vvar_v2hz = {1e-12, 1e-12};
+    double tuning = -0.9 * 450e6;
+    for (double f : {3e4, 1e6, 8e6, 1e8}) {
+        double expected = 0.5 * 1e-12 * std::pow(tuning / f, 2) * std::norm(1.0 / (1.0 + open_loop(point, f)));
+        CHECK_NEAR(phase_noise(point, sources, 6.4e9, f)[varactor_bias], expected, 1e-9 * expected);
+    }
+
+    // Far inside the loop it is corrected like the resistor's: S_phi = S_v·(ratio·C·N·w/Kpd)², C = C1 + c_vctrl
+    double f = 1e3, w = 2 * M_PI * f;
+    double inside = 0.5 * 1e-12 * std::pow(0.9 * (16e-12 + 0.88e-12) * point.n * w / point.kpd, 2);
+    CHECK_NEAR(phase_noise(point, sources, 6.4e9, f)[varactor_bias], inside, 1e-3 * inside);
+
+    // Far outside it runs free, and the jitter from f1 to f2 is sqrt(S_v·(ratio·Kvco)²·(1/f1 - 1/f2))/(2π·f0)
+    double f1 = 2e9, f2 = 2e10, f0 = 6.4e9;
+    double expected = std::sqrt(1e-12 * tuning * tuning * (1 / f1 - 1 / f2)) / (2 * M_PI * f0);
+    CHECK_NEAR(loop_jitter(point, sources, f0, f1, f2).by_source[varactor_bias], expected, 1e-3 * expected);
+    CHECK(std::string(source_name(varactor_bias)) == "vvar");
+}
+
+// Between table points the density is a straight line on log axes, and it is held beyond the ends
+void vvar_table() {
+    NoiseSources sources = typical_sources();
+    sources.vvar_f_hz = {1e4, 1e5, 1e7};
+    sources.vvar_v2hz = {1e-12, 1e-12, 1e-16};
+    CHECK_NEAR(sources.vvar_psd(1e3), 1e-12, 1e-24);
+    CHECK_NEAR(sources.vvar_psd(3e4), 1e-12, 1e-24);
+    CHECK_NEAR(sources.vvar_psd(1e6), 1e-14, 1e-14 * 1e-9);
+    CHECK_NEAR(sources.vvar_psd(1e8), 1e-16, 1e-28);
+
+    // No ratio, no share
+    sources.vvar_kvco_ratio = 0;
+    CHECK(phase_noise(typical_point(), sources, 6.4e9, 1e6)[varactor_bias] == 0);
+}
+
 void resistor_temperature() {
     LoopPoint point = typical_point();
     NoiseSources cold = typical_sources(), hot = typical_sources();
@@ -170,6 +222,19 @@ void source_parameters() {
     negative.set("noise_pump_white_a2hz", {-1e-24});
     CHECK_THROWS(NoiseSources::from(negative, -150, 200e6, 27), "must not be negative");
     CHECK_THROWS(source_name(source_count), "no noise source");
+
+    // A noise file from before the varactor bias source
+    for (const char* key : {"noise_vvar_f_hz", "noise_vvar_v2hz", "noise_vvar_kvco_ratio"})
+        CHECK_THROWS(NoiseSources::from(without(parameters, key), -150, 200e6, 27), std::string(key) + " is missing");
+
+    std::vector<double> frequencies = parameters.values("noise_vvar_f_hz");
+    std::swap(frequencies[1], frequencies[2]);
+    Parameters unsorted = without(parameters, "noise_vvar_f_hz");
+    unsorted.set("noise_vvar_f_hz", frequencies);
+    CHECK_THROWS(NoiseSources::from(unsorted, -150, 200e6, 27), "positive and increasing");
+    Parameters short_table = without(parameters, "noise_vvar_v2hz");
+    short_table.set("noise_vvar_v2hz", {1e-12});
+    CHECK_THROWS(NoiseSources::from(short_table, -150, 200e6, 27), "one density for each");
 }
 
 const std::vector<TestCase> tests{
@@ -178,6 +243,8 @@ const std::vector<TestCase> tests{
     {"integration_errors", integration_errors},
     {"inside_the_loop", inside_the_loop},
     {"outside_the_loop", outside_the_loop},
+    {"vvar_white", vvar_white},
+    {"vvar_table", vvar_table},
     {"resistor_temperature", resistor_temperature},
     {"jitter_by_source", jitter_by_source},
     {"worst_both_orders", worst_both_orders},

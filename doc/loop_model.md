@@ -46,6 +46,37 @@ For drift, each target is calibrated with the whole sequence at one extreme, hel
 
 The step trace has a header row `reference_edge_s phase_error_s vctrl_v` and one line for each of 400 feedback edges. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge.
 
+## Noise
+
+The jitter row comes from the small-signal tools (`timba_loop rows`), not from the event-driven model. Each source is a one-sided density that the blocks bench measures at its corner, taken through the linear loop at the band's trim and lock point, and the shares are added as powers. The integral runs from 10 kHz to 100 MHz, and the worst band is reported.
+
+| Source | Name | Measured by | Parameters | Enters the loop |
+|---|---|---|---|---|
+| Reference floor | `ref` | fixed at -150 dBc/Hz | `--ref-floor-dbc` | input phase, N²\|H\|² |
+| Pump current | `pump` | `noise_pump.sp`, `noise_reset.sp` | `noise_pump_white_a2hz`, `noise_pump_corner_hz` | input phase over Kpd |
+| Filter resistor | `resistor` | 4kTR at the corner's temperature | `filter_r_ohm` | vctrl through the filter, times Kvco |
+| Oscillator | `vco` | `vco_isf.sp`, `vco_noise.sp` | `noise_vco_1mhz_dbc`, `noise_vco_corner_hz` | output phase, high-passed by the loop |
+| Dividers and PFD | `divider` | `noise_divider.sp` | `noise_divider_pfd_s2hz`, `noise_divider_pfd_corner_hz` | edge time at the PFD input |
+| Varactor bias | `vvar` | `noise_vvar.sp`, two band 8 runs | `noise_vvar_f_hz`, `noise_vvar_v2hz`, `noise_vvar_kvco_ratio` | tuning input, high-passed by the loop |
+
+The varactor gates are held at vvar through the tank's 2.5 kΩ resistors, so noise on vvar tunes the oscillator as noise on vctrl does, with the opposite sign. The bias block drives vvar through xriso (20 kΩ) into xcdec (1 pF) and the tank's gate network. `noise_vvar.sp` runs `.noise` of the bias block at vvar with the whole tank attached and vctrl held at 0.575 V. The density has a 1/f part below about 25 kHz and a white part of 600 to 800 nV/√Hz, and the filter at vvar halves its power below 600 kHz, well inside the loop's bandwidth. A white level and a 1/f corner would overstate it where the loop passes it, so the bench writes the whole spectrum (five points a decade, 1 kHz to 1 GHz) and the model interpolates it on log axes. The white level (mean over 30 to 300 kHz), the corner and the half-power point are printed for reference only.
+
+The tuning by vvar is written as its ratio to Kvco, because both come from the same varactors and the ratio carries over to the other bands better than a fixed slope. The bench runs band 8 at vvar 20 mV either side of the corner's value, each at vctrl 0.55 and 0.60 V. The change with vvar over the change with vctrl, each averaged over the other's two points, gives `noise_vvar_kvco_ratio`. The model takes
+
+L(f) = ½ · S_vvar(f) · (ratio · Kvco / f)² · |1/(1 + G)|²
+
+with Kvco and G at the band's lock point. The oscillator noise decks still hold vvar with an ideal source, so the two shares do not overlap.
+
+The blocks bench gave the following at each corner. Jitter without the source is the same parameter set with the ratio set to zero.
+
+| Corner | vvar | White level | 1/f corner | Half power | df/dvvar | Kvco (band 8) | Ratio | rj_ps without | rj_ps with | vvar share |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 0.999 V | 697 nV/√Hz | 23.9 kHz | 445 kHz | -408 MHz/V | 451 MHz/V | -0.904 | 0.325 ps | 0.814 ps | 0.750 ps |
+| ss, 125 °C | 1.053 V | 765 nV/√Hz | 24.9 kHz | 375 kHz | -500 MHz/V | 549 MHz/V | -0.910 | 0.466 ps | 0.791 ps | 0.659 ps |
+| ff, -40 °C | 0.953 V | 623 nV/√Hz | 23.3 kHz | 520 kHz | -343 MHz/V | 382 MHz/V | -0.898 | 0.245 ps | 0.822 ps | 0.784 ps |
+
+The varactor bias is now the largest share at every corner, in the upper bands where Kvco is highest. Its L(f) peaks near 0.9 MHz offset (-95.7 dBc/Hz at tt in band 14). The row stays within its 1.5 ps.
+
 ## Results
 
 The model has run on block parameters from the schematic at two corners, and nothing has run at ss.
