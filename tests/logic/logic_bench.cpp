@@ -173,8 +173,15 @@ void normal_lock(const Context& context) {
 }
 
 // Calibrated at one temperature and stepped to another as the search ends, so the band found is one off
+// Where the typical tables drift too little over temperature to put the search off, a feedback scale after the
+// search stands in for the tank's move
 void search_one_band_off(const Context& context) {
-    auto placement = timba::logic::one_band_off(context.oscillator, context.vcal, context.window);
+    timba::logic::BandOffPlacement placement{};
+    try {
+        placement = timba::logic::one_band_off(context.oscillator, context.vcal, context.window);
+    } catch (const std::runtime_error&) {
+        placement = timba::logic::one_band_off_by_scale(context.oscillator, context.vcal, context.window, room_c);
+    }
 
     Run run(context, placement.target_hz, placement.search_c);
     run.start();
@@ -182,6 +189,7 @@ void search_one_band_off(const Context& context) {
             "search did not end");
     int searched = run.loop->band();
     run.loop->set_temperature(placement.lock_c);
+    run.loop->scale_feedback(placement.scale);
     require(searched == placement.searched,
             format("search found band %.0f, ideal counting %.0f", searched, placement.searched));
 
@@ -192,8 +200,8 @@ void search_one_band_off(const Context& context) {
     double vctrl = run.loop->vctrl();
     require(vctrl > context.window.inner_low && vctrl < context.window.inner_high,
             format("locked vctrl %.3f V outside the inner thresholds", vctrl));
-    std::printf("  searched band %d at %g C, locked in band %d at %g C and %.3f V\n", searched, placement.search_c,
-                run.loop->band(), placement.lock_c, vctrl);
+    std::printf("  searched band %d at %g C, locked in band %d at %g C and %.3f V, feedback scale %.3f\n", searched,
+                placement.search_c, run.loop->band(), placement.lock_c, vctrl, placement.scale);
 }
 
 void range_edge(const Context& context, int end_band) {
@@ -350,14 +358,21 @@ void phase_skew(const Context& context) {
 
 // Locked by hand between the inner and outer thresholds at one temperature extreme, then taken to the other
 // until vctrl passes the outer threshold. Which way the tank drifts is read from the tables.
+// Heating or cooling first. Where the typical tables drift too little for that, a slow ramp of the feedback scale
+// (a tank slowing by up to 2% over 10 us) stands in for the drift.
 void drift(const Context& context) {
     double start_c = -40, end_c = 125;
     timba::logic::DriftPlacement placement{};
     try {
         placement = timba::logic::drift_target(context.oscillator, context.window, start_c, end_c);
     } catch (const std::runtime_error&) {
-        std::swap(start_c, end_c);
-        placement = timba::logic::drift_target(context.oscillator, context.window, start_c, end_c);
+        try {
+            std::swap(start_c, end_c);
+            placement = timba::logic::drift_target(context.oscillator, context.window, start_c, end_c);
+        } catch (const std::runtime_error&) {
+            start_c = end_c = room_c;
+            placement = timba::logic::drift_by_scale(context.oscillator, context.window, room_c);
+        }
     }
     int trim = context.trim_table[timba::logic::nearest_entry(context.trim_table,
                                                                static_cast<int>(placement.target_hz / 1e6))].code;
@@ -367,16 +382,25 @@ void drift(const Context& context) {
     run.loop->run_for(1e-6);
     require(!run.status().drift(), "drift set before heating");
 
-    run.loop->set_temperature(end_c, 1e7);
-    require(!run.loop->run_until([&] { return !run.loop->locked(); }, 20e-6), "lock lost on the way");
+    if (placement.scale == 1) {
+        run.loop->set_temperature(end_c, 1e7);
+        require(!run.loop->run_until([&] { return !run.loop->locked(); }, 20e-6), "lock lost on the way");
+    } else {
+        const int steps = 100;
+        for (int k = 1; k <= steps; ++k) {
+            run.loop->scale_feedback(1 + (placement.scale - 1) * k / steps);
+            require(!run.loop->run_until([&] { return !run.loop->locked(); }, 0.1e-6), "lock lost on the way");
+        }
+        require(!run.loop->run_until([&] { return !run.loop->locked(); }, 10e-6), "lock lost after the ramp");
+    }
     Status status = run.status();
     require(run.loop->vctrl() > context.window.outer_high,
             format("premise: vctrl %.3f V at %.0f C", run.loop->vctrl(), end_c));
     require(status.drift(), "drift not set past the outer threshold");
     require(status.state() == timba::logic::locked, "left LOCKED");
     require(!(run.loop->apb_read(events_address) & lock_lost_event), "EVENTS.lock_lost set");
-    std::printf("  band %d, locked at %.0f C, vctrl %.3f V at %.0f C, drift set, still locked\n", placement.band, start_c,
-                run.loop->vctrl(), end_c);
+    std::printf("  band %d, locked at %.0f C, vctrl %.3f V at %.0f C and feedback scale %.3f, drift set, still locked\n",
+                placement.band, start_c, run.loop->vctrl(), end_c, placement.scale);
 }
 
 void registers(const Context& context) {

@@ -140,6 +140,34 @@ BandOffPlacement one_band_off(const model::Oscillator& oscillator, double vcal, 
     throw std::runtime_error("one_band_off: no temperature step leaves the search exactly one band off");
 }
 
+BandOffPlacement one_band_off_by_scale(const model::Oscillator& oscillator, double vcal, const Window& window,
+                                       double temp_c) {
+    const double count_margin_hz = 25e6, voltage_margin = 0.02;
+    int last = oscillator.bands() - 1;
+    for (int k = 1; k <= 20; ++k) {
+        for (double scale : {1 - 0.001 * k, 1 + 0.001 * k}) {
+            for (int millivolts = 500; millivolts <= 660; millivolts += 10) {
+                double target = oscillator.frequency(8, millivolts / 1000.0, temp_c);
+                int searched = ideal_search_band(oscillator, target, vcal, temp_c);
+                if (searched == last || target - oscillator.frequency(searched, vcal, temp_c) < count_margin_hz ||
+                    oscillator.frequency(searched + 1, vcal, temp_c) - target < count_margin_hz)
+                    continue;
+                double off = oscillator.lock_voltage(searched, target / scale, temp_c);
+                int step = off > window.inner_high + voltage_margin  ? 1
+                           : off < window.inner_low - voltage_margin ? -1
+                                                                      : 0;
+                if (!std::isfinite(off) || step == 0 || searched + step < 0 || searched + step > last)
+                    continue;
+                double back = oscillator.lock_voltage(searched + step, target / scale, temp_c);
+                if (std::isfinite(back) && back > window.inner_low + voltage_margin &&
+                    back < window.inner_high - voltage_margin)
+                    return {target, temp_c, temp_c, searched, searched + step, scale};
+            }
+        }
+    }
+    throw std::runtime_error("one_band_off_by_scale: no feedback scale within 2% leaves the search one band off");
+}
+
 int centre_band(const model::Oscillator& oscillator, double target_hz, const Window& window, double temp_c) {
     double centre = 0.5 * (window.inner_low + window.inner_high);
     int best = -1;
@@ -174,6 +202,29 @@ DriftPlacement drift_target(const model::Oscillator& oscillator, const Window& w
         }
     }
     throw std::runtime_error("drift_target: heating moves no lock past the outer threshold");
+}
+
+DriftPlacement drift_by_scale(const model::Oscillator& oscillator, const Window& window, double temp_c) {
+    const double margin = 0.025;
+    int last = oscillator.bands() - 1;
+    for (int k = 1; k <= 20; ++k) {
+        double scale = 1 - 0.001 * k;
+        for (int offset = 0; offset <= last; ++offset) {
+            for (int band : {8 + offset, 8 - offset}) {
+                if (band < 0 || band > last || (offset == 0 && band != 8 + offset))
+                    continue;
+                for (int millivolts = 700; millivolts <= 1000 * window.outer_high - 30; millivolts += 10) {
+                    double v = millivolts / 1000.0;
+                    if (v <= window.inner_high)
+                        continue;
+                    double target = oscillator.frequency(band, v, temp_c);
+                    if (oscillator.frequency(band, window.outer_high + margin, temp_c) < target / scale)
+                        return {target, band, scale};
+                }
+            }
+        }
+    }
+    throw std::runtime_error("drift_by_scale: no feedback scale within 2% moves a lock past the outer threshold");
 }
 
 double longest_high(const std::vector<std::pair<double, bool>>& transitions, double end_s) {

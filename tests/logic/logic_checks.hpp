@@ -60,8 +60,15 @@ struct BandOffPlacement {
     double target_hz;
     double search_c, lock_c;
     int searched, locked;
+    double scale = 1;  // feedback scale applied after the search, 1 when the temperature step alone does it
 };
 BandOffPlacement one_band_off(const model::Oscillator& oscillator, double vcal, const Window& window);
+
+// As one_band_off at one temperature, with the tank's move after the search stood in for by a feedback scale
+// (the loop then locks the oscillator at target / scale). Scales 1 -+ 0.001·k for k = 1 to 20, the smallest
+// move first, the slower tank first on a tie. Throws when none works.
+BandOffPlacement one_band_off_by_scale(const model::Oscillator& oscillator, double vcal, const Window& window,
+                                       double temp_c);
 
 // Band whose lock voltage for the target is nearest the middle of the inner window
 int centre_band(const model::Oscillator& oscillator, double target_hz, const Window& window, double temp_c);
@@ -71,8 +78,13 @@ int centre_band(const model::Oscillator& oscillator, double target_hz, const Win
 struct DriftPlacement {
     double target_hz;
     int band;
+    double scale = 1;  // feedback scale to ramp to in lock, 1 when the temperature move alone does it
 };
 DriftPlacement drift_target(const model::Oscillator& oscillator, const Window& window, double temp_c, double hot_c);
+
+// As drift_target at one temperature, with the drift stood in for by a feedback scale below 1 (a slower tank),
+// 1 - 0.001·k for k = 1 to 20, the smallest first. Throws when none works.
+DriftPlacement drift_by_scale(const model::Oscillator& oscillator, const Window& window, double temp_c);
 
 // Longest time a flag stays set, from its transitions (time, level) in time order, up to end_s
 double longest_high(const std::vector<std::pair<double, bool>>& transitions, double end_s);

@@ -94,6 +94,22 @@ void placements() {
     check(drifting.band == 8, "drift band");
     check_near(drifting.target_hz, 6.8875e9, 1e3, "drift target");
     check_throws([&] { timba::logic::drift_target(steady, window, 27, 125); }, "drift with no shift");
+
+    // Without a temperature shift a feedback scale stands in. At 0.996 the loop locks target / 0.996: 6.8375 GHz
+    // (band 8 at 0.65 V, the only point with 25 MHz of count margin that 0.4% takes past 0.70 V) lands at
+    // 0.705 V in band 8 and 0.505 V in band 9. Smaller moves or a faster tank find no point.
+    auto scaled = timba::logic::one_band_off_by_scale(steady, 0.505, window, 27);
+    check_near(scaled.target_hz, 6.8375e9, 1e3, "one band off by scale, target");
+    check_near(scaled.scale, 0.996, 1e-12, "one band off by scale, scale");
+    check(scaled.search_c == 27 && scaled.lock_c == 27, "one band off by scale, temperatures");
+    check(scaled.searched == 8 && scaled.locked == 9, "one band off by scale, bands");
+
+    // Band 8 reaches 6.935 GHz at 0.845 V, so a lock at v needs a scale below f(v) / 6.935 GHz. The least move is
+    // 0.4%, from 0.79 V (6.9075 GHz)
+    auto slower = timba::logic::drift_by_scale(steady, window, 27);
+    check(slower.band == 8, "drift by scale, band");
+    check_near(slower.target_hz, 6.9075e9, 1e3, "drift by scale, target");
+    check_near(slower.scale, 0.996, 1e-12, "drift by scale, scale");
 }
 
 void search_band() {

@@ -82,6 +82,8 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **The logic bench's drift case found no target on the real typical tables,** because the tank runs faster when heated, so vctrl falls with temperature. The case now reads the direction of drift from the tables and locks at the extreme from which the other takes vctrl past the outer threshold.
 - **Two unit tests built to the same binary name.** The noise measurement's tests are now `test_noise_measure`.
 - **Drift over temperature at ff.** vvar fell 0.8 mV/K, while the tank needs vvar to rise by 0.9 to 1.2 mV/K at ff and to fall by 0.3 to 0.45 mV/K at ss, so the locked vctrl moved 0.28 V at ff and the drift rows read 0.245 and 0.951 V. The replica now carries four multiplier units less half a core branch, which gives vvar about +0.3 mV/K at every corner, and the rows read 0.421 and 0.783 V at ff in the second attempt's runs (`doc/attempts/drift-2.md`).
+- **vvar noise left out of the jitter.** The oscillator noise decks drove vvar from an ideal source, so the bias block's noise behind xriso (about 700 nV/√Hz up to a few hundred kHz), which tunes the tank at about -0.9 times Kvco, never reached the jitter row. It is now measured by `bench/noise_vvar.sp` with the tank on vvar and by two band 8 runs at vvar ±20 mV, and it is the largest share of the jitter at every corner.
+- **The logic bench lost its drift scenarios with the new varactor bias.** The locked vctrl now moves by about ±0.03 V over temperature at tt (drift runs of the blocks bench), too little for a temperature step to put the search one band off or to take a locked vctrl past the outer threshold. Where the typical tables allow no such step, the cases `search_one_band_off` and `drift` stand in a feedback scale of up to 2% (a slower or faster tank) for the temperature move, and the placements have unit tests of their own.
 - **The loop bench could not build the model for model_agreement.** The model's oscillator wanted every band, and the bench measured neither the pump's gain near lock nor its reset pulse. The oscillator now takes a table of some bands and refuses the others, and the loop bench runs its own gain, calibration-path and start-up decks at the lock voltage.
 
 ## Open
