@@ -65,8 +65,10 @@ plots: tools
 	gnuplot -e "trace='build/signoff/timba/spec/blocks/tt/model/lock_trace.txt'" doc/lock_plot.gp
 
 # The README's results table is generated: the rows from "| Row | Limit" to the next blank line are replaced
+RUN ?= build/signoff/timba
 results:
-	doc/results_table build/signoff/timba > build/results.md
+	@mkdir -p build
+	doc/results_table $(RUN) > build/results.md
 	awk 'FNR == NR { table = table $$0 "\n"; next } /^\| Row \| Limit/ { printf "%s", table; skip = 1; next } \
 		skip && /^\|/ { next } { skip = 0; print }' build/results.md README.md > build/README.md
 	mv build/README.md README.md

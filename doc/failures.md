@@ -86,10 +86,11 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **The logic bench lost its drift scenarios with the new varactor bias.** The locked vctrl now moves by about ±0.03 V over temperature at tt (drift runs of the blocks bench), too little for a temperature step to put the search one band off or to take a locked vctrl past the outer threshold. Where the typical tables allow no such step, the cases `search_one_band_off` and `drift` stand in a feedback scale of up to 2% (a slower or faster tank) for the temperature move, and the placements have unit tests of their own.
 - **The loop bench could not build the model for model_agreement.** The model's oscillator wanted every band, and the bench measured neither the pump's gain near lock nor its reset pulse. The oscillator now takes a table of some bands and refuses the others, and the loop bench runs its own gain, calibration-path and start-up decks at the lock voltage.
 
+- **CPU budget read over its limit.** The previous release's figures (32 to 38 CPU-minutes for the loop bench at a corner, about 17 for blocks) came from runs that shared the machine with other simulations, and the whole CI was estimated at about 220 CPU-minutes. The CI run of this release took 113 CPU-minutes in all, with the loop bench at 14 and blocks at 7 to 8 a corner. We did not find out why the earlier runs read so much higher.
+
 ## Open
 
 - **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the measured gain, so the bandwidth rows hold with it.
 - **The pump loses charge when vctrl moves (model_agreement).** With vctrl on the filter the pump delivers 55 to 75% of the charge that it delivers with vctrl on a source, so the settling run pulls in about 1.6 times slower than the model and the step share of model_agreement is 42.6% at ss. The replica amplifier lets the dummy node lag vctrl by 16 to 25 mV at each pulse (`doc/attempts/model_agreement-1.md`). A faster amplifier brought the lag to a few mV and the share to 35.6%, but widened the pump gain's spread and was not adopted (`doc/attempts/model_agreement-2.md`). What remains is the charge that the switches' source nodes take from vctrl while it moves within the pulse, so less capacitance on those nodes is the next step.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
 - **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.
-- **CPU budget.** The loop bench takes 32 to 38 CPU-minutes a corner, mostly the settling run at a 20 ps step and the two ten-cycle runs, and the whole CI is over its 150 CPU-minutes (see the README's times).

@@ -79,25 +79,24 @@ The varactor bias is now the largest share at every corner, in the upper bands w
 
 ## Results
 
-The model has run on block parameters from the schematic at two corners, and nothing has run at ss.
+The blocks bench runs the model at every corner on that corner's own parameters, from the schematic. The figures below are from the CI run of this revision (`signoff run`, 8 cores); the rows with their limits are in the README's results table.
 
-- At ff the blocks bench ran whole, every part writing its own parameters, and the model part ran as the bench runs it.
-- At tt the blocks run stopped in the pump part's spur measure before that part wrote its file. The oscillator and bias parameters are that run's own, and the pump parameters were taken from the same run's pump simulations with the pump part's own extraction, by hand. The small-signal rows were not run at tt.
-
-| Figure | tt | ff | Limit |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock time from enable (`lock_us`) | 12.09 µs | 12.09 µs | at most 20 µs |
-| Phase error within 10 ps of its settled value | 10.59 µs | 10.85 µs | |
-| Settled phase error | 5.2 ps | 5.6 ps | |
-| Band found, vctrl at lock | 9, 0.592 V | 12, 0.643 V | |
-| Least locked vctrl after drift (`drift_vctrl_min_v`) | 0.376 V | 0.245 V | at least 0.30 V |
-| Greatest locked vctrl after drift (`drift_vctrl_max_v`) | 0.825 V | 0.951 V | at most 0.85 V |
-| Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | |
+| BIAS entered, µs from enable | 0.18 | 0.18 | 0.18 |
+| VCO entered | 1.68 | 1.68 | 1.68 |
+| SEARCH entered | 2.16 | 2.16 | 2.16 |
+| ACQUIRE entered | 10.44 | 10.44 | 10.44 |
+| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.91 | 10.91 | 10.80 |
+| Lock flag (`lock_us`) | 12.09 | 12.09 | 12.09 |
+| LOCKED seen in STATUS | 12.18 | 12.18 | 12.18 |
+| Band, vctrl at lock | 9, 0.591 V | 7, 0.662 V | 12, 0.598 V |
+| Settled phase error | 4.9 ps | 2.1 ps | 6.0 ps |
+| Locked vctrl after drift, least and greatest | 0.487, 0.686 V | 0.416, 0.768 V | 0.421, 0.783 V |
+| Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | 0 of 62 |
 
-The lock time is the same at both corners because the sequence is fixed in ref/2 cycles and no band step was needed after the search. `locked` rises last in both.
-
-At ff the drift rows are missed. The tank moves about 110 MHz from -40 to 125 °C at 0.575 V (band 8), against about 65 MHz at tt, which at about 380 MHz/V is 0.29 V of vctrl. The search lands vctrl between 0.52 and 0.67 V, so a calibration at 125 °C ends above 0.85 V at -40 °C for 20 of the 31 targets (0.951 V at 6.22 GHz), and a calibration at -40 °C ends below 0.30 V at 125 °C for 11 (0.252 V at 6.35 GHz). Beyond 0.85 V and below 0.30 V the model continues the tuning tables along their end tangent, since the tables stop there. Wherever the far end stays inside the tables, the locked vctrl agrees with the tables' lock voltage in that band to 0.2 mV.
+The lock time is the same at every corner because the sequence is fixed in ref/2 cycles and no band step was needed after the search. The phase error settles about 1.2 µs before the flag, which waits for 64 unchanged samples.
 
 ![Lock transient](lock_transient.png)
 
-The figure is the ff run. Each corner's lock run takes about 0.1 CPU-seconds and the 62 drift runs about 8 CPU-seconds.
+The figure is the tt run.
