@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <optional>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -116,55 +117,70 @@ double between_bands(const model::Oscillator& oscillator, int band, double vcal,
     return 0.5 * (oscillator.frequency(band, vcal, temp_c) + oscillator.frequency(band + 1, vcal, temp_c));
 }
 
-BandOffPlacement one_band_off(const model::Oscillator& oscillator, double vcal, const Window& window) {
+namespace {
+
+// Band 8's lock voltages 0.50 to 0.66 V at search_c, searched there and locked at lock_c with the feedback scaled
+std::optional<BandOffPlacement> band_off_at(const model::Oscillator& oscillator, double vcal, const Window& window,
+                                            double search_c, double lock_c, double scale) {
     const double count_margin_hz = 25e6, voltage_margin = 0.02;
-    const std::pair<double, double> temperatures[] = {{-40, 125}, {125, -40}, {27, 125}, {-40, 27}, {27, -40}, {125, 27}};
     int last = oscillator.bands() - 1;
-    for (const auto& [cold, hot] : temperatures) {
-        for (int millivolts = 500; millivolts <= 660; millivolts += 10) {
-            double target = oscillator.frequency(8, millivolts / 1000.0, cold);
-            int searched = ideal_search_band(oscillator, target, vcal, cold);
-            if (searched == last || target - oscillator.frequency(searched, vcal, cold) < count_margin_hz ||
-                oscillator.frequency(searched + 1, vcal, cold) - target < count_margin_hz)
+    for (int millivolts = 500; millivolts <= 660; millivolts += 10) {
+        double target = oscillator.frequency(8, millivolts / 1000.0, search_c);
+        int searched = ideal_search_band(oscillator, target, vcal, search_c);
+        if (searched == last || target - oscillator.frequency(searched, vcal, search_c) < count_margin_hz ||
+            oscillator.frequency(searched + 1, vcal, search_c) - target < count_margin_hz)
+            continue;
+        double off = oscillator.lock_voltage(searched, target / scale, lock_c);
+        int step = off > window.inner_high + voltage_margin ? 1 : off < window.inner_low - voltage_margin ? -1 : 0;
+        if (!std::isfinite(off) || step == 0 || searched + step < 0 || searched + step > last)
+            continue;
+        double back = oscillator.lock_voltage(searched + step, target / scale, lock_c);
+        if (std::isfinite(back) && back > window.inner_low + voltage_margin &&
+            back < window.inner_high - voltage_margin)
+            return BandOffPlacement{target, search_c, lock_c, searched, searched + step, scale};
+    }
+    return std::nullopt;
+}
+
+// Bands from 8 outward, lock voltages from 0.70 V up at temp_c, taken past the outer threshold at hot_c with the
+// feedback scaled
+std::optional<DriftPlacement> drift_at(const model::Oscillator& oscillator, const Window& window, double temp_c,
+                                       double hot_c, double scale) {
+    const double margin = 0.025;
+    int last = oscillator.bands() - 1;
+    for (int offset = 0; offset <= last; ++offset) {
+        for (int band : {8 + offset, 8 - offset}) {
+            if (band < 0 || band > last || (offset == 0 && band != 8 + offset))
                 continue;
-            double off = oscillator.lock_voltage(searched, target, hot);
-            int step = off > window.inner_high + voltage_margin ? 1 : off < window.inner_low - voltage_margin ? -1 : 0;
-            if (!std::isfinite(off) || step == 0 || searched + step < 0 || searched + step > last)
-                continue;
-            double back = oscillator.lock_voltage(searched + step, target, hot);
-            if (std::isfinite(back) && back > window.inner_low + voltage_margin &&
-                back < window.inner_high - voltage_margin)
-                return {target, cold, hot, searched, searched + step};
+            for (int millivolts = 700; millivolts <= 1000 * window.outer_high - 30; millivolts += 10) {
+                double v = millivolts / 1000.0;
+                if (v <= window.inner_high)
+                    continue;
+                double target = oscillator.frequency(band, v, temp_c);
+                if (oscillator.frequency(band, window.outer_high + margin, hot_c) < target / scale)
+                    return DriftPlacement{target, band, scale};
+            }
         }
     }
+    return std::nullopt;
+}
+
+}  // namespace
+
+BandOffPlacement one_band_off(const model::Oscillator& oscillator, double vcal, const Window& window) {
+    const std::pair<double, double> temperatures[] = {{-40, 125}, {125, -40}, {27, 125}, {-40, 27}, {27, -40}, {125, 27}};
+    for (const auto& [cold, hot] : temperatures)
+        if (auto placement = band_off_at(oscillator, vcal, window, cold, hot, 1))
+            return *placement;
     throw std::runtime_error("one_band_off: no temperature step leaves the search exactly one band off");
 }
 
 BandOffPlacement one_band_off_by_scale(const model::Oscillator& oscillator, double vcal, const Window& window,
                                        double temp_c) {
-    const double count_margin_hz = 25e6, voltage_margin = 0.02;
-    int last = oscillator.bands() - 1;
-    for (int k = 1; k <= 20; ++k) {
-        for (double scale : {1 - 0.001 * k, 1 + 0.001 * k}) {
-            for (int millivolts = 500; millivolts <= 660; millivolts += 10) {
-                double target = oscillator.frequency(8, millivolts / 1000.0, temp_c);
-                int searched = ideal_search_band(oscillator, target, vcal, temp_c);
-                if (searched == last || target - oscillator.frequency(searched, vcal, temp_c) < count_margin_hz ||
-                    oscillator.frequency(searched + 1, vcal, temp_c) - target < count_margin_hz)
-                    continue;
-                double off = oscillator.lock_voltage(searched, target / scale, temp_c);
-                int step = off > window.inner_high + voltage_margin  ? 1
-                           : off < window.inner_low - voltage_margin ? -1
-                                                                      : 0;
-                if (!std::isfinite(off) || step == 0 || searched + step < 0 || searched + step > last)
-                    continue;
-                double back = oscillator.lock_voltage(searched + step, target / scale, temp_c);
-                if (std::isfinite(back) && back > window.inner_low + voltage_margin &&
-                    back < window.inner_high - voltage_margin)
-                    return {target, temp_c, temp_c, searched, searched + step, scale};
-            }
-        }
-    }
+    for (int k = 1; k <= 20; ++k)
+        for (double scale : {1 - 0.001 * k, 1 + 0.001 * k})
+            if (auto placement = band_off_at(oscillator, vcal, window, temp_c, temp_c, scale))
+                return *placement;
     throw std::runtime_error("one_band_off_by_scale: no feedback scale within 2% leaves the search one band off");
 }
 
@@ -185,45 +201,15 @@ int centre_band(const model::Oscillator& oscillator, double target_hz, const Win
 }
 
 DriftPlacement drift_target(const model::Oscillator& oscillator, const Window& window, double temp_c, double hot_c) {
-    const double margin = 0.025;
-    int last = oscillator.bands() - 1;
-    for (int offset = 0; offset <= last; ++offset) {
-        for (int band : {8 + offset, 8 - offset}) {
-            if (band < 0 || band > last || (offset == 0 && band != 8 + offset))
-                continue;
-            for (int millivolts = 700; millivolts <= 1000 * window.outer_high - 30; millivolts += 10) {
-                double v = millivolts / 1000.0;
-                if (v <= window.inner_high)
-                    continue;
-                double target = oscillator.frequency(band, v, temp_c);
-                if (oscillator.frequency(band, window.outer_high + margin, hot_c) < target)
-                    return {target, band};
-            }
-        }
-    }
+    if (auto placement = drift_at(oscillator, window, temp_c, hot_c, 1))
+        return *placement;
     throw std::runtime_error("drift_target: heating moves no lock past the outer threshold");
 }
 
 DriftPlacement drift_by_scale(const model::Oscillator& oscillator, const Window& window, double temp_c) {
-    const double margin = 0.025;
-    int last = oscillator.bands() - 1;
-    for (int k = 1; k <= 20; ++k) {
-        double scale = 1 - 0.001 * k;
-        for (int offset = 0; offset <= last; ++offset) {
-            for (int band : {8 + offset, 8 - offset}) {
-                if (band < 0 || band > last || (offset == 0 && band != 8 + offset))
-                    continue;
-                for (int millivolts = 700; millivolts <= 1000 * window.outer_high - 30; millivolts += 10) {
-                    double v = millivolts / 1000.0;
-                    if (v <= window.inner_high)
-                        continue;
-                    double target = oscillator.frequency(band, v, temp_c);
-                    if (oscillator.frequency(band, window.outer_high + margin, temp_c) < target / scale)
-                        return {target, band, scale};
-                }
-            }
-        }
-    }
+    for (int k = 1; k <= 20; ++k)
+        if (auto placement = drift_at(oscillator, window, temp_c, temp_c, 1 - 0.001 * k))
+            return *placement;
     throw std::runtime_error("drift_by_scale: no feedback scale within 2% moves a lock past the outer threshold");
 }
 
