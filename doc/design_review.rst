@@ -91,8 +91,9 @@ First review
      - Every band's seven points in one deck, ``minutes`` on every bench, the loop bench measures only the
        band it locks in, and the fault is aimed at the short ``pfdcp`` deck.
      - The CPU and wall time of each bench, from the logs of a whole run, in the README: built. The whole
-       run took 113 CPU-minutes and 20.5 minutes on 8 cores, faults included, within its 150 CPU-minutes, and
-       no bench took over 9 minutes at a corner: met.
+       run took 113 and 138 CPU-minutes and 20.5 and 24.3 minutes on 8 cores in two runs, faults included,
+       within its 150 CPU-minutes, and no bench took over 11 minutes at a corner: met, with little margin
+       on CPU time.
 
 Second review
 -------------

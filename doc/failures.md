@@ -86,7 +86,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **The logic bench lost its drift scenarios with the new varactor bias.** The locked vctrl now moves by about ±0.03 V over temperature at tt (drift runs of the blocks bench), too little for a temperature step to put the search one band off or to take a locked vctrl past the outer threshold. Where the typical tables allow no such step, the cases `search_one_band_off` and `drift` stand in a feedback scale of up to 2% (a slower or faster tank) for the temperature move, and the placements have unit tests of their own.
 - **The loop bench could not build the model for model_agreement.** The model's oscillator wanted every band, and the bench measured neither the pump's gain near lock nor its reset pulse. The oscillator now takes a table of some bands and refuses the others, and the loop bench runs its own gain, calibration-path and start-up decks at the lock voltage.
 
-- **CPU budget read over its limit.** The previous release's figures (32 to 38 CPU-minutes for the loop bench at a corner, about 17 for blocks) came from runs that shared the machine with other simulations, and the whole CI was estimated at about 220 CPU-minutes. The CI run of this release took 113 CPU-minutes in all, with the loop bench at 14 and blocks at 7 to 8 a corner. We did not find out why the earlier runs read so much higher.
+- **CPU budget read over its limit.** The previous release's figures (32 to 38 CPU-minutes for the loop bench at a corner, about 17 for blocks) came from runs that shared the machine with other simulations, and the whole CI was estimated at about 220 CPU-minutes. Two CI runs of this release, an hour apart, took 113 and 138 CPU-minutes for the same simulations, with the loop bench at 14 to 17 and blocks at 7 to 11 a corner. CPU time on this machine varies by about a quarter from run to run, which may explain part of the earlier figures, and the whole run is within its 150 CPU-minutes with little margin.
 
 ## Open
 
