@@ -187,11 +187,13 @@ Oscillator::Oscillator(const Parameters& parameters) {
         found = true;
     }
     const auto& reference = points[reference_];
+    tabled_.assign(bands_, false);
+    for (const auto& entry : reference)
+        tabled_[entry.first] = true;
 
     for (auto& [temp_c, table] : points) {
         Table built;
         built.measured.assign(bands_, false);
-        built.present.assign(bands_, false);
         std::vector<int> common;
         for (const auto& entry : table) {
             if (reference.count(entry.first) == 0)
@@ -199,7 +201,6 @@ Oscillator::Oscillator(const Parameters& parameters) {
                                          std::to_string(entry.first) + ", which the table at " +
                                          temperature_tag(reference_) + " lacks");
             built.measured[entry.first] = true;
-            built.present[entry.first] = true;
             common.push_back(entry.first);
         }
 
@@ -207,7 +208,6 @@ Oscillator::Oscillator(const Parameters& parameters) {
         std::vector<std::vector<double>> frequencies(bands_);
         for (const auto& entry : reference) {
             int band = entry.first;
-            built.present[band] = true;
             if (built.measured[band])
                 frequencies[band] = table.at(band);
             else
@@ -242,14 +242,14 @@ Oscillator::Oscillator(const Parameters& parameters) {
         }
         built.curves.resize(bands_);
         for (int band = 0; band < bands_; ++band)
-            if (built.present[band])
+            if (tabled_[band])
                 built.curves[band] = Spline(grid_, frequencies[band]);
         tables_[temp_c] = std::move(built);
     }
 }
 
 bool Oscillator::has(int band) const {
-    return band >= 0 && band < bands_ && tables_.begin()->second.present[band];
+    return band >= 0 && band < bands_ && tabled_[band];
 }
 
 int Oscillator::first_band() const {

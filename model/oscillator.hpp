@@ -47,10 +47,10 @@ private:
     struct Table {
         std::vector<Spline> curves;     // by band
         std::vector<bool> measured;     // by band
-        std::vector<bool> present;      // by band, measured or filled
     };
     std::vector<double> grid_;
     std::map<double, Table> tables_;    // by temperature, °C
+    std::vector<bool> tabled_;          // by band, held by the reference and so at every temperature
     int bands_ = 0;
     double reference_ = 0;
 

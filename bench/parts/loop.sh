@@ -213,12 +213,8 @@ loop_params() {
         echo "pump_up_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
         echo "pump_dn_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
     done
-    gain=$("$root/build/bin/pump_measure" gain "$SIGNOFF_DIR/pump_gain_$vlock/pump_gain.txt" \
-        $(pump_gain_options "pump_gain_$vlock") \
-        --up "$(awk -v i="$(value "pump_trim$trim" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" \
-        --down "$(awk -v i="$(value "pump_trim$trim" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')" \
-        --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD") ||
-        fail "pump_measure gain failed at the lock voltage"
+    gain=$(pump_gain_measure "pump_gain_$vlock" "$(awk -v i="$(value "pump_trim$trim" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" \
+        "$(awk -v i="$(value "pump_trim$trim" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')") || exit 1
     echo "$gain" | sed 's/^/loop_pump_/' >&2
     echo "pump_gain_ratio = $(figure <(echo "$gain") gain_ratio)" >> "$file"
     echo "pfd_reset_s = $(figure <(echo "$gain") reset_s)" >> "$file"
@@ -233,7 +229,7 @@ loop_params() {
 
 # loop_model CIRCUIT_LEAD_MV CIRCUIT_LAG_MV: model_error_pct, from the phase step and the two ten-cycle corrections
 loop_model() {
-    local model=$root/build/bin/timba_model phase_step case sign corrections=""
+    local model=$root/build/bin/timba_model phase_step case sign correction corrections=""
     loop_params
     [ -x "$model" ] || fail "$model is missing, run make tools"
     phase_step=$(awk -v p="$settle_phase" -v f="$fref" 'BEGIN { print p / f }')
@@ -246,10 +242,10 @@ loop_model() {
         "$model" correction "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" \
             --target-ghz "$target_ghz" --offset "$(awk -v s="$sign" -v d="$offset" 'BEGIN { print s * d }')" --cycles 10 \
             > "$SIGNOFF_DIR/model_$case.txt" || fail "the model's $case correction failed"
-        corrections="$corrections,$(figure "$SIGNOFF_DIR/model_$case.txt" model_correction_mv)"
+        correction=$(figure "$SIGNOFF_DIR/model_$case.txt" model_correction_mv)
+        echo "model_correction_${case}_mv = $correction"
+        corrections="$corrections,$correction"
     done
-    echo "model_correction_lead_mv = $(figure "$SIGNOFF_DIR/model_lead.txt" model_correction_mv)"
-    echo "model_correction_lag_mv = $(figure "$SIGNOFF_DIR/model_lag.txt" model_correction_mv)"
     "$measure" compare "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" --fref "$fref" \
         --from 2e-9 --model "$SIGNOFF_DIR/model_step.txt" --model-col phase_error_s --step "$phase_step" --final-cycles 20 \
         --corrections "$1,$2" --model-corrections "${corrections#,}"

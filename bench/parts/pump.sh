@@ -52,16 +52,22 @@ pump_table_entry() {
     echo "$found"
 }
 
+# pump_gain_measure RUN UP_A DOWN_A: the gain figures of a finished gain run, against its DC currents
+pump_gain_measure() {
+    local measure_pump=$root/build/bin/pump_measure
+    [ -x "$measure_pump" ] || fail "$measure_pump is missing, run make tools"
+    "$measure_pump" gain "$SIGNOFF_DIR/$1/pump_gain.txt" $(pump_gain_options "$1") --up "$2" --down "$3" \
+        --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD" ||
+        fail "pump_measure gain failed on $1"
+}
+
 # pump_gain_figures: the gain runs' figures; sets pump_ratios, pump_lows, pump_highs and pump_reset
 pump_gain_figures() {
-    local measure_pump=$root/build/bin/pump_measure point=1 vctrl figures
-    [ -x "$measure_pump" ] || fail "$measure_pump is missing, run make tools"
+    local point=1 vctrl figures
     pump_ratios="" pump_lows="" pump_highs="" pump_reset=""
     for vctrl in $pump_grid; do
-        figures=$("$measure_pump" gain "$SIGNOFF_DIR/pump_gain_$vctrl/pump_gain.txt" $(pump_gain_options "pump_gain_$vctrl") \
-            --up "$(pump_table_entry up $point $pump_trim)" --down "$(pump_table_entry dn $point $pump_trim)" \
-            --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD") ||
-            fail "pump_measure gain failed at vctrl $vctrl"
+        figures=$(pump_gain_measure "pump_gain_$vctrl" "$(pump_table_entry up $point $pump_trim)" \
+            "$(pump_table_entry dn $point $pump_trim)") || exit 1
         echo "$figures" | sed "s/^/pump_${vctrl}_/" >&2
         pump_ratios="$pump_ratios $(figure <(echo "$figures") gain_ratio)"
         pump_lows="$pump_lows $(figure <(echo "$figures") gain_min)"
