@@ -137,7 +137,7 @@ The configuration `signoff/timba.toml` is of kind models and includes `signoff/t
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` ran twice on a clean clone with an empty HOME on an 8-core machine, an hour apart, on this revision's circuits and benches. It took 20 min 29 s and 24 min 20 s of wall time, and 112.7 and 138.4 CPU-minutes (user and system, from `time`), faults included. The same simulations cost about a quarter more CPU time in the second run, so CPU time on this machine varies that much from run to run, and the budget of 150 CPU-minutes holds with little margin. signoff runs every bench and corner side by side, so each bench's wall time includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`); a pfdcp run is one single-threaded ngspice process, for which only the summed wall time is known, and that bounds its CPU time from above. Each cell gives the first run, then the second.
+The whole `.ci/run` ran twice on a clean clone with an empty HOME on an 8-core machine, an hour apart, on this revision's circuits and benches. It took 20 min 29 s and 24 min 20 s of wall time, and 112.7 and 138.4 CPU-minutes (user and system, from `time`), faults included. A third run, after the bench scripts were tidied with no change to any deck or figure, gave the same figures in 22 min 42 s and 127.6 CPU-minutes. The same simulations cost about a quarter more CPU time in the second run than in the first, so CPU time on this machine varies that much from run to run, and the budget of 150 CPU-minutes holds with little margin. signoff runs every bench and corner side by side, so each bench's wall time includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`); a pfdcp run is one single-threaded ngspice process, for which only the summed wall time is known, and that bounds its CPU time from above. Each cell gives the first run, then the second.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
