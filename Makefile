@@ -13,7 +13,7 @@ UNIT_TESTS := $(patsubst tests/%.cpp,build/bin/%,$(wildcard tests/test_*.cpp))
 TEST_COMMANDS :=
 -include $(wildcard */build.mk)
 
-.PHONY: all tools test typical check plots results crossings clean
+.PHONY: all tools test typical check plots results crossings clean extracted
 
 all: tools typical
 
@@ -34,12 +34,21 @@ test: tools
 # The model's small-signal rows at tt for the filter as drawn
 TEST_COMMANDS += model-rows-typical
 .PHONY: model-rows-typical
-model-rows-typical: tools
+model-rows-typical: tools extracted
 	tests/model_rows_typical
+
+# The drawn tank as the loop's benches simulate it: signoff's extraction, whose single fingers are
+# gathered into one instance a device with m, which cuts the tank's simulation time by a factor of 5
+extracted: build/extracted/vco_tank.merged.spice
+
+build/extracted/vco_tank.merged.spice: build/layout/vco_tank.gds build/bin/merge_fingers
+	signoff extract signoff/vco_tank.toml vco_tank
+	build/bin/merge_fingers build/extracted/vco_tank.spice > $@.new
+	mv $@.new $@
 
 # Typical-corner loop and its table, not a sign-off. A missed row is shown in the table and is no
 # error here; a run that failed, or a table that was not printed, is.
-typical: tools
+typical: tools extracted
 	@mkdir -p build
 	@signoff sim signoff/timba.toml loop --corner tt 2>&1 | tee build/typical.log; \
 	if [ $${PIPESTATUS[0]} -ne 0 ]; then \
@@ -49,6 +58,7 @@ typical: tools
 
 check: clean
 	$(MAKE) tools
+	$(MAKE) extracted
 	$(MAKE) test
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
@@ -63,6 +73,8 @@ plots: tools
 	gnuplot -e "run='build/signoff/timba/spec'" doc/plots.gp
 	gnuplot -e "run='build/signoff/timba/spec'" doc/model_plots.gp
 	gnuplot -e "trace='build/signoff/timba/spec/blocks/tt/model/lock_trace.txt'" doc/lock_plot.gp
+	$(MAKE) layout
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/vco_tank.gds doc/layout.png
 
 # The README's results table is generated: the rows from "| Row | Limit" to the next blank line are replaced
 RUN ?= build/signoff/timba

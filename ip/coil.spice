@@ -2,9 +2,10 @@
 
 * SERIES BRANCH
 * Q = 10 at 6.4 GHz, split in halves to keep the two terminals alike
-lhalfp tp windp 0.5n ; half of the 1.0 nH differential inductance
-rwind windp windn 4.02 ; 2*pi*6.4 GHz*1.0 nH/10
-lhalfn windn tn 0.5n ; half of the 1.0 nH differential inductance
+* 0.94 nH centres the drawn tank's range, whose wiring lowers band 15 by 0.5 GHz
+lhalfp tp windp 0.47n ; half of the 0.94 nH differential inductance
+rwind windp windn 3.78 ; 2*pi*6.4 GHz*0.94 nH/10
+lhalfn windn tn 0.47n ; half of the 0.94 nH differential inductance
 
 * SUBSTRATE
 csubp tp vss 25f ; oxide under one half of the winding

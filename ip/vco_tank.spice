@@ -86,8 +86,4 @@ xs3 a3 s3 c3 vss sg13_lv_nmos w=48u l=0.13u ng=19 ; eight times bit 0
 xr3p a3 m3 vss rppd w=0.5u l=38u ; 20 kohm plate bias
 xr3n c3 m3 vss rppd w=0.5u l=38u ; 20 kohm plate bias
 
-* WIRES
-cwp tp vss 22f ; 60 um across the tank and 50 um to the divider
-cwn tn vss 22f ; 60 um across the tank and 50 um to the divider
-
 .ends
