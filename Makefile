@@ -41,9 +41,9 @@ model-rows-typical: tools extracted
 # gathered into one instance a device with m, which cuts the tank's simulation time by a factor of 5
 extracted: build/extracted/vco_tank.merged.spice
 
-build/extracted/vco_tank.merged.spice: build/layout/vco_tank.gds build/bin/merge_fingers
+build/extracted/vco_tank.merged.spice: build/layout/vco_tank.gds ip/vco_tank.spice build/bin/merge_fingers
 	signoff extract signoff/vco_tank.toml vco_tank
-	build/bin/merge_fingers build/extracted/vco_tank.spice > $@.new
+	build/bin/merge_fingers build/extracted/vco_tank.spice ip/vco_tank.spice > $@.new
 	mv $@.new $@
 
 # Typical-corner loop and its table, not a sign-off. A missed row is shown in the table and is no

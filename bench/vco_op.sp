@@ -10,7 +10,7 @@ Timba oscillator small-signal start-up margin
 
 .param vdd=1.2
 .param band=8 vctrl=0.575 vvar=1.01
-.param lcoil=1n qcoil=10 fosc=6.4e9
+.param lcoil=0.94n qcoil=10 fosc=6.4e9
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -80,8 +80,8 @@ std::string format_number(double value) {
     return text;
 }
 
-// The group's fingers as one instance with their count as m
-std::string instance_line(const Group& group) {
+// The group's fingers as one instance NAME with their count as m
+std::string instance_line(const std::string& name, const Group& group) {
     const Transistor& shape = group.fingers.front();
     std::string drain = std::min(shape.drain, shape.source), source = std::max(shape.drain, shape.source);
     double count = static_cast<double>(group.fingers.size());
@@ -98,7 +98,7 @@ std::string instance_line(const Group& group) {
     }
     // A zero area makes the kit's model compute its own, so an empty junction gets a token one
     const double least_area = 1e-18;
-    std::string line = shape.name + " " + drain + " " + shape.gate + " " + source + " " + shape.bulk + " " +
+    std::string line = name + " " + drain + " " + shape.gate + " " + source + " " + shape.bulk + " " +
                        shape.model + " w=" + format_number(shape.width) + " l=" + format_number(shape.length) +
                        " ng=1 m=" + std::to_string(group.fingers.size()) +
                        " ad=" + format_number(std::max(drain_area, least_area)) +
@@ -175,13 +175,27 @@ bool parse_transistor(const std::string& line, Transistor& device) {
     return true;
 }
 
-std::string merge_fingers(std::istream& extracted) {
+std::string merge_fingers(std::istream& extracted, std::istream& schematic) {
+    // SCHEMATIC NAMES
+    // A schematic device is matched on everything but width, which it gives in total
+    std::map<GroupKey, std::string> names;
+    std::string line;
+    while (std::getline(schematic, line)) {
+        Transistor device;
+        if (!parse_transistor(line, device))
+            continue;
+        GroupKey key = key_of(device);
+        key.width_nm = 0;
+        names.emplace(key, device.name);
+    }
+    if (names.empty())
+        throw std::runtime_error("the schematic holds no sg13_lv transistor");
+
     std::vector<std::string> lines;
     std::map<GroupKey, Group> groups;
     std::vector<GroupKey> order;
     size_t first_device = std::string::npos;
     bool ended = false;
-    std::string line;
     while (std::getline(extracted, line)) {
         Transistor finger;
         if (parse_transistor(line, finger)) {
@@ -206,11 +220,20 @@ std::string merge_fingers(std::istream& extracted) {
     if (!ended)
         throw std::runtime_error("the extracted netlist has no .ends");
 
+    // Dummies and further finger widths of one device keep the name of their first finger
+    std::map<std::string, int> used;
     std::string text;
     for (size_t k = 0; k < lines.size(); ++k) {
         if (k == first_device)
-            for (const GroupKey& key : order)
-                text += instance_line(groups.at(key)) + "\n";
+            for (const GroupKey& key : order) {
+                GroupKey device = key;
+                device.width_nm = 0;
+                auto found = names.find(device);
+                std::string name = groups.at(key).fingers.front().name;
+                if (found != names.end() && used[found->second]++ == 0)
+                    name = found->second;
+                text += instance_line(name, groups.at(key)) + "\n";
+            }
         text += lines[k] + "\n";
     }
     return text;

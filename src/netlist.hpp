@@ -29,7 +29,8 @@ double spice_number(const std::string& text);
 // The extracted netlist with its identical single fingers gathered into one instance each, with m
 // set to their count. Fingers that share model, gate, bulk, the pair of channel nodes, length,
 // width and RF mode form one group, whose instance takes the mean junction area and perimeter at
-// each channel node. Every other line passes unchanged.
-std::string merge_fingers(std::istream& extracted);
+// each channel node. A group takes the name of the first schematic device on the same nodes, so
+// that probes of the schematic's devices reach it. Every other line passes unchanged.
+std::string merge_fingers(std::istream& extracted, std::istream& schematic);
 
 }  // namespace timba

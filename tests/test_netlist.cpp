@@ -10,9 +10,11 @@ using namespace timba;
 
 namespace {
 
-std::string merged(const std::string& text) {
-    std::istringstream stream(text);
-    return merge_fingers(stream);
+// A schematic that names none of the extracted devices, unless one is given
+std::string merged(const std::string& text,
+                   const std::string& schematic = "xother a b c vss sg13_lv_nmos w=1u l=1u\n") {
+    std::istringstream stream(text), designed(schematic);
+    return merge_fingers(stream, designed);
 }
 
 std::vector<std::string> lines_of(const std::string& text) {
@@ -128,6 +130,29 @@ void empty_junction_gets_token_area() {
     }
 }
 
+void schematic_names() {
+    // The pair device takes its schematic name whichever way round it was drawn, and the dummy keeps its own
+    std::string text =
+        ".subckt cell tp tn vss\n"
+        "X0 vss tn tp vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=2.56u l=0.26u\n"
+        "X1 tp tn vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=2.56u l=0.26u\n"
+        "X2 vss vss vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=2.56u l=0.26u\n"
+        "X3 vss tn tp vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1.28u l=0.26u\n"
+        ".ends\n";
+    std::string schematic =
+        "xnp tp tn vss vss sg13_lv_nmos w=6.4u l=0.26u ng=3 ; pair\n"
+        "xnn tn tp vss vss sg13_lv_nmos w=6.4u l=0.26u ng=3 ; pair\n";
+    std::vector<std::string> lines = lines_of(merged(text, schematic));
+    CHECK(lines.size() == 5);
+    if (lines.size() != 5)
+        return;
+    CHECK(device_of(lines[1]).name == "xnp");
+    CHECK(device_of(lines[2]).name == "X2");
+    CHECK(device_of(lines[3]).name == "X3");
+    CHECK(lines[1].find(" m=2 ") != std::string::npos);
+    CHECK_THROWS(merged(text, "* no devices\n"), "schematic holds no");
+}
+
 void garbled_netlists_fail() {
     CHECK_THROWS(merged(".subckt cell a\nCw0 a vss 1f\n.ends\n"), "no sg13_lv transistor");
     CHECK_THROWS(merged(".subckt cell a\nX0 a g vss vss sg13_lv_nmos w=1u l=0.13u\n"), "no .ends");
@@ -152,6 +177,7 @@ int main(int argc, char** argv) {
         {"unlike_fingers_stay_apart", unlike_fingers_stay_apart},
         {"one_net_both_ends", one_net_both_ends},
         {"empty_junction_gets_token_area", empty_junction_gets_token_area},
+        {"schematic_names", schematic_names},
         {"garbled_netlists_fail", garbled_netlists_fail},
     };
 

@@ -5,8 +5,8 @@
 loop_first_band() {
     case "${SIGNOFF_CORNER:-tt}" in
         ss) echo 7 ;;
-        ff) echo 12 ;;
-        *) echo 9 ;;
+        ff) echo 11 ;;
+        *) echo 8 ;;
     esac
 }
 

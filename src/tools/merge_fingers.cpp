@@ -6,15 +6,17 @@
 #include <iostream>
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: merge_fingers EXTRACTED\n");
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: merge_fingers EXTRACTED SCHEMATIC\n");
         return 2;
     }
     try {
-        std::ifstream extracted(argv[1]);
+        std::ifstream extracted(argv[1]), schematic(argv[2]);
         if (!extracted)
             throw std::runtime_error(std::string("cannot read ") + argv[1]);
-        std::cout << timba::merge_fingers(extracted);
+        if (!schematic)
+            throw std::runtime_error(std::string("cannot read ") + argv[2]);
+        std::cout << timba::merge_fingers(extracted, schematic);
         std::cout.flush();
         if (!std::cout)
             throw std::runtime_error("cannot write the merged netlist");

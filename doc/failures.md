@@ -88,6 +88,26 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 - **CPU budget read over its limit.** The previous release's figures (32 to 38 CPU-minutes for the loop bench at a corner, about 17 for blocks) came from runs that shared the machine with other simulations, and the whole CI was estimated at about 220 CPU-minutes. Two CI runs of this release, an hour apart, took 113 and 138 CPU-minutes for the same simulations, with the loop bench at 14 to 17 and blocks at 7 to 11 a corner. CPU time on this machine varies by about a quarter from run to run, which may explain part of the earlier figures, and the whole run is within its 150 CPU-minutes with little margin.
 
+## Drawn tank
+
+The tank is drawn by `layout/vco_tank.py`. Each failure below was met on the way to a layout that passes the kit's DRC and matches the schematic, or in the loop's runs on its extraction.
+
+- **pSD.b between varactors.** The rfnmos cells at a 4.7 µm pitch left their pSD rings 0.22 µm apart. They are placed at 4.8 × 7.76 µm.
+- **M2.c1 at a source strap.** A strap ended 0.045 µm short of the innermost strip's via. Straps now run 0.05 µm past the active.
+- **V2.b1 in large via arrays.** Arrays of more than 3 × 3 cuts need 0.29 µm spacing, which every 0.19 µm cut array now has.
+- **Cnt.b and M1.b at the ring corners.** ntap1 pieces butted at the corners put contacts too close. The corners have 0.4 µm gaps bridged by Metal1.
+- **TV2.d at the coil terminals.** The TopMetal2 pad enclosed TopVia2 by 0.45 µm and is now widened to 0.55 µm.
+- **Off-grid vias.** Positions from fractional steps and from half of an odd finger width (2.525/2 µm) fell off the 5 nm grid. Every position is rounded to the grid.
+- **V1.a and V1.b on the spine.** Two overlapping via arrays were drawn on one pad, and the copy was removed.
+- **LU.b at the bank switches.** The switches were more than 20 µm from a substrate tie. A ptap1 strip sits above each switch.
+- **Every bank switch with drain equal to source in LVS, and M5.c1.** A sign error drew the plate resistors' Metal5 tabs to the opposite side, which shorted each bit's two plates across the axis. The sign was corrected.
+- **Eleven pmos devices against eight in LVS.** The mirrored header gate lines stopped 0.6 µm apart at the axis and the halves' top rails were never joined. The gate line now crosses the axis and a Metal2 bridge joins the top straps.
+- **97 fF on tp in the first clean layout, 35 fF of it to tn,** for a range margin of 149 MHz at tt. Metal2 gate lines ran beside the drain straps, the drain straps lay over their own gates, and the trunks were 1.8 µm apart. The drain straps moved off the active, the gate lines leave each half at its inner end only, and tp is now at 73.5 fF, 12 fF of it to tn.
+- **A Metal3 copy over the drain straps added 3.5 fF to each tank node.** One 1.6 µm Metal2 strap replaces it, which still carries the pair's 1.5 mA a half.
+- **Band 15 fell 171 MHz at tt and reached only 6.59 GHz at ff.** Wiring costs 527 MHz at band 15 (273 on tp and tn, 134 on the varactor gates, 88 on the bank plates). Without its wiring capacitors the extracted cell runs 341 MHz above the schematic, which carried 22 fF of estimated wire load a side and the kit's pre-layout device estimates. With a 90 MHz margin at ff against more than 500 MHz at the bottom of the range, the coil was re-centred from 1.0 to 0.94 nH, which gives a tank margin of 310 to 336 MHz at every corner.
+- **The extraction simulated five times slower than the schematic.** Extraction splits each device into its 386 single fingers. `build/bin/merge_fingers` gathers identical fingers into one instance with `m`, which the kit's model multiplies exactly (gate and drain capacitance equal to the fingers' to five digits), and the loop's benches simulate that netlist. The tank bench gives the same margin on both to within 0.3 MHz, in a seventh of the time.
+- **Magic puts a shared diffusion's whole area on one finger** (84.7 µm² on one varactor finger and none on the other 127). A zero area makes the kit's model compute its own, so the single-finger netlist counts the vctrl junctions twice. The gathered netlist shares the extracted area among the fingers.
+
 ## Open
 
 - **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the measured gain, so the bandwidth rows hold with it.
