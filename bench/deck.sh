@@ -81,7 +81,13 @@ run_ngspice() {
         for file in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $file"; done
     } > "$init/.spiceinit"
     # Wall, user and system seconds, for the verification budget
-    (cd "$(dirname "$deck")" && TIMEFORMAT='%R %U %S' && { time SPICE_USERINIT_DIR="$init" PDK=ihp-sg13g2 ngspice -b "$(basename "$deck")" > "$log" 2>&1; } 2> seconds.txt)
+    # ngspice's notes on stderr could land inside a line of the deck's own output, so they are
+    # appended after it
+    (cd "$(dirname "$deck")" && TIMEFORMAT='%R %U %S' && { time SPICE_USERINIT_DIR="$init" PDK=ihp-sg13g2 ngspice -b "$(basename "$deck")" > "$log" 2> "$log.err"; } 2> seconds.txt)
+    local status=$?
+    cat "$log.err" >> "$log"
+    rm -f "$log.err"
+    return $status
 }
 
 # Lines of an ngspice log that make its results worthless

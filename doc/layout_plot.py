@@ -27,4 +27,8 @@ while not layer.at_end():
         node.visible = False
     layer.next()
 
-view.save_image_with_options(png, 1200, 900, 0, 1, 0, view.box(), False)
+cell = view.cellview(0).cell
+area = cell.dbbox().enlarged(2.0, 2.0)
+height = 1000
+width = int(height * area.width() / area.height())
+view.save_image_with_options(png, width, height, 0, 1, 0, area, False)

@@ -4,7 +4,7 @@ Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.
 
 The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and watches lock by sampling fb/2. Its ports, registers, sequence and modes are in `doc/timba_ctrl.md`. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
 
-This is the second release. The drawn tank, the OpenROAD flow of the controller and the datasheet come in later releases.
+This is the third release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
 
 ```
  ref 200 MHz ──┬────────────► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
@@ -91,18 +91,20 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 |---|---|
 | `make` | Builds the tools and runs the loop bench at tt, printing its figures and rows. It ends with exit 0 when the table is printed, and shows a missed row as missed |
 | `make check` | Builds everything from source, runs the unit tests, the model checks, the logic bench and the reset test, prints `signoff/pending`, and runs `signoff run` whole on each configuration in `signoff/` (the test command that CI runs) |
+| `make layout` | Draws the tank into `build/layout/vco_tank.gds` |
+| `make extracted` | Extracts the tank with `signoff extract` and gathers its fingers into `build/extracted/vco_tank.merged.spice`, the netlist that the loop's benches simulate |
 | `make plots` | Redraws the plots in `doc/` from the last `signoff run` (installs gnuplot-nox if it is missing) |
 | `make results` | Writes the results table above from the last `signoff run` (`doc/results_table`) |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the ranges, outside CI, into `doc/crossings.md` |
 
-The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, g++, GNU make and `signoff`, the project's sign-off command. `.ci/run` installs the packages it can and stops on a missing tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout and its Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, g++, GNU make and `signoff`, the project's sign-off command. `.ci/run` installs the packages it can and stops on a missing tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Blocks
 
 | Block | Ports | Design |
 |---|---|---|
-| vco_tank | tp tn vctrl vvar b0 b1 b2 b3 en | NMOS pair 2 × 64u/0.26u and PMOS pair 2 × 120u/0.18u with no tail, PMOS header for `en`. Varactor of sg13_lv_nmos (rfmode=1) AC-coupled to the tank and biased at vvar. Four binary cap_cmim pairs with NMOS switches, a higher code giving less capacitance. |
-| coil | tp tn | Pi model, 1.0 nH differential, Q = 10 at 6.4 GHz, 25 fF to substrate a side. The one block of ideal elements, because the PDK has no inductor model. |
+| vco_tank | tp tn vctrl vvar b0 b1 b2 b3 en | NMOS pair 2 × 64u/0.26u and PMOS pair 2 × 120u/0.18u with no tail, PMOS header for `en`. Varactor of sg13_lv_nmos (rfmode=1) AC-coupled to the tank and biased at vvar. Four binary cap_cmim pairs with NMOS switches, a higher code giving less capacitance. Drawn (83.9 × 126.6 µm, layout below). |
+| coil | tp tn | Pi model, 0.94 nH differential, Q = 10 at 6.4 GHz, 25 fF to substrate a side. The one block of ideal elements, because the PDK has no inductor model. It stays outside the drawn tank, and its inductance centres the drawn tank's range. |
 | cml_divider | inp inn outp outn ibias | Master-slave CML latches with rppd loads. The clock is AC-coupled from the tank and the clock devices are the tails. |
 | cml_to_cmos | inp inn out | Mirror-loaded differential pair, then an AC-coupled self-biased inverter and a buffer. |
 | tspc_divider | clk out outb | True single-phase divide-by-2, four in the feedback chain and one each for ref/2 and fb/2. The ref/2 halver is clocked from the inverted reference. |
@@ -115,9 +117,36 @@ The project needs these tools on the machine: ngspice 45, Verilator, Icarus Veri
 
 Every block has `vdd vss`. Bias currents flow into the blocks' diode-connected NMOS: 10 µA to the pump, 50 µA to the divider and the buffer, 10 µA to the window monitor. `ip/divider_chain.spice` and `ip/timba_analog.spice` hold the two parent netlists.
 
+## Drawn tank
+
+`layout/vco_tank.py` draws the tank with klayout.db from the PDK's PCells, with every wire at explicit coordinates, and `make layout` writes `build/layout/vco_tank.gds`. The cell is 83.9 × 126.6 µm.
+
+- The coil terminals tp and tn are TopMetal2 pads on the top edge, 2.2 µm apart. TopMetal1 trunks 2.2 µm wide and 3.0 µm apart run down the axis between the two halves, which are mirror images.
+- The PMOS pair and the header sit in an ntap1 ring at the top, the NMOS pair in a ptap1 ring below it. Each pair is a cross-quad (A|B over B|A) with a shorted dummy finger at the outer end of each half, and each drain strap lies beside its active area rather than over the gates.
+- The two 25 µm coupling capacitors lie under the pairs, with the varactors in arrays of 2 × 4 outboard on each side and their gate bias resistors beside them.
+- The bank has one row a bit, its two capacitors mirrored about the axis and the series switch on the axis, with a substrate strip above each switch. The plate resistors and the vdd/3 divider stand in columns beside the bank, and the bit logic and the enable inverter lie along the bottom edge with the b0 to b3 and en pins.
+
+Magic's extraction (capacitance only) puts 73.5 fF of wiring on tp (12.0 fF of it to tn), 74.1 fF on tn and 62 fF on each varactor gate node, 559 fF in all. That lowered band 15 by about 170 MHz at tt and left 90 MHz of range margin at ff, so the coil was re-centred from 1.0 to 0.94 nH (`doc/failures.md`).
+
+`signoff/vco_tank.toml` signs the cell off as an analog block: zero DRC errors in the PDK's KLayout deck, an LVS match, and the row tank_range_margin on signoff's own extraction at tt, ss and ff. Its bench `tank` (`bench/tank.sp`) runs band 0 at vctrl 0.30 V and band 15 at 0.85 V on the extracted tank with the coil, the bias block's vvar and the divider and buffer loads, and prints the smaller of the two margins past 6.20 and 6.50 GHz.
+
+| Corner | Band 0 at 0.30 V | Band 15 at 0.85 V | range_margin_mhz (limit at least 0) |
+|---|---|---|---|
+| tt | 5.864 GHz | 7.035 GHz | 336.0 |
+| ss | 5.879 GHz | 7.193 GHz | 320.5 |
+| ff | 5.807 GHz | 6.810 GHz | 310.2 |
+
+The frequencies are from `bench/tank.sp` run by hand on the gathered netlist below, and the margins from `signoff run signoff/vco_tank.toml` on signoff's single-finger extraction. The two agree within 0.3 MHz.
+
+Extraction splits every device into its single fingers, 386 in all, and the tank bench at tt took 41 s on that netlist, against 7.5 s on the schematic and 6 s on the gathered netlist below. The loop's benches therefore simulate `build/extracted/vco_tank.merged.spice`, which `make extracted` builds from signoff's extraction with `build/bin/merge_fingers`: identical fingers are gathered into one instance with `m` set to their count (31 instances), each with the mean of its fingers' junction areas and the name of its schematic device. The PDK's model multiplies such an instance exactly. signoff checks that this netlist matches the schematic and holds Magic's capacitance.
+
+![Layout of vco_tank](doc/layout.png)
+
+The figure is drawn from the built GDS by `doc/layout_plot.py` (`make plots`).
+
 ## Verification
 
-The configuration `signoff/timba.toml` is of kind models and includes `signoff/timba.limits.toml`, the project's copy of the locked limits. Its corners are tt (1.20 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs), and every command-bench deck prints the supply and temperature it ran at, which the bench checks. Besides the specification's rows it holds the project's own rows from the design review (`doc/design_review.rst`).
+Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank (above). The configuration `signoff/timba.toml` is of kind models and includes `signoff/timba.limits.toml`, the project's copy of the locked limits. Its corners are tt (1.20 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs), and every command-bench deck prints the supply and temperature it ran at, which the bench checks. Besides the specification's rows it holds the project's own rows from the design review (`doc/design_review.rst`).
 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
@@ -134,6 +163,7 @@ The configuration `signoff/timba.toml` is of kind models and includes `signoff/t
 | cp_replica_open | the replica amplifier drives a net of its own instead of the dummy node | static_phase_error (pfdcp) |
 | filter_c1_small | the eight C1 plates drawn at 18.8 µm square, C1 about 4.2 pF | phase_margin (blocks, model) |
 | lock_after_six | lock declared after 6 samples instead of 64 | logic_bench (case feedback_one_percent) |
+| bank_bit1_small | bit 1 of the bank drawn with bit 0's 4.5 µm capacitor (in `signoff/vco_tank.toml`) | lvs |
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
@@ -161,9 +191,10 @@ The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp and logic 10) ar
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and the two parent netlists |
+| `layout/` | The tank's layout script and its make rule |
 | `bench/` | ngspice decks, the serializer load, `timba_bench` and its parts, `logic_bench`, `crossings` and `ngrun` (one deck by hand) |
 | `rtl/` | `timba_ctrl` and its submodules, one module a file, and the generated trim table |
 | `model/` | The loop model and its tools |
 | `src/`, `tests/` | Measurement library and tools, unit tests, the logic bench's checks, the reset test; test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | The configuration, the copy of the locked limits and the pending list |
+| `signoff/` | The two configurations, the copies of the locked limits and the pending list |
 | `doc/` | Controller, loop model, design review, design failures, attempt records, crossings, plots and their scripts |

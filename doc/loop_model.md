@@ -79,7 +79,7 @@ The varactor bias is now the largest share at every corner, in the upper bands w
 
 ## Results
 
-The blocks bench runs the model at every corner on that corner's own parameters, from the schematic. The figures below are from the CI run of this revision (`signoff run`, 8 cores); the rows with their limits are in the README's results table.
+The blocks bench runs the model at every corner on that corner's own parameters, measured on the extracted tank and the other blocks' schematics. The figures below are from the CI run of this revision (`signoff run`, 8 cores); the rows with their limits are in the README's results table.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -56,7 +56,7 @@ Every analog control is driven straight from a flop.
 
 Unused bits read 0 and ignore writes. A write to STATUS or COUNT is ignored without an error. STATUS.trim reads the code of the entry that FREQ selects from the first microsecond after reset.
 
-The reset values of TRIM[k] and each entry's frequency come from `rtl/timba_trim_table.svh`, which `build/bin/timba_loop trim-table` writes from a typical-corner parameter folder (`make rtl-trim-table TRIM_PARAMS=folder`). Each entry belongs to one typical band, and its code gives the loop bandwidth nearest the target at that band's frequency. The controller uses the entry whose frequency is nearest FREQ, the lower entry on a tie. It scans the table one entry a cycle, so a new FREQ or TRIM value reaches `trim` within 32 ref/2 cycles of its arrival in the ref/2 domain. The file in the tree is generated from `tests/cases/typical_params`, the parameters of a blocks bench run at tt on the schematic, which `tests/cases/typical_params.sh` copies from the run's folder.
+The reset values of TRIM[k] and each entry's frequency come from `rtl/timba_trim_table.svh`, which `build/bin/timba_loop trim-table` writes from a typical-corner parameter folder (`make rtl-trim-table TRIM_PARAMS=folder`). Each entry belongs to one typical band, and its code gives the loop bandwidth nearest the target at that band's frequency. The controller uses the entry whose frequency is nearest FREQ, the lower entry on a tie. It scans the table one entry a cycle, so a new FREQ or TRIM value reaches `trim` within 32 ref/2 cycles of its arrival in the ref/2 domain. The file in the tree is generated from `tests/cases/typical_params`, the parameters of a blocks bench run at tt on the extracted tank, which `tests/cases/typical_params.sh` copies from the run's folder.
 
 ## Sequence
 
@@ -127,7 +127,7 @@ We lint the RTL with `verilator --lint-only -Wall` (one waiver, the unused upper
 
 The reset test (`tests/rtl/reset_test`) runs `timba_ctrl` in Icarus with every input driven and all three clocks running at unrelated periods. It checks all 48 output bits for X or Z four times in reset, ten times after release, during an APB read of every address from 0x00 to 0x7C, thirty times after enable and four times in a second reset, and prints `reset_unknowns`. `make rtl-reset-test` also checks that it counts unknowns in a stand-in with an unreset register (`tests/cases/rtl_reset_unknown.sv`) and that it fails on a missing source.
 
-The logic bench (`bench/logic_bench`) runs the Verilated controller inside the event-driven loop model, case by case, and then the reset test. Its parameter set, `tests/cases/typical_params`, is the model parameter folder of a blocks bench run at tt on the schematic, copied by `tests/cases/typical_params.sh`, the same set from which the trim table's reset values are generated. Every target, band and temperature step that a case depends on is placed from these tables by `tests/logic/logic_checks.cpp`, whose unit tests are `tests/logic/test_logic_checks.cpp`, so the cases also run on the model's own synthetic set.
+The logic bench (`bench/logic_bench`) runs the Verilated controller inside the event-driven loop model, case by case, and then the reset test. Its parameter set, `tests/cases/typical_params`, is the model parameter folder of a blocks bench run at tt on the extracted tank, copied by `tests/cases/typical_params.sh`, the same set from which the trim table's reset values are generated. Every target, band and temperature step that a case depends on is placed from these tables by `tests/logic/logic_checks.cpp`, whose unit tests are `tests/logic/test_logic_checks.cpp`, so the cases also run on the model's own synthetic set.
 
 | Case | Checks |
 |---|---|
