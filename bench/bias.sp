@@ -43,7 +43,7 @@ xct5 vcal 0 cap_cmim w=5u l=5u
 * LOOP FILTER RESISTOR
 * Same geometry as the reference resistor units, read at 0.12 V for icp_r_v
 vrf rf 0 0.12
-xrf rf 0 0 rppd w=1u l=46.5u
+xrf rf 0 0 rppd w=1u l=44.2u
 
 .control
 tran 10n 30u

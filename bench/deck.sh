@@ -82,11 +82,12 @@ run_ngspice() {
     } > "$init/.spiceinit"
     # Wall, user and system seconds, for the verification budget
     # ngspice's notes on stderr could land inside a line of the deck's own output, so they are
-    # appended after it
-    (cd "$(dirname "$deck")" && TIMEFORMAT='%R %U %S' && { time SPICE_USERINIT_DIR="$init" PDK=ihp-sg13g2 ngspice -b "$(basename "$deck")" > "$log" 2> "$log.err"; } 2> seconds.txt)
+    # appended after it. Its progress ends in carriage returns, which become line ends, so that
+    # the next line of output starts a line of its own.
+    (cd "$(dirname "$deck")" && TIMEFORMAT='%R %U %S' && { time SPICE_USERINIT_DIR="$init" PDK=ihp-sg13g2 ngspice -b "$(basename "$deck")" > "$log.out" 2> "$log.err"; } 2> seconds.txt)
     local status=$?
-    cat "$log.err" >> "$log"
-    rm -f "$log.err"
+    cat "$log.out" "$log.err" | tr '\r' '\n' > "$log"
+    rm -f "$log.out" "$log.err"
     return $status
 }
 

@@ -28,9 +28,9 @@ viwin ibias_win ibias_mon 0
 * A triangle from 0.25 to 0.95 V and back, 10 mV/us, through the filter's resistor onto its 8 pF.
 * The unloaded copy gives the node as it would be without the monitor, for the kickback figure.
 vramp ramp 0 pwl(0 0.25 5u 0.25 75u 0.95 145u 0.25 150u 0.25)
-xrf ramp vctrl 0 rppd w=1u l=46.5u ; 12 kohm, the filter resistor
+xrf ramp vctrl 0 rppd w=1u l=44.2u ; 11.4 kohm, the filter resistor
 xcf vctrl 0 cap_cmim w=73u l=73u ; 8 pF
-xrf_copy ramp vctrl_copy 0 rppd w=1u l=46.5u
+xrf_copy ramp vctrl_copy 0 rppd w=1u l=44.2u
 xcf_copy vctrl_copy 0 cap_cmim w=73u l=73u
 
 xdut vctrl inner hi lo ibias_mon vth_in_hi vth_in_lo vth_out_hi vth_out_lo vddw 0 window_monitor
