@@ -168,7 +168,7 @@ Review of the first release
      - high
      - The capacitance on vctrl is measured with the tank oscillating (``bench/vctrl_cap.sp``) and with the
        idle pump and window monitor (``bench/vctrl_load.sp``), 0.82 pF at 0.575 V and tt. The filter is now
-       12 kΩ and 16 pF with no C2 plate, so the measured capacitance serves as C2.
+       11.4 kΩ and 16 pF with no C2 plate, so the measured capacitance serves as C2.
      - The measured capacitance is in the model and the settling run, and the model's ``phase_margin`` row
        judges every band and drift lock point at every corner: built.
    * - F4

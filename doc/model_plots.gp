@@ -29,7 +29,7 @@ if (status ne '0') { print 'timba_loop noise-table failed'; exit status 1 }
 
 # BANDWIDTH AND MARGIN BY BAND
 set output 'doc/bandwidth.png'
-set multiplot layout 2,1 title 'Closed-loop bandwidth and phase margin after trim (model, blocks-bench parameters, schematic)'
+set multiplot layout 2,1 title 'Closed-loop bandwidth and phase margin after trim (model, blocks-bench parameters, extracted tank)'
 set key outside right
 set xrange [-0.5:15.5]
 set xtics 1

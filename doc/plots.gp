@@ -10,7 +10,7 @@ set grid
 # TUNING CURVES
 if (only eq 'all' || only eq 'tuning') {
     set output 'doc/tuning.png'
-    set title 'Oscillator tuning, 16 bands, tt (blocks bench, schematic)'
+    set title 'Oscillator tuning, 16 bands, tt (blocks bench, extracted tank)'
     set xlabel 'vctrl (V)'
     set ylabel 'frequency (GHz)'
     set key off

@@ -1,6 +1,6 @@
 # Timba
 
-Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. Its oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), and a current-steering pump with a replica-biased dummy branch drives a 12 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
+Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. Its oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), and a current-steering pump with a replica-biased dummy branch drives an 11.4 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
 
 The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and watches lock by sampling fb/2. Its ports, registers, sequence and modes are in `doc/timba_ctrl.md`. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
 
@@ -25,35 +25,35 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 6.2 | GHz | 5.747 | 5.788 | 5.663 | blocks | schematic | met |
-| range_high | at least 6.5 | GHz | 6.985 | 7.2 | 6.705 | blocks | schematic | met |
-| band_overlap | at least 20 | % | 69.58 | 69.02 | 71.4 | blocks | schematic | met |
-| divider_margin | at least 5 | % | 13.25 | 13.31 | 14.17 | blocks | schematic | met |
-| output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | schematic | met |
-| oscillator_startup | at most 100 | ns | 3.802 | 7.936 | 2.719 | blocks | schematic | met |
-| vco_phase_noise | none | dBc/Hz | -111.5 | -110.5 | -111.3 | blocks | schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.761 | 7.903 | 6.665 | blocks | model | met |
-| bandwidth_high | at most 12 | MHz | 9.523 | 11.2 | 8.304 | blocks | model | met |
-| phase_margin | at least 50 | deg | 62 | 57.62 | 62.47 | blocks | model | met |
-| jitter | at most 1.5 | ps | 0.832 | 0.8076 | 0.8729 | blocks | model | met |
-| reference_spur | at most -40 | dBc | -65.21 | -64.83 | -66.06 | blocks | schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -65.21 | -64.83 | -66.06 | blocks | schematic | stretch, gates nothing |
-| drift_low | at least 0.3 | V | 0.4865 | 0.4162 | 0.4211 | blocks | model | met |
-| drift_high | at most 0.85 | V | 0.6856 | 0.7679 | 0.7829 | blocks | model | met |
-| lock_time | at most 20 | us | 12.09 | 12.09 | 12.09 | blocks | model | met |
+| range_low | at most 6.2 | GHz | 5.863 | 5.878 | 5.807 | blocks | extracted tank, other blocks schematic | met |
+| range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.812 | blocks | extracted tank, other blocks schematic | met |
+| band_overlap | at least 20 | % | 71.91 | 71.09 | 73.64 | blocks | extracted tank, other blocks schematic | met |
+| divider_margin | at least 5 | % | 12.53 | 13.49 | 12.47 | blocks | extracted tank, other blocks schematic | met |
+| output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
+| oscillator_startup | at most 100 | ns | 3.869 | 8.321 | 2.704 | blocks | extracted tank, other blocks schematic | met |
+| vco_phase_noise | none | dBc/Hz | -111.9 | -111.3 | -111.6 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.595 | 8.002 | 6.721 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.645 | 11.41 | 8.078 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 61.52 | 57.24 | 62.18 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.8786 | 0.8287 | 0.9385 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -64.27 | -64.1 | -65.24 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -64.27 | -64.1 | -65.24 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| drift_low | at least 0.3 | V | 0.4755 | 0.4259 | 0.4637 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6831 | 0.7423 | 0.7514 | blocks | model, from the extracted tank | met |
+| lock_time | at most 20 | us | 12.09 | 12.09 | 12.09 | blocks | model, from the extracted tank | met |
 | static_phase_error | at most 50 | ps | 4.142 to 9.158 | 10.95 to 15.4 | 3.015 to 7.679 | pfdcp | schematic | met |
 | static_phase_error_mismatch | at most 50 | ps | 0.08258 to 17.28 |  |  | pfdcp, 10 samples | schematic | met |
-| lock_typical_frequency | at most 10 | ppm | 4.238 |  |  | loop | schematic | met |
-| lock_typical_phase | at most 2 | ps | 8.41e-03 |  |  | loop | schematic | met |
-| lock_typical_count | 320 |  | 320 |  |  | loop | schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 36.27 to 49.19 |  |  | loop | schematic | met |
-| lock_frequency | at most 10 | ppm | 4.238 | 7.795 | 2.415 | loop | schematic | met |
-| lock_phase | at most 2 | ps | 8.41e-03 | 0.04588 | 4.76e-04 | loop | schematic | met |
-| lock_count | 320 |  | 320 | 320 | 320 | loop | schematic | met |
-| lock_correction | at least 0.1 | mV | 36.27 to 49.19 | 23.63 to 48.69 | 43.54 to 51.39 | loop | schematic | met |
-| model_agreement | at most 20 | % | 30.5 | 51.63 | 25.16 | loop | model against schematic | open |
-| power | at most 36 | mW | 10.2 |  |  | loop | schematic | met |
-| power_stretch | at most 24 | mW | 10.2 |  |  | loop | schematic | stretch, gates nothing |
+| lock_typical_frequency | at most 10 | ppm | 3.97 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_phase | at most 2 | ps | 6.25e-03 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 34.98 to 44.98 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 3.97 | 7.525 | 1.022 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 6.25e-03 | 0.03748 | 4.26e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
+| lock_correction | at least 0.1 | mV | 34.98 to 44.98 | 25.34 to 45.52 | 38.89 to 48.43 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 28.22 | 40.35 | 20.08 | loop | model against transistors, extracted tank | open |
+| power | at most 36 | mW | 10.23 |  |  | loop | extracted tank, other blocks schematic | met |
+| power_stretch | at most 24 | mW | 10.23 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
 | logic_cases | at least 10 |  | 18 |  |  | logic bench | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  | logic bench | RTL | met |
@@ -62,17 +62,18 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | flow_routing | at most 0 |  |  |  |  | flow | not run | open |
 | pump_cal_offset | at most 5 | mV | 4.48e-04 | 9.55e-03 | 5.23e-04 | pump bench | schematic | met |
 | bias_reference_error | at most 15 | mV | 1.152 | 4.572 | 4.972 | blocks | schematic | met |
-| pump_current_spread | at most 3 | % | 0.0271 | 0.1134 | 0.1606 | blocks | schematic | met |
-| oscillator_gm | at least 2 |  | 4.866 | 3.197 | 7.515 | blocks | schematic | met |
+| pump_current_spread | at most 3 | % | 0.0285 | 0.1105 | 0.1636 | blocks | schematic | met |
+| oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
 | pump_gain_low | at least 0.9 |  | 0.9586 | 0.9242 | 0.8458 | pump bench | schematic | open |
 | pump_gain_high | at most 1.1 |  | 1.337 | 1.402 | 1.417 | pump bench | schematic | open |
-| settle_phase_offset | at most 50 | ps | 24.36 | 22.04 | 23.15 | loop | schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.2028 | 0.3575 | 6.37e-03 | loop | schematic | met |
+| settle_phase_offset | at most 50 | ps | 25.86 | 20.47 | 24.02 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1698 | 0.3097 | 0.04376 | loop | extracted tank, other blocks schematic | met |
 
 - pump_gain_low and pump_gain_high are missed after three recorded attempts (`doc/attempts/pump_gain-1.md` to `-3.md`). The PFD's own share of the excess gain is about 1.07, and the rest comes from the pump's switching nodes and its slow replica amplifier. The model takes the measured gain, so the bandwidth rows hold with it.
-- model_agreement is missed at every corner after two recorded attempts (`doc/attempts/model_agreement-1.md` and `-2.md`). The model pulls in faster than the settling run after the 100 ps and 30 mV start, because the pump in the loop delivers only 55 to 75% of the charge that it delivers with vctrl on a source. The model's small-signal rows use the gain measured near lock, and the ten-cycle corrections agree with the model to within 13%.
-- The jitter row is met with 0.6 ps to spare, but the bias block's noise at vvar is most of it (0.68 to 0.84 ps of 0.81 to 0.87 ps). A lower corner of the filter between the bias block and the varactors would cut it.
-- The bandwidth is 11.2 MHz at ss against 12 MHz, and 6.66 MHz at ff against 6 MHz. The phase margin is least at ss (57.6°).
+- model_agreement is missed at every corner after two recorded attempts (`doc/attempts/model_agreement-1.md` and `-2.md`), at 28.2%, 40.3% and 20.1% against 20% on the extracted tank (30.5%, 51.6% and 25.2% on the schematic tank). The model pulls in faster than the settling run after the 100 ps and 30 mV start, because the pump in the loop delivers only 55 to 75% of the charge that it delivers with vctrl on a source. The model's small-signal rows use the gain measured near lock, and the ten-cycle corrections agree with the model to within 8%.
+- The jitter row is met with 0.56 ps to spare, but the bias block's noise at vvar is most of it (0.70 to 0.90 ps of 0.83 to 0.94 ps). A lower corner of the filter between the bias block and the varactors would cut it.
+- The bandwidth is 11.4 MHz at ss against 12 MHz, and 6.72 MHz at ff against 6 MHz. The drawn tank's gain had raised the top band to 11.8 MHz at ss, at the lowest trim code, and the filter resistor was lowered from 12.0 to 11.4 kΩ (`doc/failures.md`). The phase margin is least at ss (57.2°).
+- When the tank was drawn, the range moved up by 1.6 to 2.0% with the re-centred coil, the drift rows moved by up to 43 mV (inward at every corner except drift_low at tt, 11 mV outward), and the jitter rose from 0.81 to 0.87 ps to 0.83 to 0.94 ps with the higher Kvco. Every row met on the schematic tank is still met.
 - The flow rows wait for the controller's OpenROAD flow, which comes with the product release.
 
 ![Tuning curves](doc/tuning.png)
@@ -110,7 +111,7 @@ The project needs these tools on the machine: ngspice 45, Verilator, Icarus Veri
 | tspc_divider | clk out outb | True single-phase divide-by-2, four in the feedback chain and one each for ref/2 and fb/2. The ref/2 halver is clocked from the inverted reference. |
 | pfd | ref fb hold up upb dn dnb | NAND tri-state PFD, reset pulse 185 ps at tt (258 ps at ss, 133 ps at ff). `hold` keeps both sides reset. |
 | cp | up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal | Current steering, Icp = (15 + code) × iref, with a dummy branch held at vctrl by a folded-cascode replica amplifier. `cal` parks both currents in the dummy branch and ties vctrl to vcal. |
-| loop_filter | vctrl | 12 kΩ rppd in series with eight 2 pF cap_cmim plates (16 pF). There is no C2 plate: the varactors, the idle pump and the window monitor put 0.7 to 1.1 pF on vctrl. |
+| loop_filter | vctrl | 11.4 kΩ rppd in series with eight 2 pF cap_cmim plates (16 pF). There is no C2 plate: the varactors, the idle pump and the window monitor put 0.7 to 1.1 pF on vctrl. |
 | bias | en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Current-mode bandgap on npn13G2 with a beta multiplier for start-up, one rppd ladder from the buffered reference, iref_cp as a ladder tap across rppd, and vvar from a varactor replica whose current is a multiplier current less a flat one, so that vvar rises about 0.3 mV/K. |
 | window_monitor | vctrl inner hi lo ibias vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Two continuous-time comparators behind 50 kΩ of rppd, on the inner (0.47, 0.68 V) or outer (0.33, 0.82 V) thresholds. |
 | output_buffer | inp inn outp outn ibias en | One CML stage, AC-coupled from the tank, rppd loads, into the serializer's clock pair. |
@@ -138,7 +139,7 @@ Magic's extraction (capacitance only) puts 73.5 fF of wiring on tp (12.0 fF of i
 
 The frequencies are from `bench/tank.sp` run by hand on the gathered netlist below, and the margins from `signoff run signoff/vco_tank.toml` on signoff's single-finger extraction. The two agree within 0.3 MHz.
 
-Extraction splits every device into its single fingers, 386 in all, and the tank bench at tt took 41 s on that netlist, against 7.5 s on the schematic and 6 s on the gathered netlist below. The loop's benches therefore simulate `build/extracted/vco_tank.merged.spice`, which `make extracted` builds from signoff's extraction with `build/bin/merge_fingers`: identical fingers are gathered into one instance with `m` set to their count (31 instances), each with the mean of its fingers' junction areas and the name of its schematic device. The PDK's model multiplies such an instance exactly. signoff checks that this netlist matches the schematic and holds Magic's capacitance.
+Extraction splits every device into its single fingers, 386 in all, and the tank bench at tt took 41 s on that netlist of a late version of the layout, against 7.5 s on the schematic and 6 s on the gathered netlist below. The loop's benches therefore simulate `build/extracted/vco_tank.merged.spice`, which `make extracted` builds from signoff's extraction with `build/bin/merge_fingers`: identical fingers are gathered into one instance with `m` set to their count (31 instances), each with the mean of its fingers' junction areas and the name of its schematic device. The PDK's model multiplies such an instance exactly. signoff checks that this netlist matches the schematic and holds Magic's capacitance.
 
 ![Layout of vco_tank](doc/layout.png)
 
@@ -167,24 +168,23 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` ran twice on a clean clone with an empty HOME on an 8-core machine, an hour apart, on this revision's circuits and benches. It took 20 min 29 s and 24 min 20 s of wall time, and 112.7 and 138.4 CPU-minutes (user and system, from `time`), faults included. A third run, after the bench scripts were tidied with no change to any deck or figure, gave the same figures in 22 min 42 s and 127.6 CPU-minutes. The same simulations cost about a quarter more CPU time in the second run than in the first, so CPU time on this machine varies that much from run to run, and the budget of 150 CPU-minutes holds with little margin. signoff runs every bench and corner side by side, so each bench's wall time includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`); a pfdcp run is one single-threaded ngspice process, for which only the summed wall time is known, and that bounds its CPU time from above. Each cell gives the first run, then the second.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 22 min 47 s of wall time and 120.3 CPU-minutes (user and system, from `time`), faults and both configurations included. The previous release's three runs took 113 to 138 CPU-minutes for its own simulations, so CPU time on this machine varies by about a quarter from run to run, and the budget of 150 CPU-minutes holds with little margin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). A pfdcp run is one single-threaded ngspice process whose time signoff does not record.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 55 | 7.4, 9.6 | 8.1, 10.6 |
-| blocks | ss | 50 | 6.8, 8.7 | 6.9, 9.2 |
-| blocks | ff | 50 | 7.3, 9.6 | 7.7, 10.3 |
-| loop | tt | 27 | 8.9, 10.9 | 14.0, 17.4 |
-| loop | ss | 27 | 9.0, 11.0 | 13.6, 16.7 |
-| loop | ff | 27 | 8.9, 10.9 | 14.2, 17.3 |
-| pump | tt | 5 | 3.7, 4.4 | 4.1, 4.9 |
-| pump | ss | 5 | 3.4, 4.2 | 3.8, 4.6 |
-| pump | ff | 5 | 2.8, 3.7 | 4.4, 5.6 |
-| pfdcp, with the cp_replica_open fault | 3 corners × 3 control voltages, 30 mismatch samples at tt, the fault's 9 | 48 | 14.7, 18.5 summed | at most the summed wall time |
-| fault filter_c1_small (blocks with the patch) | tt, ss, ff | 155 | 3.6 to 3.9, 4.0 to 4.3 a corner | 23.3, 26.2 in all |
-| logic, with the lock_after_six fault | | | under 1 | |
+| blocks | tt | 55 | 7.8 | 7.4 |
+| blocks | ss | 50 | 7.6 | 6.7 |
+| blocks | ff | 50 | 7.9 | 7.2 |
+| loop | tt | 27 | 9.9 | 16.1 |
+| loop | ss | 27 | 10.1 | 15.1 |
+| loop | ff | 27 | 10.2 | 16.0 |
+| pump | tt | 5 | 4.2 | 5.2 |
+| pump | ss | 5 | 4.0 | 4.7 |
+| pump | ff | 5 | 3.6 | 5.8 |
+| fault filter_c1_small (blocks with the patch) | tt, ss, ff | 155 | 7.0 for the three faults | 20.1 |
+| tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp and logic 10) are set for a machine with 2 cores, on which the whole run should take 60 to 70 minutes of wall time from its 113 to 138 CPU-minutes.
+The rest of the 120.3 CPU-minutes is pfdcp with its mismatch samples and the cp_replica_open fault, the build, the unit tests and the logic bench. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 60 to 70 minutes of wall time.
 
 ## Files
 

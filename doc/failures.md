@@ -73,7 +73,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **PFD gain of 1.35 near lock on its own.** The latch outputs and the output split were still settling when the reset arrived, so the side that fired first ended its pulse later. They were resized, and the PFD's share is now about 1.07. The reset pulse grew to 185 ps at tt, 258 ps at ss and 133 ps at ff.
 - **Gain deck windows ended on the PFD's edge,** because the clock inverter turns the source's falling edge into the PFD's rising edge. The sources are now inverted pulses.
 - **Scattered cycle charges in the gain deck.** The default truncation error scattered each cycle's charge by about 1 fC at a 1 ps slide. The deck runs with `trtol=1`, and the static phase error deck with a tight truncation error and a 100 ps step limit, which halves its cost and moves no figure by more than 0.4 ps.
-- **Filter phase margin of 48° at most.** With about 0.82 pF on vctrl from the varactors, pump and window monitor beside the 0.53 pF plate, b = C1/C2 fell to about 6. The filter is now 12 kΩ and 16 pF with no C2 plate, so the measured capacitance serves as C2 (b of 16 to 25, phase margin near 62° in the model at tt).
+- **Filter phase margin of 48° at most.** With about 0.82 pF on vctrl from the varactors, pump and window monitor beside the 0.53 pF plate, b = C1/C2 fell to about 6. The filter became 12 kΩ (11.4 kΩ since the tank was drawn) and 16 pF with no C2 plate, so the measured capacitance serves as C2 (b of 16 to 25, phase margin near 62° in the model at tt).
 - **Filter values pulled at high frequency.** Fitting R, C1 and C2 to an admittance swept to 10 GHz read 11.4 kΩ for 12.0 kΩ, because the route capacitor and rppd's own capacitance take over. The sweep now stops at 100 MHz.
 - **The whole loop's operating point at ff found the bias block off** (vvar 0.55 V, vcal 0.19 V), which made the oscillator 2.25% fast against the oscillator bench. `rshunt=1e10` in the ten-cycle runs lets the operating point converge with the bias on, and the two now agree within 0.01%.
 - **A second initial condition on the filter's zero node stopped the whole loop's operating point at ff.** Only vctrl is preset, lowered by the start-up kick that the pre-roll measures, because the oscillator's start lifts the floating vctrl by about 20 mV.
@@ -107,6 +107,10 @@ The tank is drawn by `layout/vco_tank.py`. Each failure below was met on the way
 - **Band 15 fell 171 MHz at tt and reached only 6.59 GHz at ff.** Wiring costs 527 MHz at band 15 (273 on tp and tn, 134 on the varactor gates, 88 on the bank plates). Without its wiring capacitors the extracted cell runs 341 MHz above the schematic, which carried 22 fF of estimated wire load a side and the kit's pre-layout device estimates. With a 90 MHz margin at ff against more than 500 MHz at the bottom of the range, the coil was re-centred from 1.0 to 0.94 nH, which gives a tank margin of 310 to 336 MHz at every corner.
 - **The extraction simulated five times slower than the schematic.** Extraction splits each device into its 386 single fingers. `build/bin/merge_fingers` gathers identical fingers into one instance with `m`, which the kit's model multiplies exactly (gate and drain capacitance equal to the fingers' to five digits), and the loop's benches simulate that netlist. The tank bench gives the same margin on both to within 0.3 MHz, in a seventh of the time.
 - **Magic puts a shared diffusion's whole area on one finger** (84.7 µm² on one varactor finger and none on the other 127). A zero area makes the kit's model compute its own, so the single-finger netlist counts the vctrl junctions twice. The gathered netlist shares the extracted area among the fingers.
+- **Probes of the pair devices found nothing on the extraction.** The oscillator's gm and flicker decks read `@n.xvco.xnp.nsg13_lv_nmos[gm]` and the noise of each pair device, and extraction renumbers every finger. Each gathered instance takes the name of the schematic device on the same nodes.
+- **A noise record split by an ngspice note.** On the extracted tank at ff one frozen point needed gmin stepping, and its note on stderr landed inside a line of the deck's output, which the noise estimate refused. Each run now keeps stderr apart and appends it to the log after the deck's output.
+- **A ten-cycle run's feedback edge went unread** once stderr was apart, because ngspice's progress ends in carriage returns with no line end, so the next output line was glued to it. Carriage returns in the log now become line ends.
+- **Bandwidth of 11.8 MHz at ss against 12.** The drawn tank with its re-centred coil raised the top bands' bandwidth from 11.2 to 11.8 MHz at ss, and those bands already sat at the lowest trim code, so the pump could not take it back. The filter resistor went from 12.0 to 11.4 kΩ (44.2 µm of rppd), and the trim table was generated again. The CI run gives 11.41 MHz at ss and 6.72 MHz at ff.
 
 ## Open
 

@@ -67,7 +67,7 @@ L(f) = ½ · S_vvar(f) · (ratio · Kvco / f)² · |1/(1 + G)|²
 
 with Kvco and G at the band's lock point. The oscillator noise decks still hold vvar with an ideal source, so the two shares do not overlap.
 
-The blocks bench gave the following at each corner. Jitter without the source is the same parameter set with the ratio set to zero.
+The blocks bench of the previous release, on the schematic tank, gave the following at each corner. Jitter without the source is the same parameter set with the ratio set to zero. On the extracted tank the varactor bias's share in the CI run of this revision is 0.82 ps at tt, 0.70 ps at ss and 0.90 ps at ff, of 0.88, 0.83 and 0.94 ps.
 
 | Corner | vvar | White level | 1/f corner | Half power | df/dvvar | Kvco (band 8) | Ratio | rj_ps without | rj_ps with | vvar share |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -87,12 +87,12 @@ The blocks bench runs the model at every corner on that corner's own parameters,
 | VCO entered | 1.68 | 1.68 | 1.68 |
 | SEARCH entered | 2.16 | 2.16 | 2.16 |
 | ACQUIRE entered | 10.44 | 10.44 | 10.44 |
-| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.91 | 10.91 | 10.80 |
+| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.93 | 10.90 | 10.93 |
 | Lock flag (`lock_us`) | 12.09 | 12.09 | 12.09 |
 | LOCKED seen in STATUS | 12.18 | 12.18 | 12.18 |
-| Band, vctrl at lock | 9, 0.591 V | 7, 0.662 V | 12, 0.598 V |
-| Settled phase error | 4.9 ps | 2.1 ps | 6.0 ps |
-| Locked vctrl after drift, least and greatest | 0.487, 0.686 V | 0.416, 0.768 V | 0.421, 0.783 V |
+| Band, vctrl at lock | 8, 0.531 V | 7, 0.560 V | 10, 0.596 V |
+| Settled phase error | 6.5 ps | 4.9 ps | 6.0 ps |
+| Locked vctrl after drift, least and greatest | 0.476, 0.683 V | 0.426, 0.742 V | 0.464, 0.751 V |
 | Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | 0 of 62 |
 
 The lock time is the same at every corner because the sequence is fixed in ref/2 cycles and no band step was needed after the search. The phase error settles about 1.2 µs before the flag, which waits for 64 unchanged samples.
