@@ -168,7 +168,7 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 22 min 47 s of wall time and 120.3 CPU-minutes (user and system, from `time`), faults and both configurations included. The previous release's three runs took 113 to 138 CPU-minutes for its own simulations, so CPU time on this machine varies by about a quarter from run to run, and the budget of 150 CPU-minutes holds with little margin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). A pfdcp run is one single-threaded ngspice process whose time signoff does not record.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 22 min 47 s of wall time and 120.3 CPU-minutes (user and system, from `time`), faults and both configurations included. A second run, on the final revision with only the documents and plots changed, gave the same figures in 25 min 33 s and 132.5 CPU-minutes. The table below is from the first run. The previous release's three runs took 113 to 138 CPU-minutes for its own simulations, so CPU time on this machine varies by about a quarter from run to run, and the budget of 150 CPU-minutes holds with little margin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). A pfdcp run is one single-threaded ngspice process whose time signoff does not record.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
