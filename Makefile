@@ -38,7 +38,7 @@ model-rows-typical: tools extracted
 	tests/model_rows_typical
 
 # The drawn tank as the loop's benches simulate it: signoff's extraction, whose single fingers are
-# gathered into one instance a device with m, which cuts the tank's simulation time by a factor of 5
+# gathered into one instance a device with m, which cuts the tank's simulation time about sevenfold
 extracted: build/extracted/vco_tank.merged.spice
 
 build/extracted/vco_tank.merged.spice: build/layout/vco_tank.gds ip/vco_tank.spice build/bin/merge_fingers

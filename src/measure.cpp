@@ -22,15 +22,6 @@ namespace {
     fail(path + ":" + std::to_string(line) + ": " + message);
 }
 
-std::vector<std::string> split(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
 bool parse_number(const std::string& text, double& value) {
     const char* begin = text.c_str();
     char* end = nullptr;
@@ -89,6 +80,15 @@ double integral(const std::vector<double>& t, const std::vector<double>& v, doub
 }
 
 }  // namespace
+
+std::vector<std::string> split(const std::string& line) {
+    std::istringstream stream(line);
+    std::vector<std::string> fields;
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
 
 // WAVEFORMS
 

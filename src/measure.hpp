@@ -6,6 +6,9 @@
 
 namespace timba {
 
+// Whitespace-separated fields of a line
+std::vector<std::string> split(const std::string& line);
+
 // WAVEFORMS
 
 struct Waveform {

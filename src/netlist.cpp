@@ -1,11 +1,11 @@
 #include "netlist.hpp"
+#include "measure.hpp"
 
 #include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <sstream>
 #include <stdexcept>
 #include <tuple>
 
@@ -19,14 +19,9 @@ std::string lower(std::string text) {
     return text;
 }
 
+// Fields of a netlist line, without its comment
 std::vector<std::string> words(const std::string& line) {
-    std::string body = line.substr(0, line.find(';'));
-    std::istringstream stream(body);
-    std::vector<std::string> result;
-    std::string word;
-    while (stream >> word)
-        result.push_back(word);
-    return result;
+    return split(line.substr(0, line.find(';')));
 }
 
 bool is_mos_model(const std::string& model) {
@@ -61,12 +56,10 @@ GroupKey key_of(const Transistor& device) {
 // Junction area and perimeter summed at each channel node of a group
 struct Group {
     std::vector<Transistor> fingers;
-    double width = 0;
     std::map<std::string, double> area, perimeter;
 
     void add(const Transistor& finger) {
         fingers.push_back(finger);
-        width += finger.width;
         area[finger.drain] += finger.drain_area;
         area[finger.source] += finger.source_area;
         perimeter[finger.drain] += finger.drain_perimeter;
