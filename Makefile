@@ -9,6 +9,9 @@ MEASURE_HEADERS := $(wildcard src/*.hpp)
 TOOLS := $(patsubst src/tools/%.cpp,build/bin/%,$(wildcard src/tools/*.cpp))
 UNIT_TESTS := $(patsubst tests/%.cpp,build/bin/%,$(wildcard tests/test_*.cpp))
 
+# The fragments below define targets of their own, so the README's first command is named here
+.DEFAULT_GOAL := all
+
 # Fragments of the controller, the model and the logic bench add to TOOLS, UNIT_TESTS and TEST_COMMANDS
 TEST_COMMANDS :=
 -include $(wildcard */build.mk)

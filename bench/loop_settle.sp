@@ -12,6 +12,7 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .param fref=200e6 ndiv=32 trim=7
 .param fit_c0=6.1e9 fit_c1=0.45e9 fit_c2=0 fit_c3=0
 .param vlock=0.575 dvctrl=0.03 phase0=0.02 cvctrl=0
+.param step2=20p tstep2=1.4025u ; small start: the feedback phase advanced once the loop has settled
 .param tstop=2u tsave=0 tmax=50p
 .option method=trap
 
@@ -60,6 +61,8 @@ xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
 bosc 0 dph i=({fit_c0} + {fit_c1}*v(vctrl) + {fit_c2}*v(vctrl)*v(vctrl) + {fit_c3}*v(vctrl)*v(vctrl)*v(vctrl))/{ndiv} - {fref}
 cdph dph 0 1
 rdph dph 0 1e12
+* The small start moves dph by step2 in reference cycles with a 50 ps pulse of charge into cdph
+istep2 0 dph pulse(0 {step2*fref/50p} {tstep2} 1p 1p 49p 1)
 * cvar is the tank's capacitance on vctrl, measured with the tank oscillating at this corner and the
 * lock voltage. It is a plain capacitor because the measurement already holds the corner's spread.
 cvar vctrl 0 {cvctrl}

@@ -86,6 +86,11 @@ struct Loop::Engine {
     FilterState filter_state{0, 0};
     bool up = false, down = false;
     double reset_at = never;
+    double up_edge = 0, down_edge = 0;  // the edges that set up and down in this PFD cycle
+    double cycle_vctrl = 0;             // at the cycle's first edge
+    double delivered = 0;               // C since the cycle's first edge
+    double reset_current = 0;           // A, the rest of the table's charge over the reset
+    bool pumping = false;               // the pump was on through the cycle so far
 
     // OSCILLATOR AND DIVIDER
     bool running = false;
@@ -148,16 +153,23 @@ struct Loop::Engine {
         return here;
     }
 
+    // A clamp takes the pump's charge, so its cycles are dropped as they are with the pump off
+    bool pump_on() const { return controls.en && !controls.cal && !pump_disabled && !clamp; }
+
+    // The DC current of the side that is on until the second edge, then whatever the reset must add to make the
+    // cycle's charge the table's
     double pump_current() const {
-        if (!controls.en || controls.cal || pump_disabled)
+        if (!pumping || !pump_on() || !(up || down))
             return 0;
         double v = filter_state.vctrl;
-        double current = (up ? pump.up(controls.trim, v) : 0) - (down ? pump.down(controls.trim, v) : 0);
+        double current = reset_at != never ? reset_current
+                         : up              ? pump.up(controls.trim, v)
+                                           : -pump.down(controls.trim, v);
 
         // The pump has no compliance beyond the rails, which end an interval where vctrl reaches them
         if ((current > 0 && v >= supply_v - rail_tolerance_v) || (current < 0 && v <= rail_tolerance_v))
             return 0;
-        return pump.gain_ratio(v) * current;
+        return current;
     }
 
     FilterInterval interval(double current) const {
@@ -259,6 +271,8 @@ struct Loop::Engine {
                 }
             }
 
+            if (up || down)
+                delivered += current * (next - t);
             filter_state = span.at(filter_state, next - t);
             t = next;
             if (ramp_end != never || temp_rate != 0)
@@ -296,10 +310,13 @@ struct Loop::Engine {
         next_fall = t + 0.5 / fref;
         ++reference_index;
         next_rise = reference_origin + reference_index / fref;
-        if (!controls.hold && reset_at == never) {
+        if (!controls.hold && reset_at == never && !up) {
             up = true;
+            up_edge = t;
             if (down)
-                reset_at = t + pump.reset_s();
+                start_reset();
+            else
+                start_cycle();
         }
         if (trace)
             trace(sample());
@@ -321,10 +338,13 @@ struct Loop::Engine {
         double before = last_rise - t, after = reference_running ? next_rise - t : -never;
         phase_error = std::abs(before) <= std::abs(after) ? before : after;
 
-        if (!controls.hold && reset_at == never) {
+        if (!controls.hold && reset_at == never && !down) {
             down = true;
+            down_edge = t;
             if (up)
-                reset_at = t + pump.reset_s();
+                start_reset();
+            else
+                start_cycle();
         }
         fb2 = !fb2;
         if (controller) {
@@ -333,9 +353,32 @@ struct Loop::Engine {
         }
     }
 
+    // PFD CYCLE
+
+    void start_cycle() {
+        cycle_vctrl = filter_state.vctrl;
+        delivered = 0;
+        pumping = pump_on();
+    }
+
+    // A cycle whose pump was off at any time is dropped, so that only whole cycles look up the table
+    void start_reset() {
+        reset_at = t + pump.reset_s();
+        reset_current = 0;
+        // A side that stayed on for a whole reference period or more had an edge of the other clock missing (a
+        // stopped clock or a slip). The PFD was saturated and the pump delivered its DC current, which stands.
+        const double offset = down_edge - up_edge;
+        if (pumping && pump_on() && (pump.holds(offset) || std::abs(offset) < 1 / fref)) {
+            double target = pump.charge(controls.trim, cycle_vctrl, offset);
+            reset_current = (target - delivered) / pump.reset_s();
+        }
+    }
+
     void on_pfd_reset() {
         up = down = false;
         reset_at = never;
+        reset_current = 0;
+        pumping = false;
     }
 
     void on_pclk() {
@@ -398,6 +441,8 @@ struct Loop::Engine {
             throw std::runtime_error("loop: band and trim must be 0 to 15");
         bool enable = next.en && !controls.en, disable = !next.en && controls.en;
         controls = next;
+        if (!pump_on())
+            pumping = false;
         if (enable) {
             start_at = t + startup_s;
         } else if (disable) {
@@ -405,10 +450,8 @@ struct Loop::Engine {
             start_at = never;
             feedback_phase = 0;
         }
-        if (controls.hold) {
-            up = down = false;
-            reset_at = never;
-        }
+        if (controls.hold)
+            on_pfd_reset();
     }
 
     // APB
@@ -572,11 +615,16 @@ double Loop::output_frequency() const {
 
 // OVERRIDES
 
-void Loop::disable_pump(bool disabled) { engine_->pump_disabled = disabled; }
+void Loop::disable_pump(bool disabled) {
+    engine_->pump_disabled = disabled;
+    if (disabled)
+        engine_->pumping = false;
+}
 
 void Loop::clamp_vctrl(double volts) {
     engine_->clamp = volts;
     engine_->filter_state.vctrl = volts;
+    engine_->pumping = false;
 }
 
 void Loop::release_vctrl() { engine_->clamp.reset(); }

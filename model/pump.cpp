@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 #include <string>
 
@@ -22,6 +23,8 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 
 namespace {
 
+constexpr double gain_window_s = 10e-12;  // either side of the static offset
+
 std::vector<double> on_grid(const Parameters& parameters, const std::string& key, std::size_t size) {
     const auto& list = parameters.values(key);
     if (list.size() != size)
@@ -36,6 +39,12 @@ std::vector<double> increasing_grid(const Parameters& parameters, const std::str
         if (!(grid[i] > grid[i - 1]))
             throw std::runtime_error(parameters.where(key) + ": " + key + " must increase");
     return grid;
+}
+
+std::string picoseconds(double seconds) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.1f ps", seconds * 1e12);
+    return text;
 }
 
 double positive(const Parameters& parameters, const std::string& key) {
@@ -65,12 +74,100 @@ Pump::Pump(const Parameters& parameters) {
         for (std::size_t j = 0; j < grid_.size(); ++j)
             if (!(up_[trim][j] > 0) || !(down_[trim][j] > 0))
                 throw std::runtime_error("pump: trim " + std::to_string(trim) + " has a current that is not positive");
-    ratio_ = on_grid(parameters, "pump_gain_ratio", grid_.size());
-    for (double ratio : ratio_)
-        if (!(ratio > 0))
-            throw std::runtime_error(parameters.where("pump_gain_ratio") + ": pump_gain_ratio must be positive");
+    read_charge(parameters);
     reset_s_ = positive(parameters, "pfd_reset_s");
     cal_path_ohm_ = positive(parameters, "cal_path_ohm");
+}
+
+// CHARGE TABLE
+
+void Pump::read_charge(const Parameters& parameters) {
+    if (parameters.has("pump_gain_ratio"))
+        throw std::runtime_error(parameters.where("pump_gain_ratio") +
+                                 ": pump_gain_ratio is obsolete, the pump now takes its charge table "
+                                 "(pump_charge_vctrl_v, pump_charge_offset_s, pump_charge_s_1 and on)");
+
+    charge_grid_ = increasing_grid(parameters, "pump_charge_vctrl_v");
+    offsets_ = increasing_grid(parameters, "pump_charge_offset_s");
+    if (offsets_.size() < 5)
+        throw std::runtime_error(parameters.where("pump_charge_offset_s") + ": pump_charge_offset_s has " +
+                                 std::to_string(offsets_.size()) + " offsets, at least 5 are needed");
+
+    const std::string prefix = "pump_charge_s_";
+    const std::size_t points = charge_grid_.size();
+    for (std::size_t j = 1; j <= points; ++j) {
+        std::string key = prefix + std::to_string(j);
+        if (!parameters.has(key))
+            throw std::runtime_error(parameters.where("pump_charge_vctrl_v") + ": pump_charge_vctrl_v has " +
+                                     std::to_string(points) + " points, but " + key + " is missing");
+        charge_.push_back(on_grid(parameters, key, offsets_.size()));
+    }
+    for (const std::string& key : parameters.keys()) {
+        if (key.compare(0, prefix.size(), prefix) != 0)
+            continue;
+        bool known = false;
+        for (std::size_t j = 1; j <= points; ++j)
+            known = known || key == prefix + std::to_string(j);
+        if (!known)
+            throw std::runtime_error(parameters.where(key) + ": " + key +
+                                     " has no point on pump_charge_vctrl_v, which has " + std::to_string(points));
+    }
+
+    // Static offset and gain
+    for (std::size_t j = 0; j < points; ++j) {
+        const std::vector<double>& q = charge_[j];
+        const std::string where = parameters.where(prefix + std::to_string(j + 1));
+        double zero = NAN;
+        for (std::size_t i = 0; i < q.size() && std::isnan(zero); ++i) {
+            if (q[i] == 0)
+                zero = offsets_[i];
+            else if (i > 0 && (q[i - 1] < 0) != (q[i] < 0))
+                zero = offsets_[i - 1] + (offsets_[i] - offsets_[i - 1]) * q[i - 1] / (q[i - 1] - q[i]);
+        }
+        if (std::isnan(zero))
+            throw std::runtime_error(where + ": the charge never changes sign, so the pump has no static offset");
+
+        // A femtosecond of slack keeps the points at exactly 10 ps, which rounding can put just outside
+        double sum_x = 0, sum_y = 0;
+        std::vector<std::size_t> near;
+        for (std::size_t i = 0; i < q.size(); ++i) {
+            if (std::abs(offsets_[i] - zero) <= gain_window_s + 1e-15) {
+                near.push_back(i);
+                sum_x += offsets_[i];
+                sum_y += q[i];
+            }
+        }
+        if (near.size() < 3)
+            throw std::runtime_error(where + ": the gain needs 3 offsets within " + picoseconds(gain_window_s) +
+                                     " of the static offset at " + picoseconds(zero) + ", the table has " +
+                                     std::to_string(near.size()));
+        double mean_x = sum_x / near.size(), mean_y = sum_y / near.size(), sxy = 0, sxx = 0;
+        for (std::size_t i : near) {
+            sxy += (offsets_[i] - mean_x) * (q[i] - mean_y);
+            sxx += (offsets_[i] - mean_x) * (offsets_[i] - mean_x);
+        }
+        double ratio = sxy / sxx;
+        if (!(ratio > 0))
+            throw std::runtime_error(where + ": the charge does not rise with the offset near the static offset at " +
+                                     picoseconds(zero));
+        static_offsets_.push_back(zero);
+        ratios_.push_back(ratio);
+    }
+}
+
+double Pump::charge(int trim, double vctrl, double offset_s) const {
+    if (!(offset_s >= offsets_.front() && offset_s <= offsets_.back()))
+        throw std::runtime_error("pump: offset " + picoseconds(offset_s) +
+                                 " is outside the charge table, which spans " + picoseconds(offsets_.front()) +
+                                 " to " + picoseconds(offsets_.back()));
+    std::vector<double> at_points;
+    for (const std::vector<double>& q : charge_)
+        at_points.push_back(interpolate(offsets_, q, offset_s));
+    return interpolate(charge_grid_, at_points, vctrl) * 0.5 * (up(trim, vctrl) + down(trim, vctrl));
+}
+
+double Pump::static_offset_s(double vctrl) const {
+    return interpolate(charge_grid_, static_offsets_, vctrl);
 }
 
 double Pump::up(int trim, double vctrl) const {
@@ -86,7 +183,7 @@ double Pump::down(int trim, double vctrl) const {
 }
 
 double Pump::gain_ratio(double vctrl) const {
-    return interpolate(grid_, ratio_, vctrl);
+    return interpolate(charge_grid_, ratios_, vctrl);
 }
 
 double Pump::gain(int trim, double vctrl) const {

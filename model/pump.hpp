@@ -6,14 +6,19 @@
 
 namespace timba::model {
 
-// Pump currents over trim and vctrl, interpolated linearly over the pump grid and held at its ends.
+// Pump currents over trim and vctrl, and the charge of one PFD cycle over the phase offset as the pump delivers it
+// into the loop filter. Both are interpolated linearly over their own vctrl grids and held at the grids' ends.
+// An offset is the feedback edge less the reference edge, so it is positive when up is the longer pulse.
 class Pump {
 public:
     explicit Pump(const Parameters& parameters);
 
     double up(int trim, double vctrl) const;     // A
     double down(int trim, double vctrl) const;   // A
-    double gain_ratio(double vctrl) const;       // small-signal PFD and pump gain over the DC current
+    double charge(int trim, double vctrl, double offset_s) const;  // C a cycle, throws beyond the table's offsets
+    bool holds(double offset_s) const { return offset_s >= offsets_.front() && offset_s <= offsets_.back(); }
+    double static_offset_s(double vctrl) const;  // s, where the cycle's charge first changes sign
+    double gain_ratio(double vctrl) const;       // slope of the charge near the static offset over the DC current
     double gain(int trim, double vctrl) const;   // A/rad: gain ratio times the mean of up and down, over 2π
     double reset_s() const { return reset_s_; }
     double cal_path_ohm() const { return cal_path_ohm_; }
@@ -22,8 +27,12 @@ public:
 private:
     std::vector<double> grid_;
     std::vector<std::vector<double>> up_, down_;  // by trim, then grid point
-    std::vector<double> ratio_;
+    std::vector<double> charge_grid_, offsets_;
+    std::vector<std::vector<double>> charge_;     // over the mean DC current, by charge grid point, then offset
+    std::vector<double> static_offsets_, ratios_;  // by charge grid point
     double reset_s_ = 0, cal_path_ohm_ = 0;
+
+    void read_charge(const Parameters& parameters);
 };
 
 struct Filter {

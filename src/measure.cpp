@@ -200,10 +200,18 @@ double frequency(const std::vector<double>& edges, double from, double to) {
 
 std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                                  double period) {
+    std::vector<double> errors;
+    for (const PhasePair& pair : phase_pairs(ref_edges, fb_edges, period))
+        errors.push_back(pair.error);
+    return errors;
+}
+
+std::vector<PhasePair> phase_pairs(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                   double period) {
     if (!(period > 0.0))
         fail("period must be positive");
     const double half = 0.5 * period;
-    std::vector<double> errors;
+    std::vector<PhasePair> errors;
     std::size_t next = 0;  // first fb edge still free
 
     for (double ref : ref_edges) {
@@ -217,7 +225,7 @@ std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std
         if (best == fb_edges.size())
             continue;
 
-        errors.push_back(fb_edges[best] - ref);
+        errors.push_back({ref, fb_edges[best] - ref});
         next = best + 1;
     }
     return errors;
@@ -278,13 +286,20 @@ double response_difference(const std::vector<double>& circuit, const std::vector
     return largest / std::abs(step);
 }
 
-double correction_difference(const std::vector<double>& circuit, const std::vector<double>& model) {
-    if (circuit.empty() || circuit.size() != model.size())
-        fail("the circuit's and the model's corrections must pair, one or more");
-    const double circuit_mean = mean(circuit);
-    if (circuit_mean == 0.0)
-        fail("a mean circuit correction of zero gives no share");
-    return std::abs(mean(model) - circuit_mean) / std::abs(circuit_mean);
+double cycle_change_difference(const std::vector<double>& circuit, const std::vector<double>& model, int cycles) {
+    if (cycles < 1)
+        fail("the comparison needs one cycle or more");
+    const std::size_t needed = static_cast<std::size_t>(cycles) + 1;
+    if (circuit.size() < needed || model.size() < needed)
+        fail("the traces hold fewer than " + std::to_string(needed) + " phase errors from the start");
+    double largest = 0.0;
+    for (std::size_t k = 1; k < needed; ++k) {
+        const double circuit_change = circuit[k] - circuit[k - 1], model_change = model[k] - model[k - 1];
+        if (circuit_change == 0.0)
+            fail("the circuit's phase error does not change in cycle " + std::to_string(k) + ", which gives no share");
+        largest = std::max(largest, std::abs(model_change - circuit_change) / std::abs(circuit_change));
+    }
+    return largest;
 }
 
 // PRE-ROLL

@@ -36,6 +36,14 @@ double frequency(const std::vector<double>& edges, double from, double to);
 std::vector<double> phase_errors(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                                  double period);
 
+// The same, with the reference edge of each pair
+struct PhasePair {
+    double ref;    // s
+    double error;  // s, fb - ref
+};
+std::vector<PhasePair> phase_pairs(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
+                                   double period);
+
 // LOCK
 
 struct SettleFigures {
@@ -54,9 +62,9 @@ SettleFigures settle_figures(const std::vector<double>& ref_edges, const std::ve
 double response_difference(const std::vector<double>& circuit, const std::vector<double>& model, double step,
                            int final_cycles);
 
-// Difference of the mean corrections (the ten-cycle runs' vctrl moves from a leading and a lagging start), as a
-// share of the circuit's mean. The mean cancels a drift of vctrl that both starts share.
-double correction_difference(const std::vector<double>& circuit, const std::vector<double>& model);
+// Largest difference of the change of phase error in each of the first `cycles` cycles after a start, as a share
+// of the circuit's change in that cycle. Both traces begin with the first phase error after the start.
+double cycle_change_difference(const std::vector<double>& circuit, const std::vector<double>& model, int cycles);
 
 // STATISTICS
 

@@ -1,6 +1,7 @@
 #include "pump.hpp"
 
 #include <algorithm>
+#include <fstream>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -126,6 +127,61 @@ GainFigures pump_gain(const std::vector<double>& offsets, const std::vector<doub
     figures.least_ratio = *least / dc_current;
     figures.greatest_ratio = *greatest / dc_current;
     return figures;
+}
+
+// CHARGE TABLE ON THE FILTER
+
+ChargeTable read_pulse_charges(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        fail("cannot read " + path);
+    ChargeTable table;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::vector<std::string> fields = split(line);
+        if (fields.empty() || fields[0] != "pulse_charge")
+            continue;
+        std::string where = path + ":" + std::to_string(number);
+        if (fields.size() != 3)
+            fail(where + ": a pulse line needs an offset and a charge");
+        double values[2];
+        for (int k = 0; k < 2; ++k) {
+            char* end = nullptr;
+            values[k] = std::strtod(fields[k + 1].c_str(), &end);
+            if (end == fields[k + 1].c_str() || *end != '\0' || !std::isfinite(values[k]))
+                fail(where + ": '" + fields[k + 1] + "' is not a number");
+        }
+        table.offsets.push_back(values[0]);
+        table.charges.push_back(values[1]);
+    }
+    if (table.offsets.empty())
+        fail(path + " holds no pulse_charge line");
+    return table;
+}
+
+ChargeTable merge_charges(const ChargeTable& slide, const ChargeTable& pulses) {
+    check_pairs(slide.offsets, slide.charges, 2);
+    check_pairs(pulses.offsets, pulses.charges, 1);
+    for (std::size_t k = 1; k < slide.offsets.size(); ++k)
+        if (!(slide.offsets[k] > slide.offsets[k - 1]))
+            fail("the slide's offsets must increase");
+    std::vector<std::pair<double, double>> points;
+    for (std::size_t k = 0; k < slide.offsets.size(); ++k)
+        points.emplace_back(slide.offsets[k], slide.charges[k]);
+    for (std::size_t k = 0; k < pulses.offsets.size(); ++k)
+        if (pulses.offsets[k] < slide.offsets.front() || pulses.offsets[k] > slide.offsets.back())
+            points.emplace_back(pulses.offsets[k], pulses.charges[k]);
+    std::sort(points.begin(), points.end());
+    ChargeTable merged;
+    for (const auto& [offset, charge] : points) {
+        if (!merged.offsets.empty() && !(offset > merged.offsets.back()))
+            fail("two pulses share the offset " + std::to_string(offset * 1e12) + " ps");
+        merged.offsets.push_back(offset);
+        merged.charges.push_back(charge);
+    }
+    return merged;
 }
 
 // REFERENCE SPUR

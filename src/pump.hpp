@@ -34,6 +34,19 @@ double pulse_width(const std::vector<double>& t, const std::vector<double>& v, d
 GainFigures pump_gain(const std::vector<double>& offsets, const std::vector<double>& charges, double dc_current,
                       int window_points, double lock_half_width);
 
+// CHARGE TABLE ON THE FILTER
+
+struct ChargeTable {
+    std::vector<double> offsets;  // s, feedback edge less reference edge
+    std::vector<double> charges;  // C
+};
+
+// The lines "pulse_charge OFFSET CHARGE" of a log, in the order written
+ChargeTable read_pulse_charges(const std::string& path);
+
+// The slide's cycles where it reaches, and the single pulses beyond its span, in increasing offset
+ChargeTable merge_charges(const ChargeTable& slide, const ChargeTable& pulses);
+
 // REFERENCE SPUR
 
 // Amplitude of the component at `frequency` over `cycles` whole periods from `from`, fitted together

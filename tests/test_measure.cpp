@@ -209,13 +209,19 @@ void model_response() {
     CHECK_THROWS(response_difference(circuit, model, 0.0, 20), "zero");
     CHECK_THROWS(response_difference(circuit, std::vector<double>(30, 0.0), 100e-12, 20), "common cycles");
 
-    // Corrections: a drift shared by both starts cancels in the mean
-    CHECK_NEAR(correction_difference({40.0, 50.0}, {44.0, 46.0}), 0.0, 1e-12);
-    CHECK_NEAR(correction_difference({51.0, 25.0}, {45.0, 40.0}), 4.5 / 38.0, 1e-12);
-    CHECK_NEAR(correction_difference({-20.0}, {-25.0}), 0.25, 1e-12);
-    CHECK_THROWS(correction_difference({40.0, 50.0}, {44.0}), "pair");
-    CHECK_THROWS(correction_difference({}, {}), "pair");
-    CHECK_THROWS(correction_difference({10.0, -10.0}, {1.0, 1.0}), "zero");
+    // Cycle by cycle: a model whose gain is 0.8 of the circuit's shows a fifth in every cycle's change
+    std::vector<double> start, weaker, offset;
+    for (int k = 0; k < 8; ++k) {
+        start.push_back(100e-12 * std::pow(0.7, k));
+        weaker.push_back(100e-12 * (1.0 - 0.8 * (1.0 - std::pow(0.7, k))));
+        offset.push_back(start.back() + 3e-12);
+    }
+    CHECK_NEAR(cycle_change_difference(start, offset, 5), 0.0, 1e-9);
+    double first = 0.8 * 30e-12;
+    CHECK_NEAR(cycle_change_difference(start, weaker, 1), std::abs(first - 30e-12) / 30e-12, 1e-9);
+    CHECK_NEAR(cycle_change_difference(start, weaker, 5), 0.2, 1e-9);
+    CHECK_THROWS(cycle_change_difference(start, weaker, 8), "fewer than 9");
+    CHECK_THROWS(cycle_change_difference(std::vector<double>(6, 1e-12), start, 5), "does not change");
 }
 
 // PRE-ROLL

@@ -115,6 +115,44 @@ void pulse_widths() {
     CHECK_THROWS(pulse_width(t, {0.0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2}, 0.6, 0.0), "does not end");
 }
 
+// CHARGE TABLE
+
+void charge_table() {
+    ChargeTable pulses = read_pulse_charges(cases + "/pump_pulses_good.txt");
+    CHECK(pulses.offsets.size() == 4);
+    ChargeTable slide;
+    for (int k = -20; k <= 20; ++k) {
+        slide.offsets.push_back(k * 1e-12);
+        slide.charges.push_back(220e-6 * (k - 5) * 1e-12);
+    }
+
+    // The slide holds its span, and the pulses at +-30 and +-200 ps stand beyond it in order
+    ChargeTable merged = merge_charges(slide, pulses);
+    CHECK(merged.offsets.size() == 45);
+    if (merged.offsets.size() == 45) {
+        CHECK_NEAR(merged.offsets.front(), -200e-12, 1e-18);
+        CHECK_NEAR(merged.offsets[1], -30e-12, 1e-18);
+        CHECK_NEAR(merged.charges[2], 220e-6 * -25e-12, 1e-21);
+        CHECK_NEAR(merged.offsets.back(), 200e-12, 1e-18);
+        CHECK_NEAR(merged.charges.back(), 2.9e-14, 1e-21);
+    }
+
+    // A pulse inside the slide's span gives way to the slide
+    ChargeTable inside = pulses;
+    inside.offsets.push_back(10e-12);
+    inside.charges.push_back(1.0);
+    CHECK(merge_charges(slide, inside).offsets.size() == 45);
+
+    ChargeTable twice = pulses;
+    twice.offsets.push_back(200e-12);
+    twice.charges.push_back(3e-14);
+    CHECK_THROWS(merge_charges(slide, twice), "share the offset");
+    CHECK_THROWS(read_pulse_charges(cases + "/pump_pulses_short.txt"), "needs an offset and a charge");
+    CHECK_THROWS(read_pulse_charges(cases + "/pump_pulses_garbled.txt"), "not a number");
+    CHECK_THROWS(read_pulse_charges(cases + "/noise_log_empty.txt"), "no pulse_charge");
+    CHECK_THROWS(read_pulse_charges(cases + "/no_such_file.txt"), "cannot read");
+}
+
 // SPUR
 
 std::pair<std::vector<double>, std::vector<double>> ripple(double amplitude, double drift_per_s) {
@@ -215,6 +253,7 @@ int main(int argc, char** argv) {
         {"slope_and_crossing", slope_and_crossing},
         {"gain_ratios", gain_ratios},
         {"pulse_widths", pulse_widths},
+        {"charge_table", charge_table},
         {"fourier_ripple", fourier_ripple},
         {"spur_level", spur_level},
         {"oscillator_slope", oscillator_slope},

@@ -106,7 +106,7 @@ loop_lane() {
             for trim_code in $(seq 0 15); do pump_run_trim "$trim_code"; done
             loop_model_runs
             run settle bench/loop_settle.sp "trim=$trim" "vlock=$vlock" "dvctrl=$settle_offset" "phase0=$settle_phase" \
-                "tstop=$settle_stop" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)p" "${fit[@]}"
+                "step2=$small_step" "tstep2=$small_at" "tstop=$settle_end" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)p" "${fit[@]}"
             if [ "$1" = second ]; then
                 wait_preroll
                 ten_run lag
@@ -148,6 +148,9 @@ loop() {
     settle_phase=0.02
     settle_stop=1.4e-6
     settle_step=20e-12
+    small_step=20e-12
+    small_at=1.4025e-6
+    settle_end=2.0e-6
     level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
     rm -f "$SIGNOFF_DIR/preroll.txt" "$SIGNOFF_DIR/preroll.failed"
@@ -188,21 +191,22 @@ loop() {
         fi
     done
 
-    loop_model "${correction[lead]}" "${correction[lag]}"
+    loop_model
 }
 
 # MODEL COMPARISON
-# The model's parameters from this bench's own runs: the locked band's table, the pump at the lock voltage, the
-# PFD and pump gain near lock with the reset pulse, the calibration path, the band's start-up, the filter and the
-# capacitance on vctrl. The model then takes the settling run's phase step and the ten-cycle runs' starts.
+# The model's parameters from this bench's own runs: the locked band's table, the pump at the lock voltage, its
+# charge on the filter against offset with the reset pulse, the calibration path, the band's start-up, the filter
+# and the capacitance on vctrl. The model then takes the settling run's two starts and the ten-cycle runs' starts,
+# whose largest offset is 150 ps.
 loop_model_runs() {
-    pump_gain_run "$vlock"
+    charge_run "$vlock" 50p 60p 250p 1.25
     run pump_cal_path bench/cal_path.sp "trim=$trim"
     startup_run "${band}_$corner_temp"
 }
 
 loop_params() {
-    local file k output gain
+    local file k output gain up down table
     file=$(params loop)
     for output in vcal vth_in_hi vth_in_lo vth_out_hi vth_out_lo; do
         echo "${output}_v = $(value "bias_corner_$corner_temp" "${output}_v")" >> "$file"
@@ -213,10 +217,13 @@ loop_params() {
         echo "pump_up_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
         echo "pump_dn_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
     done
-    gain=$(pump_gain_measure "pump_gain_$vlock" "$(awk -v i="$(value "pump_trim$trim" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" \
-        "$(awk -v i="$(value "pump_trim$trim" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')") || exit 1
+    up=$(awk -v i="$(value "pump_trim$trim" icp_up_ua)" 'BEGIN { print i * 1e-6 }')
+    down=$(awk -v i="$(value "pump_trim$trim" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')
+    gain=$(pump_gain_measure "charge_slide_$vlock" pump_charge.txt "$up" "$down") || exit 1
     echo "$gain" | sed 's/^/loop_pump_/' >&2
-    echo "pump_gain_ratio = $(figure <(echo "$gain") gain_ratio)" >> "$file"
+    table=$(charge_table "$vlock" "$up" "$down") || exit 1
+    echo "pump_charge_vctrl_v = $vlock" >> "$file"
+    echo "$table" | sed -e 's/^offset_s = /pump_charge_offset_s = /' -e 's/^charge_s = /pump_charge_s_1 = /' >> "$file"
     echo "pfd_reset_s = $(figure <(echo "$gain") reset_s)" >> "$file"
     echo "cal_path_ohm = $(value pump_cal_path cal_path_ohm)" >> "$file"
     echo "startup_s = $(value "startup_${band}_$corner_temp" startup_s)" >> "$file"
@@ -227,26 +234,26 @@ loop_params() {
     cat "$SIGNOFF_DIR/vctrl_cap_params.txt" >> "$file"
 }
 
-# loop_model CIRCUIT_LEAD_MV CIRCUIT_LAG_MV: model_error_pct, from the phase step and the two ten-cycle corrections
+# loop_model: model_error_pct, from the settling run's two starts and the two ten-cycle starts
 loop_model() {
-    local model=$root/build/bin/timba_model phase_step case sign correction corrections=""
+    local model=$root/build/bin/timba_model phase_step case sign
     loop_params
     [ -x "$model" ] || fail "$model is missing, run make tools"
     phase_step=$(awk -v p="$settle_phase" -v f="$fref" 'BEGIN { print p / f }')
     "$model" step "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" --vlock "$vlock" \
-        --phase-step "$phase_step" --freq-offset-v "$settle_offset" --out "$SIGNOFF_DIR/model_step.txt" \
-        > "$SIGNOFF_DIR/model_step.log" || fail "the model's phase step failed"
+        --phase-step "$phase_step" --freq-offset-v "$settle_offset" --second-step "$small_step" --second-at "$small_at" \
+        --out "$SIGNOFF_DIR/model_step.txt" > "$SIGNOFF_DIR/model_step.log" || fail "the model's phase step failed"
     for case in lead lag; do
         sign=1
         [ "$case" = lag ] && sign=-1
         "$model" correction "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" \
             --target-ghz "$target_ghz" --offset "$(awk -v s="$sign" -v d="$offset" 'BEGIN { print s * d }')" --cycles 10 \
-            > "$SIGNOFF_DIR/model_$case.txt" || fail "the model's $case correction failed"
-        correction=$(figure "$SIGNOFF_DIR/model_$case.txt" model_correction_mv)
-        echo "model_correction_${case}_mv = $correction"
-        corrections="$corrections,$correction"
+            --out "$SIGNOFF_DIR/model_$case.wave" > "$SIGNOFF_DIR/model_$case.txt" || fail "the model's $case correction failed"
+        echo "model_correction_${case}_mv = $(figure "$SIGNOFF_DIR/model_$case.txt" model_correction_mv)"
     done
     "$measure" compare "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" --fref "$fref" \
-        --from 2e-9 --model "$SIGNOFF_DIR/model_step.txt" --model-col phase_error_s --step "$phase_step" --final-cycles 20 \
-        --corrections "$1,$2" --model-corrections "${corrections#,}"
+        --from 2e-9 --model "$SIGNOFF_DIR/model_step.txt" --step "$phase_step" --final-cycles 20 --second-at "$small_at" \
+        --cycles 5 --lead "$SIGNOFF_DIR/ten_lead/wave.txt" --lead-model "$SIGNOFF_DIR/model_lead.wave" \
+        --lag "$SIGNOFF_DIR/ten_lag/wave.txt" --lag-model "$SIGNOFF_DIR/model_lag.wave" --ten-ref "v(ref)" \
+        --ten-fb "v(x1.fb)" --ten-from "$release"
 }

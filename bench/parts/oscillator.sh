@@ -80,7 +80,7 @@ oscillator_runs() {
     for band in $full_bands; do echo "oscillator:band$band"; done
     extreme_cases | sed 's/^/oscillator:extreme_/'
     startup_cases | sed 's/^/oscillator:startup_/'
-    echo oscillator:vctrl_cap oscillator:vctrl_load
+    echo oscillator:vctrl_load
     for band in $(seq 0 15); do
         is_full "$band" "$full_bands" || echo "oscillator:band$band"
     done

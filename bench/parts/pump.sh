@@ -4,38 +4,59 @@ pump_grid="0.30 0.575 0.85"
 pump_trim=7
 pump_slide=1p
 
-# The blocks bench needs the gain near lock and the static offset, which +-20 ps holds at every corner.
-# The pump bench judges the gain over the whole +-50 ps.
-pump_span=20p
+# The pump on the loop filter gives the model its charge against phase offset: a slide of the feedback edge near
+# lock, and single pulses from rest beyond it, out to the largest offset that the bench's model runs reach. In the
+# blocks bench that is the first pulse of acquisition, which can come at any offset within a period.
+charge_span=20p
+charge_least=30p
+charge_greatest=5n
+charge_ratio=1.6
 
 pump_runs() {
-    echo pump:spur pump:gain_0.30 pump:gain_0.85 pump:table pump:cal_path pump:filter
+    echo pump:charge_0.575 pump:charge_0.30 pump:charge_0.85 pump:table pump:cal_path pump:filter
 }
 
 pump_gain_run() {
-    run "pump_gain_$1" bench/pump_gain.sp "vctrl=$1" "trim=$pump_trim" "slide=$pump_slide" "span=$pump_span"
+    run "pump_gain_$1" bench/pump_gain.sp "vctrl=$1" "trim=$pump_trim" "slide=$pump_slide" "span=50p"
 }
 
-# pump_gain_options RUN: the sliding edge of a finished gain run, as pump_measure options
-pump_gain_options() {
+# slide_options RUN: the sliding edge of a finished gain or charge run, as pump_measure options
+slide_options() {
     echo --col pump --first "$(value "$1" gain_first_s)" --period "$(value "$1" gain_tref_s)" \
         --slide "$(value "$1" gain_slide_s)" --span "$(value "$1" gain_span_s)" --settle "$(value "$1" gain_settle)"
 }
 
-# The spur run sits at the static offset that the gain run at mid-range finds, so it follows that run.
+# tank_cap VCTRL: the tank's capacitance on vctrl in F, from the finished vctrl_cap run of this corner
+tank_cap() {
+    local found
+    found=$("$oscillator_measure" capacitance "$SIGNOFF_DIR/vctrl_cap/ramp.txt" --vctrl "v(vctrl)" --current charging \
+        --osc osc --at "$1" --span 0.04 --passes 2 --add-pf 0 --print figures | sed -n 's/^vctrl_cap_pf_1 = //p')
+    [ -n "$found" ] || fail "no tank capacitance at $1 V"
+    awk -v c="$found" 'BEGIN { print c * 1e-12 }'
+}
+
+# charge_run VCTRL SPAN LEAST GREATEST RATIO: the slide on the filter and the pulses from rest beyond it
+charge_run() {
+    local cap
+    cap=$(tank_cap "$1")
+    run "charge_slide_$1" bench/pump_charge.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$cap" "slide=$pump_slide" "span=$2"
+    run "charge_pulse_$1" bench/pump_pulse.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$cap" "least=$3" "greatest=$4" "ratio=$5"
+}
+
+# The spur run sits at the static offset of the pump on the filter at mid-range, so it follows that run.
 pump_spur_run() {
     local offset
-    pump_gain_run 0.575
-    offset=$("$root/build/bin/pump_measure" offset "$SIGNOFF_DIR/pump_gain_0.575/pump_gain.txt" \
-        $(pump_gain_options pump_gain_0.575) | sed -n 's/^static_offset_s = //p')
-    [ -n "$offset" ] || fail "no static offset from pump_gain_0.575"
+    charge_run 0.575 "$charge_span" "$charge_least" "$charge_greatest" "$charge_ratio"
+    offset=$("$root/build/bin/pump_measure" offset "$SIGNOFF_DIR/charge_slide_0.575/pump_charge.txt" \
+        $(slide_options charge_slide_0.575) | sed -n 's/^static_offset_s = //p')
+    [ -n "$offset" ] || fail "no static offset from charge_slide_0.575"
     run pump_spur bench/spur.sp vlock=0.575 "trim=$pump_trim" "offset=$offset"
 }
 
 pump_run() {
     case "$1" in
-        spur) pump_spur_run ;;
-        gain_*) pump_gain_run "${1#gain_}" ;;
+        charge_0.575) pump_spur_run ;;
+        charge_*) charge_run "${1#charge_}" "$charge_span" "$charge_least" "$charge_greatest" "$charge_ratio" ;;
         table) run pump_table bench/pump_table.sp ;;
         pump_cal) run pump_cal bench/pump_cal.sp ;;
         cal_path) run pump_cal_path bench/cal_path.sp "trim=$pump_trim" ;;
@@ -52,37 +73,42 @@ pump_table_entry() {
     echo "$found"
 }
 
-# pump_gain_measure RUN UP_A DOWN_A: the gain figures of a finished gain run, against its DC currents
+# pump_gain_measure RUN FILE UP_A DOWN_A: the gain figures of a finished slide, against its DC currents
 pump_gain_measure() {
     local measure_pump=$root/build/bin/pump_measure
     [ -x "$measure_pump" ] || fail "$measure_pump is missing, run make tools"
-    "$measure_pump" gain "$SIGNOFF_DIR/$1/pump_gain.txt" $(pump_gain_options "$1") --up "$2" --down "$3" \
+    "$measure_pump" gain "$SIGNOFF_DIR/$1/$2" $(slide_options "$1") --up "$3" --down "$4" \
         --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD" ||
         fail "pump_measure gain failed on $1"
 }
 
-# pump_gain_figures: the gain runs' figures; sets pump_ratios, pump_lows, pump_highs and pump_reset
-pump_gain_figures() {
+# charge_table VCTRL UP_A DOWN_A: the model's charge table at VCTRL, lines offset_s and charge_s
+charge_table() {
+    "$root/build/bin/pump_measure" table "$SIGNOFF_DIR/charge_slide_$1/pump_charge.txt" \
+        $(slide_options "charge_slide_$1") --pulses "$SIGNOFF_DIR/charge_pulse_$1/run.log" --up "$2" --down "$3" ||
+        fail "pump_measure table failed at $1 V"
+}
+
+# gain_figures KIND FILE: the gain figures of the slides pump_gain_V (on a source) or charge_slide_V (on the filter)
+# at every point of the grid; sets gain_lows, gain_highs, and gain_reset from mid-range
+gain_figures() {
     local point=1 vctrl figures
-    pump_ratios="" pump_lows="" pump_highs="" pump_reset=""
+    gain_lows="" gain_highs="" gain_reset=""
     for vctrl in $pump_grid; do
-        figures=$(pump_gain_measure "pump_gain_$vctrl" "$(pump_table_entry up $point $pump_trim)" \
+        figures=$(pump_gain_measure "$1_$vctrl" "$2" "$(pump_table_entry up $point $pump_trim)" \
             "$(pump_table_entry dn $point $pump_trim)") || exit 1
-        echo "$figures" | sed "s/^/pump_${vctrl}_/" >&2
-        pump_ratios="$pump_ratios $(figure <(echo "$figures") gain_ratio)"
-        pump_lows="$pump_lows $(figure <(echo "$figures") gain_min)"
-        pump_highs="$pump_highs $(figure <(echo "$figures") gain_max)"
-        if [ "$vctrl" = 0.575 ]; then
-            pump_reset=$(figure <(echo "$figures") reset_s)
-            echo "pfd_reset_ps = $(figure <(echo "$figures") reset_ps)"
-        fi
+        echo "$figures" | sed "s/^/$1_${vctrl}_/" >&2
+        gain_lows="$gain_lows $(figure <(echo "$figures") gain_min)"
+        gain_highs="$gain_highs $(figure <(echo "$figures") gain_max)"
+        [ "$vctrl" = 0.575 ] && gain_reset=$(figure <(echo "$figures") reset_s)
         point=$((point + 1))
     done
 }
 
 pump_figures() {
-    local measure_pump=$root/build/bin/pump_measure file code side point
-    pump_gain_figures
+    local measure_pump=$root/build/bin/pump_measure file code side point vctrl table offsets=""
+    gain_figures charge_slide pump_charge.txt
+    echo "pfd_reset_ps = $(awk -v r="$gain_reset" 'BEGIN { print r * 1e12 }')"
 
     # REFERENCE SPUR
     [ -r "$SIGNOFF_DIR/tuning.txt" ] || fail "no tuning table for the oscillator gain"
@@ -98,27 +124,43 @@ pump_figures() {
             echo "pump_${side}_trim${code}_a = $(for point in 1 2 3; do pump_table_entry $side $point $code; done | xargs)" >> "$file"
         done
     done
-    echo "pump_gain_ratio =$pump_ratios" >> "$file"
-    echo "pfd_reset_s = $pump_reset" >> "$file"
+    echo "pump_charge_vctrl_v = $pump_grid" >> "$file"
+    point=1
+    for vctrl in $pump_grid; do
+        table=$(charge_table "$vctrl" "$(pump_table_entry up $point $pump_trim)" "$(pump_table_entry dn $point $pump_trim)") || exit 1
+        [ -z "$offsets" ] && offsets=$(echo "$table" | sed -n 's/^offset_s = //p') && echo "pump_charge_offset_s = $offsets" >> "$file"
+        [ "$(echo "$table" | sed -n 's/^offset_s = //p')" = "$offsets" ] || fail "the charge tables' offsets differ at $vctrl V"
+        echo "$table" | sed -n "s/^charge_s = /pump_charge_s_$point = /p" >> "$file"
+        point=$((point + 1))
+    done
+    echo "pfd_reset_s = $gain_reset" >> "$file"
     "$measure_pump" filter "$SIGNOFF_DIR/pump_filter/filter.txt" --g g --b b >> "$file" || fail "pump_measure filter failed"
     echo "cal_path_ohm = $(value pump_cal_path cal_path_ohm)" >> "$file"
 }
 
 # PUMP BENCH
-# The gain over +-50 ps at every control voltage, and the calibration offset, for the project's own rows
+# The gain over +-50 ps at every control voltage, with vctrl on a source and on the loop filter, and the
+# calibration offset, for the project's own rows. The filter carries the tank's capacitance on vctrl, measured
+# here with the tank oscillating in the band that holds the target at this corner.
 pump_bench_run() {
     case "$1" in
         gain_*) pump_gain_run "${1#gain_}" ;;
+        slide_*) run "charge_slide_${1#slide_}" bench/pump_charge.sp "vctrl=${1#slide_}" "trim=$pump_trim" \
+            "cvctrl=$(tank_cap "${1#slide_}")" "slide=$pump_slide" span=50p ;;
         table) run pump_table bench/pump_table.sp ;;
         pump_cal) run pump_cal bench/pump_cal.sp ;;
     esac
 }
 
 pump_bench() {
-    pump_span=50p
-    side_by_side pump_bench_run pump_cal gain_0.30 gain_0.575 gain_0.85 table
-    pump_gain_figures
-    echo "pump_gain_min = $(printf '%s\n' $pump_lows | sort -g | head -n 1)"
-    echo "pump_gain_max = $(printf '%s\n' $pump_highs | sort -g | tail -n 1)"
+    bias_run "corner_$corner_temp"
+    run vctrl_cap bench/vctrl_cap.sp "band=$(loop_first_band)" "vvar=$(vvar_at "$corner_temp")"
+    side_by_side pump_bench_run slide_0.30 slide_0.575 slide_0.85 gain_0.30 gain_0.575 gain_0.85 pump_cal table
+    gain_figures pump_gain pump_gain.txt
+    echo "pump_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
+    echo "pump_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
+    gain_figures charge_slide pump_charge.txt
+    echo "pump_loop_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
+    echo "pump_loop_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
     echo "cal_offset_mv = $(value pump_cal cal_offset_mv)"
 }

@@ -2,6 +2,7 @@
 #include "loop.hpp"
 #include "oscillator.hpp"
 #include "params.hpp"
+#include "pump.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -23,8 +24,9 @@ const char* usage =
     "  timba_model keys DIR\n"
     "  timba_model lock DIR --temp C [--trace FILE]\n"
     "  timba_model drift DIR --lock-points FILE\n"
-    "  timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --out FILE\n"
-    "  timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N\n";
+    "  timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV\n"
+    "                       --second-step S --second-at T --out FILE\n"
+    "  timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N --out FILE\n";
 
 const char* state_names[8] = {"off", "bias", "vco", "search", "acquire", "check", "locked", "fail"};
 
@@ -33,6 +35,7 @@ constexpr double divide_ratio = 32;
 constexpr double lock_window_s = 10e-12;   // phase error from its settled value that counts as locked
 constexpr int settled_cycles = 64;
 constexpr double lock_run_s = 30e-6;       // simulated after enable
+constexpr double after_second_s = 1.0e-6;  // step trace beyond the second phase step
 constexpr double cold_c = -40, hot_c = 125;
 
 // OPTIONS
@@ -86,20 +89,28 @@ void figure(const char* name, double value) {
 }
 
 // KEYS
-// Every key that the loop model and the small-signal tools need from the block benches
+// Every key that the loop model and the small-signal tools need from the block benches, and those that they no
+// longer read
 
-std::vector<std::string> needed_keys() {
+const char* obsolete_keys[] = {"pump_gain_ratio"};
+
+std::vector<std::string> needed_keys(const Parameters& parameters) {
     std::vector<std::string> keys{"vcal_v",          "vth_in_hi_v",        "vth_in_lo_v",
                                   "vth_out_hi_v",    "vth_out_lo_v",       "iref_cp_a",
                                   "tuning_vctrl_v",  "vctrl_cap_vctrl_v",  "vctrl_cap_f",
-                                  "startup_s",       "pump_vctrl_v",       "pump_gain_ratio",
-                                  "pfd_reset_s",     "filter_r_ohm",       "filter_c1_f",
-                                  "filter_c2_f",     "cal_path_ohm",       "noise_pump_white_a2hz",
-                                  "noise_pump_corner_hz", "noise_vco_1mhz_dbc", "noise_vco_corner_hz",
-                                  "noise_divider_pfd_s2hz", "noise_divider_pfd_corner_hz", "noise_vvar_f_hz",
-                                  "noise_vvar_v2hz", "noise_vvar_kvco_ratio"};
+                                  "startup_s",       "pump_vctrl_v",       "pump_charge_vctrl_v",
+                                  "pump_charge_offset_s", "pfd_reset_s",   "filter_r_ohm",
+                                  "filter_c1_f",     "filter_c2_f",        "cal_path_ohm",
+                                  "noise_pump_white_a2hz", "noise_pump_corner_hz", "noise_vco_1mhz_dbc",
+                                  "noise_vco_corner_hz", "noise_divider_pfd_s2hz", "noise_divider_pfd_corner_hz",
+                                  "noise_vvar_f_hz", "noise_vvar_v2hz", "noise_vvar_kvco_ratio"};
     for (const char* temperature : {"tm40", "t27", "t125"})
         keys.push_back(std::string("vvar_") + temperature + "_v");
+    std::size_t points = 1;
+    if (parameters.has("pump_charge_vctrl_v"))
+        points = parameters.values("pump_charge_vctrl_v").size();
+    for (std::size_t j = 1; j <= points; ++j)
+        keys.push_back("pump_charge_s_" + std::to_string(j));
     for (int trim = 0; trim < 16; ++trim) {
         keys.push_back("pump_up_trim" + std::to_string(trim) + "_a");
         keys.push_back("pump_dn_trim" + std::to_string(trim) + "_a");
@@ -112,11 +123,18 @@ std::vector<std::string> needed_keys() {
 
 int run_keys(const Options& options) {
     Parameters parameters = Parameters::read_folder(options.folder);
-    int missing = 0;
-    for (const std::string& key : needed_keys()) {
+    const std::vector<std::string> needed = needed_keys(parameters);
+    int missing = 0, obsolete = 0;
+    for (const std::string& key : needed) {
         if (!parameters.has(key)) {
             std::fprintf(stderr, "timba_model: %s holds no %s\n", options.folder.c_str(), key.c_str());
             ++missing;
+        }
+    }
+    for (const char* key : obsolete_keys) {
+        if (parameters.has(key)) {
+            std::fprintf(stderr, "timba_model: %s: %s is obsolete\n", parameters.where(key).c_str(), key);
+            ++obsolete;
         }
     }
 
@@ -133,9 +151,11 @@ int run_keys(const Options& options) {
         ++missing;
     }
     Oscillator oscillator(parameters);
-    if (missing > 0)
-        throw std::runtime_error(std::to_string(missing) + " model parameters missing");
-    std::printf("model_keys = %zu\n", needed_keys().size());
+    if (missing > 0 || obsolete > 0)
+        throw std::runtime_error(std::to_string(missing) + " model parameters missing, " + std::to_string(obsolete) +
+                                 " obsolete");
+    Pump pump(parameters);
+    std::printf("model_keys = %zu\n", needed.size());
     return 0;
 }
 
@@ -332,41 +352,78 @@ double start_released(Loop& loop, double fref, int band, int trim, double vctrl,
     return held;
 }
 
+// EDGE TRACE
+// One line a feedback edge: the reference edge it pairs with, the phase error, and vctrl at the end of the step
+// that holds the edge
+
+struct EdgeTrace {
+    std::string path;
+    std::ofstream out;
+    long seen;
+
+    EdgeTrace(const std::string& file, const Loop& loop) : path(file), out(file), seen(loop.feedback_edges()) {
+        if (!out)
+            throw std::runtime_error("cannot write " + path);
+        out << "reference_edge_s phase_error_s vctrl_v\n";
+    }
+
+    void take(const Loop& loop) {
+        if (loop.feedback_edges() == seen)
+            return;
+        if (loop.feedback_edges() > seen + 1)
+            throw std::runtime_error("two feedback edges in one step of the trace");
+        seen = loop.feedback_edges();
+        char line[80];
+        std::snprintf(line, sizeof line, "%.6e %.6e %.6f\n", loop.feedback_time() + loop.phase_error(),
+                      loop.phase_error(), loop.vctrl());
+        out << line;
+    }
+
+    void close() {
+        out.close();
+        if (!out)
+            throw std::runtime_error("cannot write " + path);
+    }
+};
+
 // PHASE STEP
-// Without the controller: hold for 2 ns with the filter preset, as in the settling run, then release and write the
-// phase error at every feedback edge against the reference edge it pairs with.
+// Without the controller: hold for 2 ns with the filter preset, as in the settling run, then release. At model time
+// --second-at the reference moves later by --second-step, so the phase error rises by that much, and the trace
+// runs to 1 us after it.
 
 int run_step(const Options& options) {
     Parameters parameters = Parameters::read_folder(options.folder);
     const double temp = options.number("temp"), fref = 200e6;
     const double vlock = options.number("vlock"), step = options.number("phase-step");
     const double offset = options.number("freq-offset-v");
-    const int cycles = 400;
+    const double second_step = options.number("second-step"), second_at = options.number("second-at");
+    if (!(std::abs(second_step) < 0.5 / fref))
+        throw std::runtime_error("--second-step must be within half a reference period");
 
     Loop loop(parameters, temp, Control::direct);
     start_released(loop, fref, options.code("band"), options.code("trim"), vlock + offset, step);
+    if (!(second_at >= loop.time()))
+        throw std::runtime_error("--second-at must not come before the release at " +
+                                 std::to_string(loop.time() * 1e9) + " ns");
+    const double end = second_at + after_second_s;
 
-    std::ofstream out(options.get("out"));
-    if (!out)
-        throw std::runtime_error("cannot write " + options.get("out"));
-    out << "reference_edge_s phase_error_s vctrl_v\n";
-    long seen = loop.feedback_edges();
-    int written = 0;
-    char line[80];
-    while (written < cycles) {
-        loop.run_for(0.25 / fref);
-        if (loop.feedback_edges() == seen)
+    // Quarter-cycle steps, the last one before each stop cut short to land on it
+    EdgeTrace trace(options.get("out"), loop);
+    bool shifted = false;
+    while (true) {
+        const double stop = shifted ? end : second_at, quarter = 0.25 / fref;
+        const bool reached = loop.time() + quarter >= stop;
+        loop.run_for(reached ? std::max(0.0, stop - loop.time()) : quarter);
+        trace.take(loop);
+        if (!reached)
             continue;
-        if (loop.feedback_edges() > seen + 1)
-            throw std::runtime_error("two feedback edges in a quarter reference cycle");
-        seen = loop.feedback_edges();
-        std::snprintf(line, sizeof line, "%.6e %.6e %.6f\n", loop.feedback_time() + loop.phase_error(), loop.phase_error(),
-                      loop.vctrl());
-        out << line;
-        ++written;
+        if (shifted)
+            break;
+        if (second_step != 0)
+            loop.shift_reference(second_step);
+        shifted = true;
     }
-    if (!out)
-        throw std::runtime_error("cannot write " + options.get("out"));
+    trace.close();
     figure("step_final_error_ps", loop.phase_error() * 1e12);
     return 0;
 }
@@ -375,7 +432,8 @@ int run_step(const Options& options) {
 // As the ten-cycle run on transistors: the filter preset where the band runs at the target, so that the oscillator
 // starts on frequency; hold released with the reference edge --offset ahead of the feedback edge (negative: behind);
 // vctrl averaged over N feedback cycles from the first feedback edge after the release, less the held vctrl, in
-// the direction that the offset asks for.
+// the direction that the offset asks for. The trace holds every feedback edge from the release to the end of the
+// average.
 
 int run_correction(const Options& options) {
     Parameters parameters = Parameters::read_folder(options.folder);
@@ -396,6 +454,7 @@ int run_correction(const Options& options) {
 
     // The mean as a sum over 1 ps steps, which leaves under 1e-4 of a 5 ns cycle to either end
     const double step = 1e-12;
+    EdgeTrace trace(options.get("out"), loop);
     const long seen = loop.feedback_edges();
     const double release = loop.time();
     while (loop.feedback_edges() == seen) {
@@ -403,14 +462,17 @@ int run_correction(const Options& options) {
             throw std::runtime_error("no feedback edge within two reference cycles of the release");
         loop.run_for(step);
     }
+    trace.take(loop);
     const double end = loop.feedback_time() + cycles / fref;
     double sum = 0;
     long samples = 0;
     while (loop.time() < end) {
         loop.run_for(step);
+        trace.take(loop);
         sum += loop.vctrl();
         ++samples;
     }
+    trace.close();
     const double after = sum / static_cast<double>(samples);
     figure("model_held_vctrl_v", before);
     figure("model_correction_mv", (offset > 0 ? 1 : -1) * (after - before) * 1e3);
@@ -433,10 +495,12 @@ int main(int argc, char** argv) {
         if (command == "drift")
             return run_drift(parse(argc, argv, {"lock-points"}));
         if (command == "step")
-            return run_step(parse(argc, argv, {"temp", "band", "trim", "vlock", "phase-step", "freq-offset-v", "out"}));
+            return run_step(parse(argc, argv,
+                                  {"temp", "band", "trim", "vlock", "phase-step", "freq-offset-v", "second-step",
+                                   "second-at", "out"}));
         if (command == "correction")
             return run_correction(
-                parse(argc, argv, {"temp", "band", "trim", "target-ghz", "offset", "cycles"}));
+                parse(argc, argv, {"temp", "band", "trim", "target-ghz", "offset", "cycles", "out"}));
         std::fputs(usage, stderr);
         return 2;
     } catch (const std::exception& error) {

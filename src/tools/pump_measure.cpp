@@ -23,6 +23,7 @@ const char* usage =
     "  pump_measure gain WAVE --col COL --first S --period S --slide S --span S --settle N --up A --down A\n"
     "               --window N --lock S --up-col COL --dn-col COL --supply V\n"
     "  pump_measure offset WAVE --col COL --first S --period S --slide S --span S --settle N\n"
+    "  pump_measure table WAVE --col COL --first S --period S --slide S --span S --settle N --pulses LOG --up A --down A\n"
     "  pump_measure spur WAVE --col COL --fref HZ --from S --cycles N --table TUNING --target GHZ --centre V\n"
     "  pump_measure filter WAVE --g COL --b COL\n";
 
@@ -36,27 +37,34 @@ public:
 
 // SUBCOMMANDS
 
-// Fb edge k of the measured run trails ref edge k by k*slide - span; the first `settle` cycles are skipped.
-Figures run_gain(const std::string& path, const Options& options) {
-    Waveform wave = read_waveform(path);
+// Cycle charges of a sliding run. Fb edge k of the measured run trails ref edge k by k*slide - span; the first
+// `settle` cycles are skipped.
+ChargeTable slide_charges(const Waveform& wave, const Options& options) {
     double period = options.number("period"), slide = options.number("slide"), span = options.number("span");
     if (!(slide > 0.0) || !(span > 0.0))
         throw std::runtime_error("--slide and --span must be positive");
-    int settle = options.count("settle");
     int cycles = static_cast<int>(std::lround(2.0 * span / slide)) + 1;
-    double first = options.number("first") + settle * period;
-
-    std::vector<double> charges = cycle_charges(wave.time(), wave.column(options.text("col")), first, period, cycles);
-    std::vector<double> offsets;
+    double first = options.number("first") + options.count("settle") * period;
+    ChargeTable table;
+    table.charges = cycle_charges(wave.time(), wave.column(options.text("col")), first, period, cycles);
     for (int k = 0; k < cycles; ++k)
-        offsets.push_back(k * slide - span);
+        table.offsets.push_back(k * slide - span);
+    return table;
+}
+
+Figures run_gain(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    ChargeTable slide = slide_charges(wave, options);
+    double period = options.number("period");
+    double first = options.number("first") + options.count("settle") * period;
 
     double up = options.number("up"), down = options.number("down");
-    GainFigures gain = pump_gain(offsets, charges, (up + down) / 2.0, options.count("window"), options.number("lock"));
+    GainFigures gain =
+        pump_gain(slide.offsets, slide.charges, (up + down) / 2.0, options.count("window"), options.number("lock"));
 
     // Reset pulse: both outputs of the PFD in the cycle at zero offset, where each lasts the overlap
     double level = options.number("supply") / 2.0;
-    double centre = first + std::lround(span / slide) * period;
+    double centre = first + std::lround(options.number("span") / options.number("slide")) * period;
     double reset = (pulse_width(wave.time(), wave.column(options.text("up-col")), level, centre - period / 2.0) +
                     pulse_width(wave.time(), wave.column(options.text("dn-col")), level, centre - period / 2.0)) /
                    2.0;
@@ -70,17 +78,24 @@ Figures run_gain(const std::string& path, const Options& options) {
 
 // Static offset alone, for the spur run before the DC table is known
 Figures run_offset(const std::string& path, const Options& options) {
-    Waveform wave = read_waveform(path);
-    double period = options.number("period"), slide = options.number("slide"), span = options.number("span");
-    if (!(slide > 0.0) || !(span > 0.0))
-        throw std::runtime_error("--slide and --span must be positive");
-    int cycles = static_cast<int>(std::lround(2.0 * span / slide)) + 1;
-    double first = options.number("first") + options.count("settle") * period;
-    std::vector<double> charges = cycle_charges(wave.time(), wave.column(options.text("col")), first, period, cycles);
-    std::vector<double> offsets;
-    for (int k = 0; k < cycles; ++k)
-        offsets.push_back(k * slide - span);
-    return {{"static_offset_s", zero_crossing(offsets, charges)}};
+    ChargeTable slide = slide_charges(read_waveform(path), options);
+    return {{"static_offset_s", zero_crossing(slide.offsets, slide.charges)}};
+}
+
+// The model's charge table over the mean DC current: the slide's cycles, and single pulses from rest beyond its span
+void run_table(const std::string& path, const Options& options) {
+    double current = (options.number("up") + options.number("down")) / 2.0;
+    if (!(current > 0.0))
+        throw std::runtime_error("the DC pump current must be positive");
+    ChargeTable table = merge_charges(slide_charges(read_waveform(path), options),
+                                      read_pulse_charges(options.text("pulses")));
+    std::printf("offset_s =");
+    for (double offset : table.offsets)
+        std::printf(" %.6g", offset);
+    std::printf("\ncharge_s =");
+    for (double charge : table.charges)
+        std::printf(" %.6g", charge / current);
+    std::printf("\n");
 }
 
 Figures run_spur(const std::string& path, const Options& options) {
@@ -118,6 +133,9 @@ int main(int argc, char** argv) {
                                                           "down", "window", "lock", "up-col", "dn-col", "supply"}));
         else if (command == "offset")
             figures = run_offset(path, Options(argc, argv, {"col", "first", "period", "slide", "span", "settle"}));
+        else if (command == "table")
+            run_table(path, Options(argc, argv, {"col", "first", "period", "slide", "span", "settle", "pulses", "up",
+                                                  "down"}));
         else if (command == "spur")
             figures = run_spur(path, Options(argc, argv, {"col", "fref", "from", "cycles", "table", "target", "centre"}));
         else if (command == "filter")

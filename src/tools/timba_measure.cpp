@@ -23,8 +23,9 @@ const char* usage =
     "  timba_measure tuning TABLE --target GHZ\n"
     "  timba_measure fit TABLE --band B --target GHZ\n"
     "  timba_measure settle WAVE --ref COL --fb COL --level V --fref HZ --end S --freq-window S --cycles N\n"
-    "  timba_measure compare WAVE --ref COL --fb COL --level V --fref HZ --from S --model FILE --model-col COL\n"
-    "        --step S --final-cycles N --corrections MV,MV --model-corrections MV,MV\n"
+    "  timba_measure compare WAVE --ref COL --fb COL --level V --fref HZ --from S --model FILE --step S --final-cycles N\n"
+    "        --second-at S --cycles N --lead WAVE --lead-model FILE --lag WAVE --lag-model FILE --ten-ref COL\n"
+    "        --ten-fb COL --ten-from S\n"
     "  timba_measure preroll WAVE --osc COL --vctrl COL --table TABLE --band B --target GHZ --preset V --from S --to S\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
     "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
@@ -40,23 +41,6 @@ public:
     int count(const std::string& name) const { return integer(name, 1, 1000000, "not a positive count"); }
     int code(const std::string& name) const { return integer(name, 0, 15, "not a band code from 0 to 15"); }
 };
-
-// A comma-separated list of numbers
-std::vector<double> number_list(const Options& options, const std::string& name) {
-    std::vector<double> list;
-    std::string text = options.text(name) + ",";
-    std::size_t start = 0;
-    for (std::size_t comma = text.find(','); comma != std::string::npos; comma = text.find(',', start)) {
-        std::string item = text.substr(start, comma - start);
-        char* end = nullptr;
-        double value = std::strtod(item.c_str(), &end);
-        if (item.empty() || *end != '\0' || !std::isfinite(value))
-            throw std::runtime_error("--" + name + " holds '" + item + "', not a number");
-        list.push_back(value);
-        start = comma + 1;
-    }
-    return list;
-}
 
 std::vector<double> rising_edges(const Waveform& wave, const std::string& column, double level) {
     return crossings(wave.time(), wave.column(column), level, Edge::rising);
@@ -121,29 +105,77 @@ Figures run_settle(const std::string& path, const Options& options) {
 
 // The settling run against the model's trace of the same step. The model writes the reference edge
 // minus the feedback edge, so its errors change sign here to match fb - ref.
-Figures run_compare(const std::string& path, const Options& options) {
+// The circuit's phase errors (fb - ref) at the reference edges in [from, to)
+std::vector<PhasePair> circuit_pairs(const Waveform& wave, const std::string& ref, const std::string& fb, double level,
+                                     double period, double from, double to) {
+    std::vector<double> ref_edges = within(rising_edges(wave, ref, level), from, to);
+    std::vector<PhasePair> pairs = phase_pairs(ref_edges, rising_edges(wave, fb, level), period);
+    if (pairs.size() != ref_edges.size())
+        throw std::runtime_error("a reference edge after " + std::to_string(from) + " s has no feedback edge");
+    return pairs;
+}
+
+// A model trace (reference edge, phase error as reference less feedback), as circuit pairs
+std::vector<PhasePair> model_pairs(const std::string& path) {
     Waveform wave = read_waveform(path);
-    double level = options.number("level");
-    double fref = options.number("fref");
+    std::vector<PhasePair> pairs;
+    const std::vector<double>& error = wave.column("phase_error_s");
+    for (std::size_t k = 0; k < wave.time().size(); ++k)
+        pairs.push_back({wave.time()[k], -error[k]});
+    return pairs;
+}
+
+std::vector<double> errors_of(const std::vector<PhasePair>& pairs, double from, double to) {
+    std::vector<double> errors;
+    for (const PhasePair& pair : pairs)
+        if (pair.ref >= from && pair.ref < to)
+            errors.push_back(pair.error);
+    return errors;
+}
+
+// model_error_pct is the largest of the shares below. The settling run is compared twice: from its start (30 mV and
+// 100 ps off lock), cycle by cycle and by the whole response about its final mean, and from the small step of the
+// feedback phase at --second-at. The ten-cycle runs are compared cycle by cycle, the leading and lagging starts apart.
+Figures run_compare(const std::string& path, const Options& options) {
+    const double level = options.number("level"), fref = options.number("fref");
     if (!(fref > 0.0))
         throw std::runtime_error("--fref must be positive");
-    std::vector<double> ref_edges = within(rising_edges(wave, options.text("ref"), level), options.number("from"),
-                                           wave.time().back());
-    std::vector<double> circuit = phase_errors(ref_edges, rising_edges(wave, options.text("fb"), level), 1.0 / fref);
-    if (circuit.size() != ref_edges.size())
-        throw std::runtime_error("a reference edge of the settling run has no feedback edge");
+    const double period = 1.0 / fref, from = options.number("from"), second = options.number("second-at");
+    if (!(second > from))
+        throw std::runtime_error("--second-at must follow --from");
+    const int cycles = options.count("cycles");
 
-    Waveform model_wave = read_waveform(options.text("model"));
-    std::vector<double> model;
-    for (double error : model_wave.column(options.text("model-col")))
-        model.push_back(-error);
+    Waveform wave = read_waveform(path);
+    std::vector<PhasePair> circuit = circuit_pairs(wave, options.text("ref"), options.text("fb"), level, period, from,
+                                                   wave.time().back());
+    std::vector<PhasePair> model = model_pairs(options.text("model"));
+    if (model.empty() || std::abs(model.front().ref - circuit.front().ref) > 0.5 * period)
+        throw std::runtime_error("the model's first reference edge is not the settling run's");
 
-    double step_share = response_difference(circuit, model, options.number("step"), options.count("final-cycles"));
-    double correction_share =
-        correction_difference(number_list(options, "corrections"), number_list(options, "model-corrections"));
-    return {{"model_step_error_pct", step_share * 100.0},
-            {"model_correction_error_pct", correction_share * 100.0},
-            {"model_error_pct", std::max(step_share, correction_share) * 100.0}};
+    std::vector<double> circuit_start = errors_of(circuit, from, second), model_start = errors_of(model, from, second);
+    std::vector<double> circuit_small = errors_of(circuit, second, INFINITY), model_small = errors_of(model, second, INFINITY);
+    const double step_share = response_difference(circuit_start, model_start, options.number("step"),
+                                                  options.count("final-cycles"));
+    const double start_share = cycle_change_difference(circuit_start, model_start, cycles);
+    const double small_share = cycle_change_difference(circuit_small, model_small, cycles);
+
+    Figures figures{{"model_step_error_pct", step_share * 100.0},
+                    {"model_start_error_pct", start_share * 100.0},
+                    {"model_small_error_pct", small_share * 100.0}};
+    double largest = std::max({step_share, start_share, small_share});
+    for (const std::string side : {"lead", "lag"}) {
+        Waveform ten = read_waveform(options.text(side));
+        const double release = options.number("ten-from");
+        std::vector<double> circuit_ten = errors_of(
+            circuit_pairs(ten, options.text("ten-ref"), options.text("ten-fb"), level, period, release, ten.time().back()),
+            release, INFINITY);
+        std::vector<double> model_ten = errors_of(model_pairs(options.text(side + "-model")), -INFINITY, INFINITY);
+        const double share = cycle_change_difference(circuit_ten, model_ten, cycles);
+        figures.push_back({"model_" + side + "_error_pct", share * 100.0});
+        largest = std::max(largest, share);
+    }
+    figures.push_back({"model_error_pct", largest * 100.0});
+    return figures;
 }
 
 Figures run_preroll(const std::string& path, const Options& options) {
@@ -229,8 +261,8 @@ const std::map<std::string, Subcommand> subcommands{
     {"tuning", {run_tuning, {"target"}}},
     {"fit", {run_fit, {"band", "target"}}},
     {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
-    {"compare", {run_compare, {"ref", "fb", "level", "fref", "from", "model", "model-col", "step", "final-cycles",
-                                "corrections", "model-corrections"}}},
+    {"compare", {run_compare, {"ref", "fb", "level", "fref", "from", "model", "step", "final-cycles", "second-at",
+                                "cycles", "lead", "lead-model", "lag", "lag-model", "ten-ref", "ten-fb", "ten-from"}}},
     {"preroll", {run_preroll, {"osc", "vctrl", "table", "band", "target", "preset", "from", "to"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
     {"frequency", {run_frequency, {"col", "level", "from", "to"}}},

@@ -24,6 +24,18 @@ std::vector<std::string> synthetic_files(const std::string& oscillator_file) {
     return {cases + "/model_params/bias.txt", cases + "/" + oscillator_file, cases + "/model_params/pump.txt"};
 }
 
+// The synthetic set with the capacitance on vctrl made flat, so that the filter's charge is its capacitance times
+// its settled voltage
+Parameters flat_capacitance() {
+    Parameters synthetic_set = synthetic();
+    Parameters parameters;
+    for (const auto& key : synthetic_set.keys())
+        if (key != "vctrl_cap_f")
+            parameters.set(key, synthetic_set.values(key));
+    parameters.set("vctrl_cap_f", {0.6e-12, 0.6e-12, 0.6e-12});
+    return parameters;
+}
+
 Controls running(int band, int trim) {
     Controls controls;
     controls.en = true;
@@ -32,6 +44,17 @@ Controls running(int band, int trim) {
     controls.band = band;
     controls.trim = trim;
     return controls;
+}
+
+// The PFD held for 2 ns with the filter preset, then released, as the model tool starts its runs
+void start_released(Loop& loop, int band, int trim, double vctrl, double phase_error_s) {
+    Controls controls = running(band, trim);
+    controls.hold = true;
+    loop.set_controls(controls);
+    loop.preset(vctrl, phase_error_s);
+    loop.run_for(2e-9);
+    controls.hold = false;
+    loop.set_controls(controls);
 }
 
 // LINEAR REFERENCE
@@ -83,7 +106,8 @@ void feedback_count_at_fixed_vctrl() {
     CHECK_NEAR(loop.output_frequency(), 6.425e9, 1.0);
 }
 
-// A small phase step with vctrl off its lock voltage, against the linear loop
+// A small phase step with vctrl off its lock voltage, against the linear loop around the lock point. The
+// pump's static offset moves that point to a phase error of minus the offset.
 void step_against_linear() {
     Parameters parameters = synthetic();
     const int band = 7, trim = 7;
@@ -92,17 +116,13 @@ void step_against_linear() {
     Pump pump(parameters);
     const double vlock = oscillator.lock_voltage(band, 32 * fref, temp);
     CHECK_NEAR(vlock, 0.575 - 0.025 / 0.45, 1e-6);
+    const double locked_error = -pump.static_offset_s(vlock);
+    CHECK_NEAR(locked_error, -5e-12, 1e-18);
 
     Loop loop(parameters, temp, Control::direct);
-    Controls controls = running(band, trim);
-    controls.hold = true;
-    loop.set_controls(controls);
-    loop.preset(vlock + dv, step);
+    start_released(loop, band, trim, vlock + dv, step);
     std::vector<std::pair<double, double>> errors;  // feedback edge, error
     long seen = 0;
-    loop.run_for(2e-9);
-    controls.hold = false;
-    loop.set_controls(controls);
     while (loop.time() < 1.5e-6) {
         loop.run_for(1e-9);
         if (loop.feedback_edges() != seen) {
@@ -116,35 +136,127 @@ void step_against_linear() {
     LinearLoop linear{icp, filter.r, filter.c1, filter.c2 + filter.c_vctrl, oscillator.gain(band, vlock, temp),
                       32 * fref, fref};
     linear.v = linear.v1 = dv;
-    linear.e = step;
+    linear.e = step - locked_error;
     double worst = 0, largest = 0;
     for (const auto& [time, error] : errors) {
         double expected = linear.error_at(time);
-        worst = std::max(worst, std::abs(error - expected));
+        worst = std::max(worst, std::abs(error - locked_error - expected));
         largest = std::max(largest, std::abs(expected));
     }
     CHECK(errors.size() > 250);
-    CHECK(largest > 0.9 * step);
+    CHECK(largest > 0.9 * (step - locked_error));
     CHECK_NEAR(worst / largest, 0, 0.10);
-    CHECK_NEAR(errors.back().second, 0, 2e-12);
+    CHECK_NEAR(errors.back().second, locked_error, 2e-12);
 }
 
-// A locked loop whose reference moves 50 ps earlier sees that error at the next feedback edge
+// A locked loop whose reference moves 50 ps earlier sees that error at the next feedback edge. It settles at the
+// table's static offset of 5 ps, the feedback edge behind the reference edge.
 void reference_shift() {
     Parameters parameters = synthetic();
     Oscillator oscillator(parameters);
     const double vlock = oscillator.lock_voltage(7, 6.4e9, 27);
     Loop loop(parameters, 27, Control::direct);
-    loop.set_controls(running(7, 7));
-    loop.preset(vlock, 0);
+    start_released(loop, 7, 7, vlock, 0);
     loop.run_for(3e-6);
     double settled = loop.phase_error();
-    CHECK_NEAR(settled, 1.5e-12, 0.5e-12);
+    CHECK_NEAR(settled, -5e-12, 0.5e-12);
     loop.shift_reference(-50e-12);
     long edges = loop.feedback_edges();
     while (loop.feedback_edges() == edges)
         loop.run_for(0.2e-9);
     CHECK_NEAR(loop.phase_error() - settled, -50e-12, 1e-12);
+}
+
+// One PFD cycle from a preset offset, then hold while the filter settles: the charge that reached the filter is
+// the table's, ratio·(offset - 5 ps) times the mean DC current at the first edge's vctrl. The offsets run with
+// either edge first, and one lies between zero and the static offset, where the reset must reverse the charge
+// of the first side.
+void cycle_delivers_table_charge() {
+    Parameters parameters = flat_capacitance();
+    Pump pump(parameters);
+    Filter filter = filter_from(parameters, 0.5);
+    const double capacitance = filter.c1 + filter.c2 + filter.c_vctrl;
+    CHECK_NEAR(capacitance, 8e-12 + 0.53e-12 + 0.6e-12, 1e-20);
+    const int band = 7, trim = 7;
+    const double start = Oscillator(parameters).lock_voltage(band, 6.4e9, 27);  // so the preset offset holds
+
+    for (double preset_error : {100e-12, 40e-12, -2e-12, -80e-12}) {
+        Loop loop(parameters, 27, Control::direct);
+        start_released(loop, band, trim, start, preset_error);
+        const long edges = loop.feedback_edges();
+        loop.run_for(6e-9);  // the next edge is at 9.9 ns or later
+        CHECK_NEAR(loop.feedback_edges() - edges, 1, 0);
+        const double offset = -loop.phase_error();
+        CHECK_NEAR(offset, -preset_error, 0.5e-12);
+
+        Controls held = running(band, trim);
+        held.hold = true;
+        loop.set_controls(held);
+        loop.run_for(1e-6);
+        const double charge = capacitance * (loop.vctrl() - start);
+        const double expected = 1.0 * (offset - 5e-12) * 0.5 * (pump.up(trim, start) + pump.down(trim, start));
+        CHECK_NEAR(charge, expected, 1e-8 * std::abs(expected));
+    }
+}
+
+// A cycle whose pump is switched off part way is dropped, so the filter keeps only what the first side gave
+void cycle_dropped_with_pump_off() {
+    Parameters parameters = flat_capacitance();
+    Pump pump(parameters);
+    Filter filter = filter_from(parameters, 0.55);
+    const double capacitance = filter.c1 + filter.c2 + filter.c_vctrl;
+    Loop loop(parameters, 27, Control::direct);
+    start_released(loop, 7, 7, 0.55, 100e-12);  // down from 4.9 ns, up at 5 ns
+    loop.run_for(2.95e-9);
+    loop.disable_pump(true);
+    loop.run_for(0.1e-9);
+    loop.disable_pump(false);
+    loop.run_for(3e-9);
+    Controls held = running(7, 7);
+    held.hold = true;
+    loop.set_controls(held);
+    loop.run_for(1e-6);
+    const double down = pump.down(7, 0.55) * 50e-12;
+    CHECK_NEAR(capacitance * (loop.vctrl() - 0.55), -down, 0.01 * down);
+}
+
+// Beyond the table's offsets the model stops, and a cycle with the pump off looks nothing up
+void offset_beyond_table() {
+    Parameters synthetic_set = synthetic();
+    Parameters narrow;
+    for (const auto& key : synthetic_set.keys())
+        if (key.compare(0, 12, "pump_charge_") != 0)
+            narrow.set(key, synthetic_set.values(key));
+    std::vector<double> offsets, charge;
+    for (int ps = -50; ps <= 50; ++ps) {
+        offsets.push_back(ps * 1e-12);
+        charge.push_back((ps - 5) * 1e-12);
+    }
+    narrow.set("pump_charge_vctrl_v", {0.575});
+    narrow.set("pump_charge_offset_s", offsets);
+    narrow.set("pump_charge_s_1", charge);
+
+    Loop loop(narrow, 27, Control::direct);
+    start_released(loop, 7, 7, 0.55, 100e-12);
+    CHECK_THROWS(loop.run_for(5e-9), "offset -100.0 ps is outside the charge table, which spans -50.0 ps to 50.0 ps");
+
+    Loop off(narrow, 27, Control::direct);
+    start_released(off, 7, 7, 0.55, 100e-12);
+    off.disable_pump(true);
+    off.run_for(5e-9);
+    CHECK_NEAR(off.vctrl(), 0.55, 1e-12);
+
+    // A feedback clock stopped for several periods saturates the PFD, whose long up pulse keeps its DC charge. The
+    // pull-in after it reaches offsets of nearly a period, which the whole table holds.
+    Loop stopped(synthetic_set, 27, Control::direct);
+    start_released(stopped, 7, 7, 0.55, 0);
+    stopped.run_for(20e-9);
+    const double before = stopped.vctrl();
+    stopped.stop_feedback(true);
+    stopped.run_for(30e-9);
+    stopped.stop_feedback(false);
+    stopped.run_for(20e-9);
+    CHECK(stopped.vctrl() > before + 0.05);
 }
 
 // With the feedback stopped the PFD pumps up every cycle, and vctrl must stop at the supply
@@ -292,6 +404,9 @@ int main(int argc, char** argv) {
         {"feedback_count_at_fixed_vctrl", feedback_count_at_fixed_vctrl},
         {"step_against_linear", step_against_linear},
         {"reference_shift", reference_shift},
+        {"cycle_delivers_table_charge", cycle_delivers_table_charge},
+        {"cycle_dropped_with_pump_off", cycle_dropped_with_pump_off},
+        {"offset_beyond_table", offset_beyond_table},
         {"pump_stops_at_the_rail", pump_stops_at_the_rail},
         {"cal_and_hold", cal_and_hold},
         {"temperature_ramp", temperature_ramp},

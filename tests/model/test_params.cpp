@@ -232,21 +232,135 @@ void pump_tables() {
     CHECK_NEAR(pump.cal_path_ohm(), 3e3, 1e-9);
     CHECK_THROWS(pump.up(16, 0.5), "no trim 16");
 
+    // The script's table is 1.0·(offset - 5 ps)
+    CHECK_NEAR(pump.static_offset_s(0.575), 5e-12, 1e-18);
+    CHECK_NEAR(pump.gain_ratio(0.575), 1.0, 1e-9);
+    CHECK_NEAR(pump.charge(7, 0.575, 100e-12), 95e-12 * 220e-6, 1e-22);
+    CHECK_NEAR(pump.charge(7, 0.575, -17.5e-12), -22.5e-12 * 220e-6, 1e-22);
+    CHECK_NEAR(pump.charge(7, 0.575, 1.325e-9), 1.32e-9 * 220e-6, 1e-21);
+    CHECK_NEAR(pump.charge(7, 0.30, -5e-9), -5.005e-9 * 0.5 * (1.01 + 0.98) * 220e-6, 1e-21);
+    CHECK_THROWS(pump.charge(7, 0.575, 5.1e-9), "offset 5100.0 ps is outside the charge table, which spans "
+                                                "-5000.0 ps to 5000.0 ps");
+    CHECK_THROWS(pump.charge(7, 0.575, -5.0001e-9), "offset -5000.1 ps");
+
     Filter filter = filter_from(parameters, 0.4375);
     CHECK_NEAR(filter.c_vctrl, 0.5 * (1.09e-12 + 0.88e-12), 1e-18);
     CHECK_NEAR(filter_from(parameters, 0.9).c_vctrl, 0.70e-12, 1e-18);
 }
 
-void pump_gain_ratio() {
-    Parameters parameters = Parameters::read_folder(input("params_typical"));
-    Parameters scaled;
-    for (const auto& key : parameters.keys())
-        if (key != "pump_gain_ratio")
-            scaled.set(key, parameters.values(key));
-    scaled.set("pump_gain_ratio", {1.6, 1.5, 1.7});
-    Pump pump(scaled);
+// CHARGE TABLES
+// The typical set with its charge table replaced by one from the lists below, which name their lines in
+// table.txt. Offsets are whole picoseconds.
+
+std::vector<double> offsets_ps(int from, int to, int step = 1) {
+    std::vector<double> offsets;
+    for (int ps = from; ps <= to; ps += step)
+        offsets.push_back(ps * 1e-12);
+    return offsets;
+}
+
+std::vector<double> straight(const std::vector<double>& offsets, double ratio, double static_s, double cubic = 0) {
+    std::vector<double> charge;
+    for (double offset : offsets) {
+        double x = offset - static_s;
+        charge.push_back(ratio * x + cubic * x * x * x);
+    }
+    return charge;
+}
+
+Parameters with_charge(const std::vector<double>& grid, const std::vector<double>& offsets,
+                       const std::vector<std::vector<double>>& charges) {
+    Parameters typical = Parameters::read_folder(input("params_typical"));
+    Parameters parameters;
+    for (const auto& key : typical.keys())
+        if (key.compare(0, 12, "pump_charge_") != 0)
+            parameters.set(key, typical.values(key));
+    parameters.set("pump_charge_vctrl_v", grid, "table.txt:1");
+    parameters.set("pump_charge_offset_s", offsets, "table.txt:2");
+    for (std::size_t j = 0; j < charges.size(); ++j)
+        parameters.set("pump_charge_s_" + std::to_string(j + 1), charges[j], "table.txt:" + std::to_string(j + 3));
+    return parameters;
+}
+
+void charge_table() {
+    const std::vector<double> offsets = offsets_ps(-60, 60);
+    Pump pump(with_charge({0.30, 0.575, 0.85}, offsets,
+                          {straight(offsets, 1.6, 3e-12), straight(offsets, 1.5, 5e-12),
+                           straight(offsets, 1.7, 8.5e-12)}));
+    CHECK_NEAR(pump.static_offset_s(0.30), 3e-12, 1e-20);
+    CHECK_NEAR(pump.static_offset_s(0.85), 8.5e-12, 1e-20);
+    CHECK_NEAR(pump.static_offset_s(0.7125), 6.75e-12, 1e-20);
+    CHECK_NEAR(pump.static_offset_s(0.1), 3e-12, 1e-20);
+    CHECK_NEAR(pump.gain_ratio(0.575), 1.5, 1e-9);
+    CHECK_NEAR(pump.gain_ratio(0.7125), 1.6, 1e-9);
+    CHECK_NEAR(pump.gain_ratio(0.9), 1.7, 1e-9);
     CHECK_NEAR(pump.gain(5, 0.575), 1.5 * 200e-6 / (2 * M_PI), 1e-12);
-    CHECK_NEAR(pump.gain_ratio(0.7125), 1.6, 1e-12);
+
+    // Between offsets and between grid points alike
+    const double mean = 0.5 * (pump.up(5, 0.4375) + pump.down(5, 0.4375));
+    CHECK_NEAR(mean, 0.5 * (1.005 + 0.99) * 200e-6, 1e-12);
+    CHECK_NEAR(pump.charge(5, 0.4375, 20.5e-12), 0.5 * (1.6 * 17.5e-12 + 1.5 * 15.5e-12) * mean, 1e-24);
+    CHECK_NEAR(pump.charge(5, 0.95, -30e-12), 1.7 * -38.5e-12 * 0.5 * (0.98 + 1.01) * 200e-6, 1e-24);
+    CHECK_THROWS(pump.charge(5, 0.575, 60.5e-12), "offset 60.5 ps is outside the charge table, which spans "
+                                                  "-60.0 ps to 60.0 ps");
+}
+
+// The gain is the least-squares slope over ±10 ps of the static offset, not the slope at it
+void charge_gain_window() {
+    const std::vector<double> offsets = offsets_ps(-60, 60);
+    const double cubic = 1e21;
+    Pump pump(with_charge({0.575}, offsets, {straight(offsets, 1.2, 5e-12, cubic)}));
+    double fourth = 0, second = 0;
+    for (int j = -10; j <= 10; ++j) {
+        fourth += std::pow(j * 1e-12, 4);
+        second += std::pow(j * 1e-12, 2);
+    }
+    CHECK_NEAR(pump.static_offset_s(0.575), 5e-12, 1e-20);
+    CHECK_NEAR(pump.gain_ratio(0.575), 1.2 + cubic * fourth / second, 1e-9);
+    CHECK(pump.gain_ratio(0.575) > 1.25);
+
+    // A static offset off the offsets' steps, and a second crossing that is not taken
+    std::vector<double> twice = straight(offsets, 1.0, -20.4e-12);
+    twice.back() = -1e-12;
+    Pump crossing(with_charge({0.575}, offsets, {twice}));
+    CHECK_NEAR(crossing.static_offset_s(0.575), -20.4e-12, 1e-20);
+    CHECK_NEAR(crossing.gain_ratio(0.575), 1.0, 1e-9);
+}
+
+void charge_table_errors() {
+    const std::vector<double> offsets = offsets_ps(-60, 60);
+    const std::vector<double> good = straight(offsets, 1.0, 5e-12);
+
+    CHECK_THROWS(Pump(with_charge({0.30, 0.575, 0.85}, offsets, {good, good})),
+                 "table.txt:1: pump_charge_vctrl_v has 3 points, but pump_charge_s_3 is missing");
+    CHECK_THROWS(Pump(with_charge({0.30, 0.575}, offsets, {good, good, good})),
+                 "table.txt:5: pump_charge_s_3 has no point on pump_charge_vctrl_v, which has 2");
+    Parameters zero = with_charge({0.575}, offsets, {good});
+    zero.set("pump_charge_s_0", good, "table.txt:9");
+    CHECK_THROWS(Pump(zero), "table.txt:9: pump_charge_s_0 has no point");
+    std::vector<double> short_list(good.begin(), good.end() - 1);
+    CHECK_THROWS(Pump(with_charge({0.30, 0.575}, offsets, {good, short_list})),
+                 "table.txt:4: pump_charge_s_2 has 120 values, its grid has 121");
+    CHECK_THROWS(Pump(with_charge({0.575}, offsets_ps(-2, 1), {{-7e-12, -6e-12, -5e-12, -4e-12}})),
+                 "table.txt:2: pump_charge_offset_s has 4 offsets, at least 5");
+    CHECK_THROWS(Pump(with_charge({0.575, 0.30}, offsets, {good, good})), "pump_charge_vctrl_v must increase");
+    std::vector<double> back = offsets;
+    std::swap(back[3], back[4]);
+    CHECK_THROWS(Pump(with_charge({0.575}, back, {good})), "pump_charge_offset_s must increase");
+
+    // Tables that give no gain
+    CHECK_THROWS(Pump(with_charge({0.575}, offsets, {straight(offsets, 1.0, 80e-12)})),
+                 "table.txt:3: the charge never changes sign");
+    CHECK_THROWS(Pump(with_charge({0.575}, offsets, {straight(offsets, -1.0, 5e-12)})),
+                 "table.txt:3: the charge does not rise with the offset");
+    const std::vector<double> coarse = offsets_ps(-100, 100, 20);
+    CHECK_THROWS(Pump(with_charge({0.575}, coarse, {straight(coarse, 1.0, 5e-12)})),
+                 "table.txt:3: the gain needs 3 offsets within 10.0 ps of the static offset at 5.0 ps, the table has 1");
+
+    // The ratio that the table replaces is refused
+    Parameters obsolete = with_charge({0.575}, offsets, {good});
+    obsolete.set("pump_gain_ratio", {1.0, 1.0, 1.0}, "pump.txt:36");
+    CHECK_THROWS(Pump(obsolete), "pump.txt:36: pump_gain_ratio is obsolete");
 }
 
 void pump_errors() {
@@ -263,12 +377,11 @@ void pump_errors() {
             few.set(key, parameters.values(key));
     CHECK_THROWS(Pump(few), "found 15 trims");
 
-    Parameters wrong;
+    Parameters no_table;
     for (const auto& key : parameters.keys())
-        if (key != "pump_gain_ratio")
-            wrong.set(key, parameters.values(key));
-    wrong.set("pump_gain_ratio", {1.0, 1.0});
-    CHECK_THROWS(Pump(wrong), "pump_gain_ratio has 2 values");
+        if (key != "pump_charge_offset_s")
+            no_table.set(key, parameters.values(key));
+    CHECK_THROWS(Pump(no_table), "pump_charge_offset_s is missing");
 }
 
 const std::vector<TestCase> tests{
@@ -284,7 +397,9 @@ const std::vector<TestCase> tests{
     {"lock_voltage", lock_voltage},
     {"oscillator_errors", oscillator_errors},
     {"pump_tables", pump_tables},
-    {"pump_gain_ratio", pump_gain_ratio},
+    {"charge_table", charge_table},
+    {"charge_gain_window", charge_gain_window},
+    {"charge_table_errors", charge_table_errors},
     {"pump_errors", pump_errors},
 };
 

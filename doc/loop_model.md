@@ -19,9 +19,31 @@ The oscillator phase integrates f(band, vctrl, T) from the tuning tables, with v
 
 The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, and the window comparators) are set in event order, and the logic is evaluated after each change. Its outputs take effect at the same instant.
 
+## Pump
+
+The pump is described by the charge that one PFD cycle delivers into the loop filter, measured by the benches with the pump driving the real filter. The table is written to the pump parameter file with these keys:
+
+| Key | Values | Content |
+|---|---|---|
+| `pump_charge_vctrl_v` | M, increasing | Control voltages of the table, independent of `pump_vctrl_v` (0.30, 0.575 and 0.85 V from the blocks bench, the lock voltage alone from the loop bench) |
+| `pump_charge_offset_s` | N, increasing, at least 5 | Phase offsets, the same at every control voltage |
+| `pump_charge_s_1` to `pump_charge_s_M` | N each | Net charge into the filter over one reference cycle at each offset, divided by the mean of the up and down DC currents of the measured trim at that control voltage |
+
+An offset is the time of the feedback rising edge less that of the reference rising edge at the PFD. A positive offset has the reference leading and the up pulse longer. Note that the model's phase error is the reference edge less the feedback edge, which is the opposite sign. A missing, extra or wrongly sized list is refused with its file and line, and so is a folder that still holds the old `pump_gain_ratio`.
+
+The charge of a cycle is interpolated linearly in offset and over the table's control voltages, held at the ends of that grid, and scaled by the mean DC current of the trim in use. Both are taken at the vctrl of the cycle's first edge. The table is never extrapolated, so an offset outside it stops the model with an error that gives the offset and the table's span in ps.
+
+In the event-driven loop the PFD logic is as described above. From the first edge of a cycle to the second, the pump delivers the DC current of the side that is on, at the interval's vctrl. At the second edge the charge delivered so far is subtracted from the table's, and the rest is delivered as a constant current over the reset (`pfd_reset_s`). Every cycle therefore carries exactly the table's charge, while its shape within the cycle is approximate. Both currents are cut at the rails. A cycle during which the pump is off at any time (`hold`, `cal`, `en` low, the pump override, or a clamp on vctrl) is dropped and does not look up the table.
+
+The small-signal tools take two figures at each control voltage of the table and interpolate them between the points:
+
+- The static offset is where the charge first changes sign, interpolated linearly between offsets.
+- The gain ratio is the least-squares slope of the charge against offset over the offsets within 10 ps of the static offset. At least three offsets must lie there.
+
+Kpd is the gain ratio times the mean DC current, over 2π. Without leakage the locked loop settles with its phase error at minus the static offset.
+
 ## Approximations
 
-- The pump currents are the pump bench's DC currents at the interval's vctrl, scaled by `pump_gain_ratio`, so that the small-signal gain near lock is the measured one.
 - The pump is cut at 0 and 1.2 V. The parameters carry no supply, so the nominal one is used at every corner.
 - The window comparators are ideal and are evaluated at every event, which is at most 2.5 ns apart while the reference runs.
 - The bias block is taken as settled when `en` rises. The controller's BIAS wait covers its settling.
