@@ -17,7 +17,7 @@ PFD and charge pump on the loop filter, charge of one pulse from rest at offsets
 .param offset=0 ; set by the loop below
 .param tmax=100p
 .param tedge=30p
-.param tstart={1n+tref}
+.param tstart={1.2n+greatest} ; the earliest fb edge comes after hold is released
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}

@@ -221,6 +221,7 @@ loop_params() {
     down=$(awk -v i="$(value "pump_trim$trim" icp_dn_ua)" 'BEGIN { print i * 1e-6 }')
     gain=$(pump_gain_measure "charge_slide_$vlock" pump_charge.txt "$up" "$down") || exit 1
     echo "$gain" | sed 's/^/loop_pump_/' >&2
+    static_offset=$(awk -v p="$(figure <(echo "$gain") static_offset_ps)" 'BEGIN { print p * 1e-12 }')
     table=$(charge_table "$vlock" "$up" "$down") || exit 1
     echo "pump_charge_vctrl_v = $vlock" >> "$file"
     echo "$table" | sed -e 's/^offset_s = /pump_charge_offset_s = /' -e 's/^charge_s = /pump_charge_s_1 = /' >> "$file"
@@ -236,12 +237,22 @@ loop_params() {
 
 # loop_model: model_error_pct, from the settling run's two starts and the two ten-cycle starts
 loop_model() {
-    local model=$root/build/bin/timba_model phase_step case sign
+    local model=$root/build/bin/timba_model phase_step model_start case sign
     loop_params
     [ -x "$model" ] || fail "$model is missing, run make tools"
     phase_step=$(awk -v p="$settle_phase" -v f="$fref" 'BEGIN { print p / f }')
+
+    # The settling deck sets its phase at t = 0, and the 30 mV drift and the reference's own delay move it by the
+    # first edge. The model starts from the transistors' first phase error at the same distance from its own
+    # settled error (the pump's static offset), as the reference less the feedback edge.
+    "$measure" start "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" --fref "$fref" \
+        --from 2e-9 --end "$settle_stop" --cycles 20 > "$SIGNOFF_DIR/settle_start.txt" || fail "no start of the settling run"
+    model_start=$(awk -v e="$(figure "$SIGNOFF_DIR/settle_start.txt" start_error_s)" \
+        -v s="$(figure "$SIGNOFF_DIR/settle_start.txt" settled_error_s)" -v p="$static_offset" \
+        'BEGIN { print -(p + e - s) }')
+    echo "model_start_ps = $(awk -v m="$model_start" 'BEGIN { print m * 1e12 }')"
     "$model" step "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" --vlock "$vlock" \
-        --phase-step "$phase_step" --freq-offset-v "$settle_offset" --second-step "$small_step" --second-at "$small_at" \
+        --phase-step "$model_start" --freq-offset-v "$settle_offset" --second-step "$small_step" --second-at "$small_at" \
         --out "$SIGNOFF_DIR/model_step.txt" > "$SIGNOFF_DIR/model_step.log" || fail "the model's phase step failed"
     for case in lead lag; do
         sign=1

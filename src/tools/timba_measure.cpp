@@ -26,6 +26,7 @@ const char* usage =
     "  timba_measure compare WAVE --ref COL --fb COL --level V --fref HZ --from S --model FILE --step S --final-cycles N\n"
     "        --second-at S --cycles N --lead WAVE --lead-model FILE --lag WAVE --lag-model FILE --ten-ref COL\n"
     "        --ten-fb COL --ten-from S\n"
+    "  timba_measure start WAVE --ref COL --fb COL --level V --fref HZ --from S --end S --cycles N\n"
     "  timba_measure preroll WAVE --osc COL --vctrl COL --table TABLE --band B --target GHZ --preset V --from S --to S\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
     "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
@@ -103,8 +104,6 @@ Figures run_settle(const std::string& path, const Options& options) {
             {"settle_phase_offset_ps", settle.phase_offset_s * 1e12}};
 }
 
-// The settling run against the model's trace of the same step. The model writes the reference edge
-// minus the feedback edge, so its errors change sign here to match fb - ref.
 // The circuit's phase errors (fb - ref) at the reference edges in [from, to)
 std::vector<PhasePair> circuit_pairs(const Waveform& wave, const std::string& ref, const std::string& fb, double level,
                                      double period, double from, double to) {
@@ -131,6 +130,21 @@ std::vector<double> errors_of(const std::vector<PhasePair>& pairs, double from, 
         if (pair.ref >= from && pair.ref < to)
             errors.push_back(pair.error);
     return errors;
+}
+
+// The settling run's first phase error after --from and its signed mean over the last N cycles before --end, so
+// that the model can start from the same distance to its own settled error
+Figures run_start(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    const double period = 1.0 / options.number("fref"), from = options.number("from"), end = options.number("end");
+    std::vector<double> errors = errors_of(
+        circuit_pairs(wave, options.text("ref"), options.text("fb"), options.number("level"), period, from, end), from,
+        end);
+    const std::size_t cycles = static_cast<std::size_t>(options.count("cycles"));
+    if (errors.size() < cycles + 1)
+        throw std::runtime_error("the run holds too few reference cycles between --from and --end");
+    return {{"start_error_s", errors.front()},
+            {"settled_error_s", mean(std::vector<double>(errors.end() - static_cast<long>(cycles), errors.end()))}};
 }
 
 // model_error_pct is the largest of the shares below. The settling run is compared twice: from its start (30 mV and
@@ -263,6 +277,7 @@ const std::map<std::string, Subcommand> subcommands{
     {"settle", {run_settle, {"ref", "fb", "level", "fref", "end", "freq-window", "cycles"}}},
     {"compare", {run_compare, {"ref", "fb", "level", "fref", "from", "model", "step", "final-cycles", "second-at",
                                 "cycles", "lead", "lead-model", "lag", "lag-model", "ten-ref", "ten-fb", "ten-from"}}},
+    {"start", {run_start, {"ref", "fb", "level", "fref", "from", "end", "cycles"}}},
     {"preroll", {run_preroll, {"osc", "vctrl", "table", "band", "target", "preset", "from", "to"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
     {"frequency", {run_frequency, {"col", "level", "from", "to"}}},
