@@ -198,9 +198,11 @@ loop() {
 # The model's parameters from this bench's own runs: the locked band's table, the pump at the lock voltage, its
 # charge on the filter against offset with the reset pulse, the calibration path, the band's start-up, the filter
 # and the capacitance on vctrl. The model then takes the settling run's two starts and the ten-cycle runs' starts,
-# whose largest offset is 150 ps.
+# whose largest offset is 150 ps. The charge comes from a slide alone: after its first pulse the loop sees the
+# pump in the state that a slide holds, and a single pulse from rest delivers 20 to 30% less.
 loop_model_runs() {
-    charge_run "$vlock" 50p 60p 250p 1.25
+    run "charge_slide_$vlock" bench/pump_charge.sp "vctrl=$vlock" "trim=$pump_trim" "cvctrl=$(tank_cap "$vlock")" \
+        slide=2p span=170p
     run pump_cal_path bench/cal_path.sp "trim=$trim"
     startup_run "${band}_$corner_temp"
 }
@@ -222,7 +224,8 @@ loop_params() {
     gain=$(pump_gain_measure "charge_slide_$vlock" pump_charge.txt "$up" "$down") || exit 1
     echo "$gain" | sed 's/^/loop_pump_/' >&2
     static_offset=$(awk -v p="$(figure <(echo "$gain") static_offset_ps)" 'BEGIN { print p * 1e-12 }')
-    table=$(charge_table "$vlock" "$up" "$down") || exit 1
+    table=$("$root/build/bin/pump_measure" table "$SIGNOFF_DIR/charge_slide_$vlock/pump_charge.txt" \
+        $(slide_options "charge_slide_$vlock") --up "$up" --down "$down") || fail "pump_measure table failed at $vlock V"
     echo "pump_charge_vctrl_v = $vlock" >> "$file"
     echo "$table" | sed -e 's/^offset_s = /pump_charge_offset_s = /' -e 's/^charge_s = /pump_charge_s_1 = /' >> "$file"
     echo "pfd_reset_s = $(figure <(echo "$gain") reset_s)" >> "$file"

@@ -23,7 +23,7 @@ const char* usage =
     "  pump_measure gain WAVE --col COL --first S --period S --slide S --span S --settle N --up A --down A\n"
     "               --window N --lock S --up-col COL --dn-col COL --supply V\n"
     "  pump_measure offset WAVE --col COL --first S --period S --slide S --span S --settle N\n"
-    "  pump_measure table WAVE --col COL --first S --period S --slide S --span S --settle N --pulses LOG --up A --down A\n"
+    "  pump_measure table WAVE --col COL --first S --period S --slide S --span S --settle N --up A --down A [--pulses LOG]\n"
     "  pump_measure spur WAVE --col COL --fref HZ --from S --cycles N --table TUNING --target GHZ --centre V\n"
     "  pump_measure filter WAVE --g COL --b COL\n";
 
@@ -82,13 +82,14 @@ Figures run_offset(const std::string& path, const Options& options) {
     return {{"static_offset_s", zero_crossing(slide.offsets, slide.charges)}};
 }
 
-// The model's charge table over the mean DC current: the slide's cycles, and single pulses from rest beyond its span
-void run_table(const std::string& path, const Options& options) {
+// The model's charge table over the mean DC current: the slide's cycles, and any single pulses from rest beyond its span
+void run_table(const std::string& path, const Options& options, bool pulses) {
     double current = (options.number("up") + options.number("down")) / 2.0;
     if (!(current > 0.0))
         throw std::runtime_error("the DC pump current must be positive");
-    ChargeTable table = merge_charges(slide_charges(read_waveform(path), options),
-                                      read_pulse_charges(options.text("pulses")));
+    ChargeTable table = slide_charges(read_waveform(path), options);
+    if (pulses)
+        table = merge_charges(table, read_pulse_charges(options.text("pulses")));
     std::printf("offset_s =");
     for (double offset : table.offsets)
         std::printf(" %.6g", offset);
@@ -134,8 +135,13 @@ int main(int argc, char** argv) {
         else if (command == "offset")
             figures = run_offset(path, Options(argc, argv, {"col", "first", "period", "slide", "span", "settle"}));
         else if (command == "table")
-            run_table(path, Options(argc, argv, {"col", "first", "period", "slide", "span", "settle", "pulses", "up",
-                                                  "down"}));
+        {
+            std::vector<std::string> names{"col", "first", "period", "slide", "span", "settle", "up", "down"};
+            bool pulses = std::find(argv + 3, argv + argc, std::string("--pulses")) != argv + argc;
+            if (pulses)
+                names.push_back("pulses");
+            run_table(path, Options(argc, argv, names), pulses);
+        }
         else if (command == "spur")
             figures = run_spur(path, Options(argc, argv, {"col", "fref", "from", "cycles", "table", "target", "centre"}));
         else if (command == "filter")
