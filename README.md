@@ -6,6 +6,8 @@ The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the l
 
 This is the third release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
 
+The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes that table both in its event-driven loop and, as the slope at the static offset, in its small-signal rows. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
+
 ```
  ref 200 MHz ──┬────────────► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
                │               ▲ hold       cal ▲ │                ▲ b0..b3, en    │
@@ -158,18 +160,21 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
-| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C. The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the PFD and pump gain near lock, the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it, with df/dvvar from two band runs. Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
-| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock (behavioural oscillator and divider around the transistor PFD, pump, filter, bias and window monitor), a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback. Its own gain, calibration-path and start-up decks give the model the parameters for the same starts. |
-| pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
+| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C. The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter (a slide of the feedback edge over ±20 ps at a 1 ps step, and single pulses from rest out to ±5 ns, at 0.30, 0.575 and 0.85 V), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it, with df/dvvar from two band runs. Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
+| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 20 ps step of the feedback phase (behavioural oscillator and divider around the transistor PFD, pump, filter, bias and window monitor), a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback. Its own pump charge on the filter (one slide over ±170 ps at a 2 ps step), calibration-path and start-up decks give the model the parameters for the same starts. |
+| pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, with vctrl on a source and with the pump on the loop filter carrying the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner), the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
 | pfdcp | deck `bench/pfdcp.sp` | Static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
 | logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 18 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
 
-`model_error_pct`, the figure of model_agreement, is the larger of two shares. The first is the largest difference between the settling run's phase error and the model's after the same start (30 mV and 100 ps off lock), each taken from its own mean over the last 20 cycles, as a share of the 100 ps step. The second is the difference between the mean of the two ten-cycle corrections of the transistor loop and the model's mean for the same starts, as a share of the transistor loop's. The mean of the leading and lagging starts is taken because vctrl in the transistor runs still drifts after `hold` falls, by the same amount for both.
+`model_error_pct`, the figure of model_agreement, is the largest of six shares, each judged against the transistors from the same start. The model's settling case starts from the transistors' first phase error at the PFD, measured from each one's own settled error.
+
+- For each of three starts, the settling run's (30 mV and 100 ps off lock), the small start in the same run (the feedback phase stepped by 20 ps at 1.4 µs, on frequency), and each ten-cycle run (the reference 150 ps ahead and behind, taken apart): the largest difference between the model's and the transistors' change of phase error at the PFD in each of the first five reference cycles, as a share of the transistors' change in that cycle.
+- The largest difference between the settling run's phase error and the model's after the first start, each taken from its own mean over the last 20 cycles before the small start, as a share of the 100 ps step.
 
 | Fault | Patch applied to a copy | Must fail |
 |---|---|---|
 | cp_replica_open | the replica amplifier drives a net of its own instead of the dummy node | static_phase_error (pfdcp) |
-| filter_c1_small | the eight C1 plates drawn at 18.8 µm square, C1 about 4.2 pF | phase_margin (blocks, model) |
+| filter_c1_small | the eight C1 plates drawn at 18.8 µm square, C1 about 4.2 pF | the model's phase margin at tt (`tests/model_rows_typical`: the filter as drawn, simulated at tt, with the typical tables) |
 | lock_after_six | lock declared after 6 samples instead of 64 | logic_bench (case feedback_one_percent) |
 | bank_bit1_small | bit 1 of the bank drawn with bit 0's 4.5 µm capacitor (in `signoff/vco_tank.toml`) | lvs |
 
