@@ -150,7 +150,7 @@ loop() {
     settle_step=20e-12
     small_step=20e-12
     small_at=1.4025e-6
-    settle_end=2.0e-6
+    settle_end=1.75e-6
     level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
     rm -f "$SIGNOFF_DIR/preroll.txt" "$SIGNOFF_DIR/preroll.failed"
@@ -202,7 +202,7 @@ loop() {
 # pump in the state that a slide holds, and a single pulse from rest delivers 20 to 30% less.
 loop_model_runs() {
     run "charge_slide_$vlock" bench/pump_charge.sp "vctrl=$vlock" "trim=$pump_trim" "cvctrl=$(tank_cap "$vlock")" \
-        slide=2p span=170p
+        slide=2p span=160p
     run pump_cal_path bench/cal_path.sp "trim=$trim"
     startup_run "${band}_$corner_temp"
 }

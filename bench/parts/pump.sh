@@ -10,7 +10,7 @@ pump_slide=1p
 charge_span=20p
 charge_least=30p
 charge_greatest=5n
-charge_ratio=1.6
+charge_ratio=2.2
 
 pump_runs() {
     echo pump:charge_0.575 pump:charge_0.30 pump:charge_0.85 pump:table pump:cal_path pump:filter

@@ -120,7 +120,7 @@ The loop model's pump now comes from the pump driving `loop_filter`, with the ta
 - **C1 charged by the slide.** Over a slide the cycle charges add up on C1 (about 18 mV over ±50 ps and 160 mV over ±150 ps), which moves the pump's operating point. An ideal current into C1's node takes away each cycle's expected charge and a pull with a 50 ns time constant takes the rest. C1 then stays within 2.2 mV of its set point over ±50 ps. Neither current passes through the meter.
 - **Coarse slides far from lock did not measure what they named.** A slide of 200 ps a cycle is a 4% frequency offset, so the PFD detects frequency and paired the edges the other way beyond about ±600 ps, and vctrl ran to the rails. Offsets beyond the fine slide are measured as single pulses from rest instead, one operating point each, which is what the first pulse after calibration or hold sees.
 - **The earliest feedback edge fell under hold.** With the reference at 6 ns, a pulse 5 ns early came before hold was released at 1.03 ns, so the table read a positive charge at -5 ns. The pulse deck now places the reference 1.2 ns plus the largest offset after the start.
-- **A single pulse from rest delivers less than a slide.** At tt and 0.575 V a pulse from rest gives 0.66 to 0.98 of the DC current times the offset over 30 ps to 3.3 ns, while the slide gives 1.1 near lock. The pump's switched source nodes and dummy node carry a state from one pulse to the next. The blocks bench uses the pulses from rest beyond ±20 ps, for the first pulse of acquisition. The loop bench, whose starts are followed by cycles in the slide's state, uses one slide over ±170 ps. With the pulses from rest its settling share of model_agreement was 32.6% at tt, and with the slide 8.8%.
+- **A single pulse from rest delivers less than a slide.** At tt and 0.575 V a pulse from rest gives 0.66 to 0.98 of the DC current times the offset over 30 ps to 3.3 ns, while the slide gives 1.1 near lock. The pump's switched source nodes and dummy node carry a state from one pulse to the next. The blocks bench uses the pulses from rest beyond ±20 ps, for the first pulse of acquisition. The loop bench, whose starts are followed by cycles in the slide's state, uses one slide over ±160 ps. With the pulses from rest its settling share of model_agreement was 32.6% at tt, and with a slide 8.8%.
 - **The model stopped in the logic bench.** A stopped clock leaves one side of the PFD on for many periods, far beyond any table. A pulse of a whole reference period or more now keeps its DC charge, and any other offset beyond the table still stops the model.
 - **The model's settling case did not start where the transistors did.** The settling deck sets its phase at t = 0, and the 30 mV start and the reference's 15 ps edge delay move it to -127 ps by the first edge, where the model started at -100 ps. The model now starts at the transistors' first phase error, measured from each one's own settled error.
 

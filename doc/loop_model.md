@@ -21,7 +21,12 @@ The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, and the wind
 
 ## Pump
 
-The pump is described by the charge that one PFD cycle delivers into the loop filter, measured by the benches with the pump driving the real filter. The table is written to the pump parameter file with these keys:
+The pump is described by the charge that one PFD cycle delivers into the loop filter, measured by the benches with the PFD and pump driving `loop_filter`, and vctrl loaded by the tank's capacitance measured at the same corner with the tank oscillating. Two decks measure it, each with a relative tolerance that keeps every cycle's charge within 0.05 fC of a run at a 2 ps step:
+
+- `bench/pump_charge.sp` slides the feedback edge by 1 or 2 ps a cycle after 12 settling cycles, so each cycle sees the pump in the state that the previous cycles left. An ideal current into C1's node takes away the expected charge of each cycle and a weak pull takes the rest, so that C1 stays within a few mV of the set point. Neither current is counted.
+- `bench/pump_pulse.sp` gives one pulse from rest (from the operating point with hold released) at each offset, from the largest down in steps of a ratio. A slide out to a whole period would take thousands of cycles, and a coarse one (200 ps a cycle) is a frequency offset of 4%, at which the PFD pairs the edges the other way, so the far offsets come from single pulses.
+
+The blocks bench merges a slide over ±20 ps with single pulses out to ±5 ns, one reference period, because the first pulse of acquisition after calibration comes from rest at any offset. The loop bench takes one slide over ±160 ps at its lock voltage, because its starts (150 ps at most) are followed by cycles in the slide's state. A single pulse from rest delivers 20 to 30% less than a slide at the same offset, so the two kinds of table differ where they meet. The table is written to the pump parameter file with these keys:
 
 | Key | Values | Content |
 |---|---|---|
@@ -31,7 +36,7 @@ The pump is described by the charge that one PFD cycle delivers into the loop fi
 
 An offset is the time of the feedback rising edge less that of the reference rising edge at the PFD. A positive offset has the reference leading and the up pulse longer. Note that the model's phase error is the reference edge less the feedback edge, which is the opposite sign. A missing, extra or wrongly sized list is refused with its file and line, and so is a folder that still holds the old `pump_gain_ratio`.
 
-The charge of a cycle is interpolated linearly in offset and over the table's control voltages, held at the ends of that grid, and scaled by the mean DC current of the trim in use. Both are taken at the vctrl of the cycle's first edge. The table is never extrapolated, so an offset outside it stops the model with an error that gives the offset and the table's span in ps.
+The charge of a cycle is interpolated linearly in offset and over the table's control voltages, held at the ends of that grid, and scaled by the mean DC current of the trim in use. Both are taken at the vctrl of the cycle's first edge. The table is never extrapolated, so an offset outside it stops the model with an error that gives the offset and the table's span in ps. One case is not an offset: when a side of the PFD stays on for a whole reference period or more, an edge of the other clock is missing (a stopped clock or a cycle slip), the PFD is saturated, and the cycle keeps the DC charge that it delivered.
 
 In the event-driven loop the PFD logic is as described above. From the first edge of a cycle to the second, the pump delivers the DC current of the side that is on, at the interval's vctrl. At the second edge the charge delivered so far is subtracted from the table's, and the rest is delivered as a constant current over the reset (`pfd_reset_s`). Every cycle therefore carries exactly the table's charge, while its shape within the cycle is approximate. Both currents are cut at the rails. A cycle during which the pump is off at any time (`hold`, `cal`, `en` low, the pump override, or a clamp on vctrl) is dropped and does not look up the table.
 
@@ -57,8 +62,8 @@ Kpd is the gain ratio times the mean DC current, over 2π. Without leakage the l
 | `timba_model keys DIR` | Checks that every parameter the model and the small-signal tools need is present | `model_keys` |
 | `timba_model lock DIR --temp C [--trace FILE]` | Lock from enable at 6.4 GHz, polling STATUS over APB for 30 µs | `lock_us`, `lock_flag_us`, `lock_phase_us`, `lock_static_error_ps`, `lock_state_*_us`, `lock_band`, `lock_vctrl_v` |
 | `timba_model drift DIR --lock-points FILE` | Calibration at -40 °C then a ramp to 125 °C, and the reverse, for every target from 6.20 to 6.50 GHz in 10 MHz steps | `drift_vctrl_min_v`, `drift_vctrl_max_v`, `drift_lock_lost` |
-| `timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --out FILE` | The settling run's case without the controller | `step_final_error_ps` |
-| `timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N` | The ten-cycle run's case: preset where the band runs at the target, hold released with the reference `S` ahead of the feedback (behind when negative), vctrl averaged over N cycles from the first feedback edge | `model_held_vctrl_v`, `model_correction_mv` |
+| `timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --second-step S2 --second-at T --out FILE` | The settling run's case without the controller, and its small start: at T the phase error rises by S2 (0 for none) | `step_final_error_ps` |
+| `timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N --out FILE` | The ten-cycle run's case: preset where the band runs at the target, hold released with the reference `S` ahead of the feedback (behind when negative), vctrl averaged over N cycles from the first feedback edge, and the phase error at every feedback edge written to FILE | `model_held_vctrl_v`, `model_correction_mv` |
 
 The blocks bench runs `keys`, `lock` and `drift` at its corner after the oscillator, pump and noise parts, and then the small-signal rows from the lock points.
 
@@ -66,7 +71,7 @@ Lock time is measured from the end of the APB write that sets CTRL enable. It is
 
 For drift, each target is calibrated with the whole sequence at one extreme, held for 2 µs, ramped to the other extreme at 8.25 °C/µs (20 µs end to end), and held for 3 µs. The locked vctrl is the mean over 64 reference cycles at 16 points a cycle. A reading at the reference edge alone would include the step that the pump pulse puts on C2. A target that is not locked at the end fails the command. The lock points file has one line `band vctrl temp_c freq_hz` for each end of each run.
 
-The step trace has a header row `reference_edge_s phase_error_s vctrl_v` and one line for each of 400 feedback edges. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge.
+The step trace has a header row `reference_edge_s phase_error_s vctrl_v` and one line for each feedback edge up to 1 µs after the small start. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge. The loop bench gives as the phase step the settling run's first phase error, measured from its settled error and moved to the model's (the pump's static offset), so that both start at the same distance from lock. The correction trace has the same columns, one line a feedback edge from the release to the end of the averaging window.
 
 ## Noise
 
