@@ -7,11 +7,13 @@ Charge pump DC current table over trim and control voltage
 .param vdd=1.2
 .param vctrl=0.575
 .param trim=8
+.param iref=10u ; the reference current that the bias block's iref_cp stands for here
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
 .param b3={floor(trim/8)}
 .csparam supply={vdd}
+.csparam iref={iref}
 
 vdd vdd 0 {vdd}
 vt0 t0 0 {vdd*b0}
@@ -26,7 +28,7 @@ vupu upu 0 {vdd}
 vupbu upbu 0 0
 vdnu dnu 0 0
 vdnbu dnbu 0 {vdd}
-irefu vdd irefu 10u
+irefu vdd irefu {iref}
 rcalu vcals vcalu 3k
 xcpu upu upbu dnu dnbu t0 t1 t2 t3 irefu vctrlu vcalu cal vdd 0 cp
 vmeteru vctrl vctrlu 0 ; ammeter
@@ -36,7 +38,7 @@ vupd upd 0 0
 vupbd upbd 0 {vdd}
 vdnd dnd 0 {vdd}
 vdnbd dnbd 0 0
-irefd vdd irefd 10u
+irefd vdd irefd {iref}
 rcald vcals vcald 3k
 xcpd upd upbd dnd dnbd t0 t1 t2 t3 irefd vctrld vcald cal vdd 0 cp
 vmeterd vctrl vctrld 0 ; ammeter
@@ -45,6 +47,7 @@ vmeterd vctrl vctrld 0 ; ammeter
 vout vctrl 0 {vctrl}
 
 .control
+echo "pump_iref_a = $&iref"
 * One DC sweep of the control voltage a trim code, at 0.30, 0.575 and 0.85 V. The stop lies
 * past 0.85 V so that rounding of the step can't drop the last point.
 let code = 0

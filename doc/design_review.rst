@@ -185,3 +185,57 @@ Review of the first release
      - The divider sweep starts on the 0.25 GHz grid below band 0's lowest frequency, fails on the first
        miss, and is driven at the smallest tank amplitude that the oscillator bench prints.
      - ``divider_margin`` from that sweep at every corner: built, met.
+
+Review of the third release
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - G1
+     - The model took the pump gain measured with vctrl on a source (1.19 to 1.27 times the DC current),
+       while the pump on the filter gives about 0.88 of that, so the model's bandwidth was 12 to 33% above
+       6 MHz where the loop's was 4 to 6%.
+     - high
+     - The blocks and loop benches measure the pump's charge against offset with the pump driving
+       ``loop_filter`` and the tank's capacitance on vctrl (``bench/pump_charge.sp``,
+       ``bench/pump_pulse.sp``), and the model takes that table in its event-driven loop and, as the slope
+       at the static offset, in its small-signal rows. The trim table was generated again from a tt blocks
+       run on it.
+     - The project's rows ``pump_loop_gain_low`` and ``pump_loop_gain_high`` (10 ps slopes over ±50 ps on
+       the filter, 0.9 to 1.1) in the ``pump`` bench at every corner: built, @PUMPLOOP@. The bandwidth rows
+       from the model on the new table: @BANDWIDTH@ (``doc/attempts/bandwidth_margin-1.md``).
+   * - G2
+     - The ten-cycle share of model_agreement averaged the leading and lagging starts and could not see a
+       loop-gain error.
+     - medium
+     - ``model_error_pct`` compares the change of phase error at the PFD in each of the first five cycles
+       after four starts (the settling start, a 20 ps step on frequency in the same run, and each ten-cycle
+       run apart), and the settling response as before.
+     - model_agreement at every corner: built, @AGREEMENT@ (``doc/attempts/model_agreement-3.md``).
+   * - G3
+     - ``make`` on a fresh clone only drew the layout, because a fragment's first target became the
+       default goal.
+     - high
+     - The Makefile names ``all`` as its default goal, and the README's first command is ``make``.
+     - ``.ci/run`` reads the README's first command and fails unless its dry run runs the typical loop:
+       built, met.
+   * - G4
+     - The varactor bias is most of the jitter.
+     - medium
+     - A quieter varactor bias, which comes with its own change.
+     - The model prints the jitter by source at every corner, the varactor bias share as ``rj_vvar_ps``
+       (@VVAR@): built. The fix is not built yet.
+   * - G5
+     - CI's CPU budget had little room, and the model-row fault reran the blocks bench at every corner.
+     - medium
+     - The fault ``filter_c1_small`` is aimed at the model's rows at tt on the filter as drawn
+       (``tests/model_rows_typical``), which takes seconds and still moves the model's phase margin
+       (62.7° to 43.2°).
+     - The README's table of times from the final CI run, pfdcp included: built, @BUDGET@.

@@ -76,6 +76,10 @@ Pump::Pump(const Parameters& parameters) {
                 throw std::runtime_error("pump: trim " + std::to_string(trim) + " has a current that is not positive");
     read_charge(parameters);
     reset_s_ = positive(parameters, "pfd_reset_s");
+
+    // The pump decks run from an ideal reference, and every current of the pump is a multiple of it, so the
+    // bias block's iref_cp at the corner scales them
+    reference_scale_ = positive(parameters, "iref_cp_a") / positive(parameters, "pump_iref_a");
     cal_path_ohm_ = positive(parameters, "cal_path_ohm");
 }
 
@@ -173,13 +177,13 @@ double Pump::static_offset_s(double vctrl) const {
 double Pump::up(int trim, double vctrl) const {
     if (trim < 0 || trim >= trims())
         throw std::runtime_error("pump: no trim " + std::to_string(trim));
-    return interpolate(grid_, up_[trim], vctrl);
+    return reference_scale_ * interpolate(grid_, up_[trim], vctrl);
 }
 
 double Pump::down(int trim, double vctrl) const {
     if (trim < 0 || trim >= trims())
         throw std::runtime_error("pump: no trim " + std::to_string(trim));
-    return interpolate(grid_, down_[trim], vctrl);
+    return reference_scale_ * interpolate(grid_, down_[trim], vctrl);
 }
 
 double Pump::gain_ratio(double vctrl) const {

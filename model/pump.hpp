@@ -31,6 +31,7 @@ private:
     std::vector<std::vector<double>> charge_;     // over the mean DC current, by charge grid point, then offset
     std::vector<double> static_offsets_, ratios_;  // by charge grid point
     double reset_s_ = 0, cal_path_ohm_ = 0;
+    double reference_scale_ = 1;  // the bias block's iref_cp over the pump decks' reference
 
     void read_charge(const Parameters& parameters);
 };

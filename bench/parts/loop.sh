@@ -214,6 +214,8 @@ loop_params() {
         echo "${output}_v = $(value "bias_corner_$corner_temp" "${output}_v")" >> "$file"
     done
     "$oscillator_measure" tuning "$SIGNOFF_DIR/centre.txt" --temp "$corner_temp" --bands "$band" --grid yes >> "$file"
+    echo "iref_cp_a = $(awk -v i="$(value "bias_corner_$corner_temp" iref_cp_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"
+    echo "pump_iref_a = $(value "pump_trim$trim" pump_iref_a)" >> "$file"
     echo "pump_vctrl_v = $vlock" >> "$file"
     for k in $(seq 0 15); do
         echo "pump_up_trim${k}_a = $(awk -v i="$(value "pump_trim$k" icp_up_ua)" 'BEGIN { print i * 1e-6 }')" >> "$file"

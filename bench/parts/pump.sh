@@ -124,6 +124,7 @@ pump_figures() {
             echo "pump_${side}_trim${code}_a = $(for point in 1 2 3; do pump_table_entry $side $point $code; done | xargs)" >> "$file"
         done
     done
+    echo "pump_iref_a = $(value pump_table pump_iref_a)" >> "$file"
     echo "pump_charge_vctrl_v = $pump_grid" >> "$file"
     point=1
     for vctrl in $pump_grid; do

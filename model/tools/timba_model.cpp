@@ -99,7 +99,7 @@ std::vector<std::string> needed_keys(const Parameters& parameters) {
                                   "vth_out_hi_v",    "vth_out_lo_v",       "iref_cp_a",
                                   "tuning_vctrl_v",  "vctrl_cap_vctrl_v",  "vctrl_cap_f",
                                   "startup_s",       "pump_vctrl_v",       "pump_charge_vctrl_v",
-                                  "pump_charge_offset_s", "pfd_reset_s",   "filter_r_ohm",
+                                  "pump_charge_offset_s", "pfd_reset_s",   "filter_r_ohm",   "pump_iref_a",
                                   "filter_c1_f",     "filter_c2_f",        "cal_path_ohm",
                                   "noise_pump_white_a2hz", "noise_pump_corner_hz", "noise_vco_1mhz_dbc",
                                   "noise_vco_corner_hz", "noise_divider_pfd_s2hz", "noise_divider_pfd_corner_hz",

@@ -5,6 +5,7 @@
 # 3% low at 0.85 V, down the other way round. Cycle charge over the mean DC current: 1.0·(offset - 5 ps) at every
 # vctrl, from -5 to 5 ns at 1 ps steps within 50 ps and 50 ps steps beyond.
 set -euo pipefail
+source "$(dirname "$0")/synthetic_charge.sh"
 out=$(dirname "$0")/model_params
 mkdir -p "$out"
 
@@ -52,21 +53,9 @@ grid="0.30 0.391667 0.483333 0.575 0.666667 0.758333 0.85"
         echo "pump_up_trim${trim}_a = $(awk -v i="$current" 'BEGIN { printf "%.6e %.6e %.6e\n", 1.02 * i, i, 0.97 * i }')"
         echo "pump_dn_trim${trim}_a = $(awk -v i="$current" 'BEGIN { printf "%.6e %.6e %.6e\n", 0.97 * i, i, 1.02 * i }')"
     done
-    echo "pump_charge_vctrl_v = 0.30 0.575 0.85"
-    awk 'BEGIN {
-        for (ps = -5000; ps < -50; ps += 50) offsets[n++] = ps
-        for (ps = -50; ps < 50; ps++) offsets[n++] = ps
-        for (ps = 50; ps <= 5000; ps += 50) offsets[n++] = ps
-        line = "pump_charge_offset_s ="
-        for (i = 0; i < n; i++) line = line sprintf(" %.6e", offsets[i] * 1e-12)
-        print line
-        for (point = 1; point <= 3; point++) {
-            line = "pump_charge_s_" point " ="
-            for (i = 0; i < n; i++) line = line sprintf(" %.6e", 1.0 * (offsets[i] - 5) * 1e-12)
-            print line
-        }
-    }'
+    charge_table
     echo "pfd_reset_s = 146e-12"
+    echo "pump_iref_a = 10e-6"
     echo "filter_r_ohm = 12e3"
     echo "filter_c1_f = 8e-12"
     echo "filter_c2_f = 0.53e-12"

@@ -8,6 +8,7 @@
 # the pump_gain row asks for, from -5 to 5 ns at 1 ps steps within 50 ps and 50 ps steps beyond.
 # vvar: 700 nV/sqrt(Hz) with a 25 kHz 1/f corner behind two poles at 1 MHz, tuning at -0.9 times Kvco.
 set -euo pipefail
+source "$(dirname "$0")/synthetic_charge.sh"
 out=$(dirname "$0")/params_typical
 mkdir -p "$out"
 
@@ -60,21 +61,9 @@ grid="0.30 0.391667 0.483333 0.575 0.666667 0.758333 0.85"
         echo "pump_up_trim${trim}_a = $(awk -v i="$current" 'BEGIN { printf "%.6e %.6e %.6e\n", 1.01 * i, i, 0.98 * i }')"
         echo "pump_dn_trim${trim}_a = $(awk -v i="$current" 'BEGIN { printf "%.6e %.6e %.6e\n", 0.98 * i, i, 1.01 * i }')"
     done
-    echo "pump_charge_vctrl_v = 0.30 0.575 0.85"
-    awk 'BEGIN {
-        for (ps = -5000; ps < -50; ps += 50) offsets[n++] = ps
-        for (ps = -50; ps < 50; ps++) offsets[n++] = ps
-        for (ps = 50; ps <= 5000; ps += 50) offsets[n++] = ps
-        line = "pump_charge_offset_s ="
-        for (i = 0; i < n; i++) line = line sprintf(" %.6e", offsets[i] * 1e-12)
-        print line
-        for (point = 1; point <= 3; point++) {
-            line = "pump_charge_s_" point " ="
-            for (i = 0; i < n; i++) line = line sprintf(" %.6e", 1.0 * (offsets[i] - 5) * 1e-12)
-            print line
-        }
-    }'
+    charge_table
     echo "pfd_reset_s = 146e-12"
+    echo "pump_iref_a = 10e-6"
     echo "filter_r_ohm = 12.0e3"
     echo "filter_c1_f = 16.06e-12"
     echo "filter_c2_f = 0"

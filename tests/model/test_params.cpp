@@ -230,6 +230,18 @@ void pump_tables() {
     CHECK_NEAR(pump.gain(15, 0.85), 0.5 * (0.98 + 1.01) * 300e-6 / (2 * M_PI), 1e-12);
     CHECK_NEAR(pump.reset_s(), 146e-12, 1e-18);
     CHECK_NEAR(pump.cal_path_ohm(), 3e3, 1e-9);
+
+    // The bias block's reference scales every current and charge of the pump
+    Parameters weak;
+    for (const auto& key : parameters.keys())
+        if (key != "iref_cp_a")
+            weak.set(key, parameters.values(key));
+    weak.set("iref_cp_a", {9e-6});
+    Pump scaled(weak);
+    CHECK_NEAR(scaled.up(7, 0.575), 0.9 * 220e-6, 1e-12);
+    CHECK_NEAR(scaled.down(7, 0.30), 0.9 * 0.98 * 220e-6, 1e-12);
+    CHECK_NEAR(scaled.charge(7, 0.575, 105e-12), 0.9 * pump.charge(7, 0.575, 105e-12), 1e-21);
+    CHECK_NEAR(scaled.gain_ratio(0.575), pump.gain_ratio(0.575), 1e-12);
     CHECK_THROWS(pump.up(16, 0.5), "no trim 16");
 
     // The script's table is 1.0·(offset - 5 ps)

@@ -122,6 +122,7 @@ The loop model's pump now comes from the pump driving `loop_filter`, with the ta
 - **The earliest feedback edge fell under hold.** With the reference at 6 ns, a pulse 5 ns early came before hold was released at 1.03 ns, so the table read a positive charge at -5 ns. The pulse deck now places the reference 1.2 ns plus the largest offset after the start.
 - **A single pulse from rest delivers less than a slide.** At tt and 0.575 V a pulse from rest gives 0.66 to 0.98 of the DC current times the offset over 30 ps to 3.3 ns, while the slide gives 1.1 near lock. The pump's switched source nodes and dummy node carry a state from one pulse to the next. The blocks bench uses the pulses from rest beyond ±20 ps, for the first pulse of acquisition. The loop bench, whose starts are followed by cycles in the slide's state, uses one slide over ±160 ps. With the pulses from rest its settling share of model_agreement was 32.6% at tt, and with a slide 8.8%.
 - **The model stopped in the logic bench.** A stopped clock leaves one side of the PFD on for many periods, far beyond any table. A pulse of a whole reference period or more now keeps its DC charge, and any other offset beyond the table still stops the model.
+- **The model's pump ran from the wrong reference at ss and ff.** The pump decks run from an ideal 10 µA, while in the loop the bias block's iref_cp is 8.94 µA at ss and 11.17 µA at ff (it is a reference voltage across rppd, so Icp·R holds). The blocks bench wrote iref_cp_a, and the model never read it, so its pump was 12% strong at ss and 10% weak at ff. With the pump on the filter and the regenerated trim table that put the bandwidth at 6.33 to 10.77 MHz over the corners, outside the 10% margins at ff. The decks now print their reference, and the model scales the pump by iref_cp over it: 6.85 to 9.73 MHz.
 - **The model's settling case did not start where the transistors did.** The settling deck sets its phase at t = 0, and the 30 mV start and the reference's 15 ps edge delay move it to -127 ps by the first edge, where the model started at -100 ps. The model now starts at the transistors' first phase error, measured from each one's own settled error.
 
 ## Open
