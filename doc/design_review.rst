@@ -90,10 +90,10 @@ First review
      - medium
      - Every band's seven points in one deck, ``minutes`` on every bench, the loop bench measures only the
        band it locks in, and the fault is aimed at the short ``pfdcp`` deck.
-     - The CPU and wall time of each bench, from the logs of a whole run, in the README: built. The whole
-       run took 113 and 138 CPU-minutes and 20.5 and 24.3 minutes on 8 cores in two runs, faults included,
-       within its 150 CPU-minutes, and no bench took over 11 minutes at a corner: met, with little margin
-       on CPU time.
+     - The CPU and wall time of each bench, from the logs of a whole run, in the README: built. The third
+       release's final run took 128.3 CPU-minutes and 22.4 minutes on 8 cores, faults and both
+       configurations included, within its 150 CPU-minutes, and no bench took over 15 minutes at a corner:
+       met.
 
 Second review
 -------------
@@ -178,7 +178,7 @@ Review of the first release
        about 1.35 to 1.07. The rest comes from the pump.
      - The project's rows ``pump_gain_low`` and ``pump_gain_high`` (10 ps slopes over ±50 ps at a 1 ps
        slide, 0.9 to 1.1) in the ``pump`` bench at every corner and control voltage: built, missed after
-       three recorded attempts, pending. The model takes the measured gain near lock.
+       three recorded attempts, pending. The model takes the pump's charge on the filter (G1).
    * - F5
      - The divider bench could not show a failure below 7 GHz.
      - medium
@@ -206,11 +206,14 @@ Review of the third release
      - The blocks and loop benches measure the pump's charge against offset with the pump driving
        ``loop_filter`` and the tank's capacitance on vctrl (``bench/pump_charge.sp``,
        ``bench/pump_pulse.sp``), and the model takes that table in its event-driven loop and, as the slope
-       at the static offset, in its small-signal rows. The trim table was generated again from a tt blocks
-       run on it.
+       at the static offset, in its small-signal rows. The model also scales the pump by the bias block's
+       reference current at the corner, which it had not read before. The trim table was generated again
+       from a tt blocks run on it.
      - The project's rows ``pump_loop_gain_low`` and ``pump_loop_gain_high`` (10 ps slopes over ±50 ps on
-       the filter, 0.9 to 1.1) in the ``pump`` bench at every corner: built, @PUMPLOOP@. The bandwidth rows
-       from the model on the new table: @BANDWIDTH@ (``doc/attempts/bandwidth_margin-1.md``).
+       the filter, 0.9 to 1.1) in the ``pump`` bench at every corner: built, missed (0.76, 0.45 and 0.70 least,
+       1.13, 1.10 and 1.18 greatest at tt, ss and ff), pending. The bandwidth rows from the model on the pump
+       as it is on the filter: 7.54 to 9.39, 6.85 to 9.73 and 7.06 to 9.07 MHz at tt, ss and ff, at least
+       14% inside 6 and 12 MHz, with a phase margin of 59.4° or more: met.
    * - G2
      - The ten-cycle share of model_agreement averaged the leading and lagging starts and could not see a
        loop-gain error.
@@ -218,7 +221,9 @@ Review of the third release
      - ``model_error_pct`` compares the change of phase error at the PFD in each of the first five cycles
        after four starts (the settling start, a 20 ps step on frequency in the same run, and each ten-cycle
        run apart), and the settling response as before.
-     - model_agreement at every corner: built, @AGREEMENT@ (``doc/attempts/model_agreement-3.md``).
+     - model_agreement at every corner: built, missed (200%, 321% and 235% at tt, ss
+       and ff), pending. The small start agrees within 4.3 to 21.1% and the settling response within 4.8 to
+       11.2%, and the record of the third attempt gives the rest (``doc/attempts/model_agreement-3.md``).
    * - G3
      - ``make`` on a fresh clone only drew the layout, because a fragment's first target became the
        default goal.
@@ -231,11 +236,13 @@ Review of the third release
      - medium
      - A quieter varactor bias, which comes with its own change.
      - The model prints the jitter by source at every corner, the varactor bias share as ``rj_vvar_ps``
-       (@VVAR@): built. The fix is not built yet.
+       (0.88, 0.82 and 0.85 ps of 0.94, 0.93 and 0.89 ps at tt, ss and ff): built. The fix is not built
+       yet.
    * - G5
      - CI's CPU budget had little room, and the model-row fault reran the blocks bench at every corner.
      - medium
      - The fault ``filter_c1_small`` is aimed at the model's rows at tt on the filter as drawn
        (``tests/model_rows_typical``), which takes seconds and still moves the model's phase margin
        (62.7° to 43.2°).
-     - The README's table of times from the final CI run, pfdcp included: built, @BUDGET@.
+     - The README's table of times from the final CI run, pfdcp included: built. The final run took 128.3
+       CPU-minutes and 22.4 minutes on 8 cores: met.

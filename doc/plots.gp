@@ -22,7 +22,7 @@ if (only eq 'all' || only eq 'tuning') {
 # LOCK TRANSIENT
 if (only eq 'all' || only eq 'lock') {
     set output 'doc/lock.png'
-    set title 'Settling run at tt from 30 mV and 100 ps off lock: control voltage (loop bench, behavioural oscillator and divider)'
+    set title 'Settling run at tt from 30 mV and 100 ps off lock, and a 20 ps step at 1.4 us: control voltage (loop bench, behavioural oscillator and divider)'
     set xlabel 'time (us)'
     set ylabel 'vctrl (V)'
     set key off

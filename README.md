@@ -6,7 +6,7 @@ The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the l
 
 This is the third release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
 
-The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes that table both in its event-driven loop and, as the slope at the static offset, in its small-signal rows. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
+The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes that table both in its event-driven loop and, as the slope at the static offset, in its small-signal rows. The pump decks run from an ideal 10 µA reference, so the model scales the pump by the bias block's reference current at the corner. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
 
 ```
  ref 200 MHz ──┬────────────► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
@@ -41,14 +41,14 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
 | oscillator_startup | at most 100 | ns | 3.869 | 8.321 | 2.704 | blocks | extracted tank, other blocks schematic | met |
 | vco_phase_noise | none | dBc/Hz | -111.9 | -111.3 | -111.6 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.595 | 8.002 | 6.721 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.645 | 11.41 | 8.078 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 61.52 | 57.24 | 62.18 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.8786 | 0.8287 | 0.9385 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -64.27 | -64.1 | -65.24 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -64.27 | -64.1 | -65.24 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| drift_low | at least 0.3 | V | 0.4755 | 0.4259 | 0.4637 | blocks | model, from the extracted tank | met |
-| drift_high | at most 0.85 | V | 0.6831 | 0.7423 | 0.7514 | blocks | model, from the extracted tank | met |
+| bandwidth_low | at least 6 | MHz | 7.541 | 6.851 | 7.061 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.393 | 9.734 | 9.068 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 61.63 | 59.41 | 61.94 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.939 | 0.9289 | 0.8858 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -64.43 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -64.43 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| drift_low | at least 0.3 | V | 0.4756 | 0.426 | 0.4637 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6832 | 0.7423 | 0.7514 | blocks | model, from the extracted tank | met |
 | lock_time | at most 20 | us | 12.09 | 12.09 | 12.09 | blocks | model, from the extracted tank | met |
 | static_phase_error | at most 50 | ps | 4.142 to 9.158 | 10.95 to 15.4 | 3.015 to 7.679 | pfdcp | schematic | met |
 | static_phase_error_mismatch | at most 50 | ps | 0.08258 to 17.28 |  |  | pfdcp, 10 samples | schematic | met |
@@ -60,7 +60,7 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | lock_phase | at most 2 | ps | 6.25e-03 | 0.03748 | 4.26e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
 | lock_correction | at least 0.1 | mV | 34.98 to 44.98 | 25.34 to 45.52 | 38.89 to 48.43 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 28.22 | 40.35 | 20.08 | loop | model against transistors, extracted tank | open |
+| model_agreement | at most 20 | % | 199.8 | 321.3 | 235.1 | loop | model against transistors, extracted tank | open |
 | power | at most 36 | mW | 10.23 |  |  | loop | extracted tank, other blocks schematic | met |
 | power_stretch | at most 24 | mW | 10.23 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
@@ -75,14 +75,16 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
 | pump_gain_low | at least 0.9 |  | 0.9586 | 0.9242 | 0.8458 | pump bench | schematic | open |
 | pump_gain_high | at most 1.1 |  | 1.337 | 1.402 | 1.417 | pump bench | schematic | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7605 | 0.4482 | 0.7007 | pump bench | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_high | at most 1.1 |  | 1.134 | 1.102 | 1.179 | pump bench | schematic, on the extracted tank's capacitance | open |
 | settle_phase_offset | at most 50 | ps | 25.86 | 20.47 | 24.02 | loop | extracted tank, other blocks schematic | met |
 | oscillator_agreement | at most 0.5 | % | 0.1698 | 0.3097 | 0.04376 | loop | extracted tank, other blocks schematic | met |
 
-- pump_gain_low and pump_gain_high are missed after three recorded attempts (`doc/attempts/pump_gain-1.md` to `-3.md`). The PFD's own share of the excess gain is about 1.07, and the rest comes from the pump's switching nodes and its slow replica amplifier. The model takes the measured gain, so the bandwidth rows hold with it.
-- model_agreement is missed at every corner after two recorded attempts (`doc/attempts/model_agreement-1.md` and `-2.md`), at 28.2%, 40.3% and 20.1% against 20% on the extracted tank (30.5%, 51.6% and 25.2% on the schematic tank). The model pulls in faster than the settling run after the 100 ps and 30 mV start, because the pump in the loop delivers only 55 to 75% of the charge that it delivers with vctrl on a source. The model's small-signal rows use the gain measured near lock, and the ten-cycle corrections agree with the model to within 8%.
-- The jitter row is met with 0.56 ps to spare, but the bias block's noise at vvar is most of it (0.70 to 0.90 ps of 0.83 to 0.94 ps). A lower corner of the filter between the bias block and the varactors would cut it.
-- The bandwidth is 11.4 MHz at ss against 12 MHz, and 6.72 MHz at ff against 6 MHz. The drawn tank's gain had raised the top band to 11.8 MHz at ss, at the lowest trim code, and the filter resistor was lowered from 12.0 to 11.4 kΩ (`doc/failures.md`). The phase margin is least at ss (57.2°).
-- When the tank was drawn, the range moved up by 1.6 to 2.0% with the re-centred coil, the drift rows moved by up to 43 mV (inward at every corner except drift_low at tt, 11 mV outward), and the jitter rose from 0.81 to 0.87 ps to 0.83 to 0.94 ps with the higher Kvco. Every row met on the schematic tank is still met.
+- The model's pump is the pump on the filter. Its slope at the static offset is 1.09 to 1.13 times the DC current at the loop bench's lock voltage, against 1.19 to 1.31 with vctrl on a source, and the model scales the pump by the bias block's reference current at the corner (8.94 µA at ss, 11.17 µA at ff). With the trim table generated again at tt, the bandwidth keeps at least 14% of margin inside 6 and 12 MHz at every corner (the least 6.85 MHz and the greatest 9.73 MHz, both at ss), and the phase margin is least at ss (59.4°).
+- pump_loop_gain_low and pump_loop_gain_high are missed: on the filter the slope sags to 0.45 at ss and vctrl 0.30 V, and peaks at 1.18 at ff. These are the first measurements, and the pump's redesign takes them up.
+- pump_gain_low and pump_gain_high are missed after three recorded attempts (`doc/attempts/pump_gain-1.md` to `-3.md`). The PFD's own share of the excess gain is about 1.07, and the rest comes from the pump's switching nodes and its slow replica amplifier.
+- model_agreement is missed at every corner after three recorded attempts (`doc/attempts/model_agreement-1.md` to `-3.md`). The small start agrees within 4.3%, 21.1% and 14.3% at tt, ss and ff, and the settling response within 8.8%, 11.2% and 4.8%. The settling start's changes pass through zero in its second and third cycles, and each ten-cycle run starts with a pulse from rest, which delivers 20 to 30% less than the slide that the model takes, through a divider whose period alternates by about 3 ps.
+- The jitter row is met with 0.56 ps to spare, but the bias block's noise at vvar is most of it (0.82 to 0.88 ps of 0.89 to 0.94 ps). A lower corner of the filter between the bias block and the varactors would cut it.
 - The flow rows wait for the controller's OpenROAD flow, which comes with the product release.
 
 ![Tuning curves](doc/tuning.png)
@@ -180,23 +182,25 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 22 min 47 s of wall time and 120.3 CPU-minutes (user and system, from `time`), faults and both configurations included. A second run, on the final revision with only the documents and plots changed, gave the same figures in 25 min 33 s and 132.5 CPU-minutes. The table below is from the first run. The previous release's three runs took 113 to 138 CPU-minutes for its own simulations, so CPU time on this machine varies by about a quarter from run to run, and the budget of 150 CPU-minutes holds with little margin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). A pfdcp run is one single-threaded ngspice process whose time signoff does not record.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 22 min 25 s of wall time and 128.3 CPU-minutes (user and system, from `time`), faults and both configurations included. Two earlier runs of this release's benches took 25 min 22 s and 144.7 CPU-minutes (before the small start's tail, the blocks bench's pulses and the loop bench's slide were shortened) and 22 min 53 s and 133.6 CPU-minutes (the same benches as the final run, before the model took the bias block's reference). The budget of 150 CPU-minutes held in all three, with 15% to spare in the final one, and CPU time on this machine has varied by up to a quarter between runs of the same simulations. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 55 | 7.8 | 7.4 |
-| blocks | ss | 50 | 7.6 | 6.7 |
-| blocks | ff | 50 | 7.9 | 7.2 |
-| loop | tt | 27 | 9.9 | 16.1 |
-| loop | ss | 27 | 10.1 | 15.1 |
-| loop | ff | 27 | 10.2 | 16.0 |
-| pump | tt | 5 | 4.2 | 5.2 |
-| pump | ss | 5 | 4.0 | 4.7 |
-| pump | ff | 5 | 3.6 | 5.8 |
-| fault filter_c1_small (blocks with the patch) | tt, ss, ff | 155 | 7.0 for the three faults | 20.1 |
+| blocks | tt | 58 | 10.0 | 10.2 |
+| blocks | ss | 53 | 9.9 | 9.3 |
+| blocks | ff | 53 | 10.4 | 10.2 |
+| loop | tt | 27 | 14.7 | 18.0 |
+| loop | ss | 27 | 14.4 | 16.7 |
+| loop | ff | 27 | 14.7 | 18.1 |
+| pump | tt | 10 | 9.7 | 10.1 |
+| pump | ss | 10 | 9.0 | 9.3 |
+| pump | ff | 10 | 5.3 | 9.2 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 14.1 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.4 |
+| fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 120.3 CPU-minutes is pfdcp with its mismatch samples and the cp_replica_open fault, the build, the unit tests and the logic bench. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 60 to 70 minutes of wall time.
+The rest of the 128.3 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 65 to 75 minutes of wall time.
 
 ## Files
 

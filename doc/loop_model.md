@@ -94,7 +94,7 @@ L(f) = ½ · S_vvar(f) · (ratio · Kvco / f)² · |1/(1 + G)|²
 
 with Kvco and G at the band's lock point. The oscillator noise decks still hold vvar with an ideal source, so the two shares do not overlap.
 
-The blocks bench of the previous release, on the schematic tank, gave the following at each corner. Jitter without the source is the same parameter set with the ratio set to zero. On the extracted tank the varactor bias's share in the CI run of this revision is 0.82 ps at tt, 0.70 ps at ss and 0.90 ps at ff, of 0.88, 0.83 and 0.94 ps.
+The blocks bench of the previous release, on the schematic tank, gave the following at each corner. Jitter without the source is the same parameter set with the ratio set to zero. On the extracted tank, with the pump as it is on the filter, the varactor bias's share in the CI run of this revision is 0.88 ps at tt, 0.82 ps at ss and 0.85 ps at ff, of 0.94, 0.93 and 0.89 ps.
 
 | Corner | vvar | White level | 1/f corner | Half power | df/dvvar | Kvco (band 8) | Ratio | rj_ps without | rj_ps with | vvar share |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -114,11 +114,11 @@ The blocks bench runs the model at every corner on that corner's own parameters,
 | VCO entered | 1.68 | 1.68 | 1.68 |
 | SEARCH entered | 2.16 | 2.16 | 2.16 |
 | ACQUIRE entered | 10.44 | 10.44 | 10.44 |
-| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.93 | 10.90 | 10.93 |
+| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.91 | 10.93 | 10.97 |
 | Lock flag (`lock_us`) | 12.09 | 12.09 | 12.09 |
 | LOCKED seen in STATUS | 12.18 | 12.18 | 12.18 |
 | Band, vctrl at lock | 8, 0.531 V | 7, 0.560 V | 10, 0.596 V |
-| Settled phase error | 6.5 ps | 4.9 ps | 6.0 ps |
+| Settled phase error, reference less feedback | -5.1 ps | -13.5 ps | -0.9 ps |
 | Locked vctrl after drift, least and greatest | 0.476, 0.683 V | 0.426, 0.742 V | 0.464, 0.751 V |
 | Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | 0 of 62 |
 
