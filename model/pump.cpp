@@ -160,7 +160,7 @@ void Pump::read_charge(const Parameters& parameters) {
 }
 
 double Pump::charge(int trim, double vctrl, double offset_s) const {
-    if (!(offset_s >= offsets_.front() && offset_s <= offsets_.back()))
+    if (!holds(offset_s))
         throw std::runtime_error("pump: offset " + picoseconds(offset_s) +
                                  " is outside the charge table, which spans " + picoseconds(offsets_.front()) +
                                  " to " + picoseconds(offsets_.back()));

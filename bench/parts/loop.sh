@@ -201,8 +201,7 @@ loop() {
 # whose largest offset is 150 ps. The charge comes from a slide alone: after its first pulse the loop sees the
 # pump in the state that a slide holds, and a single pulse from rest delivers 20 to 30% less.
 loop_model_runs() {
-    run "charge_slide_$vlock" bench/pump_charge.sp "vctrl=$vlock" "trim=$pump_trim" "cvctrl=$(tank_cap "$vlock")" \
-        slide=2p span=160p
+    charge_slide_run "$vlock" 2p 160p
     run pump_cal_path bench/cal_path.sp "trim=$trim"
     startup_run "${band}_$corner_temp"
 }

@@ -35,12 +35,16 @@ tank_cap() {
     awk -v c="$found" 'BEGIN { print c * 1e-12 }'
 }
 
+# charge_slide_run VCTRL SLIDE SPAN: the pump on the filter over a sliding feedback edge
+charge_slide_run() {
+    run "charge_slide_$1" bench/pump_charge.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$(tank_cap "$1")" "slide=$2" "span=$3"
+}
+
 # charge_run VCTRL SPAN LEAST GREATEST RATIO: the slide on the filter and the pulses from rest beyond it
 charge_run() {
-    local cap
-    cap=$(tank_cap "$1")
-    run "charge_slide_$1" bench/pump_charge.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$cap" "slide=$pump_slide" "span=$2"
-    run "charge_pulse_$1" bench/pump_pulse.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$cap" "least=$3" "greatest=$4" "ratio=$5"
+    charge_slide_run "$1" "$pump_slide" "$2"
+    run "charge_pulse_$1" bench/pump_pulse.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$(tank_cap "$1")" "least=$3" \
+        "greatest=$4" "ratio=$5"
 }
 
 # The spur run sits at the static offset of the pump on the filter at mid-range, so it follows that run.
@@ -146,8 +150,7 @@ pump_figures() {
 pump_bench_run() {
     case "$1" in
         gain_*) pump_gain_run "${1#gain_}" ;;
-        slide_*) run "charge_slide_${1#slide_}" bench/pump_charge.sp "vctrl=${1#slide_}" "trim=$pump_trim" \
-            "cvctrl=$(tank_cap "${1#slide_}")" "slide=$pump_slide" span=50p ;;
+        slide_*) charge_slide_run "${1#slide_}" "$pump_slide" 50p ;;
         table) run pump_table bench/pump_table.sp ;;
         pump_cal) run pump_cal bench/pump_cal.sp ;;
     esac
