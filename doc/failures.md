@@ -127,7 +127,7 @@ The loop model's pump now comes from the pump driving `loop_filter`, with the ta
 
 ## Open
 
-- **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the measured gain, so the bandwidth rows hold with it.
-- **The pump loses charge when vctrl moves (model_agreement).** With vctrl on the filter the pump delivers 55 to 75% of the charge that it delivers with vctrl on a source, so the settling run pulls in about 1.6 times slower than the model and the step share of model_agreement is 42.6% at ss. The replica amplifier lets the dummy node lag vctrl by 16 to 25 mV at each pulse (`doc/attempts/model_agreement-1.md`). A faster amplifier brought the lag to a few mV and the share to 35.6%, but widened the pump gain's spread and was not adopted (`doc/attempts/model_agreement-2.md`). What remains is the charge that the switches' source nodes take from vctrl while it moves within the pulse, so less capacitance on those nodes is the next step.
+- **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the pump's charge as it is on the filter, so the bandwidth rows hold with it.
+- **The model agrees with the transistors on gain but not cycle by cycle (model_agreement).** The model now takes the pump's charge on the filter and the bias block's reference, and its small start and settling response agree within 4 to 21% and 5 to 11%. The settling start's changes pass through zero in its second and third cycles, the ten-cycle runs start with a pulse from rest, which delivers 20 to 30% less than a slide, and the transistor divider alternates its period by about 3 ps (`doc/attempts/model_agreement-1.md` to `-3.md`). A pump whose charge depends on the offset alone and a buffer between fb and the fb/2 halver are the next steps.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
 - **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.
