@@ -24,7 +24,7 @@ The loop model's pump is the pump as the loop sees it. Each bench that gives the
 Two commands do all the set-up on a machine with the tools listed under "Using it":
 
 ```sh
-make          # builds the tools, runs the loop bench at tt and prints its rows (about 10 minutes)
+make          # builds the tools, runs the loop bench at tt and prints its rows (about 12 minutes on 8 cores)
 make check    # builds everything from source and runs the whole sign-off, as CI does
 ```
 
