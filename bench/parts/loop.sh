@@ -225,8 +225,7 @@ loop_params() {
     gain=$(pump_gain_measure "charge_slide_$vlock" pump_charge.txt "$up" "$down") || exit 1
     echo "$gain" | sed 's/^/loop_pump_/' >&2
     static_offset=$(awk -v p="$(figure <(echo "$gain") static_offset_ps)" 'BEGIN { print p * 1e-12 }')
-    table=$("$root/build/bin/pump_measure" table "$SIGNOFF_DIR/charge_slide_$vlock/pump_charge.txt" \
-        $(slide_options "charge_slide_$vlock") --up "$up" --down "$down") || fail "pump_measure table failed at $vlock V"
+    table=$(charge_table "$vlock" "$up" "$down") || exit 1
     echo "pump_charge_vctrl_v = $vlock" >> "$file"
     echo "$table" | sed -e 's/^offset_s = /pump_charge_offset_s = /' -e 's/^charge_s = /pump_charge_s_1 = /' >> "$file"
     echo "pfd_reset_s = $(figure <(echo "$gain") reset_s)" >> "$file"

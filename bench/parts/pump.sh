@@ -86,11 +86,13 @@ pump_gain_measure() {
         fail "pump_measure gain failed on $1"
 }
 
-# charge_table VCTRL UP_A DOWN_A: the model's charge table at VCTRL, lines offset_s and charge_s
+# charge_table VCTRL UP_A DOWN_A [PULSE_RUN]: the model's charge table at VCTRL, lines offset_s and charge_s, from the
+# slide and any pulses from rest
 charge_table() {
+    local pulses=()
+    [ $# -ge 4 ] && pulses=(--pulses "$SIGNOFF_DIR/$4/run.log")
     "$root/build/bin/pump_measure" table "$SIGNOFF_DIR/charge_slide_$1/pump_charge.txt" \
-        $(slide_options "charge_slide_$1") --pulses "$SIGNOFF_DIR/charge_pulse_$1/run.log" --up "$2" --down "$3" ||
-        fail "pump_measure table failed at $1 V"
+        $(slide_options "charge_slide_$1") "${pulses[@]}" --up "$2" --down "$3" || fail "pump_measure table failed at $1 V"
 }
 
 # gain_figures KIND FILE: the gain figures of the slides pump_gain_V (on a source) or charge_slide_V (on the filter)
@@ -132,7 +134,8 @@ pump_figures() {
     echo "pump_charge_vctrl_v = $pump_grid" >> "$file"
     point=1
     for vctrl in $pump_grid; do
-        table=$(charge_table "$vctrl" "$(pump_table_entry up $point $pump_trim)" "$(pump_table_entry dn $point $pump_trim)") || exit 1
+        table=$(charge_table "$vctrl" "$(pump_table_entry up $point $pump_trim)" "$(pump_table_entry dn $point $pump_trim)" \
+            "charge_pulse_$vctrl") || exit 1
         [ -z "$offsets" ] && offsets=$(echo "$table" | sed -n 's/^offset_s = //p') && echo "pump_charge_offset_s = $offsets" >> "$file"
         [ "$(echo "$table" | sed -n 's/^offset_s = //p')" = "$offsets" ] || fail "the charge tables' offsets differ at $vctrl V"
         echo "$table" | sed -n "s/^charge_s = /pump_charge_s_$point = /p" >> "$file"

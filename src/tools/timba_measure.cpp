@@ -124,6 +124,13 @@ std::vector<PhasePair> model_pairs(const std::string& path) {
     return pairs;
 }
 
+std::vector<double> errors_of(const std::vector<PhasePair>& pairs) {
+    std::vector<double> errors;
+    for (const PhasePair& pair : pairs)
+        errors.push_back(pair.error);
+    return errors;
+}
+
 std::vector<double> errors_of(const std::vector<PhasePair>& pairs, double from, double to) {
     std::vector<double> errors;
     for (const PhasePair& pair : pairs)
@@ -137,9 +144,8 @@ std::vector<double> errors_of(const std::vector<PhasePair>& pairs, double from, 
 Figures run_start(const std::string& path, const Options& options) {
     Waveform wave = read_waveform(path);
     const double period = 1.0 / options.number("fref"), from = options.number("from"), end = options.number("end");
-    std::vector<double> errors = errors_of(
-        circuit_pairs(wave, options.text("ref"), options.text("fb"), options.number("level"), period, from, end), from,
-        end);
+    std::vector<double> errors =
+        errors_of(circuit_pairs(wave, options.text("ref"), options.text("fb"), options.number("level"), period, from, end));
     const std::size_t cycles = static_cast<std::size_t>(options.count("cycles"));
     if (errors.size() < cycles + 1)
         throw std::runtime_error("the run holds too few reference cycles between --from and --end");
@@ -181,9 +187,8 @@ Figures run_compare(const std::string& path, const Options& options) {
         Waveform ten = read_waveform(options.text(side));
         const double release = options.number("ten-from");
         std::vector<double> circuit_ten = errors_of(
-            circuit_pairs(ten, options.text("ten-ref"), options.text("ten-fb"), level, period, release, ten.time().back()),
-            release, INFINITY);
-        std::vector<double> model_ten = errors_of(model_pairs(options.text(side + "-model")), -INFINITY, INFINITY);
+            circuit_pairs(ten, options.text("ten-ref"), options.text("ten-fb"), level, period, release, ten.time().back()));
+        std::vector<double> model_ten = errors_of(model_pairs(options.text(side + "-model")));
         const double share = cycle_change_difference(circuit_ten, model_ten, cycles);
         figures.push_back({"model_" + side + "_error_pct", share * 100.0});
         largest = std::max(largest, share);
