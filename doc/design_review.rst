@@ -91,7 +91,7 @@ First review
      - Every band's seven points in one deck, ``minutes`` on every bench, the loop bench measures only the
        band it locks in, and the fault is aimed at the short ``pfdcp`` deck.
      - The CPU and wall time of each bench, from the logs of a whole run, in the README: built. The third
-       release's final run took 133.4 CPU-minutes and 23.4 minutes on 8 cores, faults and both
+       release's final run took 134.2 CPU-minutes and 23.4 minutes on 8 cores, faults and both
        configurations included, within its 150 CPU-minutes, and no bench took over 17 minutes at a corner:
        met.
 
@@ -244,5 +244,5 @@ Review of the third release
      - The fault ``filter_c1_small`` is aimed at the model's rows at tt on the filter as drawn
        (``tests/model_rows_typical``), which takes seconds and still moves the model's phase margin
        (62.7° to 43.2°).
-     - The README's table of times from the final CI run, pfdcp included: built. The final run took 133.4
+     - The README's table of times from the final CI run, pfdcp included: built. The final run took 134.2
        CPU-minutes and 23.4 minutes on 8 cores: met.

@@ -182,25 +182,25 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 23 min 24 s of wall time and 133.4 CPU-minutes (user and system, from `time`), faults and both configurations included. Three earlier runs of this release took 25 min 22 s and 144.7 CPU-minutes (before the small start's tail, the blocks bench's pulses and the loop bench's slide were shortened), 22 min 53 s and 133.6 CPU-minutes (before the model took the bias block's reference), and 22 min 25 s and 128.3 CPU-minutes (the same simulations as the final run, which gave the same figures). The budget of 150 CPU-minutes held in all four, with 11% to spare in the final one, and CPU time on this machine has varied by up to a quarter between runs of the same simulations. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 23 min 22 s of wall time and 134.2 CPU-minutes (user and system, from `time`), faults and both configurations included. Four earlier runs of this release took 25 min 22 s and 144.7 CPU-minutes (before the small start's tail, the blocks bench's pulses and the loop bench's slide were shortened), 22 min 53 s and 133.6 CPU-minutes (before the model took the bias block's reference), and 22 min 25 s and 128.3 and 23 min 24 s and 133.4 CPU-minutes (the same simulations as the final run, which gave the same figures). The budget of 150 CPU-minutes held in all five, with 10% to spare in the final one, and CPU time on this machine has varied by up to a quarter between runs of the same simulations. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 58 | 10.2 | 9.8 |
-| blocks | ss | 53 | 9.9 | 8.9 |
-| blocks | ff | 53 | 10.4 | 9.6 |
-| loop | tt | 27 | 16.0 | 20.0 |
-| loop | ss | 27 | 15.8 | 18.8 |
-| loop | ff | 27 | 16.3 | 20.3 |
-| pump | tt | 10 | 10.0 | 10.3 |
-| pump | ss | 10 | 9.4 | 9.5 |
-| pump | ff | 10 | 5.9 | 10.2 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 12.1 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.5 |
+| blocks | tt | 58 | 10.1 | 9.9 |
+| blocks | ss | 53 | 10.3 | 9.1 |
+| blocks | ff | 53 | 10.5 | 9.9 |
+| loop | tt | 27 | 15.5 | 19.4 |
+| loop | ss | 27 | 15.5 | 18.3 |
+| loop | ff | 27 | 15.7 | 19.9 |
+| pump | tt | 10 | 10.2 | 10.6 |
+| pump | ss | 10 | 10.0 | 9.9 |
+| pump | ff | 10 | 5.9 | 10.3 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 12.5 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.8 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 133.4 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 65 to 75 minutes of wall time.
+The rest of the 134.2 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 65 to 75 minutes of wall time.
 
 ## Files
 
