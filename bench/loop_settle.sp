@@ -4,6 +4,7 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .lib cornerCAP.lib cap_typ
 .include ../ip/bias.spice
 .include ../ip/pfd.spice
+.include ../ip/phase_window.spice
 .include ../ip/cp.spice
 .include ../ip/loop_filter.spice
 .include ../ip/window_monitor.spice
@@ -14,6 +15,7 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .param vlock=0.575 dvctrl=0.03 phase0=0.02 cvctrl=0
 .param step2=20p tstep2=1.4025u ; small start: the feedback phase advanced once the loop has settled
 .param tstop=2u tsave=0 tmax=50p
+.param tcheck=1.4u ; end of the settled stretch, before the small start
 .option method=trap
 
 * SUPPLY AND CONTROLS
@@ -45,6 +47,11 @@ cwref ref 0 20f
 * TRANSISTOR BLOCKS
 xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 xpfd ref fb hold up upb dn dnb vdd 0 pfd
+xphw ref fb hold inwin vdd 0 phase_window
+* The controller's synchronizer on the phase window, through 100 um of wire
+cwinwin inwin 0 20f
+xsyncp inwin_b inwin vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsyncn inwin_b inwin 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xcp up upb dn dnb t0 t1 t2 t3 iref_cp vctrl vcal cal vdd 0 cp
 xlf vctrl vdd 0 loop_filter
 cwvctrl vctrl 0 20f
@@ -73,6 +80,10 @@ cwfb fb 0 20f
 .ic v(vctrl)={vlock+dvctrl} v(dph)={phase0}
 .tran 10p {tstop} {tsave} {tmax}
 
+.csparam tcheck={tcheck}
+.csparam window_span={20/fref}
+.csparam window_level={vdd/2}
+
 .control
 run
 set wr_singlescale
@@ -88,4 +99,17 @@ foreach plate a b c d e f g h
 end
 echo "filter_r_ohm = $&filter_r"
 echo "filter_c1_f = $&filter_c1"
+
+* PHASE WINDOW
+* Time that the window's output spends low over the 20 reference cycles before tcheck
+let n = length(time)
+let span = time[1,n-1] - time[0,n-2]
+let early = time[0,n-2]
+let out = (early ge tcheck - window_span) * (early lt tcheck) * (v(inwin)[0,n-2] lt window_level)
+let out_ns = mean(out * span) * (n - 1) * 1e9
+if time[n-1] lt tcheck
+  echo "error: the run ended before tcheck"
+else
+  echo "settle_window_out_ns = $&out_ns"
+end
 .endc

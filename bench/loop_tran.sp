@@ -9,6 +9,7 @@ Timba ten reference cycles on transistors, started in lock
 .include ../ip/cml_to_cmos.spice
 .include ../ip/tspc_divider.spice
 .include ../ip/pfd.spice
+.include ../ip/phase_window.spice
 .include ../ip/cp.spice
 .include ../ip/loop_filter.spice
 .include ../ip/window_monitor.spice
@@ -61,7 +62,10 @@ vref ref_drive 0 pulse(0 {vdd} 0 30p 30p {0.5/fref-30p} {1/fref})
 rref ref_drive ref 100
 
 * PLL AND SERIALIZER INPUT
-x1 ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo vdd 0 timba_analog
+x1 ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo inwin vdd 0 timba_analog
+* The controller's synchronizer on the phase window
+xsyncp inwin_b inwin logic logic sg13_lv_pmos w=1u l=0.13u
+xsyncn inwin_b inwin 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xload outp outn vdd_load 0 serializer_load
 
 * The latches' states at the operating point unbalance the tank enough to start it, and an initial

@@ -246,3 +246,30 @@ Review of the third release
        (62.7° to 43.2°).
      - The README's table of times from the final CI run, pfdcp included: built. The final run took 134.2
        CPU-minutes and 23.4 minutes on 8 cores: met.
+   * - G6
+     - LOCKED rose while the output was off frequency: the detector declared lock after 64 samples of fb/2
+       with no change, and only a half-cycle slip changed the sample. With vctrl held after lock, ``locked``
+       was high for 91% of 40 µs at 0.02% off and 66% at 0.1%, and STATUS read LOCKED with the pump off.
+     - high
+     - A phase window beside the PFD (``ip/phase_window.spice``, about 92 ps either side at tt) feeds
+       ``inwin`` to the controller. Lock needs 256 samples of ref/2 in a row inside the window, and at
+       200 ppm the phase crosses a window of up to 125 ps either side in at most 125. Lock is lost after 32
+       samples outside, on a slip of the fb/2 sample, or when a clock stops. The model takes the window's
+       two sides from the blocks bench.
+     - Logic bench cases held_200ppm, held_0p1_percent and held_0p3_percent (lock lost within 2 µs, never
+       regained in 40 µs), pump_off_6400, pump_off_6250 and pump_off_6450 (``locked`` never high), and
+       phase_skew (a 1 ns reference step still holds lock): built, met. The project's rows
+       ``phase_window_narrow`` (at least 65 ps) and ``phase_window_wide`` (at most 125 ps) from the blocks
+       bench, and ``settle_in_window`` (a settled loop keeps ``inwin`` high) from the loop bench, at every
+       corner: built, RESULT_G6.
+   * - G7
+     - A loop that can't lock with vctrl inside the inner thresholds alternated ACQUIRE and CHECK for ever:
+       with the pump off at 6.25 and 6.45 GHz, FAIL never came.
+     - medium
+     - An acquisition that ends without lock counts as failed, and the third since the last search or lock
+       ends the sequence in FAIL with STATUS.fail_reason 3 (no lock). FAIL also gives its reason when the
+       oscillator does not start (1) and when the target is beyond the range (2). Manual mode has the same
+       bound.
+     - Logic bench cases pump_off_6400, pump_off_6250 and pump_off_6450 (FAIL with reason 3 within 30 µs of
+       enable, 28.4 to 29.3 µs in the run), manual_no_lock (20.2 µs), beyond_top and beyond_bottom (reason
+       2) and oscillator_dead (reason 1): built, met.

@@ -1,4 +1,4 @@
-.subckt timba_analog ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo vdd vss
+.subckt timba_analog ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo inwin vdd vss
 
 * BIAS
 xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss bias
@@ -17,6 +17,7 @@ xfbhalf fb fb2 fb2b vdd vss tspc_divider
 
 * PHASE DETECTOR, PUMP AND FILTER
 xpfd ref fb hold up upb dn dnb vdd vss pfd
+xphw ref fb hold inwin vdd vss phase_window
 xcp up upb dn dnb t0 t1 t2 t3 iref_cp vctrl vcal cal vdd vss cp
 xlf vctrl vdd vss loop_filter
 xwin vctrl inner hi lo ibias_win vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss window_monitor
@@ -35,4 +36,5 @@ cwdiv ibias_div vss 20f
 cwbuf ibias_buf vss 20f
 cwwin ibias_win vss 20f
 cwvvar vvar vss 20f
+cwinwin inwin vss 20f      ; 100 um to the controller
 .ends timba_analog

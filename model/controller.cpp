@@ -18,6 +18,7 @@ Controller::Controller() : logic_(std::make_unique<Logic>()) {
     top.pclk = 0;
     top.win_hi = 0;
     top.win_lo = 0;
+    top.inwin = 0;
     top.psel = 0;
     top.penable = 0;
     top.pwrite = 0;
@@ -53,6 +54,11 @@ void Controller::set_pclk(bool level) {
 void Controller::set_window(bool high, bool low) {
     logic_->top.win_hi = high;
     logic_->top.win_lo = low;
+    logic_->top.eval();
+}
+
+void Controller::set_phase_window(bool inside) {
+    logic_->top.inwin = inside;
     logic_->top.eval();
 }
 

@@ -21,6 +21,7 @@ public:
     void set_fb2(bool level);
     void set_pclk(bool level);
     void set_window(bool high, bool low);
+    void set_phase_window(bool inside);
     void set_apb(bool select, bool enable, bool write, std::uint8_t address, std::uint32_t data);
 
     Controls outputs() const;

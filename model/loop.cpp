@@ -104,6 +104,14 @@ struct Loop::Engine {
     // WINDOW MONITOR
     bool window_high = false, window_low = false;
 
+    // PHASE WINDOW
+    // Two flops, one clocked late_s after each reference edge that reads the feedback clock, one clocked early_s
+    // after each feedback edge that reads the reference clock. Both are cleared while the PFD is held.
+    double window_early_s = 0, window_late_s = 0;
+    double window_reference_at = never, window_feedback_at = never;
+    bool window_reference_flop = false, window_feedback_flop = false, in_window = false;
+    double previous_feedback = -never;
+
     // OVERRIDES
     bool pump_disabled = false, feedback_stopped = false;
     std::optional<double> clamp;
@@ -130,6 +138,11 @@ struct Loop::Engine {
         oscillator.frequency(oscillator.first_band(), vcal, temperature);  // the tables must cover this temperature
 
         if (control == Control::logic) {
+            window_early_s = parameters.number("phase_window_early_s");
+            window_late_s = parameters.number("phase_window_late_s");
+            for (double width : {window_early_s, window_late_s})
+                if (!(width > 0 && width < 1e-9))
+                    throw std::runtime_error("loop: the phase window must be between 0 and 1 ns on either side");
             controller = std::make_unique<Controller>();
             controller->set_reset(true);
             apply(controller->outputs());
@@ -251,7 +264,8 @@ struct Loop::Engine {
         double next = limit;
         if (reference_running)
             next = std::min(next, next_rise);
-        next = std::min({next, next_fall, next_pclk, reset_at, start_at, ramp_end});
+        next = std::min({next, next_fall, next_pclk, reset_at, start_at, ramp_end, window_reference_at,
+                         window_feedback_at});
         return next;
     }
 
@@ -298,6 +312,10 @@ struct Loop::Engine {
                 on_reference_fall();
             if (t >= reset_at)
                 on_pfd_reset();
+            if (t >= window_reference_at)
+                on_window_reference();
+            if (t >= window_feedback_at)
+                on_window_feedback();
             if (t >= next_pclk)
                 on_pclk();
             update_window();
@@ -310,6 +328,8 @@ struct Loop::Engine {
         next_fall = t + 0.5 / fref;
         ++reference_index;
         next_rise = reference_origin + reference_index / fref;
+        if (controller)
+            window_reference_at = t + window_late_s;
         if (!controls.hold && reset_at == never && !up) {
             up = true;
             up_edge = t;
@@ -334,7 +354,10 @@ struct Loop::Engine {
 
     void on_feedback() {
         ++feedback_count;
+        previous_feedback = last_feedback;
         last_feedback = t;
+        if (controller)
+            window_feedback_at = t + window_early_s;
         double before = last_rise - t, after = reference_running ? next_rise - t : -never;
         phase_error = std::abs(before) <= std::abs(after) ? before : after;
 
@@ -379,6 +402,39 @@ struct Loop::Engine {
         reset_at = never;
         reset_current = 0;
         pumping = false;
+    }
+
+    // PHASE WINDOW
+
+    // The feedback clock is high for half its last period after each rising edge
+    bool feedback_high() const {
+        double half = previous_feedback > -never ? 0.5 * (last_feedback - previous_feedback) : 0.5 / fref;
+        return t - last_feedback < half;
+    }
+
+    void on_window_reference() {
+        window_reference_at = never;
+        window_reference_flop = !controls.hold && feedback_high();
+        update_phase_window();
+    }
+
+    void on_window_feedback() {
+        window_feedback_at = never;
+        window_feedback_flop = !controls.hold && reference_running && reference_level;
+        update_phase_window();
+    }
+
+    void update_phase_window() {
+        if (controls.hold)
+            window_reference_flop = window_feedback_flop = false;
+        bool inside = window_reference_flop && window_feedback_flop;
+        if (inside == in_window)
+            return;
+        in_window = inside;
+        if (controller) {
+            controller->set_phase_window(inside);
+            apply(controller->outputs());
+        }
     }
 
     void on_pclk() {
@@ -450,8 +506,10 @@ struct Loop::Engine {
             start_at = never;
             feedback_phase = 0;
         }
-        if (controls.hold)
+        if (controls.hold) {
             on_pfd_reset();
+            update_phase_window();
+        }
     }
 
     // APB
@@ -602,6 +660,7 @@ bool Loop::locked() const { return engine_->controls.locked; }
 bool Loop::fail() const { return engine_->controls.fail; }
 bool Loop::window_high() const { return engine_->window_high; }
 bool Loop::window_low() const { return engine_->window_low; }
+bool Loop::in_phase_window() const { return engine_->in_window; }
 int Loop::state() const { return engine_->state; }
 double Loop::phase_error() const { return engine_->phase_error; }
 double Loop::feedback_time() const { return engine_->last_feedback; }

@@ -36,8 +36,8 @@ enum class Control {
     direct,  // the caller drives the controller outputs with set_controls
 };
 
-// Event-driven loop: reference, PFD and pump, filter in closed form, oscillator and divider, window monitor and
-// the controller. Simulated time starts at 0 with the filter discharged, the controller in reset and the
+// Event-driven loop: reference, PFD and pump, filter in closed form, oscillator and divider, window monitor, phase
+// window and the controller. Simulated time starts at 0 with the filter discharged, the controller in reset and the
 // reference running at 200 MHz.
 class Loop {
 public:
@@ -74,6 +74,7 @@ public:
     bool fail() const;
     bool window_high() const;
     bool window_low() const;
+    bool in_phase_window() const;     // the phase window's output to the controller
     int state() const;                // STATUS[3:0] of the latest APB read of STATUS, -1 before one
     double phase_error() const;       // s, reference edge minus feedback edge, latest feedback edge
     double feedback_time() const;     // s, latest feedback edge

@@ -21,7 +21,7 @@ module timba_apb (
   input  logic        config_acknowledge,
 
   // Status from ref/2, asynchronous
-  input  logic [15:0] status,          // STATUS[15:0]
+  input  logic [17:0] status,          // STATUS[18:17] and STATUS[15:0]
   input  logic [9:0]  count,
   input  logic        lock_lost_toggle,
   input  logic        fb_stopped_toggle,
@@ -49,14 +49,14 @@ module timba_apb (
   logic [88:0] config_now;
   logic        config_dirty;
   logic        acknowledge_sync;
-  logic [15:0] status_sync;
+  logic [17:0] status_sync;
   logic [9:0]  count_sync;
   logic [1:0]  toggle_sync;
   logic [1:0]  toggle_previous;
   logic        ref_lost_previous;
   logic [2:0]  event_set;
   logic [2:0]  register_index;
-  logic [16:0] status_read;
+  logic [18:0] status_read;
 
   assign write          = psel && penable && pwrite;
   assign read           = psel && !pwrite;
@@ -118,7 +118,7 @@ module timba_apb (
   end
 
   // STATUS AND EVENTS
-  timba_sync #(.WIDTH(16)) status_sync_inst (.clk(pclk), .rst_n, .d(status), .q(status_sync));
+  timba_sync #(.WIDTH(18)) status_sync_inst (.clk(pclk), .rst_n, .d(status), .q(status_sync));
   timba_sync #(.WIDTH(10)) count_sync_inst (.clk(pclk), .rst_n, .d(count), .q(count_sync));
   timba_sync #(.WIDTH(2)) toggle_sync_inst (
     .clk(pclk), .rst_n, .d({fb_stopped_toggle, lock_lost_toggle}), .q(toggle_sync)
@@ -143,7 +143,7 @@ module timba_apb (
 
   // READS
   // ref/2 is frozen when it stops, so the pclk side masks its locked bit
-  assign status_read = {ref_lost, status_sync[15:13], status_sync[12] && !ref_lost, status_sync[11:0]};
+  assign status_read = {status_sync[17:16], ref_lost, status_sync[15:13], status_sync[12] && !ref_lost, status_sync[11:0]};
 
   always_comb begin
     prdata = '0;
@@ -155,7 +155,7 @@ module timba_apb (
           3'd0: prdata[2:0]  = {autorecal, manual, enable};
           3'd1: prdata[12:0] = freq_mhz;
           3'd2: prdata[7:0]  = manual_codes;
-          3'd3: prdata[16:0] = status_read;
+          3'd3: prdata[18:0] = status_read;
           3'd4: prdata[2:0]  = events;
           3'd5: prdata[9:0]  = count_sync;
           default: ;

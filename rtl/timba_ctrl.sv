@@ -5,6 +5,7 @@ module timba_ctrl (
   input  logic        presetn,
   input  logic        win_hi,    // asynchronous
   input  logic        win_lo,    // asynchronous
+  input  logic        inwin,     // asynchronous, phase window of the last reference cycle
 
   // APB slave
   input  logic        pclk,
@@ -93,12 +94,13 @@ module timba_ctrl (
 
   // LOCK DETECTOR
   logic lock_enable;
+  logic phase_settled;
   logic phase_locked;
   logic phase_lost;
 
   timba_lock_detect lock_detect (
-    .clk(ref2), .rst_n(ref2_rst_n), .fb2, .enable(lock_enable), .fb_stopped,
-    .locked(phase_locked), .lost(phase_lost)
+    .clk(ref2), .rst_n(ref2_rst_n), .fb2, .inwin, .enable(lock_enable), .fb_stopped,
+    .settled(phase_settled), .locked(phase_locked), .lost(phase_lost)
   );
 
   // WINDOW MONITOR
@@ -145,6 +147,7 @@ module timba_ctrl (
   logic [2:0] state;
   logic       sequencer_locked;
   logic       drift;
+  logic [1:0] fail_reason;
   logic       range_edge;
   logic       lock_lost_event;
   logic       fb_stopped_event;
@@ -154,10 +157,10 @@ module timba_ctrl (
     .enable(config_ref2[85]), .manual(config_ref2[86]), .autorecal(config_ref2[87]), .restart,
     .manual_band(config_ref2[67:64]), .manual_trim(config_ref2[71:68]), .table_trim,
     .search_start, .search_band, .search_done,
-    .fb_stopped, .lock_enable, .phase_locked, .phase_lost, .ref_lost(ref_lost_seen),
+    .fb_stopped, .lock_enable, .phase_settled, .phase_locked, .phase_lost, .ref_lost(ref_lost_seen),
     .window_high, .window_low, .window_valid,
     .en, .hold, .cal, .inner, .band, .trim,
-    .state, .locked(sequencer_locked), .drift, .fail, .range_edge,
+    .state, .locked(sequencer_locked), .drift, .fail, .fail_reason, .range_edge,
     .lock_lost_event, .fb_stopped_event
   );
 
@@ -167,7 +170,7 @@ module timba_ctrl (
   // STATUS CROSSING
   logic       lock_lost_toggle;
   logic       fb_stopped_toggle;
-  logic [15:0] status;
+  logic [17:0] status;
 
   always_ff @(posedge ref2 or negedge ref2_rst_n) begin
     if (!ref2_rst_n) begin
@@ -177,7 +180,7 @@ module timba_ctrl (
     end else begin
       if (lock_lost_event)  lock_lost_toggle  <= !lock_lost_toggle;
       if (fb_stopped_event) fb_stopped_toggle <= !fb_stopped_toggle;
-      status <= {range_edge, fail, drift, sequencer_locked, trim, band, 1'b0, state};
+      status <= {fail_reason, range_edge, fail, drift, sequencer_locked, trim, band, 1'b0, state};
     end
   end
 

@@ -20,6 +20,7 @@ module timba_sequencer (
   // Lock and clocks
   input  logic       fb_stopped,
   output logic       lock_enable,
+  input  logic       phase_settled,
   input  logic       phase_locked,
   input  logic       phase_lost,
   input  logic       ref_lost,       // one cycle, ref/2 was seen stopped from pclk
@@ -42,16 +43,24 @@ module timba_sequencer (
   output logic       locked,
   output logic       drift,
   output logic       fail,
+  output logic [1:0] fail_reason,
   output logic       range_edge,
   output logic       lock_lost_event,  // one cycle
   output logic       fb_stopped_event  // one cycle
 );
 
-  localparam logic [8:0] BIAS_CYCLES          = 9'd150;  // bias block settles in up to 1.46 us
-  localparam logic [8:0] VCO_CYCLES           = 9'd50;
-  localparam logic [8:0] ACQUIRE_SETTLE_CYCLES = 9'd100;
-  localparam logic [8:0] ACQUIRE_LIMIT_CYCLES = 9'd500;
-  localparam logic [1:0] MAX_STEPS            = 2'd2;
+  localparam logic [9:0] BIAS_CYCLES           = 10'd150;  // bias block settles in up to 1.46 us
+  localparam logic [9:0] VCO_CYCLES            = 10'd50;
+  localparam logic [9:0] ACQUIRE_SETTLE_CYCLES = 10'd50;
+  localparam logic [9:0] ACQUIRE_LIMIT_CYCLES  = 10'd600;
+  localparam logic [1:0] MAX_STEPS             = 2'd2;
+  localparam logic [1:0] MAX_ATTEMPTS          = 2'd3;
+
+  // FAIL reasons
+  localparam logic [1:0] REASON_NONE       = 2'd0;
+  localparam logic [1:0] REASON_OSCILLATOR = 2'd1;
+  localparam logic [1:0] REASON_RANGE      = 2'd2;
+  localparam logic [1:0] REASON_NO_LOCK    = 2'd3;
 
   typedef enum logic [2:0] {
     OFF     = 3'd0,
@@ -65,8 +74,11 @@ module timba_sequencer (
   } state_t;
 
   state_t     current;
-  logic [8:0] timer;
+  logic [9:0] timer;
   logic [1:0] steps;
+  logic [1:0] failures;     // acquisitions that ended without lock since the last search or lock
+  logic       at_end;
+  logic       give_up;
   logic       edge_check;   // CHECK is looking at the outer thresholds
   logic       lost;
   logic       step_up;
@@ -78,9 +90,11 @@ module timba_sequencer (
 
   // Window decisions
   // The inner output is registered, so a threshold change reaches timba_window a few cycles late; wait for it
-  assign window_ready = window_valid && timer >= 9'd4;
+  assign window_ready = window_valid && timer >= 10'd4;
   assign step_up      = window_ready && window_high;
   assign step_down    = window_ready && window_low && !window_high;
+  assign at_end       = (step_up && band == 4'd15) || (step_down && band == 4'd0);
+  assign give_up      = failures == MAX_ATTEMPTS - 2'd1;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -88,6 +102,8 @@ module timba_sequencer (
       current          <= OFF;
       timer            <= '0;
       steps            <= '0;
+      failures         <= '0;
+      fail_reason      <= REASON_NONE;
       edge_check       <= 1'b0;
       search_start     <= 1'b0;
       lock_enable      <= 1'b0;
@@ -100,16 +116,20 @@ module timba_sequencer (
       search_start     <= 1'b0;
       lock_lost_event  <= 1'b0;
       fb_stopped_event <= 1'b0;
-      if (timer != '1) timer <= timer + 9'd1;
+      if (timer != '1) timer <= timer + 10'd1;
 
       if (!enable) begin
         current     <= OFF;
         lock_enable <= 1'b0;
         edge_check  <= 1'b0;
         drift       <= 1'b0;
+        failures    <= '0;
+        fail_reason <= REASON_NONE;
       end else if (restart) begin
         current     <= BIAS;
         timer       <= '0;
+        failures    <= '0;
+        fail_reason <= REASON_NONE;
         lock_enable <= 1'b0;
         edge_check  <= 1'b0;
         drift       <= 1'b0;
@@ -124,7 +144,7 @@ module timba_sequencer (
 
           BIAS: begin
             band <= manual ? manual_band : 4'd8;
-            if (timer == BIAS_CYCLES - 9'd1) begin
+            if (timer == BIAS_CYCLES - 10'd1) begin
               current <= VCO;
               timer   <= '0;
             end
@@ -132,10 +152,11 @@ module timba_sequencer (
 
           // fb/2 must be running by the end, or the oscillator never started
           VCO: begin
-            if (timer == VCO_CYCLES - 9'd1) begin
+            if (timer == VCO_CYCLES - 10'd1) begin
               timer <= '0;
               if (fb_stopped) begin
-                current <= FAIL;
+                current     <= FAIL;
+                fail_reason <= REASON_OSCILLATOR;
               end else if (manual) begin
                 current <= ACQUIRE;
                 band    <= manual_band;
@@ -149,45 +170,65 @@ module timba_sequencer (
           SEARCH: begin
             band <= search_band;
             if (search_done) begin
-              current <= ACQUIRE;
-              timer   <= '0;
-              steps   <= '0;
+              current  <= ACQUIRE;
+              timer    <= '0;
+              steps    <= '0;
+              failures <= '0;
             end
           end
 
           ACQUIRE: begin
             if (manual) band <= manual_band;
-            if (timer == ACQUIRE_SETTLE_CYCLES - 9'd1) lock_enable <= 1'b1;
+            if (timer == ACQUIRE_SETTLE_CYCLES - 10'd1) lock_enable <= 1'b1;
 
-            // The detector clears its flag a cycle after lock_enable falls, so a flag without it is stale
-            if (lock_enable && phase_locked) begin
-              if (manual) current <= LOCKED;
-              else        current <= CHECK;
-              timer <= '0;
-            end else if (timer == ACQUIRE_LIMIT_CYCLES - 9'd1) begin
-              // Give up waiting for lock and let the window decide, so a railed loop still reaches FAIL
+            // The detector clears its flags a cycle after lock_enable falls, so a flag without it is stale.
+            // The band check needs the loop settled, not locked, and the detector goes on counting through it.
+            if (lock_enable && manual && phase_locked) begin
+              current <= LOCKED;
+              timer   <= '0;
+            end else if (lock_enable && !manual && phase_settled) begin
+              current <= CHECK;
+              timer   <= '0;
+            end else if (timer == ACQUIRE_LIMIT_CYCLES - 10'd1) begin
+              // Give up waiting and let the window decide, so a railed loop still reaches FAIL
               timer       <= '0;
               lock_enable <= 1'b0;
-              if (!manual) current <= CHECK;
+              if (!manual) begin
+                current <= CHECK;
+              end else if (give_up) begin
+                current     <= FAIL;
+                fail_reason <= REASON_NO_LOCK;
+              end else begin
+                failures <= failures + 2'd1;
+              end
             end
           end
 
+          // A settled loop waits here for lock, and an acquisition that ends here without lock counts
           CHECK: begin
             if (!edge_check && window_ready) begin
-              if ((step_up && band == 4'd15) || (step_down && band == 4'd0)) begin
+              if (at_end && !range_edge) begin
                 edge_check <= 1'b1;
                 timer      <= '0;
-              end else if ((step_up || step_down) && steps != MAX_STEPS) begin
+              end else if ((step_up || step_down) && !at_end && steps != MAX_STEPS) begin
                 band        <= step_up ? band + 4'd1 : band - 4'd1;
                 steps       <= steps + 2'd1;
                 current     <= ACQUIRE;
                 timer       <= '0;
                 lock_enable <= 1'b0;
-              end else begin
-                if (phase_locked) current <= LOCKED;
-                else              current <= ACQUIRE;
+              end else if (lock_enable && phase_locked) begin
+                current <= LOCKED;
+                timer   <= '0;
+              end else if (!(lock_enable && phase_settled)) begin
                 timer       <= '0;
-                lock_enable <= phase_locked;
+                lock_enable <= 1'b0;
+                if (give_up) begin
+                  current     <= FAIL;
+                  fail_reason <= REASON_NO_LOCK;
+                end else begin
+                  current  <= ACQUIRE;
+                  failures <= failures + 2'd1;
+                end
               end
             end else if (edge_check && window_ready) begin
               // The outer thresholds are selected now; outside them the target is beyond the range
@@ -195,18 +236,17 @@ module timba_sequencer (
               timer      <= '0;
               if (window_high || window_low) begin
                 current     <= FAIL;
+                fail_reason <= REASON_RANGE;
                 lock_enable <= 1'b0;
               end else begin
-                range_edge  <= 1'b1;
-                lock_enable <= phase_locked;
-                if (phase_locked) current <= LOCKED;
-                else              current <= ACQUIRE;
+                range_edge <= 1'b1;
               end
             end
           end
 
           LOCKED: begin
-            drift <= window_ready && (window_high || window_low);
+            failures <= '0;
+            drift    <= window_ready && (window_high || window_low);
             if (manual) band <= manual_band;
             if (lost) begin
               lock_lost_event  <= 1'b1;

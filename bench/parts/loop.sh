@@ -106,7 +106,7 @@ loop_lane() {
             for trim_code in $(seq 0 15); do pump_run_trim "$trim_code"; done
             loop_model_runs
             run settle bench/loop_settle.sp "trim=$trim" "vlock=$vlock" "dvctrl=$settle_offset" "phase0=$settle_phase" \
-                "step2=$small_step" "tstep2=$small_at" "tstop=$settle_end" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)p" "${fit[@]}"
+                "step2=$small_step" "tstep2=$small_at" "tcheck=$settle_stop" "tstop=$settle_end" "tmax=$settle_step" "cvctrl=$(figure "$SIGNOFF_DIR/vctrl_cap.txt" tank_cap_pf)p" "${fit[@]}"
             if [ "$1" = second ]; then
                 wait_preroll
                 ten_run lag
@@ -168,6 +168,7 @@ loop() {
     # SETTLING RUN
     "$measure" settle "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" \
         --fref "$fref" --end "$settle_stop" --freq-window 1e-6 --cycles 20
+    echo "settle_window_out_ns = $(value settle settle_window_out_ns)"
 
     # TEN CYCLES ON TRANSISTORS
     # vctrl is averaged over the feedback cycle before the first reference edge after the release,

@@ -103,7 +103,8 @@ std::vector<std::string> needed_keys(const Parameters& parameters) {
                                   "filter_c1_f",     "filter_c2_f",        "cal_path_ohm",
                                   "noise_pump_white_a2hz", "noise_pump_corner_hz", "noise_vco_1mhz_dbc",
                                   "noise_vco_corner_hz", "noise_divider_pfd_s2hz", "noise_divider_pfd_corner_hz",
-                                  "noise_vvar_f_hz", "noise_vvar_v2hz", "noise_vvar_kvco_ratio"};
+                                  "noise_vvar_f_hz", "noise_vvar_v2hz", "noise_vvar_kvco_ratio",
+                                  "phase_window_early_s", "phase_window_late_s"};
     for (const char* temperature : {"tm40", "t27", "t125"})
         keys.push_back(std::string("vvar_") + temperature + "_v");
     std::size_t points = 1;

@@ -3,7 +3,7 @@
 # Tuning: f = 5.90 GHz + 75 MHz·band + 450 MHz/V·(vctrl - 0.575) at 27 °C, 60 MHz higher at -40 °C and 60 MHz
 # lower at 125 °C, where bands 0, 8 and 15 alone are given. Pump: (15 + trim)·10 µA, up 2% high at 0.30 V and
 # 3% low at 0.85 V, down the other way round. Cycle charge over the mean DC current: 1.0·(offset - 5 ps) at every
-# vctrl, from -5 to 5 ns at 1 ps steps within 50 ps and 50 ps steps beyond.
+# vctrl, from -5 to 5 ns at 1 ps steps within 50 ps and 50 ps steps beyond. Phase window: 95 ps either side.
 set -euo pipefail
 source "$(dirname "$0")/synthetic_charge.sh"
 out=$(dirname "$0")/model_params
@@ -55,6 +55,8 @@ grid="0.30 0.391667 0.483333 0.575 0.666667 0.758333 0.85"
     done
     charge_table
     echo "pfd_reset_s = 146e-12"
+    echo "phase_window_early_s = 95e-12"
+    echo "phase_window_late_s = 95e-12"
     echo "pump_iref_a = 10e-6"
     echo "filter_r_ohm = 12e3"
     echo "filter_c1_f = 8e-12"

@@ -7,6 +7,7 @@
 # in ip/loop_filter.spice. The pump's cycle charge over its mean DC current is 1.0·(offset - 5 ps), the gain that
 # the pump_gain row asks for, from -5 to 5 ns at 1 ps steps within 50 ps and 50 ps steps beyond.
 # vvar: 700 nV/sqrt(Hz) with a 25 kHz 1/f corner behind two poles at 1 MHz, tuning at -0.9 times Kvco.
+# Phase window: 95 ps either side.
 set -euo pipefail
 source "$(dirname "$0")/synthetic_charge.sh"
 out=$(dirname "$0")/params_typical
@@ -63,6 +64,8 @@ grid="0.30 0.391667 0.483333 0.575 0.666667 0.758333 0.85"
     done
     charge_table
     echo "pfd_reset_s = 146e-12"
+    echo "phase_window_early_s = 95e-12"
+    echo "phase_window_late_s = 95e-12"
     echo "pump_iref_a = 10e-6"
     echo "filter_r_ohm = 12.0e3"
     echo "filter_c1_f = 16.06e-12"

@@ -38,6 +38,8 @@ constexpr double room_c = 27;
 constexpr double divide_ratio = 32;
 constexpr double lock_limit_s = 20e-6;  // specification's lock time
 constexpr double poll_s = 0.2e-6;
+constexpr double held_loss_s = 2e-6;      // controller's document: loss of lock 200 ppm or more off
+constexpr double no_lock_fail_s = 30e-6;  // controller's document: FAIL after three acquisitions without lock
 
 // A failed check ends its case with the reason
 struct Miss {
@@ -108,6 +110,14 @@ public:
 
     bool wait_locked(double timeout_s) {
         return loop->run_until([this] { return loop->locked(); }, timeout_s);
+    }
+
+    // Waits for locked to fall and notes the time, which the trace at reference edges alone can miss
+    bool wait_unlocked(double timeout_s) {
+        bool fell = loop->run_until([this] { return !loop->locked(); }, timeout_s);
+        if (fell && (locked_trace.empty() || locked_trace.back().second))
+            locked_trace.emplace_back(loop->time(), false);
+        return fell;
     }
 
     // Locks at the target from enable, or ends the case
@@ -230,6 +240,8 @@ void beyond_end(const Context& context, int end_band) {
     require(status.state() == timba::logic::fail, "ended in LOCKED");
     require(status.fail() && run.loop->fail() && !run.loop->locked(), "fail flags disagree");
     require(status.band() == end_band, format("failed in band %.0f, not %.0f", status.band(), end_band));
+    require(status.fail_reason() == timba::logic::beyond_range,
+            format("FAIL reason %.0f, not %.0f (beyond the range)", status.fail_reason(), timba::logic::beyond_range));
     double reached = end_band == 0 ? run.vctrl_low : run.vctrl_high;
     require(end_band == 0 ? reached < context.window.outer_low : reached > context.window.outer_high,
             format("premise: vctrl reached %.3f V only", reached));
@@ -261,14 +273,46 @@ void cal_source_search(const Context& context) {
                 context.parameters.number("cal_path_ohm"));
 }
 
-void pump_off(const Context& context) {
-    Run run(context, 6.4e9);
+// The loop can't lock, so the sequence must end in FAIL after its acquisitions, without lock ever declared
+void pump_off(const Context& context, double target_hz) {
+    Run run(context, target_hz);
     run.loop->disable_pump(true);
     run.start();
-    run.loop->run_for(40e-6);
+    bool failed = run.wait_status([](const Status& s) { return s.state() == timba::logic::fail; }, no_lock_fail_s);
+    double ended = run.loop->time() - run.started;
+    run.loop->run_for(std::max(0.0, 40e-6 - ended));
     double longest = run.longest_lock_since(run.started);
-    require(longest < 2e-6, format("locked held %.2f us with the pump off", longest * 1e6));
-    std::printf("  longest lock %.2f us in 40 us\n", longest * 1e6);
+    require(longest == 0, format("locked high for %.3f us with the pump off", longest * 1e6));
+    require(failed, format("no FAIL within %.1f us of enable", no_lock_fail_s * 1e6));
+    Status status = run.status();
+    require(status.state() == timba::logic::fail && run.loop->fail(), "left FAIL");
+    require(status.fail_reason() == timba::logic::no_lock,
+            format("FAIL reason %.0f, not %.0f (no lock)", status.fail_reason(), timba::logic::no_lock));
+    double error_ppm = (run.loop->output_frequency() / target_hz - 1) * 1e6;
+    std::printf("  output %.0f ppm off, FAIL (no lock) %.2f us after enable, never locked in %.0f us\n", error_ppm,
+                ended * 1e6, std::max(ended, 40e-6) * 1e6);
+}
+
+// Locked, then vctrl held with the feedback a fraction fast: lock must fall and never return
+void held_off_frequency(const Context& context, double fraction) {
+    Run run(context, 6.4e9);
+    run.lock();
+    run.loop->run_for(2e-6);
+    run.loop->clamp_vctrl(run.loop->vctrl());
+    run.loop->scale_feedback(1 + fraction);
+    double since = run.loop->time();
+    require(run.wait_unlocked(held_loss_s),
+            format("lock held %.1f us with fb/2 %.0f ppm fast", held_loss_s * 1e6, fraction * 1e6));
+    double lost = run.loop->time();
+    run.loop->run_for(40e-6);
+    double longest = run.longest_lock_since(lost);
+    require(longest == 0, format("locked again for %.3f us", longest * 1e6));
+    Status status = run.status();
+    std::printf("  lock lost after %.3f us, no lock in the next 40 us, state %d", (lost - since) * 1e6,
+                status.state());
+    if (status.state() == timba::logic::fail)
+        std::printf(" (reason %d)", status.fail_reason());
+    std::printf("\n");
 }
 
 void feedback_one_percent(const Context& context) {
@@ -277,7 +321,7 @@ void feedback_one_percent(const Context& context) {
     run.loop->clamp_vctrl(run.loop->vctrl());
     run.loop->scale_feedback(1.01);
     double since = run.loop->time();
-    require(run.loop->run_until([&] { return !run.loop->locked(); }, 2e-6), "lock held 2 us with fb/2 1% fast");
+    require(run.wait_unlocked(2e-6), "lock held 2 us with fb/2 1% fast");
     double lost = run.loop->time();
     run.loop->run_for(20e-6);
     double longest = run.longest_lock_since(lost);
@@ -497,6 +541,24 @@ void oscillator_dead(const Context& context) {
             "no FAIL within 4 us with fb/2 dead");
     require(!run.seen(timba::logic::search), "searched with fb/2 dead");
     require(run.loop->fail(), "fail output low");
+    require(run.status().fail_reason() == timba::logic::oscillator,
+            format("FAIL reason %.0f, not %.0f (oscillator)", run.status().fail_reason(), timba::logic::oscillator));
+}
+
+// Manual mode with the pump off: the acquisitions are bounded there too
+void manual_no_lock(const Context& context) {
+    int band = timba::logic::centre_band(context.oscillator, 6.4e9, context.window, room_c);
+    int trim = context.trim_table[timba::logic::nearest_entry(context.trim_table, 6400)].code;
+    Run run(context, 6.4e9);
+    run.loop->disable_pump(true);
+    run.loop->apb_write(manual_address, static_cast<std::uint32_t>(trim << 4 | band));
+    run.start(manual_bit);
+    require(run.wait_status([](const Status& s) { return s.state() == timba::logic::fail; }, no_lock_fail_s),
+            format("no FAIL within %.1f us of enable", no_lock_fail_s * 1e6));
+    double ended = run.loop->time() - run.started;
+    require(run.longest_lock_since(run.started) == 0, "locked high with the pump off");
+    require(run.status().fail_reason() == timba::logic::no_lock, "FAIL reason is not no lock");
+    std::printf("  FAIL (no lock) %.2f us after enable\n", ended * 1e6);
 }
 
 }  // namespace
@@ -529,7 +591,12 @@ int main(int argc, char** argv) {
         {"beyond_top", [](const Context& c) { beyond_end(c, 15); }},
         {"beyond_bottom", [](const Context& c) { beyond_end(c, 0); }},
         {"cal_source_search", cal_source_search},
-        {"pump_off", pump_off},
+        {"pump_off_6400", [](const Context& c) { pump_off(c, 6.40e9); }},
+        {"pump_off_6250", [](const Context& c) { pump_off(c, 6.25e9); }},
+        {"pump_off_6450", [](const Context& c) { pump_off(c, 6.45e9); }},
+        {"held_200ppm", [](const Context& c) { held_off_frequency(c, 200e-6); }},
+        {"held_0p1_percent", [](const Context& c) { held_off_frequency(c, 1e-3); }},
+        {"held_0p3_percent", [](const Context& c) { held_off_frequency(c, 3e-3); }},
         {"feedback_one_percent", feedback_one_percent},
         {"vctrl_clamp_short", vctrl_clamp_short},
         {"feedback_stop", feedback_stop},
@@ -540,6 +607,7 @@ int main(int argc, char** argv) {
         {"autorecal", autorecal},
         {"manual_mode", manual_mode},
         {"oscillator_dead", oscillator_dead},
+        {"manual_no_lock", manual_no_lock},
     };
 
     int failures = 0;

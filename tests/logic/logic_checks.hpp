@@ -21,9 +21,12 @@ struct Status {
     bool fail() const { return (raw >> 14) & 1; }
     bool range_edge() const { return (raw >> 15) & 1; }
     bool ref_lost() const { return (raw >> 16) & 1; }
+    int fail_reason() const { return (raw >> 17) & 3; }
 };
 
 enum State { off = 0, bias = 1, vco = 2, search = 3, acquire = 4, check = 5, locked = 6, fail = 7 };
+
+enum FailReason { none = 0, oscillator = 1, beyond_range = 2, no_lock = 3 };
 
 struct TrimEntry {
     int freq_mhz;

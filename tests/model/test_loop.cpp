@@ -341,6 +341,15 @@ void lock_from_enable() {
     std::uint32_t status = loop.apb_read(0x0C);
     CHECK_NEAR(status & 0xF, 6, 0);
     CHECK_NEAR((status >> 4) & 0xF, 7, 0);
+
+    // The synthetic window is 95 ps either side: 70 ps later stays inside, 200 ps more leaves it
+    CHECK(loop.in_phase_window());
+    loop.shift_reference(70e-12);
+    loop.run_for(12e-9);
+    CHECK(loop.in_phase_window());
+    loop.shift_reference(200e-12);
+    loop.run_for(12e-9);
+    CHECK(!loop.in_phase_window());
 }
 
 // LOCK TIME FROM SAMPLES

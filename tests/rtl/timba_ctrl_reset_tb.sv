@@ -9,6 +9,7 @@ module timba_ctrl_reset_tb;
   logic        presetn = 1'b0;
   logic        win_hi = 1'b0;
   logic        win_lo = 1'b1;
+  logic        inwin = 1'b1;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;

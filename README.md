@@ -2,7 +2,7 @@
 
 Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. Its oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), and a current-steering pump with a replica-biased dummy branch drives an 11.4 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
 
-The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and watches lock by sampling fb/2. Its ports, registers, sequence and modes are in `doc/timba_ctrl.md`. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
+The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and declares lock once the reference and feedback edges have stayed inside a phase window at the PFD for 256 samples of ref/2. A loop that can't lock ends in FAIL, with its reason in STATUS, after three acquisitions. Its ports, registers, sequence and modes are in `doc/timba_ctrl.md`. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
 
 This is the third release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
 
@@ -16,7 +16,9 @@ The loop model's pump is the pump as the loop sees it. Each bench that gives the
                ▼                    │
    inverter, tspc ref/2        tspc fb/2          window_monitor: vctrl against the inner or outer thresholds
                │                    │                    │ hi, lo
-               └───────────► timba_ctrl ◄────────────────┘
+               │   phase_window: ref and fb edges ──┐    │
+               │                    │         inwin │    │
+               └───────────► timba_ctrl ◄───────────┴────┘
                          en, hold, cal, inner, band, trim ──► analog      APB ◄──► host
                                                     bias: bandgap vref, ladder, iref_cp, vcal, vvar
 ```
@@ -121,6 +123,7 @@ The project needs these tools on the machine: ngspice 45, Verilator, Icarus Veri
 | cml_to_cmos | inp inn out | Mirror-loaded differential pair, then an AC-coupled self-biased inverter and a buffer. |
 | tspc_divider | clk out outb | True single-phase divide-by-2, four in the feedback chain and one each for ref/2 and fb/2. The ref/2 halver is clocked from the inverted reference. |
 | pfd | ref fb hold up upb dn dnb | NAND tri-state PFD, reset pulse 185 ps at tt (258 ps at ss, 133 ps at ff). `hold` keeps both sides reset. |
+| phase_window | ref fb hold inwin | Beside the PFD. Each clock's rising edge, delayed through rppd into an NMOS gate capacitor, clocks a static flop that reads the other clock, and `inwin` is high when both read high, that is when the edges were within about 92 ps of each other at tt (80 to 105 ps over the corners and crossings in hand runs of `bench/phase_window.sp`). `hold` clears both flops. 45 µA at tt. |
 | cp | up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal | Current steering, Icp = (15 + code) × iref, with a dummy branch held at vctrl by a folded-cascode replica amplifier. `cal` parks both currents in the dummy branch and ties vctrl to vcal. |
 | loop_filter | vctrl | 11.4 kΩ rppd in series with eight 2 pF cap_cmim plates (16 pF). There is no C2 plate: the varactors, the idle pump and the window monitor put 0.7 to 1.1 pF on vctrl. |
 | bias | en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Current-mode bandgap on npn13G2 with a beta multiplier for start-up, one rppd ladder from the buffered reference, iref_cp as a ladder tap across rppd, and vvar from a varactor replica whose current is a multiplier current less a flat one, so that vvar rises about 0.3 mV/K. |
@@ -162,11 +165,11 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
-| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C. The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter (a slide of the feedback edge over ±20 ps at a 1 ps step, and single pulses from rest out to ±5 ns, at 0.30, 0.575 and 0.85 V), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it, with df/dvvar from two band runs. Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
-| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 20 ps step of the feedback phase and 0.35 µs of its settling (behavioural oscillator and divider around the transistor PFD, pump, filter, bias and window monitor), a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step), calibration-path and start-up decks give the model the parameters for the same starts. |
+| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C. The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter (a slide of the feedback edge over ±20 ps at a 1 ps step, and single pulses from rest out to ±5 ns, at 0.30, 0.575 and 0.85 V), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it, with df/dvvar from two band runs. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
+| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 20 ps step of the feedback phase and 0.35 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step), calibration-path and start-up decks give the model the parameters for the same starts. |
 | pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, with vctrl on a source and with the pump on the loop filter carrying the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner), the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
 | pfdcp | deck `bench/pfdcp.sp` | Static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
-| logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 18 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
+| logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 24 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
 
 `model_error_pct`, the figure of model_agreement, is the largest of six shares, each judged against the transistors from the same start. The model's settling case starts from the transistors' first phase error at the PFD, measured from each one's own settled error.
 
@@ -177,7 +180,7 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 |---|---|---|
 | cp_replica_open | the replica amplifier drives a net of its own instead of the dummy node | static_phase_error (pfdcp) |
 | filter_c1_small | the eight C1 plates drawn at 18.8 µm square, C1 about 4.2 pF | the model's phase margin at tt (`tests/model_rows_typical`: the filter as drawn, simulated at tt, with the typical tables) |
-| lock_after_six | lock declared after 6 samples instead of 64 | logic_bench (case feedback_one_percent) |
+| lock_after_six | lock declared after 6 samples in the phase window instead of 256 | logic_bench (cases pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock) |
 | bank_bit1_small | bit 1 of the bank drawn with bit 0's 4.5 µm capacitor (in `signoff/vco_tank.toml`) | lvs |
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.

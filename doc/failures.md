@@ -125,6 +125,15 @@ The loop model's pump now comes from the pump driving `loop_filter`, with the ta
 - **The model's pump ran from the wrong reference at ss and ff.** The pump decks run from an ideal 10 µA, while in the loop the bias block's iref_cp is 8.94 µA at ss and 11.17 µA at ff (it is a reference voltage across rppd, so Icp·R holds). The blocks bench wrote iref_cp_a, and the model never read it, so its pump was 12% strong at ss and 10% weak at ff. With the pump on the filter and the regenerated trim table that put the bandwidth at 6.33 to 10.77 MHz over the corners, outside the 10% margins at ff. The decks now print their reference, and the model scales the pump by iref_cp over it: 6.85 to 9.73 MHz.
 - **The model's settling case did not start where the transistors did.** The settling deck sets its phase at t = 0, and the 30 mV start and the reference's 15 ps edge delay move it to -127 ps by the first edge, where the model started at -100 ps. The model now starts at the transistors' first phase error, measured from each one's own settled error.
 
+## Lock detector and sequence
+
+The controller now declares lock from a phase window at the PFD, and its sequence ends in FAIL after three acquisitions without lock. These failures were met on the way, in the logic bench on the typical tables.
+
+- **Lock lost on a 1 ns reference step.** With lock dropped after 16 samples outside the window, the phase_skew case lost lock: the loop pulls a 1 ns step back inside the window in 15 reference cycles, then overshoots to -167 ps and stays outside for 35 more. Loss now needs 32 samples in a row outside the window, and the phase_skew case holds lock through both steps.
+- **Lock time of 17.7 µs after a band step.** The band check in CHECK waited for lock, and lock now takes 256 samples in the window, so each acquisition took 3.5 µs and a band step doubled it (17.7 µs from enable on the synthetic tables, against a 20 µs row). The band check now starts once the loop has been in the window for 64 samples, and the detector goes on counting through it: 14.7 µs with a band step and 13.5 µs without.
+- **A lock seen for 2 ns after the loss.** The feedback_one_percent case read `locked` from a trace taken at reference edges, so a fall between two edges counted the time up to the next one as a relock. The bench now notes the time that it saw the fall.
+- **The planted lock fault was claimed to fail the 200 ppm case.** With lock after 6 samples, the held_200ppm case still passed: the sequence ends in FAIL about 19 µs after the loss, before the drifting phase comes back round to the window, 25 µs later. The cases that fail on it are pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock, and the patch says so.
+
 ## Open
 
 - **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the pump's charge as it is on the filter, so the bandwidth rows hold with it.

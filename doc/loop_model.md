@@ -9,6 +9,7 @@ Time advances from one event to the next. The events are:
 - reference rising edges at k/fref, and falling edges half a period later, on which ref/2 toggles (the halver is clocked on the inverted reference);
 - feedback rising edges, where the oscillator phase reaches another 32 cycles, and fb/2, which toggles on each of them;
 - the PFD reset, `pfd_reset_s` after both up and dn are set;
+- the phase window's two flops, clocked `phase_window_late_s` after each reference edge (reading whether the feedback clock is high, that is within half its last period of its rising edge) and `phase_window_early_s` after each feedback edge (reading the reference clock), both cleared while `hold` is asserted;
 - pclk edges (50 MHz by default, with its own phase), on which the APB master drives and samples the bus;
 - the oscillator start, `startup_s` after `en` rises, and the end of a temperature ramp;
 - the instant at which vctrl reaches a rail while the pump drives it there.
@@ -17,7 +18,7 @@ Between events the two capacitor voltages of the filter follow the exact solutio
 
 The oscillator phase integrates f(band, vctrl, T) from the tuning tables, with vctrl from the closed form, by five-point Gauss-Legendre on panels of at most 1 ns. A feedback edge is found by Newton's method on the phase, kept within its bracket, to 1e-11 feedback cycles.
 
-The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, and the window comparators) are set in event order, and the logic is evaluated after each change. Its outputs take effect at the same instant.
+The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, the window comparators and the phase window's `inwin`, the AND of its two flops) are set in event order, and the logic is evaluated after each change. Its outputs take effect at the same instant.
 
 ## Pump
 
@@ -51,6 +52,7 @@ Kpd is the gain ratio times the mean DC current, over 2π. Without leakage the l
 
 - The pump is cut at 0 and 1.2 V. The parameters carry no supply, so the nominal one is used at every corner.
 - The window comparators are ideal and are evaluated at every event, which is at most 2.5 ns apart while the reference runs.
+- The phase window is a pair of ideal flops with the widths that the blocks bench measures, so their setup time and the window's own delay to `inwin` (0.4 to 1.2 ns over the corners, against the 2.5 ns to the ref/2 sample) are left out. The window is read only when the controller runs the loop, so the direct-control commands need no window keys.
 - The bias block is taken as settled when `en` rises. The controller's BIAS wait covers its settling.
 - Edges carry no jitter. Noise is handled by the small-signal tools.
 - The tuning table may hold only some bands, as the loop bench's does (its locked band alone). A band without a table is refused when it is asked for.

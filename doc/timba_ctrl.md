@@ -11,6 +11,7 @@
 | `presetn` | in | 1 | asynchronous | Active-low reset of every domain, released synchronously in each |
 | `win_hi` | in | 1 | asynchronous | Window monitor: vctrl above the selected upper threshold |
 | `win_lo` | in | 1 | asynchronous | Window monitor: vctrl below the selected lower threshold |
+| `inwin` | in | 1 | asynchronous | Phase window: the reference and feedback edges of the last reference cycle were within the window at the PFD |
 | `pclk` | in | 1 | | APB clock, above 6.25 MHz |
 | `psel`, `penable`, `pwrite` | in | 1 each | `pclk` | APB control |
 | `paddr` | in | 8 | `pclk` | Byte address |
@@ -48,6 +49,7 @@ Every analog control is driven straight from a flop.
 | | | [14] fail | RO | 0 | In FAIL |
 | | | [15] range_edge | RO | 0 | Locked at band 0 or 15 with vctrl between the inner and outer thresholds |
 | | | [16] ref_lost | RO | 0 | ref/2 is not running |
+| | | [18:17] fail_reason | RO | 0 | Why the sequence is in FAIL: 0 none, 1 the oscillator did not start, 2 the target is beyond the range, 3 no lock in three acquisitions |
 | 0x10 | EVENTS | [0] lock_lost | W1C | 0 | Lock was lost |
 | | | [1] ref_lost | W1C | 0 | ref/2 stopped |
 | | | [2] fb_stopped | W1C | 0 | fb/2 stopped while locked |
@@ -68,24 +70,26 @@ Durations are in ref/2 cycles of 10 ns.
 | BIAS | 1 | 1 | 1 | 150 cycles (1.5 µs) | VCO |
 | VCO | 1 | 1 | 1 | 50 cycles (0.5 µs) | SEARCH, ACQUIRE in manual mode, FAIL if fb/2 is not running |
 | SEARCH | 1 | 1 | 1 | 4 × (15 + 192) = 828 cycles (8.28 µs) | ACQUIRE |
-| ACQUIRE | 1 | 0 | 1 | 100 cycles, then until lock, at most 500 cycles in all | CHECK on lock or time-out, LOCKED on lock in manual mode |
-| CHECK | 1 | 0 | 1, 0 for the edge test | 4 cycles, 16 more after a threshold change | ACQUIRE after a band step, LOCKED, FAIL |
+| ACQUIRE | 1 | 0 | 1 | 50 cycles, then until the loop has settled, at most 600 cycles in all | CHECK when settled or on time-out; in manual mode LOCKED on lock, FAIL on the third time-out |
+| CHECK | 1 | 0 | 1, 0 for the edge test | 4 cycles, 16 more after a threshold change, then until lock while the loop stays settled | ACQUIRE after a band step or a failed acquisition, LOCKED, FAIL |
 | LOCKED | 1 | 0 | 0 | until lock is lost | ACQUIRE, or SEARCH with autorecal |
 | FAIL | 1 | 1 | 1 | until enable is cleared or restart is written | OFF, BIAS |
 
-Clearing CTRL.enable returns to OFF from any state. From enable, a normal lock takes 2 µs of start-up, 8.3 µs of search and about 1.6 µs of acquisition, and each band step in CHECK adds about 1.6 µs more.
+Clearing CTRL.enable returns to OFF from any state. From enable, a normal lock takes 2 µs of start-up, 8.3 µs of search and about 3 µs of acquisition (13.5 µs at 6.4 GHz in the logic bench), and each band step in CHECK adds about 1.2 µs more.
 
 The search is four successive-approximation steps from bit 3 to bit 0, starting from code 8. Each step sets its bit, waits 15 cycles for the oscillator, then counts both edges of fb/2 for 192 cycles. The target is 384 edges at any reference frequency, and one edge is 16.7 MHz at the output. A count below 384 keeps the bit, so the search ends in the highest band whose frequency at vcal is below the target. The count of the last step is kept in COUNT.
 
-In ACQUIRE the loop runs for 100 cycles before the lock detector starts. If lock does not come within 500 cycles, the sequencer goes to CHECK anyway, so that a loop railed beyond the range still reaches FAIL. In manual mode it stays in ACQUIRE and tries again.
+In ACQUIRE the loop runs for 50 cycles before the lock detector starts. The loop counts as settled once the phase has stayed inside the phase window for 64 samples, and the sequencer then goes to CHECK while the detector goes on counting towards lock. If the loop has not settled within 600 cycles, the sequencer goes to CHECK anyway, so that a loop railed beyond the range still reaches FAIL. In manual mode there is no CHECK, and ACQUIRE ends in LOCKED on lock or starts again on a time-out.
 
 CHECK reads the window monitor on the inner thresholds:
 
 - `win_hi` steps the band up and `win_lo` steps it down, then the loop reacquires. At most two steps are taken after a search.
-- With neither set, or with two steps taken already, the sequencer goes to LOCKED if the loop is locked and back to ACQUIRE if it is not.
+- With neither set, or with two steps taken already, the sequencer waits in CHECK for lock and goes to LOCKED when it comes. If the loop is not settled, or leaves the window before lock, the acquisition has failed and the sequencer goes back to ACQUIRE.
 - A step needed above code 15 or below code 0 switches the monitor to the outer thresholds. Outside them the target is beyond the range and the sequence ends in FAIL. Inside them the loop locks where it is and STATUS shows `range_edge`.
 
-In LOCKED the monitor stays on the outer thresholds. vctrl outside them sets `drift` and never drops lock, because temperature drift within the specification can take vctrl there. Lock is lost on the first change of the fb/2 sample, when fb/2 stops, or when ref/2 stops. After a loss the sequencer searches again if CTRL.autorecal is set and reacquires in the same band otherwise.
+The sequence always ends. An acquisition that ends without lock counts as failed, and the third failed acquisition since the last search or lock ends the sequence in FAIL with fail_reason 3. Band steps do not count, and there are at most two of them. With a loop that can't lock, FAIL comes 28.4 to 29.4 µs after enable in automatic mode (2 µs of start-up, 8.3 µs of search, three acquisitions of 6 µs and their checks) and 20.2 µs after enable in manual mode. FAIL holds the PFD and parks the pump. Software reads fail_reason, and clears CTRL.enable or writes CTRL.restart to try again.
+
+In LOCKED the monitor stays on the outer thresholds. vctrl outside them sets `drift` and never drops lock, because temperature drift within the specification can take vctrl there. After a loss of lock the sequencer searches again if CTRL.autorecal is set and reacquires in the same band otherwise.
 
 ## Modes
 
@@ -96,7 +100,19 @@ In LOCKED the monitor stays on the outer thresholds. vctrl outside them sets `dr
 
 ## Lock detector
 
-The ref/2 halver runs on the inverted reference, so in lock the rising edge of ref/2 falls about 2.5 ns from the nearest fb/2 edge. fb/2 is sampled there and synchronized, and lock is declared after 64 samples in a row with no change. Any change drops lock at once. At a frequency error of 22 MHz the sample changes within about 0.75 µs, and at 1% it never holds still for 64 samples.
+The lock detector reads the phase window (`ip/phase_window.spice`), a block beside the PFD that compares the rising edges of the reference and the feedback at the PFD's inputs. Each reference edge, delayed by the window's width, clocks a flop that reads the feedback clock, and each feedback edge, delayed likewise, clocks a flop that reads the reference clock. `inwin` is high when both flops read high, which is when the two edges of the last reference cycle were closer than the window on either side. `hold` clears both flops. The blocks bench measures each side of the window at every corner by sliding the feedback edge across it (rows phase_window_narrow and phase_window_wide), and the model takes the two widths from it.
+
+`inwin` is synchronized into ref/2 and read once a ref/2 cycle, which is every second reference cycle.
+
+- Lock is declared after 256 samples in a row inside the window (2.56 µs). With vctrl held and the output 200 ppm off, the phase at the PFD moves 1 ps a reference cycle, or 2 ps a sample, so a window of up to 125 ps either side is crossed in at most 125 samples, half the lock count. A loop more than about 100 ppm off frequency never reaches lock.
+- The loop counts as settled for the band check after 64 samples in a row inside the window.
+- Lock is lost after 32 samples in a row outside the window (0.32 µs), at once on a change of the fb/2 sample (a cycle slip), and when fb/2 or ref/2 stops.
+
+The 32-sample filter holds lock through a reference phase step of 1 ns, which the loop pulls back inside the window after about 25 samples, its overshoot included (case phase_skew). With vctrl held and the output 200 ppm or more off, lock is lost within 2 µs: the phase walks at most 175 ps (from a 50 ps offset to a 125 ps window edge on the far side) in at most 175 reference cycles, and the filter adds 0.32 µs.
+
+In lock the phase error at the PFD is the static offset plus the loop's random timing error. The static offset is at most 50 ps by the specification, and the settling runs measure it (row settle_phase_offset). The feedback edges carry the output's timing error, which the model puts at about 1 ps rms (the jitter row). The reference spur is a ripple on vctrl that repeats every reference cycle, so it moves the PFD's edges by the same amount each cycle and is part of the static offset. The narrower side of the window is at least 65 ps at every corner, so a loop in lock stays inside it with 15 ps to spare at the largest offset that the specification allows, more than ten times the random error. The settling run checks at every corner that a settled loop keeps `inwin` high (row settle_in_window).
+
+The ref/2 halver runs on the inverted reference, so in lock the rising edge of ref/2 falls about 2.5 ns from the nearest fb/2 edge. fb/2 is sampled there and synchronized, so a change of the sample means that the phase has slipped by about half a reference period.
 
 fb/2 is declared stopped when its edge count, seen through the Gray crossing, does not move for 8 cycles. ref/2 is declared stopped from `pclk` when a 4-bit Gray heartbeat counter in the ref/2 domain does not move for 16 `pclk` cycles. Note that the heartbeat repeats every 160 ns, so `pclk` must run faster than 6.25 MHz or a running ref/2 can look stopped.
 
@@ -110,7 +126,8 @@ fb/2 is declared stopped when its edge count, seen through the Gray crossing, do
 | Edge counts of fb/2 | fb/2, ref/2 | Two 10-bit Gray counters (rising and falling edges), two-flop synchronizers |
 | fb/2 level | fb/2, ref/2 | Two-flop synchronizer, the first flop being the lock sample |
 | `win_hi`, `win_lo` | analog, ref/2 | Two-flop synchronizers |
-| STATUS[15:0], COUNT | ref/2, `pclk` | Two-flop synchronizers |
+| `inwin` | analog, ref/2 | Two-flop synchronizer. In lock it changes about 2.5 ns from the ref/2 edge |
+| STATUS[18:17], STATUS[15:0], COUNT | ref/2, `pclk` | Two-flop synchronizers |
 | lock_lost, fb_stopped | ref/2, `pclk` | Toggles, two-flop synchronizers, edge detection |
 | ref/2 heartbeat | ref/2, `pclk` | 4-bit Gray counter, two-flop synchronizer |
 | ref_lost notice | `pclk`, ref/2, `pclk` | Toggle, synchronized into ref/2 and echoed back |
@@ -134,9 +151,10 @@ The logic bench (`bench/logic_bench`) runs the Verilated controller inside the e
 | normal_lock | 6.4 GHz locks within 20 µs, stays locked, within 10 ppm and 50 ps, vctrl inside the inner thresholds, trim from the nearest entry, last count 384 ± 12 |
 | search_one_band_off | Search at one temperature extreme and lock at the other, chosen from the tables so that the search ends exactly one band off. The check steps the band once and the loop locks inside the inner thresholds |
 | range_edge_top, range_edge_bottom | A target that only band 15 (band 0) holds locks there with `range_edge` set |
-| beyond_top, beyond_bottom | 20 MHz beyond the end band's reach ends in FAIL, vctrl past the outer threshold |
+| beyond_top, beyond_bottom | 20 MHz beyond the end band's reach ends in FAIL with fail_reason 2, vctrl past the outer threshold |
 | cal_source_search | Between bands 3 and 4, 8 and 9, 12 and 13, the search finds the same band through the ladder's source resistance as through an ideal source, and the band that the tables give |
-| pump_off | With the pump off, `locked` never holds for 2 µs in 40 µs |
+| pump_off_6400, pump_off_6250, pump_off_6450 | With the pump off from enable at 6.40, 6.25 and 6.45 GHz: FAIL with fail_reason 3 within 30 µs of enable, and `locked` never high in 40 µs |
+| held_200ppm, held_0p1_percent, held_0p3_percent | Locked, then vctrl held and fb/2 200 ppm, 0.1% and 0.3% fast: lock lost within 2 µs and never regained in the next 40 µs |
 | feedback_one_percent | Locked, then vctrl held and fb/2 1% fast: lock lost within 2 µs and never regained in 20 µs |
 | vctrl_clamp_short | Locked, then vctrl held 22 MHz short: lock lost within 2 µs, EVENTS.lock_lost set |
 | feedback_stop | fb/2 stopped: lock lost within 1 µs, EVENTS.lock_lost and fb_stopped set. Relocks in the same band with no search |
@@ -146,21 +164,24 @@ The logic bench (`bench/logic_bench`) runs the Verilated controller inside the e
 | registers | Reset values, read-back, restart reading 0, STATUS ignoring writes, `pslverr` on unmapped addresses, FREQ selecting the nearest entry, W1C |
 | autorecal | After a loss of lock, a new search and a relock in the same band |
 | manual_mode | Band and trim from MANUAL (a trim one code off the table's), no SEARCH |
-| oscillator_dead | fb/2 never starts: FAIL after VCO, no search |
+| oscillator_dead | fb/2 never starts: FAIL after VCO with fail_reason 1, no search |
+| manual_no_lock | Manual mode with the pump off: FAIL with fail_reason 3 within 30 µs of enable, `locked` never high |
 
-Results of this revision, from the RTL in the loop model with the illustrative tables (not a transistor or layout run):
+Results of this revision, from the RTL in the loop model with the typical tables of a blocks bench run at tt (not a transistor or layout run of the controller):
 
 | Figure | Value |
 |---|---|
-| Cases | 18 |
+| Cases | 24 |
 | Failures | 0 |
 | Reset unknowns | 0 |
-| Lock time from enable, 6.4 GHz | 12.3 µs |
-| Loss of lock, vctrl held 22 MHz short | 0.76 µs |
+| Lock time from enable, 6.4 GHz | 13.5 µs |
+| Loss of lock, vctrl held, 200 ppm, 0.1% and 0.3% off | 0.84, 0.46 and 0.38 µs |
+| Loss of lock, vctrl held 22 MHz short | 0.38 µs |
 | Loss of lock, fb/2 stopped | 0.12 µs |
 | `locked` low after the reference stops | 0.38 µs |
-| Longest lock with the pump off | 0.78 µs |
+| FAIL after enable with the pump off, 6.40, 6.25 and 6.45 GHz | 28.6, 29.3 and 28.4 µs |
+| FAIL after enable with the pump off, manual mode | 20.2 µs |
 
-The bench takes under 1 s of CPU time to run, and about 50 s to build the model and the Verilated controller from clean. The planted fault `tests/faults/lock_after_six.patch` declares lock after 6 samples, and the feedback_one_percent case fails on it.
+The bench takes under 1 s of CPU time to run, and about 50 s to build the model and the Verilated controller from clean. The planted fault `tests/faults/lock_after_six.patch` declares lock after 6 samples in the window instead of 256, and the cases pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock fail on it.
 
 Not run yet: the controller has not been through the OpenROAD flow, and no gate-level or timing simulation has been made.
