@@ -56,12 +56,14 @@ preroll_figures() {
         --to "$release" > "$SIGNOFF_DIR/preroll.txt"
 }
 
+# The first feedback edge comes within a period of the release and the averages end ten periods after it, so the
+# run ends 11.5 periods after the release
 ten_run() {
     local sign=1
     [ "$1" = lag ] && sign=-1
     run "ten_$1" bench/loop_tran.sp "band=$band" "trim=$trim" "vlock=$(figure "$SIGNOFF_DIR/preroll.txt" preset_vctrl_v)" \
         "kick=$(figure "$SIGNOFF_DIR/preroll.txt" start_kick_v)" "trel=$release" "offset=$(awk -v s="$sign" -v d="$offset" 'BEGIN { print s * d }')" \
-        "tstop=$(awk -v r="$release" -v p="$period" 'BEGIN { print r + 13 * p }')"
+        "tstop=$(awk -v r="$release" -v p="$period" 'BEGIN { print r + 11.5 * p }')"
 }
 
 # CAPACITANCE ON VCTRL AND PUMP CURRENTS
@@ -150,7 +152,7 @@ loop() {
     settle_step=20e-12
     small_step=20e-12
     small_at=1.4025e-6
-    settle_end=1.75e-6
+    settle_end=1.5e-6
     level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
     rm -f "$SIGNOFF_DIR/preroll.txt" "$SIGNOFF_DIR/preroll.failed"
