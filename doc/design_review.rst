@@ -90,10 +90,10 @@ First review
      - medium
      - Every band's seven points in one deck, ``minutes`` on every bench, the loop bench measures only the
        band it locks in, and the fault is aimed at the short ``pfdcp`` deck.
-     - The CPU and wall time of each bench, from the logs of a whole run, in the README: built. The third
-       release's final run took 134.2 CPU-minutes and 23.4 minutes on 8 cores, faults and both
+     - The CPU and wall time of each bench, from the logs of a whole run, in the README: built. This
+       revision's final run took 144.0 CPU-minutes and 24.2 minutes on 8 cores, faults and both
        configurations included, within its 150 CPU-minutes, and no bench took over 17 minutes at a corner:
-       met.
+       met, with 4% to spare.
 
 Second review
 -------------
@@ -221,9 +221,10 @@ Review of the third release
      - ``model_error_pct`` compares the change of phase error at the PFD in each of the first five cycles
        after four starts (the settling start, a 20 ps step on frequency in the same run, and each ten-cycle
        run apart), and the settling response as before.
-     - model_agreement at every corner: built, missed (200%, 321% and 235% at tt, ss
-       and ff), pending. The small start agrees within 4.3 to 21.1% and the settling response within 4.8 to
-       11.2%, and the record of the third attempt gives the rest (``doc/attempts/model_agreement-3.md``).
+     - model_agreement at every corner: built, missed (266%, 384% and 148% at tt, ss and ff, with the phase
+       window in the loop decks, 200%, 321% and 235% before it), pending. The small start agrees within 3.1
+       to 23.0% and the settling response within 4.8 to 11.3%, and the record of the third attempt gives the
+       rest (``doc/attempts/model_agreement-3.md``).
    * - G3
      - ``make`` on a fresh clone only drew the layout, because a fragment's first target became the
        default goal.
@@ -244,8 +245,10 @@ Review of the third release
      - The fault ``filter_c1_small`` is aimed at the model's rows at tt on the filter as drawn
        (``tests/model_rows_typical``), which takes seconds and still moves the model's phase margin
        (62.7° to 43.2°).
-     - The README's table of times from the final CI run, pfdcp included: built. The final run took 134.2
-       CPU-minutes and 23.4 minutes on 8 cores: met.
+     - The README's table of times from the final CI run, pfdcp included: built. The third release's final
+       run took 134.2 CPU-minutes and 23.4 minutes on 8 cores. With the phase window (G6) a first run took
+       163.3 CPU-minutes, and after the ten-cycle runs and the settling run's tail were cut to what their
+       measurements read, 144.0 CPU-minutes and 24.2 minutes: met, with little room.
    * - G6
      - LOCKED rose while the output was off frequency: the detector declared lock after 64 samples of fb/2
        with no change, and only a half-cycle slip changed the sample. With vctrl held after lock, ``locked``
@@ -261,7 +264,8 @@ Review of the third release
        phase_skew (a 1 ns reference step still holds lock): built, met. The project's rows
        ``phase_window_narrow`` (at least 65 ps) and ``phase_window_wide`` (at most 125 ps) from the blocks
        bench, and ``settle_in_window`` (a settled loop keeps ``inwin`` high) from the loop bench, at every
-       corner: built, RESULT_G6.
+       corner: built, met (80.5 to 104.7 ps over tt, ss and ff, and ``inwin`` high through the settled stretch
+       at every corner).
    * - G7
      - A loop that can't lock with vctrl inside the inner thresholds alternated ACQUIRE and CHECK for ever:
        with the pump off at 6.25 and 6.45 GHz, FAIL never came.

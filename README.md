@@ -43,30 +43,30 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
 | oscillator_startup | at most 100 | ns | 3.869 | 8.321 | 2.704 | blocks | extracted tank, other blocks schematic | met |
 | vco_phase_noise | none | dBc/Hz | -111.9 | -111.3 | -111.6 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.541 | 6.851 | 7.061 | blocks | model, from the extracted tank | met |
+| bandwidth_low | at least 6 | MHz | 7.541 | 6.852 | 7.061 | blocks | model, from the extracted tank | met |
 | bandwidth_high | at most 12 | MHz | 9.393 | 9.734 | 9.068 | blocks | model, from the extracted tank | met |
 | phase_margin | at least 50 | deg | 61.63 | 59.41 | 61.94 | blocks | model, from the extracted tank | met |
 | jitter | at most 1.5 | ps | 0.939 | 0.9289 | 0.8858 | blocks | model, from the extracted tank | met |
 | reference_spur | at most -40 | dBc | -64.43 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | met |
 | reference_spur_stretch | at most -45 | dBc | -64.43 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
 | drift_low | at least 0.3 | V | 0.4756 | 0.426 | 0.4637 | blocks | model, from the extracted tank | met |
-| drift_high | at most 0.85 | V | 0.6832 | 0.7423 | 0.7514 | blocks | model, from the extracted tank | met |
-| lock_time | at most 20 | us | 12.09 | 12.09 | 12.09 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6831 | 0.7423 | 0.7514 | blocks | model, from the extracted tank | met |
+| lock_time | at most 20 | us | 13.46 | 13.46 | 13.46 | blocks | model, from the extracted tank | met |
 | static_phase_error | at most 50 | ps | 4.142 to 9.158 | 10.95 to 15.4 | 3.015 to 7.679 | pfdcp | schematic | met |
 | static_phase_error_mismatch | at most 50 | ps | 0.08258 to 17.28 |  |  | pfdcp, 10 samples | schematic | met |
-| lock_typical_frequency | at most 10 | ppm | 3.97 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_phase | at most 2 | ps | 6.25e-03 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_frequency | at most 10 | ppm | 4.074 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_phase | at most 2 | ps | 6.09e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 34.98 to 44.98 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_frequency | at most 10 | ppm | 3.97 | 7.525 | 1.022 | loop | extracted tank, other blocks schematic | met |
-| lock_phase | at most 2 | ps | 6.25e-03 | 0.03748 | 4.26e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 32.34 to 49.37 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 4.074 | 7.788 | 0.8901 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 6.09e-03 | 0.03712 | 4.86e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 34.98 to 44.98 | 25.34 to 45.52 | 38.89 to 48.43 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 199.8 | 321.3 | 235.1 | loop | model against transistors, extracted tank | open |
-| power | at most 36 | mW | 10.23 |  |  | loop | extracted tank, other blocks schematic | met |
-| power_stretch | at most 24 | mW | 10.23 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
+| lock_correction | at least 0.1 | mV | 32.34 to 49.37 | 24.07 to 45.76 | 37.53 to 50.82 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 266.2 | 383.6 | 147.5 | loop | model against transistors, extracted tank | open |
+| power | at most 36 | mW | 10.29 |  |  | loop | extracted tank, other blocks schematic | met |
+| power_stretch | at most 24 | mW | 10.29 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
-| logic_cases | at least 10 |  | 18 |  |  | logic bench | RTL | met |
+| logic_cases | at least 10 |  | 24 |  |  | logic bench | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  | logic bench | RTL | met |
 | flow_setup | at least 0 | ns |  |  |  | flow | not run | open |
 | flow_hold | at least 0 | ns |  |  |  | flow | not run | open |
@@ -79,8 +79,11 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | pump_gain_high | at most 1.1 |  | 1.337 | 1.402 | 1.417 | pump bench | schematic | open |
 | pump_loop_gain_low | at least 0.9 |  | 0.7605 | 0.4482 | 0.7007 | pump bench | schematic, on the extracted tank's capacitance | open |
 | pump_loop_gain_high | at most 1.1 |  | 1.134 | 1.102 | 1.179 | pump bench | schematic, on the extracted tank's capacitance | open |
-| settle_phase_offset | at most 50 | ps | 25.86 | 20.47 | 24.02 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1698 | 0.3097 | 0.04376 | loop | extracted tank, other blocks schematic | met |
+| phase_window_narrow | at least 65 | ps | 92.39 | 100.2 | 80.51 | blocks | extracted tank, other blocks schematic | met |
+| phase_window_wide | at most 125 | ps | 93.15 | 104.7 | 85.29 | blocks | extracted tank, other blocks schematic | met |
+| settle_phase_offset | at most 50 | ps | 26 | 20.14 | 26.02 | loop | extracted tank, other blocks schematic | met |
+| settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1704 | 0.3074 | 0.04091 | loop | extracted tank, other blocks schematic | met |
 
 - The model's pump is the pump on the filter. Its slope at the static offset is 1.09 to 1.13 times the DC current at the loop bench's lock voltage, against 1.19 to 1.31 with vctrl on a source, and the model scales the pump by the bias block's reference current at the corner (8.94 µA at ss, 11.17 µA at ff). With the trim table generated again at tt, the bandwidth keeps at least 14% of margin inside 6 and 12 MHz at every corner (the least 6.85 MHz and the greatest 9.73 MHz, both at ss), and the phase margin is least at ss (59.4°).
 - pump_loop_gain_low and pump_loop_gain_high are missed: on the filter the slope sags to 0.45 at ss and vctrl 0.30 V, and peaks at 1.18 at ff. These are the first measurements, and the pump's redesign takes them up.
@@ -185,25 +188,25 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 23 min 22 s of wall time and 134.2 CPU-minutes (user and system, from `time`), faults and both configurations included. Four earlier runs of this release took 25 min 22 s and 144.7 CPU-minutes (before the small start's tail, the blocks bench's pulses and the loop bench's slide were shortened), 22 min 53 s and 133.6 CPU-minutes (before the model took the bias block's reference), and 22 min 25 s and 128.3 and 23 min 24 s and 133.4 CPU-minutes (the same simulations as the final run, which gave the same figures). The budget of 150 CPU-minutes held in all five, with 10% to spare in the final one, and CPU time on this machine has varied by up to a quarter between runs of the same simulations. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 24 min 13 s of wall time and 144.0 CPU-minutes (user and system, from `time`), faults and both configurations included. An earlier run of this release, before the ten-cycle runs were cut from 13 to 11.5 periods after the release and the settling run's tail after the small start from 0.35 to 0.1 µs, took 28 min 59 s and 163.3 CPU-minutes, over the budget. The loop bench's measurements read the same figures from that run's tt waves cut at the new ends. The phase window adds about 1 CPU-minute a corner to the blocks bench and about 2 to the loop bench (83 s of the settling run's 476 s at tt, and 20 s to each ten-cycle run, measured alone). The previous release's final run took 134.2 CPU-minutes, and CPU time on this machine has varied by up to a quarter between runs of the same simulations, so this run's 4% under the budget of 150 is thin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 58 | 10.1 | 9.9 |
-| blocks | ss | 53 | 10.3 | 9.1 |
-| blocks | ff | 53 | 10.5 | 9.9 |
-| loop | tt | 27 | 15.5 | 19.4 |
-| loop | ss | 27 | 15.5 | 18.3 |
-| loop | ff | 27 | 15.7 | 19.9 |
-| pump | tt | 10 | 10.2 | 10.6 |
-| pump | ss | 10 | 10.0 | 9.9 |
-| pump | ff | 10 | 5.9 | 10.3 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 12.5 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.8 |
+| blocks | tt | 59 | 11.6 | 11.6 |
+| blocks | ss | 54 | 12.0 | 10.9 |
+| blocks | ff | 54 | 11.9 | 11.6 |
+| loop | tt | 27 | 16.3 | 21.4 |
+| loop | ss | 27 | 16.5 | 20.3 |
+| loop | ff | 27 | 16.4 | 21.6 |
+| pump | tt | 10 | 10.3 | 9.9 |
+| pump | ss | 10 | 9.7 | 9.3 |
+| pump | ff | 10 | 5.4 | 9.6 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 14.7 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.5 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 134.2 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 65 to 75 minutes of wall time.
+The rest of the 144.0 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 70 to 80 minutes of wall time.
 
 ## Files
 

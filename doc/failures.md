@@ -125,6 +125,15 @@ The loop model's pump now comes from the pump driving `loop_filter`, with the ta
 - **The model's pump ran from the wrong reference at ss and ff.** The pump decks run from an ideal 10 µA, while in the loop the bias block's iref_cp is 8.94 µA at ss and 11.17 µA at ff (it is a reference voltage across rppd, so Icp·R holds). The blocks bench wrote iref_cp_a, and the model never read it, so its pump was 12% strong at ss and 10% weak at ff. With the pump on the filter and the regenerated trim table that put the bandwidth at 6.33 to 10.77 MHz over the corners, outside the 10% margins at ff. The decks now print their reference, and the model scales the pump by iref_cp over it: 6.85 to 9.73 MHz.
 - **The model's settling case did not start where the transistors did.** The settling deck sets its phase at t = 0, and the 30 mV start and the reference's 15 ps edge delay move it to -127 ps by the first edge, where the model started at -100 ps. The model now starts at the transistors' first phase error, measured from each one's own settled error.
 
+## Phase window
+
+These came up in hand runs of `bench/phase_window.sp` at tt, ss, ff and the crossings while the block was sized.
+
+- **Up to 9 ps between the two sides.** fb also drives the fb/2 halver and rises about 10% slower than ref, and balanced input inverters turned that into skew. The input inverters are now skewed for a fast falling output, and the ref side's delay resistor is longer than the fb side's to take out the rest.
+- **47 ps at ss with bcs passives.** A delay of rppd into cap_cmim alone was flat over tt, ss and ff, where the passives and transistors move together, but the flop's setup grows at ss while bcs passives shorten the RC. The delay now charges an NMOS gate capacitor held in inversion (thick oxide where rppd is high), with two inverters after each receiver, so that the window follows the RC more than the transistor corner. It now stays within 80 to 105 ps at all seven corners and crossings tried.
+- **Several picoseconds of hysteresis.** The slave's old state leaked back onto the master through the pass gate and moved the decision point with the previous cycle's result. Each master now drives its slave through an inverter.
+- **930 CPU-seconds for one slide.** A 340-cycle slide at 1 ps a cycle cost too much for a bench that runs at every corner. The bench now finds the edges with a coarse slide at 8 ps a cycle and a fine 1 ps slide across each edge, in about a minute. The fb/2 halver loads fb differently on alternate cycles, which moves the edges by 4 to 10 ps, so each edge is found on even and odd cycles apart and the figure is their mean.
+
 ## Lock detector and sequence
 
 The controller now declares lock from a phase window at the PFD, and its sequence ends in FAIL after three acquisitions without lock. These failures were met on the way, in the logic bench on the typical tables.
@@ -137,6 +146,6 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 ## Open
 
 - **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the pump's charge as it is on the filter, so the bandwidth rows hold with it.
-- **The model agrees with the transistors on gain but not cycle by cycle (model_agreement).** The model now takes the pump's charge on the filter and the bias block's reference, and its small start and settling response agree within 4 to 21% and 5 to 11%. The settling start's changes pass through zero in its second and third cycles, the ten-cycle runs start with a pulse from rest, which delivers 20 to 30% less than a slide, and the transistor divider alternates its period by about 3 ps (`doc/attempts/model_agreement-1.md` to `-3.md`). A pump whose charge depends on the offset alone and a buffer between fb and the fb/2 halver are the next steps.
+- **The model agrees with the transistors on gain but not cycle by cycle (model_agreement).** The model now takes the pump's charge on the filter and the bias block's reference, and its small start and settling response agree within 3 to 23% and 5 to 11%. With the phase window in the loop decks the figure moved from 200%, 321% and 235% to 266%, 384% and 148% at tt, ss and ff, and the cause of that change was not traced. The settling start's changes pass through zero in its second and third cycles, the ten-cycle runs start with a pulse from rest, which delivers 20 to 30% less than a slide, and the transistor divider alternates its period by about 3 ps (`doc/attempts/model_agreement-1.md` to `-3.md`). A pump whose charge depends on the offset alone and a buffer between fb and the fb/2 halver are the next steps.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
 - **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.

@@ -116,15 +116,16 @@ The blocks bench runs the model at every corner on that corner's own parameters,
 | VCO entered | 1.68 | 1.68 | 1.68 |
 | SEARCH entered | 2.16 | 2.16 | 2.16 |
 | ACQUIRE entered | 10.44 | 10.44 | 10.44 |
-| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.91 | 10.93 | 10.97 |
-| Lock flag (`lock_us`) | 12.09 | 12.09 | 12.09 |
-| LOCKED seen in STATUS | 12.18 | 12.18 | 12.18 |
+| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.91 | 10.93 | 10.95 |
+| CHECK entered, the loop settled in the phase window | 11.58 | 11.58 | 11.58 |
+| Lock flag (`lock_us`) | 13.46 | 13.46 | 13.46 |
+| LOCKED seen in STATUS | 13.50 | 13.50 | 13.50 |
 | Band, vctrl at lock | 8, 0.531 V | 7, 0.560 V | 10, 0.596 V |
 | Settled phase error, reference less feedback | -5.1 ps | -13.5 ps | -0.9 ps |
 | Locked vctrl after drift, least and greatest | 0.476, 0.683 V | 0.426, 0.742 V | 0.464, 0.751 V |
 | Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | 0 of 62 |
 
-The lock time is the same at every corner because the sequence is fixed in ref/2 cycles and no band step was needed after the search. The phase error settles about 1.2 µs before the flag, which waits for 64 unchanged samples.
+The lock time is the same at every corner because the sequence is fixed in ref/2 cycles and no band step was needed after the search. The phase error settles about 2.5 µs before the flag, which waits for 256 samples of ref/2 in a row inside the phase window.
 
 ![Lock transient](lock_transient.png)
 
