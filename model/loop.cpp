@@ -414,13 +414,13 @@ struct Loop::Engine {
 
     void on_window_reference() {
         window_reference_at = never;
-        window_reference_flop = !controls.hold && feedback_high();
+        window_reference_flop = feedback_high();
         update_phase_window();
     }
 
     void on_window_feedback() {
         window_feedback_at = never;
-        window_feedback_flop = !controls.hold && reference_running && reference_level;
+        window_feedback_flop = reference_running && reference_level;
         update_phase_window();
     }
 
