@@ -188,7 +188,7 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 24 min 13 s of wall time and 144.0 CPU-minutes (user and system, from `time`), faults and both configurations included. An earlier run of this release, before the ten-cycle runs were cut from 13 to 11.5 periods after the release and the settling run's tail after the small start from 0.35 to 0.1 µs, took 28 min 59 s and 163.3 CPU-minutes, over the budget. The loop bench's measurements read the same figures from that run's tt waves cut at the new ends. The phase window adds about 1 CPU-minute a corner to the blocks bench and about 2 to the loop bench (83 s of the settling run's 476 s at tt, and 20 s to each ten-cycle run, measured alone). The previous release's final run took 134.2 CPU-minutes, and CPU time on this machine has varied by up to a quarter between runs of the same simulations, so this run's 4% under the budget of 150 is thin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 24 min 13 s of wall time and 144.0 CPU-minutes (user and system, from `time`), faults and both configurations included. A last whole run, after the model's phase window flops were cleared under hold in one place (the same behaviour), took 21 min 30 s and 123.3 CPU-minutes; the table below is from the run before it. An earlier run of this release, before the ten-cycle runs were cut from 13 to 11.5 periods after the release and the settling run's tail after the small start from 0.35 to 0.1 µs, took 28 min 59 s and 163.3 CPU-minutes, over the budget. The loop bench's measurements read the same figures from that run's tt waves cut at the new ends. The phase window adds about 1 CPU-minute a corner to the blocks bench and about 2 to the loop bench (83 s of the settling run's 476 s at tt, and 20 s to each ten-cycle run, measured alone). The previous release's final run took 134.2 CPU-minutes, and CPU time on this machine has varied by up to a quarter between runs of the same simulations, so this run's 4% under the budget of 150 is thin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
