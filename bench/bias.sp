@@ -10,11 +10,13 @@ bias testbench: start-up, reference, ladder, currents and varactor bias
 .option method=trap
 
 * SUPPLY AND ENABLE
-* en ramps over 0.2 us from t_en, so it crosses half supply at 1.1 us
+* en ramps over 0.2 us from t_en, so it crosses half supply at 1.1 us. The varactor bias bypass
+* opens 4 us later, as the controller opens it.
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {t_en} 0 {t_en+0.2u} {vdd})
+vfast vvar_fast 0 pwl(0 {vdd} {t_en+4.1u} {vdd} {t_en+4.13u} 0)
 
-xdut en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+xdut en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 
 * RECEIVERS
 vicp iref_cp icp_in 0

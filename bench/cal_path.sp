@@ -21,7 +21,8 @@ ven en 0 pwl(0 0 0.1u 0 0.3u {vdd})
 
 * BIAS AND PUMP
 * The pump takes its reference from the bias block, and both currents are parked in the dummy branch.
-xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+* The varactor bias bypass is closed, as at start-up.
+xbias en en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0

@@ -25,6 +25,7 @@ ven en_drive 0 {vdd}
 ren en_drive en 1k
 vlow low_drive 0 0
 rcal low_drive cal 1k
+rfast low_drive vvar_fast 1k
 * hold keeps the PFD reset through the operating point, so that no pump current moves the preset filter
 vhold hold_drive 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
 rhold hold_drive hold 1k
@@ -45,7 +46,7 @@ rref ref_drive ref 100
 cwref ref 0 20f
 
 * TRANSISTOR BLOCKS
-xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+xbias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 xpfd ref fb hold up upb dn dnb vdd 0 pfd
 xphw ref fb hold inwin vdd 0 phase_window
 * The controller's synchronizer on the phase window, through 100 um of wire

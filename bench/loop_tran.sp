@@ -39,6 +39,7 @@ vhold hold_drive 0 pwl(0 {vdd} {trel} {vdd} {trel+30p} 0)
 rhold hold_drive hold 1k
 vlow low_drive 0 0
 rcal low_drive cal 1k
+rfast low_drive vvar_fast 1k
 rinner logic inner 1k
 vb0 b0_drive 0 {vdd*(band-2*floor(band/2))}
 vb1 b1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -62,7 +63,7 @@ vref ref_drive 0 pulse(0 {vdd} 0 30p 30p {0.5/fref-30p} {1/fref})
 rref ref_drive ref 100
 
 * PLL AND SERIALIZER INPUT
-x1 ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo inwin vdd 0 timba_analog
+x1 ref en vvar_fast hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo inwin vdd 0 timba_analog
 * The controller's synchronizer on the phase window
 xsyncp inwin_b inwin logic logic sg13_lv_pmos w=1u l=0.13u
 xsyncn inwin_b inwin 0 0 sg13_lv_nmos w=0.5u l=0.13u

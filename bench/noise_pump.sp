@@ -21,8 +21,9 @@ vdd vdd 0 {vdd}
 vnoiseinput noiseinput 0 dc 0 ac 1
 
 * BIAS
+* The varactor bias bypass is open, as in lock.
 * The pump's reference comes from the bias block, so that its noise is mirrored into the pump.
-xbias vdd iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+xbias vdd 0 iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 vsenseiref iref_cp iref 0
 xdiodediv ibias_div ibias_div 0 0 sg13_lv_nmos w=1u l=0.13u ; divider bias diode
 xdiodebuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ; buffer bias diode

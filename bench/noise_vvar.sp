@@ -19,8 +19,9 @@ vosc vdd_osc 0 {vdd}
 vnoiseinput noiseinput 0 dc 0 ac 1
 
 * BIAS
-* The current outputs end in the receivers' diodes, as in bench/noise_pump.sp.
-xbias vdd iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+* The current outputs end in the receivers' diodes, as in bench/noise_pump.sp, and the bypass is
+* open, as in lock.
+xbias vdd 0 iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 xdiodecp iref_cp iref_cp 0 0 sg13_lv_nmos w=6u l=6u ; pump reference diode
 xdiodediv ibias_div ibias_div 0 0 sg13_lv_nmos w=1u l=0.13u ; divider bias diode
 xdiodebuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ; buffer bias diode
@@ -32,7 +33,7 @@ xdiodewin ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u ; window monitor bias d
 * the cycle average. Against the gate network alone (the load in bench/bias.sp) the density at tt
 * is 11% lower at 4 MHz, from the varactors' gate capacitance. The tank's own devices stay in,
 * and add about 4% at 63 MHz.
-vctrl vctrl 0 {vctrl}
+vctrl vctrl 0 dc {vctrl} ac 0
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -58,5 +59,13 @@ while k < length(frequency)
   let k = k + 1
 end
 destroy all
+
+* VCTRL'S PULL ON VVAR
+* The varactors couple vctrl onto vvar, which cancels part of Kvco inside the loop's bandwidth
+alter vnoiseinput ac=0
+alter vctrl ac=1
+ac lin 1 1meg 1meg
+let vvar_follow = abs(v(vvar))
+echo "vvar_follow = $&vvar_follow"
 .endc
 .end

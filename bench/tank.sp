@@ -25,6 +25,8 @@ vctrl vctrl 0 {vpoint}
 * CONTROLS
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vfast fast_drive 0 0
+rfast fast_drive vvar_fast 1k
 vb0 b0_drive 0 {vdd*(band-2*floor(band/2))}
 vb1 b1_drive 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2_drive 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -35,7 +37,7 @@ rb2 b2_drive b2 1k
 rb3 b3_drive b3 1k
 
 * BIAS
-xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+xbias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 xrcp iref_cp iref_cp 0 0 sg13_lv_nmos w=6u l=6u ; pump reference diode
 xrwin ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u ; window monitor bias diode
 

@@ -18,7 +18,8 @@ vinner inner 0 {inner*vdd}
 ven en 0 pwl(0 0 0.5u 0 0.7u {vdd})
 
 * BIAS BLOCK AND ITS OTHER LOADS
-xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+* The varactor bias bypass is open, as in lock
+xbias en 0 iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 xrcp iref_cp iref_cp 0 0 sg13_lv_nmos w=6u l=6u ; pump reference diode
 xrdiv ibias_div ibias_div 0 0 sg13_lv_nmos w=1u l=0.13u ; divider bias diode
 xrbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ; buffer bias diode

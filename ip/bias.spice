@@ -1,4 +1,4 @@
-.subckt bias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss
+.subckt bias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss
 
 * ENABLE
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ; enable inverter, logic drive only
@@ -154,8 +154,18 @@ xa4snk vbuf ngate vss vss sg13_lv_nmos w=8u l=2u ng=2 ; output sink, two units s
 xa4rz a4o a4z vss rppd w=0.5u l=60u ; zero nulling, 30 kohm
 xa4cc a4z vbuf cap_cmim w=16u l=16u ; Miller compensation, sized with xa4snk for the low replica current at -40 C
 xa4off a4o en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; off switch
-xriso vbuf vvar vss rppd w=0.5u l=40u ; 20 kohm, keeps the tank's capacitance out of the loop
-xcdec vvar vss cap_cmim w=26u l=26u ; 1 pF, shunts tank feedthrough
+xriso vbuf viso vss rppd w=0.5u l=40u ; 20 kohm, keeps the tank's capacitance out of the loop
+
+* QUIET FILTER
+* The amplifier's 0.7 uV/rtHz would tune the oscillator around the loop's bandwidth, where the loop
+* takes none of it out, so vvar is filtered at 25 kHz. The bypass holds vvar on the amplifier while
+* the bias starts, and the controller opens it before the band search counts.
+xrq viso vvar vss rhigh w=0.5u l=170u ; 500 kohm, carries only the varactors' gate leakage, so its flicker noise is negligible
+xcq vvar vss cap_cmim w=82u l=82u ; 10 pF, also keeps vctrl's pull on vvar through the varactors near 3%
+xbypp viso fastb vvar vdd sg13_lv_pmos w=6u l=0.13u ; bypass, passes vvar near its final 1 V, wide so vvar follows the amplifier by the search at ss and -40 C
+xbypn viso vvar_fast vvar vss sg13_lv_nmos w=1u l=0.13u ; bypass, passes vvar while it rises from 0
+xfastp fastb vvar_fast vdd vdd sg13_lv_pmos w=1u l=0.13u ; bypass gate inverter
+xfastn fastb vvar_fast vss vss sg13_lv_nmos w=0.5u l=0.13u ; bypass gate inverter
 
 * WIRE LOADS
 cw1 iref_cp vss 60f ; 300 um to the pump

@@ -1,7 +1,7 @@
-.subckt timba_analog ref en hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo inwin vdd vss
+.subckt timba_analog ref en vvar_fast hold cal inner b0 b1 b2 b3 t0 t1 t2 t3 outp outn ref2 fb2 hi lo inwin vdd vss
 
 * BIAS
-xbias en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss bias
+xbias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss bias
 
 * OSCILLATOR
 xvco tp tn vctrl vvar b0 b1 b2 b3 en vdd vss vco_tank
@@ -37,4 +37,5 @@ cwbuf ibias_buf vss 20f
 cwwin ibias_win vss 20f
 cwvvar vvar vss 20f
 cwinwin inwin vss 20f      ; 100 um to the controller
+cwfast vvar_fast vss 20f   ; 100 um from the controller
 .ends timba_analog

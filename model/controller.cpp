@@ -76,6 +76,7 @@ Controls Controller::outputs() const {
     const auto& top = logic_->top;
     Controls controls;
     controls.en = top.en;
+    controls.vvar_fast = top.vvar_fast;
     controls.hold = top.hold;
     controls.cal = top.cal;
     controls.inner = top.inner;

@@ -11,6 +11,7 @@ namespace timba::model {
 // Controller outputs, as timba_ctrl drives them or as a test sets them directly
 struct Controls {
     bool en = false;
+    bool vvar_fast = true;
     bool hold = true;
     bool cal = true;
     bool inner = true;

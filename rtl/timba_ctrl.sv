@@ -20,6 +20,7 @@ module timba_ctrl (
 
   // Analog controls and status
   output logic        en,
+  output logic        vvar_fast,
   output logic        hold,
   output logic        cal,
   output logic        inner,
@@ -159,7 +160,7 @@ module timba_ctrl (
     .search_start, .search_band, .search_done,
     .fb_stopped, .lock_enable, .phase_settled, .phase_locked, .phase_lost, .ref_lost(ref_lost_seen),
     .window_high, .window_low, .window_valid,
-    .en, .hold, .cal, .inner, .band, .trim,
+    .en, .vvar_fast, .hold, .cal, .inner, .band, .trim,
     .state, .locked(sequencer_locked), .drift, .fail, .fail_reason, .range_edge,
     .lock_lost_event, .fb_stopped_event
   );

@@ -32,6 +32,7 @@ module timba_sequencer (
 
   // Analog controls
   output logic       en,
+  output logic       vvar_fast,      // varactor bias filter bypassed
   output logic       hold,
   output logic       cal,
   output logic       inner,
@@ -49,7 +50,7 @@ module timba_sequencer (
   output logic       fb_stopped_event  // one cycle
 );
 
-  localparam logic [9:0] BIAS_CYCLES           = 10'd150;  // bias block settles in up to 1.46 us
+  localparam logic [9:0] BIAS_CYCLES           = 10'd350;  // vvar settles within 1 mV at ss and -40 C
   localparam logic [9:0] VCO_CYCLES            = 10'd50;
   localparam logic [9:0] ACQUIRE_SETTLE_CYCLES = 10'd50;
   localparam logic [9:0] ACQUIRE_LIMIT_CYCLES  = 10'd600;
@@ -273,21 +274,23 @@ module timba_sequencer (
   // ANALOG CONTROLS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      en     <= 1'b0;
-      hold   <= 1'b1;
-      cal    <= 1'b1;
-      inner  <= 1'b1;
-      trim   <= 4'd8;
-      locked <= 1'b0;
-      fail   <= 1'b0;
+      en        <= 1'b0;
+      vvar_fast <= 1'b1;
+      hold      <= 1'b1;
+      cal       <= 1'b1;
+      inner     <= 1'b1;
+      trim      <= 4'd8;
+      locked    <= 1'b0;
+      fail      <= 1'b0;
     end else begin
-      en     <= current != OFF;
-      hold   <= !(current == ACQUIRE || current == CHECK || current == LOCKED);
-      cal    <= !(current == ACQUIRE || current == CHECK || current == LOCKED);
-      inner  <= !(current == LOCKED || edge_check);
-      trim   <= manual ? manual_trim : table_trim;
-      locked <= current == LOCKED && !lost;
-      fail   <= current == FAIL;
+      en        <= current != OFF;
+      vvar_fast <= current == OFF || current == BIAS || current == VCO;
+      hold      <= !(current == ACQUIRE || current == CHECK || current == LOCKED);
+      cal       <= !(current == ACQUIRE || current == CHECK || current == LOCKED);
+      inner     <= !(current == LOCKED || edge_check);
+      trim      <= manual ? manual_trim : table_trim;
+      locked    <= current == LOCKED && !lost;
+      fail      <= current == FAIL;
     end
   end
 

@@ -50,10 +50,11 @@ noise_figures() {
     "$noise_tool" divider "$SIGNOFF_DIR/noise_divider/run.log" --fref "$fref" \
         > "$SIGNOFF_DIR/noise_divider.txt" || fail "the divider and PFD noise estimate failed"
     "$noise_tool" vvar "$SIGNOFF_DIR/noise_vvar/run.log" --low-log "$SIGNOFF_DIR/vvar_low/run.log" \
-        --high-log "$SIGNOFF_DIR/vvar_high/run.log" --step "$vvar_step" --fit-from 1e3 --white-from 3e4 --white-to 3e5 \
+        --high-log "$SIGNOFF_DIR/vvar_high/run.log" --step "$vvar_step" \
         > "$SIGNOFF_DIR/noise_vvar.txt" || fail "the varactor bias noise estimate failed"
     cat "$SIGNOFF_DIR/noise_vco.txt" "$SIGNOFF_DIR/noise_pump.txt" "$SIGNOFF_DIR/noise_divider.txt"
     grep -v '^noise_vvar_[fv]' "$SIGNOFF_DIR/noise_vvar.txt"
+    echo "vvar_follow = $(value noise_vvar vvar_follow)"
 
     file=$(params noise)
     echo "noise_vco_1mhz_dbc = $(figure "$SIGNOFF_DIR/noise_vco.txt" vco_pn_1mhz_dbc)" >> "$file"

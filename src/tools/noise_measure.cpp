@@ -23,7 +23,7 @@ const char* usage =
     "  noise_measure vco WAVE --log LOG --noise-log LOG --coil-henry H --offset HZ --target-hz HZ\n"
     "  noise_measure pump LOG --reset-log LOG --fref HZ --fit-from HZ --white-from HZ --white-to HZ\n"
     "  noise_measure divider LOG --fref HZ\n"
-    "  noise_measure vvar LOG --low-log LOG --high-log LOG --step V --fit-from HZ --white-from HZ --white-to HZ\n";
+    "  noise_measure vvar LOG --low-log LOG --high-log LOG --step V\n";
 
 const double pi = 3.14159265358979323846;
 
@@ -234,8 +234,18 @@ BandPoints band_points(const std::string& path) {
     return {log_figure(log, "freq_ghz_1", path) * 1e9, log_figure(log, "freq_ghz_2", path) * 1e9, step};
 }
 
+// Density at f on log axes, from the points either side
+double density_at(const std::vector<double>& f, const std::vector<double>& psd, double at, const std::string& path) {
+    for (std::size_t k = 1; k < f.size(); ++k)
+        if (f[k - 1] <= at && at <= f[k]) {
+            double share = std::log(at / f[k - 1]) / std::log(f[k] / f[k - 1]);
+            return std::sqrt(psd[k - 1] * std::pow(psd[k] / psd[k - 1], share));
+        }
+    throw std::runtime_error(path + ": no density at " + std::to_string(at) + " Hz");
+}
+
 int vvar(int argc, char** argv) {
-    Options options(argc, argv, {"low-log", "high-log", "step", "fit-from", "white-from", "white-to"});
+    Options options(argc, argv, {"low-log", "high-log", "step"});
     const std::string path = argv[2];
     std::vector<double> f, psd;
     for (const auto& fields : log_records(read_lines(path), "vvar_noise")) {
@@ -247,17 +257,6 @@ int vvar(int argc, char** argv) {
     }
     if (f.size() < 2)
         throw std::runtime_error(path + ": fewer than 2 vvar_noise lines");
-    WhiteCorner fit = fit_white_corner(f, psd, options.number("fit-from"), options.number("white-from"),
-                                       options.number("white-to"));
-
-    // Where the filter at vvar has taken the density to half its white level
-    double rolloff = 0.0;
-    for (std::size_t k = 1; k < f.size() && rolloff == 0.0; ++k)
-        if (f[k] > options.number("white-to") && psd[k] < 0.5 * fit.white)
-            rolloff = f[k - 1] * std::pow(f[k] / f[k - 1], std::log(0.5 * fit.white / psd[k - 1]) /
-                                                                std::log(psd[k] / psd[k - 1]));
-    if (rolloff == 0.0)
-        throw std::runtime_error(path + ": the density never falls to half its white level");
 
     // Both band runs share their vctrl points, and differ in vvar by --step
     BandPoints low = band_points(options.text("low-log"));
@@ -270,9 +269,8 @@ int vvar(int argc, char** argv) {
     double by_vvar = 0.5 * ((high.low - low.low) + (high.high - low.high)) / step;
     double by_vctrl = 0.5 * ((low.high - low.low) + (high.high - high.low)) / low.vctrl_step;
 
-    print("vvar_white_nv", std::sqrt(fit.white) * 1e9);
-    print("vvar_corner_hz", fit.corner);
-    print("vvar_rolloff_hz", rolloff);
+    print("vvar_100khz_nv", density_at(f, psd, 1e5, path) * 1e9);
+    print("vvar_1mhz_nv", density_at(f, psd, 1e6, path) * 1e9);
     print("vvar_df_dvvar_mhz_v", by_vvar / 1e6);
     print("vvar_kvco_mhz_v", by_vctrl / 1e6);
     print("noise_vvar_kvco_ratio", by_vvar / by_vctrl);

@@ -39,7 +39,9 @@ constexpr double divide_ratio = 32;
 constexpr double lock_limit_s = 20e-6;  // specification's lock time
 constexpr double poll_s = 0.2e-6;
 constexpr double held_loss_s = 2e-6;      // controller's document: loss of lock 200 ppm or more off
-constexpr double no_lock_fail_s = 30e-6;  // controller's document: FAIL after three acquisitions without lock
+constexpr double no_lock_fail_s = 34e-6;  // controller's document: FAIL after three acquisitions without lock
+constexpr double bypass_open_s = 4.0e-6;  // controller's document: vvar's filter bypass opens 400 ref/2 cycles after en
+constexpr double reference_period_s = 5e-9;
 
 // A failed check ends its case with the reason
 struct Miss {
@@ -83,6 +85,16 @@ public:
                 vctrl_high = std::max(vctrl_high, sample.vctrl);
                 vctrl_low = std::min(vctrl_low, sample.vctrl);
             }
+            if (sample.controls.en && !en_level)
+                en_rise = sample.time;
+            if (!sample.controls.vvar_fast && fast_level)
+                bypass_open = sample.time;
+            if (sample.controls.vvar_fast && !fast_level && sample.controls.en)
+                bypass_closed_again = true;
+            if (sample.controls.vvar_fast && (sample.controls.locked || !sample.controls.hold))
+                bypass_in_loop = true;
+            en_level = sample.controls.en;
+            fast_level = sample.controls.vvar_fast;
         });
     }
 
@@ -144,6 +156,16 @@ public:
 
     bool seen(int state) const { return states_seen & (1u << state); }
 
+    // vvar's filter bypass opens once, at the time that the varactor bias settling deck takes, and stays open
+    void check_bypass() const {
+        require(en_rise >= 0 && bypass_open >= 0, "en never rose or the bypass never opened");
+        double after = bypass_open - en_rise;
+        require(std::abs(after - bypass_open_s) <= reference_period_s,
+                format("bypass opened %.3f us after en, not %.2f us", after * 1e6, bypass_open_s * 1e6));
+        require(!bypass_closed_again, "bypass closed again with en high");
+        require(!bypass_in_loop, "bypass closed while the loop runs");
+    }
+
     std::unique_ptr<Loop> loop;
     double target;
     double started = 0;
@@ -151,6 +173,12 @@ public:
     std::vector<std::pair<double, bool>> locked_trace;
     double vctrl_high = -1e9;  // extremes while cal is released
     double vctrl_low = 1e9;
+    bool en_level = false;
+    bool fast_level = true;
+    double en_rise = -1;
+    double bypass_open = -1;
+    bool bypass_closed_again = false;
+    bool bypass_in_loop = false;
 };
 
 // CASES
@@ -178,6 +206,7 @@ void normal_lock(const Context& context) {
                    context.trim_table[entry].code));
     int count = static_cast<int>(run.loop->apb_read(count_address));
     require(std::abs(count - 384) <= 12, format("last search count %.0f, expected 384 +-12", count));
+    run.check_bypass();
     std::printf("  lock time %.2f us, band %d, vctrl %.3f V, %.2f ppm\n", lock_time * 1e6, run.loop->band(), vctrl,
                 error_ppm);
 }
@@ -517,6 +546,7 @@ void autorecal(const Context& context) {
     require(run.wait_status([](const Status& s) { return s.state() == timba::logic::locked; }, lock_limit_s),
             "no relock after recalibration");
     require(run.loop->band() == band, format("relocked in band %.0f, first in %.0f", run.loop->band(), band));
+    run.check_bypass();
     std::printf("  recalibrated and relocked in band %d after %.2f us\n", band, (run.loop->time() - since) * 1e6);
 }
 
@@ -530,6 +560,7 @@ void manual_mode(const Context& context) {
     run.lock(manual_bit);
     require(!run.seen(timba::logic::search), "SEARCH in manual mode");
     require(run.loop->band() == band && run.loop->trim() == trim, "band or trim not from MANUAL");
+    run.check_bypass();
     std::printf("  locked in band %d, trim %d, no search\n", band, trim);
 }
 
@@ -537,8 +568,8 @@ void oscillator_dead(const Context& context) {
     Run run(context, 6.4e9);
     run.loop->stop_feedback(true);
     run.start();
-    require(run.wait_status([](const Status& s) { return s.state() == timba::logic::fail; }, 4e-6),
-            "no FAIL within 4 us with fb/2 dead");
+    require(run.wait_status([](const Status& s) { return s.state() == timba::logic::fail; }, 6e-6),
+            "no FAIL within 6 us with fb/2 dead");
     require(!run.seen(timba::logic::search), "searched with fb/2 dead");
     require(run.loop->fail(), "fail output low");
     require(run.status().fail_reason() == timba::logic::oscillator,

@@ -334,7 +334,7 @@ void lock_from_enable() {
     CHECK(loop.run_until([&] { return loop.locked() || loop.fail(); }, 20e-6));
     CHECK(loop.locked());
     CHECK(!loop.fail());
-    CHECK(loop.time() - enabled < 15e-6);
+    CHECK(loop.time() - enabled < 17e-6);
     CHECK_NEAR(loop.band(), 7, 0);
     loop.run_for(2e-6);
     CHECK_NEAR(loop.phase_error(), 0, 10e-12);

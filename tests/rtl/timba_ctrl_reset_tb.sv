@@ -19,6 +19,7 @@ module timba_ctrl_reset_tb;
   logic        pready;
   logic        pslverr;
   logic        en;
+  logic        vvar_fast;
   logic        hold;
   logic        cal;
   logic        inner;
@@ -39,10 +40,10 @@ module timba_ctrl_reset_tb;
   always #12.5 pclk = !pclk;
 
   task automatic check_outputs(input string phase);
-    logic [47:0] outputs;
-    outputs = {prdata, pready, pslverr, en, hold, cal, inner, band, trim, locked, fail};
+    logic [48:0] outputs;
+    outputs = {prdata, pready, pslverr, en, vvar_fast, hold, cal, inner, band, trim, locked, fail};
     checks = checks + 1;
-    for (int i = 0; i < 48; i++) begin
+    for (int i = 0; i < 49; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknowns = unknowns + 1;
         $display("unknown output bit %0d at %0t ns (%s)", i, $time, phase);

@@ -19,8 +19,8 @@ The loop model's pump is the pump as the loop sees it. Each bench that gives the
                │   phase_window: ref and fb edges ──┐    │
                │                    │         inwin │    │
                └───────────► timba_ctrl ◄───────────┴────┘
-                         en, hold, cal, inner, band, trim ──► analog      APB ◄──► host
-                                                    bias: bandgap vref, ladder, iref_cp, vcal, vvar
+                en, vvar_fast, hold, cal, inner, band, trim ──► analog      APB ◄──► host
+                                   bias: bandgap vref, ladder, iref_cp, vcal, vvar through a 25 kHz filter
 ```
 
 Two commands do all the set-up on a machine with the tools listed under "Using it":
@@ -129,7 +129,7 @@ The project needs these tools on the machine: ngspice 45, Verilator, Icarus Veri
 | phase_window | ref fb hold inwin | Beside the PFD. Each clock's rising edge, delayed through rppd into an NMOS gate capacitor, clocks a static flop that reads the other clock, and `inwin` is high when both read high, that is when the edges were within about 92 ps of each other at tt (80 to 105 ps over the corners and crossings in hand runs of `bench/phase_window.sp`). `hold` clears both flops. 45 µA at tt. |
 | cp | up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal | Current steering, Icp = (15 + code) × iref, with a dummy branch held at vctrl by a folded-cascode replica amplifier. `cal` parks both currents in the dummy branch and ties vctrl to vcal. |
 | loop_filter | vctrl | 11.4 kΩ rppd in series with eight 2 pF cap_cmim plates (16 pF). There is no C2 plate: the varactors, the idle pump and the window monitor put 0.7 to 1.1 pF on vctrl. |
-| bias | en iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Current-mode bandgap on npn13G2 with a beta multiplier for start-up, one rppd ladder from the buffered reference, iref_cp as a ladder tap across rppd, and vvar from a varactor replica whose current is a multiplier current less a flat one, so that vvar rises about 0.3 mV/K. |
+| bias | en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Current-mode bandgap on npn13G2 with a beta multiplier for start-up, one rppd ladder from the buffered reference, iref_cp as a ladder tap across rppd, and vvar from a varactor replica whose current is a multiplier current less a flat one, so that vvar rises about 0.3 mV/K. vvar leaves through 20 kΩ and a 500 kΩ rhigh into 10 pF, a 25 kHz filter that keeps the amplifier's noise off the oscillator. A transmission gate bypasses the 500 kΩ while `vvar_fast` is high, so vvar settles before the band search. |
 | window_monitor | vctrl inner hi lo ibias vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Two continuous-time comparators behind 50 kΩ of rppd, on the inner (0.47, 0.68 V) or outer (0.33, 0.82 V) thresholds. |
 | output_buffer | inp inn outp outn ibias en | One CML stage, AC-coupled from the tank, rppd loads, into the serializer's clock pair. |
 
@@ -168,7 +168,7 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
-| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C. The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter (a slide of the feedback edge over ±20 ps at a 1 ps step, and single pulses from rest out to ±5 ns, at 0.30, 0.575 and 0.85 V), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it, with df/dvvar from two band runs. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
+| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter (a slide of the feedback edge over ±20 ps at a 1 ps step, and single pulses from rest out to ±5 ns, at 0.30, 0.575 and 0.85 V), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
 | loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 20 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step), calibration-path and start-up decks give the model the parameters for the same starts. |
 | pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, with vctrl on a source and with the pump on the loop filter carrying the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner), the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
 | pfdcp | deck `bench/pfdcp.sp` | Static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
@@ -184,6 +184,7 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 | cp_replica_open | the replica amplifier drives a net of its own instead of the dummy node | static_phase_error (pfdcp) |
 | filter_c1_small | the eight C1 plates drawn at 18.8 µm square, C1 about 4.2 pF | the model's phase margin at tt (`tests/model_rows_typical`: the filter as drawn, simulated at tt, with the typical tables) |
 | lock_after_six | lock declared after 6 samples in the phase window instead of 256 | logic_bench (cases pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock) |
+| bypass_late | the varactor bias filter's bypass opens as the acquisition starts, 12.3 µs after `en` instead of 4 µs | logic_bench (cases normal_lock and autorecal) |
 | bank_bit1_small | bit 1 of the bank drawn with bit 0's 4.5 µm capacitor (in `signoff/vco_tank.toml`) | lvs |
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.

@@ -34,7 +34,10 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **Core amplifier out of saturation at -40 °C.** A Vbe of 0.77 V left the input pair no drain voltage. The amplifier now senses 3/4 taps on R2, with capacitors compensating the taps.
 - **Start-up too slow or overshooting.** A trickle tail took 7 µs, and pulling the core gate to ground drove vref to 1.0 V and nearly latched at ss and -40 °C. A switched boost from the multiplier now feeds the amplifier tail until the core has started, with a small lift on the core.
 - **Start-up detector.** Watching the node that the kick lifts made a relaxation oscillation, and a bipolar base on a core node drew 8.5 nA at 125 °C and moved vref by 2.8 mV. A long NMOS gate on vref is now the detector.
-- **Ringing bias amplifiers.** The varactor-bias amplifier rang at start-up, and its phase margin fell to 24° with 5 pF on its port. The ladder amplifier had 34° after upsizing. Both now have Miller compensation with a nulling resistor, and the varactor bias leaves through 20 kΩ and 1 pF, which gives 70 to 83° over the corners.
+- **Ringing bias amplifiers.** The varactor-bias amplifier rang at start-up, and its phase margin fell to 24° with 5 pF on its port. The ladder amplifier had 34° after upsizing. Both now have Miller compensation with a nulling resistor, and the varactor bias leaves through 20 kΩ and 1 pF, which gave 70 to 83° over the corners. The quiet filter later put 10 pF behind the 20 kΩ while its bypass is closed. That margin was not measured again, and the settling transients at tt, ss and ff show no ringing.
+- **vvar's noise was most of the jitter.** The varactor-bias amplifier puts about 0.7 µV/√Hz on vvar, and 20 kΩ into 1 pF and the tank's gates filtered it only from 0.4 to 0.5 MHz, inside the loop's bandwidth, where the loop no longer removes it. It gave 0.82 to 0.88 ps of the 0.89 to 0.94 ps of jitter. vvar now leaves through a further 500 kΩ rhigh into 10 pF, a 25 kHz corner. The bypass across the 500 kΩ is closed while the bias starts and opens before the band search counts.
+- **Bypass too slow for the sequence.** The bias at ss and -40 °C brings vvar's amplifier to 1 V only 1.8 µs after `en`, and vvar then follows through 20 kΩ into 12.5 pF. A single PMOS bypass, tried first, passed little while vvar rose from 0. With a transmission gate opened 2 µs after `en`, as the old BIAS state would have done, vvar was still 33, 87 and 6 mV from its final value at the first count at tt, ss and ff. The gate's PMOS is now 6 µm wide and BIAS lasts 3.5 µs, which gives at most 0.5 mV and adds 2.2 µs to the lock time.
+- **A floating tank in the first settling deck.** The coil has no centre tap, so a disabled tank left tp and tn to leakage, and their slow fall dragged vvar by 4 mV through the coupling capacitors for tens of microseconds after the bypass opened. The deck now enables the tank with `en`, as the product does, and damps the coil so that it does not oscillate.
 
 ## Phase detector and pump
 

@@ -20,6 +20,7 @@
 | `pready` | out | 1 | `pclk` | Always high, no wait states |
 | `pslverr` | out | 1 | `pclk` | Access phase to an address outside the map |
 | `en` | out | 1 | `ref2` | Bias block and oscillator enable |
+| `vvar_fast` | out | 1 | `ref2` | Bypasses the varactor bias filter while the bias starts (high in OFF, BIAS and VCO) |
 | `hold` | out | 1 | `ref2` | Holds the PFD in reset |
 | `cal` | out | 1 | `ref2` | Parks the pump currents and ties vctrl to vcal |
 | `inner` | out | 1 | `ref2` | Window monitor on the inner thresholds (0.47, 0.68 V) when high, outer (0.33, 0.82 V) when low |
@@ -64,18 +65,20 @@ The reset values of TRIM[k] and each entry's frequency come from `rtl/timba_trim
 
 Durations are in ref/2 cycles of 10 ns.
 
-| State | en | hold, cal | inner | Duration | Leaves for |
-|---|---|---|---|---|---|
-| OFF | 0 | 1 | 1 | until CTRL.enable | BIAS |
-| BIAS | 1 | 1 | 1 | 150 cycles (1.5 µs) | VCO |
-| VCO | 1 | 1 | 1 | 50 cycles (0.5 µs) | SEARCH, ACQUIRE in manual mode, FAIL if fb/2 is not running |
-| SEARCH | 1 | 1 | 1 | 4 × (15 + 192) = 828 cycles (8.28 µs) | ACQUIRE |
-| ACQUIRE | 1 | 0 | 1 | 50 cycles, then until the loop has settled, at most 600 cycles in all | CHECK when settled or on time-out; in manual mode LOCKED on lock, FAIL on the third time-out |
-| CHECK | 1 | 0 | 1, 0 for the edge test | 4 cycles, 16 more after a threshold change, then until lock while the loop stays settled | ACQUIRE after a band step or a failed acquisition, LOCKED, FAIL |
-| LOCKED | 1 | 0 | 0 | until lock is lost | ACQUIRE, or SEARCH with autorecal |
-| FAIL | 1 | 1 | 1 | until enable is cleared or restart is written | OFF, BIAS |
+| State | en | vvar_fast | hold, cal | inner | Duration | Leaves for |
+|---|---|---|---|---|---|---|
+| OFF | 0 | 1 | 1 | 1 | until CTRL.enable | BIAS |
+| BIAS | 1 | 1 | 1 | 1 | 350 cycles (3.5 µs) | VCO |
+| VCO | 1 | 1 | 1 | 1 | 50 cycles (0.5 µs) | SEARCH, ACQUIRE in manual mode, FAIL if fb/2 is not running |
+| SEARCH | 1 | 0 | 1 | 1 | 4 × (15 + 192) = 828 cycles (8.28 µs) | ACQUIRE |
+| ACQUIRE | 1 | 0 | 0 | 1 | 50 cycles, then until the loop has settled, at most 600 cycles in all | CHECK when settled or on time-out; in manual mode LOCKED on lock, FAIL on the third time-out |
+| CHECK | 1 | 0 | 0 | 1, 0 for the edge test | 4 cycles, 16 more after a threshold change, then until lock while the loop stays settled | ACQUIRE after a band step or a failed acquisition, LOCKED, FAIL |
+| LOCKED | 1 | 0 | 0 | 0 | until lock is lost | ACQUIRE, or SEARCH with autorecal |
+| FAIL | 1 | 0 | 1 | 1 | until enable is cleared or restart is written | OFF, BIAS |
 
-Clearing CTRL.enable returns to OFF from any state. From enable, a normal lock takes 2 µs of start-up, 8.3 µs of search and about 3 µs of acquisition (13.5 µs at 6.4 GHz in the logic bench), and each band step in CHECK adds about 1.2 µs more.
+Clearing CTRL.enable returns to OFF from any state. From enable, a normal lock takes 4 µs of start-up, 8.3 µs of search and about 3 µs of acquisition (15.7 µs at 6.4 GHz in the logic bench), and each band step in CHECK adds about 1.2 µs more.
+
+The bias block filters vvar at 25 kHz to keep its noise off the oscillator, and that filter would take about 40 µs to settle from enable. `vvar_fast` bypasses it through OFF, BIAS and VCO, so vvar follows the bias amplifier, and opens it 400 cycles after `en` rises. The first count of the search starts 15 cycles later. The BIAS state is long enough for vvar to come within 1 mV of its final value by then at ss and -40 °C, where the bias starts slowest (varactor bias settling bench, row vvar_settle_mv). A restart closes the bypass again for BIAS and VCO; a recalibration from LOCKED leaves it open.
 
 The search is four successive-approximation steps from bit 3 to bit 0, starting from code 8. Each step sets its bit, waits 15 cycles for the oscillator, then counts both edges of fb/2 for 192 cycles. The target is 384 edges at any reference frequency, and one edge is 16.7 MHz at the output. A count below 384 keeps the bit, so the search ends in the highest band whose frequency at vcal is below the target. The count of the last step is kept in COUNT.
 
@@ -87,7 +90,7 @@ CHECK reads the window monitor on the inner thresholds:
 - With neither set, or with two steps taken already, the sequencer waits in CHECK for lock and goes to LOCKED when it comes. If the loop is not settled, or leaves the window before lock, the acquisition has failed and the sequencer goes back to ACQUIRE.
 - A step needed above code 15 or below code 0 switches the monitor to the outer thresholds. Outside them the target is beyond the range and the sequence ends in FAIL. Inside them the loop locks where it is and STATUS shows `range_edge`.
 
-The sequence always ends. An acquisition that ends without lock counts as failed, and the third failed acquisition since the last search or lock ends the sequence in FAIL with fail_reason 3. Band steps do not count, and there are at most two of them. With a loop that can't lock, FAIL comes 28.4 to 29.4 µs after enable in automatic mode (2 µs of start-up, 8.3 µs of search, three acquisitions of 6 µs and their checks) and 20.2 µs after enable in manual mode. FAIL holds the PFD and parks the pump. Software reads fail_reason, and clears CTRL.enable or writes CTRL.restart to try again.
+The sequence always ends. An acquisition that ends without lock counts as failed, and the third failed acquisition since the last search or lock ends the sequence in FAIL with fail_reason 3. Band steps do not count, and there are at most two of them. With a loop that can't lock, FAIL comes 30.5 to 31.5 µs after enable in automatic mode (4 µs of start-up, 8.3 µs of search, three acquisitions of 6 µs and their checks) and 22.4 µs after enable in manual mode. FAIL holds the PFD and parks the pump. Software reads fail_reason, and clears CTRL.enable or writes CTRL.restart to try again.
 
 In LOCKED the monitor stays on the outer thresholds. vctrl outside them sets `drift` and never drops lock, because temperature drift within the specification can take vctrl there. After a loss of lock the sequencer searches again if CTRL.autorecal is set and reacquires in the same band otherwise.
 
@@ -142,18 +145,18 @@ When ref/2 stops, every ref/2 flop holds its last value, including LOCKED. The `
 
 We lint the RTL with `verilator --lint-only -Wall` (one waiver, the unused upper bits of `pwdata`) and read and synthesise it with `yosys` (`read_slang`, `synth -top timba_ctrl`), both from `make rtl-lint`. `build/verilated/libtimba_ctrl.a` holds the Verilated model with the Verilator runtime, and the loop model links it.
 
-The reset test (`tests/rtl/reset_test`) runs `timba_ctrl` in Icarus with every input driven and all three clocks running at unrelated periods. It checks all 48 output bits for X or Z four times in reset, ten times after release, during an APB read of every address from 0x00 to 0x7C, thirty times after enable and four times in a second reset, and prints `reset_unknowns`. `make rtl-reset-test` also checks that it counts unknowns in a stand-in with an unreset register (`tests/cases/rtl_reset_unknown.sv`) and that it fails on a missing source.
+The reset test (`tests/rtl/reset_test`) runs `timba_ctrl` in Icarus with every input driven and all three clocks running at unrelated periods. It checks all 49 output bits for X or Z four times in reset, ten times after release, during an APB read of every address from 0x00 to 0x7C, thirty times after enable and four times in a second reset, and prints `reset_unknowns`. `make rtl-reset-test` also checks that it counts unknowns in a stand-in with an unreset register (`tests/cases/rtl_reset_unknown.sv`) and that it fails on a missing source.
 
 The logic bench (`bench/logic_bench`) runs the Verilated controller inside the event-driven loop model, case by case, and then the reset test. Its parameter set, `tests/cases/typical_params`, is the model parameter folder of a blocks bench run at tt on the extracted tank, copied by `tests/cases/typical_params.sh`, the same set from which the trim table's reset values are generated. Every target, band and temperature step that a case depends on is placed from these tables by `tests/logic/logic_checks.cpp`, whose unit tests are `tests/logic/test_logic_checks.cpp`, so the cases also run on the model's own synthetic set.
 
 | Case | Checks |
 |---|---|
-| normal_lock | 6.4 GHz locks within 20 µs, stays locked, within 10 ppm and 50 ps, vctrl inside the inner thresholds, trim from the nearest entry, last count 384 ± 12 |
+| normal_lock | 6.4 GHz locks within 20 µs, stays locked, within 10 ppm and 50 ps, vctrl inside the inner thresholds, trim from the nearest entry, last count 384 ± 12, `vvar_fast` falls 4.00 µs after `en` rises (within one reference period) and stays low |
 | search_one_band_off | Search at one temperature extreme and lock at the other, chosen from the tables so that the search ends exactly one band off. The check steps the band once and the loop locks inside the inner thresholds |
 | range_edge_top, range_edge_bottom | A target that only band 15 (band 0) holds locks there with `range_edge` set |
 | beyond_top, beyond_bottom | 20 MHz beyond the end band's reach ends in FAIL with fail_reason 2, vctrl past the outer threshold |
 | cal_source_search | Between bands 3 and 4, 8 and 9, 12 and 13, the search finds the same band through the ladder's source resistance as through an ideal source, and the band that the tables give |
-| pump_off_6400, pump_off_6250, pump_off_6450 | With the pump off from enable at 6.40, 6.25 and 6.45 GHz: FAIL with fail_reason 3 within 30 µs of enable, and `locked` never high in 40 µs |
+| pump_off_6400, pump_off_6250, pump_off_6450 | With the pump off from enable at 6.40, 6.25 and 6.45 GHz: FAIL with fail_reason 3 within 34 µs of enable, and `locked` never high in 40 µs |
 | held_200ppm, held_0p1_percent, held_0p3_percent | Locked, then vctrl held and fb/2 200 ppm, 0.1% and 0.3% fast: lock lost within 2 µs and never regained in the next 40 µs |
 | feedback_one_percent | Locked, then vctrl held and fb/2 1% fast: lock lost within 2 µs and never regained in 20 µs |
 | vctrl_clamp_short | Locked, then vctrl held 22 MHz short: lock lost within 2 µs, EVENTS.lock_lost set |
@@ -162,10 +165,10 @@ The logic bench (`bench/logic_bench`) runs the Verilated controller inside the e
 | phase_skew | Reference steps of +1 ns and -1 ns in lock: no loss of lock |
 | drift | Manual lock between the inner and outer upper thresholds, heated to 125 °C at 10 °C/µs: vctrl passes 0.82 V, `drift` set, still locked, no lock_lost event |
 | registers | Reset values, read-back, restart reading 0, STATUS ignoring writes, `pslverr` on unmapped addresses, FREQ selecting the nearest entry, W1C |
-| autorecal | After a loss of lock, a new search and a relock in the same band |
-| manual_mode | Band and trim from MANUAL (a trim one code off the table's), no SEARCH |
+| autorecal | After a loss of lock, a new search and a relock in the same band, the `vvar_fast` checks of normal_lock through both |
+| manual_mode | Band and trim from MANUAL (a trim one code off the table's), no SEARCH, the `vvar_fast` checks of normal_lock |
 | oscillator_dead | fb/2 never starts: FAIL after VCO with fail_reason 1, no search |
-| manual_no_lock | Manual mode with the pump off: FAIL with fail_reason 3 within 30 µs of enable, `locked` never high |
+| manual_no_lock | Manual mode with the pump off: FAIL with fail_reason 3 within 34 µs of enable, `locked` never high |
 
 Results of this revision, from the RTL in the loop model with the typical tables of a blocks bench run at tt (not a transistor or layout run of the controller):
 
@@ -174,14 +177,14 @@ Results of this revision, from the RTL in the loop model with the typical tables
 | Cases | 24 |
 | Failures | 0 |
 | Reset unknowns | 0 |
-| Lock time from enable, 6.4 GHz | 13.5 µs |
+| Lock time from enable, 6.4 GHz | 15.7 µs |
 | Loss of lock, vctrl held, 200 ppm, 0.1% and 0.3% off | 0.84, 0.46 and 0.38 µs |
 | Loss of lock, vctrl held 22 MHz short | 0.38 µs |
 | Loss of lock, fb/2 stopped | 0.12 µs |
 | `locked` low after the reference stops | 0.38 µs |
-| FAIL after enable with the pump off, 6.40, 6.25 and 6.45 GHz | 28.6, 29.3 and 28.4 µs |
-| FAIL after enable with the pump off, manual mode | 20.2 µs |
+| FAIL after enable with the pump off, 6.40, 6.25 and 6.45 GHz | 30.8, 31.5 and 30.5 µs |
+| FAIL after enable with the pump off, manual mode | 22.4 µs |
 
-The bench takes under 1 s of CPU time to run, and about 50 s to build the model and the Verilated controller from clean. The planted fault `tests/faults/lock_after_six.patch` declares lock after 6 samples in the window instead of 256, and the cases pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock fail on it.
+The bench takes under 1 s of CPU time to run, and about 50 s to build the model and the Verilated controller from clean. The planted fault `tests/faults/lock_after_six.patch` declares lock after 6 samples in the window instead of 256, and the cases pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock fail on it. The planted fault `tests/faults/bypass_late.patch` keeps `vvar_fast` high through SEARCH, so that the bypass opens 12.3 µs after `en`, and normal_lock and autorecal fail on it.
 
 Not run yet: the controller has not been through the OpenROAD flow, and no gate-level or timing simulation has been made.
