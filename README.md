@@ -37,32 +37,32 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | range_low | at most 6.2 | GHz | 5.863 | 5.878 | 5.807 | blocks | extracted tank, other blocks schematic | met |
-| range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.812 | blocks | extracted tank, other blocks schematic | met |
-| band_overlap | at least 20 | % | 71.91 | 71.09 | 73.64 | blocks | extracted tank, other blocks schematic | met |
-| divider_margin | at least 5 | % | 12.53 | 13.49 | 12.47 | blocks | extracted tank, other blocks schematic | met |
+| range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.813 | blocks | extracted tank, other blocks schematic | met |
+| band_overlap | at least 20 | % | 71.89 | 71.09 | 73.62 | blocks | extracted tank, other blocks schematic | met |
+| divider_margin | at least 5 | % | 12.52 | 13.49 | 12.46 | blocks | extracted tank, other blocks schematic | met |
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
-| oscillator_startup | at most 100 | ns | 3.869 | 8.321 | 2.704 | blocks | extracted tank, other blocks schematic | met |
-| vco_phase_noise | none | dBc/Hz | -111.9 | -111.3 | -111.6 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.541 | 6.852 | 7.061 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.393 | 9.734 | 9.068 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 61.63 | 59.41 | 61.94 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.939 | 0.9289 | 0.8858 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -64.43 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -64.43 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| drift_low | at least 0.3 | V | 0.4756 | 0.426 | 0.4637 | blocks | model, from the extracted tank | met |
-| drift_high | at most 0.85 | V | 0.6831 | 0.7423 | 0.7514 | blocks | model, from the extracted tank | met |
-| lock_time | at most 20 | us | 13.46 | 13.46 | 13.46 | blocks | model, from the extracted tank | met |
+| oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.704 | blocks | extracted tank, other blocks schematic | met |
+| vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112.2 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.42 | 6.423 | 7.16 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.394 | 9.734 | 9.112 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 61.56 | 59.4 | 61.83 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3283 | 0.4617 | 0.2536 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -64.44 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -64.44 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4491 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6833 | 0.7556 | 0.7278 | blocks | model, from the extracted tank | met |
+| lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
 | static_phase_error | at most 50 | ps | 4.142 to 9.158 | 10.95 to 15.4 | 3.015 to 7.679 | pfdcp | schematic | met |
 | static_phase_error_mismatch | at most 50 | ps | 0.08258 to 17.28 |  |  | pfdcp, 10 samples | schematic | met |
-| lock_typical_frequency | at most 10 | ppm | 4.074 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_frequency | at most 10 | ppm | 4.072 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_phase | at most 2 | ps | 6.09e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 32.34 to 49.37 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_frequency | at most 10 | ppm | 4.074 | 7.788 | 0.8901 | loop | extracted tank, other blocks schematic | met |
-| lock_phase | at most 2 | ps | 6.09e-03 | 0.03712 | 4.86e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 31.24 to 47.76 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 4.072 | 7.788 | 0.8887 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 6.09e-03 | 0.03712 | 4.85e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 32.34 to 49.37 | 24.07 to 45.76 | 37.53 to 50.82 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 266.2 | 383.6 | 147.5 | loop | model against transistors, extracted tank | open |
+| lock_correction | at least 0.1 | mV | 31.24 to 47.76 | 23.05 to 44.84 | 36.01 to 48.62 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 221.2 | 377 | 151.2 | loop | model against transistors, extracted tank | open |
 | power | at most 36 | mW | 10.29 |  |  | loop | extracted tank, other blocks schematic | met |
 | power_stretch | at most 24 | mW | 10.29 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
@@ -73,23 +73,25 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | flow_routing | at most 0 |  |  |  |  | flow | not run | open |
 | pump_cal_offset | at most 5 | mV | 4.48e-04 | 9.55e-03 | 5.23e-04 | pump bench | schematic | met |
 | bias_reference_error | at most 15 | mV | 1.152 | 4.572 | 4.972 | blocks | schematic | met |
-| pump_current_spread | at most 3 | % | 0.0285 | 0.1105 | 0.1636 | blocks | schematic | met |
+| vvar_settle_mv | at most 2 | mV | 0.3701 | 0.04702 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
+| jitter_aim | at most 0.5 | ps | 0.3283 | 0.4617 | 0.2536 | blocks | model, from the extracted tank | stretch, gates nothing |
+| pump_current_spread | at most 3 | % | 0.0285 | 0.1127 | 0.1641 | blocks | schematic | met |
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
 | pump_gain_low | at least 0.9 |  | 0.9586 | 0.9242 | 0.8458 | pump bench | schematic | open |
 | pump_gain_high | at most 1.1 |  | 1.337 | 1.402 | 1.417 | pump bench | schematic | open |
-| pump_loop_gain_low | at least 0.9 |  | 0.7605 | 0.4482 | 0.7007 | pump bench | schematic, on the extracted tank's capacitance | open |
-| pump_loop_gain_high | at most 1.1 |  | 1.134 | 1.102 | 1.179 | pump bench | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7683 | 0.445 | 0.6993 | pump bench | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_high | at most 1.1 |  | 1.134 | 1.106 | 1.179 | pump bench | schematic, on the extracted tank's capacitance | open |
 | phase_window_narrow | at least 65 | ps | 92.39 | 100.2 | 80.51 | blocks | extracted tank, other blocks schematic | met |
 | phase_window_wide | at most 125 | ps | 93.15 | 104.7 | 85.29 | blocks | extracted tank, other blocks schematic | met |
 | settle_phase_offset | at most 50 | ps | 26 | 20.14 | 26.02 | loop | extracted tank, other blocks schematic | met |
 | settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1704 | 0.3074 | 0.04091 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1641 | 0.2981 | 0.03739 | loop | extracted tank, other blocks schematic | met |
 
-- The model's pump is the pump on the filter. Its slope at the static offset is 1.09 to 1.13 times the DC current at the loop bench's lock voltage, against 1.19 to 1.31 with vctrl on a source, and the model scales the pump by the bias block's reference current at the corner (8.94 µA at ss, 11.17 µA at ff). With the trim table generated again at tt, the bandwidth keeps at least 14% of margin inside 6 and 12 MHz at every corner (the least 6.85 MHz and the greatest 9.73 MHz, both at ss), and the phase margin is least at ss (59.4°).
+- The model's pump is the pump on the filter. Its slope at the static offset is 1.09 to 1.13 times the DC current at the loop bench's lock voltage, against 1.19 to 1.31 with vctrl on a source, and the model scales the pump by the bias block's reference current at the corner (8.94 µA at ss, 11.17 µA at ff). With the trim table generated again at tt, the bandwidth keeps at least 7% of margin inside 6 and 12 MHz at every corner (the least 6.42 MHz and the greatest 9.73 MHz, both at ss), and the phase margin is least at ss (59.4°).
 - pump_loop_gain_low and pump_loop_gain_high are missed: on the filter the slope sags to 0.45 at ss and vctrl 0.30 V, and peaks at 1.18 at ff. These are the first measurements, and the pump's redesign takes them up.
 - pump_gain_low and pump_gain_high are missed after three recorded attempts (`doc/attempts/pump_gain-1.md` to `-3.md`). The PFD's own share of the excess gain is about 1.07, and the rest comes from the pump's switching nodes and its slow replica amplifier.
-- model_agreement is missed at every corner after three recorded attempts (`doc/attempts/model_agreement-1.md` to `-3.md`). The small start agrees within 4.3%, 21.1% and 14.3% at tt, ss and ff, and the settling response within 8.8%, 11.2% and 4.8%. The settling start's changes pass through zero in its second and third cycles, and each ten-cycle run starts with a pulse from rest, which delivers 20 to 30% less than the slide that the model takes, through a divider whose period alternates by about 3 ps.
-- The jitter row is met with 0.56 ps to spare, but the bias block's noise at vvar is most of it (0.82 to 0.88 ps of 0.89 to 0.94 ps). A lower corner of the filter between the bias block and the varactors would cut it.
+- model_agreement is missed at every corner after three recorded attempts (`doc/attempts/model_agreement-1.md` to `-3.md`). The figure is 221%, 377% and 151% at tt, ss and ff. The small start agrees within 3.2%, 23.0% and 20.4%, and the settling response within 9.5%, 11.3% and 4.7%. The settling start's changes pass through zero in its second and third cycles, and each ten-cycle run starts with a pulse from rest, which delivers 20 to 30% less than the slide that the model takes, through a divider whose period alternates by about 3 ps.
+- The jitter row is met with 1.04 ps to spare, and the stretch row jitter_aim (0.5 ps) is met at every corner, the least margin 0.04 ps at ss, where the dividers and PFD give 0.36 ps in band 0. vvar now leaves the bias block through a 25 kHz filter, and its share fell from 0.82 to 0.88 ps to 0.03 ps (`doc/loop_model.md`). The filter's bypass opens 4 µs after `en`, and vvar is within 0.05 to 0.46 mV of its final value over the first count of the band search (vvar_settle_mv). The longer start-up raised the lock time from 13.5 to 15.5 µs.
 - The flow rows wait for the controller's OpenROAD flow, which comes with the product release.
 
 ![Tuning curves](doc/tuning.png)
@@ -156,6 +158,8 @@ Magic's extraction (capacitance only) puts 73.5 fF of wiring on tp (12.0 fF of i
 
 The frequencies are from `bench/tank.sp` run by hand on the gathered netlist below, and the margins from `signoff run signoff/vco_tank.toml` on signoff's single-finger extraction. The two agree within 0.3 MHz.
 
+`make crossings` runs the same range ends on the gathered netlist at the four crossings of the ranges (`doc/crossings.md`). The least margin there is 116.4 MHz, band 0 at 0.30 V with ss transistors and bcs passives at 125 °C and 1.14 V.
+
 Extraction splits every device into its single fingers, 386 in all, and the tank bench at tt took 41 s on that netlist of a late version of the layout, against 7.5 s on the schematic and 6 s on the gathered netlist below. The loop's benches therefore simulate `build/extracted/vco_tank.merged.spice`, which `make extracted` builds from signoff's extraction with `build/bin/merge_fingers`: identical fingers are gathered into one instance with `m` set to their count (31 instances), each with the mean of its fingers' junction areas and the name of its schematic device. The PDK's model multiplies such an instance exactly. signoff checks that this netlist matches the schematic and holds Magic's capacitance.
 
 ![Layout of vco_tank](doc/layout.png)
@@ -189,22 +193,23 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 24 min 13 s of wall time and 144.0 CPU-minutes (user and system, from `time`), faults and both configurations included. A last whole run, after the model's phase window flops were cleared under hold in one place (the same behaviour), took 21 min 30 s and 123.3 CPU-minutes; the table below is from the run before it. An earlier run of this release, before the ten-cycle runs were cut from 13 to 11.5 periods after the release and the settling run's tail after the small start from 0.35 to 0.1 µs, took 28 min 59 s and 163.3 CPU-minutes, over the budget. The loop bench's measurements read the same figures from that run's tt waves cut at the new ends. The phase window adds about 1 CPU-minute a corner to the blocks bench and about 2 to the loop bench (83 s of the settling run's 476 s at tt, and 20 s to each ten-cycle run, measured alone). The previous release's final run took 134.2 CPU-minutes, and CPU time on this machine has varied by up to a quarter between runs of the same simulations, so this run's 4% under the budget of 150 is thin. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 23 min 3 s of wall time and 136.9 CPU-minutes (user and system, from `time`), faults and both configurations included, 9% under the budget of 150. The previous revision's final runs took 144.0 and 123.3 CPU-minutes, and CPU time on this machine has varied by up to a quarter between runs of the same simulations, so the margin is thin. vvar's settling bench adds about 5 s of CPU time a corner to the blocks bench, and the planted fault bypass_late one more build and run of the logic bench. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 59 | 11.6 | 11.6 |
-| blocks | ss | 54 | 12.0 | 10.9 |
-| blocks | ff | 54 | 11.9 | 11.6 |
-| loop | tt | 27 | 16.3 | 21.4 |
-| loop | ss | 27 | 16.5 | 20.3 |
-| loop | ff | 27 | 16.4 | 21.6 |
-| pump | tt | 10 | 10.3 | 9.9 |
-| pump | ss | 10 | 9.7 | 9.3 |
-| pump | ff | 10 | 5.4 | 9.6 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 14.7 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.5 |
+| blocks | tt | 60 | 11.5 | 11.3 |
+| blocks | ss | 55 | 11.3 | 10.4 |
+| blocks | ff | 55 | 11.6 | 11.2 |
+| loop | tt | 27 | 15.7 | 20.0 |
+| loop | ss | 27 | 15.9 | 19.3 |
+| loop | ff | 27 | 15.9 | 20.2 |
+| pump | tt | 10 | 9.8 | 10.1 |
+| pump | ss | 10 | 9.5 | 9.5 |
+| pump | ff | 10 | 4.9 | 8.7 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 12.6 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.3 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
+| faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | 0.3 each | not measured apart |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
 The rest of the 144.0 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 70 to 80 minutes of wall time.

@@ -88,7 +88,7 @@ The jitter row comes from the small-signal tools (`timba_loop rows`), not from t
 | Dividers and PFD | `divider` | `noise_divider.sp` | `noise_divider_pfd_s2hz`, `noise_divider_pfd_corner_hz` | edge time at the PFD input |
 | Varactor bias | `vvar` | `noise_vvar.sp`, two band 8 runs | `noise_vvar_f_hz`, `noise_vvar_v2hz`, `noise_vvar_kvco_ratio` | tuning input, high-passed by the loop |
 
-The varactor gates are held at vvar through the tank's 2.5 kΩ resistors, so noise on vvar tunes the oscillator as noise on vctrl does, with the opposite sign. The bias block drives vvar through xriso (20 kΩ) into xcdec (1 pF) and the tank's gate network. `noise_vvar.sp` runs `.noise` of the bias block at vvar with the whole tank attached and vctrl held at 0.575 V. The density has a 1/f part below about 25 kHz and a white part of 600 to 800 nV/√Hz, and the filter at vvar halves its power below 600 kHz, well inside the loop's bandwidth. A white level and a 1/f corner would overstate it where the loop passes it, so the bench writes the whole spectrum (five points a decade, 1 kHz to 1 GHz) and the model interpolates it on log axes. The white level (mean over 30 to 300 kHz), the corner and the half-power point are printed for reference only.
+The varactor gates are held at vvar through the tank's 2.5 kΩ resistors, so noise on vvar tunes the oscillator as noise on vctrl does, with the opposite sign. The bias block's amplifier drives vvar through 20 kΩ and a 500 kΩ rhigh into 10 pF, a filter whose 25 kHz corner lies far below the loop's bandwidth. `noise_vvar.sp` runs `.noise` of the bias block at vvar with the filter's bypass open, as in lock, the whole tank attached and vctrl held at 0.575 V. The density is about 150 nV/√Hz at 100 kHz and falls as 1/f to 7 to 10 nV/√Hz at 1 MHz. The bench writes the whole spectrum (five points a decade, 1 kHz to 1 GHz) and the model interpolates it on log axes. The densities at 100 kHz and 1 MHz are printed for reference.
 
 The tuning by vvar is written as its ratio to Kvco, because both come from the same varactors and the ratio carries over to the other bands better than a fixed slope. The bench runs band 8 at vvar 20 mV either side of the corner's value, each at vctrl 0.55 and 0.60 V. The change with vvar over the change with vctrl, each averaged over the other's two points, gives `noise_vvar_kvco_ratio`. The model takes
 
@@ -96,15 +96,17 @@ L(f) = ½ · S_vvar(f) · (ratio · Kvco / f)² · |1/(1 + G)|²
 
 with Kvco and G at the band's lock point. The oscillator noise decks still hold vvar with an ideal source, so the two shares do not overlap.
 
-The blocks bench of the previous release, on the schematic tank, gave the following at each corner. Jitter without the source is the same parameter set with the ratio set to zero. On the extracted tank, with the pump as it is on the filter, the varactor bias's share in the CI run of this revision is 0.88 ps at tt, 0.82 ps at ss and 0.85 ps at ff, of 0.94, 0.93 and 0.89 ps.
+The varactors also pull vvar along with vctrl through their own capacitance. Behind the filter vvar follows vctrl by about 3% from 100 kHz up (`vvar_follow`, printed by the noise bench at 1 MHz), so inside the loop's bandwidth the oscillator's gain is about 3% below the Kvco of the band runs, which hold vvar on a source. The model leaves this out. Before the filter, the pull was 5% at 1 MHz and 12% above 4 MHz at tt (hand runs of the same deck with the earlier network).
 
-| Corner | vvar | White level | 1/f corner | Half power | df/dvvar | Kvco (band 8) | Ratio | rj_ps without | rj_ps with | vvar share |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 °C | 0.999 V | 697 nV/√Hz | 23.9 kHz | 445 kHz | -408 MHz/V | 451 MHz/V | -0.904 | 0.325 ps | 0.814 ps | 0.750 ps |
-| ss, 125 °C | 1.053 V | 765 nV/√Hz | 24.9 kHz | 375 kHz | -500 MHz/V | 549 MHz/V | -0.910 | 0.466 ps | 0.791 ps | 0.659 ps |
-| ff, -40 °C | 0.953 V | 623 nV/√Hz | 23.3 kHz | 520 kHz | -343 MHz/V | 382 MHz/V | -0.898 | 0.245 ps | 0.822 ps | 0.784 ps |
+The CI run of this revision gave the following at each corner, on the extracted tank. The share is that of the worst band, which gives the jitter row.
 
-The varactor bias is now the largest share at every corner, in the upper bands where Kvco is highest. Its L(f) peaks near 0.9 MHz offset (-95.7 dBc/Hz at tt in band 14). The row stays within its 1.5 ps.
+| Corner | vvar | Density at 100 kHz | At 1 MHz | df/dvvar | Kvco (band 8) | Ratio | vvar_follow | vvar share | rj_ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 0.999 V | 149 nV/√Hz | 8.4 nV/√Hz | -462 MHz/V | 509 MHz/V | -0.908 | 3.2% | 0.031 ps | 0.328 ps (band 15) |
+| ss, 125 °C | 1.053 V | 150 nV/√Hz | 7.3 nV/√Hz | -543 MHz/V | 605 MHz/V | -0.898 | 3.7% | 0.030 ps | 0.462 ps (band 0) |
+| ff, -40 °C | 0.953 V | 167 nV/√Hz | 10.2 nV/√Hz | -396 MHz/V | 430 MHz/V | -0.921 | 3.1% | 0.030 ps | 0.254 ps (band 15) |
+
+With vvar leaving through 20 kΩ and 1 pF alone, the previous CI run gave a share of 0.88, 0.82 and 0.85 ps of 0.94, 0.93 and 0.89 ps at tt, ss and ff. The largest shares are now the dividers and PFD (0.36 ps at ss in band 0) and the pump (0.16 to 0.22 ps).
 
 ## Results
 
@@ -113,16 +115,16 @@ The blocks bench runs the model at every corner on that corner's own parameters,
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | BIAS entered, µs from enable | 0.18 | 0.18 | 0.18 |
-| VCO entered | 1.68 | 1.68 | 1.68 |
-| SEARCH entered | 2.16 | 2.16 | 2.16 |
-| ACQUIRE entered | 10.44 | 10.44 | 10.44 |
-| Phase error within 10 ps of its settled value (`lock_phase_us`) | 10.91 | 10.93 | 10.95 |
-| CHECK entered, the loop settled in the phase window | 11.58 | 11.58 | 11.58 |
-| Lock flag (`lock_us`) | 13.46 | 13.46 | 13.46 |
-| LOCKED seen in STATUS | 13.50 | 13.50 | 13.50 |
+| VCO entered | 3.66 | 3.66 | 3.66 |
+| SEARCH entered, vvar's filter bypass opened | 4.14 | 4.14 | 4.14 |
+| ACQUIRE entered | 12.48 | 12.48 | 12.48 |
+| Phase error within 10 ps of its settled value (`lock_phase_us`) | 12.79 | 13.13 | 13.01 |
+| CHECK entered, the loop settled in the phase window | 13.62 | 13.62 | 13.62 |
+| Lock flag (`lock_us`) | 15.46 | 15.46 | 15.46 |
+| LOCKED seen in STATUS | 15.54 | 15.54 | 15.54 |
 | Band, vctrl at lock | 8, 0.531 V | 7, 0.560 V | 10, 0.596 V |
-| Settled phase error, reference less feedback | -5.1 ps | -13.5 ps | -0.9 ps |
-| Locked vctrl after drift, least and greatest | 0.476, 0.683 V | 0.426, 0.742 V | 0.464, 0.751 V |
+| Settled phase error, reference less feedback | -5.2 ps | -13.5 ps | -0.9 ps |
+| Locked vctrl after drift, least and greatest | 0.485, 0.683 V | 0.417, 0.756 V | 0.449, 0.728 V |
 | Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | 0 of 62 |
 
 The lock time is the same at every corner because the sequence is fixed in ref/2 cycles and no band step was needed after the search. The phase error settles about 2.5 µs before the flag, which waits for 256 samples of ref/2 in a row inside the phase window.
