@@ -56,7 +56,7 @@ tran 5n $&tstop 0 20n
 let last = length(time) - 1
 
 * FINAL VALUE
-* Six time constants of the quiet filter after the bypass opens
+* More than five time constants of the quiet filter after the bypass opens
 let tail = time ge (time[last] - 2u)
 let vvar_final_v = mean(v(vvar) * tail) / mean(tail)
 
