@@ -3,7 +3,7 @@
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 
 # Leaf blocks, as listed in the signoff configuration
-leaf_cells="vco_tank coil cml_divider cml_to_cmos tspc_divider pfd phase_window cp loop_filter bias window_monitor output_buffer"
+leaf_cells="vco_tank coil cml_divider cml_to_cmos tspc_divider edge_buffer pfd phase_window cp loop_filter bias window_monitor output_buffer"
 
 is_leaf() {
     local name

@@ -5,6 +5,7 @@ Divide-by-32 chain from the tank, highest input frequency and power
 .include ../ip/cml_divider.spice
 .include ../ip/cml_to_cmos.spice
 .include ../ip/tspc_divider.spice
+.include ../ip/edge_buffer.spice
 .include ../ip/divider_chain.spice
 
 .param vdd=1.2
@@ -39,15 +40,16 @@ rtankn tankn inn 100
 * An ideal 50 uA source stands in for the bias block's mirror.
 iibias vchain ibias 50u
 
-xchain inp inn fb ibias vchain vss divider_chain
+xchain inp inn fb fbl ibias vchain vss divider_chain
 
 * FB LOADS
-* The logic's fb/2 halver, the PFD input (stood in for by an inverter) and
-* 100 um of route.
-xhalf fb fbhalf fbhalfb vdd vss tspc_divider
-xpfdp pfdin fb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpfdn pfdin fb vss vss sg13_lv_nmos w=1u l=0.13u
-cwfb fb 0 20f
+* The logic's fb/2 halver on the edge buffer's tap with 20 um of route, and on fb the PFD and the
+* window inputs (stood in for by an inverter of both widths) with 200 um of route.
+xhalf fbl fbhalf fbhalfb vdd vss tspc_divider
+cwfbl fbl 0 4f
+xpfdp pfdin fb vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpfdn pfdin fb vss vss sg13_lv_nmos w=3u l=0.13u
+cwfb fb 0 40f
 
 .control
 set noaskquit

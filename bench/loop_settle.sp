@@ -13,7 +13,8 @@ Timba settling run, behavioural oscillator and divider around the transistor PFD
 .param fref=200e6 ndiv=32 trim=7
 .param fit_c0=6.1e9 fit_c1=0.45e9 fit_c2=0 fit_c3=0
 .param vlock=0.575 dvctrl=0.03 phase0=0.02 cvctrl=0
-.param step2=20p tstep2=1.4025u ; small start: the feedback phase advanced once the loop has settled
+.include pfd_edges.inc
+.param step2=50p tstep2=1.4025u ; small start: the feedback phase advanced once the loop has settled
 .param tstop=2u tsave=0 tmax=50p
 .param tcheck=1.4u ; end of the settled stretch, before the small start
 .option method=trap
@@ -41,9 +42,7 @@ vhigh high_drive 0 {vdd}
 rinner high_drive inner 1k
 
 * REFERENCE
-vref ref_drive 0 pulse(0 {vdd} 0 30p 30p {0.5/fref-30p} {1/fref})
-rref ref_drive ref 100
-cwref ref 0 20f
+vref ref 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fref-tedge} {1/fref})
 
 * TRANSISTOR BLOCKS
 xbias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
@@ -74,9 +73,8 @@ istep2 0 dph pulse(0 {step2*fref/50p} {tstep2} 1p 1p 49p 1)
 * cvar is the tank's capacitance on vctrl, measured with the tank oscillating at this corner and the
 * lock voltage. It is a plain capacitor because the measurement already holds the corner's spread.
 cvar vctrl 0 {cvctrl}
-bfb fb_drive 0 v={vdd}/2*(1 + tanh(12*sin(2*pi*({fref}*time + v(dph)))))
-rfb fb_drive fb 100
-cwfb fb 0 20f
+* fb rises from 20 to 80% in edge_2080, as the divider's edge buffer drives it in the loop
+bfb fb 0 v={vdd}/2*(1 + tanh({1.3863/(2*pi*fref*edge_2080)}*sin(2*pi*({fref}*time + v(dph)))))
 
 .ic v(vctrl)={vlock+dvctrl} v(dph)={phase0}
 .tran 10p {tstop} {tsave} {tmax}

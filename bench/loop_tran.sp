@@ -8,6 +8,7 @@ Timba ten reference cycles on transistors, started in lock
 .include ../ip/cml_divider.spice
 .include ../ip/cml_to_cmos.spice
 .include ../ip/tspc_divider.spice
+.include ../ip/edge_buffer.spice
 .include ../ip/pfd.spice
 .include ../ip/phase_window.spice
 .include ../ip/cp.spice
@@ -25,6 +26,7 @@ Timba ten reference cycles on transistors, started in lock
 * the bias block off (vvar 0.55 V, vcal 0.19 V), which ran the oscillator 2% fast. It draws 60 pA
 * from vctrl, which moves it by microvolts over a run.
 .option method=trap rshunt=1e10
+.include pfd_edges.inc
 
 * SUPPLIES
 * The IP alone draws from vdd, so its current gives the power row.
@@ -83,6 +85,7 @@ xload outp outn vdd_load 0 serializer_load
 .csparam level={vdd/2}
 .csparam high={vdd}
 .csparam fref={fref}
+.csparam edge_benches={edge_2080}
 .control
 * The run stops when hold falls and places the reference from the last feedback edge, so that its
 * first edge after the release lies offset ahead of the feedback edge that follows trel + 1 ns
@@ -98,9 +101,19 @@ if tstop gt trel
     echo "Error: no feedback edge before hold falls"
     quit 1
   end
+  * The reference reaches the PFD through its edge buffer, whose delay is read from the source's second edge
+  let tsrc = -1
+  let tpfd = -1
+  meas tran tsrc when v(ref_drive)=$&level rise=2 > /dev/null
+  meas tran tpfd when v(x1.refb)=$&level rise=2 > /dev/null
+  if tsrc lt 0 or tpfd lt tsrc
+    echo "Error: no reference edge at the PFD before hold falls"
+    quit 1
+  end
+  let refdelay = tpfd - tsrc
   let period = 1/fref
   let tfirst = tlast + period*ceil((trel + 1n - tlast)/period)
-  let tedge = tfirst - offset - 15p
+  let tedge = tfirst - offset - refdelay - 15p
   let thigh = 0.5/fref - 30p
   alter @vref[pulse] = [ 0 $&high $&tedge 30p 30p $&thigh $&period ]
   let tend = tfirst + (cycles + 0.5)*period
@@ -114,12 +127,20 @@ if tstop gt trel
     echo "Error: the feedback edge came at $&tfb s, not at $&tfirst s as placed"
     quit 1
   end
+  let tref = -1
+  meas tran tref when v(x1.refb)=$&level rise=1 td=$&tfrom > /dev/null
+  if abs(tfb - tref - offset) gt 30p
+    echo "Error: the reference edge came at $&tref s, not $&offset s ahead of the feedback edge as placed"
+    quit 1
+  end
+  let edge_benches_ps = edge_benches*1e12
+  echo "edge_benches_ps = $&edge_benches_ps"
   echo "tfb = $&tfb"
-  echo "tref = $&tedge"
+  echo "tref = $&tref"
 end
 let osc = v(x1.tp) - v(x1.tn)
 let supply = i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt osc v(x1.fb) v(ref) v(x1.vctrl) supply
+wrdata wave.txt osc v(x1.fb) v(x1.refb) v(x1.vctrl) supply
 .endc

@@ -5,6 +5,7 @@ Timba divider chain and PFD, noise current at each switching node on the path to
 .include ../ip/cml_divider.spice
 .include ../ip/cml_to_cmos.spice
 .include ../ip/tspc_divider.spice
+.include ../ip/edge_buffer.spice
 .include ../ip/divider_chain.spice
 .include ../ip/pfd.spice
 .include ../ip/cp.spice
@@ -29,15 +30,20 @@ rtankn tankn inn 100
 * CHAIN
 * An ideal 50 uA source stands in for the bias block's mirror.
 iibias vdd ibias 50u
-xchain inp inn fb ibias vdd 0 divider_chain
-xhalf fb fbhalf fbhalfb vdd 0 tspc_divider
-cwfb fb 0 20f ; 100 um of route to the PFD and the halver
+xchain inp inn fb fbl ibias vdd 0 divider_chain
+xhalf fbl fbhalf fbhalfb vdd 0 tspc_divider
+cwfb fb 0 40f ; 200 um of route to the PFD and the window
+cwfbl fbl 0 4f ; 20 um to the halver
 
 * PFD AND PUMP
-* The reference comes through a kit inverter. Its phase against fb does not matter here.
-vrefs refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
-xrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u
+* The reference comes through an edge buffer, as at the pin. Its phase against fb does not matter here.
+* The buffer does not invert, so the source starts high to keep the rising edge of ref at 3.5 ns and
+* every 5 ns after. The buffer's switching nodes are counted with the PFD's, because its noise reaches
+* the loop at the PFD input as theirs does.
+vrefs refs 0 pulse({vdd} 0 1n {tedge} {tedge} {tref/2-tedge} {tref})
+xrefedge refs ref refl vdd 0 edge_buffer
+cwref ref 0 40f ; 200 um of route to the PFD and the window
+cwrefl refl 0 4f ; 20 um to the ref/2 inverter
 vhold hold 0 pwl(0 {vdd} 1.5n {vdd} {1.5n+tedge} 0)
 xpfd ref fb hold up upb dn dnb vdd 0 pfd
 iref vdd iref 10u
@@ -57,6 +63,7 @@ xfzc fzc_inp fzc_inn fzc_outp fzc_outn fzc_ibias vdd_frozen 0 cml_divider
 xfzv fzv_inp fzv_inn fzv_out vdd_frozen 0 cml_to_cmos
 xfzt fzt_clk fzt_out fzt_outb vdd_frozen 0 tspc_divider
 xfzp fzp_ref fzp_fb fzp_hold fzp_up fzp_upb fzp_dn fzp_dnb vdd_frozen 0 pfd
+xfze fze_in fze_out fze_tap vdd_frozen 0 edge_buffer
 
 vfzc_inp fzc_inp 0 0
 vfzc_inn fzc_inn 0 0
@@ -127,6 +134,13 @@ vfzp_eb xfzp.eb 0 0
 vfzp_ep xfzp.ep 0 0
 vfzp_fb1 xfzp.fb1 0 0
 vfzp_fp xfzp.fp 0 0
+vfze_in fze_in 0 0
+vfze_out fze_out 0 0
+vfze_tap fze_tap 0 0
+vfze_o1 xfze.o1 0 0
+vfze_o2 xfze.o2 0 0
+vfze_o3 xfze.o3 0 0
+vfze_t1 xfze.t1 0 0
 
 * SWITCHING NODE CURRENTS
 * Each is read as a voltage across 1 ohm. The divider's is the difference of its two outputs.
@@ -146,6 +160,10 @@ hfz_b fz_b 0 vfzp_b 1
 hfz_f fz_f 0 vfzp_f 1
 hfz_fp fz_fp 0 vfzp_fp 1
 hfz_dn fz_dn 0 vfzp_dn 1
+hfz_o1 fz_o1 0 vfze_o1 1
+hfz_o2 fz_o2 0 vfze_o2 1
+hfz_o3 fz_o3 0 vfze_o3 1
+hfz_edge fz_edge 0 vfze_out 1
 
 .csparam tfrom={tfrom}
 .csparam fflicker={fflicker}
@@ -167,7 +185,15 @@ let s_tspc2_out = v(xchain.clk3)
 let s_tspc3_q = v(xchain.xdiv3.q)
 let s_tspc3_out = v(xchain.clk4)
 let s_tspc4_q = v(xchain.xdiv4.q)
-let s_tspc4_out = v(fb)
+let s_tspc4_out = v(xchain.fbd)
+let s_fbedge_o1 = v(xchain.xedge.o1)
+let s_fbedge_o2 = v(xchain.xedge.o2)
+let s_fbedge_o3 = v(xchain.xedge.o3)
+let s_fbedge_out = v(fb)
+let s_refedge_o1 = v(xrefedge.o1)
+let s_refedge_o2 = v(xrefedge.o2)
+let s_refedge_o3 = v(xrefedge.o3)
+let s_refedge_out = v(ref)
 let s_pfd_ri = v(xpfd.ri)
 let s_pfd_a = v(xpfd.a)
 let s_pfd_e = v(xpfd.e)
@@ -179,12 +205,13 @@ let s_pfd_f = v(xpfd.f)
 let s_pfd_fp = v(xpfd.fp)
 let s_pfd_dn = v(dn)
 
-set names = ( cml conv_drive conv_mid conv_out tspc1_q tspc1_out tspc2_q tspc2_out tspc3_q tspc3_out tspc4_q tspc4_out pfd_ri pfd_a pfd_e pfd_ep pfd_up pfd_vi pfd_b pfd_f pfd_fp pfd_dn )
-set edges = ( rise rise fall rise fall rise fall rise fall rise fall rise fall rise fall fall rise fall rise fall fall rise )
-set signs = ( 1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 -1 1 -1 1 -1 -1 1 )
-set cells = ( 1 2 2 2 3 3 4 4 5 5 6 6 7 7 7 7 7 7 7 7 7 7 )
-set outputs = ( fz_cml fz_drive fz_mid fz_conv fz_q fz_tout fz_q fz_tout fz_q fz_tout fz_q fz_tout fz_ri fz_a fz_e fz_ep fz_up fz_vi fz_b fz_f fz_fp fz_dn )
-let count = 22
+* Both buffers pass a rising edge, so their stages fall, rise, fall and rise.
+set names = ( cml conv_drive conv_mid conv_out tspc1_q tspc1_out tspc2_q tspc2_out tspc3_q tspc3_out tspc4_q tspc4_out fbedge_o1 fbedge_o2 fbedge_o3 fbedge_out refedge_o1 refedge_o2 refedge_o3 refedge_out pfd_ri pfd_a pfd_e pfd_ep pfd_up pfd_vi pfd_b pfd_f pfd_fp pfd_dn )
+set edges = ( rise rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall fall rise fall rise fall fall rise )
+set signs = ( 1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 -1 1 -1 1 -1 -1 1 )
+set cells = ( 1 2 2 2 3 3 4 4 5 5 6 6 8 8 8 8 9 9 9 9 7 7 7 7 7 7 7 7 7 7 )
+set outputs = ( fz_cml fz_drive fz_mid fz_conv fz_q fz_tout fz_q fz_tout fz_q fz_tout fz_q fz_tout fz_o1 fz_o2 fz_o3 fz_edge fz_o1 fz_o2 fz_o3 fz_edge fz_ri fz_a fz_e fz_ep fz_up fz_vi fz_b fz_f fz_fp fz_dn )
+let count = 30
 echo "edge_nodes = $&count"
 echo "edge_fflicker_hz = $&fflicker"
 
@@ -199,10 +226,13 @@ set tspc2_internal = ( xchain.xdiv2.n1 xchain.xdiv2.a xchain.xdiv2.q xchain.xdiv
 set tspc3_internal = ( xchain.xdiv3.n1 xchain.xdiv3.a xchain.xdiv3.q xchain.xdiv3.b xchain.xdiv3.n2 xchain.xdiv3.n3 )
 set tspc4_internal = ( xchain.xdiv4.n1 xchain.xdiv4.a xchain.xdiv4.q xchain.xdiv4.b xchain.xdiv4.n2 xchain.xdiv4.n3 )
 set tspc_clk = ( xchain.clk1 xchain.clk2 xchain.clk3 xchain.clk4 )
-set tspc_out = ( xchain.clk2 xchain.clk3 xchain.clk4 fb )
-set tspc_outb = ( xchain.clk2b xchain.clk3b xchain.clk4b xchain.fbb )
+set tspc_out = ( xchain.clk2 xchain.clk3 xchain.clk4 xchain.fbd )
+set tspc_outb = ( xchain.clk2b xchain.clk3b xchain.clk4b xchain.fbdb )
 set pfd_sources = ( vfzp_ref vfzp_fb vfzp_hold vfzp_up vfzp_upb vfzp_dn vfzp_dnb vfzp_ri vfzp_vi vfzp_a vfzp_na vfzp_c vfzp_nc vfzp_d vfzp_nd vfzp_rd vfzp_e vfzp_ne1 vfzp_ne2 vfzp_b vfzp_nb vfzp_g vfzp_ng vfzp_h vfzp_nh vfzp_f vfzp_nf1 vfzp_nf2 vfzp_ar1 vfzp_br1 vfzp_x vfzp_px vfzp_prd vfzp_nr1 vfzp_nr2 vfzp_eb vfzp_ep vfzp_fb1 vfzp_fp )
 set pfd_live = ( ref fb hold up upb dn dnb xpfd.ri xpfd.vi xpfd.a xpfd.na xpfd.c xpfd.nc xpfd.d xpfd.nd xpfd.rd xpfd.e xpfd.ne1 xpfd.ne2 xpfd.b xpfd.nb xpfd.g xpfd.ng xpfd.h xpfd.nh xpfd.f xpfd.nf1 xpfd.nf2 xpfd.ar1 xpfd.br1 xpfd.x xpfd.px xpfd.prd xpfd.nr1 xpfd.nr2 xpfd.eb xpfd.ep xpfd.fb1 xpfd.fp )
+set edge_sources = ( vfze_in vfze_out vfze_tap vfze_o1 vfze_o2 vfze_o3 vfze_t1 )
+set fbedge_live = ( xchain.fbd fb fbl xchain.xedge.o1 xchain.xedge.o2 xchain.xedge.o3 xchain.xedge.t1 )
+set refedge_live = ( refs ref refl xrefedge.o1 xrefedge.o2 xrefedge.o3 xrefedge.t1 )
 
 alter vdd dc = 0
 let k = 1
@@ -281,6 +311,14 @@ while k le count
   if $cell = 7
     set sources = ( $pfd_sources )
     set live = ( $pfd_live )
+  end
+  if $cell = 8
+    set sources = ( $edge_sources )
+    set live = ( $fbedge_live )
+  end
+  if $cell = 9
+    set sources = ( $edge_sources )
+    set live = ( $refedge_live )
   end
   let j = 1
   let nodes = $#sources

@@ -9,7 +9,7 @@ Timba PFD reset pulse at lock, the time both pump sources are on
 .param vctrl=0.575
 .param trim=8
 .param tref=5n
-.param tedge=30p
+.include pfd_edges.inc
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
@@ -20,12 +20,9 @@ Timba PFD reset pulse at lock, the time both pump sources are on
 vdd vdd 0 {vdd}
 
 * CLOCKS
-* One pulse source drives ref and fb through a kit inverter each, so that both edges arrive together.
-vrefs refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
-xrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u
-xfbp fb refs vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfbn fb refs 0 0 sg13_lv_nmos w=1u l=0.13u
+* Two equal sources drive ref and fb with the edge that the PFD sees in the loop, so both edges arrive together
+vrefs ref 0 pulse({vdd} 0 1n {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fb 0 pulse({vdd} 0 1n {tedge} {tedge} {tref/2-tedge} {tref})
 
 * PFD AND PUMP
 vhold hold 0 pwl(0 {vdd} 1.5n {vdd} {1.5n+tedge} 0)

@@ -10,7 +10,7 @@ PFD and charge pump, static phase error
 .param trim=8
 .param offset=0 ; fb edge delay behind ref
 .param tref=5n
-.param tedge=30p
+.include pfd_edges.inc
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
@@ -26,12 +26,8 @@ vcp vdd vdd_cp 0 ; ammeter
 
 * CLOCKS
 * Pulse sources drive the PFD through a kit inverter each, so the edges it sees are real.
-vrefs refs 0 pulse(0 {vdd} {1n} {tedge} {tedge} {tref/2-tedge} {tref})
-vfbs fbs 0 pulse(0 {vdd} {1n+offset} {tedge} {tedge} {tref/2-tedge} {tref})
-xmrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmfbp fb fbs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmfbn fb fbs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+vrefs ref 0 pulse({vdd} 0 {1n} {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fb 0 pulse({vdd} 0 {1n+offset} {tedge} {tedge} {tref/2-tedge} {tref})
 
 * PFD AND PUMP
 * hold is released before the first edge, so that the operating point starts with both sides parked.

@@ -3,6 +3,7 @@ Phase window testbench: window width each side, output timing and current
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
+.include ../ip/edge_buffer.spice
 .include ../ip/pfd.spice
 .include ../ip/tspc_divider.spice
 .include ../ip/phase_window.spice
@@ -12,7 +13,7 @@ Phase window testbench: window width each side, output timing and current
 .param tedge=30p
 * Sweep of the coarse run. The fine runs set their own.
 .param step=8p ; fb period is tref + step
-.param first=-205p ; fb source edge behind the ref source edge in cycle 0
+.param first=-170p ; fb source edge behind the ref source edge in cycle 0
 .param cycles=40
 .param hold_cycle=20 ; hold is asserted after this cycle's sample, for two cycles
 .option method=trap trtol=1 reltol=2e-3
@@ -28,27 +29,26 @@ vdd vdd 0 {vdd}
 vddw vddw 0 {vdd}
 
 * REFERENCE
-* Cycle 0 starts at 2 ns under hold, the sweep starts with cycle 1.
-vrefs refs 0 pulse({vdd} 0 2n {tedge} {tedge} {tref/2-tedge} {tref})
-xmrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* Cycle 0 starts at 2 ns under hold, the sweep starts with cycle 1. Each source reaches ref or fb
+* through the product's edge buffer and 200 um of wire, with the halvers on the taps as in the loop.
+vrefs refs 0 pulse(0 {vdd} 2n {tedge} {tedge} {tref/2-tedge} {tref})
+xrefedge refs ref refl vdd 0 edge_buffer
 cwref ref 0 40f
-xrefinvp refn ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xrefinvn refn ref 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+cwrefl refl 0 4f
+xrefinvp refn refl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xrefinvn refn refl 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xrefhalf refn ref2 ref2b vdd 0 tspc_divider
 
 * FEEDBACK
 vfbs fbs 0 pulse(0 {vdd} {2n+first} {tedge} {tedge} {tref/2-tedge} {tref+step})
-xmfbp fbd fbs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmfbn fbd fbs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xfbbufp fb fbd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xfbbufn fb fbd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xfbedge fbs fb fbl vdd 0 edge_buffer
 cwfb fb 0 40f
-xfbhalf fb fb2 fb2b vdd 0 tspc_divider
+cwfbl fbl 0 4f
+xfbhalf fbl fb2 fb2b vdd 0 tspc_divider
 
 * HOLD
 * Held at the start, and again for two cycles in the middle of the sweep, where fb is inside
-* the window. hold changes 3.3 ns after a ref edge, well clear of the sample at 2.5 ns.
+* the window. hold changes about 3.1 ns after a ref edge, well clear of the sample at 2.5 ns.
 vhold hold 0 pwl(0 {vdd} 5.3n {vdd} {5.3n+tedge} 0
 + {5.3n+hold_cycle*tref} 0 {5.3n+hold_cycle*tref+tedge} {vdd}
 + {5.3n+(hold_cycle+2)*tref} {vdd} {5.3n+(hold_cycle+2)*tref+tedge} 0)
@@ -69,10 +69,10 @@ xsyncn inwinb inwin 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Sliding fb by 1 ps a cycle over the whole range would take 340 cycles. Instead a coarse run
 * slides it by 8 ps from about -160 to +150 ps, and one run for each side slides it by 1 ps
 * across the edge that the coarse run found. Offsets are taken between the ref and fb nets at
-* half supply, because the fb buffer delays fb by about 35 ps.
-* The fb/2 halver loads fb differently on even and odd cycles, which moves the window by a few
-* ps from one cycle to the next. Each edge is therefore found for even and odd cycles apart,
-* and the figure is the mean of the two.
+* half supply, after the edge buffers.
+* Each edge is found for even and odd cycles apart, and the figure is the mean of the two. The
+* halvers now hang on the buffer taps and should not move the window from one cycle to the next,
+* so a gap between the two parities points to a load that reaches the timed edge.
 * With trtol=1, reltol=2e-3 and a 100 ps step limit the edges came within 2 ps of runs
 * with a 5 ps limit and the default reltol, in a third of the time.
 let half = supply/2

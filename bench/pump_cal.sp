@@ -12,7 +12,7 @@ Charge pump in calibration, control voltage against vcal
 .param hold_on=1
 .param tref=5n
 .param tfb={1/198e6} ; 1% slow, as during the band search
-.param tedge=30p
+.include pfd_edges.inc
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
@@ -22,12 +22,8 @@ Charge pump in calibration, control voltage against vcal
 vdd vdd 0 {vdd}
 
 * CLOCKS
-vrefs refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
-vfbs fbs 0 pulse(0 {vdd} 1n {tedge} {tedge} {tfb/2-tedge} {tfb})
-xmrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmfbp fb fbs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmfbn fb fbs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+vrefs ref 0 pulse({vdd} 0 1n {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fb 0 pulse({vdd} 0 1n {tedge} {tedge} {tfb/2-tedge} {tfb})
 
 * PFD, PUMP AND FILTER
 vhold hold 0 {vdd*hold_on}

@@ -16,7 +16,7 @@ PFD and charge pump on the loop filter, cycle charge over a sliding feedback edg
 .param settle=12 ; cycles before the first measured one, for the replica amplifier to settle after hold
 .param tmax=100p
 .param ratio=1.1 ; expected charge over the ideal one, for the feedforward below
-.param tedge=30p
+.include pfd_edges.inc
 .param tstart={1n+tref}
 .param cycles={2*span/slide+1}
 .param b0={trim-2*floor(trim/2)}
@@ -38,12 +38,8 @@ vdd vdd 0 {vdd}
 
 * CLOCKS
 * The fb period is longer by slide, so rising fb edge k trails ref edge k by (k - settle)*slide - span.
-vrefs refs 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
-vfbs fbs 0 pulse({vdd} 0 {tstart-span-settle*slide} {tedge} {tedge} {(tref+slide)/2-tedge} {tref+slide})
-xmrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmfbp fb fbs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmfbn fb fbs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+vrefs ref 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fb 0 pulse(0 {vdd} {tstart-span-settle*slide} {tedge} {tedge} {(tref+slide)/2-tedge} {tref+slide})
 
 * PFD AND PUMP
 vhold hold 0 pwl(0 {vdd} 1n {vdd} {1n+tedge} 0)

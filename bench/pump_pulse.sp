@@ -16,7 +16,7 @@ PFD and charge pump on the loop filter, charge of one pulse from rest at offsets
 .param ratio=1.4
 .param offset=0 ; set by the loop below
 .param tmax=100p
-.param tedge=30p
+.include pfd_edges.inc
 .param tstart={1.2n+greatest} ; the earliest fb edge comes after hold is released
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
@@ -33,12 +33,8 @@ vdd vdd 0 {vdd}
 
 * CLOCKS
 * One edge each, so that no other pulse follows. The fb edge trails the ref edge by the offset.
-vrefs refs 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {tref/2-tedge} 1u)
-vfbs fbs 0 pulse({vdd} 0 {tstart+offset} {tedge} {tedge} {tref/2-tedge} 1u)
-xmrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmfbp fb fbs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmfbn fb fbs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+vrefs ref 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} 1u)
+vfbs fb 0 pulse(0 {vdd} {tstart+offset} {tedge} {tedge} {tref/2-tedge} 1u)
 
 * PFD AND PUMP
 vhold hold 0 pwl(0 {vdd} 1n {vdd} {1n+tedge} 0)

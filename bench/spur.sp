@@ -13,7 +13,7 @@ PFD, charge pump and loop filter in lock, control voltage ripple for the referen
 .param tref=5n
 .param settle=10 ; cycles before the measured ones
 .param cycles=10
-.param tedge=30p
+.include pfd_edges.inc
 .param tstart={1n+tref}
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
@@ -28,12 +28,8 @@ PFD, charge pump and loop filter in lock, control voltage ripple for the referen
 vdd vdd 0 {vdd}
 
 * CLOCKS
-vrefs refs 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
-vfbs fbs 0 pulse({vdd} 0 {tstart+offset} {tedge} {tedge} {tref/2-tedge} {tref})
-xmrefp ref refs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmrefn ref refs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xmfbp fb fbs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmfbn fb fbs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+vrefs ref 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fb 0 pulse(0 {vdd} {tstart+offset} {tedge} {tedge} {tref/2-tedge} {tref})
 
 * PFD, PUMP AND FILTER
 vhold hold 0 pwl(0 {vdd} 1n {vdd} {1n+tedge} 0)

@@ -1,13 +1,10 @@
 .subckt phase_window ref fb hold inwin vdd vss
 
 * INPUTS
-* Only the rising clock edges are timed, so the input inverters are skewed towards a fast
-* falling output. fb carries the fb/2 halver and rises about 10% slower than ref, and a
-* balanced inverter turned that into up to 9 ps of skew between the two sides.
-xrefip refn ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; weak pull-up, the falling output is not timed
-xrefin refn ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; twice the pmos, low threshold and a fast timed edge, same gate load as the pfd input
-xfbip fbn fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; twin of the ref input, so both clocks see the same load
-xfbin fbn fb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; twin of the ref input
+xrefip refn ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; as the pfd input, so both blocks load the edge buffer alike
+xrefin refn ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half the pmos width, mid-rail threshold
+xfbip fbn fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; twin of the ref input, so both clocks see the same load
+xfbin fbn fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; twin of the ref input
 
 * DATA
 xrefdp ref_edge refn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives flop b's input gate and 20 um of wire
@@ -21,10 +18,9 @@ xfbdn fb_edge fbn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half the pmos width
 * thin where it is low, so the product moves by about 5% with the corner, where rppd and
 * cap_cmim would both move by 10% the same way. Process and passives are independent
 * corners, so at their crossings the product can still move by about 15%.
-* The ref resistor is 2 um longer than the fb one to take out the slower fb edge.
-xrefr refn ref_rc vss rppd w=0.5u l=9.4u ; about 5 kohm, sets the late side
+xrefr refn ref_rc vss rppd w=0.5u l=7.6u ; about 4 kohm, sets the late side
 xrefc vss ref_rc vss vss sg13_lv_nmos w=1u l=1u ng=1 ; about 13 fF in inversion, most of the node
-xfbr fbn fb_rc vss rppd w=0.5u l=7.35u ; about 3.9 kohm, sets the early side
+xfbr fbn fb_rc vss rppd w=0.5u l=7.6u ; sets the early side, as long as the ref one because both inputs see the same edge
 xfbc vss fb_rc vss vss sg13_lv_nmos w=1u l=1u ng=1 ; as on the ref side
 
 * CLOCKS

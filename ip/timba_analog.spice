@@ -9,23 +9,26 @@ xcoil tp tn vdd vss coil
 xbuf tp tn outp outn ibias_buf en vdd vss output_buffer
 
 * FEEDBACK
-xdiv tp tn fb ibias_div vdd vss divider_chain
-xrefinvp refn ref vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as a chain stage's output buffer, which drives the same clock input
-xrefinvn refn ref vss vss sg13_lv_nmos w=1u l=0.13u   ; half the PMOS, as in the chain's buffers
+xdiv tp tn fb fbl ibias_div vdd vss divider_chain
+xrefedge ref refb refl vdd vss edge_buffer            ; at the pin: refb for the PFD and the window, refl for ref/2
+xrefinvp refn refl vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as a chain stage's output buffer, which drives the same clock input
+xrefinvn refn refl vss vss sg13_lv_nmos w=1u l=0.13u   ; half the PMOS, as in the chain's buffers
 xrefhalf refn ref2 ref2b vdd vss tspc_divider         ; on the inverted reference, so fb/2 is sampled mid-phase
-xfbhalf fb fb2 fb2b vdd vss tspc_divider
+xfbhalf fbl fb2 fb2b vdd vss tspc_divider
 
 * PHASE DETECTOR, PUMP AND FILTER
-xpfd ref fb hold up upb dn dnb vdd vss pfd
-xphw ref fb hold inwin vdd vss phase_window
+xpfd refb fb hold up upb dn dnb vdd vss pfd
+xphw refb fb hold inwin vdd vss phase_window
 xcp up upb dn dnb t0 t1 t2 t3 iref_cp vctrl vcal cal vdd vss cp
 xlf vctrl vdd vss loop_filter
 xwin vctrl inner hi lo ibias_win vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd vss window_monitor
 
 * WIRES
 cwvctrl vctrl vss 30f      ; 150 um from the filter to the varactors
-cwfb fb vss 40f            ; 200 um from the divider to the PFD and the fb/2 halver
-cwref ref vss 40f          ; 200 um from the reference pin
+cwfb fb vss 40f            ; 200 um from the divider's edge buffer to the PFD and the window
+cwfbl fbl vss 4f           ; 20 um to the fb/2 halver
+cwref refb vss 40f         ; 200 um from the reference pin's edge buffer
+cwrefl refl vss 4f         ; 20 um to the ref/2 inverter
 cwup up vss 4f             ; 20 um PFD to pump
 cwdn dn vss 4f
 cwupb upb vss 4f

@@ -184,6 +184,42 @@ std::vector<double> within(const std::vector<double>& times, double from, double
     return selected;
 }
 
+std::vector<double> rise_times(const std::vector<double>& t, const std::vector<double>& v, double low, double high,
+                               double from) {
+    if (!(high > low))
+        fail("the rise time needs its high level above its low level");
+    std::vector<double> starts = crossings(t, v, low, Edge::rising);
+    std::vector<double> times;
+    for (double end : crossings(t, v, high, Edge::rising)) {
+        if (end < from)
+            continue;
+        auto start = std::upper_bound(starts.begin(), starts.end(), end);
+        if (start == starts.begin())
+            fail("an edge passes its high level without passing its low level first");
+        times.push_back(end - *(start - 1));
+    }
+    return times;
+}
+
+double alternation(const std::vector<double>& periods, int trend_order) {
+    if (trend_order < 0)
+        fail("the trend's order must not be negative");
+    const std::size_t terms = static_cast<std::size_t>(trend_order) + 2;
+    if (periods.size() < terms + 2)
+        fail("the alternation needs at least " + std::to_string(terms + 2) + " periods");
+    const double centre = 0.5 * static_cast<double>(periods.size() - 1);
+    std::vector<std::vector<double>> rows;
+    for (std::size_t k = 0; k < periods.size(); ++k) {
+        const double u = (static_cast<double>(k) - centre) / centre;
+        std::vector<double> row(terms, 1.0);
+        for (std::size_t power = 1; power + 1 < terms; ++power)
+            row[power] = row[power - 1] * u;
+        row.back() = k % 2 == 0 ? 1.0 : -1.0;
+        rows.push_back(row);
+    }
+    return std::abs(least_squares(rows, periods, "the alternation fit").back());
+}
+
 int count_edges(const std::vector<double>& edges, double from, double to) {
     return static_cast<int>(within(edges, from, to).size());
 }
@@ -527,6 +563,51 @@ double Polynomial::solve(double target, double low, double high) const {
     return 0.5 * (low + high);
 }
 
+std::vector<double> least_squares(const std::vector<std::vector<double>>& rows, const std::vector<double>& y,
+                                  const std::string& what) {
+    if (rows.empty() || rows.size() != y.size())
+        fail(what + " needs one value for each row of its basis");
+    const std::size_t size = rows.front().size();
+    if (size == 0 || rows.size() < size)
+        fail(what + " needs more points than terms");
+
+    // Normal equations, augmented with the right-hand side
+    std::vector<std::vector<double>> matrix(size, std::vector<double>(size + 1, 0.0));
+    for (std::size_t point = 0; point < rows.size(); ++point) {
+        if (rows[point].size() != size)
+            fail(what + " has basis rows of different lengths");
+        for (std::size_t row = 0; row < size; ++row) {
+            for (std::size_t column = 0; column < size; ++column)
+                matrix[row][column] += rows[point][row] * rows[point][column];
+            matrix[row][size] += y[point] * rows[point][row];
+        }
+    }
+
+    // Gaussian elimination with partial pivoting
+    for (std::size_t pivot = 0; pivot < size; ++pivot) {
+        std::size_t best = pivot;
+        for (std::size_t row = pivot + 1; row < size; ++row)
+            if (std::abs(matrix[row][pivot]) > std::abs(matrix[best][pivot]))
+                best = row;
+        if (std::abs(matrix[best][pivot]) < 1e-12 * static_cast<double>(rows.size()))
+            fail(what + " is singular");
+        std::swap(matrix[pivot], matrix[best]);
+        for (std::size_t row = pivot + 1; row < size; ++row) {
+            double factor = matrix[row][pivot] / matrix[pivot][pivot];
+            for (std::size_t column = pivot; column <= size; ++column)
+                matrix[row][column] -= factor * matrix[pivot][column];
+        }
+    }
+    std::vector<double> solution(size);
+    for (std::size_t row = size; row-- > 0;) {
+        double sum = matrix[row][size];
+        for (std::size_t column = row + 1; column < size; ++column)
+            sum -= matrix[row][column] * solution[column];
+        solution[row] = sum / matrix[row][row];
+    }
+    return solution;
+}
+
 Polynomial fit_polynomial(const std::vector<double>& x, const std::vector<double>& y, int order) {
     if (order < 0 || x.size() != y.size() || x.size() < static_cast<std::size_t>(order) + 1)
         fail("polynomial fit needs more points than its order");
@@ -540,42 +621,15 @@ Polynomial fit_polynomial(const std::vector<double>& x, const std::vector<double
     if (scale == 0.0)
         fail("polynomial fit needs distinct x values");
 
-    // Normal equations, augmented with the right-hand side
-    std::vector<std::vector<double>> matrix(size, std::vector<double>(size + 1, 0.0));
-    for (std::size_t point = 0; point < x.size(); ++point) {
-        double u = (x[point] - centre) / scale;
-        std::vector<double> powers(2 * size - 1, 1.0);
-        for (std::size_t k = 1; k < powers.size(); ++k)
+    std::vector<std::vector<double>> rows;
+    for (double value : x) {
+        const double u = (value - centre) / scale;
+        std::vector<double> powers(size, 1.0);
+        for (std::size_t k = 1; k < size; ++k)
             powers[k] = powers[k - 1] * u;
-        for (std::size_t row = 0; row < size; ++row) {
-            for (std::size_t column = 0; column < size; ++column)
-                matrix[row][column] += powers[row + column];
-            matrix[row][size] += y[point] * powers[row];
-        }
+        rows.push_back(powers);
     }
-
-    // Gaussian elimination with partial pivoting
-    for (std::size_t pivot = 0; pivot < size; ++pivot) {
-        std::size_t best = pivot;
-        for (std::size_t row = pivot + 1; row < size; ++row)
-            if (std::abs(matrix[row][pivot]) > std::abs(matrix[best][pivot]))
-                best = row;
-        if (std::abs(matrix[best][pivot]) < 1e-12 * static_cast<double>(x.size()))
-            fail("polynomial fit is singular");
-        std::swap(matrix[pivot], matrix[best]);
-        for (std::size_t row = pivot + 1; row < size; ++row) {
-            double factor = matrix[row][pivot] / matrix[pivot][pivot];
-            for (std::size_t column = pivot; column <= size; ++column)
-                matrix[row][column] -= factor * matrix[pivot][column];
-        }
-    }
-    std::vector<double> scaled(size);
-    for (std::size_t row = size; row-- > 0;) {
-        double sum = matrix[row][size];
-        for (std::size_t column = row + 1; column < size; ++column)
-            sum -= matrix[row][column] * scaled[column];
-        scaled[row] = sum / matrix[row][row];
-    }
+    std::vector<double> scaled = least_squares(rows, y, "polynomial fit");
 
     // Expand sum a_k u^k with u = (x - centre)/scale into powers of x
     Polynomial fit;

@@ -44,6 +44,14 @@ struct PhasePair {
 std::vector<PhasePair> phase_pairs(const std::vector<double>& ref_edges, const std::vector<double>& fb_edges,
                                    double period);
 
+// Rise time of each rising edge from `low` to `high` that passes `high` at or after `from`
+std::vector<double> rise_times(const std::vector<double>& t, const std::vector<double>& v, double low, double high,
+                               double from);
+
+// Amplitude a of the term a*(-1)^k in a least-squares fit of a polynomial trend of order `trend_order` plus that
+// term to a sequence of periods, the half difference of alternate periods once the trend is removed
+double alternation(const std::vector<double>& periods, int trend_order);
+
 // LOCK
 
 struct SettleFigures {
@@ -110,6 +118,10 @@ struct Polynomial {
     double slope(double x) const;
     double solve(double target, double low, double high) const;
 };
+
+// Least-squares solution for the coefficients of the basis functions whose values at each point form `rows`
+std::vector<double> least_squares(const std::vector<std::vector<double>>& rows, const std::vector<double>& y,
+                                  const std::string& what);
 
 Polynomial fit_polynomial(const std::vector<double>& x, const std::vector<double>& y, int order);
 

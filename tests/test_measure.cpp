@@ -224,6 +224,62 @@ void model_response() {
     CHECK_THROWS(cycle_change_difference(std::vector<double>(6, 1e-12), start, 5), "does not change");
 }
 
+// A first-order loop corrects a share `gain` of its phase error in every reference cycle. A model whose loop gain
+// is 1.2 times the circuit's differs by 20, 17 and 14% in the first three cycles' changes, so the figure reads 20%.
+std::vector<double> corrected(double start, double gain, int cycles) {
+    std::vector<double> errors;
+    for (int k = 0; k <= cycles; ++k)
+        errors.push_back(start * std::pow(1.0 - gain, k));
+    return errors;
+}
+
+void loop_gain_error() {
+    const std::vector<double> circuit = corrected(150e-12, 0.15, 3);
+    CHECK_NEAR(cycle_change_difference(circuit, corrected(150e-12, 0.18, 3), 3), 0.2, 1e-9);
+    CHECK_NEAR(cycle_change_difference(circuit, corrected(150e-12, 0.12, 3), 3), 0.2, 1e-9);
+    CHECK_NEAR(cycle_change_difference(circuit, corrected(-150e-12, 0.15, 3), 3), 2.0, 1e-9);
+    CHECK_NEAR(cycle_change_difference(corrected(-50e-12, 0.15, 3), corrected(-50e-12, 0.165, 3), 3), 0.1, 1e-9);
+
+    // The whole response about its final mean, as a share of the start
+    std::vector<double> slow = corrected(100e-12, 0.1, 60), fast = corrected(100e-12, 0.12, 60);
+    double largest = 0.0;
+    for (std::size_t k = 0; k < slow.size(); ++k)
+        largest = std::max(largest, std::abs((slow[k] - slow.back()) - (fast[k] - fast.back())));
+    CHECK_NEAR(response_difference(slow, fast, 100e-12, 1), largest / 100e-12, 1e-9);
+    CHECK(response_difference(slow, fast, 100e-12, 1) > 0.03);
+}
+
+// PFD INPUT EDGES
+
+void edge_rise_times() {
+    std::vector<double> t, v;
+    for (int k = 0; k <= 400; ++k) {
+        double time = k * 1e-12, phase = std::fmod(time, 200e-12);
+        t.push_back(time);
+        v.push_back(phase < 100e-12 ? phase / 100e-12 : 1.0 - (phase - 100e-12) / 100e-12);
+    }
+    std::vector<double> rises = rise_times(t, v, 0.2, 0.8, 0.0);
+    CHECK(rises.size() == 2);
+    for (double rise : rises)
+        CHECK_NEAR(rise, 60e-12, 1e-15);
+    CHECK(rise_times(t, v, 0.2, 0.8, 150e-12).size() == 1);
+    CHECK_THROWS(rise_times(t, v, 0.8, 0.2, 0.0), "above");
+}
+
+void edge_alternation() {
+    std::vector<double> trend, alternating, quadratic_only;
+    for (int k = 0; k < 10; ++k) {
+        double x = k - 4.5;
+        trend.push_back(5e-9 + 2e-12 * x - 0.3e-12 * x * x + 0.02e-12 * x * x * x);
+        alternating.push_back(trend.back() + (k % 2 == 0 ? 0.4e-12 : -0.4e-12));
+    }
+    CHECK_NEAR(alternation(trend, 3), 0.0, 1e-18);
+    CHECK_NEAR(alternation(alternating, 3), 0.4e-12, 1e-18);
+    CHECK_NEAR(alternation(alternating, 4), 0.4e-12, 1e-18);
+    CHECK(alternation(trend, 2) > 1e-15);
+    CHECK_THROWS(alternation(std::vector<double>(5, 5e-9), 3), "at least 7");
+}
+
 // PRE-ROLL
 
 void preroll_step() {
@@ -432,6 +488,9 @@ int main(int argc, char** argv) {
         {"settle_frequency", settle_frequency},
         {"settle_errors", settle_errors},
         {"model_response", model_response},
+        {"loop_gain_error", loop_gain_error},
+        {"edge_rise_times", edge_rise_times},
+        {"edge_alternation", edge_alternation},
         {"preroll_step", preroll_step},
         {"power", power},
         {"time_average", time_average},

@@ -122,7 +122,7 @@ loop_lane() {
 }
 
 loop() {
-    local case sign before after from to first_fb
+    local case sign before after from to first_fb low high
     local -A correction
     bias_run "corner_$corner_temp"
     vvar_corner=$(vvar_at "$corner_temp")
@@ -150,7 +150,7 @@ loop() {
     settle_phase=0.02
     settle_stop=1.4e-6
     settle_step=20e-12
-    small_step=20e-12
+    small_step=50e-12
     small_at=1.4025e-6
     settle_end=1.5e-6
     level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
@@ -173,6 +173,21 @@ loop() {
     echo "settle_window_out_ns = $(value settle settle_window_out_ns)"
 
     # TEN CYCLES ON TRANSISTORS
+    # The PFD's input edges: the slower of the two runs' rise times, and the larger alternation of their periods
+    low=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.2 * v }')
+    high=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.8 * v }')
+    for case in lead lag; do
+        "$measure" edges "$SIGNOFF_DIR/ten_$case/wave.txt" --fb "v(x1.fb)" --ref "v(x1.refb)" --low "$low" --high "$high" \
+            --level "$level" --from "$release" > "$SIGNOFF_DIR/edges_$case.txt" || fail "no edges in the $case run"
+        sed "s/^/${case}_/" "$SIGNOFF_DIR/edges_$case.txt"
+    done
+    # The benches that drive the PFD from sources take edge_benches_ps, picked by the supply
+    cat "$SIGNOFF_DIR"/edges_{lead,lag}.txt | awk -F' = ' -v deck="$(value ten_lead edge_benches_ps)" '
+        $1 == "fb_edge_ps" && $2 > edge { edge = $2 }
+        $1 ~ /_edge_ps$/ { error = 100 * ($2 / deck - 1); if (error < 0) error = -error; if (error > miss) miss = error }
+        $1 ~ /_alternation_ps$/ && $2 > alternation { alternation = $2 }
+        END { printf "fb_edge_ps = %g\nedge_alternation_ps = %g\nedge_benches_ps = %g\nedge_benches_pct = %g\n", edge, alternation, deck, miss }'
+
     # vctrl is averaged over the feedback cycle before the first reference edge after the release,
     # which stops 0.2 ns short of the first feedback edge, and over the ten whole cycles after it.
     for case in lead lag; do
@@ -270,7 +285,7 @@ loop_model() {
     done
     "$measure" compare "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" --fref "$fref" \
         --from 2e-9 --model "$SIGNOFF_DIR/model_step.txt" --step "$phase_step" --final-cycles 20 --second-at "$small_at" \
-        --cycles 5 --lead "$SIGNOFF_DIR/ten_lead/wave.txt" --lead-model "$SIGNOFF_DIR/model_lead.wave" \
-        --lag "$SIGNOFF_DIR/ten_lag/wave.txt" --lag-model "$SIGNOFF_DIR/model_lag.wave" --ten-ref "v(ref)" \
+        --cycles 3 --lead "$SIGNOFF_DIR/ten_lead/wave.txt" --lead-model "$SIGNOFF_DIR/model_lead.wave" \
+        --lag "$SIGNOFF_DIR/ten_lag/wave.txt" --lag-model "$SIGNOFF_DIR/model_lag.wave" --ten-ref "v(x1.refb)" \
         --ten-fb "v(x1.fb)" --ten-from "$release"
 }

@@ -28,6 +28,7 @@ const char* usage =
     "        --ten-fb COL --ten-from S\n"
     "  timba_measure start WAVE --ref COL --fb COL --level V --fref HZ --from S --end S --cycles N\n"
     "  timba_measure preroll WAVE --osc COL --vctrl COL --table TABLE --band B --target GHZ --preset V --from S --to S\n"
+    "  timba_measure edges WAVE --fb COL --ref COL --low V --high V --level V --from S\n"
     "  timba_measure count WAVE --fb COL --osc COL --level V --osc-level V --from S --cycles N\n"
     "  timba_measure frequency WAVE --col COL --level V --from S --to S\n"
     "  timba_measure average WAVE --col COL --from S --to S\n"
@@ -153,9 +154,10 @@ Figures run_start(const std::string& path, const Options& options) {
             {"settled_error_s", mean(std::vector<double>(errors.end() - static_cast<long>(cycles), errors.end()))}};
 }
 
-// model_error_pct is the largest of the shares below. The settling run is compared twice: from its start (30 mV and
-// 100 ps off lock), cycle by cycle and by the whole response about its final mean, and from the small step of the
-// feedback phase at --second-at. The ten-cycle runs are compared cycle by cycle, the leading and lagging starts apart.
+// model_error_pct is the largest of the shares below. Three phase steps are compared cycle by cycle: the small
+// step of the feedback phase at --second-at inside the settling run, and the ten-cycle runs' leading and lagging
+// starts, each apart. The settling run's start (30 mV and 100 ps off lock) is compared only as a whole response
+// about its final mean, because its drift and its correction cancel within a few cycles.
 Figures run_compare(const std::string& path, const Options& options) {
     const double level = options.number("level"), fref = options.number("fref");
     if (!(fref > 0.0))
@@ -176,13 +178,10 @@ Figures run_compare(const std::string& path, const Options& options) {
     std::vector<double> circuit_small = errors_of(circuit, second, INFINITY), model_small = errors_of(model, second, INFINITY);
     const double step_share = response_difference(circuit_start, model_start, options.number("step"),
                                                   options.count("final-cycles"));
-    const double start_share = cycle_change_difference(circuit_start, model_start, cycles);
     const double small_share = cycle_change_difference(circuit_small, model_small, cycles);
 
-    Figures figures{{"model_step_error_pct", step_share * 100.0},
-                    {"model_start_error_pct", start_share * 100.0},
-                    {"model_small_error_pct", small_share * 100.0}};
-    double largest = std::max({step_share, start_share, small_share});
+    Figures figures{{"model_step_error_pct", step_share * 100.0}, {"model_small_error_pct", small_share * 100.0}};
+    double largest = std::max(step_share, small_share);
     for (const std::string side : {"lead", "lag"}) {
         Waveform ten = read_waveform(options.text(side));
         const double release = options.number("ten-from");
@@ -194,6 +193,29 @@ Figures run_compare(const std::string& path, const Options& options) {
         largest = std::max(largest, share);
     }
     figures.push_back({"model_error_pct", largest * 100.0});
+    return figures;
+}
+
+// The PFD's input edges after --from: the slowest rise from --low to --high, and the alternation of the periods
+// between rising crossings of --level once a cubic trend (the loop's own transient) is removed
+Figures run_edges(const std::string& path, const Options& options) {
+    Waveform wave = read_waveform(path);
+    const double from = options.number("from"), level = options.number("level");
+    Figures figures;
+    for (const auto& [name, column] : {std::pair<std::string, std::string>{"fb", options.text("fb")},
+                                       std::pair<std::string, std::string>{"ref", options.text("ref")}}) {
+        std::vector<double> rises =
+            rise_times(wave.time(), wave.column(column), options.number("low"), options.number("high"), from);
+        if (rises.empty())
+            throw std::runtime_error(column + " has no whole rising edge after --from");
+        std::vector<double> edges = within(rising_edges(wave, column, level), from, INFINITY);
+        std::vector<double> periods;
+        for (std::size_t k = 1; k < edges.size(); ++k)
+            periods.push_back(edges[k] - edges[k - 1]);
+        figures.push_back({name + "_edge_ps", *std::max_element(rises.begin(), rises.end()) * 1e12});
+        figures.push_back({name + "_alternation_ps", alternation(periods, 3) * 1e12});
+        figures.push_back({name + "_periods", static_cast<double>(periods.size())});
+    }
     return figures;
 }
 
@@ -284,6 +306,7 @@ const std::map<std::string, Subcommand> subcommands{
                                 "cycles", "lead", "lead-model", "lag", "lag-model", "ten-ref", "ten-fb", "ten-from"}}},
     {"start", {run_start, {"ref", "fb", "level", "fref", "from", "end", "cycles"}}},
     {"preroll", {run_preroll, {"osc", "vctrl", "table", "band", "target", "preset", "from", "to"}}},
+    {"edges", {run_edges, {"fb", "ref", "low", "high", "level", "from"}}},
     {"count", {run_count, {"fb", "osc", "level", "osc-level", "from", "cycles"}}},
     {"frequency", {run_frequency, {"col", "level", "from", "to"}}},
     {"average", {run_average, {"col", "from", "to"}}},

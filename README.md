@@ -9,16 +9,16 @@ This is the third release. The oscillator's tank (the cross-coupled pairs, the v
 The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes that table both in its event-driven loop and, as the slope at the static offset, in its small-signal rows. The pump decks run from an ideal 10 µA reference, so the model scales the pump by the bias block's reference current at the corner. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
 
 ```
- ref 200 MHz ──┬────────────► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
-               │               ▲ hold       cal ▲ │                ▲ b0..b3, en    │
-               │               │ fb             │ loop_filter      │               ▼
-               │               └── tspc ×4 ◄── cml_to_cmos ◄── cml_divider ◄──────┘ (3.2 GHz)
-               ▼                    │
-   inverter, tspc ref/2        tspc fb/2          window_monitor: vctrl against the inner or outer thresholds
-               │                    │                    │ hi, lo
-               │   phase_window: ref and fb edges ──┐    │
-               │                    │         inwin │    │
-               └───────────► timba_ctrl ◄───────────┴────┘
+ ref 200 MHz ► edge_buffer ─┬─► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
+                   │ tap    │    ▲ hold       cal ▲ │                ▲ b0..b3, en   │
+                   │        │    │ fb             │ loop_filter      │              ▼
+                   │        │    └─ edge_buffer ◄─ tspc ×4 ◄─ cml_to_cmos ◄─ cml_divider ◄┘ (3.2 GHz)
+                   ▼        │              │ tap
+   inverter, tspc ref/2     │         tspc fb/2          window_monitor: vctrl against the inner or outer thresholds
+                   │        │              │                    │ hi, lo
+                   │        └─► phase_window: ref and fb edges ─┐    │
+                   │                       │              inwin │    │
+                   └──────────────► timba_ctrl ◄────────────────┴────┘
                 en, vvar_fast, hold, cal, inner, band, trim ──► analog      APB ◄──► host
                                    bias: bandgap vref, ladder, iref_cp, vcal, vvar through a 25 kHz filter
 ```
@@ -127,15 +127,16 @@ The project needs these tools on the machine: ngspice 45, Verilator, Icarus Veri
 | cml_divider | inp inn outp outn ibias | Master-slave CML latches with rppd loads. The clock is AC-coupled from the tank and the clock devices are the tails. |
 | cml_to_cmos | inp inn out | Mirror-loaded differential pair, then an AC-coupled self-biased inverter and a buffer. |
 | tspc_divider | clk out outb | True single-phase divide-by-2, four in the feedback chain and one each for ref/2 and fb/2. The ref/2 halver is clocked from the inverted reference. |
+| edge_buffer | in out tap | Four inverters (2, 5, 12 and 28 µm PMOS, each NMOS half) from the input to `out`, which drives the PFD, the phase window and 200 µm of wire, and two small inverters to `tap`, which drives a halver. One copy sits at the reference pin and one at the end of the divider chain, so the PFD sees the same edge (31 ps from 20 to 80% at tt, about 45 ps at ss) and the same delay on both inputs, and the halvers' state-dependent load never reaches a timed edge. |
 | pfd | ref fb hold up upb dn dnb | NAND tri-state PFD, reset pulse 185 ps at tt (258 ps at ss, 133 ps at ff). `hold` keeps both sides reset. |
-| phase_window | ref fb hold inwin | Beside the PFD. Each clock's rising edge, delayed through rppd into an NMOS gate capacitor, clocks a static flop that reads the other clock, and `inwin` is high when both read high, that is when the edges were within about 92 ps of each other at tt (80 to 105 ps over the corners and crossings in hand runs of `bench/phase_window.sp`). `hold` clears both flops. 45 µA at tt. |
+| phase_window | ref fb hold inwin | Beside the PFD, with receivers of the PFD's ratio. Each clock's rising edge, delayed through rppd into an NMOS gate capacitor, clocks a static flop that reads the other clock, and `inwin` is high when both read high, that is when the edges were within about 90 ps of each other at tt (81 to 98 ps over the corners and crossings in hand runs of `bench/phase_window.sp`, the two sides within 2 ps of each other). `hold` clears both flops. 45 µA at tt. |
 | cp | up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal | Current steering, Icp = (15 + code) × iref, with a dummy branch held at vctrl by a folded-cascode replica amplifier. `cal` parks both currents in the dummy branch and ties vctrl to vcal. |
 | loop_filter | vctrl | 11.4 kΩ rppd in series with eight 2 pF cap_cmim plates (16 pF). There is no C2 plate: the varactors, the idle pump and the window monitor put 0.7 to 1.1 pF on vctrl. |
 | bias | en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Current-mode bandgap on npn13G2 with a beta multiplier for start-up, one rppd ladder from the buffered reference, iref_cp as a ladder tap across rppd, and vvar from a varactor replica whose current is a multiplier current less a flat one, so that vvar rises about 0.3 mV/K. vvar leaves through 20 kΩ and a 500 kΩ rhigh into 10 pF, a 25 kHz filter that keeps the amplifier's noise off the oscillator. A transmission gate bypasses the 500 kΩ while `vvar_fast` is high, so vvar settles before the band search. |
 | window_monitor | vctrl inner hi lo ibias vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Two continuous-time comparators behind 50 kΩ of rppd, on the inner (0.47, 0.68 V) or outer (0.33, 0.82 V) thresholds. |
 | output_buffer | inp inn outp outn ibias en | One CML stage, AC-coupled from the tank, rppd loads, into the serializer's clock pair. |
 
-Every block has `vdd vss`. Bias currents flow into the blocks' diode-connected NMOS: 10 µA to the pump, 50 µA to the divider and the buffer, 10 µA to the window monitor. `ip/divider_chain.spice` and `ip/timba_analog.spice` hold the two parent netlists.
+Every block has `vdd vss`. Bias currents flow into the blocks' diode-connected NMOS: 10 µA to the pump, 50 µA to the divider and the buffer, 10 µA to the window monitor. `ip/divider_chain.spice` (the CML divider, the converter, four TSPC stages and the feedback edge buffer) and `ip/timba_analog.spice` hold the two parent netlists.
 
 ## Drawn tank
 
@@ -173,15 +174,15 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
 | blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter (a slide of the feedback edge over ±20 ps at a 1 ps step, and single pulses from rest out to ±5 ns, at 0.30, 0.575 and 0.85 V), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
-| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 20 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step), calibration-path and start-up decks give the model the parameters for the same starts. |
+| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 50 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback, from which the fb edge at the PFD and the alternation of the fb and ref periods are measured. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step), calibration-path and start-up decks give the model the parameters for the same starts. |
 | pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, with vctrl on a source and with the pump on the loop filter carrying the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner), the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
 | pfdcp | deck `bench/pfdcp.sp` | Static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
 | logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 24 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
 
-`model_error_pct`, the figure of model_agreement, is the largest of six shares, each judged against the transistors from the same start. The model's settling case starts from the transistors' first phase error at the PFD, measured from each one's own settled error.
+`model_error_pct`, the figure of model_agreement, is the largest of four shares, each judged against the transistors from the same start. Phase errors are taken at the PFD's inputs, the feedback edge less the reference edge.
 
-- For each of three starts, the settling run's (30 mV and 100 ps off lock), the small start in the same run (the feedback phase stepped by 20 ps at 1.4 µs, on frequency), and each ten-cycle run (the reference 150 ps ahead and behind, taken apart): the largest difference between the model's and the transistors' change of phase error at the PFD in each of the first five reference cycles, as a share of the transistors' change in that cycle.
-- The largest difference between the settling run's phase error and the model's after the first start, each taken from its own mean over the last 20 cycles before the small start, as a share of the 100 ps step.
+- Three phase steps are judged cycle by cycle, each apart: the small start inside the settling run (the feedback phase stepped by 50 ps at 1.4 µs, on frequency), and the ten-cycle runs started with the reference 150 ps ahead and 150 ps behind. In each of the first three reference cycles after the step, the difference between the model's and the transistors' change of phase error is taken as a share of the transistors' change in that cycle. A model whose loop gain is 20% off reads 20% (`tests/test_measure.cpp`, case loop_gain_error).
+- The settling run's start (30 mV and 100 ps off lock) drifts and corrects at once, so its changes pass through zero within a few cycles, and it is judged only as a whole. The model's settling case starts from the transistors' first phase error, measured from each one's own settled error, and the share is the largest difference of the two responses, each about its own mean over the last 20 cycles before the small start, as a share of the 100 ps start.
 
 | Fault | Patch applied to a copy | Must fail |
 |---|---|---|

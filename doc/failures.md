@@ -20,6 +20,15 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **TSPC evaluate path too slow at ss.** It limited the stage to 4.5 GHz, and scaling every width changed nothing because the load scaled too. Only the evaluate devices were widened, which gives 5.5 GHz at ss.
 - **fb_ratio of 32.005.** The fb/2 halver loads fb differently on alternate cycles, so fb periods alternate by ±2.5 ps. The bench now counts an even number of periods.
 
+## Edges at the PFD
+
+- **fb rose in 170 to 250 ps at the PFD.** The last TSPC stage's 2 µm output inverter drove 200 µm of wire, the PFD, the phase window and the fb/2 halver, while ref rose in 19 ps. The PFD's and the window's receivers switch at different points of such an edge, and the benches that placed fb from a source drove it in 20 to 90 ps. An edge buffer now drives fb, and a copy of it takes the reference pin, so both inputs carry the same edge (31 ps at tt) and the same delay.
+- **fb's period alternated by ±2.5 ps.** The fb/2 halver's clock load depends on its state. The halvers now hang on the buffers' taps, and the alternation at the PFD is 0.02 to 0.07 ps at tt.
+- **A two-stage buffer gave 50 ps at ss.** Widening both stages (6 and 24 µm) made it slower, 53 ps, because the chain's 2 µm inverter then took 80 ps to drive the first stage. Four stages at a fan-out of about 2.5 give 45 ps at ss.
+- **The edge buffer in every source-driven bench cost a third more CPU time.** The static phase error deck went from 12.3 to 16.7 s at tt, which would have taken CI past its budget. The pump, pulse, static phase error, spur, reset noise and settling decks now drive the PFD from sources with the edge that the loop bench measures at the corner, and the row edge_benches holds the two within 20%.
+- **The ten-cycle runs placed the reference 175 ps late.** The deck assumed 15 ps from the reference source to the PFD, and the buffer adds about 190 ps at tt. The deck now reads the delay from an edge of the pre-roll.
+- **The divider noise deck read a node that had gone.** After the buffer went in, the deck still measured the last TSPC stage at `xchain.fbb`. ngspice printed "no such vector" and the noise tool still gave a figure from the log. The deck now reads `xchain.fbd`, and the bench's log check fails such a run.
+
 ## Output buffer
 
 - **DC-coupled input at the tank's common mode.** An input device at 0.6 V carried only 0.52 mA at tt and 0.2 mA at ss and -40 °C, and the swing at ss was 523 mV. The inputs are now AC-coupled through cap_cmim and biased at 0.87 × vdd from an rppd divider, which also frees the buffer from the tank's common mode.
@@ -136,6 +145,8 @@ These came up in hand runs of `bench/phase_window.sp` at tt, ss, ff and the cros
 - **47 ps at ss with bcs passives.** A delay of rppd into cap_cmim alone was flat over tt, ss and ff, where the passives and transistors move together, but the flop's setup grows at ss while bcs passives shorten the RC. The delay now charges an NMOS gate capacitor held in inversion (thick oxide where rppd is high), with two inverters after each receiver, so that the window follows the RC more than the transistor corner. It now stays within 80 to 105 ps at all seven corners and crossings tried.
 - **Several picoseconds of hysteresis.** The slave's old state leaked back onto the master through the pass gate and moved the decision point with the previous cycle's result. Each master now drives its slave through an inverter.
 - **930 CPU-seconds for one slide.** A 340-cycle slide at 1 ps a cycle cost too much for a bench that runs at every corner. The bench now finds the edges with a coarse slide at 8 ps a cycle and a fine 1 ps slide across each edge, in about a minute. The fb/2 halver loads fb differently on alternate cycles, which moves the edges by 4 to 10 ps, so each edge is found on even and odd cycles apart and the figure is their mean.
+
+- **Skewed receivers out of place with equal edges.** Once both inputs came through edge buffers, the late side ran 13 to 20 ps wider than the early side, and the late side reached 122 ps at ss against 125. The receivers now have the PFD's ratio (2 µm over 1 µm) and both delay resistors are 7.6 µm, which gives 81 to 98 ps over tt, ss, ff and the four crossings, the two sides within 2 ps.
 
 ## Lock detector and sequence
 
