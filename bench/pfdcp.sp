@@ -59,6 +59,10 @@ let found = 0
 let runs = 0
 let k = 0
 let next = 0
+let below = 0
+let above = 0
+let ibelow = -1
+let iabove = 1
 while k < 8
   if k = 1
     let next = 10p
@@ -74,12 +78,48 @@ while k < 8
   let offsets[k] = next
   let currents[k] = iavg
   let runs = k + 1
+
+  * BRACKET
+  * The offsets nearest lock on either side, by their current
+  if iavg < 0
+    if ibelow < 0 and iavg > ibelow
+      let below = next
+      let ibelow = iavg
+    end
+  else
+    if iabove > 0 and iavg < iabove
+      let above = next
+      let iabove = iavg
+    end
+  end
+  let bracketed = 0
+  if ibelow > -1 and iabove < 1
+    let bracketed = 1
+  end
+
+  * The averaged current carries about 30 nA of numerical noise, half a picosecond of offset. Two
+  * points closer than that can give a slope of the wrong sign, so the next offset is then taken
+  * between the bracket's ends, and a bracket under 1 ps ends the search.
   if k >= 1
     let slope = (currents[k] - currents[k-1])/(offsets[k] - offsets[k-1])
-    if slope <= 0
-      break
+    if slope > 0
+      let next = offsets[k] - currents[k]/slope
+    else
+      if bracketed = 0
+        break
+      end
+      let next = below + (above - below)*ibelow/(ibelow - iabove)
     end
-    let next = offsets[k] - currents[k]/slope
+    if bracketed = 1
+      if (next - below)*(next - above) > 0
+        let next = below + (above - below)*ibelow/(ibelow - iabove)
+      end
+      if abs(above - below) < 1p
+        let next = below + (above - below)*ibelow/(ibelow - iabove)
+        let found = 1
+        break
+      end
+    end
     if abs(next) > 1n
       break
     end

@@ -27,6 +27,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **A two-stage buffer gave 50 ps at ss.** Widening both stages (6 and 24 µm) made it slower, 53 ps, because the chain's 2 µm inverter then took 80 ps to drive the first stage. Four stages at a fan-out of about 2.5 give 45 ps at ss.
 - **The edge buffer in every source-driven bench cost a third more CPU time.** The static phase error deck went from 12.3 to 16.7 s at tt, which would have taken CI past its budget. The pump, pulse, static phase error, spur, reset noise and settling decks now drive the PFD from sources with the edge that the loop bench measures at the corner, and the row edge_benches holds the two within 20%.
 - **The ten-cycle runs placed the reference 175 ps late.** The deck assumed 15 ps from the reference source to the PFD, and the buffer adds about 190 ps at tt. The deck now reads the delay from an edge of the pre-roll.
+- **One mismatch sample gave no static phase error.** With the buffered edges, the secant search at tt, 0.30 V and mismatch sample 3 took two offsets 0.4 ps apart whose averaged currents (-24 and -29 nA) sloped the wrong way, about 30 nA of numerical noise, and the search stopped without a figure. The search now keeps the nearest offsets on either side of zero current and interpolates between them when a slope comes out wrong, and a bracket under 1 ps ends it. The sample reads 4.7 ps.
 - **The divider noise deck read a node that had gone.** After the buffer went in, the deck still measured the last TSPC stage at `xchain.fbb`. ngspice printed "no such vector" and the noise tool still gave a figure from the log. The deck now reads `xchain.fbd`, and the bench's log check fails such a run.
 
 ## Output buffer

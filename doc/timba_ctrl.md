@@ -1,6 +1,6 @@
 # timba_ctrl
 
-`timba_ctrl` brings the PLL up from enable, finds the oscillator band, sets the pump trim, watches lock and vctrl, and holds the registers. Its sequencer, band search, lock detector and window logic run on ref/2 (100 MHz), which a TSPC halver makes from the inverted reference. The APB register block runs on `pclk`. Both edges of fb/2 are counted in the fb/2 domain. The RTL is synthesisable SystemVerilog in `rtl/`, one module a file, and the top is `timba_ctrl`.
+`timba_ctrl` brings the PLL up from enable, finds the oscillator band, sets the pump trim, watches lock and vctrl, and holds the registers. Its sequencer, band search, lock detector and window logic run on ref/2 (100 MHz), which a TSPC halver makes from the inverted tap of the reference pin's edge buffer. The APB register block runs on `pclk`. Both edges of fb/2 are counted in the fb/2 domain. The RTL is synthesisable SystemVerilog in `rtl/`, one module a file, and the top is `timba_ctrl`.
 
 ## Ports
 
