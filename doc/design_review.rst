@@ -210,10 +210,10 @@ Review of the third release
        reference current at the corner, which it had not read before. The trim table was generated again
        from a tt blocks run on it.
      - The project's rows ``pump_loop_gain_low`` and ``pump_loop_gain_high`` (10 ps slopes over ±50 ps on
-       the filter, 0.9 to 1.1) in the ``pump`` bench at every corner: built, missed (0.76, 0.45 and 0.70 least,
-       1.13, 1.10 and 1.18 greatest at tt, ss and ff), pending. The bandwidth rows from the model on the pump
-       as it is on the filter: 7.54 to 9.39, 6.85 to 9.73 and 7.06 to 9.07 MHz at tt, ss and ff, at least
-       14% inside 6 and 12 MHz, with a phase margin of 59.4° or more: met.
+       the filter, 0.9 to 1.1) in the ``pump`` bench at every corner: built, missed (0.76, 0.45 and 0.71 least,
+       1.14, 1.11 and 1.18 greatest at tt, ss and ff), pending. The bandwidth rows from the model on the pump
+       as it is on the filter: 7.46 to 9.44, 6.51 to 9.90 and 7.18 to 9.17 MHz at tt, ss and ff, at least
+       8.5% inside 6 and 12 MHz, with a phase margin of 59.2° or more: met.
    * - G2
      - The ten-cycle share of model_agreement averaged the leading and lagging starts and could not see a
        loop-gain error.
@@ -221,10 +221,8 @@ Review of the third release
      - ``model_error_pct`` compares the change of phase error at the PFD in each of the first five cycles
        after four starts (the settling start, a 20 ps step on frequency in the same run, and each ten-cycle
        run apart), and the settling response as before.
-     - model_agreement at every corner: built, missed (266%, 384% and 148% at tt, ss and ff, with the phase
-       window in the loop decks, 200%, 321% and 235% before it), pending. The small start agrees within 3.1
-       to 23.0% and the settling response within 4.8 to 11.3%, and the record of the third attempt gives the
-       rest (``doc/attempts/model_agreement-3.md``).
+     - Built, then replaced by the figure of H1 below, which judges each step apart over its first three
+       cycles.
    * - G3
      - ``make`` on a fresh clone only drew the layout, because a fragment's first target became the
        default goal.
@@ -236,9 +234,10 @@ Review of the third release
      - The varactor bias is most of the jitter.
      - medium
      - A quieter varactor bias, which comes with its own change.
-     - The model prints the jitter by source at every corner, the varactor bias share as ``rj_vvar_ps``
-       (0.88, 0.82 and 0.85 ps of 0.94, 0.93 and 0.89 ps at tt, ss and ff): built. The fix is not built
-       yet.
+     - The model prints the jitter by source at every corner, the varactor bias share as ``rj_vvar_ps``:
+       built. With vvar behind a 25 kHz filter whose bypass the controller opens for the first 4 µs, the
+       share is 0.031, 0.029 and 0.029 ps of 0.323, 0.454 and 0.251 ps at tt, ss and ff: met (it was 0.88,
+       0.82 and 0.85 ps).
    * - G5
      - CI's CPU budget had little room, and the model-row fault reran the blocks bench at every corner.
      - medium
@@ -248,7 +247,9 @@ Review of the third release
      - The README's table of times from the final CI run, pfdcp included: built. The third release's final
        run took 134.2 CPU-minutes and 23.4 minutes on 8 cores. With the phase window (G6) a first run took
        163.3 CPU-minutes, and after the ten-cycle runs and the settling run's tail were cut to what their
-       measurements read, 144.0 CPU-minutes and 24.2 minutes: met, with little room.
+       measurements read, 144.0 CPU-minutes and 24.2 minutes. This release's final run took 150.6
+       CPU-minutes and 24.9 minutes, and its first run of the same benches 134.1 and 22.5: missed, the
+       run-to-run spread being as large as the margin.
    * - G6
      - LOCKED rose while the output was off frequency: the detector declared lock after 64 samples of fb/2
        with no change, and only a half-cycle slip changed the sample. With vctrl held after lock, ``locked``
@@ -264,7 +265,7 @@ Review of the third release
        phase_skew (a 1 ns reference step still holds lock): built, met. The project's rows
        ``phase_window_narrow`` (at least 65 ps) and ``phase_window_wide`` (at most 125 ps) from the blocks
        bench, and ``settle_in_window`` (a settled loop keeps ``inwin`` high) from the loop bench, at every
-       corner: built, met (80.5 to 104.7 ps over tt, ss and ff, and ``inwin`` high through the settled stretch
+       corner: built, met (81.7 to 98.1 ps over tt, ss and ff, and ``inwin`` high through the settled stretch
        at every corner).
    * - G7
      - A loop that can't lock with vctrl inside the inner thresholds alternated ACQUIRE and CHECK for ever:
@@ -274,6 +275,70 @@ Review of the third release
        ends the sequence in FAIL with STATUS.fail_reason 3 (no lock). FAIL also gives its reason when the
        oscillator does not start (1) and when the target is beyond the range (2). Manual mode has the same
        bound.
-     - Logic bench cases pump_off_6400, pump_off_6250 and pump_off_6450 (FAIL with reason 3 within 30 µs of
-       enable, 28.4 to 29.3 µs in the run), manual_no_lock (20.2 µs), beyond_top and beyond_bottom (reason
+     - Logic bench cases pump_off_6400, pump_off_6250 and pump_off_6450 (FAIL with reason 3 within 34 µs of
+       enable, 30.5 to 31.5 µs in the run; the bound was 30 µs until the BIAS state grew by 2 µs, see H5),
+       manual_no_lock (22.4 µs), beyond_top and beyond_bottom (reason
        2) and oscillator_dead (reason 1): built, met.
+
+Review of the fourth release
+----------------------------
+
+H2 (the pump's charge depends on the pulses before it) and H4 (the pump-on-filter slide holds C1, not vctrl)
+belong to the pump's second cut and are not built in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - H1
+     - ``model_error_pct`` took each cycle's difference as a share of the transistors' change in that cycle,
+       and the settling start's changes pass through zero, so a 7.8 ps miss on a 150 ps start read 221%.
+     - high
+     - Three phase steps are judged cycle by cycle in their first three cycles, where the transistors' change
+       never passes through zero: a 50 ps step on frequency inside the settling run and the ten-cycle runs
+       150 ps ahead and behind, each apart. The settling start (100 ps and 30 mV) is judged only as a whole,
+       about its final mean. The figure is defined once in the README.
+     - Unit tests on synthetic first-order responses of known answer, among them a pair whose loop gains
+       differ by 20%, which reads 20% (``tests/test_measure.cpp``, case loop_gain_error): built, met.
+       model_agreement at every corner: built, missed (170.8, 261.1 and 152.2% at tt, ss and ff; the lagging steps agree within 8% and the leading steps' first pulses from rest are the miss), pending, with the fourth record
+       (``doc/attempts/model_agreement-4.md``).
+   * - H3
+     - The fb edge at the PFD took 120 to 250 ps from 20 to 80%, against 19 ps for ref and 20 to 90 ps in the
+       benches that placed fb from a source, and the fb/2 halver's load made the fb period alternate by about
+       ±2.5 ps.
+     - high
+     - ``ip/edge_buffer.spice`` (four inverters, 2 to 28 µm) at the end of the divider chain drives the PFD and
+       the window, and a copy takes the reference pin, so both inputs have the same edge and delay. The
+       halvers hang on the buffers' taps. The window's receivers take the PFD's ratio and its two delay
+       resistors are equal. The pump, pulse, static phase error, spur, reset noise and settling decks drive
+       the PFD with the corner's buffered edge from sources; the phase window and divider noise decks use the
+       buffers themselves.
+     - Rows at every corner from the ten-cycle runs: ``fb_edge`` (at most 50 ps): built, met (31.0, 44.7 and 22.4 ps at tt, ss and ff);
+       ``edge_alternation`` (at most 0.3 ps, cubic trend removed): built, met (at most 0.069, 0.057 and 0.019 ps);
+       ``edge_benches`` (the benches' edge within 20% of the measured one): built, met (0.3, 0.7 and 2.0%).
+       ``settle_phase_offset`` and ``settle_in_window`` on the buffered edge: met (1.9, 9.6 and 0.1 ps, against 26.0, 20.1 and 26.0 ps with the old edges, ``inwin``
+       high at every corner). The divider and PFD noise counts both buffers' switching nodes, and the model
+       prints that share of the jitter as ``rj_divider_ps`` (0.193, 0.351 and 0.130 ps of 0.323, 0.454 and 0.251 ps at tt, ss and ff): built.
+   * - H5
+     - The review table and the README gave figures of earlier runs, and the logic bench's FAIL bound had
+       moved from 30 to 34 µs without a word.
+     - medium
+     - Every figure in this table and in the README comes from the final CI run of this revision. The FAIL
+       bound of the cases pump_off_6400, pump_off_6250, pump_off_6450 and manual_no_lock is 34 µs because
+       the BIAS state grew from 150 to 350 ref/2 cycles (2 µs) when the varactor bias filter came in, and
+       FAIL now comes at 30.5 to 31.5 µs (22.4 µs in manual mode) after ``en``.
+     - Read at the next review.
+   * - H6
+     - ``make`` printed nothing for about ten minutes while the loop bench ran, and the layout script printed
+       four KLayout warnings.
+     - low
+     - The command benches print each simulation as it starts and ends, with its time, and ``make`` shows
+       these lines while ``signoff sim`` runs. The four warnings ("Box.destroy: already destroyed!") come
+       from the kit's rfnmos PCell, which draws the varactor; a script that builds only that device prints
+       them too. The kit is not edited, so they remain.
+     - Read at the next review: built; the warnings stand.

@@ -1,10 +1,10 @@
 # Timba
 
-Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. Its oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), and a current-steering pump with a replica-biased dummy branch drives an 11.4 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
+Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. Its oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), both through identical edge buffers so that the PFD sees the same edge on each input, and a current-steering pump with a replica-biased dummy branch drives an 11.4 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
 
 The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and declares lock once the reference and feedback edges have stayed inside a phase window at the PFD for 256 samples of ref/2. A loop that can't lock ends in FAIL, with its reason in STATUS, after three acquisitions. Its ports, registers, sequence and modes are in `doc/timba_ctrl.md`. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
 
-This is the third release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
+This is the fifth release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
 
 The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes that table both in its event-driven loop and, as the slope at the static offset, in its small-signal rows. The pump decks run from an ideal 10 µA reference, so the model scales the pump by the bias block's reference current at the corner. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
 
@@ -43,55 +43,59 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
 | oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.704 | blocks | extracted tank, other blocks schematic | met |
 | vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112.2 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.42 | 6.423 | 7.16 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.394 | 9.734 | 9.112 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 61.56 | 59.4 | 61.83 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.3283 | 0.4617 | 0.2536 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -64.44 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -64.44 | -63.92 | -66.01 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.458 | 6.514 | 7.183 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.445 | 9.899 | 9.166 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 61.52 | 59.19 | 61.82 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3225 | 0.4538 | 0.2509 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -64.45 | -63.96 | -65.98 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -64.45 | -63.96 | -65.98 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
 | drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4491 | blocks | model, from the extracted tank | met |
 | drift_high | at most 0.85 | V | 0.6833 | 0.7556 | 0.7278 | blocks | model, from the extracted tank | met |
 | lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
-| static_phase_error | at most 50 | ps | 4.142 to 9.158 | 10.95 to 15.4 | 3.015 to 7.679 | pfdcp | schematic | met |
-| static_phase_error_mismatch | at most 50 | ps | 0.08258 to 17.28 |  |  | pfdcp, 10 samples | schematic | met |
-| lock_typical_frequency | at most 10 | ppm | 4.072 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_phase | at most 2 | ps | 6.09e-03 |  |  | loop | extracted tank, other blocks schematic | met |
+| static_phase_error | at most 50 | ps | 4.444 to 8.691 | 10.96 to 14.99 | 3.175 to 7.471 | pfdcp | schematic | met |
+| static_phase_error_mismatch | at most 50 | ps | 0.2996 to 17.69 |  |  | pfdcp, 10 samples | schematic | met |
+| lock_typical_frequency | at most 10 | ppm | 3.964 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_phase | at most 2 | ps | 6.54e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 31.24 to 47.76 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_frequency | at most 10 | ppm | 4.072 | 7.788 | 0.8887 | loop | extracted tank, other blocks schematic | met |
-| lock_phase | at most 2 | ps | 6.09e-03 | 0.03712 | 4.85e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 27.24 to 46.36 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 3.964 | 6.695 | 2.29 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 6.54e-03 | 0.03033 | 2.18e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 31.24 to 47.76 | 23.05 to 44.84 | 36.01 to 48.62 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 221.2 | 377 | 151.2 | loop | model against transistors, extracted tank | open |
-| power | at most 36 | mW | 10.29 |  |  | loop | extracted tank, other blocks schematic | met |
-| power_stretch | at most 24 | mW | 10.29 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
+| lock_correction | at least 0.1 | mV | 27.24 to 46.36 | 29.7 to 40.87 | 27.13 to 47.98 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 170.8 | 261.1 | 152.2 | loop | model against transistors, extracted tank | open |
+| power | at most 36 | mW | 10.44 |  |  | loop | extracted tank, other blocks schematic | met |
+| power_stretch | at most 24 | mW | 10.44 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
 | logic_cases | at least 10 |  | 24 |  |  | logic bench | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  | logic bench | RTL | met |
 | flow_setup | at least 0 | ns |  |  |  | flow | not run | open |
 | flow_hold | at least 0 | ns |  |  |  | flow | not run | open |
 | flow_routing | at most 0 |  |  |  |  | flow | not run | open |
-| pump_cal_offset | at most 5 | mV | 4.48e-04 | 9.55e-03 | 5.23e-04 | pump bench | schematic | met |
+| pump_cal_offset | at most 5 | mV | 3.08e-04 | 9.55e-03 | 3.38e-04 | pump bench | schematic | met |
 | bias_reference_error | at most 15 | mV | 1.152 | 4.572 | 4.972 | blocks | schematic | met |
 | vvar_settle_mv | at most 2 | mV | 0.3701 | 0.04702 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
-| jitter_aim | at most 0.5 | ps | 0.3283 | 0.4617 | 0.2536 | blocks | model, from the extracted tank | stretch, gates nothing |
+| jitter_aim | at most 0.5 | ps | 0.3225 | 0.4538 | 0.2509 | blocks | model, from the extracted tank | stretch, gates nothing |
 | pump_current_spread | at most 3 | % | 0.0285 | 0.1127 | 0.1641 | blocks | schematic | met |
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
-| pump_gain_low | at least 0.9 |  | 0.9586 | 0.9242 | 0.8458 | pump bench | schematic | open |
-| pump_gain_high | at most 1.1 |  | 1.337 | 1.402 | 1.417 | pump bench | schematic | open |
-| pump_loop_gain_low | at least 0.9 |  | 0.7683 | 0.445 | 0.6993 | pump bench | schematic, on the extracted tank's capacitance | open |
-| pump_loop_gain_high | at most 1.1 |  | 1.134 | 1.106 | 1.179 | pump bench | schematic, on the extracted tank's capacitance | open |
-| phase_window_narrow | at least 65 | ps | 92.39 | 100.2 | 80.51 | blocks | extracted tank, other blocks schematic | met |
-| phase_window_wide | at most 125 | ps | 93.15 | 104.7 | 85.29 | blocks | extracted tank, other blocks schematic | met |
-| settle_phase_offset | at most 50 | ps | 26 | 20.14 | 26.02 | loop | extracted tank, other blocks schematic | met |
+| pump_gain_low | at least 0.9 |  | 0.9441 | 0.9575 | 0.8983 | pump bench | schematic | open |
+| pump_gain_high | at most 1.1 |  | 1.376 | 1.409 | 1.447 | pump bench | schematic | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7597 | 0.4474 | 0.7059 | pump bench | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_high | at most 1.1 |  | 1.143 | 1.113 | 1.18 | pump bench | schematic, on the extracted tank's capacitance | open |
+| phase_window_narrow | at least 65 | ps | 89.56 | 97.61 | 81.65 | blocks | extracted tank, other blocks schematic | met |
+| phase_window_wide | at most 125 | ps | 90.53 | 98.14 | 82.06 | blocks | extracted tank, other blocks schematic | met |
+| settle_phase_offset | at most 50 | ps | 1.908 | 9.59 | 0.07271 | loop | extracted tank, other blocks schematic | met |
 | settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1641 | 0.2981 | 0.03739 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1656 | 0.2962 | 0.03971 | loop | extracted tank, other blocks schematic | met |
+| fb_edge | at most 50 | ps | 31.05 | 44.72 | 22.42 | loop | extracted tank, other blocks schematic | met |
+| edge_alternation | at most 0.3 | ps | 0.06891 | 0.05692 | 0.01908 | loop | extracted tank, other blocks schematic | met |
+| edge_benches | at most 20 | % | 0.2858 | 0.6681 | 2.034 | loop | extracted tank, other blocks schematic | met |
 
-- The model's pump is the pump on the filter. Its slope at the static offset is 1.09 to 1.13 times the DC current at the loop bench's lock voltage, against 1.19 to 1.31 with vctrl on a source, and the model scales the pump by the bias block's reference current at the corner (8.94 µA at ss, 11.17 µA at ff). With the trim table generated again at tt, the bandwidth keeps at least 7% of margin inside 6 and 12 MHz at every corner (the least 6.42 MHz and the greatest 9.73 MHz, both at ss), and the phase margin is least at ss (59.4°).
-- pump_loop_gain_low and pump_loop_gain_high are missed: on the filter the slope sags to 0.45 at ss and vctrl 0.30 V, and peaks at 1.18 at ff. These are the first measurements, and the pump's redesign takes them up.
-- pump_gain_low and pump_gain_high are missed after three recorded attempts (`doc/attempts/pump_gain-1.md` to `-3.md`). The PFD's own share of the excess gain is about 1.07, and the rest comes from the pump's switching nodes and its slow replica amplifier.
-- model_agreement is missed at every corner after three recorded attempts (`doc/attempts/model_agreement-1.md` to `-3.md`). The figure is 221%, 377% and 151% at tt, ss and ff. The small start agrees within 3.2%, 23.0% and 20.4%, and the settling response within 9.5%, 11.3% and 4.7%. The settling start's changes pass through zero in its second and third cycles, and each ten-cycle run starts with a pulse from rest, which delivers 20 to 30% less than the slide that the model takes, through a divider whose period alternates by about 3 ps.
-- The jitter row is met with 1.04 ps to spare, and the stretch row jitter_aim (0.5 ps) is met at every corner, the least margin 0.04 ps at ss, where the dividers and PFD give 0.36 ps in band 0. vvar now leaves the bias block through a 25 kHz filter, and its share fell from 0.82 to 0.88 ps to 0.03 ps (`doc/loop_model.md`). The filter's bypass opens 4 µs after `en`, and vvar is within 0.05 to 0.46 mV of its final value over the first count of the band search (vvar_settle_mv). The longer start-up raised the lock time from 13.5 to 15.5 µs.
+- Both inputs of the PFD and the phase window now come through edge buffers, one at the reference pin and one at the end of the divider chain. fb rises in 31.0, 44.7 and 22.4 ps (20 to 80%) at tt, ss and ff in the ten-cycle runs (fb_edge), ref in the same time, and the fb and ref periods alternate by at most 0.069 ps once a cubic trend is taken out (edge_alternation), where the fb/2 halver's load made fb's alternate by about ±2.5 ps before. The benches that drive the PFD from sources take the corner's edge, within 2.0% of the measured one (edge_benches). The settling run's settled offset fell from 20 to 26 ps to 1.9, 9.6 and 0.1 ps.
+- The model's pump is the pump on the filter. Its slope at the static offset is 1.09 to 1.14 times the DC current at the loop bench's lock voltage, and the model scales the pump by the bias block's reference current at the corner (8.94 µA at ss, 11.17 µA at ff). The bandwidth keeps at least 8.5% of margin inside 6 and 12 MHz at every corner (the least 6.51 MHz and the greatest 9.90 MHz, both at ss), and the phase margin is least at ss (59.2°). The trim table was not generated again for the buffered edges.
+- pump_loop_gain_low and pump_loop_gain_high are missed: on the filter the slope sags to 0.45 at ss and vctrl 0.30 V, and peaks at 1.18 at ff. The pump's redesign takes them up.
+- pump_gain_low and pump_gain_high are missed after three recorded attempts (`doc/attempts/pump_gain-1.md` to `-3.md`). pump_gain_low is met at tt and ss and reads 0.898 at ff. The PFD's own share of the excess gain is about 1.07, and the rest comes from the pump's switching nodes and its slow replica amplifier.
+- model_agreement is missed at every corner after four recorded attempts (`doc/attempts/model_agreement-1.md` to `-4.md`): 170.8%, 261.1% and 152.2% at tt, ss and ff on the figure defined below. The lagging ten-cycle steps agree within 4 to 8%, the settling response within 9 to 19% and the 50 ps small step within 24 to 51%. The leading steps start with an up pulse from rest after the pre-roll under hold, which corrects 2.5 to 3.6 times more slowly than the model's slide in the first cycle.
+- The jitter row is met with 1.05 ps to spare, and the stretch row jitter_aim (0.5 ps) is met at every corner, the least margin 0.046 ps at ss, where the dividers, the edge buffers and the PFD give 0.351 ps in band 0. vvar's share is 0.03 ps. vvar is within 0.05 to 0.46 mV of its final value over the first count of the band search (vvar_settle_mv), and lock takes 15.5 µs.
 - The flow rows wait for the controller's OpenROAD flow, which comes with the product release.
 
 ![Tuning curves](doc/tuning.png)
@@ -194,26 +198,26 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 23 min 3 s of wall time and 136.9 CPU-minutes (user and system, from `time`), faults and both configurations included, 9% under the budget of 150. The previous revision's final runs took 144.0 and 123.3 CPU-minutes, and CPU time on this machine has varied by up to a quarter between runs of the same simulations, so the margin is thin. vvar's settling bench adds about 5 s of CPU time a corner to the blocks bench, and the planted fault bypass_late one more build and run of the logic bench. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 24 min 55 s of wall time and 150.6 CPU-minutes (user 149.0 and system 1.6, from `time`), faults and both configurations included. That is over the budget of 150 and over the 140 that this revision was to keep for the controller's flow. The first whole run of this revision, whose benches differed only in the static phase error search, took 22 min 27 s and 134.1 CPU-minutes, and gave the same figures to the last digit. Every command bench took 8 to 13% more CPU time in the second run with the same decks, so the run-to-run spread on this machine is as large as the margin, and the budget is not held. signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 60 | 11.5 | 11.3 |
-| blocks | ss | 55 | 11.3 | 10.4 |
-| blocks | ff | 55 | 11.6 | 11.2 |
-| loop | tt | 27 | 15.7 | 20.0 |
-| loop | ss | 27 | 15.9 | 19.3 |
-| loop | ff | 27 | 15.9 | 20.2 |
-| pump | tt | 10 | 9.8 | 10.1 |
-| pump | ss | 10 | 9.5 | 9.5 |
-| pump | ff | 10 | 4.9 | 8.7 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 12.6 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.3 |
+| blocks | tt | 60 | 13.4 | 12.3 |
+| blocks | ss | 55 | 13.3 | 11.5 |
+| blocks | ff | 55 | 13.1 | 12.5 |
+| loop | tt | 27 | 17.5 | 23.5 |
+| loop | ss | 27 | 17.5 | 22.1 |
+| loop | ff | 27 | 17.5 | 23.6 |
+| pump | tt | 10 | 9.6 | 9.7 |
+| pump | ss | 10 | 9.3 | 9.1 |
+| pump | ff | 10 | 5.6 | 9.5 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 12.1 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.2 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | 0.3 each | not measured apart |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 144.0 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 70 to 80 minutes of wall time.
+The rest of the 150.6 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 75 to 85 minutes of wall time.
 
 ## Files
 

@@ -161,6 +161,6 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 ## Open
 
 - **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the pump's charge as it is on the filter, so the bandwidth rows hold with it.
-- **The model agrees with the transistors on gain but not cycle by cycle (model_agreement).** The model now takes the pump's charge on the filter and the bias block's reference, and its small start and settling response agree within 3 to 23% and 5 to 11%. With the phase window in the loop decks the figure moved from 200%, 321% and 235% to 266%, 384% and 148% at tt, ss and ff, and with vvar's filter to 221%, 377% and 151%. The causes of these changes were not traced. The settling start's changes pass through zero in its second and third cycles, the ten-cycle runs start with a pulse from rest, which delivers 20 to 30% less than a slide, and the transistor divider alternates its period by about 3 ps (`doc/attempts/model_agreement-1.md` to `-3.md`). A pump whose charge depends on the offset alone and a buffer between fb and the fb/2 halver are the next steps.
+- **The model agrees with the transistors on the lagging steps but not on the leading ones (model_agreement).** With the buffered edges and the figure judged on three phase steps over their first three cycles, the row reads 170.8%, 261.1% and 152.2% at tt, ss and ff. The lagging ten-cycle steps agree within 4 to 8% and the settling response within 9 to 19%. The leading steps start with an up pulse from rest after the pre-roll under hold, which corrects 2.5 to 3.6 times more slowly than the model's slide in the first cycle, and the 50 ps small step's changes are uneven from cycle to cycle by up to 2 ps, for a reason not traced (`doc/attempts/model_agreement-1.md` to `-4.md`). A pump whose charge depends on the offset alone, with a table of pulses from rest for the first cycle after hold, is the next step.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
 - **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.

@@ -113,7 +113,7 @@ The lock detector reads the phase window (`ip/phase_window.spice`), a block besi
 
 The 32-sample filter holds lock through a reference phase step of 1 ns, which the loop pulls back inside the window after about 25 samples, its overshoot included (case phase_skew). With vctrl held and the output 200 ppm or more off, lock is lost within 2 µs: the phase walks at most 175 ps (from a 50 ps offset to a 125 ps window edge on the far side) in at most 175 reference cycles, and the filter adds 0.32 µs.
 
-In lock the phase error at the PFD is the static offset plus the loop's random timing error. The static offset is at most 50 ps by the specification, and the settling runs measure it (row settle_phase_offset). The feedback edges carry the output's timing error, which the model puts at about 1 ps rms (the jitter row). The reference spur is a ripple on vctrl that repeats every reference cycle, so it moves the PFD's edges by the same amount each cycle and is part of the static offset. The narrower side of the window must be at least 65 ps at every corner, so a loop in lock stays inside it with 15 ps to spare at the largest offset that the specification allows, more than ten times the random error. In the CI run of this revision the window was 80.5 to 104.7 ps on its narrower and wider sides over tt, ss and ff (blocks bench, schematic), and the settling runs' offset was at most 26.0 ps, which leaves at least 54 ps. The settling run checks at every corner that a settled loop keeps `inwin` high (row settle_in_window), and none of the model's 62 drift runs a corner, which calibrate at one temperature extreme and lock while the die moves to the other, lost lock in the CI run of this revision.
+In lock the phase error at the PFD is the static offset plus the loop's random timing error. The static offset is at most 50 ps by the specification, and the settling runs measure it (row settle_phase_offset). The feedback edges carry the output's timing error, which the model puts at 0.25 to 0.45 ps rms over the corners (the jitter row). The reference spur is a ripple on vctrl that repeats every reference cycle, so it moves the PFD's edges by the same amount each cycle and is part of the static offset. The narrower side of the window must be at least 65 ps at every corner, so a loop in lock stays inside it with 15 ps to spare at the largest offset that the specification allows, more than ten times the random error. In the CI run of this revision the window was 81.7 to 98.1 ps on its narrower and wider sides over tt, ss and ff (blocks bench, schematic), its two sides within 1 ps of each other now that both inputs come through edge buffers, and the settling runs' offset was 1.9, 9.6 and 0.1 ps at tt, ss and ff, which leaves at least 81 ps inside the narrower side at every corner. The settling run checks at every corner that a settled loop keeps `inwin` high (row settle_in_window), and none of the model's 62 drift runs a corner, which calibrate at one temperature extreme and lock while the die moves to the other, lost lock in the CI run of this revision.
 
 The ref/2 halver runs on the inverted reference, so in lock the rising edge of ref/2 falls about 2.5 ns from the nearest fb/2 edge. fb/2 is sampled there and synchronized, so a change of the sample means that the phase has slipped by about half a reference period.
 
