@@ -25,7 +25,7 @@ vpfd vdd vdd_pfd 0 ; ammeter
 vcp vdd vdd_cp 0 ; ammeter
 
 * CLOCKS
-* Pulse sources drive the PFD through a kit inverter each, so the edges it sees are real.
+* Pulse sources drive the PFD with the edge that the edge buffers give it in the loop at this corner.
 vrefs ref 0 pulse({vdd} 0 {1n} {tedge} {tedge} {tref/2-tedge} {tref})
 vfbs fb 0 pulse({vdd} 0 {1n+offset} {tedge} {tedge} {tref/2-tedge} {tref})
 
@@ -95,6 +95,7 @@ while k < 8
   let bracketed = 0
   if ibelow > -1 and iabove < 1
     let bracketed = 1
+    let between = below + (above - below)*ibelow/(ibelow - iabove)
   end
 
   * The averaged current carries about 30 nA of numerical noise, half a picosecond of offset. Two
@@ -108,14 +109,14 @@ while k < 8
       if bracketed = 0
         break
       end
-      let next = below + (above - below)*ibelow/(ibelow - iabove)
+      let next = between
     end
     if bracketed = 1
       if (next - below)*(next - above) > 0
-        let next = below + (above - below)*ibelow/(ibelow - iabove)
+        let next = between
       end
       if abs(above - below) < 1p
-        let next = below + (above - below)*ibelow/(ibelow - iabove)
+        let next = between
         let found = 1
         break
       end
