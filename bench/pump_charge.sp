@@ -15,7 +15,7 @@ PFD and charge pump on the loop filter, cycle charge over a sliding feedback edg
 .param span=50p ; offsets run from -span to +span
 .param settle=12 ; cycles before the first measured one, for the replica amplifier to settle after hold
 .param tmax=100p
-.param ratio=1.1 ; expected charge over the ideal one, for the feedforward below
+.param ratio=1.1 ; expected charge over the ideal one, for the sink's preset below
 .include pfd_edges.inc
 .param tstart={1n+tref}
 .param cycles={2*span/slide+1}
@@ -61,13 +61,23 @@ xlf vctrl vdd 0 loop_filter
 cvar vctrl 0 {cvctrl}
 cwvctrl vctrl 0 20f
 
-* C1 HELD NEAR ITS START
-* Over a slide the cycle charges add up to tens of mV on C1. An ideal current into C1's node takes away
-* the expected charge of each cycle, and a weak pull with a 50 ns time constant takes the rest, so that
-* vctrl starts every cycle within a few mV of its set point. Neither current passes through vmeter.
-bhold 0 xlf.zero i=(time > {tstart} ? -{ratio}*{(15+trim)*10u}*((time-{tstart})/{tref}*{slide} - {settle*slide} - {span})/{tref} : 0) + 320u*({vctrl} - v(xlf.zero))
+* VCTRL HELD AT ITS SET POINT
+* Over a slide the cycle charges would add up to tens of mV on C1, and with C1 held, vctrl would sit R times the
+* mean current away from it. An ideal sink on vctrl takes the pump's own current, low-passed twice over a period,
+* and a weak pull holds C1 at the set point, so that the mean of vctrl over a cycle stays within a few mV of it
+* while vctrl follows each pulse as in the loop. The sink is preset to the expected current of the first cycles.
+* It trails the slide's changing current by two periods, which puts the mean about 1 mV above the set point at
+* 1 ps a cycle and 2 mV at 2 ps. None of these currents passes through vmeter.
+.param gpull=640u ; 25 ns on C1
+.param ipreset={-1k*ratio*(15+trim)*10u*(span+settle*slide)/tref} ; V per mA
+bpump1 0 vpump1 i=(time > {tstart} ? 1p*(1k*i(vmeter) - v(vpump1))/{tref} : 0)
+cpump1 vpump1 0 1p
+bpump2 0 vpump2 i=(time > {tstart} ? 1p*(v(vpump1) - v(vpump2))/{tref} : 0)
+cpump2 vpump2 0 1p
+bsink vctrl 0 i=(time > {tstart} ? v(vpump2)/1k : 0)
+bhold 0 xlf.zero i={gpull}*({vctrl} - v(xlf.zero))
 
-.ic v(vctrl)={vctrl} v(xlf.zero)={vctrl}
+.ic v(vctrl)={vctrl} v(xlf.zero)={vctrl} v(vpump1)={ipreset} v(vpump2)={ipreset}
 
 .control
 let tstop = tstart + (settle + cycles + 0.5)*tref

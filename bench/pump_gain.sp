@@ -19,7 +19,7 @@ PFD and charge pump, small-signal gain over a sliding feedback edge
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
 .param b3={floor(trim/8)}
-.option method=trap trtol=1
+.option method=trap trtol=1 reltol=2e-4
 .csparam tref={tref}
 .csparam slide={slide}
 .csparam span={span}
@@ -49,10 +49,11 @@ xcp up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal vdd 0 cp
 vout vctrl 0 {vctrl} ; takes the pump current at a fixed control voltage
 
 .control
-* The tight truncation error places the switching edges to a small fraction of a ps, so that
-* the cycle charges are smooth at a 1 ps slide. The default lets them scatter by about 1 fC.
+* The tight truncation error and a reltol of 2e-4 place the switching edges to a small fraction of a ps, so
+* that the cycle charges are smooth at a 1 ps slide. With the default reltol they scatter by about 0.1 fC,
+* which a 10 ps window reads as 0.05 of the slope.
 let tstop = tstart + (settle + cycles + 0.5)*tref
-tran 2p $&tstop 0 100p
+tran 1p $&tstop 0 100p
 let pump = i(vout)
 set wr_singlescale
 set wr_vecnames

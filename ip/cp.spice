@@ -1,64 +1,70 @@
 .subckt cp up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal vdd vss
 
 * BIAS
-xmnref iref iref vss vss sg13_lv_nmos w=6u l=6u ng=1 ; iref diode, one 10 uA unit
-xmnleg pb iref vss vss sg13_lv_nmos w=12u l=6u ng=2 ; two units into the pmos diode, halves its mismatch
-xmpref pb pb vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; pmos diode, two 10 uA units
-xmpw nw pb vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ; half a unit, 5 uA for the amplifier bias
-xmnw nw nw vss vss sg13_lv_nmos w=5u l=1u ng=1 ; wide diode at 5 uA, low vdsat for the amplifier tails
+xmnref iref iref vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 ; iref diode, one 10 uA unit
+xmnleg pb iref vss vss sg13_lv_nmos w=3u l=1.5u ng=2 ; two units into the pmos diode, halves its mismatch
+xmpref pb pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; pmos diode, two 10 uA units
+xmpw nw pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; one unit, 10 uA for the amplifier
+xmnw nw nw vss vss sg13_lv_nmos w=10u l=1u ng=2 ; diode for the amplifier's tail and output sink
+* The source gates sit on plates to their own rail. Without them a swing of sp or sn moved
+* pb and iref through the sources' overlap, and the pump's current recovered over nanoseconds.
+xcpb pb vdd cap_cmim w=36u l=36u ; 2 pF, about three times the gates of the up sources
+xcir iref vss cap_cmim w=26u l=26u ; 1 pF
 
 * DOWN SOURCES
-* Units are 6/6 um nmos and 20/2 um pmos. Both keep over 90% of their current
-* with 0.25 V across them at every corner, so the pump holds up from 0.30 to 0.85 V.
-xmndn sn iref vss vss sg13_lv_nmos w=90u l=6u ng=15 ; fixed 15 units
-xmnd0 sn ng0 vss vss sg13_lv_nmos w=6u l=6u ng=1 ; trim bit 0, 1 unit
-xmnd1 sn ng1 vss vss sg13_lv_nmos w=12u l=6u ng=2 ; trim bit 1, 2 units
-xmnd2 sn ng2 vss vss sg13_lv_nmos w=24u l=6u ng=4 ; trim bit 2, 4 units
-xmnd3 sn ng3 vss vss sg13_lv_nmos w=48u l=6u ng=8 ; trim bit 3, 8 units
+* Units are 1.5/1.5 um nmos and 5/0.5 um pmos, the first cut's ratios at a quarter of
+* the width, so that their drains put a quarter of the capacitance on sn and sp. That
+* capacitance follows vctrl while a switch is on and takes its share of the pulse.
+xmndn sn iref vss vss sg13_lv_nmos w=22.5u l=1.5u ng=15 ; fixed 15 units
+xmnd0 sn ng0 vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 ; trim bit 0, 1 unit
+xmnd1 sn ng1 vss vss sg13_lv_nmos w=3u l=1.5u ng=2 ; trim bit 1, 2 units
+xmnd2 sn ng2 vss vss sg13_lv_nmos w=6u l=1.5u ng=4 ; trim bit 2, 4 units
+xmnd3 sn ng3 vss vss sg13_lv_nmos w=12u l=1.5u ng=8 ; trim bit 3, 8 units
 
 * UP SOURCES
-xmpup sp pb vdd vdd sg13_lv_pmos w=300u l=2u ng=15 ; fixed 15 units
-xmpu0 sp pg0 vdd vdd sg13_lv_pmos w=20u l=2u ng=1 ; trim bit 0, 1 unit
-xmpu1 sp pg1 vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; trim bit 1, 2 units
-xmpu2 sp pg2 vdd vdd sg13_lv_pmos w=80u l=2u ng=4 ; trim bit 2, 4 units
-xmpu3 sp pg3 vdd vdd sg13_lv_pmos w=160u l=2u ng=8 ; trim bit 3, 8 units
+xmpup sp pb vdd vdd sg13_lv_pmos w=75u l=0.5u ng=15 ; fixed 15 units
+xmpu0 sp pg0 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; trim bit 0, 1 unit
+xmpu1 sp pg1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; trim bit 1, 2 units
+xmpu2 sp pg2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; trim bit 2, 4 units
+xmpu3 sp pg3 vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; trim bit 3, 8 units
 
 * TRIM
 * A bit that is off parks its group's gates at the rail, so no switch sits in the current path.
+* The pass gates are wide so that a group's gates follow the plate on pb or iref.
 xmt0ip t0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static inverter, minimum
 xmt0in t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static inverter, minimum
-xmn0p ng0 t0 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmn0q ng0 t0b iref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmn0p ng0 t0 iref vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmn0q ng0 t0b iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmn0o ng0 t0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; parks the gate at vss, minimum
-xmp0p pg0 t0 pb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmp0q pg0 t0b pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmp0p pg0 t0 pb vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmp0q pg0 t0b pb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmp0o pg0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the gate at vdd, minimum
 
 xmt1ip t1b t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static inverter, minimum
 xmt1in t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static inverter, minimum
-xmn1p ng1 t1 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmn1q ng1 t1b iref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmn1p ng1 t1 iref vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmn1q ng1 t1b iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmn1o ng1 t1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; parks the gate at vss, minimum
-xmp1p pg1 t1 pb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmp1q pg1 t1b pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmp1p pg1 t1 pb vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmp1q pg1 t1b pb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmp1o pg1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the gate at vdd, minimum
 
 xmt2ip t2b t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static inverter, minimum
 xmt2in t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static inverter, minimum
-xmn2p ng2 t2 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmn2q ng2 t2b iref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmn2p ng2 t2 iref vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmn2q ng2 t2b iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmn2o ng2 t2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; parks the gate at vss, minimum
-xmp2p pg2 t2 pb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmp2q pg2 t2b pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmp2p pg2 t2 pb vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmp2q pg2 t2b pb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmp2o pg2 t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the gate at vdd, minimum
 
 xmt3ip t3b t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; static inverter, minimum
 xmt3in t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static inverter, minimum
-xmn3p ng3 t3 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmn3q ng3 t3b iref vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmn3p ng3 t3 iref vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmn3q ng3 t3b iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmn3o ng3 t3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; parks the gate at vss, minimum
-xmp3p pg3 t3 pb vss sg13_lv_nmos w=1u l=0.13u ng=1 ; bias pass gate, carries no current
-xmp3q pg3 t3b pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; bias pass gate, pmos half
+xmp3p pg3 t3 pb vss sg13_lv_nmos w=4u l=0.13u ng=1 ; bias pass gate
+xmp3q pg3 t3b pb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bias pass gate, pmos half
 xmp3o pg3 t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks the gate at vdd, minimum
 
 * SWITCH DRIVERS
@@ -96,30 +102,23 @@ xmsdv vctrl dn_on sn vss sg13_lv_nmos w=10u l=0.13u ng=2 ; 25 mV drop at 230 uA 
 xmsdd dummy dn_off sn vss sg13_lv_nmos w=10u l=0.13u ng=2 ; twin of the vctrl switch
 
 * REPLICA AMPLIFIER
-* A folded-cascode first stage and a common-source output, in unity gain, hold the
-* dummy node at vctrl. The up and down units differ by up to 10% at the ends of the
-* range, and that difference flows in the dummy node while both are parked. A single
-* stage would let the node drift by tens of mV and share charge with vctrl at every
-* edge. The nmos pair works down to 0.3 V of common mode, and the fold keeps its
-* drains near vdd up to 0.85 V at 1.14 V supply.
-* The output slews at a few V/us. After many cycles of pumping on one side only
-* (a PFD that powers up set, or acquisition) the dummy node takes tens of ns to return.
-xmat tail nw vss vss sg13_lv_nmos w=10u l=1u ng=1 ; tail, 10 uA with 0.1 V headroom
-xma1 fold1 dummy tail vss sg13_lv_nmos w=40u l=1u ng=4 ; input pair, weak inversion for 0.3 V of common mode
-xma2 fold2 vctrl tail vss sg13_lv_nmos w=40u l=1u ng=4 ; input pair
-xma3 fold1 pb vdd vdd sg13_lv_pmos w=20u l=2u ng=1 ; fold source, one pump unit, 0.2 V headroom
-xma4 fold2 pb vdd vdd sg13_lv_pmos w=20u l=2u ng=1 ; fold source
-xma5 mirror pc fold1 vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; cascode, 5 uA
-xma6 o1 pc fold2 vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; cascode
-xma7 mirror mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror diode, 5 uA
-xma8 o1 mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 ; mirror output
-xma9 dummy o1 vss vss sg13_lv_nmos w=16u l=1u ng=4 ; output sink, four times the mirror so that the offset is zero
-xma10 dummy pb vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; output source, two pump units, above the largest unit difference
-xmpc pc pc vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 ; cascode bias, narrow so that 0.2 V is left on the fold sources
-xmnc pc nw vss vss sg13_lv_nmos w=5u l=1u ng=1 ; 5 uA into the cascode bias
-xrz o1 oz vss rppd w=1u l=6u ; 1.6 kOhm, moves the Miller zero out of the right half plane
-xcc oz dummy cap_cmim w=27u l=27u ; Miller capacitor, 1.1 pF, at most 25% overshoot on a 10 mV step at every corner
-xcd dummy vss cap_cmim w=18u l=18u ; 0.5 pF, holds the dummy node through the pump pulses
+* A two-stage amplifier in unity gain holds the dummy node at vctrl. At the start of every
+* pulse the switched node carries the dummy's voltage to vctrl, so whatever the dummy has
+* not recovered from the last pulse, or lags behind vctrl's own relaxation through R, is
+* charge that the next pulse delivers or loses. It must recover within a reference period
+* at every corner and control voltage.
+* The pmos load is wide, so its drains stay near vdd - 0.45 V and the nmos pair still
+* works with 0.85 V of common mode on a 1.14 V supply.
+xmat tail nw vss vss sg13_lv_nmos w=40u l=1u ng=4 ; tail, 40 uA
+xma1 d1 dummy tail vss sg13_lv_nmos w=40u l=0.5u ng=4 ; input pair, weak inversion for 0.3 V of common mode
+xma2 o1 vctrl tail vss sg13_lv_nmos w=40u l=0.5u ng=4 ; input pair
+xma7 d1 d1 vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; load, 20 uA at about 0.45 V
+xma8 o1 d1 vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; load
+xma9 dummy o1 vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48 ; output, six times the load for no systematic offset
+xma10 dummy nw vss vss sg13_lv_nmos w=120u l=1u ng=12 ; output sink, 120 uA, above the largest source difference
+xrz o1 oz vss rppd w=1u l=4.4u ; 1.2 kOhm, about 1/gm of the output, cancels the output pole
+xcc oz dummy cap_cmim w=20u l=20u ; 0.6 pF, unity gain near 150 MHz
+xcd dummy vss cap_cmim w=10u l=10u ; 0.15 pF, with the switches about 0.4 pF on the output
 
 * CALIBRATION GATE
 xmcgn vctrl cal vcal vss sg13_lv_nmos w=2u l=0.13u ng=1 ; on-resistance well below the 3 kOhm ladder

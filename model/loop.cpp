@@ -91,6 +91,7 @@ struct Loop::Engine {
     double delivered = 0;               // C since the cycle's first edge
     double reset_current = 0;           // A, the rest of the table's charge over the reset
     bool pumping = false;               // the pump was on through the cycle so far
+    bool from_rest = true;              // no PFD cycle since hold or cal, so the pump starts from rest
 
     // OSCILLATOR AND DIVIDER
     bool running = false;
@@ -391,8 +392,13 @@ struct Loop::Engine {
         // A side that stayed on for a whole reference period or more had an edge of the other clock missing (a
         // stopped clock or a slip). The PFD was saturated and the pump delivered its DC current, which stands.
         const double offset = down_edge - up_edge;
-        if (pumping && pump_on() && (pump.holds(offset) || std::abs(offset) < 1 / fref)) {
-            double target = pump.charge(controls.trim, cycle_vctrl, offset);
+        // The first cycle after hold or cal finds the pump's nodes at rest and delivers that table's charge
+        const bool first = from_rest;
+        from_rest = false;
+        const bool tabled = first ? pump.holds_rest(offset) : pump.holds(offset);
+        if (pumping && pump_on() && (tabled || std::abs(offset) < 1 / fref)) {
+            double target = first ? pump.rest_charge(controls.trim, cycle_vctrl, offset)
+                                  : pump.charge(controls.trim, cycle_vctrl, offset);
             reset_current = (target - delivered) / pump.reset_s();
         }
     }
@@ -499,6 +505,8 @@ struct Loop::Engine {
         controls = next;
         if (!pump_on())
             pumping = false;
+        if (controls.hold || controls.cal)
+            from_rest = true;
         if (enable) {
             start_at = t + startup_s;
         } else if (disable) {

@@ -83,28 +83,25 @@ Pump::Pump(const Parameters& parameters) {
     cal_path_ohm_ = positive(parameters, "cal_path_ohm");
 }
 
-// CHARGE TABLE
+// CHARGE TABLES
 
-void Pump::read_charge(const Parameters& parameters) {
-    if (parameters.has("pump_gain_ratio"))
-        throw std::runtime_error(parameters.where("pump_gain_ratio") +
-                                 ": pump_gain_ratio is obsolete, the pump now takes its charge table "
-                                 "(pump_charge_vctrl_v, pump_charge_offset_s, pump_charge_s_1 and on)");
+ChargeTable read_charge_table(const Parameters& parameters, const std::string& name) {
+    const std::string grid_key = "pump_" + name + "_vctrl_v", offset_key = "pump_" + name + "_offset_s",
+                      prefix = "pump_" + name + "_s_";
+    ChargeTable table;
+    table.grid = increasing_grid(parameters, grid_key);
+    table.offsets = increasing_grid(parameters, offset_key);
+    if (table.offsets.size() < 5)
+        throw std::runtime_error(parameters.where(offset_key) + ": " + offset_key + " has " +
+                                 std::to_string(table.offsets.size()) + " offsets, at least 5 are needed");
 
-    charge_grid_ = increasing_grid(parameters, "pump_charge_vctrl_v");
-    offsets_ = increasing_grid(parameters, "pump_charge_offset_s");
-    if (offsets_.size() < 5)
-        throw std::runtime_error(parameters.where("pump_charge_offset_s") + ": pump_charge_offset_s has " +
-                                 std::to_string(offsets_.size()) + " offsets, at least 5 are needed");
-
-    const std::string prefix = "pump_charge_s_";
-    const std::size_t points = charge_grid_.size();
+    const std::size_t points = table.grid.size();
     for (std::size_t j = 1; j <= points; ++j) {
         std::string key = prefix + std::to_string(j);
         if (!parameters.has(key))
-            throw std::runtime_error(parameters.where("pump_charge_vctrl_v") + ": pump_charge_vctrl_v has " +
-                                     std::to_string(points) + " points, but " + key + " is missing");
-        charge_.push_back(on_grid(parameters, key, offsets_.size()));
+            throw std::runtime_error(parameters.where(grid_key) + ": " + grid_key + " has " + std::to_string(points) +
+                                     " points, but " + key + " is missing");
+        table.charge.push_back(on_grid(parameters, key, table.offsets.size()));
     }
     for (const std::string& key : parameters.keys()) {
         if (key.compare(0, prefix.size(), prefix) != 0)
@@ -113,20 +110,41 @@ void Pump::read_charge(const Parameters& parameters) {
         for (std::size_t j = 1; j <= points; ++j)
             known = known || key == prefix + std::to_string(j);
         if (!known)
-            throw std::runtime_error(parameters.where(key) + ": " + key +
-                                     " has no point on pump_charge_vctrl_v, which has " + std::to_string(points));
+            throw std::runtime_error(parameters.where(key) + ": " + key + " has no point on " + grid_key +
+                                     ", which has " + std::to_string(points));
     }
+    return table;
+}
+
+double ChargeTable::at(double vctrl, double offset_s) const {
+    if (!holds(offset_s))
+        throw std::runtime_error("pump: offset " + picoseconds(offset_s) + " is outside the charge table, which spans " +
+                                 picoseconds(offsets.front()) + " to " + picoseconds(offsets.back()));
+    std::vector<double> at_points;
+    for (const std::vector<double>& q : charge)
+        at_points.push_back(interpolate(offsets, q, offset_s));
+    return interpolate(grid, at_points, vctrl);
+}
+
+void Pump::read_charge(const Parameters& parameters) {
+    if (parameters.has("pump_gain_ratio"))
+        throw std::runtime_error(parameters.where("pump_gain_ratio") +
+                                 ": pump_gain_ratio is obsolete, the pump now takes its charge table "
+                                 "(pump_charge_vctrl_v, pump_charge_offset_s, pump_charge_s_1 and on)");
+    stream_ = read_charge_table(parameters, "charge");
+    rest_ = read_charge_table(parameters, "rest");
 
     // Static offset and gain
-    for (std::size_t j = 0; j < points; ++j) {
-        const std::vector<double>& q = charge_[j];
-        const std::string where = parameters.where(prefix + std::to_string(j + 1));
+    for (std::size_t j = 0; j < stream_.grid.size(); ++j) {
+        const std::vector<double>& q = stream_.charge[j];
+        const std::vector<double>& offsets = stream_.offsets;
+        const std::string where = parameters.where("pump_charge_s_" + std::to_string(j + 1));
         double zero = NAN;
         for (std::size_t i = 0; i < q.size() && std::isnan(zero); ++i) {
             if (q[i] == 0)
-                zero = offsets_[i];
+                zero = offsets[i];
             else if (i > 0 && (q[i - 1] < 0) != (q[i] < 0))
-                zero = offsets_[i - 1] + (offsets_[i] - offsets_[i - 1]) * q[i - 1] / (q[i - 1] - q[i]);
+                zero = offsets[i - 1] + (offsets[i] - offsets[i - 1]) * q[i - 1] / (q[i - 1] - q[i]);
         }
         if (std::isnan(zero))
             throw std::runtime_error(where + ": the charge never changes sign, so the pump has no static offset");
@@ -135,9 +153,9 @@ void Pump::read_charge(const Parameters& parameters) {
         double sum_x = 0, sum_y = 0;
         std::vector<std::size_t> near;
         for (std::size_t i = 0; i < q.size(); ++i) {
-            if (std::abs(offsets_[i] - zero) <= gain_window_s + 1e-15) {
+            if (std::abs(offsets[i] - zero) <= gain_window_s + 1e-15) {
                 near.push_back(i);
-                sum_x += offsets_[i];
+                sum_x += offsets[i];
                 sum_y += q[i];
             }
         }
@@ -147,8 +165,8 @@ void Pump::read_charge(const Parameters& parameters) {
                                      std::to_string(near.size()));
         double mean_x = sum_x / near.size(), mean_y = sum_y / near.size(), sxy = 0, sxx = 0;
         for (std::size_t i : near) {
-            sxy += (offsets_[i] - mean_x) * (q[i] - mean_y);
-            sxx += (offsets_[i] - mean_x) * (offsets_[i] - mean_x);
+            sxy += (offsets[i] - mean_x) * (q[i] - mean_y);
+            sxx += (offsets[i] - mean_x) * (offsets[i] - mean_x);
         }
         double ratio = sxy / sxx;
         if (!(ratio > 0))
@@ -160,18 +178,15 @@ void Pump::read_charge(const Parameters& parameters) {
 }
 
 double Pump::charge(int trim, double vctrl, double offset_s) const {
-    if (!holds(offset_s))
-        throw std::runtime_error("pump: offset " + picoseconds(offset_s) +
-                                 " is outside the charge table, which spans " + picoseconds(offsets_.front()) +
-                                 " to " + picoseconds(offsets_.back()));
-    std::vector<double> at_points;
-    for (const std::vector<double>& q : charge_)
-        at_points.push_back(interpolate(offsets_, q, offset_s));
-    return interpolate(charge_grid_, at_points, vctrl) * 0.5 * (up(trim, vctrl) + down(trim, vctrl));
+    return stream_.at(vctrl, offset_s) * 0.5 * (up(trim, vctrl) + down(trim, vctrl));
+}
+
+double Pump::rest_charge(int trim, double vctrl, double offset_s) const {
+    return rest_.at(vctrl, offset_s) * 0.5 * (up(trim, vctrl) + down(trim, vctrl));
 }
 
 double Pump::static_offset_s(double vctrl) const {
-    return interpolate(charge_grid_, static_offsets_, vctrl);
+    return interpolate(stream_.grid, static_offsets_, vctrl);
 }
 
 double Pump::up(int trim, double vctrl) const {
@@ -187,7 +202,7 @@ double Pump::down(int trim, double vctrl) const {
 }
 
 double Pump::gain_ratio(double vctrl) const {
-    return interpolate(charge_grid_, ratios_, vctrl);
+    return interpolate(stream_.grid, ratios_, vctrl);
 }
 
 double Pump::gain(int trim, double vctrl) const {

@@ -6,17 +6,32 @@
 
 namespace timba::model {
 
-// Pump currents over trim and vctrl, and the charge of one PFD cycle over the phase offset as the pump delivers it
-// into the loop filter. Both are interpolated linearly over their own vctrl grids and held at the grids' ends.
-// An offset is the feedback edge less the reference edge, so it is positive when up is the longer pulse.
+// Charge of one PFD cycle into the loop filter over the mean DC current, by vctrl and phase offset. An offset is the
+// feedback edge less the reference edge, so it is positive when up is the longer pulse.
+struct ChargeTable {
+    std::vector<double> grid, offsets;        // V, s
+    std::vector<std::vector<double>> charge;  // s, by grid point, then offset
+
+    bool holds(double offset_s) const { return offset_s >= offsets.front() && offset_s <= offsets.back(); }
+    double at(double vctrl, double offset_s) const;  // throws beyond the offsets
+};
+
+// Reads pump_NAME_vctrl_v, pump_NAME_offset_s and pump_NAME_s_1 and on
+ChargeTable read_charge_table(const Parameters& parameters, const std::string& name);
+
+// Pump currents over trim and vctrl, and the charge of one PFD cycle as the pump delivers it, in a stream of pulses
+// and in the first cycle after hold or calibration. All are interpolated linearly over their own vctrl grids and held
+// at the grids' ends.
 class Pump {
 public:
     explicit Pump(const Parameters& parameters);
 
     double up(int trim, double vctrl) const;     // A
     double down(int trim, double vctrl) const;   // A
-    double charge(int trim, double vctrl, double offset_s) const;  // C a cycle, throws beyond the table's offsets
-    bool holds(double offset_s) const { return offset_s >= offsets_.front() && offset_s <= offsets_.back(); }
+    double charge(int trim, double vctrl, double offset_s) const;       // C a cycle in a stream of pulses
+    double rest_charge(int trim, double vctrl, double offset_s) const;  // C, the first cycle after hold or cal
+    bool holds(double offset_s) const { return stream_.holds(offset_s); }
+    bool holds_rest(double offset_s) const { return rest_.holds(offset_s); }
     double static_offset_s(double vctrl) const;  // s, where the cycle's charge first changes sign
     double gain_ratio(double vctrl) const;       // slope of the charge near the static offset over the DC current
     double gain(int trim, double vctrl) const;   // A/rad: gain ratio times the mean of up and down, over 2π
@@ -27,9 +42,8 @@ public:
 private:
     std::vector<double> grid_;
     std::vector<std::vector<double>> up_, down_;  // by trim, then grid point
-    std::vector<double> charge_grid_, offsets_;
-    std::vector<std::vector<double>> charge_;     // over the mean DC current, by charge grid point, then offset
-    std::vector<double> static_offsets_, ratios_;  // by charge grid point
+    ChargeTable stream_, rest_;
+    std::vector<double> static_offsets_, ratios_;  // by stream grid point
     double reset_s_ = 0, cal_path_ohm_ = 0;
     double reference_scale_ = 1;  // the bias block's iref_cp over the pump decks' reference
 

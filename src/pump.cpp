@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <fstream>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 #include <string>
 
@@ -30,20 +31,28 @@ void check_pairs(const std::vector<double>& x, const std::vector<double>& y, std
 
 // GAIN NEAR LOCK
 
-std::vector<double> cycle_charges(const std::vector<double>& t, const std::vector<double>& current, double first,
-                                  double period, int cycles) {
+std::vector<double> cycle_means(const std::vector<double>& t, const std::vector<double>& v, double first, double period,
+                                int cycles) {
     if (!(period > 0.0) || cycles < 1)
-        fail("cycle charges need a positive period and at least one cycle");
-    if (t.size() != current.size() || t.empty())
-        fail("time and current differ in length or are empty");
+        fail("cycle windows need a positive period and at least one cycle");
+    if (t.size() != v.size() || t.empty())
+        fail("time and value differ in length or are empty");
     double start = first - period / 2.0, end = first + (cycles - 0.5) * period;
     if (t.front() > start || t.back() < end)
         fail("the waveform does not cover every cycle");
-    std::vector<double> charges;
+    std::vector<double> means;
     for (int k = 0; k < cycles; ++k) {
         double from = first + (k - 0.5) * period;
-        charges.push_back(average(t, current, from, from + period) * period);
+        means.push_back(average(t, v, from, from + period));
     }
+    return means;
+}
+
+std::vector<double> cycle_charges(const std::vector<double>& t, const std::vector<double>& current, double first,
+                                  double period, int cycles) {
+    std::vector<double> charges = cycle_means(t, current, first, period, cycles);
+    for (double& charge : charges)
+        charge *= period;
     return charges;
 }
 
@@ -75,6 +84,19 @@ std::vector<double> window_slopes(const std::vector<double>& x, const std::vecto
         slopes.push_back(line_slope(std::vector<double>(x.begin() + k, x.begin() + k + points),
                                     std::vector<double>(y.begin() + k, y.begin() + k + points)));
     return slopes;
+}
+
+std::vector<double> window_means(const std::vector<double>& y, int points) {
+    if (points < 1 || y.size() < static_cast<std::size_t>(points))
+        fail("a window needs at least one point and no more than there are");
+    std::vector<double> means;
+    for (std::size_t k = 0; k + points <= y.size(); ++k) {
+        double sum = 0.0;
+        for (std::size_t j = k; j < k + points; ++j)
+            sum += y[j];
+        means.push_back(sum / points);
+    }
+    return means;
 }
 
 double zero_crossing(const std::vector<double>& x, const std::vector<double>& y) {
@@ -131,33 +153,47 @@ GainFigures pump_gain(const std::vector<double>& offsets, const std::vector<doub
 
 // CHARGE TABLE ON THE FILTER
 
-ChargeTable read_pulse_charges(const std::string& path) {
+std::vector<PulseCharge> read_pulses(const std::string& path, const std::string& tag) {
     std::ifstream file(path);
     if (!file)
         fail("cannot read " + path);
-    ChargeTable table;
+    std::vector<PulseCharge> pulses;
     std::string line;
     int number = 0;
     while (std::getline(file, line)) {
         ++number;
         std::vector<std::string> fields = split(line);
-        if (fields.empty() || fields[0] != "pulse_charge")
+        if (fields.empty() || fields[0] != tag)
             continue;
         std::string where = path + ":" + std::to_string(number);
-        if (fields.size() != 3)
-            fail(where + ": a pulse line needs an offset and a charge");
-        double values[2];
-        for (int k = 0; k < 2; ++k) {
+        if (fields.size() != 4)
+            fail(where + ": a " + tag + " line needs an offset, a charge and a vctrl");
+        double values[3];
+        for (int k = 0; k < 3; ++k) {
             char* end = nullptr;
             values[k] = std::strtod(fields[k + 1].c_str(), &end);
             if (end == fields[k + 1].c_str() || *end != '\0' || !std::isfinite(values[k]))
                 fail(where + ": '" + fields[k + 1] + "' is not a number");
         }
-        table.offsets.push_back(values[0]);
-        table.charges.push_back(values[1]);
+        pulses.push_back({values[0], values[1], values[2]});
     }
-    if (table.offsets.empty())
-        fail(path + " holds no pulse_charge line");
+    if (pulses.empty())
+        fail(path + " holds no " + tag + " line");
+    return pulses;
+}
+
+ChargeTable pulse_table(const std::vector<PulseCharge>& pulses) {
+    std::vector<std::pair<double, double>> points;
+    for (const PulseCharge& pulse : pulses)
+        points.emplace_back(pulse.offset, pulse.charge);
+    std::sort(points.begin(), points.end());
+    ChargeTable table;
+    for (const auto& [offset, charge] : points) {
+        if (!table.offsets.empty() && !(offset > table.offsets.back()))
+            fail("two pulses share the offset " + std::to_string(offset * 1e12) + " ps");
+        table.offsets.push_back(offset);
+        table.charges.push_back(charge);
+    }
     return table;
 }
 
@@ -182,6 +218,83 @@ ChargeTable merge_charges(const ChargeTable& slide, const ChargeTable& pulses) {
         merged.charges.push_back(charge);
     }
     return merged;
+}
+
+ChargeTable with_saturation(const ChargeTable& table, double period, double up, double down) {
+    check_pairs(table.offsets, table.charges, 1);
+    if (!(period > 0.0) || !(up > 0.0) || !(down > 0.0))
+        fail("saturation needs a positive period and positive DC currents");
+    if (table.offsets.front() <= -period || table.offsets.back() >= period)
+        fail("the table already reaches a whole period");
+    ChargeTable saturated{{-period}, {-down * period}};
+    saturated.offsets.insert(saturated.offsets.end(), table.offsets.begin(), table.offsets.end());
+    saturated.charges.insert(saturated.charges.end(), table.charges.begin(), table.charges.end());
+    saturated.offsets.push_back(period);
+    saturated.charges.push_back(up * period);
+    return saturated;
+}
+
+// MEMORY
+
+namespace {
+
+// Offsets printed by ngspice carry six digits, so a match is within a millionth or a femtosecond
+bool same_offset(double a, double b) {
+    return std::abs(a - b) <= 1e-15 + 1e-6 * std::max(std::abs(a), std::abs(b));
+}
+
+std::string picoseconds(double offset) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%g ps", offset * 1e12);
+    return text;
+}
+
+}  // namespace
+
+std::vector<MemoryPoint> pump_memory(const ChargeTable& slide, const std::vector<double>& slide_vctrl,
+                                     const std::vector<PulseCharge>& rest, const std::vector<double>& offsets) {
+    check_pairs(slide.offsets, slide.charges, 1);
+    check_pairs(slide.offsets, slide_vctrl, 1);
+    if (offsets.empty())
+        fail("no offset to judge the memory at");
+    std::vector<MemoryPoint> points;
+    for (double offset : offsets) {
+        MemoryPoint point{offset, 0.0, 0.0, 0.0, 0.0, 0.0};
+        int found = 0;
+        for (std::size_t k = 0; k < slide.offsets.size(); ++k)
+            if (same_offset(slide.offsets[k], offset)) {
+                point.slide_charge = slide.charges[k];
+                point.slide_vctrl = slide_vctrl[k];
+                ++found;
+            }
+        if (found != 1)
+            fail("the slide has no cycle at " + picoseconds(offset));
+        found = 0;
+        for (const PulseCharge& pulse : rest)
+            if (same_offset(pulse.offset, offset)) {
+                point.rest_charge = pulse.charge;
+                point.rest_vctrl = pulse.vctrl;
+                ++found;
+            }
+        if (found == 0)
+            fail("no pulse from rest at " + picoseconds(offset));
+        if (found > 1)
+            fail("two pulses from rest at " + picoseconds(offset));
+        if (point.slide_charge == 0.0)
+            fail("the slide's charge at " + picoseconds(offset) + " is zero");
+        point.difference_pct = 100.0 * (point.rest_charge - point.slide_charge) / point.slide_charge;
+        points.push_back(point);
+    }
+    return points;
+}
+
+double memory_pct(const std::vector<MemoryPoint>& points) {
+    if (points.empty())
+        fail("no memory point");
+    double largest = 0.0;
+    for (const MemoryPoint& point : points)
+        largest = std::max(largest, std::abs(point.difference_pct));
+    return largest;
 }
 
 // REFERENCE SPUR

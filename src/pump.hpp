@@ -13,10 +13,17 @@ namespace timba {
 std::vector<double> cycle_charges(const std::vector<double>& t, const std::vector<double>& current, double first,
                                   double period, int cycles);
 
+// Mean of v over the same windows
+std::vector<double> cycle_means(const std::vector<double>& t, const std::vector<double>& v, double first, double period,
+                                int cycles);
+
 double line_slope(const std::vector<double>& x, const std::vector<double>& y);
 
 // Least-squares slope over every run of `points` neighbours
 std::vector<double> window_slopes(const std::vector<double>& x, const std::vector<double>& y, int points);
+
+// Mean over every run of `points` neighbours, on the windows of window_slopes
+std::vector<double> window_means(const std::vector<double>& y, int points);
 
 // Where y first changes sign, by linear interpolation
 double zero_crossing(const std::vector<double>& x, const std::vector<double>& y);
@@ -41,11 +48,40 @@ struct ChargeTable {
     std::vector<double> charges;  // C
 };
 
-// The lines "pulse_charge OFFSET CHARGE" of a log, in the order written
-ChargeTable read_pulse_charges(const std::string& path);
+struct PulseCharge {
+    double offset;  // s
+    double charge;  // C
+    double vctrl;   // V, as the deck held or started it
+};
 
-// The slide's cycles where it reaches, and the single pulses beyond its span, in increasing offset
+// The lines "TAG OFFSET CHARGE VCTRL" of a log, in the order written
+std::vector<PulseCharge> read_pulses(const std::string& path, const std::string& tag);
+
+// The pulses in increasing offset
+ChargeTable pulse_table(const std::vector<PulseCharge>& pulses);
+
+// The slide's cycles where it reaches, and the pulses beyond its span, in increasing offset
 ChargeTable merge_charges(const ChargeTable& slide, const ChargeTable& pulses);
+
+// The table with a saturated PFD at an offset of one whole period on either side, where the pump delivers its DC
+// current (down below, up above) for the period
+ChargeTable with_saturation(const ChargeTable& table, double period, double up, double down);
+
+// MEMORY
+
+struct MemoryPoint {
+    double offset;
+    double slide_charge, slide_vctrl;  // the slide's cycle at this offset and its mean vctrl
+    double rest_charge, rest_vctrl;    // the first pulse after hold and vctrl at its start
+    double difference_pct;             // rest less slide, over the slide's charge
+};
+
+// Both charges at each of `offsets`. Throws when the slide or the pulses from rest lack one.
+std::vector<MemoryPoint> pump_memory(const ChargeTable& slide, const std::vector<double>& slide_vctrl,
+                                     const std::vector<PulseCharge>& rest, const std::vector<double>& offsets);
+
+// Largest magnitude of the differences, in percent
+double memory_pct(const std::vector<MemoryPoint>& points);
 
 // REFERENCE SPUR
 

@@ -118,16 +118,16 @@ void pulse_widths() {
 // CHARGE TABLE
 
 void charge_table() {
-    ChargeTable pulses = read_pulse_charges(cases + "/pump_pulses_good.txt");
-    CHECK(pulses.offsets.size() == 4);
+    ChargeTable stream = pulse_table(read_pulses(cases + "/pump_stream_good.txt", "stream_charge"));
+    CHECK(stream.offsets.size() == 4);
     ChargeTable slide;
     for (int k = -20; k <= 20; ++k) {
         slide.offsets.push_back(k * 1e-12);
         slide.charges.push_back(220e-6 * (k - 5) * 1e-12);
     }
 
-    // The slide holds its span, and the pulses at +-30 and +-200 ps stand beyond it in order
-    ChargeTable merged = merge_charges(slide, pulses);
+    // The slide holds its span, and the streams at +-30 and +-200 ps stand beyond it in order
+    ChargeTable merged = merge_charges(slide, stream);
     CHECK(merged.offsets.size() == 45);
     if (merged.offsets.size() == 45) {
         CHECK_NEAR(merged.offsets.front(), -200e-12, 1e-18);
@@ -137,20 +137,100 @@ void charge_table() {
         CHECK_NEAR(merged.charges.back(), 2.9e-14, 1e-21);
     }
 
-    // A pulse inside the slide's span gives way to the slide
-    ChargeTable inside = pulses;
+    // A stream inside the slide's span gives way to the slide
+    ChargeTable inside = stream;
     inside.offsets.push_back(10e-12);
     inside.charges.push_back(1.0);
     CHECK(merge_charges(slide, inside).offsets.size() == 45);
 
-    ChargeTable twice = pulses;
-    twice.offsets.push_back(200e-12);
-    twice.charges.push_back(3e-14);
-    CHECK_THROWS(merge_charges(slide, twice), "share the offset");
-    CHECK_THROWS(read_pulse_charges(cases + "/pump_pulses_short.txt"), "needs an offset and a charge");
-    CHECK_THROWS(read_pulse_charges(cases + "/pump_pulses_garbled.txt"), "not a number");
-    CHECK_THROWS(read_pulse_charges(cases + "/noise_log_empty.txt"), "no pulse_charge");
-    CHECK_THROWS(read_pulse_charges(cases + "/no_such_file.txt"), "cannot read");
+    // The saturated PFD closes the table at a whole period with the DC current of each side
+    ChargeTable saturated = with_saturation(merged, 5e-9, 230e-6, 210e-6);
+    CHECK(saturated.offsets.size() == 47);
+    if (saturated.offsets.size() == 47) {
+        CHECK_NEAR(saturated.offsets.front(), -5e-9, 1e-18);
+        CHECK_NEAR(saturated.charges.front(), -210e-6 * 5e-9, 1e-21);
+        CHECK_NEAR(saturated.offsets.back(), 5e-9, 1e-18);
+        CHECK_NEAR(saturated.charges.back(), 230e-6 * 5e-9, 1e-21);
+    }
+    CHECK_THROWS(with_saturation(saturated, 5e-9, 230e-6, 210e-6), "whole period");
+    CHECK_THROWS(with_saturation(merged, 5e-9, 0.0, 210e-6), "positive");
+
+    std::vector<PulseCharge> twice = read_pulses(cases + "/pump_rest_twice.txt", "rest_pulse");
+    CHECK_THROWS(pulse_table(twice), "share the offset");
+    CHECK_THROWS(read_pulses(cases + "/pump_stream_short.txt", "stream_charge"), "needs an offset, a charge and a vctrl");
+    CHECK_THROWS(read_pulses(cases + "/pump_stream_garbled.txt", "stream_charge"), "not a number");
+    CHECK_THROWS(read_pulses(cases + "/pump_rest_garbled.txt", "rest_pulse"), "not a number");
+    CHECK_THROWS(read_pulses(cases + "/pump_stream_good.txt", "rest_pulse"), "no rest_pulse");
+    CHECK_THROWS(read_pulses(cases + "/no_such_file.txt", "rest_pulse"), "cannot read");
+}
+
+// MEMORY
+
+// A slide from -160 to +160 ps at 2 ps, with 0.8 and 0.7 of a 220 uA pump below and above zero
+ChargeTable memory_slide(std::vector<double>& vctrl) {
+    ChargeTable slide;
+    vctrl.clear();
+    for (int k = -80; k <= 80; ++k) {
+        double offset = k * 2e-12;
+        slide.offsets.push_back(offset);
+        slide.charges.push_back(offset < 0 ? 220e-6 * offset * 0.8 : 220e-6 * offset * 0.7);
+        vctrl.push_back(0.575 + 1e-5 * k);
+    }
+    return slide;
+}
+
+void memory() {
+    std::vector<double> vctrl;
+    ChargeTable slide = memory_slide(vctrl);
+    std::vector<PulseCharge> rest = read_pulses(cases + "/pump_rest_good.txt", "rest_pulse");
+    CHECK(rest.size() == 5);
+    if (rest.size() == 5)
+        CHECK_NEAR(rest[3].vctrl, 0.5751, 1e-12);
+
+    std::vector<MemoryPoint> points = pump_memory(slide, vctrl, rest, {-50e-12, 50e-12, -150e-12, 150e-12});
+    CHECK(points.size() == 4);
+    if (points.size() == 4) {
+        // -50 ps: slide -8.8 fC, rest -10.2904 fC
+        CHECK_NEAR(points[0].slide_charge, -8.8e-15, 1e-21);
+        CHECK_NEAR(points[0].difference_pct, 100.0 * (-10.2904 + 8.8) / -8.8, 1e-6);
+        CHECK_NEAR(points[0].slide_vctrl, 0.575 - 25e-5, 1e-9);
+        CHECK_NEAR(points[0].rest_vctrl, 0.575, 1e-12);
+        // +150 ps: slide 23.1 fC, rest 23.7433 fC
+        CHECK_NEAR(points[3].difference_pct, 100.0 * (23.7433 - 23.1) / 23.1, 1e-6);
+        CHECK_NEAR(points[3].rest_vctrl, 0.5749, 1e-12);
+        CHECK_NEAR(memory_pct(points), 100.0 * (10.2904 - 8.8) / 8.8, 1e-6);
+    }
+
+    // A point that either side lacks fails, and so does a rest pulse given twice
+    CHECK_THROWS(pump_memory(slide, vctrl, rest, {-50e-12, 170e-12}), "slide has no cycle at 170 ps");
+    CHECK_THROWS(pump_memory(slide, vctrl, rest, {-50e-12, 100e-12}), "no pulse from rest at 100 ps");
+    std::vector<PulseCharge> half = read_pulses(cases + "/pump_rest_half.txt", "rest_pulse");
+    CHECK_THROWS(pump_memory(slide, vctrl, half, {-150e-12}), "no pulse from rest at -150 ps");
+    std::vector<PulseCharge> twice = read_pulses(cases + "/pump_rest_twice.txt", "rest_pulse");
+    CHECK_THROWS(pump_memory(slide, vctrl, twice, {50e-12}), "two pulses from rest");
+    CHECK_THROWS(pump_memory(slide, vctrl, rest, {}), "no offset");
+    CHECK_THROWS(pump_memory(slide, {0.575}, rest, {50e-12}), "differ in length");
+    CHECK_THROWS(memory_pct({}), "no memory point");
+}
+
+// VCTRL OF THE SLIDE
+
+void cycle_vctrl() {
+    Pulses wave = pulses(3, 1.0, {1e-9, 2.5e-9, 0.5e-9});
+    std::vector<double> means = cycle_means(wave.t, wave.i, 6e-9, 5e-9, 3);
+    CHECK(means.size() == 3);
+    if (means.size() == 3) {
+        CHECK_NEAR(means[0], 0.2, 2e-4);
+        CHECK_NEAR(means[1], 0.5, 2e-4);
+    }
+    std::vector<double> windows = window_means({1.0, 2.0, 3.0, 4.0, 5.0}, 3);
+    CHECK(windows.size() == 3);
+    if (windows.size() == 3) {
+        CHECK_NEAR(windows[0], 2.0, 1e-12);
+        CHECK_NEAR(windows[2], 4.0, 1e-12);
+    }
+    CHECK_THROWS(window_means({1.0, 2.0}, 3), "no more than there are");
+    CHECK_THROWS(cycle_means(wave.t, wave.i, 6e-9, 5e-9, 5), "does not cover");
 }
 
 // SPUR
@@ -254,6 +334,8 @@ int main(int argc, char** argv) {
         {"gain_ratios", gain_ratios},
         {"pulse_widths", pulse_widths},
         {"charge_table", charge_table},
+        {"memory", memory},
+        {"cycle_vctrl", cycle_vctrl},
         {"fourier_ripple", fourier_ripple},
         {"spur_level", spur_level},
         {"oscillator_slope", oscillator_slope},

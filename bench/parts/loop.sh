@@ -216,16 +216,17 @@ loop() {
 # The model's parameters from this bench's own runs: the locked band's table, the pump at the lock voltage, its
 # charge on the filter against offset with the reset pulse, the calibration path, the band's start-up, the filter
 # and the capacitance on vctrl. The model then takes the settling run's two starts and the ten-cycle runs' starts,
-# whose largest offset is 150 ps. The charge comes from a slide alone: after its first pulse the loop sees the
-# pump in the state that a slide holds, and a single pulse from rest delivers 20 to 30% less.
+# whose largest offset is 150 ps. The charge comes from the slide, a stream of pulses, and the first cycle after
+# hold from single pulses after hold over the same span.
 loop_model_runs() {
     charge_slide_run "$vlock" 2p 160p
+    loop_rest_runs "$vlock"
     run pump_cal_path bench/cal_path.sp "trim=$trim"
     startup_run "${band}_$corner_temp"
 }
 
 loop_params() {
-    local file k output gain up down table
+    local file k output gain up down table memory
     file=$(params loop)
     for output in vcal vth_in_hi vth_in_lo vth_out_hi vth_out_lo; do
         echo "${output}_v = $(value "bias_corner_$corner_temp" "${output}_v")" >> "$file"
@@ -246,6 +247,11 @@ loop_params() {
     table=$(charge_table "$vlock" "$up" "$down") || exit 1
     echo "pump_charge_vctrl_v = $vlock" >> "$file"
     echo "$table" | sed -e 's/^offset_s = /pump_charge_offset_s = /' -e 's/^charge_s = /pump_charge_s_1 = /' >> "$file"
+    table=$(rest_table "charge_rest_$vlock" "$up" "$down") || exit 1
+    echo "pump_rest_vctrl_v = $vlock" >> "$file"
+    echo "$table" | sed -e 's/^offset_s = /pump_rest_offset_s = /' -e 's/^charge_s = /pump_rest_s_1 = /' >> "$file"
+    memory=$(memory_figure "charge_slide_$vlock" "memory_$vlock" -150e-12,150e-12) || exit 1
+    echo "pump_memory_lock_pct = $(figure <(echo "$memory") pump_memory_pct)"
     echo "pfd_reset_s = $(figure <(echo "$gain") reset_s)" >> "$file"
     echo "cal_path_ohm = $(value pump_cal_path cal_path_ohm)" >> "$file"
     echo "startup_s = $(value "startup_${band}_$corner_temp" startup_s)" >> "$file"

@@ -4,16 +4,27 @@ pump_grid="0.30 0.575 0.85"
 pump_trim=7
 pump_slide=1p
 
-# The pump on the loop filter gives the model its charge against phase offset: a slide of the feedback edge near
-# lock, and single pulses from rest beyond it, out to the largest offset that the bench's model runs reach. In the
-# blocks bench that is the first pulse of acquisition, which can come at any offset within a period.
-charge_span=20p
+# The pump on the loop filter gives the model its charge against phase offset, all from streams of pulses: a slide
+# of the feedback edge near lock, and beyond it streams held at one offset each, out to a whole period, where the
+# PFD saturates and the pump's DC current stands. The blocks bench's model runs reach that far in acquisition. A
+# second table, from single pulses after hold, serves the first cycle after hold or calibration.
+charge_span=30p # holds the static offset, -25 to -28 ps at 0.30 V at ss and ff
+charge_step=2p # the model interpolates the table, and the gain near lock takes 11 points over +-10 ps
 charge_least=30p
-charge_greatest=5n
+charge_greatest=5n # one reference period
 charge_ratio=2.2
+stream_cycles=4 # the fourth cycle lies within 1% of the fifth at tt, but for the up side at the greatest offset
+rest_small="0 10p 20p"
+rest_cycles=1 # within 0.1% of 20 cycles at +-50 ps at tt, where one straight from the operating point is 3% short
+
+# The memory row compares the first pulse after 20 cycles under hold with the same offset in a slide.
+memory_cycles=20
+memory_offset=50p
+memory_at=-50e-12,50e-12
 
 pump_runs() {
-    echo pump:charge_0.575 pump:charge_0.30 pump:charge_0.85 pump:table pump:cal_path pump:filter
+    echo pump:stream_0.575 pump:stream_0.30 pump:stream_0.85 pump:charge_0.575 pump:charge_0.30 pump:charge_0.85 \
+        pump:rest_0.575 pump:rest_0.30 pump:rest_0.85 pump:table pump:cal_path pump:filter
 }
 
 pump_gain_run() {
@@ -40,17 +51,42 @@ charge_slide_run() {
     run "charge_slide_$1" bench/pump_charge.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$(tank_cap "$1")" "slide=$2" "span=$3"
 }
 
-# charge_run VCTRL SPAN LEAST GREATEST RATIO: the slide on the filter and the pulses from rest beyond it
-charge_run() {
-    charge_slide_run "$1" "$pump_slide" "$2"
-    run "charge_pulse_$1" bench/pump_pulse.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$(tank_cap "$1")" "least=$3" \
-        "greatest=$4" "ratio=$5"
+# charge_sizes: the offsets beyond the slide, from a period down by charge_ratio to charge_least, the period itself
+# left out
+charge_sizes() {
+    awk -v g="$charge_greatest" -v l="$charge_least" -v r="$charge_ratio" 'function s(x) {
+            if (x ~ /n$/) return x * 1e-9; if (x ~ /p$/) return x * 1e-12; return x }
+        BEGIN { for (size = s(g) / r; size > s(l) * 0.9999; size /= r) printf "%.6g\n", size }'
+}
+
+# size_params SIZE...: the parameters size0, size1 and on of the stream and rest decks, which hold 10
+size_params() {
+    local k=0 size
+    [ $# -le 10 ] || fail "the pulse decks take at most 10 sizes, not $#"
+    for size in "$@"; do
+        echo "size$k=$size"
+        k=$((k + 1))
+    done
+}
+
+# stream_run VCTRL: the table's streams beyond the slide
+stream_run() {
+    run "charge_stream_$1" bench/pump_stream.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$(tank_cap "$1")" \
+        "cycles=$stream_cycles" $(size_params $(charge_sizes))
+}
+
+# rest_run NAME VCTRL CYCLES SIZE...: the first pulse after CYCLES cycles under hold, at minus and plus every size
+rest_run() {
+    local name=$1 vctrl=$2 cycles=$3
+    shift 3
+    run "$name" bench/pump_memory.sp "vctrl=$vctrl" "trim=$pump_trim" "cvctrl=$(tank_cap "$vctrl")" "cycles=$cycles" \
+        $(size_params "$@")
 }
 
 # The spur run sits at the static offset of the pump on the filter at mid-range, so it follows that run.
 pump_spur_run() {
     local offset
-    charge_run 0.575 "$charge_span" "$charge_least" "$charge_greatest" "$charge_ratio"
+    charge_slide_run 0.575 "$charge_step" "$charge_span"
     offset=$("$root/build/bin/pump_measure" offset "$SIGNOFF_DIR/charge_slide_0.575/pump_charge.txt" \
         $(slide_options charge_slide_0.575) | sed -n 's/^static_offset_s = //p')
     [ -n "$offset" ] || fail "no static offset from charge_slide_0.575"
@@ -60,7 +96,9 @@ pump_spur_run() {
 pump_run() {
     case "$1" in
         charge_0.575) pump_spur_run ;;
-        charge_*) charge_run "${1#charge_}" "$charge_span" "$charge_least" "$charge_greatest" "$charge_ratio" ;;
+        charge_*) charge_slide_run "${1#charge_}" "$charge_step" "$charge_span" ;;
+        stream_*) stream_run "${1#stream_}" ;;
+        rest_*) rest_run "charge_rest_${1#rest_}" "${1#rest_}" "$rest_cycles" $rest_small $(charge_sizes) ;;
         table) run pump_table bench/pump_table.sp ;;
         pump_cal) run pump_cal bench/pump_cal.sp ;;
         cal_path) run pump_cal_path bench/cal_path.sp "trim=$pump_trim" ;;
@@ -77,22 +115,47 @@ pump_table_entry() {
     echo "$found"
 }
 
-# pump_gain_measure RUN FILE UP_A DOWN_A: the gain figures of a finished slide, against its DC currents
+# pump_gain_measure RUN FILE UP_A DOWN_A: the gain figures of a finished slide, against its DC currents. A slide on the
+# filter also prints each window's mean vctrl.
 pump_gain_measure() {
-    local measure_pump=$root/build/bin/pump_measure
+    local measure_pump=$root/build/bin/pump_measure vctrl=()
     [ -x "$measure_pump" ] || fail "$measure_pump is missing, run make tools"
+    [ "$2" = pump_charge.txt ] && vctrl=(--vctrl "v(vctrl)")
     "$measure_pump" gain "$SIGNOFF_DIR/$1/$2" $(slide_options "$1") --up "$3" --down "$4" \
-        --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD" ||
+        --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD" "${vctrl[@]}" ||
         fail "pump_measure gain failed on $1"
 }
 
-# charge_table VCTRL UP_A DOWN_A [PULSE_RUN]: the model's charge table at VCTRL, lines offset_s and charge_s, from the
-# slide and any pulses from rest
+# charge_table VCTRL UP_A DOWN_A [STREAM_RUN]: the model's charge table at VCTRL, lines offset_s and charge_s, from the
+# slide and any streams beyond it, which close it with the saturated PFD at a whole period
 charge_table() {
-    local pulses=()
-    [ $# -ge 4 ] && pulses=(--pulses "$SIGNOFF_DIR/$4/run.log")
+    local streams=()
+    [ $# -ge 4 ] && streams=(--stream "$SIGNOFF_DIR/$4/run.log")
     "$root/build/bin/pump_measure" table "$SIGNOFF_DIR/charge_slide_$1/pump_charge.txt" \
-        $(slide_options "charge_slide_$1") "${pulses[@]}" --up "$2" --down "$3" || fail "pump_measure table failed at $1 V"
+        $(slide_options "charge_slide_$1") "${streams[@]}" --up "$2" --down "$3" || fail "pump_measure table failed at $1 V"
+}
+
+# rest_table RUN UP_A DOWN_A [PERIOD_S]: the table of a finished rest_run, lines offset_s and charge_s, closed with the
+# saturated PFD at PERIOD_S when it is given
+rest_table() {
+    local period=()
+    [ $# -ge 4 ] && period=(--period "$4")
+    "$root/build/bin/pump_measure" rest "$SIGNOFF_DIR/$1/run.log" "${period[@]}" --up "$2" --down "$3" ||
+        fail "pump_measure rest failed on $1"
+}
+
+# memory_figure SLIDE_RUN REST_RUN OFFSETS: pump_memory_pct of the rest pulses at OFFSETS (s, comma-separated)
+# against the slide's cycles there, with each point on stderr
+memory_figure() {
+    "$root/build/bin/pump_measure" memory "$SIGNOFF_DIR/$1/pump_charge.txt" $(slide_options "$1") --vctrl "v(vctrl)" \
+        --rest "$SIGNOFF_DIR/$2/run.log" --at "$3" || fail "pump_measure memory failed on $1 and $2"
+}
+
+# loop_rest_runs VLOCK: for the loop bench, the rest table at its lock voltage over its +-160 ps slide, and the
+# memory points at +-150 ps after 20 cycles under hold
+loop_rest_runs() {
+    rest_run "charge_rest_$1" "$1" "$rest_cycles" 0 20p 50p 100p 150p 160p
+    rest_run "memory_$1" "$1" "$memory_cycles" 150p
 }
 
 # gain_figures KIND FILE: the gain figures of the slides pump_gain_V (on a source) or charge_slide_V (on the filter)
@@ -112,7 +175,7 @@ gain_figures() {
 }
 
 pump_figures() {
-    local measure_pump=$root/build/bin/pump_measure file code side point vctrl table offsets=""
+    local measure_pump=$root/build/bin/pump_measure file code side point vctrl table up down offsets="" rest_offsets=""
     gain_figures charge_slide pump_charge.txt
     echo "pfd_reset_ps = $(awk -v r="$gain_reset" 'BEGIN { print r * 1e12 }')"
 
@@ -132,13 +195,20 @@ pump_figures() {
     done
     echo "pump_iref_a = $(value pump_table pump_iref_a)" >> "$file"
     echo "pump_charge_vctrl_v = $pump_grid" >> "$file"
+    echo "pump_rest_vctrl_v = $pump_grid" >> "$file"
     point=1
     for vctrl in $pump_grid; do
-        table=$(charge_table "$vctrl" "$(pump_table_entry up $point $pump_trim)" "$(pump_table_entry dn $point $pump_trim)" \
-            "charge_pulse_$vctrl") || exit 1
+        up=$(pump_table_entry up $point $pump_trim)
+        down=$(pump_table_entry dn $point $pump_trim)
+        table=$(charge_table "$vctrl" "$up" "$down" "charge_stream_$vctrl") || exit 1
         [ -z "$offsets" ] && offsets=$(echo "$table" | sed -n 's/^offset_s = //p') && echo "pump_charge_offset_s = $offsets" >> "$file"
         [ "$(echo "$table" | sed -n 's/^offset_s = //p')" = "$offsets" ] || fail "the charge tables' offsets differ at $vctrl V"
         echo "$table" | sed -n "s/^charge_s = /pump_charge_s_$point = /p" >> "$file"
+        table=$(rest_table "charge_rest_$vctrl" "$up" "$down" "$(value "charge_slide_$vctrl" gain_tref_s)") || exit 1
+        [ -z "$rest_offsets" ] && rest_offsets=$(echo "$table" | sed -n 's/^offset_s = //p') &&
+            echo "pump_rest_offset_s = $rest_offsets" >> "$file"
+        [ "$(echo "$table" | sed -n 's/^offset_s = //p')" = "$rest_offsets" ] || fail "the rest tables' offsets differ at $vctrl V"
+        echo "$table" | sed -n "s/^charge_s = /pump_rest_s_$point = /p" >> "$file"
         point=$((point + 1))
     done
     echo "pfd_reset_s = $gain_reset" >> "$file"
@@ -154,20 +224,31 @@ pump_bench_run() {
     case "$1" in
         gain_*) pump_gain_run "${1#gain_}" ;;
         slide_*) charge_slide_run "${1#slide_}" "$pump_slide" 50p ;;
+        memory_*) rest_run "memory_${1#memory_}" "${1#memory_}" "$memory_cycles" "$memory_offset" ;;
+        nodes) run cp_nodes bench/cp_nodes.sp "trim=$pump_trim" ;;
         table) run pump_table bench/pump_table.sp ;;
         pump_cal) run pump_cal bench/pump_cal.sp ;;
     esac
 }
 
 pump_bench() {
+    local vctrl figures memory_pcts=""
     bias_run "corner_$corner_temp"
     run vctrl_cap bench/vctrl_cap.sp "band=$(loop_first_band)" "vvar=$(vvar_at "$corner_temp")"
-    side_by_side pump_bench_run slide_0.30 slide_0.575 slide_0.85 gain_0.30 gain_0.575 gain_0.85 pump_cal table
+    side_by_side pump_bench_run slide_0.30 slide_0.575 slide_0.85 gain_0.30 gain_0.575 gain_0.85 memory_0.30 \
+        memory_0.575 memory_0.85 pump_cal table nodes
     gain_figures pump_gain pump_gain.txt
     echo "pump_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
     echo "pump_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
     gain_figures charge_slide pump_charge.txt
     echo "pump_loop_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
     echo "pump_loop_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
+    for vctrl in $pump_grid; do
+        figures=$(memory_figure "charge_slide_$vctrl" "memory_$vctrl" "$memory_at") || exit 1
+        memory_pcts="$memory_pcts $(figure <(echo "$figures") pump_memory_pct)"
+    done
+    echo "pump_memory_pct = $(printf '%s\n' $memory_pcts | sort -g | tail -n 1)"
     echo "cal_offset_mv = $(value pump_cal cal_offset_mv)"
+    echo "switched_up_ff = $(value cp_nodes switched_up_ff)"
+    echo "switched_down_ff = $(value cp_nodes switched_down_ff)"
 }

@@ -62,7 +62,8 @@ grid="0.30 0.391667 0.483333 0.575 0.666667 0.758333 0.85"
         echo "pump_up_trim${trim}_a = $(awk -v i="$current" 'BEGIN { printf "%.6e %.6e %.6e\n", 1.01 * i, i, 0.98 * i }')"
         echo "pump_dn_trim${trim}_a = $(awk -v i="$current" 'BEGIN { printf "%.6e %.6e %.6e\n", 0.98 * i, i, 1.01 * i }')"
     done
-    charge_table
+    charge_table charge
+    charge_table rest
     echo "pfd_reset_s = 146e-12"
     echo "phase_window_early_s = 95e-12"
     echo "phase_window_late_s = 95e-12"

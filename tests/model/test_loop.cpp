@@ -220,21 +220,57 @@ void cycle_dropped_with_pump_off() {
     CHECK_NEAR(capacitance * (loop.vctrl() - 0.55), -down, 0.01 * down);
 }
 
+// The first cycle after hold takes the rest table, here half the stream's charge, and the next one the stream's
+void first_cycle_from_rest() {
+    Parameters flat = flat_capacitance(), parameters;
+    for (const auto& key : flat.keys()) {
+        std::vector<double> values = flat.values(key);
+        if (key.compare(0, 12, "pump_rest_s_") == 0)
+            for (double& value : values)
+                value *= 0.5;
+        parameters.set(key, values);
+    }
+    Pump pump(parameters);
+    Filter filter = filter_from(parameters, 0.5);
+    const double capacitance = filter.c1 + filter.c2 + filter.c_vctrl;
+    const int band = 7, trim = 7;
+    const double start = Oscillator(parameters).lock_voltage(band, 6.4e9, 27);
+
+    Loop loop(parameters, 27, Control::direct);
+    start_released(loop, band, trim, start, 40e-12);
+    loop.run_for(6e-9);
+    const double first = -loop.phase_error();
+    const double after_first = loop.vctrl();
+    loop.run_for(5e-9);
+    const double second = -loop.phase_error();
+    Controls held = running(band, trim);
+    held.hold = true;
+    loop.set_controls(held);
+    loop.run_for(1e-6);
+
+    const double mean = 0.5 * (pump.up(trim, start) + pump.down(trim, start));
+    const double expected = 0.5 * (first - 5e-12) * mean + (second - 5e-12) * mean;
+    CHECK(std::abs(after_first - start) > 1e-4);
+    CHECK_NEAR(capacitance * (loop.vctrl() - start), expected, 0.005 * std::abs(expected));
+}
+
 // Beyond the table's offsets the model stops, and a cycle with the pump off looks nothing up
 void offset_beyond_table() {
     Parameters synthetic_set = synthetic();
     Parameters narrow;
     for (const auto& key : synthetic_set.keys())
-        if (key.compare(0, 12, "pump_charge_") != 0)
+        if (key.compare(0, 12, "pump_charge_") != 0 && key.compare(0, 10, "pump_rest_") != 0)
             narrow.set(key, synthetic_set.values(key));
     std::vector<double> offsets, charge;
     for (int ps = -50; ps <= 50; ++ps) {
         offsets.push_back(ps * 1e-12);
         charge.push_back((ps - 5) * 1e-12);
     }
-    narrow.set("pump_charge_vctrl_v", {0.575});
-    narrow.set("pump_charge_offset_s", offsets);
-    narrow.set("pump_charge_s_1", charge);
+    for (const std::string name : {"charge", "rest"}) {
+        narrow.set("pump_" + name + "_vctrl_v", {0.575});
+        narrow.set("pump_" + name + "_offset_s", offsets);
+        narrow.set("pump_" + name + "_s_1", charge);
+    }
 
     Loop loop(narrow, 27, Control::direct);
     start_released(loop, 7, 7, 0.55, 100e-12);
@@ -416,6 +452,7 @@ int main(int argc, char** argv) {
         {"cycle_delivers_table_charge", cycle_delivers_table_charge},
         {"cycle_dropped_with_pump_off", cycle_dropped_with_pump_off},
         {"offset_beyond_table", offset_beyond_table},
+        {"first_cycle_from_rest", first_cycle_from_rest},
         {"pump_stops_at_the_rail", pump_stops_at_the_rail},
         {"cal_and_hold", cal_and_hold},
         {"temperature_ramp", temperature_ramp},
