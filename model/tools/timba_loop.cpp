@@ -24,7 +24,7 @@ int usage() {
     std::fprintf(stderr,
                  "usage: timba_loop rows DIR --ref-floor-dbc DB [--trim-table FILE] [--lock-points FILE] [--temp C]"
                  " [--table FILE]\n"
-                 "       timba_loop trim-table DIR [--temp C]\n"
+                 "       timba_loop trim-table DIR [--temp C] [--target-mhz F]\n"
                  "       timba_loop noise-table DIR FILE --ref-floor-dbc DB [--trim-table FILE] [--band K] [--temp C]\n");
     return 2;
 }
@@ -171,7 +171,12 @@ int trim_table(const Options& options) {
     Parameters parameters = Parameters::read_folder(options.words[0]);
     LinearLoop loop(parameters, divide_ratio, fref_hz);
     double temp_c = temperature(options, loop);
-    double target_hz = std::sqrt(bandwidth_low_hz * bandwidth_high_hz);
+    // By default the geometric mean of the limits. The corners spread the bandwidth unevenly about tt, so the
+    // table can be centred elsewhere to even the margins at the corners.
+    double target_hz = options.has("--target-mhz") ? options.number("--target-mhz") * 1e6
+                                                   : std::sqrt(bandwidth_low_hz * bandwidth_high_hz);
+    if (!(target_hz > bandwidth_low_hz && target_hz < bandwidth_high_hz))
+        throw std::runtime_error("the target bandwidth must lie inside the limits");
 
     TrimTable table;
     for (int band = 0; band < loop.oscillator().bands(); ++band) {
@@ -259,7 +264,7 @@ int main(int argc, char** argv) {
         if (command == "rows")
             return rows(Options(argc, argv, {"--ref-floor-dbc", "--trim-table", "--lock-points", "--temp", "--table"}));
         if (command == "trim-table")
-            return trim_table(Options(argc, argv, {"--temp"}));
+            return trim_table(Options(argc, argv, {"--temp", "--target-mhz"}));
         if (command == "noise-table")
             return noise_table(Options(argc, argv, {"--ref-floor-dbc", "--trim-table", "--band", "--temp"}));
     } catch (const std::exception& error) {

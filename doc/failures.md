@@ -138,6 +138,20 @@ The loop model's pump now comes from the pump driving `loop_filter`, with the ta
 - **The model's pump ran from the wrong reference at ss and ff.** The pump decks run from an ideal 10 µA, while in the loop the bias block's iref_cp is 8.94 µA at ss and 11.17 µA at ff (it is a reference voltage across rppd, so Icp·R holds). The blocks bench wrote iref_cp_a, and the model never read it, so its pump was 12% strong at ss and 10% weak at ff. With the pump on the filter and the regenerated trim table that put the bandwidth at 6.33 to 10.77 MHz over the corners, outside the 10% margins at ff. The decks now print their reference, and the model scales the pump by iref_cp over it: 6.85 to 9.73 MHz.
 - **The model's settling case did not start where the transistors did.** The settling deck sets its phase at t = 0, and the 30 mV start and the reference's 15 ps edge delay move it to -127 ps by the first edge, where the model started at -100 ps. The model now starts at the transistors' first phase error, measured from each one's own settled error.
 
+## Pump, second cut
+
+The pump was rebuilt so that a table of charge against offset can hold it. These came up in hand runs at tt, ss and ff and in single-corner bench runs.
+
+- **320 fF on the up sources' switched node.** The up sources (600 µm of 20/2 µm PMOS) put 319 fF on sp at 1 GHz and the down sources 114 fF on sn (`bench/cp_nodes.sp`). That capacitance follows vctrl while a switch is on, so on the filter each pulse lost about a quarter of its charge at 0.85 V. The units now have the first cut's ratios at a quarter of the width and length, which leaves 115 and 48 fF at tt.
+- **The sources' gates moved with sp.** With a sixteenth of the gate area on pb, a swing of sp reached pb through the sources' overlap, and the pump's current recovered over nanoseconds: at 100 MHz sp looked like 273 fF, three times its value at 1 GHz. Plates of 2 pF (pb to vdd) and 1 pF (iref to vss) now hold the gates, and the trim pass gates are 4 µm wide so that each group's gates follow the plate.
+- **A replica amplifier scaled four times rang.** Four times the width and current kept its internal poles where they were while its unity gain rose, and a 10 mV step overshot by 67%. It was replaced by a two-stage amplifier whose load and output are sized for speed, with 0.6 pF of Miller capacitance and 0.15 pF on the dummy node.
+- **The new amplifier had no headroom at ss with vctrl at 0.85 V.** A 4 µm PMOS load took 0.66 V at 1.14 V supply, so the NMOS pair's drains sat below its sources, the dummy node settled over 5 ns and the static offset reached 57 ps. The loads are 40 µm wide (about 0.45 V) and the output 240 µm, six times the load.
+- **A pulse from rest read 7 to 10% short.** The pump's own capacitance on vctrl (about 90 fF, its amplifier's input and its switches) sits inside the meter, and half a period after a pulse vctrl is still 10 mV or more above its start, so the window missed that share. The memory deck now measures that capacitance at 30 MHz and adds its charge back. With the correction, a window of 2 periods agrees with one of 8 periods within 0.3%, at a quarter of the cost.
+- **The static offset left the blocks bench's slide at 0.30 V.** The quartered down sources keep less current at 0.27 V (202 µA against 222 µA up at ss), which puts the static offset at -25 to -28 ps at ss and ff. The blocks bench's slide now spans ±30 ps at 2 ps a cycle.
+- **The pump's noise rose.** The quartered sources raise their flicker noise: the pump's output noise is 1.0e-10 A/√Hz at 100 kHz against 4.1e-11 before, and its share of the jitter at tt rose to about 0.4 ps. PMOS sources at 1 µm length gave 7e-11 but put 184 fF on sp and took the slope on the filter at 0.85 V from 0.82 to 0.70, so they were not taken.
+- **The PFD's share near zero stayed at 1.10.** The side that fired first ends its pulse 2 to 3 ps later than the other at ±30 ps, so the width difference rises 1.10 to 1.11 times as fast as the offset near zero. Widening the latch pull-ups (c and g) and the trigger pull-ups (a and b) to 4 and 6 µm changed nothing, and the cause was not traced.
+- **A 120 mV ripple on vctrl in the loop.** In the ten-cycle runs vctrl carries about 120 mV peak to peak at the oscillator frequency, which the pump benches' ideal capacitor does not. It moves the dummy node's mean by about 4.5 mV through the amplifier's input pair (an ideal 120 mV ripple in a hand run). An RC of 640 MHz at both inputs removed that but slowed the amplifier's settling at ss, so it was not taken.
+
 ## Phase window
 
 These came up in hand runs of `bench/phase_window.sp` at tt, ss, ff and the crossings while the block was sized.
