@@ -4,9 +4,9 @@ Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.
 
 The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and declares lock once the reference and feedback edges have stayed inside a phase window at the PFD for 256 samples of ref/2. A loop that can't lock ends in FAIL, with its reason in STATUS, after three acquisitions. Its ports, registers, sequence and modes are in `doc/timba_ctrl.md`. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
 
-This is the fifth release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
+This is the sixth release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
 
-The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes that table both in its event-driven loop and, as the slope at the static offset, in its small-signal rows. The pump decks run from an ideal 10 µA reference, so the model scales the pump by the bias block's reference current at the corner. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
+The pump's charge depends on the offset alone, within a few percent: its sources are small, their gates sit on plates, and a replica amplifier that settles within a reference period holds the dummy branch at vctrl, so a pulse after `hold` delivers what the same offset delivers in a stream of pulses (rows `pump_memory` and `pump_memory_lock`). The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, in a stream of pulses and in the first cycle after `hold`, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes those tables both in its event-driven loop and, as the slope of the stream at the static offset, in its small-signal rows. The pump decks run from an ideal 10 µA reference, so the model scales the pump by the bias block's reference current at the corner. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
 
 ```
  ref 200 MHz ► edge_buffer ─┬─► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
@@ -134,7 +134,7 @@ The project needs these tools on the machine: ngspice 45, Verilator, Icarus Veri
 | edge_buffer | in out tap | Four inverters (2, 5, 12 and 28 µm PMOS, each NMOS half) from the input to `out`, which drives the PFD, the phase window and 200 µm of wire, and two small inverters to `tap`, which drives a halver. One copy sits at the reference pin and one at the end of the divider chain, so the PFD sees the same edge (31 ps from 20 to 80% at tt, about 45 ps at ss) and the same delay on both inputs, and the halvers' state-dependent load never reaches a timed edge. |
 | pfd | ref fb hold up upb dn dnb | NAND tri-state PFD, reset pulse 185 ps at tt (258 ps at ss, 133 ps at ff). `hold` keeps both sides reset. |
 | phase_window | ref fb hold inwin | Beside the PFD, with receivers of the PFD's ratio. Each clock's rising edge, delayed through rppd into an NMOS gate capacitor, clocks a static flop that reads the other clock, and `inwin` is high when both read high, that is when the edges were within about 90 ps of each other at tt (81 to 98 ps over the corners and crossings in hand runs of `bench/phase_window.sp`, the two sides within 2 ps of each other). `hold` clears both flops. 45 µA at tt. |
-| cp | up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal | Current steering, Icp = (15 + code) × iref, with a dummy branch held at vctrl by a folded-cascode replica amplifier. `cal` parks both currents in the dummy branch and ties vctrl to vcal. |
+| cp | up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal | Current steering, Icp = (15 + code) × iref, from 5/0.5 µm PMOS and 1.5/1.5 µm NMOS units whose gates sit on cap_cmim plates, so that the switched nodes carry about 115 and 48 fF. A two-stage replica amplifier (about 150 MHz in unity gain) holds the dummy branch at vctrl. `cal` parks both currents in the dummy branch and ties vctrl to vcal. |
 | loop_filter | vctrl | 11.4 kΩ rppd in series with eight 2 pF cap_cmim plates (16 pF). There is no C2 plate: the varactors, the idle pump and the window monitor put 0.7 to 1.1 pF on vctrl. |
 | bias | en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Current-mode bandgap on npn13G2 with a beta multiplier for start-up, one rppd ladder from the buffered reference, iref_cp as a ladder tap across rppd, and vvar from a varactor replica whose current is a multiplier current less a flat one, so that vvar rises about 0.3 mV/K. vvar leaves through 20 kΩ and a 500 kΩ rhigh into 10 pF, a 25 kHz filter that keeps the amplifier's noise off the oscillator. A transmission gate bypasses the 500 kΩ while `vvar_fast` is high, so vvar settles before the band search. |
 | window_monitor | vctrl inner hi lo ibias vth_in_hi vth_in_lo vth_out_hi vth_out_lo | Two continuous-time comparators behind 50 kΩ of rppd, on the inner (0.47, 0.68 V) or outer (0.33, 0.82 V) thresholds. |
@@ -177,9 +177,9 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
-| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter (a slide of the feedback edge over ±20 ps at a 1 ps step, and single pulses from rest out to ±5 ns, at 0.30, 0.575 and 0.85 V), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
-| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 50 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback, from which the fb edge at the PFD and the alternation of the fb and ref periods are measured. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step), calibration-path and start-up decks give the model the parameters for the same starts. |
-| pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, with vctrl on a source and with the pump on the loop filter carrying the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner), the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
+| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter at 0.30, 0.575 and 0.85 V in a stream of pulses (a slide of the feedback edge over ±30 ps at a 2 ps step, and streams of four cycles at one offset each out to ±2.27 ns) and in the first cycle after `hold` (single pulses at 0, ±10 and ±20 ps and the same far offsets), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
+| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 50 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback, from which the fb edge at the PFD and the alternation of the fb and ref periods are measured. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step, and single pulses after `hold` at up to ±160 ps), calibration-path and start-up decks give the model the parameters for the same starts, and single pulses at ±150 ps after 20 cycles under `hold` against the slide give `pump_memory_lock`. |
+| pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, with vctrl on a source and with the pump on the loop filter carrying the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner), the slide holding the cycle-mean vctrl and printing each window's, single pulses at ±50 ps after 20 cycles under `hold` against the slide (`pump_memory`), the capacitance on the switched nodes (`bench/cp_nodes.sp`), the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
 | pfdcp | deck `bench/pfdcp.sp` | Static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
 | logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 24 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
 

@@ -22,22 +22,24 @@ The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, the window c
 
 ## Pump
 
-The pump is described by the charge that one PFD cycle delivers into the loop filter, measured by the benches with the PFD and pump driving `loop_filter`, and vctrl loaded by the tank's capacitance measured at the same corner with the tank oscillating. Two decks measure it, each with a relative tolerance that keeps every cycle's charge within 0.05 fC of a run at a 2 ps step:
+The pump is described by the charge that one PFD cycle delivers into the loop filter, measured by the benches with the PFD and pump driving `loop_filter`, and vctrl loaded by the tank's capacitance measured at the same corner with the tank oscillating. There are two tables, one for a stream of pulses and one for the first cycle after `hold` or `cal`, when the pump's nodes are at rest. Three decks measure them, each with a relative tolerance that keeps every cycle's charge within 0.05 fC of a run at a 2 ps step:
 
-- `bench/pump_charge.sp` slides the feedback edge by 1 or 2 ps a cycle after 12 settling cycles, so each cycle sees the pump in the state that the previous cycles left. An ideal current into C1's node takes away the expected charge of each cycle and a weak pull takes the rest, so that C1 stays within a few mV of the set point. Neither current is counted.
-- `bench/pump_pulse.sp` gives one pulse from rest (from the operating point with hold released) at each offset, from the largest down in steps of a ratio. A slide out to a whole period would take thousands of cycles, and a coarse one (200 ps a cycle) is a frequency offset of 4%, at which the PFD pairs the edges the other way, so the far offsets come from single pulses.
+- `bench/pump_charge.sp` slides the feedback edge by 1 or 2 ps a cycle after 12 settling cycles, so each cycle sees the pump in the state that the previous cycles left. An ideal sink on vctrl takes the pump's own current, low-passed over two periods, and a weak pull holds C1, so that the mean of vctrl over each cycle stays within about 2 mV of the set point while vctrl follows each pulse as in the loop. Neither current is counted.
+- `bench/pump_stream.sp` holds the feedback edge at one offset for four cycles, with the same sink, and takes the last cycle. A slide out to a whole period would take thousands of cycles, and a coarse one (200 ps a cycle) is a frequency offset of 4%, at which the PFD pairs the edges the other way, so the far offsets come from streams at one offset each.
+- `bench/pump_memory.sp` releases `hold` after one or more reference cycles with both clocks running, takes the charge of the one PFD cycle that follows, and asserts `hold` again. The pump's own capacitance on vctrl sits inside the meter, so the deck measures it (about 90 fF at 30 MHz) and adds back its share of the charge, which a window that ends before vctrl has relaxed would miss.
 
-The blocks bench merges a slide over ±20 ps with single pulses out to ±5 ns, one reference period, because the first pulse of acquisition after calibration comes from rest at any offset. The loop bench takes one slide over ±160 ps at its lock voltage, because its starts (150 ps at most) are followed by cycles in the slide's state. A single pulse from rest delivers 20 to 30% less than a slide at the same offset, so the two kinds of table differ where they meet. The table is written to the pump parameter file with these keys:
+The blocks bench builds the stream table from a slide over ±30 ps at 2 ps a cycle and streams at ±44 ps to ±2.27 ns, closed at ±5 ns, one reference period, with the DC current for the whole period (the saturated PFD), and the rest table from single pulses at 0, ±10 and ±20 ps and the same far offsets. The loop bench takes one slide over ±160 ps at its lock voltage and single pulses at 0, ±20, ±50, ±100, ±150 and ±160 ps. The tables are written to the pump parameter file with these keys:
 
 | Key | Values | Content |
 |---|---|---|
-| `pump_charge_vctrl_v` | M, increasing | Control voltages of the table, independent of `pump_vctrl_v` (0.30, 0.575 and 0.85 V from the blocks bench, the lock voltage alone from the loop bench) |
-| `pump_charge_offset_s` | N, increasing, at least 5 | Phase offsets, the same at every control voltage |
-| `pump_charge_s_1` to `pump_charge_s_M` | N each | Net charge into the filter over one reference cycle at each offset, divided by the mean of the up and down DC currents of the measured trim at that control voltage |
+| `pump_charge_vctrl_v` | M, increasing | Control voltages of the stream table, independent of `pump_vctrl_v` (0.30, 0.575 and 0.85 V from the blocks bench, the lock voltage alone from the loop bench) |
+| `pump_charge_offset_s` | N, increasing, at least 5 | Phase offsets of the stream table, the same at every control voltage |
+| `pump_charge_s_1` to `pump_charge_s_M` | N each | Net charge into the filter over one reference cycle of a stream at each offset, divided by the mean of the up and down DC currents of the measured trim at that control voltage |
+| `pump_rest_vctrl_v`, `pump_rest_offset_s`, `pump_rest_s_1` and on | as above | The same for the first cycle after `hold` or `cal` |
 
-An offset is the time of the feedback rising edge less that of the reference rising edge at the PFD. A positive offset has the reference leading and the up pulse longer. Note that the model's phase error is the reference edge less the feedback edge, which is the opposite sign. A missing, extra or wrongly sized list is refused with its file and line, and so is a folder that still holds the old `pump_gain_ratio`.
+An offset is the time of the feedback rising edge less that of the reference rising edge at the PFD. A positive offset has the reference leading and the up pulse longer. Note that the model's phase error is the reference edge less the feedback edge, which is the opposite sign. A missing, extra or wrongly sized list is refused with its file and line, and so is a folder that still holds the old `pump_gain_ratio`. The static offset and the gain near lock come from the stream table.
 
-The charge of a cycle is interpolated linearly in offset and over the table's control voltages, held at the ends of that grid, and scaled by the mean DC current of the trim in use. Both are taken at the vctrl of the cycle's first edge. The table is never extrapolated, so an offset outside it stops the model with an error that gives the offset and the table's span in ps. One case is not an offset: when a side of the PFD stays on for a whole reference period or more, an edge of the other clock is missing (a stopped clock or a cycle slip), the PFD is saturated, and the cycle keeps the DC charge that it delivered.
+The first PFD cycle after `hold` or `cal` takes the rest table, and every later one the stream table. The charge of a cycle is interpolated linearly in offset and over the table's control voltages, held at the ends of that grid, and scaled by the mean DC current of the trim in use. Both are taken at the vctrl of the cycle's first edge. The table is never extrapolated, so an offset outside it stops the model with an error that gives the offset and the table's span in ps. One case is not an offset: when a side of the PFD stays on for a whole reference period or more, an edge of the other clock is missing (a stopped clock or a cycle slip), the PFD is saturated, and the cycle keeps the DC charge that it delivered.
 
 In the event-driven loop the PFD logic is as described above. From the first edge of a cycle to the second, the pump delivers the DC current of the side that is on, at the interval's vctrl. At the second edge the charge delivered so far is subtracted from the table's, and the rest is delivered as a constant current over the reset (`pfd_reset_s`). Every cycle therefore carries exactly the table's charge, while its shape within the cycle is approximate. Both currents are cut at the rails. A cycle during which the pump is off at any time (`hold`, `cal`, `en` low, the pump override, or a clamp on vctrl) is dropped and does not look up the table.
 
