@@ -284,7 +284,7 @@ Review of the fourth release
 ----------------------------
 
 H2 (the pump's charge depends on the pulses before it) and H4 (the pump-on-filter slide holds C1, not vctrl)
-belong to the pump's second cut and are not built in this release.
+belong to the pump's second cut and were not built in that release; their rows are under the next heading.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +342,81 @@ belong to the pump's second cut and are not built in this release.
        from the kit's rfnmos PCell, which draws the varactor; a script that builds only that device prints
        them too. The kit is not edited, so they remain.
      - Read at the next review: built; the warnings stand.
+
+Review of the pump's second cut
+-------------------------------
+
+The figures are from the CI run of this revision (the pump bench and the pfdcp deck on the schematic, the loop
+bench on the extracted tank, the model on the blocks bench's parameters).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - H2
+     - The pump's charge depended on the pulses before it: single pulses from rest delivered 0.4 to 0.7 of a
+       slide's slope, the model's table joined the two, and its bandwidth at ss was probably below 6 MHz.
+     - high
+     - The pump's second cut: quartered sources (115 and 48 fF on the switched nodes), plates on their gates,
+       a two-stage replica amplifier that settles within a reference period, and the up sources' leg and
+       diode at eight units for noise. The model's table comes from a stream of pulses over its whole span,
+       with single pulses after ``hold`` for the first cycle after ``hold`` or ``cal``. The trim table was
+       generated again from a tt blocks run, aimed at 8.7 MHz.
+     - ``pump_memory`` (at most 5%): built, missed (6.0, 4.3 and 7.1% at tt, ss and ff), pending.
+       ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.6, 3.0 and 1.8%).
+       ``bandwidth_low`` and ``bandwidth_high`` with 10% of margin: met (6.91 to 10.42 MHz, the least margin
+       13% at ss), ``phase_margin`` at least 55°: met (59.6° at ss). ``pump_gain`` and ``pump_loop_gain``:
+       missed, pending, see P1. ``model_agreement``: missed (122.8, 197.2 and 87.4%), pending, with its fifth
+       record (``doc/attempts/model_agreement-5.md``).
+   * - H4
+     - The pump-on-filter slide held C1, so vctrl ran R times the mean current away from its set point, down to
+       0.279 V at ss and 0.30 V.
+     - medium
+     - An ideal sink on vctrl takes the pump's own current, low-passed over two periods, and a weak pull holds
+       C1. ``pump_measure gain`` prints each window's mean vctrl.
+     - ``pump_loop_gain_low`` and ``pump_loop_gain_high`` with each window's vctrl printed: built; every
+       window's mean lies 0.8 to 1.4 mV above its set point at every corner and voltage.
+   * - P1
+     - A switched node under 3% of C2 can't be built on the up side.
+     - high
+     - The nodes are as small as the sources allow and are printed at every corner; the loss is carried by the
+       model's table.
+     - ``switched_up_ff`` and ``switched_down_ff``: 113 to 117 fF and 47 to 51 fF. ``pump_loop_gain_low``:
+       missed (0.752, 0.798 and 0.716, at 0.85 V, where the tank puts 0.58 pF on vctrl), pending.
+       ``pump_loop_gain_high``: missed at tt and ff (1.106 and 1.130 at 0.30 V), pending. ``pump_gain``: missed
+       (0.837 to 1.184), pending, with its fourth record (``doc/attempts/pump_gain-4.md``); the PFD's own
+       share near zero is 1.10 to 1.11. ``static_phase_error``: met (at most 28.0 ps, 32.0 ps over the
+       mismatch samples).
+   * - P2
+     - A share of the largest change can't see a 20% gain error.
+     - high
+     - H1's figure, built in the fourth release.
+     - ``model_agreement`` and the unit test loop_gain_error: built; the row is missed, see H2.
+   * - P3
+     - A replica that tracks vctrl within 0.5 mV needs about 1 GHz.
+     - medium
+     - The requirement is the residue at the next pulse. The amplifier is about 150 MHz in unity gain and is
+       within 0.8 mV of its settled value 5 ns after an 11.5 fC kick at the ends of the range (hand runs). The
+       pump's power at tt and 0.575 V is 0.73 mW, and the loop's 10.77 mW (10.44 mW in the previous release).
+     - ``pump_memory``: missed, see H2. In a stream the dummy node still lags vctrl's relaxation by 2 to 3 mV
+       at the next pulse.
+   * - P4
+     - The memory row would compare the pump at two control voltages.
+     - medium
+     - The slides hold the cycle-mean vctrl (H4), and each pulse after ``hold`` starts at the set point. The
+       pump's own capacitance on vctrl is measured in the memory deck and its charge added back, because it
+       sits inside the meter.
+     - The memory row prints each point's charges and vctrls: the slide's lie 0.9 to 1.7 mV above the pulse's.
+   * - P5
+     - The new rows could push CI past 150 CPU-minutes.
+     - medium
+     - ±150 ps only at the loop bench's lock voltage from its slide; the pulses after ``hold`` take two periods
+       with the correction of P4 instead of eight; the blocks bench's slide runs at 2 ps a cycle.
+     - Each bench's CPU time is in the README: the run took 168.6 CPU-minutes and 27.5 minutes, over 140 and
+       150, pending as ``ci_cpu_minutes``.
+

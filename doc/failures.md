@@ -174,7 +174,9 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 
 ## Open
 
-- **Pump gain near lock of 1.27 to 1.38.** With the PFD at about 1.07, the rest comes from the pump. The down switches' source node dips 110 mV at turn-on and takes about 150 ps to recover within a 185 ps pulse, and the dummy node, which the replica amplifier restores over many cycles, ramps between pulses and is shared onto vctrl at the next turn-on. Three attempts are recorded under `doc/attempts` (the PFD resize, make-before-break switch drivers, and a longer reset with a larger dummy capacitor, which reached 1.15 at tt and 1.20 at ss and ff). Less capacitance on the switching nodes and a replica loop that settles within a cycle are the next steps. The model takes the pump's charge as it is on the filter, so the bandwidth rows hold with it.
+- **Pump gain on a source of 1.14 to 1.18 near zero offset.** After the pump's second cut the switched nodes and the replica amplifier no longer set the excess, and the PFD's own width difference rises 1.10 to 1.11 times as fast as the offset near zero: the side that fired first ends its pulse 2 to 3 ps later than the other. Four attempts are recorded under `doc/attempts` (`pump_gain-1.md` to `-4.md`).
+- **Slope on the filter of 0.72 to 0.79 at 0.85 V.** Both switched nodes follow vctrl while their switches are on, and at 0.85 V the tank puts only 0.58 pF on vctrl, so the pump loses about (115 + 48)/580 of the slope there. The switch pair alone puts about 36 fF on sp, so the nodes cannot shrink much further. The model's table carries the loss.
+- **Memory of 6 and 7% at tt and ff.** The worst points are at 0.85 V (+50 ps at tt, -50 ps at ff, where the static offset leaves only 7 fC of net charge), and the difference is at most 0.8 fC. In a stream the dummy node lags vctrl's relaxation by 2 to 3 mV at the next pulse, which the 163 fF of switched nodes turn into about 0.4 fC.
 - **The model agrees with the transistors on the lagging steps but not on the leading ones (model_agreement).** With the buffered edges and the figure judged on three phase steps over their first three cycles, the row reads 170.8%, 261.1% and 152.2% at tt, ss and ff. The lagging ten-cycle steps agree within 4 to 8% and the settling response within 9 to 19%. The leading steps start with an up pulse from rest after the pre-roll under hold, which corrects 2.5 to 3.6 times more slowly than the model's slide in the first cycle, and the 50 ps small step's changes are uneven from cycle to cycle by up to 2 ps, for a reason not traced (`doc/attempts/model_agreement-1.md` to `-4.md`). A pump whose charge depends on the offset alone, with a table of pulses from rest for the first cycle after hold, is the next step.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
 - **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.

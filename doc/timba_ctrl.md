@@ -59,7 +59,7 @@ Every analog control is driven straight from a flop.
 
 Unused bits read 0 and ignore writes. A write to STATUS or COUNT is ignored without an error. STATUS.trim reads the code of the entry that FREQ selects from the first microsecond after reset.
 
-The reset values of TRIM[k] and each entry's frequency come from `rtl/timba_trim_table.svh`, which `build/bin/timba_loop trim-table` writes from a typical-corner parameter folder (`make rtl-trim-table TRIM_PARAMS=folder`). Each entry belongs to one typical band, and its code gives the loop bandwidth nearest the target at that band's frequency. The controller uses the entry whose frequency is nearest FREQ, the lower entry on a tie. It scans the table one entry a cycle, so a new FREQ or TRIM value reaches `trim` within 32 ref/2 cycles of its arrival in the ref/2 domain. The file in the tree is generated from `tests/cases/typical_params`, the parameters of a blocks bench run at tt on the extracted tank, which `tests/cases/typical_params.sh` copies from the run's folder.
+The reset values of TRIM[k] and each entry's frequency come from `rtl/timba_trim_table.svh`, which `build/bin/timba_loop trim-table` writes from a typical-corner parameter folder (`make rtl-trim-table TRIM_PARAMS=folder`). Each entry belongs to one typical band, and its code gives the loop bandwidth nearest the target (8.7 MHz, `TRIM_TARGET_MHZ` in `rtl/build.mk`) at that band's frequency. The controller uses the entry whose frequency is nearest FREQ, the lower entry on a tie. It scans the table one entry a cycle, so a new FREQ or TRIM value reaches `trim` within 32 ref/2 cycles of its arrival in the ref/2 domain. The file in the tree is generated from `tests/cases/typical_params`, the parameters of a blocks bench run at tt on the extracted tank, which `tests/cases/typical_params.sh` copies from the run's folder.
 
 ## Sequence
 
