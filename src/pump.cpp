@@ -182,10 +182,10 @@ std::vector<PulseCharge> read_pulses(const std::string& path, const std::string&
     return pulses;
 }
 
-ChargeTable pulse_table(const std::vector<PulseCharge>& pulses) {
-    std::vector<std::pair<double, double>> points;
-    for (const PulseCharge& pulse : pulses)
-        points.emplace_back(pulse.offset, pulse.charge);
+namespace {
+
+// Offset and charge pairs in increasing offset, none twice
+ChargeTable sorted_table(std::vector<std::pair<double, double>> points) {
     std::sort(points.begin(), points.end());
     ChargeTable table;
     for (const auto& [offset, charge] : points) {
@@ -195,6 +195,15 @@ ChargeTable pulse_table(const std::vector<PulseCharge>& pulses) {
         table.charges.push_back(charge);
     }
     return table;
+}
+
+}  // namespace
+
+ChargeTable pulse_table(const std::vector<PulseCharge>& pulses) {
+    std::vector<std::pair<double, double>> points;
+    for (const PulseCharge& pulse : pulses)
+        points.emplace_back(pulse.offset, pulse.charge);
+    return sorted_table(points);
 }
 
 ChargeTable merge_charges(const ChargeTable& slide, const ChargeTable& pulses) {
@@ -209,15 +218,7 @@ ChargeTable merge_charges(const ChargeTable& slide, const ChargeTable& pulses) {
     for (std::size_t k = 0; k < pulses.offsets.size(); ++k)
         if (pulses.offsets[k] < slide.offsets.front() || pulses.offsets[k] > slide.offsets.back())
             points.emplace_back(pulses.offsets[k], pulses.charges[k]);
-    std::sort(points.begin(), points.end());
-    ChargeTable merged;
-    for (const auto& [offset, charge] : points) {
-        if (!merged.offsets.empty() && !(offset > merged.offsets.back()))
-            fail("two pulses share the offset " + std::to_string(offset * 1e12) + " ps");
-        merged.offsets.push_back(offset);
-        merged.charges.push_back(charge);
-    }
-    return merged;
+    return sorted_table(points);
 }
 
 ChargeTable with_saturation(const ChargeTable& table, double period, double up, double down) {
