@@ -364,7 +364,7 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - high
      - The pump's second cut: quartered sources (115 and 48 fF on the switched nodes), plates on their gates,
        a two-stage replica amplifier that settles within a reference period, and the up sources' leg and
-       diode at eight units for noise. The model's table comes from a stream of pulses over its whole span,
+       diode at 24 units for noise. The model's table comes from a stream of pulses over its whole span,
        with single pulses after ``hold`` for the first cycle after ``hold`` or ``cal``. The trim table was
        generated again from a tt blocks run, aimed at 8.7 MHz.
      - ``pump_memory`` (at most 5%): built, missed (6.0, 4.3 and 7.1% at tt, ss and ff), pending.

@@ -2,16 +2,16 @@
 
 * BIAS
 xmnref iref iref vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 ; iref diode, one 10 uA unit
-* The leg and the pmos diode carry eight units, not two, because their noise reaches the up sources alone
-* and does not cancel against the down side. Eight units cut the pump's output noise by about 45% over
-* 0.1 to 10 MHz for 60 uA.
-xmnleg pb iref vss vss sg13_lv_nmos w=12u l=1.5u ng=8 ; eight units into the pmos diode
-xmpref pb pb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ; pmos diode, eight 10 uA units
+* The leg and the pmos diode carry 24 units, not two, because their noise reaches the up sources alone
+* and does not cancel against the down side. Against two units, 24 cut the pump's output noise by 55 to
+* 60% over 0.1 to 10 MHz for 220 uA.
+xmnleg pb iref vss vss sg13_lv_nmos w=36u l=1.5u ng=24 ; 24 units into the pmos diode
+xmpref pb pb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24 ; pmos diode, 24 10 uA units
 xmpw nw pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; one unit, 10 uA for the amplifier
 xmnw nw nw vss vss sg13_lv_nmos w=10u l=1u ng=2 ; diode for the amplifier's tail and output sink
 * The source gates sit on plates to their own rail. Without them a swing of sp or sn moved
 * pb and iref through the sources' overlap, and the pump's current recovered over nanoseconds.
-xcpb pb vdd cap_cmim w=36u l=36u ; 2 pF, two and a half times the gates on pb
+xcpb pb vdd cap_cmim w=36u l=36u ; 2 pF, about twice the gates on pb
 xcir iref vss cap_cmim w=26u l=26u ; 1 pF
 
 * DOWN SOURCES
