@@ -367,11 +367,11 @@ bench on the extracted tank, the model on the blocks bench's parameters).
        diode at 24 units for noise. The model's table comes from a stream of pulses over its whole span,
        with single pulses after ``hold`` for the first cycle after ``hold`` or ``cal``. The trim table was
        generated again from a tt blocks run, aimed at 8.7 MHz.
-     - ``pump_memory`` (at most 5%): built, missed (6.0, 4.3 and 7.1% at tt, ss and ff), pending.
-       ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.6, 3.0 and 1.8%).
-       ``bandwidth_low`` and ``bandwidth_high`` with 10% of margin: met (6.91 to 10.42 MHz, the least margin
+     - ``pump_memory`` (at most 5%): built, missed (5.9, 4.2 and 7.5% at tt, ss and ff), pending.
+       ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.4, 3.0 and 1.6%).
+       ``bandwidth_low`` and ``bandwidth_high`` with 10% of margin: met (6.93 to 10.45 MHz, the least margin
        13% at ss), ``phase_margin`` at least 55°: met (59.6° at ss). ``pump_gain`` and ``pump_loop_gain``:
-       missed, pending, see P1. ``model_agreement``: missed (122.8, 197.2 and 87.4%), pending, with its fifth
+       missed, pending, see P1. ``model_agreement``: missed (128.3, 201.8 and 87.8%), pending, with its fifth
        record (``doc/attempts/model_agreement-5.md``).
    * - H4
      - The pump-on-filter slide held C1, so vctrl ran R times the mean current away from its set point, down to
@@ -386,11 +386,11 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - high
      - The nodes are as small as the sources allow and are printed at every corner; the loss is carried by the
        model's table.
-     - ``switched_up_ff`` and ``switched_down_ff``: 113 to 117 fF and 47 to 51 fF. ``pump_loop_gain_low``:
-       missed (0.752, 0.798 and 0.716, at 0.85 V, where the tank puts 0.58 pF on vctrl), pending.
+     - ``switched_up_ff`` and ``switched_down_ff``: 115 to 118 fF and 47 to 51 fF. ``pump_loop_gain_low``:
+       missed (0.749, 0.802 and 0.714, at 0.85 V, where the tank puts 0.58 pF on vctrl), pending.
        ``pump_loop_gain_high``: missed at tt and ff (1.106 and 1.130 at 0.30 V), pending. ``pump_gain``: missed
-       (0.837 to 1.184), pending, with its fourth record (``doc/attempts/pump_gain-4.md``); the PFD's own
-       share near zero is 1.10 to 1.11. ``static_phase_error``: met (at most 28.0 ps, 32.0 ps over the
+       (0.832 to 1.184), pending, with its fourth record (``doc/attempts/pump_gain-4.md``); the PFD's own
+       share near zero is 1.10 to 1.11. ``static_phase_error``: met (at most 27.9 ps, 32.1 ps over the
        mismatch samples).
    * - P2
      - A share of the largest change can't see a 20% gain error.
@@ -402,7 +402,7 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - medium
      - The requirement is the residue at the next pulse. The amplifier is about 150 MHz in unity gain and is
        within 0.8 mV of its settled value 5 ns after an 11.5 fC kick at the ends of the range (hand runs). The
-       pump's power at tt and 0.575 V is 0.73 mW, and the loop's 10.77 mW (10.44 mW in the previous release).
+       pump's power at tt and 0.575 V is 0.93 mW, and the loop's 10.97 mW (10.44 mW in the previous release).
      - ``pump_memory``: missed, see H2. In a stream the dummy node still lags vctrl's relaxation by 2 to 3 mV
        at the next pulse.
    * - P4
@@ -417,6 +417,6 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - medium
      - ±150 ps only at the loop bench's lock voltage from its slide; the pulses after ``hold`` take two periods
        with the correction of P4 instead of eight; the blocks bench's slide runs at 2 ps a cycle.
-     - Each bench's CPU time is in the README: the run took 168.6 CPU-minutes and 27.5 minutes, over 140 and
+     - Each bench's CPU time is in the README: the run took 160.8 CPU-minutes and 26.1 minutes, over 140 and
        150, pending as ``ci_cpu_minutes``.
 

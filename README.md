@@ -43,28 +43,28 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
 | oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.704 | blocks | extracted tank, other blocks schematic | met |
 | vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112.2 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.439 | 6.909 | 6.936 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.557 | 10.42 | 8.866 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 62.26 | 59.63 | 62.36 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.3874 | 0.5295 | 0.2929 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -61.77 | -59.6 | -64.28 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -61.77 | -59.6 | -64.28 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.436 | 6.926 | 6.933 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.55 | 10.45 | 8.863 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 62.27 | 59.59 | 62.36 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3473 | 0.4902 | 0.2588 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
 | drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4491 | blocks | model, from the extracted tank | met |
 | drift_high | at most 0.85 | V | 0.6834 | 0.7557 | 0.7278 | blocks | model, from the extracted tank | met |
 | lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
-| static_phase_error | at most 50 | ps | 4.698 to 22 | 3.285 to 27.96 | 5.851 to 25.35 | pfdcp | schematic | met |
-| static_phase_error_mismatch | at most 50 | ps | 2.445 to 31.95 |  |  | pfdcp, 10 samples | schematic | met |
-| lock_typical_frequency | at most 10 | ppm | 6.676 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_phase | at most 2 | ps | 4.77e-03 |  |  | loop | extracted tank, other blocks schematic | met |
+| static_phase_error | at most 50 | ps | 4.612 to 21.85 | 3.149 to 27.92 | 5.763 to 25.12 | pfdcp | schematic | met |
+| static_phase_error_mismatch | at most 50 | ps | 1.981 to 32.14 |  |  | pfdcp, 10 samples | schematic | met |
+| lock_typical_frequency | at most 10 | ppm | 6.72 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_phase | at most 2 | ps | 4.79e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 32.39 to 42.11 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_frequency | at most 10 | ppm | 6.676 | 7.3 | 3.219 | loop | extracted tank, other blocks schematic | met |
-| lock_phase | at most 2 | ps | 4.77e-03 | 0.03463 | 3.34e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 32.46 to 42.06 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 6.72 | 7.306 | 2.633 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 4.79e-03 | 0.03584 | 3.47e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 32.39 to 42.11 | 34.77 to 36.65 | 33.8 to 43.01 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 122.8 | 197.2 | 87.39 | loop | model against transistors, extracted tank | open |
-| power | at most 36 | mW | 10.77 |  |  | loop | extracted tank, other blocks schematic | met |
-| power_stretch | at most 24 | mW | 10.77 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
+| lock_correction | at least 0.1 | mV | 32.46 to 42.06 | 34.82 to 36.61 | 33.78 to 43.06 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 128.3 | 201.8 | 87.85 | loop | model against transistors, extracted tank | open |
+| power | at most 36 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | met |
+| power_stretch | at most 24 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
 | logic_cases | at least 10 |  | 24 |  |  | logic bench | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  | logic bench | RTL | met |
@@ -74,31 +74,31 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | pump_cal_offset | at most 5 | mV | 3.56e-04 | 9.55e-03 | 3.88e-04 | pump bench | schematic | met |
 | bias_reference_error | at most 15 | mV | 1.152 | 4.572 | 4.972 | blocks | schematic | met |
 | vvar_settle_mv | at most 2 | mV | 0.3701 | 0.04702 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
-| jitter_aim | at most 0.5 | ps | 0.3874 | 0.5295 | 0.2929 | blocks | model, from the extracted tank | stretch, gates nothing |
+| jitter_aim | at most 0.5 | ps | 0.3473 | 0.4902 | 0.2588 | blocks | model, from the extracted tank | stretch, gates nothing |
 | pump_current_spread | at most 3 | % | 0.0285 | 0.1127 | 0.1641 | blocks | schematic | met |
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
-| pump_gain_low | at least 0.9 |  | 0.8535 | 0.8922 | 0.8372 | pump bench | schematic | open |
-| pump_gain_high | at most 1.1 |  | 1.152 | 1.138 | 1.184 | pump bench | schematic | open |
-| pump_loop_gain_low | at least 0.9 |  | 0.7523 | 0.7978 | 0.7159 | pump bench | schematic, on the extracted tank's capacitance | open |
-| pump_loop_gain_high | at most 1.1 |  | 1.106 | 1.071 | 1.13 | pump bench | schematic, on the extracted tank's capacitance | open |
-| pump_memory | at most 5 | % | 6.036 | 4.323 | 7.096 | pump bench | schematic | open |
-| pump_memory_lock | at most 5 | % | 2.564 | 2.976 | 1.8 | loop | extracted tank, other blocks schematic | met |
+| pump_gain_low | at least 0.9 |  | 0.8656 | 0.8959 | 0.8317 | pump bench | schematic | open |
+| pump_gain_high | at most 1.1 |  | 1.152 | 1.139 | 1.184 | pump bench | schematic | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.749 | 0.8022 | 0.7141 | pump bench | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_high | at most 1.1 |  | 1.106 | 1.072 | 1.13 | pump bench | schematic, on the extracted tank's capacitance | open |
+| pump_memory | at most 5 | % | 5.922 | 4.175 | 7.505 | pump bench | schematic | open |
+| pump_memory_lock | at most 5 | % | 2.371 | 3.006 | 1.637 | loop | extracted tank, other blocks schematic | met |
 | phase_window_narrow | at least 65 | ps | 89.56 | 97.61 | 81.65 | blocks | extracted tank, other blocks schematic | met |
 | phase_window_wide | at most 125 | ps | 90.53 | 98.14 | 82.06 | blocks | extracted tank, other blocks schematic | met |
-| settle_phase_offset | at most 50 | ps | 12.32 | 9.119 | 14.71 | loop | extracted tank, other blocks schematic | met |
+| settle_phase_offset | at most 50 | ps | 12.14 | 8.972 | 14.65 | loop | extracted tank, other blocks schematic | met |
 | settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1562 | 0.2944 | 0.02393 | loop | extracted tank, other blocks schematic | met |
-| fb_edge | at most 50 | ps | 31.04 | 44.72 | 22.42 | loop | extracted tank, other blocks schematic | met |
-| edge_alternation | at most 0.3 | ps | 0.04272 | 0.02852 | 0.05711 | loop | extracted tank, other blocks schematic | met |
-| edge_benches | at most 20 | % | 0.2926 | 0.6361 | 1.931 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1549 | 0.2933 | 0.02343 | loop | extracted tank, other blocks schematic | met |
+| fb_edge | at most 50 | ps | 31.03 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
+| edge_alternation | at most 0.3 | ps | 0.05589 | 0.03976 | 0.06983 | loop | extracted tank, other blocks schematic | met |
+| edge_benches | at most 20 | % | 0.3503 | 0.6362 | 2.031 | loop | extracted tank, other blocks schematic | met |
 
-- The pump is in its second cut. Its switched nodes carry 115 and 48 fF (against 319 and 114 fF), its sources' gates sit on plates, and its replica amplifier settles within a reference period, so one pulse after 20 cycles under `hold` delivers within 4.3 to 7.1% of the same offset in a stream at ±50 ps (pump_memory, open at tt and ff), and within 1.8 to 3.0% at ±150 ps at the loop bench's lock voltage (pump_memory_lock). The first pump read 23 to 33% on the same bench. The slides on the filter hold the cycle-mean vctrl within 1.4 mV of its set point and print each window's.
-- The model takes the pump's charge from a stream of pulses, with a table of single pulses after `hold` for the first cycle after `hold` or `cal`. Its slope at the static offset is 1.00 to 1.05 times the DC current at the loop bench's lock voltage. The trim table was generated again from a tt blocks run, aimed at 8.7 MHz, and the bandwidth keeps at least 13% of margin inside 6 and 12 MHz at every corner (the least 6.91 MHz and the greatest 10.42 MHz, both at ss). The phase margin is least at ss (59.6°).
-- pump_gain_low and pump_gain_high are missed after four recorded attempts (`doc/attempts/pump_gain-1.md` to `-4.md`): 0.837 to 1.184 over the corners, against 0.898 to 1.447 before. The PFD's own width difference rises 1.10 to 1.11 times as fast as the offset near zero, and the down side sags at 0.85 V.
-- pump_loop_gain_low and pump_loop_gain_high are missed: 0.716 to 1.130 over the corners, against 0.447 to 1.180 before. At 0.85 V the tank puts only 0.58 pF on vctrl, and both switched nodes follow vctrl while their switches are on, which costs about a quarter of the slope there. The model's table carries that loss.
-- model_agreement is missed at every corner after five recorded attempts (`doc/attempts/model_agreement-1.md` to `-5.md`): 122.8%, 197.2% and 87.4% at tt, ss and ff, against 170.8%, 261.1% and 152.2% before. The settling response agrees within 3.8 to 6.3% and the lagging steps within 17 to 22%, but in every cycle the transistors correct the leading steps 40 to 50% more slowly than the model, which the pump benches do not show.
-- The edge buffers hold: fb rises in 31.0, 44.7 and 22.4 ps (20 to 80%) at tt, ss and ff in the ten-cycle runs (fb_edge), and the fb and ref periods alternate by at most 0.057 ps (edge_alternation). The settling run's settled offset is 12.3, 9.1 and 14.7 ps.
-- The jitter row is met with 0.97 ps to spare, but the stretch row jitter_aim (0.5 ps) is missed at ss (0.530 ps) and met at tt and ff (0.387 and 0.293 ps). The pump's share rose with its quartered sources to 0.295, 0.391 and 0.219 ps, and the dividers, the edge buffers and the PFD give 0.196, 0.307 and 0.130 ps. The static phase error is at most 28.0 ps, and 32.0 ps over the mismatch samples, against 15.0 and 17.7 ps with the first pump, because the quartered down sources keep less current at 0.30 V. Lock takes 15.5 µs.
+- The pump is in its second cut. Its switched nodes carry 115 and 48 fF (against 319 and 114 fF), its sources' gates sit on plates, and its replica amplifier settles within a reference period, so one pulse after 20 cycles under `hold` delivers within 4.2 to 7.5% of the same offset in a stream at ±50 ps (pump_memory, open at tt and ff), and within 1.6 to 3.0% at ±150 ps at the loop bench's lock voltage (pump_memory_lock). The first pump read 23 to 33% on the same bench. The slides on the filter hold the cycle-mean vctrl within 1.4 mV of its set point and print each window's.
+- The model takes the pump's charge from a stream of pulses, with a table of single pulses after `hold` for the first cycle after `hold` or `cal`. Its slope at the static offset is 1.00 to 1.05 times the DC current at the loop bench's lock voltage. The trim table was generated again from a tt blocks run, aimed at 8.7 MHz, and the bandwidth keeps at least 13% of margin inside 6 and 12 MHz at every corner (the least 6.93 MHz and the greatest 10.45 MHz, both at ss). The phase margin is least at ss (59.6°).
+- pump_gain_low and pump_gain_high are missed after four recorded attempts (`doc/attempts/pump_gain-1.md` to `-4.md`): 0.832 to 1.184 over the corners, against 0.898 to 1.447 before. The PFD's own width difference rises 1.10 to 1.11 times as fast as the offset near zero, and the down side sags at 0.85 V.
+- pump_loop_gain_low and pump_loop_gain_high are missed: 0.714 to 1.130 over the corners, against 0.447 to 1.180 before. At 0.85 V the tank puts only 0.58 pF on vctrl, and both switched nodes follow vctrl while their switches are on, which costs about a quarter of the slope there. The model's table carries that loss.
+- model_agreement is missed at every corner after five recorded attempts (`doc/attempts/model_agreement-1.md` to `-5.md`): 128.3%, 201.8% and 87.8% at tt, ss and ff, against 170.8%, 261.1% and 152.2% before. The settling response agrees within 3.8 to 6.2% and the lagging steps within 17 to 21%, but in every cycle the transistors correct the leading steps 40 to 50% more slowly than the model, which the pump benches do not show.
+- The edge buffers hold: fb rises in 31.0, 44.7 and 22.4 ps (20 to 80%) at tt, ss and ff in the ten-cycle runs (fb_edge), and the fb and ref periods alternate by at most 0.070 ps (edge_alternation). The settling run's settled offset is 12.1, 9.0 and 14.7 ps.
+- The jitter row is met with 1.01 ps to spare, and the stretch row jitter_aim (0.5 ps) is met at every corner (0.347, 0.490 and 0.259 ps), narrowly at ss. The quartered sources raised the pump's flicker noise, and its share is 0.240, 0.279 and 0.171 ps in the worst band since the up side's leg and diode carry 24 units. The dividers, the edge buffers and the PFD give 0.196, 0.359 and 0.129 ps. The pump draws 0.93 mW at tt and 0.575 V, and the loop 10.97 mW. The static phase error is at most 27.9 ps, and 32.1 ps over the mismatch samples, against 15.0 and 17.7 ps with the first pump, because the quartered down sources keep less current at 0.30 V. Lock takes 15.5 µs.
 - The flow rows wait for the controller's OpenROAD flow, which comes with the product release.
 
 ![Tuning curves](doc/tuning.png)
@@ -201,26 +201,26 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 27 min 27 s of wall time and 168.6 CPU-minutes (user 166.8 and system 1.7, from `time`), faults and both configurations included. That is over the budget of 150 and over the 140 that this revision was to keep for the controller's flow, and it stands in `signoff/pending`. Against the previous release, the blocks bench takes about 3.7 CPU-minutes more a corner (the pump's streams and first-cycle pulses, and a wider slide), and the pump bench about 2 more (the memory runs and a tighter tolerance on the on-source slides, whose cycle charges scattered by 0.1 fC). signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 26 min 6 s of wall time and 160.8 CPU-minutes (user 159.1 and system 1.7, from `time`), faults and both configurations included. That is over the budget of 150 and over the 140 that this revision was to keep for the controller's flow, and it stands in `signoff/pending`. Against the previous release, the blocks bench takes about 3.4 CPU-minutes more a corner (the pump's streams and first-cycle pulses, and a wider slide), and the pump bench about 1.7 more (the memory runs and a tighter tolerance on the on-source slides, whose cycle charges scattered by 0.1 fC). signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 63 | 16.4 | 16.2 |
-| blocks | ss | 58 | 16.2 | 15.1 |
-| blocks | ff | 58 | 16.9 | 16.5 |
-| loop | tt | 29 | 19.0 | 23.0 |
-| loop | ss | 29 | 18.9 | 21.3 |
-| loop | ff | 29 | 19.6 | 23.2 |
-| pump | tt | 14 | 11.8 | 12.2 |
-| pump | ss | 14 | 11.6 | 11.3 |
-| pump | ff | 14 | 5.7 | 11.6 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 15.3 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.1 |
+| blocks | tt | 63 | 16.0 | 15.9 |
+| blocks | ss | 58 | 15.7 | 14.6 |
+| blocks | ff | 58 | 16.0 | 16.0 |
+| loop | tt | 29 | 18.8 | 22.0 |
+| loop | ss | 29 | 18.8 | 20.8 |
+| loop | ff | 29 | 18.9 | 21.8 |
+| pump | tt | 14 | 11.6 | 11.7 |
+| pump | ss | 14 | 11.0 | 10.8 |
+| pump | ff | 14 | 5.7 | 10.7 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 13.1 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.0 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | 0.3 each | not measured apart |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 168.6 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 75 to 85 minutes of wall time.
+The rest of the 160.8 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 75 to 85 minutes of wall time.
 
 ## Files
 

@@ -104,11 +104,11 @@ The CI run of this revision gave the following at each corner, on the extracted 
 
 | Corner | vvar | Density at 100 kHz | At 1 MHz | df/dvvar | Kvco (band 8) | Ratio | vvar_follow | vvar share | rj_ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 27 °C | 0.999 V | 149 nV/√Hz | 8.4 nV/√Hz | -462 MHz/V | 509 MHz/V | -0.908 | 3.2% | 0.030 ps | 0.387 ps (band 15) |
-| ss, 125 °C | 1.053 V | 150 nV/√Hz | 7.3 nV/√Hz | -543 MHz/V | 605 MHz/V | -0.898 | 3.7% | 0.034 ps | 0.530 ps (band 12) |
-| ff, -40 °C | 0.953 V | 167 nV/√Hz | 10.2 nV/√Hz | -396 MHz/V | 430 MHz/V | -0.921 | 3.1% | 0.030 ps | 0.293 ps (band 15) |
+| tt, 27 °C | 0.999 V | 149 nV/√Hz | 8.4 nV/√Hz | -462 MHz/V | 509 MHz/V | -0.908 | 3.2% | 0.030 ps | 0.347 ps (band 15) |
+| ss, 125 °C | 1.053 V | 150 nV/√Hz | 7.3 nV/√Hz | -543 MHz/V | 605 MHz/V | -0.898 | 3.7% | 0.027 ps | 0.490 ps (band 0) |
+| ff, -40 °C | 0.953 V | 167 nV/√Hz | 10.2 nV/√Hz | -396 MHz/V | 430 MHz/V | -0.921 | 3.1% | 0.030 ps | 0.259 ps (band 15) |
 
-With vvar leaving through 20 kΩ and 1 pF alone, the previous CI run gave a share of 0.88, 0.82 and 0.85 ps of 0.94, 0.93 and 0.89 ps at tt, ss and ff. The largest shares are now the pump (0.295, 0.391 and 0.219 ps at tt, ss and ff in the worst band) and the dividers and PFD (0.196, 0.307 and 0.130 ps). The pump's share rose with its second cut, whose quartered sources have more flicker noise.
+With vvar leaving through 20 kΩ and 1 pF alone, the previous CI run gave a share of 0.88, 0.82 and 0.85 ps of 0.94, 0.93 and 0.89 ps at tt, ss and ff. The largest shares are now the pump (0.240, 0.279 and 0.171 ps at tt, ss and ff in the worst band) and the dividers and PFD (0.196, 0.359 and 0.129 ps). The pump's share rose with its second cut, whose quartered sources have more flicker noise, and fell back most of the way once the up side's leg and diode carried 24 units.
 
 ## Results
 
@@ -125,7 +125,7 @@ The blocks bench runs the model at every corner on that corner's own parameters,
 | Lock flag (`lock_us`) | 15.46 | 15.46 | 15.46 |
 | LOCKED seen in STATUS | 15.54 | 15.54 | 15.54 |
 | Band, vctrl at lock | 8, 0.531 V | 7, 0.560 V | 10, 0.596 V |
-| Settled phase error, reference less feedback | 9.7 ps | 5.4 ps | 12.4 ps |
+| Settled phase error, reference less feedback | 9.6 ps | 5.2 ps | 12.3 ps |
 | Locked vctrl after drift, least and greatest | 0.485, 0.683 V | 0.417, 0.756 V | 0.449, 0.728 V |
 | Drift runs that lost lock on the way | 0 of 62 | 0 of 62 | 0 of 62 |
 

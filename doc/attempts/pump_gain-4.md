@@ -15,21 +15,21 @@ The PFD was not changed. Two changes were tried by hand and dropped because the 
 
 ## Figures
 
-Pump bench (`signoff sim signoff/timba.toml pump`, one run a corner, schematic, the PFD driven with the buffered edge of each corner):
+Pump bench in the CI run of this revision (schematic, the PFD driven with the buffered edge of each corner):
 
 | Corner | pump_gain_min | pump_gain_max | Before this attempt |
 |---|---|---|---|
-| tt | 0.853 (0.85 V) | 1.152 (0.30 V) | 0.944, 1.376 |
-| ss | 0.904 (0.85 V) | 1.137 (0.30 V) | 0.958, 1.409 |
-| ff | 0.837 (0.85 V) | 1.184 (0.30 V) | 0.898, 1.447 |
+| tt | 0.866 (0.85 V) | 1.152 (0.30 V) | 0.944, 1.376 |
+| ss | 0.896 (0.85 V) | 1.139 (0.30 V) | 0.958, 1.409 |
+| ff | 0.832 (0.85 V) | 1.184 (0.30 V) | 0.898, 1.447 |
 
 In hand runs at tt and 0.575 V with vctrl on a source, an ideal dummy driver (a unity buffer through 1 Ω) in place of the amplifier gave 1.00 to 1.12 on the same grid of windows, and the built amplifier 0.95 to 1.13, so the amplifier is no longer the limit.
 
 ## Analysis
 
 - The PFD's own width difference rises 1.10 to 1.11 times as fast as the offset within about 10 ps of zero at tt, ss and ff, because the side that fired first ends its pulse 2 to 3 ps later than the other at ±30 ps. That share alone puts `pump_gain_max` near its limit, and the switching of the pump adds a few percent at 0.30 V.
-- At 0.85 V the slope falls to 0.84 to 0.86 at tt and ff on the down side (negative offsets), where the down pulses deliver less per picosecond than the DC current. The cause was not traced.
+- At 0.85 V the slope falls to 0.83 to 0.87 at tt and ff on the down side (negative offsets), where the down pulses deliver less per picosecond than the DC current. The cause was not traced.
 
 ## Conclusion
 
-The row is missed after four attempts, by 5 to 8% on the high side and 5 to 7% on the low side, against 25 to 32% and up to 5% before. The PFD's share near zero is the next thing to trace. The switched nodes cannot shrink much further, because the switch pair alone puts about 36 fF on sp.
+The row is missed after four attempts, by 3.5 to 7.6% on the high side and 0.4 to 7.6% on the low side, against 25 to 32% and up to 0.2% before. The PFD's share near zero is the next thing to trace. The switched nodes cannot shrink much further, because the switch pair alone puts about 36 fF on sp.
