@@ -148,7 +148,7 @@ The pump was rebuilt so that a table of charge against offset can hold it. These
 - **The new amplifier had no headroom at ss with vctrl at 0.85 V.** A 4 µm PMOS load took 0.66 V at 1.14 V supply, so the NMOS pair's drains sat below its sources, the dummy node settled over 5 ns and the static offset reached 57 ps. The loads are 40 µm wide (about 0.45 V) and the output 240 µm, six times the load.
 - **A pulse from rest read 7 to 10% short.** The pump's own capacitance on vctrl (about 90 fF, its amplifier's input and its switches) sits inside the meter, and half a period after a pulse vctrl is still 10 mV or more above its start, so the window missed that share. The memory deck now measures that capacitance at 30 MHz and adds its charge back. With the correction, a window of 2 periods agrees with one of 8 periods within 0.3%, at a quarter of the cost.
 - **The static offset left the blocks bench's slide at 0.30 V.** The quartered down sources keep less current at 0.27 V (202 µA against 222 µA up at ss), which puts the static offset at -25 to -28 ps at ss and ff. The blocks bench's slide now spans ±30 ps at 2 ps a cycle.
-- **The pump's noise rose.** The quartered sources raise their flicker noise: the pump's output noise is 1.0e-10 A/√Hz at 100 kHz against 4.1e-11 before, and its share of the jitter at tt rose to about 0.3 ps, and in a whole run with two units in the leg jitter_aim read 0.530 ps at ss. PMOS sources at 1 µm length gave 7e-11 but put 184 fF on sp and took the slope on the filter at 0.85 V from 0.82 to 0.70, so they were not taken. The up side's leg and PMOS diode, whose noise reaches the up sources alone and does not cancel against the down side, now carry 24 units instead of two (220 µA more), which gives 4.2e-11 at 100 kHz and 1.8e-11 at 1 MHz, as low as the first pump at 100 kHz and lower above it.
+- **The pump's noise rose.** The quartered sources raise their flicker noise: the pump's output noise is 1.0e-10 A/√Hz at 100 kHz against 4.1e-11 before, and its share of the jitter at tt rose to about 0.4 ps, and in a whole run with two units in the leg jitter_aim read 0.530 ps at ss. PMOS sources at 1 µm length gave 7e-11 but put 184 fF on sp and took the slope on the filter at 0.85 V from 0.82 to 0.70, so they were not taken. The up side's leg and PMOS diode, whose noise reaches the up sources alone and does not cancel against the down side, now carry 24 units instead of two (220 µA more), which gives 4.2e-11 at 100 kHz and 1.8e-11 at 1 MHz, as low as the first pump at 100 kHz and lower above it.
 - **The PFD's share near zero stayed at 1.10.** The side that fired first ends its pulse 2 to 3 ps later than the other at ±30 ps, so the width difference rises 1.10 to 1.11 times as fast as the offset near zero. Widening the latch pull-ups (c and g) and the trigger pull-ups (a and b) to 4 and 6 µm changed nothing, and the cause was not traced.
 - **A 120 mV ripple on vctrl in the loop.** In the ten-cycle runs vctrl carries about 120 mV peak to peak at the oscillator frequency, which the pump benches' ideal capacitor does not. It moves the dummy node's mean by about 4.5 mV through the amplifier's input pair (an ideal 120 mV ripple in a hand run). An RC of 640 MHz at both inputs removed that but slowed the amplifier's settling at ss, so it was not taken.
 
