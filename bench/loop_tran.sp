@@ -140,7 +140,15 @@ if tstop gt trel
 end
 let osc = v(x1.tp) - v(x1.tn)
 let supply = i(vdd)
+let bias = v.x1.vsbias#branch
+let oscillator = v.x1.vsosc#branch
+let output_buffer = v.x1.vsout#branch
+let divider = v.x1.vsdiv#branch
+let clocks = v.x1.vsclk#branch
+let detector = v.x1.vspfd#branch
+let pump = v.x1.vscp#branch
+let window = v.x1.vswin#branch
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt osc v(x1.fb) v(x1.refb) v(x1.vctrl) supply
+wrdata wave.txt osc v(x1.fb) v(x1.refb) v(x1.vctrl) supply bias oscillator output_buffer divider clocks detector pump window
 .endc

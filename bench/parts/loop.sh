@@ -122,7 +122,7 @@ loop_lane() {
 }
 
 loop() {
-    local case sign before after from to first_fb low high
+    local case sign before after from to first_fb low high block
     local -A correction
     bias_run "corner_$corner_temp"
     vvar_corner=$(vvar_at "$corner_temp")
@@ -206,6 +206,10 @@ loop() {
         echo "tran_correction_mv = ${correction[$case]}"
         if [ "$case" = lead ]; then
             "$measure" power "$wave" --current supply --vdd "$SIGNOFF_VDD" --from "$first_fb" --to "$to"
+            for block in bias oscillator output_buffer divider clocks detector pump window; do
+                "$measure" power "$wave" --current "$block" --vdd "$SIGNOFF_VDD" --from "$first_fb" --to "$to" |
+                    sed "s/^power_mw/power_${block}_mw/"
+            done
         fi
     done
 
@@ -219,7 +223,9 @@ loop() {
 # whose largest offset is 150 ps. The charge comes from the slide, a stream of pulses, and the first cycle after
 # hold from single pulses after hold over the same span.
 loop_model_runs() {
-    charge_slide_run "$vlock" 2p 160p
+    # A table of every second point of a 2 ps slide moved the model's corrections by under 0.01 mV, and 5 ps
+    # still gives cycles at +-150 ps for the memory row
+    charge_slide_run "$vlock" 5p 160p
     loop_rest_runs "$vlock"
     run pump_cal_path bench/cal_path.sp "trim=$trim"
     startup_run "${band}_$corner_temp"

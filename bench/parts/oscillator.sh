@@ -92,7 +92,7 @@ oscillator_run() {
         band*) corner_band_run "${1#band}" ;;
         extreme_*) extreme_run "${1#extreme_}" ;;
         startup_*) startup_run "${1#startup_}" ;;
-        vctrl_cap) run vctrl_cap bench/vctrl_cap.sp band=8 "vvar=$vvar_corner" ;;
+        vctrl_cap) run vctrl_cap bench/vctrl_cap.sp "band=$(loop_first_band)" "vvar=$vvar_corner" ;;
         vctrl_load) run vctrl_load bench/vctrl_load.sp ;;
         buffer) run buffer bench/buffer.sp ;;
         vco_op) run vco_op bench/vco_op.sp "vvar=$vvar_corner" ;;

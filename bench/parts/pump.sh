@@ -2,33 +2,35 @@
 
 pump_grid="0.30 0.575 0.85"
 pump_trim=7
-pump_slide=1p
 
-# The pump on the loop filter gives the model its charge against phase offset, all from streams of pulses: a slide
-# of the feedback edge near lock, and beyond it streams held at one offset each, out to a whole period, where the
-# PFD saturates and the pump's DC current stands. The blocks bench's model runs reach that far in acquisition. A
-# second table, from single pulses after hold, serves the first cycle after hold or calibration.
-charge_span=30p # holds the static offset, -25 to -28 ps at 0.30 V at ss and ff
-charge_step=2p # the model interpolates the table, and the gain near lock takes 11 points over +-10 ps
-charge_least=30p
-charge_greatest=5n # one reference period
-charge_ratio=2.2
+# One slide of the feedback edge on the loop filter, at 1 ps over +-50 ps at every control voltage, serves the
+# model's charge table near lock, the project's rows on the pump's gain and memory, and the spur run's offset.
+# Beyond it the table closes with streams held at one offset each, out to a whole period, where the PFD
+# saturates and the pump's DC current stands. The model runs reach that far in acquisition. A second table,
+# from single pulses after hold, serves the first cycle after hold or calibration.
+charge_step=1p
+charge_span=50p # holds the static offset, -25 to -28 ps at 0.30 V at ss and ff
+# Beyond the reset pulse the charge is nearly proportional to the offset, so three sizes close the table. Six
+# sizes 2.2 times apart gave the model the same lock, drift and small-signal figures at tt, ss and ff.
+stream_sizes="2.27n 470p 97p"
 stream_cycles=4 # the fourth cycle lies within 1% of the fifth at tt, but for the up side at the greatest offset
-rest_small="0 10p 20p"
+rest_sizes="0 10p 20p $stream_sizes"
 rest_cycles=1 # within 0.1% of 20 cycles at +-50 ps at tt, where one straight from the operating point is 3% short
 
-# The memory row compares the first pulse after 20 cycles under hold with the same offset in a slide.
+# The memory row compares the first pulse after 20 cycles under hold with the same offset in the slide.
 memory_cycles=20
 memory_offset=50p
 memory_at=-50e-12,50e-12
 
 pump_runs() {
-    echo pump:stream_0.575 pump:stream_0.30 pump:stream_0.85 pump:charge_0.575 pump:charge_0.30 pump:charge_0.85 \
-        pump:rest_0.575 pump:rest_0.30 pump:rest_0.85 pump:table pump:cal_path pump:filter
+    echo pump:slide_0.575 pump:slide_0.30 pump:slide_0.85 pump:gain_0.575 pump:gain_0.30 pump:gain_0.85 \
+        pump:stream_0.575 pump:stream_0.30 pump:stream_0.85 pump:rest_0.575 pump:rest_0.30 pump:rest_0.85 \
+        pump:memory_0.575 pump:memory_0.30 pump:memory_0.85 pump:pump_cal pump:table pump:cal_path pump:filter \
+        pump:nodes
 }
 
 pump_gain_run() {
-    run "pump_gain_$1" bench/pump_gain.sp "vctrl=$1" "trim=$pump_trim" "slide=$pump_slide" "span=50p"
+    run "pump_gain_$1" bench/pump_gain.sp "vctrl=$1" "trim=$pump_trim" "slide=$charge_step" "span=$charge_span"
 }
 
 # slide_options RUN: the sliding edge of a finished gain or charge run, as pump_measure options
@@ -51,14 +53,6 @@ charge_slide_run() {
     run "charge_slide_$1" bench/pump_charge.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$(tank_cap "$1")" "slide=$2" "span=$3"
 }
 
-# charge_sizes: the offsets beyond the slide, from a period down by charge_ratio to charge_least, the period itself
-# left out
-charge_sizes() {
-    awk -v g="$charge_greatest" -v l="$charge_least" -v r="$charge_ratio" 'function s(x) {
-            if (x ~ /n$/) return x * 1e-9; if (x ~ /p$/) return x * 1e-12; return x }
-        BEGIN { for (size = s(g) / r; size > s(l) * 0.9999; size /= r) printf "%.6g\n", size }'
-}
-
 # size_params SIZE...: the parameters size0, size1 and on of the stream and rest decks, which hold 10
 size_params() {
     local k=0 size
@@ -72,7 +66,7 @@ size_params() {
 # stream_run VCTRL: the table's streams beyond the slide
 stream_run() {
     run "charge_stream_$1" bench/pump_stream.sp "vctrl=$1" "trim=$pump_trim" "cvctrl=$(tank_cap "$1")" \
-        "cycles=$stream_cycles" $(size_params $(charge_sizes))
+        "cycles=$stream_cycles" $(size_params $stream_sizes)
 }
 
 # rest_run NAME VCTRL CYCLES SIZE...: the first pulse after CYCLES cycles under hold, at minus and plus every size
@@ -95,14 +89,17 @@ pump_spur_run() {
 
 pump_run() {
     case "$1" in
-        charge_0.575) pump_spur_run ;;
-        charge_*) charge_slide_run "${1#charge_}" "$charge_step" "$charge_span" ;;
+        slide_0.575) pump_spur_run ;;
+        slide_*) charge_slide_run "${1#slide_}" "$charge_step" "$charge_span" ;;
+        gain_*) pump_gain_run "${1#gain_}" ;;
         stream_*) stream_run "${1#stream_}" ;;
-        rest_*) rest_run "charge_rest_${1#rest_}" "${1#rest_}" "$rest_cycles" $rest_small $(charge_sizes) ;;
+        rest_*) rest_run "charge_rest_${1#rest_}" "${1#rest_}" "$rest_cycles" $rest_sizes ;;
+        memory_*) rest_run "memory_${1#memory_}" "${1#memory_}" "$memory_cycles" "$memory_offset" ;;
         table) run pump_table bench/pump_table.sp ;;
         pump_cal) run pump_cal bench/pump_cal.sp ;;
         cal_path) run pump_cal_path bench/cal_path.sp "trim=$pump_trim" ;;
         filter) run pump_filter bench/filter.sp ;;
+        nodes) run cp_nodes bench/cp_nodes.sp "trim=$pump_trim" ;;
         *) fail "no pump run $1" ;;
     esac
 }
@@ -176,8 +173,24 @@ gain_figures() {
 
 pump_figures() {
     local measure_pump=$root/build/bin/pump_measure file code side point vctrl table up down offsets="" rest_offsets=""
+    local figures memory_pcts=""
+
+    # GAIN AND MEMORY
+    gain_figures pump_gain pump_gain.txt
+    echo "pump_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
+    echo "pump_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
     gain_figures charge_slide pump_charge.txt
+    echo "pump_loop_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
+    echo "pump_loop_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
     echo "pfd_reset_ps = $(awk -v r="$gain_reset" 'BEGIN { print r * 1e12 }')"
+    for vctrl in $pump_grid; do
+        figures=$(memory_figure "charge_slide_$vctrl" "memory_$vctrl" "$memory_at") || exit 1
+        memory_pcts="$memory_pcts $(figure <(echo "$figures") pump_memory_pct)"
+    done
+    echo "pump_memory_pct = $(printf '%s\n' $memory_pcts | sort -g | tail -n 1)"
+    echo "cal_offset_mv = $(value pump_cal cal_offset_mv)"
+    echo "switched_up_ff = $(value cp_nodes switched_up_ff)"
+    echo "switched_down_ff = $(value cp_nodes switched_down_ff)"
 
     # REFERENCE SPUR
     [ -r "$SIGNOFF_DIR/tuning.txt" ] || fail "no tuning table for the oscillator gain"
@@ -214,41 +227,4 @@ pump_figures() {
     echo "pfd_reset_s = $gain_reset" >> "$file"
     "$measure_pump" filter "$SIGNOFF_DIR/pump_filter/filter.txt" --g g --b b >> "$file" || fail "pump_measure filter failed"
     echo "cal_path_ohm = $(value pump_cal_path cal_path_ohm)" >> "$file"
-}
-
-# PUMP BENCH
-# The gain over +-50 ps at every control voltage, with vctrl on a source and on the loop filter, and the
-# calibration offset, for the project's own rows. The filter carries the tank's capacitance on vctrl, measured
-# here with the tank oscillating in the band that holds the target at this corner.
-pump_bench_run() {
-    case "$1" in
-        gain_*) pump_gain_run "${1#gain_}" ;;
-        slide_*) charge_slide_run "${1#slide_}" "$pump_slide" 50p ;;
-        memory_*) rest_run "memory_${1#memory_}" "${1#memory_}" "$memory_cycles" "$memory_offset" ;;
-        nodes) run cp_nodes bench/cp_nodes.sp "trim=$pump_trim" ;;
-        table) run pump_table bench/pump_table.sp ;;
-        pump_cal) run pump_cal bench/pump_cal.sp ;;
-    esac
-}
-
-pump_bench() {
-    local vctrl figures memory_pcts=""
-    bias_run "corner_$corner_temp"
-    run vctrl_cap bench/vctrl_cap.sp "band=$(loop_first_band)" "vvar=$(vvar_at "$corner_temp")"
-    side_by_side pump_bench_run slide_0.30 slide_0.575 slide_0.85 gain_0.30 gain_0.575 gain_0.85 memory_0.30 \
-        memory_0.575 memory_0.85 pump_cal table nodes
-    gain_figures pump_gain pump_gain.txt
-    echo "pump_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
-    echo "pump_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
-    gain_figures charge_slide pump_charge.txt
-    echo "pump_loop_gain_min = $(printf '%s\n' $gain_lows | sort -g | head -n 1)"
-    echo "pump_loop_gain_max = $(printf '%s\n' $gain_highs | sort -g | tail -n 1)"
-    for vctrl in $pump_grid; do
-        figures=$(memory_figure "charge_slide_$vctrl" "memory_$vctrl" "$memory_at") || exit 1
-        memory_pcts="$memory_pcts $(figure <(echo "$figures") pump_memory_pct)"
-    done
-    echo "pump_memory_pct = $(printf '%s\n' $memory_pcts | sort -g | tail -n 1)"
-    echo "cal_offset_mv = $(value pump_cal cal_offset_mv)"
-    echo "switched_up_ff = $(value cp_nodes switched_up_ff)"
-    echo "switched_down_ff = $(value cp_nodes switched_down_ff)"
 }
