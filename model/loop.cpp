@@ -96,6 +96,8 @@ struct Loop::Engine {
     // OSCILLATOR AND DIVIDER
     bool running = false;
     double start_at = never;
+    long output_whole = 0;  // oscillator cycles since time 0
+    double output_fraction = 0;
     double feedback_phase = 0;  // feedback cycles since the last feedback edge
     bool fb2 = false;
     long feedback_count = 0;
@@ -259,6 +261,14 @@ struct Loop::Engine {
 
     bool divider_running() const { return running && !feedback_stopped; }
 
+    // The whole cycles are kept apart so that the fraction keeps its resolution over long runs
+    void add_output_cycles(double cycles) {
+        output_fraction += cycles;
+        double whole = std::floor(output_fraction);
+        output_whole += static_cast<long>(whole);
+        output_fraction -= whole;
+    }
+
     // EVENTS
 
     double next_event(double limit) const {
@@ -276,14 +286,16 @@ struct Loop::Engine {
             FilterInterval span = interval(current);
             double next = rail_time(span, current, next_event(end));
             bool feedback_edge = false;
-            if (divider_running()) {
+            if (running) {
                 double gain = feedback_gain(span, next);
-                if (feedback_phase + gain >= 1) {
+                if (divider_running() && feedback_phase + gain >= 1) {
                     next = feedback_time(span, next);
+                    gain = 1 - feedback_phase;
                     feedback_edge = true;
-                } else {
+                } else if (divider_running()) {
                     feedback_phase += gain;
                 }
+                add_output_cycles(gain * divide_ratio / feedback_scale);
             }
 
             if (up || down)
@@ -522,6 +534,10 @@ struct Loop::Engine {
 
     // APB
 
+    // An edge that set_pclk placed at this very instant would leave advance(next_pclk) with nothing to do, so the
+    // run then goes on to the edge after it
+    void advance_to_pclk() { advance(next_pclk > t ? next_pclk : t + pclk_half); }
+
     std::uint32_t transfer_now(bool write, std::uint8_t address, std::uint32_t data) {
         if (!controller)
             throw std::runtime_error("loop: APB needs the controller");
@@ -530,7 +546,7 @@ struct Loop::Engine {
             if (t > limit)
                 throw std::runtime_error("loop: APB bus still busy after " + std::to_string(apb_cycle_limit) +
                                          " pclk cycles");
-            advance(next_pclk);
+            advance_to_pclk();
         }
         transfer = Transfer{};
         transfer.phase = Transfer::requested;
@@ -542,7 +558,7 @@ struct Loop::Engine {
             if (t > limit)
                 throw std::runtime_error("loop: APB transfer to " + hex(address) + " got no pready in " +
                                          std::to_string(apb_cycle_limit) + " pclk cycles");
-            advance(next_pclk);
+            advance_to_pclk();
         }
         if (!write && address == status_address)
             state = static_cast<int>(transfer.read & 0xF);
@@ -604,6 +620,8 @@ bool Loop::apb_error() const { return engine_->transfer.error; }
 void Loop::set_pclk(double freq_hz, double phase_s) {
     if (!(freq_hz > 0))
         throw std::runtime_error("loop: pclk must have a positive frequency");
+    if (!(phase_s >= 0))
+        throw std::runtime_error("loop: the pclk phase must not be negative");
     engine_->pclk_half = 0.5 / freq_hz;
     engine_->next_pclk = engine_->t + phase_s;
 }
@@ -664,6 +682,7 @@ bool Loop::en() const { return engine_->controls.en; }
 bool Loop::hold() const { return engine_->controls.hold; }
 bool Loop::cal() const { return engine_->controls.cal; }
 bool Loop::inner() const { return engine_->controls.inner; }
+bool Loop::vvar_fast() const { return engine_->controls.vvar_fast; }
 bool Loop::locked() const { return engine_->controls.locked; }
 bool Loop::fail() const { return engine_->controls.fail; }
 bool Loop::window_high() const { return engine_->window_high; }
@@ -674,6 +693,8 @@ double Loop::phase_error() const { return engine_->phase_error; }
 double Loop::feedback_time() const { return engine_->last_feedback; }
 double Loop::temperature() const { return engine_->temp_c; }
 long Loop::feedback_edges() const { return engine_->feedback_count; }
+
+double Loop::output_cycles() const { return engine_->output_whole + engine_->output_fraction; }
 
 double Loop::output_frequency() const {
     const Engine& e = *engine_;

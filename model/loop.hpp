@@ -71,6 +71,7 @@ public:
     bool hold() const;
     bool cal() const;
     bool inner() const;
+    bool vvar_fast() const;
     bool locked() const;
     bool fail() const;
     bool window_high() const;
@@ -80,6 +81,7 @@ public:
     double phase_error() const;       // s, reference edge minus feedback edge, latest feedback edge
     double feedback_time() const;     // s, latest feedback edge
     double output_frequency() const;  // Hz, oscillator, 0 while stopped
+    double output_cycles() const;     // oscillator phase in cycles since time 0, held while stopped
     double temperature() const;       // °C
     long feedback_edges() const;
 
