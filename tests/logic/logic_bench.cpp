@@ -9,6 +9,7 @@
 #include <cstdio>
 #include <exception>
 #include <functional>
+#include <map>
 #include <memory>
 #include <sstream>
 #include <string>
@@ -65,6 +66,7 @@ struct Context {
     std::vector<timba::logic::TrimEntry> trim_table;
     timba::logic::Window window;
     double vcal;
+    std::vector<timba::logic::RegisterField> register_map;
 };
 
 // One loop around the controller, out of reset with the reference at the target
@@ -532,6 +534,153 @@ void registers(const Context& context) {
     std::printf("  reset values, read back, pslverr, trim selection and W1C checked\n");
 }
 
+// Every field of the datasheet's register map, in OFF after reset
+void register_map(const Context& context) {
+    using timba::logic::Access;
+    using timba::logic::RegisterField;
+    constexpr double settle_s = 1e-6;  // configuration to ref/2 and a full trim scan
+
+    // REGISTERS AND RESET WORDS
+    struct Register {
+        std::string name;
+        std::vector<const RegisterField*> fields;
+        std::uint32_t reset = 0;
+        std::uint32_t used = 0;
+        bool configures = false;  // has RW or W fields, which reach ref/2
+    };
+    const RegisterField* freq = nullptr;
+    for (const RegisterField& field : context.register_map)
+        if (field.name == "FREQ" && field.field == "freq")
+            freq = &field;
+    require(freq && !freq->reset_from_table, "the register map has no FREQ.freq with a reset number");
+    int selected = timba::logic::nearest_entry(context.trim_table, static_cast<int>(freq->reset));
+
+    std::map<std::uint8_t, Register> registers;
+    auto reset_of = [&](const RegisterField& field) -> std::uint32_t {
+        if (!field.reset_from_table)
+            return field.reset;
+        return context.trim_table[field.entry >= 0 ? field.entry : selected].code;
+    };
+    for (const RegisterField& field : context.register_map) {
+        Register& target = registers[field.address];
+        target.name = field.name;
+        target.fields.push_back(&field);
+        target.reset |= (reset_of(field) << field.low) & field.mask();
+        target.used |= field.mask();
+        target.configures |= field.access == Access::read_write || field.access == Access::write_only;
+    }
+
+    // READ AND COMPARE
+    Run run(context, 6.4e9);
+    Loop& loop = *run.loop;
+    loop.run_for(settle_s);
+    std::vector<std::string> misses;
+    auto miss = [&](const std::string& text) { misses.push_back(text); };
+    char text[240];
+
+    // Value a read must return after a write of data, with nothing pending in OFF
+    auto expected_after = [&](const Register& target, std::uint32_t data) {
+        std::uint32_t word = 0;
+        for (const RegisterField* field : target.fields) {
+            if (field->access == Access::read_write)
+                word |= data & field->mask();
+            else if (field->access == Access::read_only)
+                word |= target.reset & field->mask();
+        }
+        return word;
+    };
+
+    auto compare = [&](std::uint8_t address, const Register& target, std::uint32_t expected, const std::string& when) {
+        std::uint32_t got = loop.apb_read(address);
+        if (loop.apb_error())
+            miss(target.name + ": pslverr on a read " + when);
+        for (const RegisterField* field : target.fields) {
+            std::uint32_t value = (got & field->mask()) >> field->low;
+            std::uint32_t wanted = (expected & field->mask()) >> field->low;
+            if (value != wanted) {
+                std::snprintf(text, sizeof text, "%s.%s (bits %d:%d) reads %u %s, the register map gives %u",
+                              field->name.c_str(), field->field.c_str(), field->high, field->low, value, when.c_str(),
+                              wanted);
+                miss(text);
+            }
+        }
+        if (got & ~target.used) {
+            std::snprintf(text, sizeof text, "%s unused bits read 0x%08X %s, expected 0", target.name.c_str(),
+                          got & ~target.used, when.c_str());
+            miss(text);
+        }
+    };
+
+    auto write_and_compare = [&](std::uint8_t address, const Register& target, std::uint32_t data,
+                                 const std::string& what) {
+        std::snprintf(text, sizeof text, "after writing 0x%08X (%s)", data, what.c_str());
+        std::string when = text;
+        loop.apb_write(address, data);
+        if (loop.apb_error())
+            miss(target.name + ": pslverr on a write " + when);
+        compare(address, target, expected_after(target, data), when);
+    };
+
+    // RESET VALUES
+    for (const auto& [address, target] : registers)
+        compare(address, target, target.reset, "at reset");
+
+    // DECODE
+    int unmapped = 0;
+    for (int address = 0; address <= 0xFC; address += 4) {
+        auto found = registers.find(static_cast<std::uint8_t>(address));
+        bool mapped = found != registers.end();
+        unmapped += !mapped;
+        loop.apb_read(static_cast<std::uint8_t>(address));
+        bool read_error = loop.apb_error();
+        loop.apb_write(static_cast<std::uint8_t>(address), mapped ? found->second.reset : 0xFFFFFFFF);
+        bool write_error = loop.apb_error();
+        if (read_error != !mapped || write_error != !mapped) {
+            std::snprintf(text, sizeof text, "pslverr %s on a read and %s on a write at 0x%02X, %s",
+                          read_error ? "set" : "clear", write_error ? "set" : "clear", address,
+                          mapped ? "which the register map holds" : "which is outside the register map");
+            miss(text);
+        }
+    }
+
+    // ACCESS
+    for (const auto& [address, target] : registers) {
+        write_and_compare(address, target, 0xFFFFFFFF, "all ones");
+        for (const RegisterField* field : target.fields) {
+            std::string name = field->name + "." + field->field;
+            switch (field->access) {
+            case Access::read_write:
+                write_and_compare(address, target, target.reset | field->mask(), "ones in " + name);
+                write_and_compare(address, target, target.reset & ~field->mask(), "zero in " + name);
+                break;
+            case Access::write_only:
+            case Access::write_one_clear:
+                write_and_compare(address, target, target.reset | field->mask(), "ones in " + name);
+                break;
+            case Access::read_only:
+                write_and_compare(address, target, target.reset ^ field->mask(), "the reset inverted in " + name);
+                break;
+            }
+        }
+        write_and_compare(address, target, target.reset, "the reset word");
+        if (target.configures)
+            loop.run_for(settle_s);
+    }
+
+    // NOTHING LEFT CHANGED
+    loop.run_for(settle_s);
+    for (const auto& [address, target] : registers)
+        compare(address, target, target.reset, "at the end");
+
+    for (const std::string& line : misses)
+        std::printf("  %s\n", line.c_str());
+    require(misses.empty(), format(misses.size() == 1 ? "%.0f disagreement with the register map"
+                                                      : "%.0f disagreements with the register map",
+                                   misses.size()));
+    std::printf("  %zu registers, %zu fields, %d unmapped addresses checked\n", registers.size(),
+                context.register_map.size(), unmapped);
+}
+
 void autorecal(const Context& context) {
     Run run(context, 6.4e9);
     run.lock(autorecal_bit);
@@ -595,8 +744,8 @@ void manual_no_lock(const Context& context) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: %s PARAMS_DIR TRIM_TABLE\n", argv[0]);
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: %s PARAMS_DIR TRIM_TABLE DATASHEET\n", argv[0]);
         return 2;
     }
 
@@ -607,7 +756,8 @@ int main(int argc, char** argv) {
         timba::logic::Window window{parameters.number("vth_in_lo_v"), parameters.number("vth_in_hi_v"),
                                     parameters.number("vth_out_lo_v"), parameters.number("vth_out_hi_v")};
         double vcal = parameters.number("vcal_v");
-        loaded.reset(new Context{parameters, oscillator, timba::logic::read_trim_table(argv[2]), window, vcal});
+        loaded.reset(new Context{parameters, oscillator, timba::logic::read_trim_table(argv[2]), window, vcal,
+                                 timba::logic::read_register_map(argv[3])});
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic bench: %s\n", error.what());
         return 2;
@@ -635,6 +785,7 @@ int main(int argc, char** argv) {
         {"phase_skew", phase_skew},
         {"drift", drift},
         {"registers", registers},
+        {"register_map", register_map},
         {"autorecal", autorecal},
         {"manual_mode", manual_mode},
         {"oscillator_dead", oscillator_dead},

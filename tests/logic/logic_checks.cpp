@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <optional>
 #include <regex>
 #include <sstream>
@@ -211,6 +212,181 @@ DriftPlacement drift_by_scale(const model::Oscillator& oscillator, const Window&
         if (auto placement = drift_at(oscillator, window, temp_c, temp_c, 1 - 0.001 * k))
             return *placement;
     throw std::runtime_error("drift_by_scale: no feedback scale within 2% moves a lock past the outer threshold");
+}
+
+namespace {
+
+std::string trimmed(const std::string& text) {
+    std::size_t first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
+}
+
+bool table_line(const std::string& line) {
+    std::string text = trimmed(line);
+    return !text.empty() && text.front() == '|';
+}
+
+// Cells between the outer pipes of a table row
+std::vector<std::string> cells(const std::string& line, const std::string& where) {
+    std::string text = trimmed(line);
+    if (text.size() < 2 || text.back() != '|')
+        throw std::runtime_error(where + ": table row does not end with |");
+    std::vector<std::string> result;
+    std::stringstream row(text.substr(1, text.size() - 2));
+    std::string cell;
+    while (std::getline(row, cell, '|'))
+        result.push_back(trimmed(cell));
+    if (text.size() > 2 && text[text.size() - 2] == '|')
+        result.push_back("");
+    return result;
+}
+
+// Heading level of a markdown line, 0 when it is not a heading
+int heading_level(const std::string& line) {
+    std::size_t level = line.find_first_not_of('#');
+    if (level == 0 || level == std::string::npos || line[level] != ' ')
+        return 0;
+    return static_cast<int>(level);
+}
+
+std::uint32_t parse_number(const std::string& text, const std::string& what, const std::string& where) {
+    static const std::regex decimal(R"(\d{1,10})"), hexadecimal(R"(0[xX][0-9A-Fa-f]{1,8})");
+    if (std::regex_match(text, decimal)) {
+        unsigned long long value = std::stoull(text);
+        if (value <= 0xFFFFFFFFull)
+            return static_cast<std::uint32_t>(value);
+    }
+    if (std::regex_match(text, hexadecimal))
+        return static_cast<std::uint32_t>(std::stoul(text, nullptr, 16));
+    throw std::runtime_error(where + ": " + what + " '" + text + "' is not a number");
+}
+
+}  // namespace
+
+std::vector<RegisterField> read_register_map(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot read");
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(file, line);)
+        lines.push_back(line);
+
+    // SECTION AND TABLE
+    std::size_t at = 0;
+    int level = 0;
+    for (; at < lines.size(); ++at) {
+        level = heading_level(lines[at]);
+        if (level > 0 && trimmed(lines[at].substr(level)) == "Register map")
+            break;
+    }
+    if (at == lines.size())
+        throw std::runtime_error(path + ": no section Register map");
+    std::size_t end = at + 1;
+    while (end < lines.size() && !(heading_level(lines[end]) > 0 && heading_level(lines[end]) <= level))
+        ++end;
+    std::size_t header = at + 1;
+    while (header < end && !table_line(lines[header]))
+        ++header;
+    if (header == end)
+        throw std::runtime_error(path + ": no table in the section Register map");
+
+    auto where = [&](std::size_t index) { return path + ":" + std::to_string(index + 1); };
+    const std::vector<std::string> columns = {"Address", "Register", "Field", "Bits", "Access", "Reset", "Meaning"};
+    if (cells(lines[header], where(header)) != columns)
+        throw std::runtime_error(where(header) +
+                                 ": header is not Address | Register | Field | Bits | Access | Reset | Meaning");
+    static const std::regex rule(R"(:?-+:?)");
+    if (header + 1 >= end || !table_line(lines[header + 1]))
+        throw std::runtime_error(where(header) + ": table has no rule below its header");
+    for (const std::string& cell : cells(lines[header + 1], where(header + 1)))
+        if (!std::regex_match(cell, rule))
+            throw std::runtime_error(where(header + 1) + ": rule below the header is garbled");
+
+    // ROWS
+    static const std::regex plain_address(R"((0[xX][0-9A-Fa-f]+|\d+))");
+    static const std::regex indexed_address(R"((0[xX][0-9A-Fa-f]+|\d+)\s*\+\s*4k)");
+    static const std::regex plain_name(R"([A-Z][A-Z0-9_]*)");
+    static const std::regex indexed_name(R"(([A-Z][A-Z0-9_]*)\[k\])");
+    static const std::regex field_name(R"([a-z][a-z0-9_]*)");
+    static const std::regex bit_range(R"((\d{1,2})(:(\d{1,2}))?)");
+    static const std::map<std::string, Access> accesses = {{"RW", Access::read_write},
+                                                           {"RO", Access::read_only},
+                                                           {"W", Access::write_only},
+                                                           {"W1C", Access::write_one_clear}};
+    std::vector<RegisterField> fields;
+    std::size_t index = header + 2;
+    for (; index < end && table_line(lines[index]); ++index) {
+        std::string place = where(index);
+        std::vector<std::string> row = cells(lines[index], place);
+        if (row.size() != columns.size())
+            throw std::runtime_error(place + ": " + std::to_string(row.size()) + " cells, expected 7");
+        const std::string &address = row[0], &name = row[1], &field = row[2], &bits = row[3], &access = row[4],
+                          &reset = row[5], &meaning = row[6];
+
+        std::smatch match;
+        bool indexed = std::regex_match(address, match, indexed_address);
+        if (!indexed && !std::regex_match(address, match, plain_address))
+            throw std::runtime_error(place + ": bad address '" + address + "'");
+        std::uint32_t base = parse_number(match[1], "address", place);
+        std::smatch name_match;
+        if (indexed ? !std::regex_match(name, name_match, indexed_name) : !std::regex_match(name, plain_name))
+            throw std::runtime_error(place + ": register '" + name + "' does not suit the address '" + address +
+                                     "'");
+        int count = indexed ? 16 : 1;
+        if (base % 4 != 0 || base + 4 * (count - 1) > 0xFC)
+            throw std::runtime_error(place + ": bad address '" + address +
+                                     "', not a word address within 0x00 to 0xFC");
+
+        if (!std::regex_match(field, field_name))
+            throw std::runtime_error(place + ": bad field name '" + field + "'");
+        if (!std::regex_match(bits, match, bit_range))
+            throw std::runtime_error(place + ": bad bits '" + bits + "'");
+        int high = std::stoi(match[1]);
+        int low = match[3].matched ? std::stoi(match[3]) : high;
+        if (high > 31 || low > high)
+            throw std::runtime_error(place + ": bad bits '" + bits + "'");
+        auto found = accesses.find(access);
+        if (found == accesses.end())
+            throw std::runtime_error(place + ": unknown access '" + access + "'");
+
+        bool from_table = reset == "table";
+        std::uint32_t reset_value = from_table ? 0 : parse_number(reset, "reset", place);
+        if (high - low < 31 && reset_value >> (high - low + 1) != 0)
+            throw std::runtime_error(place + ": reset " + reset + " does not fit in bits " + bits);
+        if (meaning.empty())
+            throw std::runtime_error(place + ": no meaning");
+
+        for (int k = 0; k < count; ++k) {
+            std::string full_name = indexed ? std::string(name_match[1]) + "[" + std::to_string(k) + "]" : name;
+            fields.push_back({static_cast<std::uint8_t>(base + 4 * k), full_name, field, high, low, found->second,
+                              from_table, indexed ? k : -1, reset_value, static_cast<int>(index + 1)});
+        }
+    }
+    if (fields.empty())
+        throw std::runtime_error(where(header) + ": register table has no rows");
+    for (; index < end; ++index)
+        if (table_line(lines[index]))
+            throw std::runtime_error(where(index) + ": table row apart from the register table");
+
+    // ONE REGISTER AN ADDRESS, NO OVERLAP
+    for (std::size_t i = 0; i < fields.size(); ++i) {
+        for (std::size_t j = 0; j < i; ++j) {
+            const RegisterField &a = fields[j], &b = fields[i];
+            if (a.address != b.address)
+                continue;
+            std::string place = path + ":" + std::to_string(b.line);
+            if (a.name != b.name)
+                throw std::runtime_error(place + ": bad address, " + b.name + " shares its address with " + a.name);
+            if (a.field == b.field)
+                throw std::runtime_error(place + ": " + b.name + "." + b.field + " appears twice");
+            if (a.mask() & b.mask())
+                throw std::runtime_error(place + ": " + b.name + "." + b.field + " overlaps " + a.name + "." +
+                                         a.field);
+        }
+    }
+    return fields;
 }
 
 double longest_high(const std::vector<std::pair<double, bool>>& transitions, double end_s) {

@@ -89,6 +89,28 @@ DriftPlacement drift_target(const model::Oscillator& oscillator, const Window& w
 // 1 - 0.001·k for k = 1 to 20, the smallest first. Throws when none works.
 DriftPlacement drift_by_scale(const model::Oscillator& oscillator, const Window& window, double temp_c);
 
+// REGISTER MAP
+enum class Access { read_write, read_only, write_only, write_one_clear };
+
+struct RegisterField {
+    std::uint8_t address;
+    std::string name;   // register, TRIM[3] for entry 3 of an indexed row
+    std::string field;
+    int high, low;
+    Access access;
+    bool reset_from_table;  // reset is a trim table code
+    int entry;              // index k of an indexed row, else -1
+    std::uint32_t reset;    // 0 when reset_from_table
+    int line;               // line of the document
+
+    std::uint32_t mask() const { return static_cast<std::uint32_t>((1ull << (high - low + 1)) - 1) << low; }
+};
+
+// Fields of the table in the section "Register map" of a markdown document, in the order written. A row at
+// "0x40 + 4k" for register NAME[k] stands for k = 0 to 15. Throws on a missing section or table, a garbled row, an
+// unknown access, a bad address or fields that overlap within a register.
+std::vector<RegisterField> read_register_map(const std::string& path);
+
 // Longest time a flag stays set, from its transitions (time, level) in time order, up to end_s
 double longest_high(const std::vector<std::pair<double, bool>>& transitions, double end_s);
 

@@ -179,6 +179,52 @@ void trim_table(const std::string& cases) {
     check_throws([&] { timba::logic::read_trim_table(cases + "/no_such_table.svh"); }, "missing file");
 }
 
+// Message of the error that the action throws, empty when it throws none
+std::string error_of(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+void register_map(const std::string& cases) {
+    using timba::logic::Access;
+    auto fields = timba::logic::read_register_map(cases + "/register_map_good.md");
+    check(fields.size() == 21, "5 fields and 16 indexed ones, got " + std::to_string(fields.size()));
+    if (fields.size() == 21) {
+        check(fields[0].address == 0x00 && fields[0].name == "CTRL" && fields[0].field == "enable" &&
+                  fields[0].high == 0 && fields[0].low == 0 && fields[0].access == Access::read_write,
+              "CTRL.enable");
+        check(fields[1].access == Access::write_only && fields[1].mask() == 0x8, "CTRL.go");
+        check(fields[2].reset == 0x1F && fields[2].mask() == 0x1FF0 && !fields[2].reset_from_table, "LEVEL.level");
+        check(fields[3].access == Access::write_one_clear && fields[3].mask() == 0x80000000u, "FLAGS.done");
+        check(fields[4].access == Access::read_only && fields[4].reset_from_table && fields[4].entry == -1,
+              "STATE.code");
+        check(fields[5].address == 0x20 && fields[5].name == "GAIN[0]" && fields[5].entry == 0, "GAIN[0]");
+        check(fields[20].address == 0x5C && fields[20].name == "GAIN[15]" && fields[20].entry == 15 &&
+                  fields[20].reset_from_table && fields[20].line == 22,
+              "GAIN[15]");
+    }
+
+    const std::pair<const char*, const char*> broken[] = {
+        {"register_map_no_section.md", "no section Register map"},
+        {"register_map_no_table.md", "no table in the section Register map"},
+        {"register_map_garbled.md", ":19: 6 cells, expected 7"},
+        {"register_map_bad_access.md", ":20: unknown access 'RC'"},
+        {"register_map_overlap.md", ":18: CTRL.go overlaps CTRL.enable"},
+        {"register_map_bad_address.md", ":21: bad address '0x0E'"},
+        {"register_map_beyond.md", ":22: bad address '0xE0 + 4k'"},
+        {"no_such_map.md", "cannot read"},
+    };
+    for (const auto& [name, fragment] : broken) {
+        std::string message = error_of([&] { timba::logic::read_register_map(cases + "/" + name); });
+        check(message.find(fragment) != std::string::npos,
+              std::string(name) + ": message '" + message + "' lacks '" + fragment + "'");
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -192,6 +238,7 @@ int main(int argc, char** argv) {
         spans();
         placements();
         trim_table(argv[1]);
+        register_map(argv[1]);
     } catch (const std::exception& error) {
         ++failures;
         std::printf("FAIL unexpected error: %s\n", error.what());

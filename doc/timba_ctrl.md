@@ -33,31 +33,7 @@ Every analog control is driven straight from a flop.
 
 ## Registers
 
-| Address | Name | Field | Access | Reset | Meaning |
-|---|---|---|---|---|---|
-| 0x00 | CTRL | [0] enable | RW | 0 | 1 starts the sequence, 0 returns to OFF |
-| | | [1] manual | RW | 0 | Band and trim from MANUAL, no search |
-| | | [2] autorecal | RW | 0 | Search again after a loss of lock |
-| | | [3] restart | W | 0 | Writing 1 restarts the sequence from BIAS; reads 0 |
-| 0x04 | FREQ | [12:0] | RW | 6400 | Programmed output frequency in MHz, selects the trim entry |
-| 0x08 | MANUAL | [3:0] band | RW | 8 | Band in manual mode |
-| | | [7:4] trim | RW | 7 | Trim in manual mode |
-| 0x0C | STATUS | [3:0] state | RO | 0 | OFF 0, BIAS 1, VCO 2, SEARCH 3, ACQUIRE 4, CHECK 5, LOCKED 6, FAIL 7 |
-| | | [7:4] band | RO | 8 | Band driven |
-| | | [11:8] trim | RO | table | Trim driven |
-| | | [12] locked | RO | 0 | Phase lock |
-| | | [13] drift | RO | 0 | Locked with vctrl outside the outer thresholds |
-| | | [14] fail | RO | 0 | In FAIL |
-| | | [15] range_edge | RO | 0 | Locked at band 0 or 15 with vctrl between the inner and outer thresholds |
-| | | [16] ref_lost | RO | 0 | ref/2 is not running |
-| | | [18:17] fail_reason | RO | 0 | Why the sequence is in FAIL: 0 none, 1 the oscillator did not start, 2 the target is beyond the range, 3 no lock in three acquisitions |
-| 0x10 | EVENTS | [0] lock_lost | W1C | 0 | Lock was lost |
-| | | [1] ref_lost | W1C | 0 | ref/2 stopped |
-| | | [2] fb_stopped | W1C | 0 | fb/2 stopped while locked |
-| 0x14 | COUNT | [9:0] | RO | 0 | Edges of fb/2 counted in the last search step |
-| 0x40 + 4k | TRIM[k] | [3:0] | RW | table | Trim of entry k, k = 0 to 15 |
-
-Unused bits read 0 and ignore writes. A write to STATUS or COUNT is ignored without an error. STATUS.trim reads the code of the entry that FREQ selects from the first microsecond after reset.
+The register map is given once, in the Timba datasheet, section Register map, with the bits, access and reset value of every field. The logic bench reads that table and checks each field on the RTL (case register_map below).
 
 The reset values of TRIM[k] and each entry's frequency come from `rtl/timba_trim_table.svh`, which `build/bin/timba_loop trim-table` writes from a typical-corner parameter folder (`make rtl-trim-table TRIM_PARAMS=folder`). Each entry belongs to one typical band, and its code gives the loop bandwidth nearest the target (8.7 MHz, `TRIM_TARGET_MHZ` in `rtl/build.mk`) at that band's frequency. The controller uses the entry whose frequency is nearest FREQ, the lower entry on a tie. It scans the table one entry a cycle, so a new FREQ or TRIM value reaches `trim` within 32 ref/2 cycles of its arrival in the ref/2 domain. The file in the tree is generated from `tests/cases/typical_params`, the parameters of a blocks bench run at tt on the extracted tank, which `tests/cases/typical_params.sh` copies from the run's folder.
 
@@ -137,7 +113,7 @@ fb/2 is declared stopped when its edge count, seen through the Gray crossing, do
 
 A search step reads the synchronized edge total at its start and at its end, so the latency of the crossing cancels. The transfer register is loaded only while no transfer is open. Writes that come during a transfer are collected and sent in the next one, so ref/2 never captures a word that is changing.
 
-STATUS fields cross bit by bit, so a read that falls on a change of a multi-bit field may return a mix of the old and new values once. The fields change at most every few hundred nanoseconds except during the search.
+STATUS fields cross bit by bit, so a read that falls on a change of a multi-bit field may return a mix of the old and new values once. The state enters the status word one ref/2 cycle late, in step with the `locked` and `fail` flags, which are flops of the state. Taken straight from the sequencer, it read LOCKED one cycle before the locked bit in a run of the model library. The fields change at most every few hundred nanoseconds except during the search.
 
 When ref/2 stops, every ref/2 flop holds its last value, including LOCKED. The `pclk` side therefore masks STATUS.locked and the `locked` output with its own `ref_lost`, and it sends a notice that ref/2 turns into a loss of lock once it runs again. `ref_lost` clears only after ref/2 has echoed the notice, so the `locked` output does not rise again in between.
 
@@ -165,6 +141,7 @@ The logic bench (`bench/logic_bench`) runs the Verilated controller inside the e
 | phase_skew | Reference steps of +1 ns and -1 ns in lock: no loss of lock |
 | drift | Manual lock between the inner and outer upper thresholds, heated to 125 °C at 10 °C/µs: vctrl passes 0.82 V, `drift` set, still locked, no lock_lost event |
 | registers | Reset values, read-back, restart reading 0, STATUS ignoring writes, `pslverr` on unmapped addresses, FREQ selecting the nearest entry, W1C |
+| register_map | Every field of the register table in the Timba datasheet, section Register map, in OFF after reset: its reset value, unused bits reading 0 at reset and after a write of all ones, RW fields reading back ones and then zero with the other fields unchanged, W and W1C fields reading 0 after a write of 1, RO fields ignoring writes, and `pslverr` on a read and a write of every word address from 0x00 to 0xFC outside the map and of none inside it. Every register is written back to its reset value after its own check, and the whole map is read again at the end |
 | autorecal | After a loss of lock, a new search and a relock in the same band, the `vvar_fast` checks of normal_lock through both |
 | manual_mode | Band and trim from MANUAL (a trim one code off the table's), no SEARCH, the `vvar_fast` checks of normal_lock |
 | oscillator_dead | fb/2 never starts: FAIL after VCO with fail_reason 1, no search |
@@ -174,7 +151,7 @@ Results of this revision, from the RTL in the loop model with the typical tables
 
 | Figure | Value |
 |---|---|
-| Cases | 24 |
+| Cases | 25 |
 | Failures | 0 |
 | Reset unknowns | 0 |
 | Lock time from enable, 6.4 GHz | 15.7 µs |

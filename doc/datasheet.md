@@ -1,0 +1,163 @@
+# Timba datasheet
+
+Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. A 200 MHz reference is compared with the oscillator divided by 32, and the loop settles with a bandwidth of about 8.7 MHz. The oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched capacitor bank, so that sixteen overlapping bands cover 6.20 to 6.50 GHz with room at every corner. A controller in standard cells calibrates the band and the pump current from enable, watches lock, and is programmed over APB.
+
+We designed the loop so that one band calibration holds over the whole temperature range. The search parks the control voltage at 0.505 V, below the centre of the tuning range, and the window monitor steps the band once if the loop locks outside the inner thresholds. The control voltage then has room to drift across 125 K in either direction without leaving the outer thresholds.
+
+## Features
+
+- 6.4 GHz output into the serializer's CML clock input, from a 200 MHz reference (N = 32).
+- Tail-less complementary LC oscillator with a drawn tank, 16 bands, 480 to 595 MHz/V at 6.4 GHz over the corners.
+- Automatic band search and pump trim from enable, one band step after the search, lock detection from a phase window at the PFD, and FAIL with a reason.
+- Manual band and trim, automatic recalibration after a loss of lock, and a status register.
+- Lock in about 15.5 µs from enable, and no recalibration needed for drift over -40 to 125 °C.
+- Random jitter of 0.26 to 0.49 ps rms (10 kHz to 100 MHz) over the corners.
+- A C++ model of the loop with the controller's RTL inside, as a library that link-chip testbenches can link.
+
+## Block diagram
+
+```
+ ref 200 MHz ► edge_buffer ─┬─► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► outp, outn
+                   │ tap    │    ▲ hold       cal ▲ │                ▲ b0..b3, en   │
+                   │        │    │ fb             │ loop_filter      │              ▼
+                   │        │    └─ edge_buffer ◄─ tspc ×4 ◄─ cml_to_cmos ◄─ cml_divider ◄┘ (3.2 GHz)
+                   ▼        │              │ tap
+   inverter, tspc ref/2     │         tspc fb/2          window_monitor: vctrl against the inner or outer thresholds
+                   │        │              │                    │ hi, lo
+                   │        └─► phase_window: ref and fb edges ─┐    │
+                   │                       │              inwin │    │
+                   └──────────────► timba_ctrl ◄────────────────┴────┘
+                en, vvar_fast, hold, cal, inner, band, trim ──► analog      APB, presetn ◄──► host
+                                   bias: bandgap vref, ladder, iref_cp, vcal, vvar through a 25 kHz filter
+```
+
+The analog top is `ip/timba_analog.spice`, and every block is one subcircuit in `ip/`. The controller is `timba_ctrl` in `rtl/`.
+
+## Pins
+
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| `ref` | in | | Reference clock, 200 MHz CMOS from 0 to vdd. 193.75 to 203.1 MHz gives 6.20 to 6.50 GHz |
+| `outp`, `outn` | out | | 6.4 GHz differential CML clock into the serializer's clock pair (2 × 8/0.13 µm NMOS behind 150 µm of wire) |
+| `presetn` | in | asynchronous | Active-low reset of the controller, released synchronously in each clock domain |
+| `pclk` | in | | APB clock, 6.25 to 100 MHz |
+| `psel`, `penable`, `pwrite` | in | `pclk` | APB control |
+| `paddr[7:0]` | in | `pclk` | Byte address |
+| `pwdata[31:0]` | in | `pclk` | Write data |
+| `prdata[31:0]` | out | `pclk` | Read data, zero unless `psel` is asserted for a read |
+| `pready` | out | `pclk` | Always high, no wait states |
+| `pslverr` | out | `pclk` | Access to an address outside the register map |
+| `locked` | out | `pclk` | Phase lock, dropped at once when the reference stops |
+| `fail` | out | ref/2 | The start-up sequence ended in FAIL |
+| `vdd`, `vss` | supply | | 1.2 V ±5% for the analog top and the controller |
+
+The controls between the controller and the analog top (`en`, `vvar_fast`, `hold`, `cal`, `inner`, `band`, `trim`, and `ref2`, `fb2`, `win_hi`, `win_lo`, `inwin` back) stay inside the IP. `doc/timba_ctrl.md` describes them with the controller's clock-domain crossings.
+
+## Electrical characteristics
+
+Every figure below is from the CI run of this release (`.ci/run` on a clean clone, which runs `signoff run` on `signoff/timba.toml` at tt, ss and ff). The corners are tt (1.20 V, 27 °C), ss (1.14 V, 125 °C, slow transistors and wcs passives) and ff (1.26 V, -40 °C, fast transistors and bcs passives). The Bench column names the run, and the Source column says what was simulated: "extracted tank" is a transistor simulation with the drawn tank's extraction and every other block as its schematic with estimated wire loads, "schematic" has no tank in it, and "model" is the loop model on parameters that the blocks bench measured at the same corner. Each cell is the worst value at that corner, or the range where a row has several values. Rows held at tt alone have blank ss and ff cells, and "open" marks a row still missed (below). The table is generated by `make results` (`doc/results_table`).
+
+| Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+
+## Power
+
+The ten-cycle run of the loop bench measures the current of each block through a zero-volt source in its supply (`ip/timba_analog.spice`), over the ten reference cycles after the start, with the loop correcting a 150 ps lead. The controller's figure is OpenROAD's power report of the routed controller at the typical Liberty (1.2 V, 25 °C) with ref/2 at 100 MHz. The total adds the two at tt.
+
+| Block | tt (mW) | ss (mW) | ff (mW) |
+|---|---|---|---|
+
+## Register map
+
+Registers are 32 bits wide at word addresses. Unused bits read 0 and ignore writes. A write to STATUS or COUNT is ignored without an error, and any access outside the map asserts `pslverr`. Access is RW (read and write), RO (read only), W (write only, reads 0) or W1C (set by the hardware, cleared by writing 1). A reset value of "table" is the entry's code in the trim table of this release (`rtl/timba_trim_table.svh`). The logic bench reads this table and checks every field's reset value and access on the RTL.
+
+| Address | Register | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | enable | 0 | RW | 0 | 1 starts the sequence, 0 returns it to OFF |
+| 0x00 | CTRL | manual | 1 | RW | 0 | Band and trim from MANUAL, no search |
+| 0x00 | CTRL | autorecal | 2 | RW | 0 | Search again after a loss of lock |
+| 0x00 | CTRL | restart | 3 | W | 0 | Writing 1 while enabled runs the sequence again from BIAS |
+| 0x04 | FREQ | freq | 12:0 | RW | 6400 | Output frequency in MHz, which selects the trim entry |
+| 0x08 | MANUAL | band | 3:0 | RW | 8 | Band in manual mode |
+| 0x08 | MANUAL | trim | 7:4 | RW | 7 | Pump trim in manual mode |
+| 0x0C | STATUS | state | 3:0 | RO | 0 | OFF 0, BIAS 1, VCO 2, SEARCH 3, ACQUIRE 4, CHECK 5, LOCKED 6, FAIL 7 |
+| 0x0C | STATUS | band | 7:4 | RO | 8 | Band driven |
+| 0x0C | STATUS | trim | 11:8 | RO | table | Trim driven, the entry that FREQ selects |
+| 0x0C | STATUS | locked | 12 | RO | 0 | Phase lock |
+| 0x0C | STATUS | drift | 13 | RO | 0 | Locked with vctrl outside the outer thresholds |
+| 0x0C | STATUS | fail | 14 | RO | 0 | In FAIL |
+| 0x0C | STATUS | range_edge | 15 | RO | 0 | Locked at band 0 or 15 with vctrl between the inner and outer thresholds |
+| 0x0C | STATUS | ref_lost | 16 | RO | 0 | The reference is not running |
+| 0x0C | STATUS | fail_reason | 18:17 | RO | 0 | 0 none, 1 the oscillator did not start, 2 the target is beyond the range, 3 no lock in three acquisitions |
+| 0x10 | EVENTS | lock_lost | 0 | W1C | 0 | Lock was lost |
+| 0x10 | EVENTS | ref_lost | 1 | W1C | 0 | The reference stopped |
+| 0x10 | EVENTS | fb_stopped | 2 | W1C | 0 | The feedback clock stopped while locked |
+| 0x14 | COUNT | count | 9:0 | RO | 0 | Edges of fb/2 counted in the last search step, 384 at the target |
+| 0x40 + 4k | TRIM[k] | trim | 3:0 | RW | table | Pump trim of entry k, k = 0 to 15 |
+
+Each trim entry belongs to one typical band, and its code gives the loop bandwidth nearest 8.7 MHz at that band's frequency. The controller uses the entry whose frequency is nearest FREQ. STATUS.trim shows the selected code from the first microsecond after reset, and a new FREQ or TRIM value reaches the pump within 32 ref/2 cycles of its arrival in the ref/2 domain. STATUS fields cross into `pclk` bit by bit, so a read that falls on a change of a multi-bit field may return a mix of the old and new values once.
+
+## Modes
+
+- **Automatic** (default). The band comes from the search and the window check, and the trim from the entry that FREQ selects.
+- **Manual** (CTRL.manual). Band and trim come from MANUAL. The sequence runs BIAS, VCO, ACQUIRE and LOCKED, with no search and no band step. A new MANUAL value takes effect at once.
+- **Automatic recalibration** (CTRL.autorecal). A loss of lock starts a new search instead of a reacquisition in the same band. It has no effect in manual mode.
+- **Status**. STATUS gives the state, the band and trim driven, the lock and drift flags and the reason for a FAIL. EVENTS latches a loss of lock, a stopped reference and a stopped feedback until software clears them, and COUNT gives the last search count.
+
+## Start-up sequence
+
+The integrator must provide these before enabling the PLL:
+
+- vdd within 1.14 to 1.26 V and settled.
+- The reference running at the frequency that gives the target, 200 MHz for 6.4 GHz. The controller runs on ref/2, so nothing moves without it.
+- `pclk` running above 6.25 MHz, or a running reference can look stopped.
+- `presetn` released.
+
+Then software writes FREQ with the output frequency in MHz (6400 for 6.4 GHz), sets CTRL.manual and MANUAL if it wants a fixed band and trim, and writes CTRL.enable = 1. It polls STATUS until the state reads LOCKED (6) or FAIL (7), or waits on the `locked` output.
+
+The sequence runs through these states. The times are from the loop model on the blocks bench's parameters at each corner (the model's lock run from the write of CTRL.enable), read through STATUS every 0.12 µs as software would poll it. BIAS, VCO and SEARCH have fixed lengths in ref/2 cycles, and ACQUIRE and CHECK last until the loop has settled and the lock detector has counted 256 samples inside the phase window.
+
+| State entered | tt (µs) | ss (µs) | ff (µs) |
+|---|---|---|---|
+
+- **BIAS** (350 ref/2 cycles, 3.5 µs). The bias block starts with `en`, and the varactor bias bypasses its 25 kHz filter until 400 cycles after `en`.
+- **VCO** (50 cycles). The oscillator starts. If fb/2 is not running at the end, the sequence goes to FAIL with fail_reason 1.
+- **SEARCH** (828 cycles). The filter is parked at 0.505 V, and four successive-approximation steps each count fb/2 for 192 cycles against 384 edges.
+- **ACQUIRE**. The PFD and pump are released and the loop pulls in. After 64 samples inside the phase window the loop counts as settled.
+- **CHECK**. The window monitor reads vctrl on the inner thresholds, 0.47 and 0.68 V, and steps the band once if vctrl is outside them, then reacquires. At most two steps follow a search.
+- **LOCKED**. Declared after 256 samples of ref/2 in a row inside the phase window. The monitor then watches the outer thresholds, 0.33 and 0.82 V, and sets STATUS.drift outside them without dropping lock.
+
+On FAIL the PFD is held and the pump parked, and STATUS.fail_reason says why. A target beyond the range (reason 2) means that even band 0 or band 15 leaves vctrl past the outer thresholds. No lock in three acquisitions (reason 3) comes 30.5 to 31.5 µs after enable in automatic mode and 22.4 µs in manual mode (logic bench, on the typical tables). Software clears CTRL.enable or writes CTRL.restart to try again.
+
+Lock is lost after 32 samples in a row outside the phase window (0.32 µs), at once when the fb/2 sample changes (a cycle slip), and when fb/2 or the reference stops. EVENTS records which, and `locked` falls. The sequencer then reacquires in the same band, or searches again with CTRL.autorecal set. When the reference stops, `locked` falls from the `pclk` side within 0.4 µs, and the loop reacquires once the reference returns.
+
+## Controller implementation
+
+`flow/run` takes `timba_ctrl` through the stock OpenROAD flow scripts on ihp-sg13g2: synthesis in Yosys with read_slang, floorplan, placement, clock tree and routing, and then times the routed design in OpenSTA at the slow and fast Liberty with a 5% derate. Its clocks are ref/2 at 100 MHz, fb/2 and `pclk`, each crossing constrained as `doc/timba_ctrl.md` describes it. The figures are from the flow bench of the CI run.
+
+| Figure | Value |
+|---|---|
+
+## Simulation model
+
+The loop model (`doc/loop_model.md`) runs the Verilated controller inside an event-driven simulation of the analog loop, with the pump, oscillator, divider, phase window and window monitor taken from the block benches at each corner. `make install PREFIX=...` installs it as a static library with one header, the parameter files of tt, ss and ff, and an example program that locks the loop at 6.4 GHz. A link-chip testbench loads a corner's file, drives the reference, the reset and the APB, steps in time and reads the output phase, vctrl, the band, the trim and the flags.
+
+## Plots
+
+![Tuning curves of every band at tt](tuning.png)
+
+The tuning curves are from the blocks bench at tt on the extracted tank.
+
+![Lock from enable](lock_transient.png)
+
+The lock transient is the loop model's lock run at tt, with the band search, the acquisition and the check.
+
+![Phase noise by source](phase_noise.png)
+
+The phase noise by source is the model's estimate at tt from the blocks bench's `.noise` runs and the oscillator's impulse sensitivity.
+
+![Layout of vco_tank](layout.png)
+
+The tank's layout is drawn by `layout/vco_tank.py` and signed off on its own (`signoff/vco_tank.toml`).
+
+## Rows still missed
