@@ -169,19 +169,24 @@ module timba_ctrl (
   assign locked = sequencer_locked && !ref_lost;
 
   // STATUS CROSSING
+  // The state is delayed one cycle to line up with the sequencer's output flops, so that STATUS never shows
+  // LOCKED or FAIL beside a locked or fail bit of the cycle before.
   logic       lock_lost_toggle;
   logic       fb_stopped_toggle;
+  logic [2:0] state_delayed;
   logic [17:0] status;
 
   always_ff @(posedge ref2 or negedge ref2_rst_n) begin
     if (!ref2_rst_n) begin
       lock_lost_toggle  <= 1'b0;
       fb_stopped_toggle <= 1'b0;
+      state_delayed     <= '0;
       status            <= '0;
     end else begin
       if (lock_lost_event)  lock_lost_toggle  <= !lock_lost_toggle;
       if (fb_stopped_event) fb_stopped_toggle <= !fb_stopped_toggle;
-      status <= {fail_reason, range_edge, fail, drift, sequencer_locked, trim, band, 1'b0, state};
+      state_delayed <= state;
+      status <= {fail_reason, range_edge, fail, drift, sequencer_locked, trim, band, 1'b0, state_delayed};
     end
   end
 
