@@ -67,10 +67,13 @@ check: clean
 	$(MAKE) test
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build && : > build/progress.log
+	@tail -f build/progress.log & follower=$$!; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		TIMBA_PROGRESS=$(CURDIR)/build/progress.log signoff run $$config || { kill $$follower; exit 1; }; \
+	done; \
+	kill $$follower
 
 # README figures and results table, from the folder of the last signoff run
 plots: tools
