@@ -1,12 +1,6 @@
 # Timba
 
-Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. Its oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), both through identical edge buffers so that the PFD sees the same edge on each input, and a current-steering pump with a replica-biased dummy branch drives an 11.4 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
-
-The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and declares lock once the reference and feedback edges have stayed inside a phase window at the PFD for 256 samples of ref/2. A loop that can't lock ends in FAIL, with its reason in STATUS, after three acquisitions. Its ports, registers, sequence and modes are in `doc/timba_ctrl.md`. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
-
-This is the sixth release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The OpenROAD flow of the controller and the datasheet come with the product release.
-
-The pump's charge depends on the offset alone, within a few percent: its sources are small, their gates sit on plates, and a replica amplifier that settles within a reference period holds the dummy branch at vctrl, so a pulse after `hold` delivers what the same offset delivers in a stream of pulses (rows `pump_memory` and `pump_memory_lock`). The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, in a stream of pulses and in the first cycle after `hold`, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes those tables both in its event-driven loop and, as the slope of the stream at the static offset, in its small-signal rows. The pump decks run from an ideal 10 µA reference, so the model scales the pump by the bias block's reference current at the corner. The pump bench judges the same slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
+Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link, built on IHP SG13G2 with the 1.2 V sg13_lv devices for 1.2 V ±5% and -40 to 125 °C. A tail-less complementary LC oscillator with a drawn tank covers 16 bands, a current-steering pump drives an 11.4 kΩ and 16 pF filter, and a controller in standard cells (`timba_ctrl`) calibrates the band and the pump trim from enable and reports lock over APB. The IP ships with its register map, start-up sequence, a C++ model of the loop that link-chip testbenches can link, and a datasheet, `doc/datasheet.md`, which gives the pins, every electrical characteristic with the run that made it, the register map, the start-up sequence and the power by block.
 
 ```
  ref 200 MHz ► edge_buffer ─┬─► pfd ──up/dn──► cp ──┬── vctrl ──► vco_tank + coil ──┬──► output_buffer ──► serializer
@@ -21,13 +15,6 @@ The pump's charge depends on the offset alone, within a few percent: its sources
                    └──────────────► timba_ctrl ◄────────────────┴────┘
                 en, vvar_fast, hold, cal, inner, band, trim ──► analog      APB ◄──► host
                                    bias: bandgap vref, ladder, iref_cp, vcal, vvar through a 25 kHz filter
-```
-
-Two commands do all the set-up on a machine with the tools listed under "Using it":
-
-```sh
-make          # builds the tools, runs the loop bench at tt and prints its rows (about 13 minutes on 8 cores)
-make check    # builds everything from source and runs the whole sign-off, as CI does
 ```
 
 ## Results
@@ -100,6 +87,23 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 - The edge buffers hold: fb rises in 31.0, 44.7 and 22.4 ps (20 to 80%) at tt, ss and ff in the ten-cycle runs (fb_edge), and the fb and ref periods alternate by at most 0.070 ps (edge_alternation). The settling run's settled offset is 12.1, 9.0 and 14.7 ps.
 - The jitter row is met with 1.01 ps to spare, and the stretch row jitter_aim (0.5 ps) is met at every corner (0.347, 0.490 and 0.259 ps), narrowly at ss. The quartered sources raised the pump's flicker noise, and its share is 0.240, 0.279 and 0.171 ps in the worst band since the up side's leg and diode carry 24 units. The dividers, the edge buffers and the PFD give 0.196, 0.359 and 0.129 ps. The pump draws 0.93 mW at tt and 0.575 V, and the loop 10.97 mW. The static phase error is at most 27.9 ps, and 32.1 ps over the mismatch samples, against 15.0 and 17.7 ps with the first pump, because the quartered down sources keep less current at 0.30 V. Lock takes 15.5 µs.
 - The flow rows wait for the controller's OpenROAD flow, which comes with the product release.
+
+Two commands do all the set-up on a machine with the tools listed under "Using it":
+
+```sh
+make          # builds the tools, runs the loop bench at tt and prints its rows (about 13 minutes on 8 cores)
+make check    # builds everything from source and runs the whole sign-off, as CI does
+```
+
+## Design
+
+The oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), both through identical edge buffers so that the PFD sees the same edge on each input, and a current-steering pump with a replica-biased dummy branch drives an 11.4 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
+
+The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and declares lock once the reference and feedback edges have stayed inside a phase window at the PFD for 256 samples of ref/2. A loop that can't lock ends in FAIL, with its reason in STATUS, after three acquisitions. Its ports, sequence, modes and clock-domain crossings are in `doc/timba_ctrl.md`, and its registers in the datasheet. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
+
+This is the product release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The controller goes through the stock OpenROAD flow of the PDK (`flow/run`, `make flow`), the loop model installs as a library with one header (`make install PREFIX=dir`), and the datasheet gives the register map and the start-up sequence.
+
+The pump's charge depends on the offset alone, within a few percent: its sources are small, their gates sit on plates, and a replica amplifier that settles within a reference period holds the dummy branch at vctrl, so a pulse after `hold` delivers what the same offset delivers in a stream of pulses (rows `pump_memory` and `pump_memory_lock`). The loop model's pump is the pump as the loop sees it. Each bench that gives the model its parameters measures the charge that the PFD and pump deliver into `loop_filter` in one reference cycle against the phase offset, in a stream of pulses and in the first cycle after `hold`, with the tank's capacitance on vctrl measured at the same corner with the tank oscillating. The blocks bench measures it at 0.30, 0.575 and 0.85 V, the loop bench at its lock voltage, and the model takes those tables both in its event-driven loop and, as the slope of the stream at the static offset, in its small-signal rows. The pump decks run from an ideal 10 µA reference, so the model scales the pump by the bias block's reference current at the corner. The blocks bench also judges that slope over ±50 ps (`pump_loop_gain_low` and `pump_loop_gain_high`).
 
 ![Tuning curves](doc/tuning.png)
 
@@ -180,11 +184,10 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
-| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, the pump's charge on the filter at 0.30, 0.575 and 0.85 V in a stream of pulses (a slide of the feedback edge over ±30 ps at a 2 ps step, and streams of four cycles at one offset each out to ±2.27 ns) and in the first cycle after `hold` (single pulses at 0, ±10 and ±20 ps and the same far offsets), the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
-| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 50 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback, from which the fb edge at the PFD and the alternation of the fb and ref periods are measured. Its own pump charge on the filter (one slide over ±160 ps at a 2 ps step, and single pulses after `hold` at up to ±160 ps), calibration-path and start-up decks give the model the parameters for the same starts, and single pulses at ±150 ps after 20 cycles under `hold` against the slide give `pump_memory_lock`. |
-| pump | command `bench/timba_bench pump` | The PFD and pump gain over ±50 ps at a 1 ps slide at vctrl 0.30, 0.575 and 0.85 V, with vctrl on a source and with the pump on the loop filter carrying the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner), the slide holding the cycle-mean vctrl and printing each window's, single pulses at ±50 ps after 20 cycles under `hold` against the slide (`pump_memory`), the capacitance on the switched nodes (`bench/cp_nodes.sp`), the pump table, and the calibration offset with `cal` and `hold` asserted and fb 1% off |
+| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, and the PFD and pump at 0.30, 0.575 and 0.85 V: a slide of the feedback edge over ±50 ps at a 1 ps step with vctrl on a source, and the same slide with the pump on the loop filter, which carries the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner) and holds the cycle-mean vctrl. The slide on the filter and streams of four cycles at ±97 ps, ±470 ps and ±2.27 ns give the model its charge table, and single pulses after `hold` at 0, ±10 and ±20 ps and the same far offsets give its table for the first cycle after `hold`. Single pulses at ±50 ps after 20 cycles under `hold` against the slide (`pump_memory`), the capacitance on the switched nodes (`bench/cp_nodes.sp`), the calibration offset with `cal` and `hold` asserted and fb 1% off, the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
+| loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 50 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback, from which the fb edge at the PFD and the alternation of the fb and ref periods are measured. Its own pump charge on the filter (one slide over ±160 ps at a 5 ps step, and single pulses after `hold` at up to ±160 ps), calibration-path and start-up decks give the model the parameters for the same starts, and single pulses at ±150 ps after 20 cycles under `hold` against the slide give `pump_memory_lock`. |
 | pfdcp | deck `bench/pfdcp.sp` | Static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
-| logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 24 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
+| logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 25 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
 
 `model_error_pct`, the figure of model_agreement, is the largest of four shares, each judged against the transistors from the same start. Phase errors are taken at the PFD's inputs, the feedback edge less the reference edge.
 

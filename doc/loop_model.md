@@ -24,11 +24,11 @@ The controller's inputs (ref2, fb2, pclk, presetn, the APB signals, the window c
 
 The pump is described by the charge that one PFD cycle delivers into the loop filter, measured by the benches with the PFD and pump driving `loop_filter`, and vctrl loaded by the tank's capacitance measured at the same corner with the tank oscillating. There are two tables, one for a stream of pulses and one for the first cycle after `hold` or `cal`, when the pump's nodes are at rest. Three decks measure them, each with a relative tolerance that keeps every cycle's charge within 0.05 fC of a run at a 2 ps step:
 
-- `bench/pump_charge.sp` slides the feedback edge by 1 or 2 ps a cycle after 12 settling cycles, so each cycle sees the pump in the state that the previous cycles left. An ideal sink on vctrl takes the pump's own current, low-passed over two periods, and a weak pull holds C1, so that the mean of vctrl over each cycle stays within about 2 mV of the set point while vctrl follows each pulse as in the loop. Neither current is counted.
+- `bench/pump_charge.sp` slides the feedback edge by a fixed step a cycle after 12 settling cycles, so each cycle sees the pump in the state that the previous cycles left. An ideal sink on vctrl takes the pump's own current, low-passed over two periods, and a weak pull holds C1, so that the mean of vctrl over each cycle stays within about 2 mV of the set point while vctrl follows each pulse as in the loop. Neither current is counted.
 - `bench/pump_stream.sp` holds the feedback edge at one offset for four cycles, with the same sink, and takes the last cycle. A slide out to a whole period would take thousands of cycles, and a coarse one (200 ps a cycle) is a frequency offset of 4%, at which the PFD pairs the edges the other way, so the far offsets come from streams at one offset each.
 - `bench/pump_memory.sp` releases `hold` after one or more reference cycles with both clocks running, takes the charge of the one PFD cycle that follows, and asserts `hold` again. The pump's own capacitance on vctrl sits inside the meter, so the deck measures it (about 90 fF at 30 MHz) and adds back its share of the charge, which a window that ends before vctrl has relaxed would miss.
 
-The blocks bench builds the stream table from a slide over ±30 ps at 2 ps a cycle and streams at ±44 ps to ±2.27 ns, closed at ±5 ns, one reference period, with the DC current for the whole period (the saturated PFD), and the rest table from single pulses at 0, ±10 and ±20 ps and the same far offsets. The loop bench takes one slide over ±160 ps at its lock voltage and single pulses at 0, ±20, ±50, ±100, ±150 and ±160 ps. The tables are written to the pump parameter file with these keys:
+The blocks bench builds the stream table from a slide over ±50 ps at 1 ps a cycle and streams at ±97 ps, ±470 ps and ±2.27 ns, closed at ±5 ns, one reference period, with the DC current for the whole period (the saturated PFD), and the rest table from single pulses at 0, ±10 and ±20 ps and the same far offsets. Beyond the reset pulse the charge is nearly proportional to the offset: with six far offsets 2.2 times apart instead of three, the model's lock, drift and small-signal figures were the same at tt, ss and ff (the previous release's tables at each corner, run both ways). The loop bench takes one slide over ±160 ps at 5 ps a cycle at its lock voltage and single pulses at 0, ±20, ±50, ±100, ±150 and ±160 ps. Every second point of a 2 ps slide moved the model's corrections of the ten-cycle starts by under 0.01 mV at tt. The tables are written to the pump parameter file with these keys:
 
 | Key | Values | Content |
 |---|---|---|
@@ -134,3 +134,80 @@ The lock time is the same at every corner because the sequence is fixed in ref/2
 ![Lock transient](lock_transient.png)
 
 The figure is the tt run.
+
+## Library
+
+Link-chip teams run the model in their own testbenches through one header, `timba_pll.hpp`, and one archive, `libtimba_model.a`. The archive holds the model, the Verilated `timba_ctrl` and the Verilator runtime, so a testbench needs nothing else:
+
+```
+g++ tb.cpp -I$PREFIX/include -L$PREFIX/lib -ltimba_model -pthread
+```
+
+Note that the Verilator runtime in the archive is that of the Verilator that built it. A testbench that Verilates its own RTL must use the same version and link the runtime once. We have not tried this case.
+
+A `timba::Pll` is the whole loop at one corner. Time starts at 0 with presetn asserted, the filter discharged, the reference at 200 MHz and pclk at 50 MHz. Every error throws `std::runtime_error` with the file and line where there is one. Instances are independent of each other, each with its own controller.
+
+| Call | Meaning |
+|---|---|
+| `Pll(file)`, `Pll(file, temp_c)` | Loads a corner file, at the corner's own temperature unless one is given |
+| `set_temperature(temp_c, rate)` | Die temperature in °C, stepped at once, or ramped at `rate` °C/s |
+| `set_reference(freq_hz)` | Reference frequency, 0 stops it at its low level |
+| `set_reset(asserted)` | presetn, low while asserted |
+| `set_pclk(freq_hz, phase_s)` | APB clock, its next edge `phase_s` from now |
+| `write(address, data)`, `read(address)` | One APB transfer, which runs the model through its pclk cycles |
+| `slave_error()` | pslverr of the last transfer |
+| `run_for(seconds)` | Runs the model for this long |
+| `run_until(condition, timeout_s)` | Runs until the condition holds, checked once a pclk cycle, and returns false on a time-out |
+| `time()` | Simulated time in s |
+| `output_cycles()` | Oscillator phase in cycles (not radians) since time 0 |
+| `output_frequency()` | Oscillator frequency in Hz, 0 while it is stopped |
+| `vctrl()`, `temperature()` | Control voltage in V, die temperature in °C |
+| `band()`, `trim()` | Capacitor bank code and pump trim |
+| `controls()` | `en`, `hold`, `cal`, `inner` and `vvar_fast` |
+| `locked()`, `fail()` | The controller's flags |
+| `state()` | STATUS[3:0] of the latest read of STATUS, -1 before one |
+
+The header also names the register addresses (`ctrl_address`, `freq_address` and so on), whose fields are given in the timba_ctrl document, section Registers. The divider is fixed at 32, so the output runs at 32 times the reference whatever FREQ holds. FREQ selects the pump trim.
+
+The output phase is the engine's own integral of f(band, vctrl, T), the same one that places the feedback edges, so in lock it advances by exactly 32 cycles a reference cycle on average. A testbench makes its serializer clock from it by placing an edge where the phase crosses each whole or half cycle. The phase is held while the oscillator is stopped and carries on from there when `en` rises again.
+
+Note that STATUS reaches pclk through two flops and that its state field can read LOCKED one ref/2 cycle before its locked bit does. A testbench that waits on `locked()` should run on for about 100 ns before it reads STATUS.
+
+### Corner files
+
+A corner file holds every key of the five parameter files that the blocks bench writes at that corner. The format is the one that the model reads from a parameter folder:
+
+- The first line is exactly `timba-params 1`.
+- Every other line is `key = v1 v2 ...`, blank, or a comment, which starts with `#` and runs to the end of the line.
+- A key is made of letters, digits and underscores. Values are in SI units, and most keys end in their unit (`_v`, `_a`, `_s`, `_hz`, `_f`, `_ohm`). A temperature in a key is written `t27`, `t125` or `tm40`.
+
+The reader refuses, with the file and line, a first line that is not the version line (a comment above it included), an empty file, a line without `=`, a bad key, a value that is not a finite number, a key without values and a key set twice. A key that the model needs and does not find is refused by name when the loop is built. The five files never share a key, so the merged file reads unchanged and stays at version 1. A version other than 1 is refused, and a change in the meaning of any key must raise it.
+
+The corner's own temperature is the one whose tuning table holds all 16 bands, because the blocks bench measures every band at its corner's temperature and bands 0, 8 and 15 alone at the other extremes. The supply is not a parameter (see Approximations).
+
+`model/corner_params.sh FOLDER CORNER` writes a corner file from a blocks bench parameter folder, with a line that says so and gives the corner's temperature and supply from the limits. `make model-params` writes `model/params/tt.txt`, `ss.txt` and `ff.txt` from the folders of a signoff run, `build/signoff/timba/spec/blocks` unless `MODEL_PARAMS_RUN` names another. The committed files come from a whole signoff run at the three corners, and the example locks on them in the band and at the vctrl of the Results table above.
+
+### Install and example
+
+`make install PREFIX=/opt/timba` (default `/usr/local`) installs the header into `PREFIX/include`, the archive into `PREFIX/lib`, and the three corner files and the example's source into `PREFIX/share/timba`.
+
+The example, `timba_example.cpp`, loads a corner file, starts the reference at 200 MHz, releases reset, writes FREQ = 6400 and CTRL.enable, and runs until lock or FAIL, for at most 40 µs. It prints the lock time from the end of the CTRL write, the band, the trim, vctrl and the output frequency, and exits with 1 when the loop does not lock. An optional second argument sets another output frequency in MHz, with the reference at a 32nd of it.
+
+```
+$ ./timba_example $PREFIX/share/timba/tt.txt
+temperature_c = 27
+lock_us = 15.460
+band = 8
+trim = 5
+vctrl_v = 0.5311
+output_ghz = 6.400022
+```
+
+The lock time agrees with `lock_flag_us` of the lock command to within 20 ns, the interval at which `run_until` checks its condition. Each run takes about 10 ms of CPU time.
+
+### Tests
+
+`make test` runs two checks of the library:
+
+- `test_pll_api` is built with the public header alone. It loads each corner file at its own temperature, locks at 6.4 GHz at tt, ss and ff, and reads back STATUS (state, band, trim, locked, fail), FREQ and CTRL against the probes. The controls must be those of LOCKED. The output phase must match the integral of the output frequency sampled at 5 ps over 20 ns to 1e-5 cycles, and advance at 6.4 GHz within 10 ppm over 1 µs. The bus must flag an unmapped address with pslverr and refuse one beyond 8 bits, STATUS must show ref_lost once the reference stops, and the loader must refuse a wrong version, a file without `filter_r_ohm`, a missing file and a temperature outside the tables, each with its message. The refused files are written by `tests/cases/corner_cases.sh` from the tt corner file.
+- `model-library-test` installs into `build/model/install`, copies the example's source alone into an empty temporary folder, and builds it there with the link line above. It must lock at tt, ss and ff from the installed corner files and print every figure, and at 7.5 GHz, beyond the range, it must end in FAIL with fail_reason 2 and exit with 1. It must also lock on a corner file that `corner_params.sh` writes from `tests/cases/typical_params`, and the script must refuse a folder without `noise.txt` and an unknown corner.
