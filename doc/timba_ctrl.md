@@ -117,6 +117,39 @@ STATUS fields cross bit by bit, so a read that falls on a change of a multi-bit 
 
 When ref/2 stops, every ref/2 flop holds its last value, including LOCKED. The `pclk` side therefore masks STATUS.locked and the `locked` output with its own `ref_lost`, and it sends a notice that ref/2 turns into a loss of lock once it runs again. `ref_lost` clears only after ref/2 has echoed the notice, so the `locked` output does not rise again in between.
 
+## Layout flow
+
+`flow/run` (or `make flow`) takes the controller through the stock OpenROAD flow scripts on ihp-sg13g2: Yosys with `read_slang`, floorplan, placement, clock tree and routing, with every output under `build/flow/`. The core is 320 µm square, 20 µm inside the die on each side, where the power ring lies. The flow repairs timing at the slow and fast corners together, and again once the clock tree is built, against the constraints in `flow/timba_ctrl.sdc` read afresh with propagated clocks.
+
+After routing, the script extracts the parasitics with OpenRCX and the platform's rules, and times the design in OpenROAD once with the slow Liberty (1.08 V, 125 °C) and once with the fast Liberty (1.32 V, -40 °C), each loaded alone, with a 5% early and late derate on cells and nets. Power is reported at the typical Liberty (1.2 V, 25 °C) with all three clocks at 100 MHz and an activity of 0.1 on every input. The bench `flow` runs the same script, and its rows flow_setup, flow_hold and flow_routing take the worst slack of the two corners and the detailed router's count of violations.
+
+The constraints follow the crossings above:
+
+| Paths | Constraint | Reason |
+|---|---|---|
+| `ref2`, `pclk` | 100 MHz each | `pclk` at the most the datasheet will allow |
+| `fb2` | 110 MHz, both edges | The band search runs the oscillator up to 10% above the locked 100 MHz |
+| APB ports | 3 ns input and output delay on `pclk` | 30% of the period outside the block |
+| Analog controls, `locked` | 3 ns output delay on `ref2` (`locked` also on `pclk`) | Static levels, from flops except `locked`, which `ref_lost` masks from the `pclk` side |
+| fb/2 Gray counts, ref/2 heartbeat | 5 ns, data path alone, no hold check | Less than the time between two codes, so at most one bit is in flight |
+| `fb2` into the lock sample, single toggles and the STATUS, COUNT and acknowledge bits | 10 ns, data path alone, no hold check | One period of the receiving clock |
+| Configuration word into ref/2 | 20 ns, data path alone, no hold check | Held in the transfer register for at least two ref/2 periods before it is captured |
+| `win_hi`, `win_lo`, `inwin`, `presetn` | False path into their first synchronizer flop only | Asynchronous, with no clock to time them against |
+
+Results of this revision:
+
+| Figure | Value |
+|---|---|
+| Setup slack, worst of slow and fast | 1.143 ns |
+| Hold slack, worst of slow and fast | 0.109 ns |
+| Violations left by the detailed router | 0 |
+| Standard cells, fillers excluded | 3208 |
+| Cell area | 62,054 µm² |
+| Core area | 100,296 µm² |
+| Power at typical | 6.92 mW |
+
+One run takes about 8 CPU-minutes and 5 minutes of wall time with two cores, most of it in the detailed router.
+
 ## Verification
 
 We lint the RTL with `verilator --lint-only -Wall` (one waiver, the unused upper bits of `pwdata`) and read and synthesise it with `yosys` (`read_slang`, `synth -top timba_ctrl`), both from `make rtl-lint`. `build/verilated/libtimba_ctrl.a` holds the Verilated model with the Verilator runtime, and the loop model links it.
@@ -164,4 +197,4 @@ Results of this revision, from the RTL in the loop model with the typical tables
 
 The bench takes under 1 s of CPU time to run, and about 50 s to build the model and the Verilated controller from clean. The planted fault `tests/faults/lock_after_six.patch` declares lock after 6 samples in the window instead of 256, and the cases pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock fail on it. The planted fault `tests/faults/bypass_late.patch` keeps `vvar_fast` high through SEARCH, so that the bypass opens 12.3 µs after `en`, and normal_lock and autorecal fail on it.
 
-Not run yet: the controller has not been through the OpenROAD flow, and no gate-level or timing simulation has been made.
+No gate-level or timing simulation has been made.
