@@ -150,5 +150,5 @@ let pump = v.x1.vscp#branch
 let window = v.x1.vswin#branch
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt osc v(x1.fb) v(x1.refb) v(x1.vctrl) supply bias oscillator output_buffer divider clocks detector pump window
+wrdata wave.txt osc v(x1.fb) v(x1.refb) v(x1.vctrl) v(x1.xlf.zero) supply bias oscillator output_buffer divider clocks detector pump window
 .endc

@@ -649,7 +649,7 @@ void Loop::set_controls(const Controls& controls) {
     engine_->apply(controls);
 }
 
-void Loop::preset(double vctrl, double phase_error_s) {
+void Loop::preset(double vctrl, double phase_error_s, double c1_v) {
     Engine& e = *engine_;
     if (e.controller)
         throw std::runtime_error("loop: preset needs direct control");
@@ -659,7 +659,7 @@ void Loop::preset(double vctrl, double phase_error_s) {
     if (std::abs(phase_error_s) >= 0.5 * period)
         throw std::runtime_error("loop: a preset phase error must be within half a reference period");
 
-    e.filter_state = {vctrl, vctrl};
+    e.filter_state = {vctrl, std::isnan(c1_v) ? vctrl : c1_v};
     e.running = true;
     e.start_at = never;
 

@@ -4,6 +4,7 @@
 
 #include <cstdint>
 #include <functional>
+#include <limits>
 #include <memory>
 
 namespace timba::model {
@@ -60,7 +61,8 @@ public:
 
     // Direct control only
     void set_controls(const Controls& controls);
-    void preset(double vctrl, double phase_error_s);  // filter at vctrl, oscillator running, feedback aligned
+    // Filter at vctrl, oscillator running, feedback aligned; C1 at c1_v when it is given, else at vctrl
+    void preset(double vctrl, double phase_error_s, double c1_v = std::numeric_limits<double>::quiet_NaN());
 
     // PROBES
     double time() const;

@@ -268,9 +268,15 @@ loop_params() {
     cat "$SIGNOFF_DIR/vctrl_cap_params.txt" >> "$file"
 }
 
+# held_mean CASE COLUMN: the mean of a column of a ten-cycle run from 2.5 to 1.5 ns before the release
+held_mean() {
+    "$measure" average "$SIGNOFF_DIR/ten_$1/wave.txt" --col "$2" --from "$(awk -v r="$release" 'BEGIN { print r - 2.5e-9 }')" \
+        --to "$(awk -v r="$release" 'BEGIN { print r - 1.5e-9 }')" | sed -n 's/^average = //p'
+}
+
 # loop_model: model_error_pct, from the settling run's two starts and the two ten-cycle starts
 loop_model() {
-    local model=$root/build/bin/timba_model phase_step model_start case sign
+    local model=$root/build/bin/timba_model phase_step model_start case sign c1_offset
     loop_params
     [ -x "$model" ] || fail "$model is missing, run make tools"
     phase_step=$(awk -v p="$settle_phase" -v f="$fref" 'BEGIN { print p / f }')
@@ -287,12 +293,19 @@ loop_model() {
     "$model" step "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" --vlock "$vlock" \
         --phase-step "$model_start" --freq-offset-v "$settle_offset" --second-step "$small_step" --second-at "$small_at" \
         --out "$SIGNOFF_DIR/model_step.txt" > "$SIGNOFF_DIR/model_step.log" || fail "the model's phase step failed"
+    # The oscillator's start-up kick leaves vctrl above C1 at the release, and vctrl relaxes through R over the first
+    # cycles. The model starts 2 ns before its release with the difference that the transistors had at that time.
     for case in lead lag; do
         sign=1
         [ "$case" = lag ] && sign=-1
+        c1_offset=$(awk -v v="$(held_mean "$case" "v(x1.vctrl)")" -v z="$(held_mean "$case" "v(x1.xlf.zero)")" \
+            'BEGIN { if (v == "" || z == "") exit 1; print v - z }') ||
+            fail "no vctrl or C1 voltage before the release of ten_$case"
+        echo "ten_${case}_c1_offset_mv = $(awk -v d="$c1_offset" 'BEGIN { print d * 1e3 }')"
         "$model" correction "$SIGNOFF_DIR/params" --temp "$corner_temp" --band "$band" --trim "$trim" \
             --target-ghz "$target_ghz" --offset "$(awk -v s="$sign" -v d="$offset" 'BEGIN { print s * d }')" --cycles 10 \
-            --out "$SIGNOFF_DIR/model_$case.wave" > "$SIGNOFF_DIR/model_$case.txt" || fail "the model's $case correction failed"
+            --c1-offset-v "$c1_offset" --out "$SIGNOFF_DIR/model_$case.wave" > "$SIGNOFF_DIR/model_$case.txt" ||
+            fail "the model's $case correction failed"
         echo "model_correction_${case}_mv = $(figure "$SIGNOFF_DIR/model_$case.txt" model_correction_mv)"
     done
     "$measure" compare "$SIGNOFF_DIR/settle/settle.txt" --ref "v(ref)" --fb "v(fb)" --level "$level" --fref "$fref" \

@@ -26,7 +26,8 @@ const char* usage =
     "  timba_model drift DIR --lock-points FILE\n"
     "  timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV\n"
     "                       --second-step S --second-at T --out FILE\n"
-    "  timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N --out FILE\n";
+    "  timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N --out FILE\n"
+    "                         [--c1-offset-v V]\n";
 
 const char* state_names[8] = {"off", "bias", "vco", "search", "acquire", "check", "locked", "fail"};
 
@@ -336,7 +337,8 @@ int run_drift(const Options& options) {
 // START FROM A PRESET
 // As the settling and ten-cycle runs: the filter preset and the PFD held for 2 ns, then released. Returns the held
 // vctrl.
-double start_released(Loop& loop, double fref, int band, int trim, double vctrl, double phase_error_s) {
+double start_released(Loop& loop, double fref, int band, int trim, double vctrl, double phase_error_s,
+                      double c1_offset_v = 0) {
     loop.set_reference(fref);
     Controls controls;
     controls.en = true;
@@ -345,7 +347,7 @@ double start_released(Loop& loop, double fref, int band, int trim, double vctrl,
     controls.band = band;
     controls.trim = trim;
     loop.set_controls(controls);
-    loop.preset(vctrl, phase_error_s);
+    loop.preset(vctrl, phase_error_s, vctrl - c1_offset_v);
     loop.run_for(2e-9);
     const double held = loop.vctrl();
     controls.hold = false;
@@ -451,7 +453,10 @@ int run_correction(const Options& options) {
         throw std::runtime_error("band " + std::to_string(band) + " does not reach the target on its grid");
     Loop loop(parameters, temp, Control::direct);
     // The model's phase error is the reference edge less the feedback edge
-    const double before = start_released(loop, fref, band, options.code("trim"), preset, -offset);
+    // The transistors' start holds vctrl above C1 by the oscillator's start-up kick, which relaxes through R over
+    // the first cycles, so the model starts with the same difference when it is given
+    const double c1_offset = options.named.count("c1-offset-v") ? options.number("c1-offset-v") : 0;
+    const double before = start_released(loop, fref, band, options.code("trim"), preset, -offset, c1_offset);
 
     // The mean as a sum over 1 ps steps, which leaves under 1e-4 of a 5 ns cycle to either end
     const double step = 1e-12;
@@ -501,7 +506,7 @@ int main(int argc, char** argv) {
                                    "second-at", "out"}));
         if (command == "correction")
             return run_correction(
-                parse(argc, argv, {"temp", "band", "trim", "target-ghz", "offset", "cycles", "out"}));
+                parse(argc, argv, {"temp", "band", "trim", "target-ghz", "offset", "cycles", "out", "c1-offset-v"}));
         std::fputs(usage, stderr);
         return 2;
     } catch (const std::exception& error) {

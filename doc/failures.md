@@ -151,6 +151,7 @@ The pump was rebuilt so that a table of charge against offset can hold it. These
 - **The pump's noise rose.** The quartered sources raise their flicker noise: the pump's output noise is 1.0e-10 A/√Hz at 100 kHz against 4.1e-11 before, and its share of the jitter at tt rose to about 0.4 ps, and in a whole run with two units in the leg jitter_aim read 0.530 ps at ss. PMOS sources at 1 µm length gave 7e-11 but put 184 fF on sp and took the slope on the filter at 0.85 V from 0.82 to 0.70, so they were not taken. The up side's leg and PMOS diode, whose noise reaches the up sources alone and does not cancel against the down side, now carry 24 units instead of two (220 µA more), which gives 4.2e-11 at 100 kHz and 1.8e-11 at 1 MHz, as low as the first pump at 100 kHz and lower above it.
 - **The PFD's share near zero stayed at 1.10.** The side that fired first ends its pulse 2 to 3 ps later than the other at ±30 ps, so the width difference rises 1.10 to 1.11 times as fast as the offset near zero. Widening the latch pull-ups (c and g) and the trigger pull-ups (a and b) to 4 and 6 µm changed nothing, and the cause was not traced.
 - **A 120 mV ripple on vctrl in the loop.** In the ten-cycle runs vctrl carries about 120 mV peak to peak at the oscillator frequency, which the pump benches' ideal capacitor does not. It moves the dummy node's mean by about 4.5 mV through the amplifier's input pair (an ideal 120 mV ripple in a hand run). An RC of 640 MHz at both inputs removed that but slowed the amplifier's settling at ss, so it was not taken.
+- **Cycle charge that follows the ripple's phase.** With the oscillating tank on vctrl, the charge of a stream at tt moves by ±2.3 to 2.5 fC at ±150 ps and ±3.2 to 6.8 fC at ±50 ps with the phase of the 12.8 GHz ripple at the pulse edges, and on the loop's own offsets, with fb at its phase in the loop, the leading step's up charges come out 7 to 9% below the ideal capacitor's while the lagging step's down charges agree in sum. The tables, taken on an ideal capacitor, leave this out, and it is a smaller share of the lead and lag asymmetry than the ten-cycle runs' unsettled start (model_agreement, sixth attempt).
 
 ## Phase window
 
