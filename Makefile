@@ -51,10 +51,11 @@ build/extracted/vco_tank.merged.spice: build/layout/vco_tank.gds ip/vco_tank.spi
 
 # Typical-corner loop and its table, not a sign-off. A missed row is shown in the table and is no
 # error here; a run that failed, or a table that was not printed, is.
+# The bench runs alone here, so it takes three lanes instead of two.
 typical: tools extracted
 	@mkdir -p build && : > build/progress.log
 	@tail -f build/progress.log & follower=$$!; \
-	TIMBA_PROGRESS=$(CURDIR)/build/progress.log signoff sim signoff/timba.toml loop --corner tt 2>&1 | tee build/typical.log; \
+	TIMBA_JOBS=3 TIMBA_PROGRESS=$(CURDIR)/build/progress.log signoff sim signoff/timba.toml loop --corner tt 2>&1 | tee build/typical.log; \
 	status=$${PIPESTATUS[0]}; kill $$follower; \
 	if [ $$status -ne 0 ]; then \
 		grep -q '^loop tt: [a-z_]*=' build/typical.log && tail -n 1 build/typical.log | grep -q '^Not a sign-off' || exit 1; \
