@@ -78,9 +78,10 @@ model-library-test: $(MODEL_LIB)
 	CXX=$(CXX) tests/model/example_test $(CURDIR)/build/model/install
 
 # MODEL TOOL ON THE SYNTHETIC SET
-# A lock, a phase step with a second step and a ten-cycle correction must run and write their traces, and a folder
-# without the noise parameters, without any file or with the obsolete pump_gain_ratio must be refused. The second
-# step falls between reference edges, so the step trace ends mid-cycle with 500 feedback edges.
+# A lock, a phase step with a second step and a ten-cycle correction must run and write their traces, a correction
+# started with C1 below vctrl must differ from one without, and a folder without the noise parameters, without any
+# file or with the obsolete pump_gain_ratio must be refused. The second step falls between reference edges, so the
+# step trace ends mid-cycle with 500 feedback edges.
 TEST_COMMANDS += model-tool-test
 .PHONY: model-tool-test
 
@@ -100,6 +101,9 @@ model-tool-test: build/bin/timba_model
 	build/bin/timba_model correction tests/cases/model_params --temp 27 --band 7 --trim 7 --target-ghz 6.4 \
 		--offset 150e-12 --cycles 10 --out build/model/test/correction_trace.txt > build/model/test/correction.txt
 	grep -q '^model_correction_mv = [0-9]' build/model/test/correction.txt
+	build/bin/timba_model correction tests/cases/model_params --temp 27 --band 7 --trim 7 --target-ghz 6.4 \
+		--offset 150e-12 --cycles 10 --c1-offset-v 0.025 --out build/model/test/correction_c1.wave > build/model/test/correction_c1.txt
+	! cmp -s build/model/test/correction.txt build/model/test/correction_c1.txt
 	test "$$(head -n 1 build/model/test/correction_trace.txt)" = "reference_edge_s phase_error_s vctrl_v"
 	test "$$(wc -l < build/model/test/correction_trace.txt)" -eq 12
 	! build/bin/timba_model correction tests/cases/model_params --temp 27 --band 7 --trim 7 --target-ghz 6.4 \
