@@ -66,6 +66,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **No operating point for the whole loop.** An initial condition of ±10 mV across the tank fought the cross-coupled pairs, and gmin stepping, source stepping and the transient fallback all failed. The ten-cycle runs set only vctrl, and the asymmetric states of the divider latches at the operating point start the oscillator within 2 ns.
 - **Ten-cycle correction of the wrong sign with the reference 80 ps behind.** The feedback edge from the divider chain reaches the PFD with a slower edge than the reference, so the PFD sees the feedback later than its 50% crossing, and the fast loop (a loop time constant is a few reference cycles) had turned the correction round by the tenth cycle. The offset is now 150 ps either way, and vctrl is averaged over all ten cycles.
 - **Cycle slip at hold release.** Releasing `hold` on a reference edge let the PFD miss that edge, so the next feedback edge pumped down for 3.5 ns. The ten-cycle runs now place the reference edge 150 ps from the first feedback edge after the release.
+- **The ten-cycle runs started unsettled.** While the oscillator starts under `hold`, the varactors' charge lifts vctrl about 25 mV above C1 at tt, and the excess relaxes through R over tens of nanoseconds after the release, so the oscillator slows by about 9 MHz over the first cycles. The model started settled, and the drift read as a leading step corrected too slowly and a lagging one too fast (model_agreement 125% at tt). The loop bench now measures that difference 2 ns before the release and the model starts with it, which gave 32.7% at tt.
 
 ## Testbenches
 
@@ -150,6 +151,7 @@ The pump was rebuilt so that a table of charge against offset can hold it. These
 - **The static offset left the blocks bench's slide at 0.30 V.** The quartered down sources keep less current at 0.27 V (202 µA against 222 µA up at ss), which puts the static offset at -25 to -28 ps at ss and ff. The blocks bench's slide now spans ±30 ps at 2 ps a cycle.
 - **The pump's noise rose.** The quartered sources raise their flicker noise: the pump's output noise is 1.0e-10 A/√Hz at 100 kHz against 4.1e-11 before, and its share of the jitter at tt rose to about 0.4 ps, and in a whole run with two units in the leg jitter_aim read 0.530 ps at ss. PMOS sources at 1 µm length gave 7e-11 but put 184 fF on sp and took the slope on the filter at 0.85 V from 0.82 to 0.70, so they were not taken. The up side's leg and PMOS diode, whose noise reaches the up sources alone and does not cancel against the down side, now carry 24 units instead of two (220 µA more), which gives 4.2e-11 at 100 kHz and 1.8e-11 at 1 MHz, as low as the first pump at 100 kHz and lower above it.
 - **The PFD's share near zero stayed at 1.10.** The side that fired first ends its pulse 2 to 3 ps later than the other at ±30 ps, so the width difference rises 1.10 to 1.11 times as fast as the offset near zero. Widening the latch pull-ups (c and g) and the trigger pull-ups (a and b) to 4 and 6 µm changed nothing, and the cause was not traced.
+- **The PFD's excess is the settling of e and f.** When rd falls, the late side's e is still about 20 mV above the early side's and ends its pulse 1.3 to 1.5 ps sooner, and the first side's fall leaves rd 34 mV lower when the second side fires, so that side also starts late. A resize that ended the pulse faster and fired the reset later brought the PFD's share to 1.04 to 1.06 with the reset within 0.2 ps of its width and 8.6% more current, but it lowered `pump_gain_low` at every corner and was not taken (the fifth pump_gain attempt).
 - **A 120 mV ripple on vctrl in the loop.** In the ten-cycle runs vctrl carries about 120 mV peak to peak at the oscillator frequency, which the pump benches' ideal capacitor does not. It moves the dummy node's mean by about 4.5 mV through the amplifier's input pair (an ideal 120 mV ripple in a hand run). An RC of 640 MHz at both inputs removed that but slowed the amplifier's settling at ss, so it was not taken.
 - **Cycle charge that follows the ripple's phase.** With the oscillating tank on vctrl, the charge of a stream at tt moves by ±2.3 to 2.5 fC at ±150 ps and ±3.2 to 6.8 fC at ±50 ps with the phase of the 12.8 GHz ripple at the pulse edges, and on the loop's own offsets, with fb at its phase in the loop, the leading step's up charges come out 7 to 9% below the ideal capacitor's while the lagging step's down charges agree in sum. The tables, taken on an ideal capacitor, leave this out, and it is a smaller share of the lead and lag asymmetry than the ten-cycle runs' unsettled start (model_agreement, sixth attempt).
 

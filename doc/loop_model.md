@@ -67,7 +67,7 @@ Kpd is the gain ratio times the mean DC current, over 2π. Without leakage the l
 | `timba_model lock DIR --temp C [--trace FILE]` | Lock from enable at 6.4 GHz, polling STATUS over APB for 30 µs | `lock_us`, `lock_flag_us`, `lock_phase_us`, `lock_static_error_ps`, `lock_state_*_us`, `lock_band`, `lock_vctrl_v` |
 | `timba_model drift DIR --lock-points FILE` | Calibration at -40 °C then a ramp to 125 °C, and the reverse, for every target from 6.20 to 6.50 GHz in 10 MHz steps | `drift_vctrl_min_v`, `drift_vctrl_max_v`, `drift_lock_lost` |
 | `timba_model step DIR --temp C --band B --trim K --vlock V --phase-step S --freq-offset-v DV --second-step S2 --second-at T --out FILE` | The settling run's case without the controller, and its small start: at T the phase error rises by S2 (0 for none) | `step_final_error_ps` |
-| `timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N --out FILE` | The ten-cycle run's case: preset where the band runs at the target, hold released with the reference `S` ahead of the feedback (behind when negative), vctrl averaged over N cycles from the first feedback edge, and the phase error at every feedback edge written to FILE | `model_held_vctrl_v`, `model_correction_mv` |
+| `timba_model correction DIR --temp C --band B --trim K --target-ghz F --offset S --cycles N --out FILE [--c1-offset-v V]` | The ten-cycle run's case: preset where the band runs at the target, with C1 V below vctrl (0 by default), hold released with the reference `S` ahead of the feedback (behind when negative), vctrl averaged over N cycles from the first feedback edge, and the phase error at every feedback edge written to FILE | `model_held_vctrl_v`, `model_correction_mv` |
 
 The blocks bench runs `keys`, `lock` and `drift` at its corner after the oscillator, pump and noise parts, and then the small-signal rows from the lock points.
 
@@ -75,7 +75,7 @@ Lock time is measured from the end of the APB write that sets CTRL enable. It is
 
 For drift, each target is calibrated with the whole sequence at one extreme, held for 2 µs, ramped to the other extreme at 8.25 °C/µs (20 µs end to end), and held for 3 µs. The locked vctrl is the mean over 64 reference cycles at 16 points a cycle. A reading at the reference edge alone would include the step that the pump pulse puts on C2. A target that is not locked at the end fails the command. The lock points file has one line `band vctrl temp_c freq_hz` for each end of each run.
 
-The step trace has a header row `reference_edge_s phase_error_s vctrl_v` and one line for each feedback edge up to 1 µs after the small start. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge. The loop bench gives as the phase step the settling run's first phase error, measured from its settled error and moved to the model's (the pump's static offset), so that both start at the same distance from lock. The correction trace has the same columns, one line a feedback edge from the release to the end of the averaging window.
+The step trace has a header row `reference_edge_s phase_error_s vctrl_v` and one line for each feedback edge up to 1 µs after the small start. The filter is preset at vlock plus the offset, `hold` is kept for 2 ns as in the settling run, and the first feedback edge falls the phase step before a reference edge. The loop bench gives as the phase step the settling run's first phase error, measured from its settled error and moved to the model's (the pump's static offset), so that both start at the same distance from lock. The correction trace has the same columns, one line a feedback edge from the release to the end of the averaging window. In the transistor runs the oscillator's start-up lifts vctrl above C1 while `hold` is asserted, and the excess relaxes through R over the first cycles and slows the oscillator by about 9 MHz at tt. The loop bench therefore gives the model the difference that its runs had 2 ns before the release (about 25 mV at tt), and the model starts with it.
 
 ## Noise
 
