@@ -77,13 +77,20 @@ cwvctrl vctrl 0 20f
 * misses that capacitance's share of the pulse, a tenth of a 50 ps pulse's charge half a period after it. The
 * capacitance is measured at 30 MHz, the rate of the relaxation, and its charge over the window is added back.
 * A slide's cycles start and end at the same vctrl and need no such care.
+* The filter is open at DC, so the AC analysis holds vctrl at its set point through rsetpoint, which the pulses then
+* see as 1 TOhm. Left free, vctrl sat where the pump's leakage put it, 1.06 V at ss, and the amplifier there had
+* no headroom and read 207 fF instead of 94 fF.
 iprobe 0 vctrl dc 0 ac 1
+.param setpoint_ohm=1k
+vsetpoint setpoint 0 {vctrl}
+rsetpoint vctrl setpoint {setpoint_ohm}
 
 .control
 ac lin 1 30meg 30meg
 let own = imag(-i(vmeter) / v(vctrl)) / (2 * pi * 30e6)
 set own_f = "$&own"
 echo "pump_own_cap_f = $&own"
+alterparam setpoint_ohm = 1e12
 setplot const
 let from = tedge_ref - tref / 2
 foreach name size0 size1 size2 size3 size4 size5 size6 size7 size8 size9 size10
