@@ -152,7 +152,7 @@ The pump was rebuilt so that a table of charge against offset can hold it. These
 - **The pump's noise rose.** The quartered sources raise their flicker noise: the pump's output noise is 1.0e-10 A/√Hz at 100 kHz against 4.1e-11 before, and its share of the jitter at tt rose to about 0.4 ps, and in a whole run with two units in the leg jitter_aim read 0.530 ps at ss. PMOS sources at 1 µm length gave 7e-11 but put 184 fF on sp and took the slope on the filter at 0.85 V from 0.82 to 0.70, so they were not taken. The up side's leg and PMOS diode, whose noise reaches the up sources alone and does not cancel against the down side, now carry 24 units instead of two (220 µA more), which gives 4.2e-11 at 100 kHz and 1.8e-11 at 1 MHz, as low as the first pump at 100 kHz and lower above it.
 - **The PFD's share near zero stayed at 1.10.** The side that fired first ends its pulse 2 to 3 ps later than the other at ±30 ps, so the width difference rises 1.10 to 1.11 times as fast as the offset near zero. Widening the latch pull-ups (c and g) and the trigger pull-ups (a and b) to 4 and 6 µm changed nothing, and the cause was not traced.
 - **The PFD's excess is the settling of e and f.** When rd falls, the late side's e is still about 20 mV above the early side's and ends its pulse 1.3 to 1.5 ps sooner, and the first side's fall leaves rd 34 mV lower when the second side fires, so that side also starts late. A resize that ended the pulse faster and fired the reset later brought the PFD's share to 1.04 to 1.06 with the reset within 0.2 ps of its width and 8.6% more current, but it lowered `pump_gain_low` at every corner and was not taken (the fifth pump_gain attempt).
-- **A 120 mV ripple on vctrl in the loop.** In the ten-cycle runs vctrl carries about 120 mV peak to peak at the oscillator frequency, which the pump benches' ideal capacitor does not. It moves the dummy node's mean by about 4.5 mV through the amplifier's input pair (an ideal 120 mV ripple in a hand run). An RC of 640 MHz at both inputs removed that but slowed the amplifier's settling at ss, so it was not taken.
+- **A 120 mV ripple on vctrl in the loop.** In the ten-cycle runs vctrl carries about 120 mV peak to peak at twice the oscillator frequency, which the pump benches' ideal capacitor does not. It moves the dummy node's mean by about 4.5 mV through the amplifier's input pair (an ideal 120 mV ripple in a hand run). An RC of 640 MHz at both inputs removed that but slowed the amplifier's settling at ss, so it was not taken.
 - **Cycle charge that follows the ripple's phase.** With the oscillating tank on vctrl, the charge of a stream at tt moves by ±2.3 to 2.5 fC at ±150 ps and ±3.2 to 6.8 fC at ±50 ps with the phase of the 12.8 GHz ripple at the pulse edges, and on the loop's own offsets, with fb at its phase in the loop, the leading step's up charges come out 7 to 9% below the ideal capacitor's while the lagging step's down charges agree in sum. The tables, taken on an ideal capacitor, leave this out, and it is a smaller share of the lead and lag asymmetry than the ten-cycle runs' unsettled start (model_agreement, sixth attempt).
 
 ## Phase window
@@ -175,11 +175,19 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 - **A lock seen for 2 ns after the loss.** The feedback_one_percent case read `locked` from a trace taken at reference edges, so a fall between two edges counted the time up to the next one as a relock. The bench now notes the time that it saw the fall.
 - **The planted lock fault was claimed to fail the 200 ppm case.** With lock after 6 samples, the held_200ppm case still passed: the sequence ends in FAIL about 19 µs after the loss, before the drifting phase comes back round to the window, 25 µs later. The cases that fail on it are pump_off_6400, held_0p1_percent, held_0p3_percent and manual_no_lock, and the patch says so.
 
+## Product release
+
+- **STATUS showed LOCKED beside a locked bit of 0.** The status word took the sequencer's state straight from its register, while the `locked` and `fail` flags are flops of that state, one ref/2 cycle later. The model library's first test read LOCKED with the locked bit clear right after the `locked` output rose. The state now enters the status word one cycle late.
+- **The memory deck read the pump's own capacitance at the wrong operating point.** Its AC analysis left vctrl free, and with the filter open at DC the pump's leakage took vctrl to 1.06 V at ss, where the amplifier had no headroom, so the deck read 207 fF instead of 94 fF and every pulse after `hold` at ss was corrected by too much. The deck now holds vctrl at its set point through 1 kΩ for that reading and through 1 TΩ for the pulses.
+- **CI over its CPU budget.** The previous release took 160.8 CPU-minutes. The pump bench's runs moved into the blocks bench, which shares its slides, its pump table and its capacitance run with them, three far sizes close the charge tables instead of six, the loop bench slides its pump at 5 ps, and each bench runs two simulations at a time. A blocks bench at tt then took 20.6 CPU-minutes against 27.6 for the two benches before, and the loop bench 20.0 against 22.0.
+- **The detailed router's passes.** The controller's detailed routing starts with about 1,070 Metal2 violations at the pins and needs three passes to clear them, 6 of the flow's 7.6 CPU-minutes. A larger or smaller core, two sites of padding and a higher layer adjustment did not change that much.
+
 ## Open
 
-- **Pump gain on a source of 1.14 to 1.18 near zero offset.** After the pump's second cut the switched nodes and the replica amplifier no longer set the excess, and the PFD's own width difference rises 1.10 to 1.11 times as fast as the offset near zero: the side that fired first ends its pulse 2 to 3 ps later than the other. Four attempts are recorded under `doc/attempts` (`pump_gain-1.md` to `-4.md`).
-- **Slope on the filter of 0.72 to 0.79 at 0.85 V.** Both switched nodes follow vctrl while their switches are on, and at 0.85 V the tank puts only 0.58 pF on vctrl, so the pump loses about (115 + 48)/580 of the slope there. The switch pair alone puts about 36 fF on sp, so the nodes cannot shrink much further. The model's table carries the loss.
-- **Memory of 5.9 and 7.5% at tt and ff.** The worst points are at 0.85 V (+50 ps at tt, -50 ps at ff, where the static offset leaves only 7 fC of net charge), and the difference is at most 0.8 fC. In a stream the dummy node lags vctrl's relaxation by 2 to 3 mV at the next pulse, which the 163 fF of switched nodes turn into about 0.4 fC.
-- **The model agrees with the transistors on the lagging steps but not on the leading ones (model_agreement).** With the buffered edges and the figure judged on three phase steps over their first three cycles, the row reads 170.8%, 261.1% and 152.2% at tt, ss and ff. The lagging ten-cycle steps agree within 4 to 8% and the settling response within 9 to 19%. The leading steps start with an up pulse from rest after the pre-roll under hold, which corrects 2.5 to 3.6 times more slowly than the model's slide in the first cycle, and the 50 ps small step's changes are uneven from cycle to cycle by up to 2 ps, for a reason not traced (`doc/attempts/model_agreement-1.md` to `-4.md`). A pump whose charge depends on the offset alone, with a table of pulses from rest for the first cycle after hold, is the next step.
+- **Pump gain on a source of 1.14 to 1.18 near zero offset.** The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes. A resize that took that share to 1.04 to 1.06 lowered the least slope at 0.85 V at every corner, which points at the pump's down side there. Five attempts are recorded (`doc/attempts/pump_gain-1.md` to `-5.md`).
+- **Slope on the filter of 0.71 to 0.80 at 0.85 V.** Both switched nodes follow vctrl while their switches are on, and at 0.85 V the tank puts only 0.58 pF on vctrl. A plate on the dummy node met the low row at every corner, but the slope at 0.30 V then showed the PFD's excess, and the memory got worse at ss. Four attempts are recorded (`doc/attempts/pump_loop_gain-1.md` to `-4.md`). The model's table carries the loss.
+- **Memory of 5.9 and 7.5% at tt and ff, and up to 7.8% at ss.** The worst points are at 0.85 V, where the net charge is 7 to 13 fC. The memory deck read the pump's own capacitance at the wrong operating point at ss, and now holds vctrl at its set point for that reading. Five attempts are recorded (`doc/attempts/pump_memory-1.md` to `-5.md`).
+- **The model agrees with the transistors within about a third (model_agreement).** With the transistors' start given to the model, the ten-cycle steps differ by 28 to 33% and the small step by 27% at tt. The charge that follows the phase of the ripple on vctrl is left out of the pump tables. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
+- **The controller draws 7.0 mW.** The flow's power report of the routed controller at the typical Liberty, with every clock at 100 MHz and an input activity of 0.1, gives 7.0 mW against the 1 mW that the plan allowed. No row bounds it, and the analog top and the controller together draw about 18 mW at tt.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
-- **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump bench sees no dead zone.
+- **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump's slides see no dead zone.
