@@ -85,14 +85,17 @@ plots: tools
 	$(MAKE) layout
 	$(PYTHON_EXE) doc/layout_plot.py build/layout/vco_tank.gds doc/layout.png
 
-# The README's results table is generated: the rows from "| Row | Limit" to the next blank line are replaced
+# The results tables of the README and the datasheet are generated. Each table, from its header row to the next
+# blank line, is replaced by doc/results_table's output for it.
 RUN ?= build/signoff/timba
 results:
 	@mkdir -p build
-	doc/results_table $(RUN) > build/results.md
-	awk 'FNR == NR { table = table $$0 "\n"; next } /^\| Row \| Limit/ { printf "%s", table; skip = 1; next } \
-		skip && /^\|/ { next } { skip = 0; print }' build/results.md README.md > build/README.md
-	mv build/README.md README.md
+	doc/results_table $(RUN) rows > build/rows.md
+	doc/results_table $(RUN) power > build/power.md
+	doc/results_table $(RUN) startup > build/startup.md
+	doc/results_table $(RUN) logic > build/logic.md
+	doc/replace_table README.md build/rows.md
+	doc/replace_table doc/datasheet.md build/rows.md build/power.md build/startup.md build/logic.md
 
 # Shortest block benches at the crossings of the ranges, outside CI; the results are committed
 crossings:

@@ -124,7 +124,7 @@ The pump's charge depends on the offset alone, within a few percent: its sources
 | `make layout` | Draws the tank into `build/layout/vco_tank.gds` |
 | `make extracted` | Extracts the tank with `signoff extract` and gathers its fingers into `build/extracted/vco_tank.merged.spice`, the netlist that the loop's benches simulate |
 | `make plots` | Redraws the plots in `doc/` from the last `signoff run` (installs gnuplot-nox if it is missing) |
-| `make results` | Writes the results table above from the last `signoff run` (`doc/results_table`) |
+| `make results` | Writes the results table above and the datasheet's tables (characteristics, power, start-up and the controller's flow) from the last `signoff run` (`doc/results_table`, `doc/replace_table`) |
 | `make crossings` | Runs the shortest bench of each block at the crossings of the ranges, outside CI, into `doc/crossings.md` |
 
 The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout and its Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, g++, GNU make and `signoff`, the project's sign-off command. `.ci/run` installs the packages it can and stops on a missing tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.

@@ -140,7 +140,7 @@ Lock is lost after 32 samples in a row outside the phase window (0.32 µs), at o
 
 ## Simulation model
 
-The loop model (`doc/loop_model.md`) runs the Verilated controller inside an event-driven simulation of the analog loop, with the pump, oscillator, divider, phase window and window monitor taken from the block benches at each corner. `make install PREFIX=...` installs it as a static library with one header, the parameter files of tt, ss and ff, and an example program that locks the loop at 6.4 GHz. A link-chip testbench loads a corner's file, drives the reference, the reset and the APB, steps in time and reads the output phase, vctrl, the band, the trim and the flags.
+The loop model (`doc/loop_model.md`) runs the Verilated controller inside an event-driven simulation of the analog loop, with the pump, oscillator, divider, phase window and window monitor taken from the block benches at each corner. `make install PREFIX=dir` installs it as one static library (`lib/libtimba_model.a`, linked with `-pthread`), one header (`include/timba_pll.hpp`), the parameter files of tt, ss and ff (`share/timba/`) and an example program that locks the loop at 6.4 GHz. A link-chip testbench creates a `timba::Pll` from a corner's file, drives the reference, `presetn`, `pclk` and the APB, steps in time, and reads the output phase in cycles, the output frequency, vctrl, the band, the trim, the controls and the flags. The parameter files are generated from the blocks bench of the CI run (`make model-params`), and their format and the whole API are in `doc/loop_model.md`, section Library. The tests build the example from the installed files alone in an empty folder and lock it at every corner.
 
 ## Plots
 
@@ -161,3 +161,14 @@ The phase noise by source is the model's estimate at tt from the blocks bench's 
 The tank's layout is drawn by `layout/vco_tank.py` and signed off on its own (`signoff/vco_tank.toml`).
 
 ## Rows still missed
+
+Each row below is missed at the corner given and stands in `signoff/pending` with its reason. Every attempt at it is recorded in a file of its own under `doc/attempts/`, and `doc/failures.md` sums them up.
+
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| model_agreement | at most 20% | 32.7% at tt | The ten-cycle steps differ from the model by about a third, and the small step by 27%. The pump tables leave out the charge that follows the phase of the 12.8 GHz ripple on vctrl. Seven attempts |
+| pump_gain_low, pump_gain_high | 0.9 to 1.1 | 0.832 to 1.184 | The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, and the down side delivers less per picosecond at 0.85 V. Five attempts |
+| pump_loop_gain_low, pump_loop_gain_high | 0.9 to 1.1 | 0.714 to 1.130 | The switched nodes follow vctrl while their switches are on, which costs up to a quarter of the slope at 0.85 V, and the PFD's excess shows at 0.30 V. Four attempts |
+| pump_memory | at most 5% | 5.9% at tt, 7.5% at ff | A pulse after `hold` delivers up to 0.8 fC more than the same offset in a stream at 0.85 V. Five attempts |
+
+None of these rows is a limit of the specification itself except model_agreement. The pump rows are the project's own, from its design review, and the loop meets its bandwidth, phase margin, jitter, spur and static phase error rows at every corner with the pump as it is. The model's figures take the pump's measured charge tables, so the pump rows' misses are carried into the model.
