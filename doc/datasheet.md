@@ -2,7 +2,7 @@
 
 Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. A 200 MHz reference is compared with the oscillator divided by 32, and the loop settles with a bandwidth of about 8.7 MHz. The oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched capacitor bank, so that sixteen overlapping bands cover 6.20 to 6.50 GHz with room at every corner. A controller in standard cells calibrates the band and the pump current from enable, watches lock, and is programmed over APB.
 
-We designed the loop so that one band calibration holds over the whole temperature range. The search parks the control voltage at 0.505 V, below the centre of the tuning range, and the window monitor steps the band once if the loop locks outside the inner thresholds. The control voltage then has room to drift across 125 K in either direction without leaving the outer thresholds.
+We designed the loop so that one band calibration holds over the whole temperature range. The search parks the control voltage at 0.505 V, below the centre of the tuning range, and the window monitor steps the band if the loop locks outside the inner thresholds. The control voltage then has room to drift across the whole 165 K in either direction without leaving the outer thresholds.
 
 ## Features
 
@@ -47,7 +47,7 @@ The analog top is `ip/timba_analog.spice`, and every block is one subcircuit in 
 | `prdata[31:0]` | out | `pclk` | Read data, zero unless `psel` is asserted for a read |
 | `pready` | out | `pclk` | Always high, no wait states |
 | `pslverr` | out | `pclk` | Access to an address outside the register map |
-| `locked` | out | `pclk` | Phase lock, dropped at once when the reference stops |
+| `locked` | out | ref/2, `pclk` | Phase lock, dropped at once from `pclk` when the reference stops |
 | `fail` | out | ref/2 | The start-up sequence ended in FAIL |
 | `vdd`, `vss` | supply | | 1.2 V ±5% for the analog top and the controller |
 
