@@ -155,6 +155,15 @@ The pump was rebuilt so that a table of charge against offset can hold it. These
 - **A 120 mV ripple on vctrl in the loop.** In the ten-cycle runs vctrl carries about 120 mV peak to peak at twice the oscillator frequency, which the pump benches' ideal capacitor does not. It moves the dummy node's mean by about 4.5 mV through the amplifier's input pair (an ideal 120 mV ripple in a hand run). An RC of 640 MHz at both inputs removed that but slowed the amplifier's settling at ss, so it was not taken.
 - **Cycle charge that follows the ripple's phase.** With the oscillating tank on vctrl, the charge of a stream at tt moves by ±2.3 to 2.5 fC at ±150 ps and ±3.2 to 6.8 fC at ±50 ps with the phase of the 12.8 GHz ripple at the pulse edges, and on the loop's own offsets, with fb at its phase in the loop, the leading step's up charges come out 7 to 9% below the ideal capacitor's while the lagging step's down charges agree in sum. The tables, taken on an ideal capacitor, leave this out, and it is a smaller share of the lead and lag asymmetry than the ten-cycle runs' unsettled start (model_agreement, sixth attempt).
 
+These came up in the attempts that followed the release, on the pump bench at single corners and in hand runs of its decks.
+
+- **A switched cascode on the up pair switched slowly.** At 0.85 V the up switch is in triode and sp follows vctrl at 0.86 V/V, while the down switch runs saturated and sn barely moves, so sp alone takes the slope on the filter. Holding the up switches' on-level at 0.40 V with 40 µm switches kept sp within 0.2 V/V of vctrl, but the drivers, sized for a full swing into 20 µm, left the up switch carrying about 37 µA for more than 0.5 ns after its pulse, and the greatest slope rose to 1.52 at tt. It was not taken.
+- **The replica amplifier at twice its current starved its tail at 0.30 V.** The input pair then needs more gate voltage, so its sources sat at 47 mV at 0.30 V and tt, and the memory there rose to 6.1% while it fell to 4.5% at 0.85 V. It was not taken.
+- **A wide input pair loaded vctrl.** Three times the pair's width gave the tail its headroom back and met the memory row at tt (2.9%), but doubled the pump's own capacitance on vctrl (172 to 188 fF against about 90 fF), and the row read 15.1% at ss and 7.9% at ff. It was not taken.
+- **A plate from vctrl to the dummy node over-corrected where the amplifier is slow.** A 0.6 pF plate lets the dummy node follow vctrl within a pulse, which took the memory at ff and 0.85 V from 7.5 to 0.9% and the least slope on the filter at tt from 0.749 to 0.923, but at tt the pulses after hold then delivered up to 7.2% more than the slide. With the amplifier at twice its current as well, the row read 2.7% at tt and 1.3% at ff, and 7.8% at ss in hand runs with the own capacitance taken at the set point. Neither was taken.
+- **Less loss on the filter raised the greatest slope.** With the plate and the faster amplifier, pump_loop_gain_low was met at every corner (0.906 to 0.945), but near zero at 0.30 V the slope on the filter moved toward the 1.13 to 1.16 that the pump gives on a source, and pump_loop_gain_high rose to 1.103 to 1.137. The excess near zero, most of it the PFD's own 1.10, must come down before the loss can be removed.
+- **A 0.45 pF plate balanced the corners but not the greatest slope.** With the amplifier at twice its current, a 0.45 pF plate kept the pulses after hold within 3.6% of the slide at every corner in hand runs with the own capacitance taken at the set point (the bench read 31.4% at ss, for the reason in the next entry). pump_loop_gain_high still rose to 1.099 to 1.133, and the least slope at ff was 0.890. It was not taken.
+
 ## Phase window
 
 These came up in hand runs of `bench/phase_window.sp` at tt, ss, ff and the crossings while the block was sized.
@@ -186,7 +195,7 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 
 - **Pump gain on a source of 1.14 to 1.18 near zero offset.** The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes. A resize that took that share to 1.04 to 1.06 lowered the least slope at 0.85 V at every corner, which points at the pump's down side there. Five attempts are recorded (`doc/attempts/pump_gain-1.md` to `-5.md`).
 - **Slope on the filter of 0.71 to 0.80 at 0.85 V.** Both switched nodes follow vctrl while their switches are on, and at 0.85 V the tank puts only 0.58 pF on vctrl. A plate on the dummy node met the low row at every corner, but the slope at 0.30 V then showed the PFD's excess, and the memory got worse at ss. Four attempts are recorded (`doc/attempts/pump_loop_gain-1.md` to `-4.md`). The model's table carries the loss.
-- **Memory of 5.9 and 7.5% at tt and ff, and up to 7.8% at ss.** The worst points are at 0.85 V, where the net charge is 7 to 13 fC. The memory deck read the pump's own capacitance at the wrong operating point at ss, and now holds vctrl at its set point for that reading. Five attempts are recorded (`doc/attempts/pump_memory-1.md` to `-5.md`).
+- **Memory of 5.9 and 7.5% at tt and ff, and up to 7.8% at ss.** The worst points are at 0.85 V, where the net charge is 7 to 13 fC. The memory deck read the pump's own capacitance at the wrong operating point at ss, and now holds vctrl at its set point for that reading. Six attempts are recorded (`doc/attempts/pump_memory-1.md` to `-6.md`).
 - **The model agrees with the transistors within about a third (model_agreement).** With the transistors' start given to the model, the ten-cycle steps differ by 28 to 33% and the small step by 27% at tt. The charge that follows the phase of the ripple on vctrl is left out of the pump tables. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
 - **The controller draws 7.0 mW.** The flow's power report of the routed controller at the typical Liberty, with every clock at 100 MHz and an input activity of 0.1, gives 7.0 mW against the 1 mW that the plan allowed. No row bounds it, and the analog top and the controller together draw about 18 mW at tt.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
