@@ -22,13 +22,26 @@ all: tools typical
 
 tools: $(TOOLS) $(UNIT_TESTS)
 
-build/bin/%: src/tools/%.cpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
-	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -o $@ $< $(MEASURE_SOURCES)
+# The measurement sources are compiled once into an archive that every tool and test links
+MEASURE_LIB := build/lib/libtimba_measure.a
+MEASURE_OBJECTS := $(patsubst src/%.cpp,build/src/%.o,$(MEASURE_SOURCES))
 
-build/bin/test_%: tests/test_%.cpp tests/check.hpp $(MEASURE_SOURCES) $(MEASURE_HEADERS)
+build/src/%.o: src/%.cpp $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -Itests -o $@ $< $(MEASURE_SOURCES)
+	$(CXX) $(CXXFLAGS) -Isrc -c -o $@ $<
+
+$(MEASURE_LIB): $(MEASURE_OBJECTS)
+	@mkdir -p $(@D)
+	rm -f $@
+	ar rcs $@ $^
+
+build/bin/%: src/tools/%.cpp $(MEASURE_LIB) $(MEASURE_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $< $(MEASURE_LIB)
+
+build/bin/test_%: tests/test_%.cpp tests/check.hpp $(MEASURE_LIB) $(MEASURE_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Isrc -Itests -o $@ $< $(MEASURE_LIB)
 
 test: tools
 	@status=0; for test in $(UNIT_TESTS); do $$test tests/cases || status=1; done; \
