@@ -3,12 +3,14 @@
 pump_grid="0.30 0.575 0.85"
 pump_trim=7
 
-# One slide of the feedback edge on the loop filter, at 1 ps over +-50 ps at every control voltage, serves the
+# One slide of the feedback edge on the loop filter, at 2 ps over +-50 ps at every control voltage, serves the
 # model's charge table near lock, the project's rows on the pump's gain and memory, and the spur run's offset.
+# Every second cycle of the previous release's 1 ps slides gave the same least and greatest slopes within 0.006
+# at tt, ss and ff, on a source and on the filter, at half the cost.
 # Beyond it the table closes with streams held at one offset each, out to a whole period, where the PFD
 # saturates and the pump's DC current stands. The model runs reach that far in acquisition. A second table,
 # from single pulses after hold, serves the first cycle after hold or calibration.
-charge_step=1p
+charge_step=2p
 charge_span=50p # holds the static offset, -25 to -28 ps at 0.30 V at ss and ff
 # Beyond the reset pulse the charge is nearly proportional to the offset, so three sizes close the table. Six
 # sizes 2.2 times apart gave the model the same lock, drift and small-signal figures at tt, ss and ff.
@@ -112,6 +114,11 @@ pump_table_entry() {
     echo "$found"
 }
 
+# gain_window RUN: the cycles of a finished slide that span 10 ps, at least three
+gain_window() {
+    awk -v s="$(value "$1" gain_slide_s)" 'BEGIN { n = int(10e-12 / s + 1.5); print (n < 3) ? 3 : n }'
+}
+
 # pump_gain_measure RUN FILE UP_A DOWN_A: the gain figures of a finished slide, against its DC currents. A slide on the
 # filter also prints each window's mean vctrl.
 pump_gain_measure() {
@@ -119,7 +126,7 @@ pump_gain_measure() {
     [ -x "$measure_pump" ] || fail "$measure_pump is missing, run make tools"
     [ "$2" = pump_charge.txt ] && vctrl=(--vctrl "v(vctrl)")
     "$measure_pump" gain "$SIGNOFF_DIR/$1/$2" $(slide_options "$1") --up "$3" --down "$4" \
-        --window 11 --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD" "${vctrl[@]}" ||
+        --window "$(gain_window "$1")" --lock 10e-12 --up-col "v(up)" --dn-col "v(dn)" --supply "$SIGNOFF_VDD" "${vctrl[@]}" ||
         fail "pump_measure gain failed on $1"
 }
 

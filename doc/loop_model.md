@@ -28,7 +28,7 @@ The pump is described by the charge that one PFD cycle delivers into the loop fi
 - `bench/pump_stream.sp` holds the feedback edge at one offset for four cycles, with the same sink, and takes the last cycle. A slide out to a whole period would take thousands of cycles, and a coarse one (200 ps a cycle) is a frequency offset of 4%, at which the PFD pairs the edges the other way, so the far offsets come from streams at one offset each.
 - `bench/pump_memory.sp` releases `hold` after one or more reference cycles with both clocks running, takes the charge of the one PFD cycle that follows, and asserts `hold` again. The pump's own capacitance on vctrl sits inside the meter, so the deck measures it (about 90 fF at 30 MHz) and adds back its share of the charge, which a window that ends before vctrl has relaxed would miss.
 
-The blocks bench builds the stream table from a slide over ±50 ps at 1 ps a cycle and streams at ±97 ps, ±470 ps and ±2.27 ns, closed at ±5 ns, one reference period, with the DC current for the whole period (the saturated PFD), and the rest table from single pulses at 0, ±10 and ±20 ps and the same far offsets. Beyond the reset pulse the charge is nearly proportional to the offset: with six far offsets 2.2 times apart instead of three, the model's lock, drift and small-signal figures were the same at tt, ss and ff (the previous release's tables at each corner, run both ways). The loop bench takes one slide over ±160 ps at 5 ps a cycle at its lock voltage and single pulses at 0, ±20, ±50, ±100, ±150 and ±160 ps. Every second point of a 2 ps slide moved the model's corrections of the ten-cycle starts by under 0.01 mV at tt. The tables are written to the pump parameter file with these keys:
+The blocks bench builds the stream table from a slide over ±50 ps at 2 ps a cycle and streams at ±97 ps, ±470 ps and ±2.27 ns, closed at ±5 ns, one reference period, with the DC current for the whole period (the saturated PFD), and the rest table from single pulses at 0, ±10 and ±20 ps and the same far offsets. Beyond the reset pulse the charge is nearly proportional to the offset: with six far offsets 2.2 times apart instead of three, the model's lock, drift and small-signal figures were the same at tt, ss and ff (the previous release's tables at each corner, run both ways). The loop bench takes one slide over ±160 ps at 5 ps a cycle at its lock voltage and single pulses at 0, ±20, ±50, ±100, ±150 and ±160 ps. Every second point of a 2 ps slide moved the model's corrections of the ten-cycle starts by under 0.01 mV at tt. The tables are written to the pump parameter file with these keys:
 
 | Key | Values | Content |
 |---|---|---|
