@@ -65,3 +65,13 @@ inline int run_tests(const std::vector<TestCase>& tests, const std::string& pref
     std::printf("%s%d passed, %d failed\n", prefix.c_str(), passed, failed);
     return failed == 0 ? 0 : 1;
 }
+
+// The main of a test whose inputs lie in the cases directory named on its command line
+inline int run_tests_in(int argc, char** argv, const std::vector<TestCase>& tests) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: %s CASES_DIRECTORY\n", argv[0]);
+        return 1;
+    }
+    cases = argv[1];
+    return run_tests(tests, std::string(argv[0]) + ": ");
+}

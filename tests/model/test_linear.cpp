@@ -229,11 +229,5 @@ const std::vector<TestCase> tests{
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: %s CASES_DIRECTORY\n", argv[0]);
-        return 1;
-    }
-    cases = argv[1];
-
-    return run_tests(tests, std::string(argv[0]) + ": ");
+    return run_tests_in(argc, argv, tests);
 }
