@@ -367,12 +367,13 @@ bench on the extracted tank, the model on the blocks bench's parameters).
        diode at 24 units for noise. The model's table comes from a stream of pulses over its whole span,
        with single pulses after ``hold`` for the first cycle after ``hold`` or ``cal``. The trim table was
        generated again from a tt blocks run, aimed at 8.7 MHz.
-     - ``pump_memory`` (at most 5%): built, missed (5.9, 4.2 and 7.5% at tt, ss and ff), pending.
-       ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.4, 3.0 and 1.6%).
+     - ``pump_memory`` (at most 5%): built, missed (5.9, 8.8 and 2.2% at tt, ss and ff in the product
+       release, with the pump's own capacitance read at the set point), pending with six records.
+       ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.2, 3.0 and 1.7%).
        ``bandwidth_low`` and ``bandwidth_high`` with 10% of margin: met (6.93 to 10.45 MHz, the least margin
        13% at ss), ``phase_margin`` at least 55°: met (59.6° at ss). ``pump_gain`` and ``pump_loop_gain``:
-       missed, pending, see P1. ``model_agreement``: missed (128.3, 201.8 and 87.8%), pending, with its fifth
-       record (``doc/attempts/model_agreement-5.md``).
+       missed, pending, see P1. ``model_agreement``: missed (32.7, 58.9 and 63.3% in the product release,
+       with the transistors' start given to the model), pending with seven records.
    * - H4
      - The pump-on-filter slide held C1, so vctrl ran R times the mean current away from its set point, down to
        0.279 V at ss and 0.30 V.
@@ -387,11 +388,12 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - The nodes are as small as the sources allow and are printed at every corner; the loss is carried by the
        model's table.
      - ``switched_up_ff`` and ``switched_down_ff``: 115 to 118 fF and 47 to 51 fF. ``pump_loop_gain_low``:
-       missed (0.749, 0.802 and 0.714, at 0.85 V, where the tank puts 0.58 pF on vctrl), pending.
-       ``pump_loop_gain_high``: missed at tt and ff (1.106 and 1.130 at 0.30 V), pending. ``pump_gain``: missed
-       (0.832 to 1.184), pending, with its fourth record (``doc/attempts/pump_gain-4.md``); the PFD's own
-       share near zero is 1.10 to 1.11. ``static_phase_error``: met (at most 27.9 ps, 32.1 ps over the
-       mismatch samples).
+       missed (0.749, 0.802 and 0.714, at 0.85 V, where the tank puts 0.58 pF on vctrl), pending with four
+       records; a plate on the dummy node met it at every corner but raised ``pump_loop_gain_high``, missed at
+       tt and ff (1.106 and 1.130 at 0.30 V). ``pump_gain``: missed (0.832 to 1.184), pending with five
+       records; the PFD's own share near zero is 1.09 to 1.11, because the late side's e and f have not
+       settled when the reset comes. ``static_phase_error``: met (at most 27.9 ps, 32.1 ps over the mismatch
+       samples).
    * - P2
      - A share of the largest change can't see a 20% gain error.
      - high

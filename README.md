@@ -79,14 +79,11 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | edge_alternation | at most 0.3 | ps | 0.05589 | 0.03976 | 0.06983 | loop | extracted tank, other blocks schematic | met |
 | edge_benches | at most 20 | % | 0.3503 | 0.6362 | 2.031 | loop | extracted tank, other blocks schematic | met |
 
-- The pump is in its second cut. Its switched nodes carry 115 and 48 fF (against 319 and 114 fF), its sources' gates sit on plates, and its replica amplifier settles within a reference period, so one pulse after 20 cycles under `hold` delivers within 4.2 to 7.5% of the same offset in a stream at ±50 ps (pump_memory, open at tt and ff), and within 1.6 to 3.0% at ±150 ps at the loop bench's lock voltage (pump_memory_lock). The first pump read 23 to 33% on the same bench. The slides on the filter hold the cycle-mean vctrl within 1.4 mV of its set point and print each window's.
-- The model takes the pump's charge from a stream of pulses, with a table of single pulses after `hold` for the first cycle after `hold` or `cal`. Its slope at the static offset is 1.00 to 1.05 times the DC current at the loop bench's lock voltage. The trim table was generated again from a tt blocks run, aimed at 8.7 MHz, and the bandwidth keeps at least 13% of margin inside 6 and 12 MHz at every corner (the least 6.93 MHz and the greatest 10.45 MHz, both at ss). The phase margin is least at ss (59.6°).
-- pump_gain_low and pump_gain_high are missed after four recorded attempts (`doc/attempts/pump_gain-1.md` to `-4.md`): 0.832 to 1.184 over the corners, against 0.898 to 1.447 before. The PFD's own width difference rises 1.10 to 1.11 times as fast as the offset near zero, and the down side sags at 0.85 V.
-- pump_loop_gain_low and pump_loop_gain_high are missed: 0.714 to 1.130 over the corners, against 0.447 to 1.180 before. At 0.85 V the tank puts only 0.58 pF on vctrl, and both switched nodes follow vctrl while their switches are on, which costs about a quarter of the slope there. The model's table carries that loss.
-- model_agreement is missed at every corner after five recorded attempts (`doc/attempts/model_agreement-1.md` to `-5.md`): 128.3%, 201.8% and 87.8% at tt, ss and ff, against 170.8%, 261.1% and 152.2% before. The settling response agrees within 3.8 to 6.2% and the lagging steps within 17 to 21%, but in every cycle the transistors correct the leading steps 40 to 50% more slowly than the model, which the pump benches do not show.
-- The edge buffers hold: fb rises in 31.0, 44.7 and 22.4 ps (20 to 80%) at tt, ss and ff in the ten-cycle runs (fb_edge), and the fb and ref periods alternate by at most 0.070 ps (edge_alternation). The settling run's settled offset is 12.1, 9.0 and 14.7 ps.
-- The jitter row is met with 1.01 ps to spare, and the stretch row jitter_aim (0.5 ps) is met at every corner (0.347, 0.490 and 0.259 ps), narrowly at ss. The quartered sources raised the pump's flicker noise, and its share is 0.240, 0.279 and 0.171 ps in the worst band since the up side's leg and diode carry 24 units. The dividers, the edge buffers and the PFD give 0.196, 0.359 and 0.129 ps. The pump draws 0.93 mW at tt and 0.575 V, and the loop 10.97 mW. The static phase error is at most 27.9 ps, and 32.1 ps over the mismatch samples, against 15.0 and 17.7 ps with the first pump, because the quartered down sources keep less current at 0.30 V. Lock takes 15.5 µs.
-- The flow rows wait for the controller's OpenROAD flow, which comes with the product release.
+- This is the product release. The controller goes through the stock OpenROAD flow on ihp-sg13g2 with no negative slack at the slow and fast corners with a 5% derate and no routing violation (flow_setup, flow_hold, flow_routing). Its 3,189 cells draw 7.0 mW at the typical Liberty, so the IP draws about 18 mW at tt with the analog top's 10.97 mW. The register map, the start-up sequence, the power by block and every row's figure with its run are in the datasheet, and the logic bench checks every field of the datasheet's register table on the RTL.
+- The loop model installs as a library with one header and the corner files of tt, ss and ff (`make install PREFIX=dir`), and the tests build its example in an empty folder from the installed files alone and lock it at every corner.
+- model_agreement is still missed, but at 32.7, 58.9 and 63.3% at tt, ss and ff against 128.3, 201.8 and 87.8% before. The ten-cycle runs on transistors start with vctrl about 25 mV above the filter's C1, lifted by the oscillator's start-up under `hold`, and the model now starts the same way. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
+- The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.832 to 1.184), pump_loop_gain (0.714 to 1.130) and pump_memory (5.9, 8.8 and 2.2% at tt, ss and ff). The memory deck now reads the pump's own capacitance at the set point, which moved the ss and ff figures. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through.
+- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.93 and 10.42 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 27.9 ps, and 32.1 ps over the mismatch samples.
 
 Two commands do all the set-up on a machine with the tools listed under "Using it":
 

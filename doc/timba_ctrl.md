@@ -136,19 +136,7 @@ The constraints follow the crossings above:
 | Configuration word into ref/2 | 20 ns, data path alone, no hold check | Held in the transfer register for at least two ref/2 periods before it is captured |
 | `win_hi`, `win_lo`, `inwin`, `presetn` | False path into their first synchronizer flop only | Asynchronous, with no clock to time them against |
 
-Results of this revision:
-
-| Figure | Value |
-|---|---|
-| Setup slack, worst of slow and fast | 1.143 ns |
-| Hold slack, worst of slow and fast | 0.109 ns |
-| Violations left by the detailed router | 0 |
-| Standard cells, fillers excluded | 3208 |
-| Cell area | 62,054 µm² |
-| Core area | 100,296 µm² |
-| Power at typical | 6.92 mW |
-
-One run takes about 8 CPU-minutes and 5 minutes of wall time with two cores, most of it in the detailed router.
+The flow's figures of the CI run of this release (slack, violations, cells, area and power) are in the Timba datasheet, section Controller implementation. One run takes about 7.6 CPU-minutes and 8 minutes of wall time on one thread, most of it in the detailed router.
 
 ## Verification
 

@@ -12,23 +12,24 @@ The pump tables, the ten-cycle runs themselves and the other three shares of the
 
 ## Figures
 
-Loop bench at tt on the extracted tank, run alone with this revision's benches:
+Loop bench on the extracted tank in a whole run of `.ci/run` of this release (the loop bench's figures do not depend on the pump slides that changed after it):
 
-| Share | Before (previous release's CI run) | This attempt |
-|---|---|---|
-| Difference of vctrl and C1 before the release | not read | 24.8 mV |
-| Settling response | 3.8% | 3.6% |
-| Small step | 27.1% | 26.9% |
-| Leading ten-cycle step | 128.3% | 32.7% |
-| Lagging ten-cycle step | 17.1% | 27.8% |
-| model_error_pct | 128.3% | 32.7% |
+| Share | tt | ss | ff |
+|---|---|---|---|
+| Difference of vctrl and C1 before the release | 24.8 mV | 25.7 mV | 21.9 mV |
+| Settling response | 3.6% | 6.3% | 5.1% |
+| Small step | 26.9% | 10.4% | 63.3% |
+| Leading ten-cycle step | 32.7% | 58.9% | 24.3% |
+| Lagging ten-cycle step | 27.7% | 30.9% | 14.4% |
+| model_error_pct | 32.7% | 58.9% | 63.3% |
+| model_error_pct in the previous release | 128.3% | 201.8% | 87.8% |
 
 ## Analysis
 
-- The leading step now agrees within a third, against more than twice before, and the lagging step within 28%. Both now miss in the same direction by about the same share, which is what is left once the start's drift is common to both.
-- The sixth attempt measured the charge that the oscillating tank adds with the phase of the 12.8 GHz ripple on vctrl. On the loop's own offsets it takes 7 to 9% off the leading step's up charges, and the pump tables, measured on an ideal capacitor, leave it out.
-- The small step inside the settling run (27% at tt) is the largest share after the ten-cycle steps. It has not been traced.
+- The leading steps now agree within a third at tt and ff and within 59% at ss, against more than twice before. The lagging steps agree within 14 to 31%. What is left of the asymmetry between them is of the size that the sixth attempt found for the charge that follows the phase of the 12.8 GHz ripple on vctrl, 7 to 9% of the leading step's up charges, which the pump tables, measured on an ideal capacitor, leave out.
+- The small step inside the settling run is now the largest share at ff (63%). It was 63% in the previous release too, and its changes are uneven from cycle to cycle by up to 2 ps, as the fourth attempt found. Its cause has not been traced.
+- The settling response agrees within 3.6 to 6.3% at every corner.
 
 ## Conclusion
 
-The row is still missed at tt (32.7% against 20%). The figures at ss and ff are those of the CI run of this release, in the README and the datasheet. Taking the pump tables with the tank oscillating on vctrl, locked to fb at the loop's phase, is the next step.
+The row is missed at every corner (32.7, 58.9 and 63.3% at tt, ss and ff against 20%), by much less than before. Taking the pump tables with the tank oscillating on vctrl, locked to fb at the loop's phase, and tracing the small step's unevenness at ff are the next steps.
