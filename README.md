@@ -30,12 +30,12 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
 | oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.704 | blocks | extracted tank, other blocks schematic | met |
 | vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112.2 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.436 | 6.926 | 6.933 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.55 | 10.45 | 8.863 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 62.27 | 59.59 | 62.36 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.3473 | 0.4902 | 0.2588 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.437 | 6.913 | 6.92 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.55 | 10.44 | 8.855 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 62.27 | 59.75 | 62.41 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3473 | 0.4902 | 0.2589 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
 | drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4491 | blocks | model, from the extracted tank | met |
 | drift_high | at most 0.85 | V | 0.6834 | 0.7557 | 0.7278 | blocks | model, from the extracted tank | met |
 | lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
@@ -44,40 +44,40 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | lock_typical_frequency | at most 10 | ppm | 6.72 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_phase | at most 2 | ps | 4.79e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 32.46 to 42.06 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 32.35 to 42.18 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_frequency | at most 10 | ppm | 6.72 | 7.306 | 2.633 | loop | extracted tank, other blocks schematic | met |
 | lock_phase | at most 2 | ps | 4.79e-03 | 0.03584 | 3.47e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 32.46 to 42.06 | 34.82 to 36.61 | 33.78 to 43.06 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 128.3 | 201.8 | 87.85 | loop | model against transistors, extracted tank | open |
+| lock_correction | at least 0.1 | mV | 32.35 to 42.18 | 34.86 to 36.59 | 33.56 to 43.18 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 32.7 | 58.93 | 63.34 | loop | model against transistors, extracted tank | open |
 | power | at most 36 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | met |
 | power_stretch | at most 24 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
-| logic_cases | at least 10 |  | 24 |  |  | logic bench | RTL | met |
+| logic_cases | at least 10 |  | 25 |  |  | logic bench | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  | logic bench | RTL | met |
-| flow_setup | at least 0 | ns |  |  |  | flow | not run | open |
-| flow_hold | at least 0 | ns |  |  |  | flow | not run | open |
-| flow_routing | at most 0 |  |  |  |  | flow | not run | open |
-| pump_cal_offset | at most 5 | mV | 3.56e-04 | 9.55e-03 | 3.88e-04 | pump bench | schematic | met |
+| flow_setup | at least 0 | ns | 1.142 |  |  | flow script | routed controller, slow and fast Liberty | met |
+| flow_hold | at least 0 | ns | 0.105 |  |  | flow script | routed controller, slow and fast Liberty | met |
+| flow_routing | at most 0 |  | 0 |  |  | flow script | routed controller, slow and fast Liberty | met |
+| pump_cal_offset | at most 5 | mV | 3.56e-04 | 9.55e-03 | 3.88e-04 | blocks | schematic | met |
 | bias_reference_error | at most 15 | mV | 1.152 | 4.572 | 4.972 | blocks | schematic | met |
 | vvar_settle_mv | at most 2 | mV | 0.3701 | 0.04702 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
-| jitter_aim | at most 0.5 | ps | 0.3473 | 0.4902 | 0.2588 | blocks | model, from the extracted tank | stretch, gates nothing |
+| jitter_aim | at most 0.5 | ps | 0.3473 | 0.4902 | 0.2589 | blocks | model, from the extracted tank | stretch, gates nothing |
 | pump_current_spread | at most 3 | % | 0.0285 | 0.1127 | 0.1641 | blocks | schematic | met |
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
-| pump_gain_low | at least 0.9 |  | 0.8656 | 0.8959 | 0.8317 | pump bench | schematic | open |
-| pump_gain_high | at most 1.1 |  | 1.152 | 1.139 | 1.184 | pump bench | schematic | open |
-| pump_loop_gain_low | at least 0.9 |  | 0.749 | 0.8022 | 0.7141 | pump bench | schematic, on the extracted tank's capacitance | open |
-| pump_loop_gain_high | at most 1.1 |  | 1.106 | 1.072 | 1.13 | pump bench | schematic, on the extracted tank's capacitance | open |
-| pump_memory | at most 5 | % | 5.922 | 4.175 | 7.505 | pump bench | schematic | open |
-| pump_memory_lock | at most 5 | % | 2.371 | 3.006 | 1.637 | loop | extracted tank, other blocks schematic | met |
+| pump_gain_low | at least 0.9 |  | 0.8554 | 0.9032 | 0.8303 | blocks | schematic | open |
+| pump_gain_high | at most 1.1 |  | 1.147 | 1.137 | 1.182 | blocks | schematic | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7465 | 0.7988 | 0.7138 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_high | at most 1.1 |  | 1.102 | 1.071 | 1.127 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_memory | at most 5 | % | 5.757 | 10.36 | 2.355 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_memory_lock | at most 5 | % | 2.188 | 2.963 | 1.695 | loop | extracted tank, other blocks schematic | met |
 | phase_window_narrow | at least 65 | ps | 89.56 | 97.61 | 81.65 | blocks | extracted tank, other blocks schematic | met |
 | phase_window_wide | at most 125 | ps | 90.53 | 98.14 | 82.06 | blocks | extracted tank, other blocks schematic | met |
 | settle_phase_offset | at most 50 | ps | 12.14 | 8.972 | 14.65 | loop | extracted tank, other blocks schematic | met |
 | settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1549 | 0.2933 | 0.02343 | loop | extracted tank, other blocks schematic | met |
-| fb_edge | at most 50 | ps | 31.03 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
-| edge_alternation | at most 0.3 | ps | 0.05589 | 0.03976 | 0.06983 | loop | extracted tank, other blocks schematic | met |
-| edge_benches | at most 20 | % | 0.3503 | 0.6362 | 2.031 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1561 | 0.2935 | 0.02504 | loop | extracted tank, other blocks schematic | met |
+| fb_edge | at most 50 | ps | 31.05 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
+| edge_alternation | at most 0.3 | ps | 0.03586 | 0.04521 | 0.07622 | loop | extracted tank, other blocks schematic | met |
+| edge_benches | at most 20 | % | 0.3437 | 0.6437 | 2.054 | loop | extracted tank, other blocks schematic | met |
 
 - This is the product release. The controller goes through the stock OpenROAD flow on ihp-sg13g2 with no negative slack at the slow and fast corners with a 5% derate and no routing violation (flow_setup, flow_hold, flow_routing). Its 3,189 cells draw 7.0 mW at the typical Liberty, so the IP draws about 18 mW at tt with the analog top's 10.97 mW. The register map, the start-up sequence, the power by block and every row's figure with its run are in the datasheet, and the logic bench checks every field of the datasheet's register table on the RTL.
 - The loop model installs as a library with one header and the corner files of tt, ss and ff (`make install PREFIX=dir`), and the tests build its example in an empty folder from the installed files alone and lock it at every corner.

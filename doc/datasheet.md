@@ -59,6 +59,61 @@ Every figure below is from the CI run of this release (`.ci/run` on a clean clon
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
+| range_low | at most 6.2 | GHz | 5.863 | 5.878 | 5.807 | blocks | extracted tank, other blocks schematic | met |
+| range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.813 | blocks | extracted tank, other blocks schematic | met |
+| band_overlap | at least 20 | % | 71.89 | 71.09 | 73.62 | blocks | extracted tank, other blocks schematic | met |
+| divider_margin | at least 5 | % | 12.52 | 13.49 | 12.46 | blocks | extracted tank, other blocks schematic | met |
+| output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
+| oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.704 | blocks | extracted tank, other blocks schematic | met |
+| vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112.2 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.437 | 6.913 | 6.92 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.55 | 10.44 | 8.855 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 62.27 | 59.75 | 62.41 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3473 | 0.4902 | 0.2589 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4491 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6834 | 0.7557 | 0.7278 | blocks | model, from the extracted tank | met |
+| lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
+| static_phase_error | at most 50 | ps | 4.612 to 21.85 | 3.149 to 27.92 | 5.763 to 25.12 | pfdcp | schematic | met |
+| static_phase_error_mismatch | at most 50 | ps | 1.981 to 32.14 |  |  | pfdcp, 10 samples | schematic | met |
+| lock_typical_frequency | at most 10 | ppm | 6.72 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_phase | at most 2 | ps | 4.79e-03 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 32.35 to 42.18 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 6.72 | 7.306 | 2.633 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 4.79e-03 | 0.03584 | 3.47e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
+| lock_correction | at least 0.1 | mV | 32.35 to 42.18 | 34.86 to 36.59 | 33.56 to 43.18 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 32.7 | 58.93 | 63.34 | loop | model against transistors, extracted tank | open |
+| power | at most 36 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | met |
+| power_stretch | at most 24 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
+| logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
+| logic_cases | at least 10 |  | 25 |  |  | logic bench | RTL | met |
+| logic_reset | at most 0 |  | 0 |  |  | logic bench | RTL | met |
+| flow_setup | at least 0 | ns | 1.142 |  |  | flow script | routed controller, slow and fast Liberty | met |
+| flow_hold | at least 0 | ns | 0.105 |  |  | flow script | routed controller, slow and fast Liberty | met |
+| flow_routing | at most 0 |  | 0 |  |  | flow script | routed controller, slow and fast Liberty | met |
+| pump_cal_offset | at most 5 | mV | 3.56e-04 | 9.55e-03 | 3.88e-04 | blocks | schematic | met |
+| bias_reference_error | at most 15 | mV | 1.152 | 4.572 | 4.972 | blocks | schematic | met |
+| vvar_settle_mv | at most 2 | mV | 0.3701 | 0.04702 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
+| jitter_aim | at most 0.5 | ps | 0.3473 | 0.4902 | 0.2589 | blocks | model, from the extracted tank | stretch, gates nothing |
+| pump_current_spread | at most 3 | % | 0.0285 | 0.1127 | 0.1641 | blocks | schematic | met |
+| oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
+| pump_gain_low | at least 0.9 |  | 0.8554 | 0.9032 | 0.8303 | blocks | schematic | open |
+| pump_gain_high | at most 1.1 |  | 1.147 | 1.137 | 1.182 | blocks | schematic | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7465 | 0.7988 | 0.7138 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_high | at most 1.1 |  | 1.102 | 1.071 | 1.127 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_memory | at most 5 | % | 5.757 | 10.36 | 2.355 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_memory_lock | at most 5 | % | 2.188 | 2.963 | 1.695 | loop | extracted tank, other blocks schematic | met |
+| phase_window_narrow | at least 65 | ps | 89.56 | 97.61 | 81.65 | blocks | extracted tank, other blocks schematic | met |
+| phase_window_wide | at most 125 | ps | 90.53 | 98.14 | 82.06 | blocks | extracted tank, other blocks schematic | met |
+| settle_phase_offset | at most 50 | ps | 12.14 | 8.972 | 14.65 | loop | extracted tank, other blocks schematic | met |
+| settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1561 | 0.2935 | 0.02504 | loop | extracted tank, other blocks schematic | met |
+| fb_edge | at most 50 | ps | 31.05 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
+| edge_alternation | at most 0.3 | ps | 0.03586 | 0.04521 | 0.07622 | loop | extracted tank, other blocks schematic | met |
+| edge_benches | at most 20 | % | 0.3437 | 0.6437 | 2.054 | loop | extracted tank, other blocks schematic | met |
 
 ## Power
 
@@ -66,6 +121,17 @@ The ten-cycle run of the loop bench measures the current of each block through a
 
 | Block | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|
+| Bias | 0.232 | 0.201 | 0.269 |
+| Oscillator (tank and coil) | 4.217 | 3.215 | 5.662 |
+| Output buffer | 2.723 | 2.158 | 3.316 |
+| Divider chain | 2.474 | 1.857 | 3.143 |
+| Reference edge buffer and the ref/2 and fb/2 halvers | 0.104 | 0.092 | 0.118 |
+| PFD and phase window | 0.278 | 0.245 | 0.317 |
+| Charge pump | 0.930 | 0.772 | 1.123 |
+| Window monitor | 0.015 | 0.012 | 0.019 |
+| Analog top, from vdd | 10.97 | 8.55 | 13.97 |
+| Controller (flow, typical Liberty) | 7.026 | | |
+| Total | 18.00 | | |
 
 ## Register map
 
@@ -119,6 +185,13 @@ The sequence runs through these states. The times are from the loop model on the
 
 | State entered | tt (µs) | ss (µs) | ff (µs) |
 |---|---|---|---|
+| BIAS | 0.18 | 0.18 | 0.18 |
+| VCO | 3.66 | 3.66 | 3.66 |
+| SEARCH | 4.14 | 4.14 | 4.14 |
+| ACQUIRE | 12.48 | 12.48 | 12.48 |
+| CHECK | 13.62 | 13.62 | 13.62 |
+| LOCKED | 15.54 | 15.54 | 15.54 |
+| Lock (flag held and phase within 10 ps of its settled value) | 15.46 | 15.46 | 15.46 |
 
 - **BIAS** (350 ref/2 cycles, 3.5 µs). The bias block starts with `en`, and the varactor bias bypasses its 25 kHz filter until 400 cycles after `en`.
 - **VCO** (50 cycles). The oscillator starts. If fb/2 is not running at the end, the sequence goes to FAIL with fail_reason 1.
@@ -137,6 +210,13 @@ Lock is lost after 32 samples in a row outside the phase window (0.32 µs), at o
 
 | Figure | Value |
 |---|---|
+| Worst setup slack, slow and fast corners, 5% derate | 1.142 ns |
+| Worst hold slack, slow and fast corners, 5% derate | 0.105 ns |
+| Violations left by the detailed router | 0 |
+| Standard cells | 3189 |
+| Cell area | 62384.5 µm² |
+| Core area | 100296 µm² |
+| Power at 1.2 V and 25 °C | 7.0258 mW |
 
 ## Simulation model
 
