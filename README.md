@@ -82,8 +82,8 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 - This is the product release. The controller goes through the stock OpenROAD flow on ihp-sg13g2 with no negative slack at the slow and fast corners with a 5% derate and no routing violation (flow_setup, flow_hold, flow_routing). Its 3,189 cells draw 7.0 mW at the typical Liberty, so the IP draws about 18 mW at tt with the analog top's 10.97 mW. The register map, the start-up sequence, the power by block and every row's figure with its run are in the datasheet, and the logic bench checks every field of the datasheet's register table on the RTL.
 - The loop model installs as a library with one header and the corner files of tt, ss and ff (`make install PREFIX=dir`), and the tests build its example in an empty folder from the installed files alone and lock it at every corner.
 - model_agreement is still missed, but at 32.7, 58.9 and 63.3% at tt, ss and ff against 128.3, 201.8 and 87.8% before. The ten-cycle runs on transistors start with vctrl about 25 mV above the filter's C1, lifted by the oscillator's start-up under `hold`, and the model now starts the same way. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
-- The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.832 to 1.184), pump_loop_gain (0.714 to 1.130) and pump_memory (5.9, 8.8 and 2.2% at tt, ss and ff). The memory deck now reads the pump's own capacitance at the set point, which moved the ss and ff figures. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through.
-- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.93 and 10.42 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 27.9 ps, and 32.1 ps over the mismatch samples.
+- The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.830 to 1.182), pump_loop_gain (0.714 to 1.127) and pump_memory (5.8, 10.4 and 2.4% at tt, ss and ff). The memory deck now reads the pump's own capacitance at the set point, which moved the ss and ff figures. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through. The pump's slides now run at 2 ps, which gave the same slopes within 0.006 as every second cycle of the 1 ps slides.
+- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.92 and 10.44 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 27.9 ps, and 32.1 ps over the mismatch samples. The whole CI run took 172.6 CPU-minutes, over the budget of 150 (see the times below).
 
 Two commands do all the set-up on a machine with the tools listed under "Using it":
 
@@ -204,26 +204,24 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 26 min 6 s of wall time and 160.8 CPU-minutes (user 159.1 and system 1.7, from `time`), faults and both configurations included. That is over the budget of 150 and over the 140 that this revision was to keep for the controller's flow, and it stands in `signoff/pending`. Against the previous release, the blocks bench takes about 3.4 CPU-minutes more a corner (the pump's streams and first-cycle pulses, and a wider slide), and the pump bench about 1.7 more (the memory runs and a tighter tolerance on the on-source slides, whose cycle charges scattered by 0.1 fC). signoff runs every bench and corner side by side, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times. Each run is one single-threaded ngspice process, so that sum bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else of the project's running. It took 29 min 52 s of wall time and 172.6 CPU-minutes (user 170.8 and system 1.8, from `time`), faults, the controller's flow and both configurations included. That is over the budget of 150, and `ci_cpu_minutes` stands in `signoff/pending`. A whole run of the same benches an hour earlier, with the pump's slides still at 1 ps, took 26 min of wall time and 152.2 CPU-minutes. The same deck takes very different CPU times from run to run on this machine: the tt divider sweep took 99, 105, 150 and 116 s in four runs of this day, the last one alone on the machine. Most of the difference between the two whole runs is of that kind, since the slides at 2 ps took 50 to 61 s each against 73 to 97 s at 1 ps, while the divider sweep, the phase window, the calibration deck and the loop bench's runs took 25 to 65% longer. signoff runs every bench and corner side by side, and each command bench runs two simulations at a time, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times, which bounds its CPU time from above.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 63 | 16.0 | 15.9 |
-| blocks | ss | 58 | 15.7 | 14.6 |
-| blocks | ff | 58 | 16.0 | 16.0 |
-| loop | tt | 29 | 18.8 | 22.0 |
-| loop | ss | 29 | 18.8 | 20.8 |
-| loop | ff | 29 | 18.9 | 21.8 |
-| pump | tt | 14 | 11.6 | 11.7 |
-| pump | ss | 14 | 11.0 | 10.8 |
-| pump | ff | 14 | 5.7 | 10.7 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 13.1 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.0 |
+| blocks | tt | 71 | 19.1 | 23.1 |
+| blocks | ss | 66 | 18.2 | 21.0 |
+| blocks | ff | 66 | 19.2 | 23.2 |
+| loop | tt | 29 | 23.3 | 26.6 |
+| loop | ss | 29 | 22.6 | 24.9 |
+| loop | ff | 29 | 23.5 | 26.5 |
+| flow (OpenROAD flow scripts and OpenSTA, one thread) | | 0 | 14.5 | 9.2 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 11.7 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.3 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
-| faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | 0.3 each | not measured apart |
+| faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | under 0.5 each | not measured apart |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 160.8 CPU-minutes is the build, the unit tests, the logic bench and its fault. The `minutes` of each bench (blocks and loop 90, pump 60, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 75 to 85 minutes of wall time.
+The rest of the 172.6 CPU-minutes is the build (about 1.5 CPU-minutes since the measurement sources are compiled once), the unit tests, the model library's install and example, the logic bench and its faults. The `minutes` of each bench (blocks and loop 90, flow 30, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 85 to 100 minutes of wall time.
 
 ## Files
 

@@ -247,8 +247,8 @@ Each row below is missed at the corner given and stands in `signoff/pending` wit
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | model_agreement | at most 20% | 32.7% at tt, 58.9% at ss, 63.3% at ff | The leading ten-cycle steps differ from the model by a third to three fifths and the small step at ff by 63%. The pump tables leave out the charge that follows the phase of the 12.8 GHz ripple on vctrl. Seven attempts |
-| pump_gain_low, pump_gain_high | 0.9 to 1.1 | 0.832 to 1.184 | The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, and the down side delivers less per picosecond at 0.85 V. Five attempts |
-| pump_loop_gain_low, pump_loop_gain_high | 0.9 to 1.1 | 0.714 to 1.130 | The switched nodes follow vctrl while their switches are on, which costs up to a quarter of the slope at 0.85 V, and the PFD's excess shows at 0.30 V. Four attempts |
-| pump_memory | at most 5% | 5.9% at tt, 8.8% at ss, 2.2% at ff | A pulse after `hold` delivers up to 0.9 fC less than the same offset in a stream, because the replica amplifier lags vctrl's relaxation. Six attempts |
+| pump_gain_low, pump_gain_high | 0.9 to 1.1 | 0.830 to 1.182 | The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, and the down side delivers less per picosecond at 0.85 V. Five attempts |
+| pump_loop_gain_low, pump_loop_gain_high | 0.9 to 1.1 | 0.714 to 1.127 | The up switch's node follows vctrl while it is on, which costs up to a quarter of the slope at 0.85 V, and the PFD's excess shows at 0.30 V. Four attempts |
+| pump_memory | at most 5% | 5.8% at tt, 10.4% at ss (met at ff, 2.4%) | A pulse after `hold` delivers up to 0.8 fC less than the same offset in a stream, and the worst share is at 0.30 V and -50 ps at ss, where the net charge is only 4.4 fC. Six attempts |
 
 None of these rows is a limit of the specification itself except model_agreement. The pump rows are the project's own, from its design review, and the loop meets its bandwidth, phase margin, jitter, spur and static phase error rows at every corner with the pump as it is. The model's figures take the pump's measured charge tables, so the pump rows' misses are carried into the model.
