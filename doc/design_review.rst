@@ -367,7 +367,7 @@ bench on the extracted tank, the model on the blocks bench's parameters).
        diode at 24 units for noise. The model's table comes from a stream of pulses over its whole span,
        with single pulses after ``hold`` for the first cycle after ``hold`` or ``cal``. The trim table was
        generated again from a tt blocks run, aimed at 8.7 MHz.
-     - ``pump_memory`` (at most 5%): built, missed (5.9, 8.8 and 2.2% at tt, ss and ff in the product
+     - ``pump_memory`` (at most 5%): built, missed (5.8, 10.4 and 2.4% at tt, ss and ff in the product
        release, with the pump's own capacitance read at the set point), pending with six records.
        ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.2, 3.0 and 1.7%).
        ``bandwidth_low`` and ``bandwidth_high`` with 10% of margin: met (6.93 to 10.45 MHz, the least margin
@@ -419,6 +419,8 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - medium
      - ±150 ps only at the loop bench's lock voltage from its slide; the pulses after ``hold`` take two periods
        with the correction of P4 instead of eight; the blocks bench's slide runs at 2 ps a cycle.
-     - Each bench's CPU time is in the README: the run took 160.8 CPU-minutes and 26.1 minutes, over 140 and
-       150, pending as ``ci_cpu_minutes``.
+     - Each bench's CPU time is in the README. The product release merged the pump bench into the blocks bench,
+       closed the charge tables with three far sizes and slid the pumps at 2 ps, and its final run took 172.6
+       CPU-minutes and 29.9 minutes (152.2 in a run an hour earlier with 1 ps slides), over 150, pending as
+       ``ci_cpu_minutes``. The same deck's CPU time varied by half between runs of that day.
 
