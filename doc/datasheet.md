@@ -117,7 +117,7 @@ Every figure below is from the CI run of this release (`.ci/run` on a clean clon
 
 ## Power
 
-The ten-cycle run of the loop bench measures the current of each block through a zero-volt source in its supply (`ip/timba_analog.spice`), over the ten reference cycles after the start, with the loop correcting a 150 ps lead. The controller's figure is OpenROAD's power report of the routed controller at the typical Liberty (1.2 V, 25 °C) with ref/2 at 100 MHz. The total adds the two at tt.
+The ten-cycle run of the loop bench measures the current of each block through a zero-volt source in its supply (`ip/timba_analog.spice`), over the ten reference cycles after the start, with the loop correcting a 150 ps lead. The controller's figure is OpenROAD's power report of the routed controller at the typical Liberty (1.2 V, 25 °C), with ref/2, fb/2 and `pclk` at 100 MHz and an activity of 0.1 on every input. The total adds the two at tt.
 
 | Block | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|
