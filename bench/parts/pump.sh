@@ -5,13 +5,13 @@ pump_trim=7
 
 # One slide of the feedback edge on the loop filter, at 2 ps over +-50 ps at every control voltage, serves the
 # model's charge table near lock, the project's rows on the pump's gain and memory, and the spur run's offset.
-# Every second cycle of the previous release's 1 ps slides gave the same least and greatest slopes within 0.006
-# at tt, ss and ff, on a source and on the filter, at half the cost.
 # Beyond it the table closes with streams held at one offset each, out to a whole period, where the PFD
 # saturates and the pump's DC current stands. The model runs reach that far in acquisition. A second table,
 # from single pulses after hold, serves the first cycle after hold or calibration.
+# Every second cycle of the previous release's 1 ps slides gave the same least and greatest slopes within 0.006
+# at tt, ss and ff, on a source and on the filter, at half the cost.
 charge_step=2p
-charge_span=50p # holds the static offset, -25 to -28 ps at 0.30 V at ss and ff
+charge_span=50p # the rows' span, which also holds the static offset, -25 to -28 ps at 0.30 V at ss and ff
 # Beyond the reset pulse the charge is nearly proportional to the offset, so three sizes close the table. Six
 # sizes 2.2 times apart gave the model the same lock, drift and small-signal figures at tt, ss and ff.
 stream_sizes="2.27n 470p 97p"
