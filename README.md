@@ -96,7 +96,7 @@ make check    # builds everything from source and runs the whole sign-off, as CI
 
 The oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched cap_cmim bank. A 200 MHz reference is compared with the oscillator divided by 32 (a CML divide-by-2, then four TSPC stages), both through identical edge buffers so that the PFD sees the same edge on each input, and a current-steering pump with a replica-biased dummy branch drives an 11.4 kΩ and 16 pF filter, whose C2 is the capacitance already on vctrl. A bandgap-referenced bias block sets the pump current as vref across an rppd of the filter's kind, and feeds the calibration voltage and the window thresholds from one ladder.
 
-The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band once if vctrl sits outside the inner thresholds, and declares lock once the reference and feedback edges have stayed inside a phase window at the PFD for 256 samples of ref/2. A loop that can't lock ends in FAIL, with its reason in STATUS, after three acquisitions. Its ports, sequence, modes and clock-domain crossings are in `doc/timba_ctrl.md`, and its registers in the datasheet. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
+The controller `timba_ctrl` (synthesisable SystemVerilog in `rtl/`) brings the loop up from enable. It waits for the bias, starts the oscillator, finds the band by counting fb/2 against ref/2 with the filter parked at vcal, sets the pump trim for the programmed frequency, steps the band, at most twice, while vctrl sits outside the inner thresholds, and declares lock once the reference and feedback edges have stayed inside a phase window at the PFD for 256 samples of ref/2. A loop that can't lock ends in FAIL, with its reason in STATUS, after three acquisitions. Its ports, sequence, modes and clock-domain crossings are in `doc/timba_ctrl.md`, and its registers in the datasheet. The loop model (`model/`, C++) wraps the Verilated controller in an event-driven simulation of the analog loop and computes the rows that are too long for ngspice (`doc/loop_model.md`).
 
 This is the product release. The oscillator's tank (the cross-coupled pairs, the varactor and the switched bank) is drawn by `layout/vco_tank.py`, signed off on its own as an analog block, and every bench that contains the tank simulates its extraction. The other blocks are still schematics with estimated wire loads. The controller goes through the stock OpenROAD flow of the PDK (`flow/run`, `make flow`), the loop model installs as a library with one header (`make install PREFIX=dir`), and the datasheet gives the register map and the start-up sequence.
 

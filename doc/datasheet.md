@@ -2,15 +2,15 @@
 
 Timba is a 6.4 GHz integer-N charge-pump PLL that clocks the serializer of a 12.8 Gb/s half-rate serial link. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices and runs from 1.2 V ±5% over -40 to 125 °C. A 200 MHz reference is compared with the oscillator divided by 32, and the loop settles with a bandwidth of about 8.7 MHz. The oscillator is a complementary cross-coupled LC VCO with no tail source, tuned by a MOS varactor and a 4-bit switched capacitor bank, so that sixteen overlapping bands cover 6.20 to 6.50 GHz with room at every corner. A controller in standard cells calibrates the band and the pump current from enable, watches lock, and is programmed over APB.
 
-We designed the loop so that one band calibration holds over the whole temperature range. The search parks the control voltage at 0.505 V, below the centre of the tuning range, and the window monitor steps the band if the loop locks outside the inner thresholds. The control voltage then has room to drift across the whole 165 K in either direction without leaving the outer thresholds.
+We designed the loop so that one band calibration holds over the whole temperature range. The search parks the control voltage at 0.505 V, below the centre of the tuning range, and the window monitor steps the band if the loop locks outside the inner thresholds. The control voltage then has room to drift across the whole 165 K in either direction without leaving the outer thresholds, at the supply of the calibration.
 
 ## Features
 
 - 6.4 GHz output into the serializer's CML clock input, from a 200 MHz reference (N = 32).
 - Tail-less complementary LC oscillator with a drawn tank, 16 bands, 480 to 595 MHz/V at 6.4 GHz over the corners.
-- Automatic band search and pump trim from enable, one band step after the search, lock detection from a phase window at the PFD, and FAIL with a reason.
+- Automatic band search and pump trim from enable, up to two band steps after the search, lock detection from a phase window at the PFD, and FAIL with a reason.
 - Manual band and trim, automatic recalibration after a loss of lock, and a status register.
-- Lock in about 15.5 µs from enable, and no recalibration needed for drift over -40 to 125 °C.
+- Lock in about 15.5 µs from enable, and no recalibration needed for drift over -40 to 125 °C at a fixed supply; a supply change after the calibration calls for a new one.
 - Random jitter of 0.26 to 0.49 ps rms (10 kHz to 100 MHz) over the corners.
 - A C++ model of the loop with the controller's RTL inside, as a library that link-chip testbenches can link.
 
