@@ -40,6 +40,7 @@ compose() {
                 .lib*|.LIB*|.temp*|.TEMP*|.end|.END) continue ;;
                 .include*|.inc*|.INCLUDE*|.INC*)
                     file=$(echo "$line" | awk '{print $2}' | tr -d "\"'")
+                    file=${file//\$PDK_ROOT/$PDK_ROOT}
                     case "$file" in /*) resolved=$file ;; *) resolved=$(cd "$dir" && readlink -f "$file") ;; esac
                     [ -r "$resolved" ] || { echo "compose: $deck includes $file, which is missing" >&2; return 1; }
                     if [ "$mode" = signoff ] && is_leaf "$resolved"; then continue; fi

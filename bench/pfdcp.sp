@@ -1,16 +1,23 @@
-PFD and charge pump, static phase error
+PFD and charge pump, static phase error with the clocks through their edge buffers
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../ip/edge_buffer.spice
+.include ../ip/tspc_divider.spice
 .include ../ip/pfd.spice
+.include ../ip/phase_window.spice
 .include ../ip/cp.spice
+.include ../ip/bias.spice
+.include ../ip/window_monitor.spice
 
 .param vdd=1.2
 .param vctrl=0.575
 .param trim=8
-.param offset=0 ; fb edge delay behind ref
 .param tref=5n
-.include pfd_edges.inc
+.param tclock={vdd < 1.17 ? 1.842n : vdd > 1.23 ? 1.918n : 1.884n} ; first feedback clock edge, fb near ref at the corner
+.param ctank=0.6p ; least capacitance that the tank puts on vctrl, at 0.85 V
 .param b0={trim-2*floor(trim/2)}
 .param b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)}
@@ -18,137 +25,282 @@ PFD and charge pump, static phase error
 .option method=trap trtol=1
 .csparam tref={tref}
 .csparam supply={vdd}
+.csparam tclock={tclock}
+.csparam trim={trim}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vpfd vdd vdd_pfd 0 ; ammeter
+vclk vdd vdd_clk 0 ; ammeter, edge buffers and halvers
+vpfd vdd vdd_pfd 0 ; ammeter, PFD and phase window
 vcp vdd vdd_cp 0 ; ammeter
 
-* CLOCKS
-* Pulse sources drive the PFD with the edge that the edge buffers give it in the loop at this corner.
-vrefs ref 0 pulse({vdd} 0 {1n} {tedge} {tedge} {tref/2-tedge} {tref})
-vfbs fb 0 pulse({vdd} 0 {1n+offset} {tedge} {tedge} {tref/2-tedge} {tref})
+* REFERENCE
+* A standard-cell buffer drives the reference pin, as a link chip's clock tree would.
+vrefs ref_drive 0 pulse(0 {vdd} 2n 60p 60p {tref/2-60p} {tref})
+xrefdrv ref ref_drive vdd 0 sg13g2_buf_4
+xrefedge ref refb refl vdd_clk 0 edge_buffer
+xrefinvp refn refl vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u
+xrefinvn refn refl 0 0 sg13_lv_nmos w=1u l=0.13u
+xrefhalf refn ref2 ref2b vdd_clk 0 tspc_divider
 
-* PFD AND PUMP
-* hold is released before the first edge, so that the operating point starts with both sides parked.
-vhold hold 0 pwl(0 {vdd} 1.5n {vdd} {1.5n+tedge} 0)
-xpfd ref fb hold up upb dn dnb vdd_pfd 0 pfd
+* FEEDBACK
+* The last divider stage, clocked at 400 MHz through a minimum inverter. Its output starts low, so
+* fb rises on the first clock edge and every second one after it.
+vclks clk_drive 0 pulse({vdd} 0 {tclock} 60p 60p {tref/4-60p} {tref/2})
+xclkinv clk clk_drive vdd 0 sg13g2_inv_1
+xstage clk fbd fbdb vdd_clk 0 tspc_divider
+xfbedge fbd fb fbl vdd_clk 0 edge_buffer
+xfbhalf fbl fb2 fb2b vdd_clk 0 tspc_divider
+.ic v(xstage.q)={vdd}
+
+* PFD, PHASE WINDOW AND PUMP
+* hold falls between two reference edges, once the feedback stage is running.
+vhold hold 0 pwl(0 {vdd} 4.7n {vdd} 4.75n 0)
+xpfd refb fb hold up upb dn dnb vdd_pfd 0 pfd
+xphw refb fb hold inwin vdd_pfd 0 phase_window
 vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}
 vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
-iref vdd iref 10u
 vcal cal 0 0
-vcalsrc vcals 0 0.505
-rcal vcals vcal 3k ; ladder source resistance
-xcp up upb dn dnb t0 t1 t2 t3 iref vctrl vcal cal vdd_cp 0 cp
-vout vctrl 0 {vctrl} ; stands for the filter at this voltage
+xcp up upb dn dnb t0 t1 t2 t3 iref_cp vpump vcal cal vdd_cp 0 cp
+vpump vpump vctrl 0 ; ammeter, the pump's net charge
+
+* BIAS
+ven en 0 {vdd}
+vfast vvar_fast 0 0
+xbias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+xdivbias ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u ; receivers of the divider and buffer currents
+xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
+xwinbias ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u
+
+* FILTER
+* The filter's resistor runs to a source that holds C1 at the set voltage.
+ctank vctrl 0 {ctank}
+xrf vctrl c1 0 rppd w=1u l=44.2u ; the filter's 11.4 kOhm
+vc1 c1 0 {vctrl}
+.ic v(vctrl)={vctrl}
+
+* WIRES
+cwref refb 0 40f
+cwrefl refl 0 4f
+cwclk clk 0 4f
+cwfbd fbd 0 1f
+cwfb fb 0 40f
+cwfbl fbl 0 4f
+cwup up 0 4f
+cwupb upb 0 4f
+cwdn dn 0 4f
+cwdnb dnb 0 4f
+cwiref iref_cp 0 20f
+cwvcal vcal 0 20f
+cwvctrl vctrl 0 30f
 
 .control
-* The pump current averaged over whole reference cycles is close to linear in the
-* offset near lock, so two runs usually settle the secant search. It is bounded at
-* eight runs, and far from lock it stops at 1% of the offset.
-* A tight truncation error with a 100 ps step limit places the switching edges as well as a
-* 10 ps limit did, within 0.4 ps of static phase error, in half the time.
-let tstop = 5.6*tref
-let tfrom = 2*tref + 1n + tref/4
-let tto = tfrom + 3*tref
+* SEARCH
+* Every point of the search is a stretch of one run. The feedback clock is moved in the middle of one
+* of its plateaus, one reference cycle settles and the next is measured, from and to the middle of a
+* cycle. The charge is read at the pump's output, so that vctrl's settling on the tank's capacitance
+* after a move stays out of it. The charge per cycle is close to linear in the offset near lock, so
+* the secant search takes three or four points. It is bounded at eight.
+let level = supply/2
+let icp = (15 + trim)*10u
+let span = tref
+let clock = tclock
 let offsets = vector(8)
-let currents = vector(8)
+let charges = vector(8)
 let found = 0
 let runs = 0
 let k = 0
-let next = 0
+let target = 0
 let below = 0
 let above = 0
-let ibelow = -1
-let iabove = 1
+let qbelow = -1
+let qabove = 1
+let extra = 0
+let result = 0
+let wend = 4.75n + 3*tref
+stop when time > $&wend
+tran 10p 200n 0 100p
 while k < 8
-  if k = 1
-    let next = 10p
-  end
-  alterparam offset = $&next
-  reset
-  tran 10p $&tstop 0 100p
-  let iavg = 1e30
-  meas tran iavg avg i(vout) from=$&tfrom to=$&tto > /dev/null
-  if iavg > 1e29
+  let wstart = wend - span
+  let q = 1e30
+  let tr = 1e30
+  let tf = 1e30
+  meas tran q integ i(vpump) from=$&wstart to=$&wend > /dev/null
+  meas tran tr when v(refb)=$&level rise=1 td=$&wstart > /dev/null
+  meas tran tf when v(fb)=$&level rise=1 td=$&wstart > /dev/null
+  if q > 1e29 or tr > 1e29 or tf > 1e29
+    echo "Error: no charge or no edges at the PFD in the window"
     break
   end
-  let offsets[k] = next
-  let currents[k] = iavg
-  let runs = k + 1
+  let offset = tf - tr
+  let charge = q
+  let offsets[runs] = offset
+  let charges[runs] = charge
+  let runs = runs + 1
+  echo "point offset_ps $&offset charge $&charge"
 
   * BRACKET
-  * The offsets nearest lock on either side, by their current
-  if iavg < 0
-    if ibelow < 0 and iavg > ibelow
-      let below = next
-      let ibelow = iavg
+  * The offsets nearest lock on either side, by their charge
+  if charge < 0
+    if qbelow < 0 and charge > qbelow
+      let below = offset
+      let qbelow = charge
     end
   else
-    if iabove > 0 and iavg < iabove
-      let above = next
-      let iabove = iavg
+    if qabove > 0 and charge < qabove
+      let above = offset
+      let qabove = charge
     end
   end
   let bracketed = 0
-  if ibelow > -1 and iabove < 1
+  if qbelow > -1 and qabove < 1
     let bracketed = 1
-    let between = below + (above - below)*ibelow/(ibelow - iabove)
+    let between = below + (above - below)*qbelow/(qbelow - qabove)
   end
 
-  * The averaged current carries about 30 nA of numerical noise, half a picosecond of offset. Two
-  * points closer than that can give a slope of the wrong sign, so the next offset is then taken
-  * between the bracket's ends, and a bracket under 1 ps ends the search.
-  if k >= 1
-    let slope = (currents[k] - currents[k-1])/(offsets[k] - offsets[k-1])
+  * NEXT OFFSET
+  * The first step takes the pump's DC current as the slope, and moves at least 8 ps. The charge carries
+  * some 0.15 fC of numerical noise, half a picosecond of offset, so two points closer than that can
+  * slope the wrong way. The next offset is then taken between the bracket's ends, and a bracket under
+  * 2 ps ends the search.
+  let sign = 1
+  if charge < 0
+    let sign = -1
+  end
+  if extra = 1
+    break
+  end
+  if runs = 1
+    let target = offset - charge/icp
+    if abs(target - offset) > 40p
+      let target = offset - 40p*sign
+    end
+    if abs(target - offset) < 8p
+      let target = offset - 8p*sign
+    end
+  else
+    let slope = (charges[runs-1] - charges[runs-2])/(offsets[runs-1] - offsets[runs-2])
     if slope > 0
-      let next = offsets[k] - currents[k]/slope
+      let target = offset - charge/slope
     else
       if bracketed = 0
         break
       end
-      let next = between
+      let target = between
     end
     if bracketed = 1
-      if (next - below)*(next - above) > 0
-        let next = between
+      if (target - below)*(target - above) > 0
+        let target = between
       end
-      if abs(above - below) < 1p
-        let next = between
+      if abs(above - below) < 2p
+        let target = between
         let found = 1
-        break
       end
     end
-    if abs(next) > 1n
+    if abs(target) > 1n
       break
     end
-    if abs(next - offsets[k]) < 0.2p + 0.01*abs(next)
+    if abs(target - offset) < 0.5p + 0.01*abs(target)
       let found = 1
-      break
     end
   end
+
+  * A slope needs a point at least 5 ps from lock, within 50 ps of it. Where none is, one more
+  * point is taken 10 ps beyond lock.
+  if found = 1
+    let far = 0
+    let j = 0
+    while j < runs
+      if abs(offsets[j] - target) >= 5p and abs(offsets[j] - target) <= 50p
+        let far = 1
+      end
+      let j = j + 1
+    end
+    if far = 1
+      break
+    end
+    let extra = 1
+    let result = target
+    let target = target + 10p
+  end
+
+  * MOVE
+  * The clock moves by less than half its plateau, in the middle of a plateau, so no edge is lost.
+  let shift = target - offset
+  if shift > tref/10
+    let shift = tref/10
+  end
+  if shift < -tref/10
+    let shift = -tref/10
+  end
+  let plateaus = ceil((wend - clock - tref/8)/(tref/4))
+  let tmove = clock + tref/8 + plateaus*tref/4
+  delete all
+  stop when time > $&tmove
+  resume
+  let clock = clock + shift
+  let high = supply
+  let width = tref/4 - 60p
+  let half = tref/2
+  alter @vclks[pulse] = [ $&high 0 $&clock 60p 60p $&width $&half ]
+  let wend = wend + 2*tref
+  delete all
+  stop when time > $&wend
+  resume
   let k = k + 1
 end
+
+* SLOPE AT LOCK
+* A straight line through the points within 50 ps of lock
+if extra = 1
+  let target = result
+end
 if found = 1
-  let spe = abs(next)*1e12
+  let spe = abs(target)*1e12
   echo "spe_ps = $&spe"
+  let n = 0
+  let sx = 0
+  let sq = 0
+  let low = 1
+  let high = -1
+  let j = 0
+  while j < runs
+    if abs(offsets[j] - target) <= 50p
+      let n = n + 1
+      let sx = sx + offsets[j]
+      let sq = sq + charges[j]
+      let low = min(low, offsets[j])
+      let high = max(high, offsets[j])
+    end
+    let j = j + 1
+  end
+  if n >= 2 and high - low >= 4p
+    let mx = sx/n
+    let mq = sq/n
+    let sxx = 0
+    let sxq = 0
+    let j = 0
+    while j < runs
+      if abs(offsets[j] - target) <= 50p
+        let sxx = sxx + (offsets[j] - mx)^2
+        let sxq = sxq + (offsets[j] - mx)*(charges[j] - mq)
+      end
+      let j = j + 1
+    end
+    let gain = sxq/sxx*1e6
+    echo "spe_slope_ua = $&gain"
+  else
+    echo "Error: the points near lock span too little for a slope"
+  end
 end
 
-* The first slope, taken within 10 ps of lock, is the small-signal gain of PFD and
-* pump. The reset path makes it larger than the DC pump current, so a model of the
-* loop should take its pump gain from here.
-if runs >= 2
-  let gain = (currents[1] - currents[0])/(offsets[1] - offsets[0])*tref*1e6
-  echo "icp_lock_ua = $&gain"
-end
-
-* supply power, last run
+* SUPPLY POWER, LAST WINDOW
 let ipfd = 1e30
 let icp = 1e30
-meas tran ipfd avg i(vpfd) from=$&tfrom to=$&tto > /dev/null
-meas tran icp avg i(vcp) from=$&tfrom to=$&tto > /dev/null
+meas tran ipfd avg i(vpfd) from=$&wstart to=$&wend > /dev/null
+meas tran icp avg i(vcp) from=$&wstart to=$&wend > /dev/null
 if ipfd < 1e29
   let pfd_power = ipfd*supply*1e3
   echo "pfd_power_mw = $&pfd_power"

@@ -3,6 +3,7 @@
 bias_run() {
     local supply=${1%_*} temperature=${1#*_}
     [ "$1" = vvar_settle ] && { run vvar_settle bench/vvar_settle.sp; return; }
+    [ "$1" = restart ] && { run bias_restart bench/bias_restart.sp; return; }
     [ "$supply" = corner ] && supply=$SIGNOFF_VDD
     run "bias_$1" bench/bias.sp "vdd=$supply" "temp=$temperature"
 }
@@ -12,8 +13,8 @@ vvar_at() { value "bias_corner_$1" vvar_v; }
 
 bias() {
     local supply_cases="1.14_-40 1.14_125 1.26_-40 1.26_125" temperature_cases="corner_-40 corner_27 corner_125"
-    local case output nominal measured error worst=0 products=""
-    side_by_side bias_run $supply_cases $temperature_cases vvar_settle
+    local case output nominal measured error worst=0 products="" restarted
+    side_by_side bias_run $supply_cases $temperature_cases vvar_settle restart
     for case in $supply_cases; do
         for output in vcal:0.505 vth_in_hi:0.68 vth_in_lo:0.47 vth_out_hi:0.82 vth_out_lo:0.33; do
             nominal=${output#*:}
@@ -30,6 +31,9 @@ bias() {
     echo "$products" | awk '{ low = high = $1; for (k = 2; k <= NF; k++) { if ($k < low) low = $k; if ($k > high) high = $k }
         printf "icp_r_spread_pct = %.4f\n", (high - low) / (high + low) * 100 }'
     echo "vvar_settle_mv = $(value vvar_settle vvar_settle_mv)"
+    restarted=$(value bias_restart restart_vref_v)
+    nominal=$(value "bias_corner_$corner_temp" vref_v)
+    awk -v r="$restarted" -v n="$nominal" 'BEGIN { e = (r - n) * 1000; printf "bias_restart_mv = %.4f\n", (e < 0) ? -e : e }'
     vvar_corner=$(vvar_at "$corner_temp")
     bias_params
 }

@@ -1,0 +1,51 @@
+bias testbench: the core released from the state in which its bipolars are off
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include ../ip/bias.spice
+
+.param vdd=1.2
+.option method=trap
+
+* SUPPLY AND ENABLE
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vfast vvar_fast 0 {vdd}
+
+xdut en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
+
+* RECEIVERS
+vicp iref_cp icp_in 0
+xrcp icp_in icp_in 0 0 sg13_lv_nmos w=6u l=6u ; pump reference diode
+xrdiv ibias_div ibias_div 0 0 sg13_lv_nmos w=1u l=0.13u ; divider bias diode
+xcdiv ibias_div 0 cap_cmim w=10u l=10u
+xrbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ; buffer bias diode
+xrwin ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u ; window monitor bias diode
+xrvp vvar gp 0 rppd w=0.5u l=4.6u
+xrvn vvar gn 0 rppd w=0.5u l=4.6u
+xcvp gp 0 cap_cmim w=25u l=25u
+xcvn gn 0 cap_cmim w=25u l=25u
+
+* FALSE STATE
+* The operating point is held at the core's second equilibrium, in which both bipolars are off and the
+* branch currents run through the CTAT resistors alone, and the start-up must leave it. The voltages
+* are those of that state at ff and -40 C, where a start-up detector that tripped at vref of about
+* 0.25 V once held it for good, with the pump reference at 4.2 uA.
+.ic v(xdut.na)=0.397 v(xdut.nb)=0.397 v(xdut.qb)=0.397 v(xdut.ta)=0.298 v(xdut.tb)=0.298
++ v(xdut.vref)=0.258 v(xdut.cgate)=0.801 v(xdut.a1d)=0.799 v(xdut.tail1)=0.119
++ v(xdut.ckick)=0.333 v(xdut.nbias)=0.247
+
+.control
+tran 10n 2u
+let last = length(time) - 1
+if time[last] lt 1.99u
+  echo "bias testbench: the transient stopped at $&time[last] s"
+else
+  let restart_vref_v = v(xdut.vref)[last]
+  let restart_iref_cp_ua = i(vicp)[last] * 1e6
+  echo "restart_vref_v = $&restart_vref_v"
+  echo "restart_iref_cp_ua = $&restart_iref_cp_ua"
+end
+.endc
+.end
