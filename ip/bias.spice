@@ -80,8 +80,10 @@ xa1l2 cgate a1d vdd vdd sg13_lv_pmos w=4u l=8u ; load, current density of xcp1
 
 * core start-up
 * A MOS gate on vref senses the start, because a bipolar base on the core draws enough current at 125 C to move vref.
-xdet ckick vref vss vss sg13_lv_nmos w=1u l=5u ; pulls ckick down once vref passes about 0.4 V
-xkpu ckick pgate vdd vdd sg13_lv_pmos w=0.5u l=4u ; ckick pull-up from the multiplier, well below what xdet sinks
+* The core has a second equilibrium with both bipolars off and vref near 0.26 V, so the detector must trip well
+* above that at every corner.
+xdet ckick vref vss vss sg13_lv_nmos w=0.3u l=20u ; long, sinks the pull-up's 0.2 uA only above 0.41 V (ff, -40 C) to 0.56 V (ss, 125 C) of vref
+xkpu ckick pgate vdd vdd sg13_lv_pmos w=0.5u l=4u ; ckick pull-up from the multiplier, about 0.2 uA
 xkclr ckick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; clears ckick while disabled
 xcpd vdd ckick na vss sg13_lv_nmos w=0.5u l=1u ; lifts na while ckick is high, and the amplifier then turns the core on
 
