@@ -119,7 +119,7 @@ let qbelow = -1
 let qabove = 1
 let extra = 0
 let result = 0
-let wend = 4.75n + 3*tref
+let wend = 4.75n + 2*tref
 stop when time > $&wend
 tran 10p 200n 0 100p
 while k < 8
@@ -162,9 +162,9 @@ while k < 8
 
   * NEXT OFFSET
   * The first step takes the pump's DC current as the slope, and moves at least 8 ps. The charge carries
-  * some 0.15 fC of numerical noise, half a picosecond of offset, so two points closer than that can
-  * slope the wrong way. The next offset is then taken between the bracket's ends, and a bracket under
-  * 2 ps ends the search.
+  * some 0.15 fC of numerical noise and the offset some 0.3 ps, so two points closer than 2 ps take the
+  * slope of a line through every point. If that still slopes the wrong way, the next offset is taken
+  * between the bracket's ends, and a bracket under 2 ps ends the search.
   let sign = 1
   if charge < 0
     let sign = -1
@@ -182,6 +182,11 @@ while k < 8
     end
   else
     let slope = (charges[runs-1] - charges[runs-2])/(offsets[runs-1] - offsets[runs-2])
+    if abs(offsets[runs-1] - offsets[runs-2]) < 2p
+      let mx = mean(offsets[0,runs-1])
+      let mq = mean(charges[0,runs-1])
+      let slope = mean((offsets[0,runs-1] - mx)*(charges[0,runs-1] - mq))/mean((offsets[0,runs-1] - mx)^2)
+    end
     if slope > 0
       let target = offset - charge/slope
     else
