@@ -315,9 +315,9 @@ belong to the pump's second cut and were not built in that release; their rows a
      - ``ip/edge_buffer.spice`` (four inverters, 2 to 28 µm) at the end of the divider chain drives the PFD and
        the window, and a copy takes the reference pin, so both inputs have the same edge and delay. The
        halvers hang on the buffers' taps. The window's receivers take the PFD's ratio and its two delay
-       resistors are equal. The pump, pulse, static phase error, spur, reset noise and settling decks drive
-       the PFD with the corner's buffered edge from sources; the phase window and divider noise decks use the
-       buffers themselves.
+       resistors are equal. The pump, pulse, spur, reset noise and settling decks drive the PFD with the
+       corner's buffered edge from sources; the static phase error, phase window and divider noise decks use
+       the buffers themselves.
      - Rows at every corner from the ten-cycle runs: ``fb_edge`` (at most 50 ps): built, met (31.0, 44.7 and 22.4 ps at tt, ss and ff);
        ``edge_alternation`` (at most 0.3 ps, cubic trend removed): built, met (at most 0.069, 0.057 and 0.019 ps);
        ``edge_benches`` (the benches' edge within 20% of the measured one): built, met (0.3, 0.7 and 2.0%).
@@ -423,4 +423,9 @@ bench on the extracted tank, the model on the blocks bench's parameters).
        closed the charge tables with three far sizes and slid the pumps at 2 ps, and its final run took 172.6
        CPU-minutes and 29.9 minutes (152.2 in a run an hour earlier with 1 ps slides), over 150, pending as
        ``ci_cpu_minutes``. The same deck's CPU time varied by half between runs of that day.
+   * - P6
+     - The bias core can rest with both bipolars off, vref at 0.26 V and the pump reference at 4.2 µA (ff).
+     - high
+     - Start-up detector lengthened to 0.3/20 µm.
+     - ``bias_restart``, ``pfd_pump_slope``: built, met.
 

@@ -25,7 +25,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 - **fb rose in 170 to 250 ps at the PFD.** The last TSPC stage's 2 µm output inverter drove 200 µm of wire, the PFD, the phase window and the fb/2 halver, while ref rose in 19 ps. The PFD's and the window's receivers switch at different points of such an edge, and the benches that placed fb from a source drove it in 20 to 90 ps. An edge buffer now drives fb, and a copy of it takes the reference pin, so both inputs carry the same edge (31 ps at tt) and the same delay.
 - **fb's period alternated by ±2.5 ps.** The fb/2 halver's clock load depends on its state. The halvers now hang on the buffers' taps, and the alternation at the PFD is 0.02 to 0.07 ps at tt.
 - **A two-stage buffer gave 50 ps at ss.** Widening both stages (6 and 24 µm) made it slower, 53 ps, because the chain's 2 µm inverter then took 80 ps to drive the first stage. Four stages at a fan-out of about 2.5 give 45 ps at ss.
-- **The edge buffer in every source-driven bench cost a third more CPU time.** The static phase error deck went from 12.3 to 16.7 s at tt, which would have taken CI past its budget. The pump, pulse, static phase error, spur, reset noise and settling decks now drive the PFD from sources with the edge that the loop bench measures at the corner, and the row edge_benches holds the two within 20%.
+- **The edge buffer in every source-driven bench cost a third more CPU time.** The static phase error deck went from 12.3 to 16.7 s at tt, which would have taken CI past its budget. The pump, pulse, spur, reset noise and settling decks now drive the PFD from sources with the edge that the loop bench measures at the corner, and the row edge_benches holds the two within 20%.
 - **The ten-cycle runs placed the reference 175 ps late.** The deck assumed 15 ps from the reference source to the PFD, and the buffer adds about 190 ps at tt. The deck now reads the delay from an edge of the pre-roll.
 - **One mismatch sample gave no static phase error.** With the buffered edges, the secant search at tt, 0.30 V and mismatch sample 3 took two offsets 0.4 ps apart whose averaged currents (-24 and -29 nA) sloped the wrong way, about 30 nA of numerical noise, and the search stopped without a figure. The search now keeps the nearest offsets on either side of zero current and interpolates between them when a slope comes out wrong, and a bracket under 1 ps ends it. The sample reads 4.7 ps.
 - **The divider noise deck read a node that had gone.** After the buffer went in, the deck still measured the last TSPC stage at `xchain.fbb`. ngspice printed "no such vector" and the noise tool still gave a figure from the log. The deck now reads `xchain.fbd`, and the bench's log check fails such a run.
@@ -190,6 +190,12 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 - **The memory deck read the pump's own capacitance at the wrong operating point.** Its AC analysis left vctrl free, and with the filter open at DC the pump's leakage took vctrl to 1.06 V at ss, where the amplifier had no headroom, so the deck read 207 fF instead of 94 fF and every pulse after `hold` at ss was corrected by too much. The deck now holds vctrl at its set point through 1 kΩ for that reading and through 1 TΩ for the pulses.
 - **CI over its CPU budget.** The previous release took 160.8 CPU-minutes. The pump bench's runs moved into the blocks bench, which shares its slides, its pump table and its capacitance run with them, three far sizes close the charge tables instead of six, the pumps slide at 2 ps and the loop bench's at 5 ps, and the measurement sources are compiled once. A whole run with the slides still at 1 ps took 152.2 CPU-minutes, but the final run took 172.6, because the same decks took 25 to 65% more CPU time in it (the tt divider sweep took 99, 105, 150 and 116 s in four runs of that day). The budget of 150 is missed.
 - **The detailed router's passes.** The controller's detailed routing starts with about 1,070 Metal2 violations at the pins and needs three passes to clear them, 6 of the flow's 7.6 CPU-minutes. A larger or smaller core, two sites of padding and a higher layer adjustment did not change that much.
+
+## Static phase error through the edge buffers
+
+- **A second equilibrium of the bandgap core.** With the PFD driven through its edge buffers and the pump fed by the bias block, hand runs gave about 49 ps of static phase error at ff and 0.30 V, with a slope of only 69 to 74 µA near lock. In those runs the operating point had put the core in a state with both bipolars off and the branch currents in the CTAT resistors alone, vref at 0.26 V and the pump reference at 4.2 µA. At ff and -40 °C the bias stayed there for 20 µs, because the start-up detector (1/5 µm on vref) sank its pull-up from 0.25 V of vref and held ckick at 0.33 V, too low for the kick to lift na. The detector is now 0.3/20 µm and trips at 0.41 to 0.56 V of vref over the corners, and the bias restart deck releases the core from that state at every corner (row `bias_restart`). The edges themselves were not the cause: with the bias in its right state the buffered deck gives 24 ps at ff and 0.30 V.
+- **The static phase error deck drove the PFD from ideal ramps and the pump from an ideal reference.** It could see neither the bias block's state nor the buffers' edges. The deck now drives the PFD as the analog top does, takes the pump's reference and vcal from the bias block and prints the slope near lock (rows `pfd_pump_slope` and `pfd_pump_slope_mismatch`).
+- **A run for every point of the search was too slow.** With the buffers, the halvers, the phase window and the bias, each run of 27 ns took 30 to 60 s at tt, up to 40% of it in the operating point. Every point is now a stretch of one transient, in which the feedback clock is moved in the middle of a plateau, so a deck takes about 40 s at tt. A looser truncation error (trtol 7) moved the figure by up to 4 ps and was not taken.
 
 ## Open
 
