@@ -183,9 +183,9 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 | Bench | Kind | What it runs at each corner |
 |---|---|---|
-| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, and the PFD and pump at 0.30, 0.575 and 0.85 V: a slide of the feedback edge over ±50 ps at a 2 ps step with vctrl on a source, and the same slide with the pump on the loop filter, which carries the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner) and holds the cycle-mean vctrl. The slide on the filter and streams of four cycles at ±97 ps, ±470 ps and ±2.27 ns give the model its charge table, and single pulses after `hold` at 0, ±10 and ±20 ps and the same far offsets give its table for the first cycle after `hold`. Single pulses at ±50 ps after 20 cycles under `hold` against the slide (`pump_memory`), the capacitance on the switched nodes (`bench/cp_nodes.sp`), the calibration offset with `cal` and `hold` asserted and fb 1% off, the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
+| blocks | command `bench/timba_bench blocks` | The bias bench at 1.14 and 1.26 V and at -40, 27 and 125 °C, the bandgap core released from its state with both bipolars off (`bench/bias_restart.sp`), and vvar settling from `en` with the tank on it, its filter bypassed for the first 4 µs as the controller does (`bench/vvar_settle.sp`). The tuning table: bands 0, 8 and 15 at seven control voltages and the others at their ends, filled by the 1/f² relation, at the corner's temperature, and bands 0, 8 and 15 at the other extremes. Start-up of bands 0 and 15, the divider sweep at the smallest tank amplitude, the buffer swing, the oscillator's operating point and gm, and the capacitance on vctrl. The pump table, and the PFD and pump at 0.30, 0.575 and 0.85 V: a slide of the feedback edge over ±50 ps at a 2 ps step with vctrl on a source, and the same slide with the pump on the loop filter, which carries the tank's capacitance on vctrl (from a ramp of the tank oscillating in the band that holds 6.4 GHz at the corner) and holds the cycle-mean vctrl. The slide on the filter and streams of four cycles at ±97 ps, ±470 ps and ±2.27 ns give the model its charge table, and single pulses after `hold` at 0, ±10 and ±20 ps and the same far offsets give its table for the first cycle after `hold`. Single pulses at ±50 ps after 20 cycles under `hold` against the slide (`pump_memory`), the capacitance on the switched nodes (`bench/cp_nodes.sp`), the calibration offset with `cal` and `hold` asserted and fb 1% off, the calibration path, the filter, and the reference spur in lock. The noise of the oscillator (impulse sensitivity from 24 charge kicks and `.noise` at 16 frozen points of the cycle), the pump, the reset pulse, the divider and the PFD, and the bias block's noise at vvar with the tank on it and its filter's bypass open, with df/dvvar from two band runs and vctrl's pull on vvar at 1 MHz. The phase window, from the feedback edge slid across it at a 1 ps step on either side (`bench/phase_window.sp`). Then the loop model on the bench's own parameters: lock from enable, the drift runs, and the small-signal rows of every band and drift lock point. |
 | loop | command `bench/timba_bench loop` | The bias bench, the band that holds 6.4 GHz (stepped once if its lock voltage is outside the inner thresholds), the capacitance on vctrl and the pump currents of every trim at the lock voltage, the settling run from 30 mV and 100 ps off lock, followed at 1.4 µs by a 50 ps step of the feedback phase and 0.1 µs of its settling (behavioural oscillator and divider around the transistor PFD, phase window, pump, filter, bias and window monitor), in which the phase window's output must stay high over the 20 cycles before the step, a pre-roll of the whole loop under `hold`, and two ten-cycle runs of the whole analog top in transistors, the reference 150 ps ahead of and behind the feedback, from which the fb edge at the PFD and the alternation of the fb and ref periods are measured. Its own pump charge on the filter (one slide over ±160 ps at a 5 ps step, and single pulses after `hold` at up to ±160 ps), calibration-path and start-up decks give the model the parameters for the same starts, and single pulses at ±150 ps after 20 cycles under `hold` against the slide give `pump_memory_lock`. |
-| pfdcp | deck `bench/pfdcp.sp` | Static phase error at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt |
+| pfdcp | deck `bench/pfdcp.sp` | Static phase error and the slope of the charge per cycle near it, at vctrl 0.30, 0.575 and 0.85 V, and 10 mismatch samples at tt. The PFD is driven as in the analog top: the reference through a standard-cell buffer (sg13g2_buf_4) and the pin's edge buffer, the feedback from a TSPC stage clocked at 400 MHz through its edge buffer, both halvers on the taps and the phase window on the PFD's inputs. The pump takes its reference and vcal from the bias block, and works into the tank's least capacitance (0.6 pF) and the filter's resistor with C1 held at the set voltage. Each point of the secant search is a stretch of one transient, with the feedback clock moved between two of its edges |
 | flow | command `flow/run` | The controller through the stock OpenROAD flow (synthesis with read_slang, floorplan, placement, clock tree, routing), then OpenSTA on the routed design with the slow and the fast Liberty each alone, a 5% derate and OpenRCX parasitics, and the power at the typical Liberty. Run once, not at each corner |
 | logic | command `bench/logic_bench` | The controller around the loop model on the typical tables (`tests/cases/typical_params`, from a tt blocks run): 25 cases, every rule of the design review that the controller carries. The Icarus reset test, which counts unknown outputs after reset |
 
