@@ -101,8 +101,7 @@ cwvctrl vctrl 0 30f
 * Every point of the search is a stretch of one run. The feedback clock is moved in the middle of one
 * of its plateaus, one reference cycle settles and the next is measured, from and to the middle of a
 * cycle. The charge is read at the pump's output, so that vctrl's settling on the tank's capacitance
-* after a move stays out of it. The charge per cycle is close to linear in the offset near lock, so
-* the secant search takes three or four points. It is bounded at eight.
+* after a move stays out of it. The search takes two to four points and is bounded at eight.
 let level = supply/2
 let icp = (15 + trim)*10u
 let span = tref
@@ -117,6 +116,7 @@ let below = 0
 let above = 0
 let qbelow = -1
 let qabove = 1
+let between = 0
 let extra = 0
 let result = 0
 let wend = 4.75n + 2*tref
@@ -164,7 +164,10 @@ while k < 8
   * The first step takes the pump's DC current as the slope, and moves at least 8 ps. The charge carries
   * some 0.15 fC of numerical noise and the offset some 0.3 ps, so two points closer than 2 ps take the
   * slope of a line through every point. If that still slopes the wrong way, the next offset is taken
-  * between the bracket's ends, and a bracket under 2 ps ends the search.
+  * between the bracket's ends, and a bracket under 2 ps ends the search. A bracket of up to 25 ps
+  * whose zero lies within 40 ps of the reference edge ends it at once, interpolated. Across 18 ps at tt
+  * and 0.30 V that came within 0.2 ps of the zero that a third point found. A zero further out gets a
+  * point of its own.
   let sign = 1
   if charge < 0
     let sign = -1
@@ -181,34 +184,39 @@ while k < 8
       let target = offset - 8p*sign
     end
   else
-    let slope = (charges[runs-1] - charges[runs-2])/(offsets[runs-1] - offsets[runs-2])
-    if abs(offsets[runs-1] - offsets[runs-2]) < 2p
-      let mx = mean(offsets[0,runs-1])
-      let mq = mean(charges[0,runs-1])
-      let slope = mean((offsets[0,runs-1] - mx)*(charges[0,runs-1] - mq))/mean((offsets[0,runs-1] - mx)^2)
-    end
-    if slope > 0
-      let target = offset - charge/slope
+    if bracketed = 1 and abs(above - below) <= 25p and abs(between) <= 40p
+      let target = between
+      let found = 1
     else
-      if bracketed = 0
+      let slope = (charges[runs-1] - charges[runs-2])/(offsets[runs-1] - offsets[runs-2])
+      if abs(offsets[runs-1] - offsets[runs-2]) < 2p
+        let mx = mean(offsets[0,runs-1])
+        let mq = mean(charges[0,runs-1])
+        let slope = mean((offsets[0,runs-1] - mx)*(charges[0,runs-1] - mq))/mean((offsets[0,runs-1] - mx)^2)
+      end
+      if slope > 0
+        let target = offset - charge/slope
+      else
+        if bracketed = 0
+          break
+        end
+        let target = between
+      end
+      if bracketed = 1
+        if (target - below)*(target - above) > 0
+          let target = between
+        end
+        if abs(above - below) < 2p
+          let target = between
+          let found = 1
+        end
+      end
+      if abs(target) > 1n
         break
       end
-      let target = between
-    end
-    if bracketed = 1
-      if (target - below)*(target - above) > 0
-        let target = between
-      end
-      if abs(above - below) < 2p
-        let target = between
+      if abs(target - offset) < 0.5p + 0.01*abs(target)
         let found = 1
       end
-    end
-    if abs(target) > 1n
-      break
-    end
-    if abs(target - offset) < 0.5p + 0.01*abs(target)
-      let found = 1
     end
   end
 
