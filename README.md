@@ -24,32 +24,32 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | Row | Limit | Unit | tt | ss | ff | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | range_low | at most 6.2 | GHz | 5.863 | 5.878 | 5.807 | blocks | extracted tank, other blocks schematic | met |
-| range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.813 | blocks | extracted tank, other blocks schematic | met |
-| band_overlap | at least 20 | % | 71.89 | 71.09 | 73.62 | blocks | extracted tank, other blocks schematic | met |
+| range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.812 | blocks | extracted tank, other blocks schematic | met |
+| band_overlap | at least 20 | % | 71.93 | 71.09 | 73.61 | blocks | extracted tank, other blocks schematic | met |
 | divider_margin | at least 5 | % | 12.52 | 13.49 | 12.46 | blocks | extracted tank, other blocks schematic | met |
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
-| oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.704 | blocks | extracted tank, other blocks schematic | met |
-| vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112.2 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.437 | 6.913 | 6.92 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.55 | 10.44 | 8.855 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 62.27 | 59.75 | 62.41 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.3473 | 0.4902 | 0.2589 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4491 | blocks | model, from the extracted tank | met |
-| drift_high | at most 0.85 | V | 0.6834 | 0.7557 | 0.7278 | blocks | model, from the extracted tank | met |
+| oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.705 | blocks | extracted tank, other blocks schematic | met |
+| vco_phase_noise | none | dBc/Hz | -112.2 | -111.3 | -111.6 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.412 | 6.921 | 6.901 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.554 | 10.44 | 8.826 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 62.26 | 59.74 | 62.43 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3469 | 0.4901 | 0.2591 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4503 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6833 | 0.7557 | 0.728 | blocks | model, from the extracted tank | met |
 | lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
-| static_phase_error | at most 50 | ps | 4.612 to 21.85 | 3.149 to 27.92 | 5.763 to 25.12 | pfdcp | schematic | met |
-| static_phase_error_mismatch | at most 50 | ps | 1.981 to 32.14 |  |  | pfdcp, 10 samples | schematic | met |
+| static_phase_error | at most 50 | ps | 7.715 to 23.06 | 5.346 to 29.83 | 10 to 24.16 | pfdcp | schematic | met |
+| static_phase_error_mismatch | at most 50 | ps | 1.08 to 30.9 |  |  | pfdcp, 10 samples | schematic | met |
 | lock_typical_frequency | at most 10 | ppm | 6.72 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_phase | at most 2 | ps | 4.79e-03 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_phase | at most 2 | ps | 4.78e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 32.35 to 42.18 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_frequency | at most 10 | ppm | 6.72 | 7.306 | 2.633 | loop | extracted tank, other blocks schematic | met |
-| lock_phase | at most 2 | ps | 4.79e-03 | 0.03584 | 3.47e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 32.46 to 42.08 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 6.72 | 7.305 | 2.637 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 4.78e-03 | 0.03583 | 3.49e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 32.35 to 42.18 | 34.86 to 36.59 | 33.56 to 43.18 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 32.7 | 58.93 | 63.34 | loop | model against transistors, extracted tank | open |
+| lock_correction | at least 0.1 | mV | 32.46 to 42.08 | 34.76 to 36.68 | 33.59 to 43.16 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 32.2 | 55.48 | 62.87 | loop | model against transistors, extracted tank | open |
 | power | at most 36 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | met |
 | power_stretch | at most 24 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
@@ -59,31 +59,35 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | flow_hold | at least 0 | ns | 0.105 |  |  | flow script | routed controller, slow and fast Liberty | met |
 | flow_routing | at most 0 |  | 0 |  |  | flow script | routed controller, slow and fast Liberty | met |
 | pump_cal_offset | at most 5 | mV | 3.56e-04 | 9.55e-03 | 3.88e-04 | blocks | schematic | met |
-| bias_reference_error | at most 15 | mV | 1.152 | 4.572 | 4.972 | blocks | schematic | met |
-| vvar_settle_mv | at most 2 | mV | 0.3701 | 0.04702 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
-| jitter_aim | at most 0.5 | ps | 0.3473 | 0.4902 | 0.2589 | blocks | model, from the extracted tank | stretch, gates nothing |
-| pump_current_spread | at most 3 | % | 0.0285 | 0.1127 | 0.1641 | blocks | schematic | met |
+| bias_reference_error | at most 15 | mV | 1.159 | 4.628 | 3.197 | blocks | schematic | met |
+| vvar_settle_mv | at most 2 | mV | 0.3691 | 0.05128 | 0.4617 | blocks | extracted tank, other blocks schematic | met |
+| jitter_aim | at most 0.5 | ps | 0.3469 | 0.4901 | 0.2591 | blocks | model, from the extracted tank | stretch, gates nothing |
+| bias_restart | at most 5 | mV | 0 | 1.00e-03 | 0 | blocks | schematic | met |
+| pfd_pump_slope | at least 150 | uA | 203.8 to 217.6 | 165.3 to 197.9 | 239.4 to 261.9 | pfdcp | schematic | met |
+| pfd_pump_slope_mismatch | at least 150 | uA | 192.8 to 238.4 |  |  | pfdcp, 10 samples | schematic | met |
+| pump_current_spread | at most 3 | % | 0.0228 | 0.1162 | 0.0505 | blocks | schematic | met |
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
 | pump_gain_low | at least 0.9 |  | 0.8554 | 0.9032 | 0.8303 | blocks | schematic | open |
 | pump_gain_high | at most 1.1 |  | 1.147 | 1.137 | 1.182 | blocks | schematic | open |
-| pump_loop_gain_low | at least 0.9 |  | 0.7465 | 0.7988 | 0.7138 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7465 | 0.7971 | 0.7147 | blocks | schematic, on the extracted tank's capacitance | open |
 | pump_loop_gain_high | at most 1.1 |  | 1.102 | 1.071 | 1.127 | blocks | schematic, on the extracted tank's capacitance | open |
-| pump_memory | at most 5 | % | 5.757 | 10.36 | 2.355 | blocks | schematic, on the extracted tank's capacitance | open |
-| pump_memory_lock | at most 5 | % | 2.188 | 2.963 | 1.695 | loop | extracted tank, other blocks schematic | met |
+| pump_memory | at most 5 | % | 5.753 | 10.58 | 8.248 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_memory_lock | at most 5 | % | 2.23 | 2.963 | 1.721 | loop | extracted tank, other blocks schematic | met |
 | phase_window_narrow | at least 65 | ps | 89.56 | 97.61 | 81.65 | blocks | extracted tank, other blocks schematic | met |
 | phase_window_wide | at most 125 | ps | 90.53 | 98.14 | 82.06 | blocks | extracted tank, other blocks schematic | met |
-| settle_phase_offset | at most 50 | ps | 12.14 | 8.972 | 14.65 | loop | extracted tank, other blocks schematic | met |
+| settle_phase_offset | at most 50 | ps | 12.14 | 8.971 | 14.65 | loop | extracted tank, other blocks schematic | met |
 | settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1561 | 0.2935 | 0.02504 | loop | extracted tank, other blocks schematic | met |
-| fb_edge | at most 50 | ps | 31.05 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
-| edge_alternation | at most 0.3 | ps | 0.03586 | 0.04521 | 0.07622 | loop | extracted tank, other blocks schematic | met |
-| edge_benches | at most 20 | % | 0.3437 | 0.6437 | 2.054 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1556 | 0.2943 | 0.02442 | loop | extracted tank, other blocks schematic | met |
+| fb_edge | at most 50 | ps | 31.04 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
+| edge_alternation | at most 0.3 | ps | 0.04734 | 0.02695 | 0.06376 | loop | extracted tank, other blocks schematic | met |
+| edge_benches | at most 20 | % | 0.274 | 0.636 | 1.999 | loop | extracted tank, other blocks schematic | met |
 
+- The static phase error deck now drives the PFD as the analog top does, through both edge buffers with the halvers on their taps and the phase window on the PFD's inputs, and feeds the pump from the bias block. Hand runs of it found that the bias block's bandgap core could rest in a second equilibrium with both bipolars off, vref at 0.26 V and the pump reference at 4.2 µA at ff, which halved the slope near lock and gave about 49 ps of static phase error. The start-up detector now trips well above that state, the row bias_restart releases the core from it at every corner, and pfd_pump_slope holds the slope near lock above 150 µA. The static phase error is at most 29.8 ps at the corners and 30.9 ps over the mismatch samples.
 - This is the product release. The controller goes through the stock OpenROAD flow on ihp-sg13g2 with no negative slack at the slow and fast corners with a 5% derate and no routing violation (flow_setup, flow_hold, flow_routing). Its 3,189 cells draw 7.0 mW at the typical Liberty, so the IP draws about 18 mW at tt with the analog top's 10.97 mW. The register map, the start-up sequence, the power by block and every row's figure with its run are in the datasheet, and the logic bench checks every field of the datasheet's register table on the RTL.
 - The loop model installs as a library with one header and the corner files of tt, ss and ff (`make install PREFIX=dir`), and the tests build its example in an empty folder from the installed files alone and lock it at every corner.
-- model_agreement is still missed, but at 32.7, 58.9 and 63.3% at tt, ss and ff against 128.3, 201.8 and 87.8% before. The ten-cycle runs on transistors start with vctrl about 25 mV above the filter's C1, lifted by the oscillator's start-up under `hold`, and the model now starts the same way. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
-- The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.830 to 1.182), pump_loop_gain (0.714 to 1.127) and pump_memory (5.8, 10.4 and 2.4% at tt, ss and ff). The memory deck now reads the pump's own capacitance at the set point, which moved the ss and ff figures. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through. The pump's slides now run at 2 ps, which gave the same slopes within 0.006 as every second cycle of the 1 ps slides.
-- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.92 and 10.44 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 27.9 ps, and 32.1 ps over the mismatch samples. The whole CI run took 172.6 CPU-minutes, over the budget of 150 (see the times below).
+- model_agreement is still missed, at 32.2, 55.5 and 62.9% at tt, ss and ff (128.3, 201.8 and 87.8% two releases ago). The ten-cycle runs on transistors start with vctrl about 25 mV above the filter's C1, lifted by the oscillator's start-up under `hold`, and the model now starts the same way. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
+- The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.830 to 1.182), pump_loop_gain (0.715 to 1.127) and pump_memory (5.8, 10.6 and 8.2% at tt, ss and ff). The memory at ff was 2.4% in the previous run. Its worst point, a single pulse at 0.85 V and -50 ps, is not smooth in the tank's capacitance on vctrl: the same deck gives 2.5% with 0.390 pF, 8.2% with the measured 0.401 pF and 7.2% with 0.410 pF, and the bias block, whose vvar sets that capacitance in the blocks bench, is the only circuit that changed. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through. The pump's slides now run at 2 ps, which gave the same slopes within 0.006 as every second cycle of the 1 ps slides.
+- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.90 and 10.44 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 29.8 ps, and 30.9 ps over the mismatch samples. The whole CI run took 298.2 CPU-minutes, far over the budget of 150 (see the times below).
 
 Two commands do all the set-up on a machine with the tools listed under "Using it":
 
@@ -204,24 +208,24 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else of the project's running. It took 29 min 52 s of wall time and 172.6 CPU-minutes (user 170.8 and system 1.8, from `time`), faults, the controller's flow and both configurations included. That is over the budget of 150, and `ci_cpu_minutes` stands in `signoff/pending`. A whole run of the same benches an hour earlier, with the pump's slides still at 1 ps, took 26 min of wall time and 152.2 CPU-minutes. The same deck takes very different CPU times from run to run on this machine: the tt divider sweep took 99, 105, 150 and 116 s in four runs of this day, the last one alone on the machine. Most of the difference between the two whole runs is of that kind, since the slides at 2 ps took 50 to 61 s each against 73 to 97 s at 1 ps, while the divider sweep, the phase window, the calibration deck and the loop bench's runs took 25 to 65% longer. signoff runs every bench and corner side by side, and each command bench runs two simulations at a time, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times, which bounds its CPU time from above.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 54 min 52 s of wall time and 298.2 CPU-minutes (user 295.4 and system 2.8, from `time`), faults, the controller's flow and both configurations included. That is far over the budget of 150, and `ci_cpu_minutes` stands in `signoff/pending`. Two things raised it from the previous release's 172.6. The static phase error deck and its fault now simulate the edge buffers, the halvers, the phase window and the bias block, and take about 42 CPU-minutes against 14. The machine was also slower that day: the tt divider sweep, which is unchanged, took 216 s of CPU time alone on it after the run, against 99 to 150 s in four runs of the previous release, and the blocks and loop benches, whose only change is the 2 s restart deck, took 1.56 to 1.69 times their CPU time in that release. signoff runs every bench and corner side by side, and each command bench runs two simulations at a time, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times, which bounds its CPU time from above. The flow's CPU time is the sum over its logged stages.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 71 | 19.1 | 23.1 |
-| blocks | ss | 66 | 18.2 | 21.0 |
-| blocks | ff | 66 | 19.2 | 23.2 |
-| loop | tt | 29 | 23.3 | 26.6 |
-| loop | ss | 29 | 22.6 | 24.9 |
-| loop | ff | 29 | 23.5 | 26.5 |
-| flow (OpenROAD flow scripts and OpenSTA, one thread) | | 0 | 14.5 | 9.2 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 11.7 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 2.3 |
+| blocks | tt | 72 | 30 | 37.3 |
+| blocks | ss | 67 | 29 | 34.0 |
+| blocks | ff | 67 | 30 | 37.3 |
+| loop | tt | 29 | 36 | 41.6 |
+| loop | ss | 29 | 38 | 42.1 |
+| loop | ff | 29 | 37 | 42.8 |
+| flow (OpenROAD flow scripts and OpenSTA, one thread) | | 0 | 24.6 | about 16.1 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 30.9 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 11.4 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | under 0.5 each | not measured apart |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 172.6 CPU-minutes is the build (about 1.5 CPU-minutes since the measurement sources are compiled once), the unit tests, the model library's install and example, the logic bench and its faults. The `minutes` of each bench (blocks and loop 90, flow 30, pfdcp, logic and tank 10) are set for a machine with 2 cores, on which the whole run should take 85 to 100 minutes of wall time.
+The rest of the 298.2 CPU-minutes is the build (about 1.5 CPU-minutes since the measurement sources are compiled once), the unit tests, the model library's install and example, the logic bench and its faults. The `minutes` of each bench (blocks and loop 90, flow 30, pfdcp, logic and tank 10) are set for a machine with 2 cores. At this run's CPU time such a machine would need about 150 minutes for the whole run, over CI's limit of 120, so the budget row is a real limit on the project and not a formality.
 
 ## Files
 

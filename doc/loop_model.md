@@ -71,7 +71,7 @@ Kpd is the gain ratio times the mean DC current, over 2π. Without leakage the l
 
 The blocks bench runs `keys`, `lock` and `drift` at its corner after the oscillator, pump and noise parts, and then the small-signal rows from the lock points.
 
-Lock time is measured from the end of the APB write that sets CTRL enable. It is the later of two instants: the last rise of `locked`, and the start of the last stretch in which the phase error at the PFD (reference edge minus feedback edge, sampled at each reference edge) stays within 10 ps of its settled value. The settled value is the mean over the last 64 reference cycles of the run, and is printed as `lock_static_error_ps`. Taking the window around it, rather than around zero, keeps a static phase error from pump mismatch (up to 18 ps at ss in the PFD and pump bench) from being read as a loop that never settles. Both conditions must hold to the end of the run, else the command fails.
+Lock time is measured from the end of the APB write that sets CTRL enable. It is the later of two instants: the last rise of `locked`, and the start of the last stretch in which the phase error at the PFD (reference edge minus feedback edge, sampled at each reference edge) stays within 10 ps of its settled value. The settled value is the mean over the last 64 reference cycles of the run, and is printed as `lock_static_error_ps`. Taking the window around it, rather than around zero, keeps a static phase error from pump mismatch (up to 30 ps in the PFD and pump bench) from being read as a loop that never settles. Both conditions must hold to the end of the run, else the command fails.
 
 For drift, each target is calibrated with the whole sequence at one extreme, held for 2 µs, ramped to the other extreme at 8.25 °C/µs (20 µs end to end), and held for 3 µs. The locked vctrl is the mean over 64 reference cycles at 16 points a cycle. A reading at the reference edge alone would include the step that the pump pulse puts on C2. A target that is not locked at the end fails the command. The lock points file has one line `band vctrl temp_c freq_hz` for each end of each run.
 
