@@ -10,7 +10,6 @@ PFD and charge pump, static phase error with the clocks through their edge buffe
 .include ../ip/phase_window.spice
 .include ../ip/cp.spice
 .include ../ip/bias.spice
-.include ../ip/window_monitor.spice
 
 .param vdd=1.2
 .param vctrl=0.575
@@ -70,7 +69,7 @@ vpump vpump vctrl 0 ; ammeter, the pump's net charge
 ven en 0 {vdd}
 vfast vvar_fast 0 0
 xbias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
-xdivbias ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u ; receivers of the divider and buffer currents
+xdivbias ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u ; receivers of the divider, buffer and window monitor currents
 xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
 xwinbias ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u
 
