@@ -102,14 +102,13 @@ cwvctrl vctrl 0 30f
 * cycle. The charge is read at the pump's output, so that vctrl's settling on the tank's capacitance
 * after a move stays out of it. The search takes two to four points and is bounded at eight.
 let level = supply/2
-let icp = (15 + trim)*10u
+let idc = (15 + trim)*10u
 let span = tref
 let clock = tclock
 let offsets = vector(8)
 let charges = vector(8)
 let found = 0
 let runs = 0
-let k = 0
 let target = 0
 let below = 0
 let above = 0
@@ -121,7 +120,7 @@ let result = 0
 let wend = 4.75n + 2*tref
 stop when time > $&wend
 tran 10p 200n 0 100p
-while k < 8
+while runs < 8
   let wstart = wend - span
   let q = 1e30
   let tr = 1e30
@@ -175,7 +174,7 @@ while k < 8
     break
   end
   if runs = 1
-    let target = offset - charge/icp
+    let target = offset - charge/idc
     if abs(target - offset) > 40p
       let target = offset - 40p*sign
     end
@@ -222,15 +221,8 @@ while k < 8
   * A slope needs a point at least 5 ps from lock, within 50 ps of it. Where none is, one more
   * point is taken 10 ps beyond lock.
   if found = 1
-    let far = 0
-    let j = 0
-    while j < runs
-      if abs(offsets[j] - target) >= 5p and abs(offsets[j] - target) <= 50p
-        let far = 1
-      end
-      let j = j + 1
-    end
-    if far = 1
+    let distance = abs(offsets[0,runs-1] - target)
+    if maximum((distance ge 5p)*(distance le 50p)) > 0
       break
     end
     let extra = 1
@@ -261,7 +253,6 @@ while k < 8
   delete all
   stop when time > $&wend
   resume
-  let k = k + 1
 end
 
 * SLOPE AT LOCK
@@ -272,36 +263,14 @@ end
 if found = 1
   let spe = abs(target)*1e12
   echo "spe_ps = $&spe"
-  let n = 0
-  let sx = 0
-  let sq = 0
-  let low = 1
-  let high = -1
-  let j = 0
-  while j < runs
-    if abs(offsets[j] - target) <= 50p
-      let n = n + 1
-      let sx = sx + offsets[j]
-      let sq = sq + charges[j]
-      let low = min(low, offsets[j])
-      let high = max(high, offsets[j])
-    end
-    let j = j + 1
-  end
-  if n >= 2 and high - low >= 4p
-    let mx = sx/n
-    let mq = sq/n
-    let sxx = 0
-    let sxq = 0
-    let j = 0
-    while j < runs
-      if abs(offsets[j] - target) <= 50p
-        let sxx = sxx + (offsets[j] - mx)^2
-        let sxq = sxq + (offsets[j] - mx)*(charges[j] - mq)
-      end
-      let j = j + 1
-    end
-    let gain = sxq/sxx*1e6
+  let x = offsets[0,runs-1]
+  let q = charges[0,runs-1]
+  let near = abs(x - target) le 50p
+  let extent = maximum(near*x - (1 - near)) - minimum(near*x + (1 - near))
+  if extent >= 4p
+    let mx = mean(near*x)/mean(near)
+    let mq = mean(near*q)/mean(near)
+    let gain = mean(near*(x - mx)*(q - mq))/mean(near*(x - mx)^2)*1e6
     echo "spe_slope_ua = $&gain"
   else
     echo "Error: the points near lock span too little for a slope"
