@@ -15,17 +15,7 @@ vfast vvar_fast 0 {vdd}
 
 xdut en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 
-* RECEIVERS
-vicp iref_cp icp_in 0
-xrcp icp_in icp_in 0 0 sg13_lv_nmos w=6u l=6u ; pump reference diode
-xrdiv ibias_div ibias_div 0 0 sg13_lv_nmos w=1u l=0.13u ; divider bias diode
-xcdiv ibias_div 0 cap_cmim w=10u l=10u
-xrbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=0.5u ; buffer bias diode
-xrwin ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u ; window monitor bias diode
-xrvp vvar gp 0 rppd w=0.5u l=4.6u
-xrvn vvar gn 0 rppd w=0.5u l=4.6u
-xcvp gp 0 cap_cmim w=25u l=25u
-xcvn gn 0 cap_cmim w=25u l=25u
+.include bias_loads.inc
 
 * FALSE STATE
 * The operating point is held at the core's second equilibrium, in which both bipolars are off and the
