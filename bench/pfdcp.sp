@@ -38,8 +38,8 @@ vcp vdd vdd_cp 0 ; ammeter
 vrefs ref_drive 0 pulse(0 {vdd} 2n 60p 60p {tref/2-60p} {tref})
 xrefdrv ref ref_drive vdd 0 sg13g2_buf_4
 xrefedge ref refb refl vdd_clk 0 edge_buffer
-xrefinvp refn refl vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u
-xrefinvn refn refl 0 0 sg13_lv_nmos w=1u l=0.13u
+xrefinvp refn refl vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ; the ref/2 inverter of the analog top, as a chain stage's output buffer
+xrefinvn refn refl 0 0 sg13_lv_nmos w=1u l=0.13u ; half the pmos width
 xrefhalf refn ref2 ref2b vdd_clk 0 tspc_divider
 
 * FEEDBACK
@@ -71,7 +71,7 @@ vfast vvar_fast 0 0
 xbias en vvar_fast iref_cp ibias_div ibias_buf ibias_win vcal vvar vth_in_hi vth_in_lo vth_out_hi vth_out_lo vdd 0 bias
 xdivbias ibias_div ibias_div 0 0 sg13_lv_nmos w=4u l=1u ; receivers of the divider, buffer and window monitor currents
 xbufbias ibias_buf ibias_buf 0 0 sg13_lv_nmos w=4u l=1u
-xwinbias ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u
+xwinbias ibias_win ibias_win 0 0 sg13_lv_nmos w=2u l=2u ; as the window monitor's bias diode
 
 * FILTER
 * The filter's resistor runs to a source that holds C1 at the set voltage.
