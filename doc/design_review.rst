@@ -422,7 +422,7 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - Each bench's CPU time is in the README. The product release merged the pump bench into the blocks bench,
        closed the charge tables with three far sizes and slid the pumps at 2 ps, and its final run took 172.6
        CPU-minutes. With the static phase error deck on the edge buffers and the bias block, the final run
-       took 298.2 CPU-minutes and 54.9 minutes on a slower machine, over 150, pending as ``ci_cpu_minutes``.
+       took 292.6 CPU-minutes and 51.4 minutes on a slower machine, over 150, pending as ``ci_cpu_minutes``.
    * - P6
      - The bias core can rest with both bipolars off, vref at 0.26 V and the pump reference at 4.2 µA (ff).
      - high

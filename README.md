@@ -87,7 +87,7 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 - The loop model installs as a library with one header and the corner files of tt, ss and ff (`make install PREFIX=dir`), and the tests build its example in an empty folder from the installed files alone and lock it at every corner.
 - model_agreement is still missed, at 32.2, 55.5 and 62.9% at tt, ss and ff (128.3, 201.8 and 87.8% two releases ago). The ten-cycle runs on transistors start with vctrl about 25 mV above the filter's C1, lifted by the oscillator's start-up under `hold`, and the model now starts the same way. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
 - The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.830 to 1.182), pump_loop_gain (0.715 to 1.127) and pump_memory (5.8, 10.6 and 8.2% at tt, ss and ff). The memory at ff was 2.4% in the previous run. Its worst point, a single pulse at 0.85 V and -50 ps, is not smooth in the tank's capacitance on vctrl: the same deck gives 2.5% with 0.390 pF, 8.2% with the measured 0.401 pF and 7.2% with 0.410 pF, and the bias block, whose vvar sets that capacitance in the blocks bench, is the only circuit that changed. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through. The pump's slides now run at 2 ps, which gave the same slopes within 0.006 as every second cycle of the 1 ps slides.
-- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.90 and 10.44 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 29.8 ps, and 30.9 ps over the mismatch samples. The whole CI run took 298.2 CPU-minutes, far over the budget of 150 (see the times below).
+- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.90 and 10.44 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 29.8 ps, and 30.9 ps over the mismatch samples. The whole CI run took 292.6 CPU-minutes, far over the budget of 150 (see the times below).
 
 Two commands do all the set-up on a machine with the tools listed under "Using it":
 
@@ -208,24 +208,24 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 54 min 52 s of wall time and 298.2 CPU-minutes (user 295.4 and system 2.8, from `time`), faults, the controller's flow and both configurations included. That is far over the budget of 150, and `ci_cpu_minutes` stands in `signoff/pending`. Two things raised it from the previous release's 172.6. The static phase error deck and its fault now simulate the edge buffers, the halvers, the phase window and the bias block, and take about 42 CPU-minutes against 14. The machine was also slower that day: the tt divider sweep, which is unchanged, took 216 s of CPU time alone on it after the run, against 99 to 150 s in four runs of the previous release, and the blocks and loop benches, whose only change is the 2 s restart deck, took 1.56 to 1.69 times their CPU time in that release. signoff runs every bench and corner side by side, and each command bench runs two simulations at a time, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times, which bounds its CPU time from above. The flow's CPU time is the sum over its logged stages.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 51 min 21 s of wall time and 292.6 CPU-minutes (user 289.9 and system 2.7, from `time`), faults, the controller's flow and both configurations included. That is far over the budget of 150, and `ci_cpu_minutes` stands in `signoff/pending`. Two things raised it from the previous release's 172.6. The static phase error deck and its fault now simulate the edge buffers, the halvers, the phase window and the bias block, and take about 42 CPU-minutes against 14. The machine was also slower that day: the tt divider sweep, which is unchanged, took 216 s of CPU time alone on it after the run, against 99 to 150 s in four runs of the previous release, and the blocks and loop benches, whose only change is the 2 s restart deck, took 1.58 to 1.64 times their CPU time in that release. signoff runs every bench and corner side by side, and each command bench runs two simulations at a time, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times, which bounds its CPU time from above. The flow's CPU time is the sum over its logged stages.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
 | blocks | tt | 72 | 30 | 37.3 |
-| blocks | ss | 67 | 29 | 34.0 |
-| blocks | ff | 67 | 30 | 37.3 |
-| loop | tt | 29 | 36 | 41.6 |
-| loop | ss | 29 | 38 | 42.1 |
-| loop | ff | 29 | 37 | 42.8 |
-| flow (OpenROAD flow scripts and OpenSTA, one thread) | | 0 | 24.6 | about 16.1 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 30.9 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 11.4 |
+| blocks | ss | 67 | 29 | 34.4 |
+| blocks | ff | 67 | 31 | 38.0 |
+| loop | tt | 29 | 36 | 41.9 |
+| loop | ss | 29 | 35 | 39.9 |
+| loop | ff | 29 | 36 | 42.0 |
+| flow (OpenROAD flow scripts and OpenSTA, one thread) | | 0 | 23.9 | about 16.1 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 33.9 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 8.1 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | under 0.5 each | not measured apart |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 298.2 CPU-minutes is the build (about 1.5 CPU-minutes since the measurement sources are compiled once), the unit tests, the model library's install and example, the logic bench and its faults. The `minutes` of each bench (blocks and loop 90, flow 30, pfdcp, logic and tank 10) are set for a machine with 2 cores. At this run's CPU time such a machine would need about 150 minutes for the whole run, over CI's limit of 120, so the budget row is a real limit on the project and not a formality.
+The rest of the 292.6 CPU-minutes is the build (about 1.5 CPU-minutes since the measurement sources are compiled once), the unit tests, the model library's install and example, the logic bench and its faults. The `minutes` of each bench (blocks and loop 90, flow 30, pfdcp, logic and tank 10) are set for a machine with 2 cores. At this run's CPU time such a machine would need about 150 minutes for the whole run, over CI's limit of 120, so the budget row is a real limit on the project and not a formality.
 
 ## Files
 

@@ -188,7 +188,7 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 
 - **STATUS showed LOCKED beside a locked bit of 0.** The status word took the sequencer's state straight from its register, while the `locked` and `fail` flags are flops of that state, one ref/2 cycle later. The model library's first test read LOCKED with the locked bit clear right after the `locked` output rose. The state now enters the status word one cycle late.
 - **The memory deck read the pump's own capacitance at the wrong operating point.** Its AC analysis left vctrl free, and with the filter open at DC the pump's leakage took vctrl to 1.06 V at ss, where the amplifier had no headroom, so the deck read 207 fF instead of 94 fF and every pulse after `hold` at ss was corrected by too much. The deck now holds vctrl at its set point through 1 kΩ for that reading and through 1 TΩ for the pulses.
-- **CI over its CPU budget.** The release before took 160.8 CPU-minutes. The pump bench's runs moved into the blocks bench, which shares its slides, its pump table and its capacitance run with them, three far sizes close the charge tables instead of six, the pumps slide at 2 ps and the loop bench's at 5 ps, and the measurement sources are compiled once. A whole run with the slides still at 1 ps took 152.2 CPU-minutes, but the final run took 172.6, because the same decks took 25 to 65% more CPU time in it (the tt divider sweep took 99, 105, 150 and 116 s in four runs of that day). The budget of 150 is missed. The static phase error deck on the edge buffers and the bias block then added about 28 CPU-minutes with its fault, and the final run took 298.2 on a machine on which the unchanged tt divider sweep took 216 s.
+- **CI over its CPU budget.** The release before took 160.8 CPU-minutes. The pump bench's runs moved into the blocks bench, which shares its slides, its pump table and its capacitance run with them, three far sizes close the charge tables instead of six, the pumps slide at 2 ps and the loop bench's at 5 ps, and the measurement sources are compiled once. A whole run with the slides still at 1 ps took 152.2 CPU-minutes, but the final run took 172.6, because the same decks took 25 to 65% more CPU time in it (the tt divider sweep took 99, 105, 150 and 116 s in four runs of that day). The budget of 150 is missed. The static phase error deck on the edge buffers and the bias block then added about 28 CPU-minutes with its fault, and the final run took 292.6 on a machine on which the unchanged tt divider sweep took 216 s.
 - **The detailed router's passes.** The controller's detailed routing starts with about 1,070 Metal2 violations at the pins and needs three passes to clear them, 6 of the flow's 7.6 CPU-minutes. A larger or smaller core, two sites of padding and a higher layer adjustment did not change that much.
 
 ## Static phase error through the edge buffers
