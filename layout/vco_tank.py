@@ -447,7 +447,8 @@ for bit, xb in CELL_X.items():
 
     # b, s and m links
     box(top, "m2", xb - 0.1, Y_N + 0.63, xb + 2.25, Y_N + 1.03)
-    box(top, "m2", xb + 0.4, Y_N + 1.25, xb + 3.75, Y_N + 1.65)
+    # s link 0.24 um above the b link: both are 0.4 um lines beside each other for 1.85 um (M2.e)
+    box(top, "m2", xb + 0.4, Y_N + 1.27, xb + 3.75, Y_N + 1.67)
     box(top, "via2", xb + 0.305, Y_N + 0.735, xb + 0.495, Y_N + 0.925)
     box(top, "m3", xb + 0.25, Y_BOTTOM, xb + 0.55, Y_N + 1.03)
     label(top, "m3", f"b{bit}", xb + 0.4, Y_BOTTOM + 0.2)

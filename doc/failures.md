@@ -114,6 +114,7 @@ The tank is drawn by `layout/vco_tank.py`. Each failure below was met on the way
 - **Off-grid vias.** Positions from fractional steps and from half of an odd finger width (2.525/2 µm) fell off the 5 nm grid. Every position is rounded to the grid.
 - **V1.a and V1.b on the spine.** Two overlapping via arrays were drawn on one pad, and the copy was removed.
 - **LU.b at the bank switches.** The switches were more than 20 µm from a substrate tie. A ptap1 strip sits above each switch.
+- **M2.e between the bank cells' links.** In each of the four bank cells the b and s links, both 0.4 µm Metal2 lines, ran side by side for 1.85 µm only 0.22 µm apart, where the kit's rule asks for 0.24 µm beside a line wider than 0.39 µm. signoff's DRC run passed the cell with them. The s link now starts 0.24 µm above the b link.
 - **Every bank switch with drain equal to source in LVS, and M5.c1.** A sign error drew the plate resistors' Metal5 tabs to the opposite side, which shorted each bit's two plates across the axis. The sign was corrected.
 - **Eleven pmos devices against eight in LVS.** The mirrored header gate lines stopped 0.6 µm apart at the axis and the halves' top rails were never joined. The gate line now crosses the axis and a Metal2 bridge joins the top straps.
 - **97 fF on tp in the first clean layout, 35 fF of it to tn,** for a range margin of 149 MHz at tt. Metal2 gate lines ran beside the drain straps, the drain straps lay over their own gates, and the trunks were 1.8 µm apart. The drain straps moved off the active, the gate lines leave each half at its inner end only, and tp is now at 73.5 fF, 12 fF of it to tn.
