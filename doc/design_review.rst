@@ -367,12 +367,12 @@ bench on the extracted tank, the model on the blocks bench's parameters).
        diode at 24 units for noise. The model's table comes from a stream of pulses over its whole span,
        with single pulses after ``hold`` for the first cycle after ``hold`` or ``cal``. The trim table was
        generated again from a tt blocks run, aimed at 8.7 MHz.
-     - ``pump_memory`` (at most 5%): built, missed (5.8, 10.6 and 8.2% at tt, ss and ff, with the pump's
-       own capacitance read at the set point), pending with six records.
-       ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.2, 3.0 and 1.7%).
-       ``bandwidth_low`` and ``bandwidth_high`` with 10% of margin: met (6.93 to 10.45 MHz, the least margin
-       13% at ss), ``phase_margin`` at least 55°: met (59.6° at ss). ``pump_gain`` and ``pump_loop_gain``:
-       missed, pending, see P1. ``model_agreement``: missed (32.2, 55.5 and 62.9%, with the
+     - ``pump_memory`` (at most 5%): built, missed (5.8 and 10.4% at tt and ss, met at ff with 2.7%, with the
+       pump's own capacitance read at the set point), pending with six records.
+       ``pump_memory_lock`` (at most 5%, ±150 ps at the lock voltage): built, met (2.3, 2.9 and 1.7%).
+       ``bandwidth_low`` and ``bandwidth_high`` with 10% of margin: met (6.91 to 10.45 MHz, the least margin
+       13% at ss), ``phase_margin`` at least 55°: met (59.8° at ss). ``pump_gain`` and ``pump_loop_gain``:
+       missed, pending, see P1. ``model_agreement``: missed (32.6, 61.2 and 63.4%, with the
        transistors' start given to the model), pending with seven records.
    * - H4
      - The pump-on-filter slide held C1, so vctrl ran R times the mean current away from its set point, down to
@@ -388,9 +388,9 @@ bench on the extracted tank, the model on the blocks bench's parameters).
      - The nodes are as small as the sources allow and are printed at every corner; the loss is carried by the
        model's table.
      - ``switched_up_ff`` and ``switched_down_ff``: 115 to 118 fF and 47 to 51 fF. ``pump_loop_gain_low``:
-       missed (0.749, 0.802 and 0.714, at 0.85 V, where the tank puts 0.58 pF on vctrl), pending with four
+       missed (0.746, 0.798 and 0.713, at 0.85 V, where the tank puts 0.58 pF on vctrl), pending with four
        records; a plate on the dummy node met it at every corner but raised ``pump_loop_gain_high``, missed at
-       tt and ff (1.106 and 1.130 at 0.30 V). ``pump_gain``: missed (0.832 to 1.184), pending with five
+       tt and ff (1.102 and 1.127 at 0.30 V). ``pump_gain``: missed (0.830 to 1.182), pending with five
        records; the PFD's own share near zero is 1.09 to 1.11, because the late side's e and f have not
        settled when the reset comes. ``static_phase_error``: met (at most 29.8 ps, 30.9 ps over the mismatch
        samples, the PFD driven through its edge buffers).
@@ -421,8 +421,9 @@ bench on the extracted tank, the model on the blocks bench's parameters).
        with the correction of P4 instead of eight; the blocks bench's slide runs at 2 ps a cycle.
      - Each bench's CPU time is in the README. The product release merged the pump bench into the blocks bench,
        closed the charge tables with three far sizes and slid the pumps at 2 ps, and its final run took 172.6
-       CPU-minutes. With the static phase error deck on the edge buffers and the bias block, the final run
-       took 292.6 CPU-minutes and 51.4 minutes on a slower machine, over 150, pending as ``ci_cpu_minutes``.
+       CPU-minutes. With the static phase error deck on the edge buffers and the bias block, a final run
+       took 292.6 CPU-minutes and 51.4 minutes on a slower machine, over 150, and the final run of this
+       revision, with the same benches, 130.2 CPU-minutes and 22.5 minutes, within 150.
    * - P6
      - The bias core can rest with both bipolars off, vref at 0.26 V and the pump reference at 4.2 µA (ff).
      - high

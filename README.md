@@ -25,31 +25,31 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 |---|---|---|---|---|---|---|---|---|
 | range_low | at most 6.2 | GHz | 5.863 | 5.878 | 5.807 | blocks | extracted tank, other blocks schematic | met |
 | range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.812 | blocks | extracted tank, other blocks schematic | met |
-| band_overlap | at least 20 | % | 71.93 | 71.09 | 73.61 | blocks | extracted tank, other blocks schematic | met |
-| divider_margin | at least 5 | % | 12.52 | 13.49 | 12.46 | blocks | extracted tank, other blocks schematic | met |
+| band_overlap | at least 20 | % | 71.9 | 71.1 | 73.66 | blocks | extracted tank, other blocks schematic | met |
+| divider_margin | at least 5 | % | 12.53 | 13.49 | 12.47 | blocks | extracted tank, other blocks schematic | met |
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
-| oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.705 | blocks | extracted tank, other blocks schematic | met |
-| vco_phase_noise | none | dBc/Hz | -112.2 | -111.3 | -111.6 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.412 | 6.921 | 6.901 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.554 | 10.44 | 8.826 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 62.26 | 59.74 | 62.43 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.3469 | 0.4901 | 0.2591 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4503 | blocks | model, from the extracted tank | met |
-| drift_high | at most 0.85 | V | 0.6833 | 0.7557 | 0.728 | blocks | model, from the extracted tank | met |
+| oscillator_startup | at most 100 | ns | 3.869 | 8.244 | 2.705 | blocks | extracted tank, other blocks schematic | met |
+| vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.412 | 6.91 | 6.938 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.557 | 10.45 | 8.832 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 62.26 | 59.76 | 62.43 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3469 | 0.4902 | 0.2586 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| drift_low | at least 0.3 | V | 0.485 | 0.4325 | 0.4504 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6832 | 0.7557 | 0.7272 | blocks | model, from the extracted tank | met |
 | lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
 | static_phase_error | at most 50 | ps | 7.715 to 23.06 | 5.346 to 29.83 | 10 to 24.16 | pfdcp | schematic | met |
 | static_phase_error_mismatch | at most 50 | ps | 1.08 to 30.9 |  |  | pfdcp, 10 samples | schematic | met |
-| lock_typical_frequency | at most 10 | ppm | 6.72 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_frequency | at most 10 | ppm | 6.721 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_phase | at most 2 | ps | 4.78e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 32.46 to 42.08 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_frequency | at most 10 | ppm | 6.72 | 7.305 | 2.637 | loop | extracted tank, other blocks schematic | met |
-| lock_phase | at most 2 | ps | 4.78e-03 | 0.03583 | 3.49e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 32.4 to 42.13 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 6.721 | 7.305 | 2.632 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 4.78e-03 | 0.03583 | 3.46e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 32.46 to 42.08 | 34.76 to 36.68 | 33.59 to 43.16 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 32.2 | 55.48 | 62.87 | loop | model against transistors, extracted tank | open |
+| lock_correction | at least 0.1 | mV | 32.4 to 42.13 | 34.9 to 36.56 | 33.3 to 43.4 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 32.64 | 61.17 | 63.35 | loop | model against transistors, extracted tank | open |
 | power | at most 36 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | met |
 | power_stretch | at most 24 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
@@ -60,8 +60,8 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | flow_routing | at most 0 |  | 0 |  |  | flow script | routed controller, slow and fast Liberty | met |
 | pump_cal_offset | at most 5 | mV | 3.56e-04 | 9.55e-03 | 3.88e-04 | blocks | schematic | met |
 | bias_reference_error | at most 15 | mV | 1.159 | 4.628 | 3.197 | blocks | schematic | met |
-| vvar_settle_mv | at most 2 | mV | 0.3691 | 0.05128 | 0.4617 | blocks | extracted tank, other blocks schematic | met |
-| jitter_aim | at most 0.5 | ps | 0.3469 | 0.4901 | 0.2591 | blocks | model, from the extracted tank | stretch, gates nothing |
+| vvar_settle_mv | at most 2 | mV | 0.3692 | 0.05128 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
+| jitter_aim | at most 0.5 | ps | 0.3469 | 0.4902 | 0.2586 | blocks | model, from the extracted tank | stretch, gates nothing |
 | bias_restart | at most 5 | mV | 0 | 1.00e-03 | 0 | blocks | schematic | met |
 | pfd_pump_slope | at least 150 | uA | 203.8 to 217.6 | 165.3 to 197.9 | 239.4 to 261.9 | pfdcp | schematic | met |
 | pfd_pump_slope_mismatch | at least 150 | uA | 192.8 to 238.4 |  |  | pfdcp, 10 samples | schematic | met |
@@ -69,25 +69,25 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
 | pump_gain_low | at least 0.9 |  | 0.8554 | 0.9032 | 0.8303 | blocks | schematic | open |
 | pump_gain_high | at most 1.1 |  | 1.147 | 1.137 | 1.182 | blocks | schematic | open |
-| pump_loop_gain_low | at least 0.9 |  | 0.7465 | 0.7971 | 0.7147 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7463 | 0.7979 | 0.7128 | blocks | schematic, on the extracted tank's capacitance | open |
 | pump_loop_gain_high | at most 1.1 |  | 1.102 | 1.071 | 1.127 | blocks | schematic, on the extracted tank's capacitance | open |
-| pump_memory | at most 5 | % | 5.753 | 10.58 | 8.248 | blocks | schematic, on the extracted tank's capacitance | open |
-| pump_memory_lock | at most 5 | % | 2.23 | 2.963 | 1.721 | loop | extracted tank, other blocks schematic | met |
+| pump_memory | at most 5 | % | 5.754 | 10.38 | 2.718 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_memory_lock | at most 5 | % | 2.267 | 2.876 | 1.724 | loop | extracted tank, other blocks schematic | met |
 | phase_window_narrow | at least 65 | ps | 89.56 | 97.61 | 81.65 | blocks | extracted tank, other blocks schematic | met |
 | phase_window_wide | at most 125 | ps | 90.53 | 98.14 | 82.06 | blocks | extracted tank, other blocks schematic | met |
-| settle_phase_offset | at most 50 | ps | 12.14 | 8.971 | 14.65 | loop | extracted tank, other blocks schematic | met |
+| settle_phase_offset | at most 50 | ps | 12.15 | 8.971 | 14.65 | loop | extracted tank, other blocks schematic | met |
 | settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1556 | 0.2943 | 0.02442 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1571 | 0.2927 | 0.02774 | loop | extracted tank, other blocks schematic | met |
 | fb_edge | at most 50 | ps | 31.04 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
-| edge_alternation | at most 0.3 | ps | 0.04734 | 0.02695 | 0.06376 | loop | extracted tank, other blocks schematic | met |
-| edge_benches | at most 20 | % | 0.274 | 0.636 | 1.999 | loop | extracted tank, other blocks schematic | met |
+| edge_alternation | at most 0.3 | ps | 0.0396 | 0.04977 | 0.04476 | loop | extracted tank, other blocks schematic | met |
+| edge_benches | at most 20 | % | 0.273 | 0.6399 | 2.012 | loop | extracted tank, other blocks schematic | met |
 
 - The static phase error deck now drives the PFD as the analog top does, through both edge buffers with the halvers on their taps and the phase window on the PFD's inputs, and feeds the pump from the bias block. Hand runs of it found that the bias block's bandgap core could rest in a second equilibrium with both bipolars off, vref at 0.26 V and the pump reference at 4.2 µA at ff, which halved the slope near lock and gave about 49 ps of static phase error. The start-up detector now trips well above that state, the row bias_restart releases the core from it at every corner, and pfd_pump_slope holds the slope near lock above 150 µA. The static phase error is at most 29.8 ps at the corners and 30.9 ps over the mismatch samples.
 - This is the product release. The controller goes through the stock OpenROAD flow on ihp-sg13g2 with no negative slack at the slow and fast corners with a 5% derate and no routing violation (flow_setup, flow_hold, flow_routing). Its 3,189 cells draw 7.0 mW at the typical Liberty, so the IP draws about 18 mW at tt with the analog top's 10.97 mW. The register map, the start-up sequence, the power by block and every row's figure with its run are in the datasheet, and the logic bench checks every field of the datasheet's register table on the RTL.
 - The loop model installs as a library with one header and the corner files of tt, ss and ff (`make install PREFIX=dir`), and the tests build its example in an empty folder from the installed files alone and lock it at every corner.
-- model_agreement is still missed, at 32.2, 55.5 and 62.9% at tt, ss and ff (128.3, 201.8 and 87.8% two releases ago). The ten-cycle runs on transistors start with vctrl about 25 mV above the filter's C1, lifted by the oscillator's start-up under `hold`, and the model now starts the same way. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
-- The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.830 to 1.182), pump_loop_gain (0.715 to 1.127) and pump_memory (5.8, 10.6 and 8.2% at tt, ss and ff). The memory at ff was 2.4% in the previous run. Its worst point, a single pulse at 0.85 V and -50 ps, is not smooth in the tank's capacitance on vctrl: the same deck gives 2.5% with 0.390 pF, 8.2% with the measured 0.401 pF and 7.2% with 0.410 pF, and the bias block, whose vvar sets that capacitance in the blocks bench, is the only circuit that changed. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through. The pump's slides now run at 2 ps, which gave the same slopes within 0.006 as every second cycle of the 1 ps slides.
-- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.90 and 10.44 MHz, the phase margin at least 59.7°, the spur at -59.6 dBc at worst and the static phase error at most 29.8 ps, and 30.9 ps over the mismatch samples. The whole CI run took 292.6 CPU-minutes, far over the budget of 150 (see the times below).
+- model_agreement is still missed, at 32.6, 61.2 and 63.4% at tt, ss and ff (128.3, 201.8 and 87.8% two releases ago). The ten-cycle runs on transistors start with vctrl about 25 mV above the filter's C1, lifted by the oscillator's start-up under `hold`, and the model now starts the same way. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
+- The pump rows of the design review are still missed, each after four to six recorded attempts under `doc/attempts/`: pump_gain (0.830 to 1.182), pump_loop_gain (0.713 to 1.127) and pump_memory (5.8 and 10.4% at tt and ss; met at ff with 2.7%). At ff the memory's worst point, a single pulse at 0.85 V and -50 ps, is not smooth in the tank's capacitance on vctrl: hand runs of the same deck give 2.5% with 0.390 pF, 8.2% with 0.401 pF and 7.2% with 0.410 pF, and the CI run of this revision reads 2.7% with the measured 0.4008 pF, where the previous revision's run read 8.2%. The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes, and a plate on the dummy node that met pump_loop_gain_low at every corner let that excess through. The pump's slides now run at 2 ps, which gave the same slopes within 0.006 as every second cycle of the 1 ps slides.
+- Every row of the specification that was met is still met: the jitter at 0.347, 0.490 and 0.259 ps (jitter_aim met at every corner), the bandwidth between 6.91 and 10.45 MHz, the phase margin at least 59.8°, the spur at -59.6 dBc at worst and the static phase error at most 29.8 ps, and 30.9 ps over the mismatch samples. The whole CI run took 130.2 CPU-minutes against the budget of 150 (see the times below).
 
 Two commands do all the set-up on a machine with the tools listed under "Using it":
 
@@ -163,15 +163,17 @@ Every block has `vdd vss`. Bias currents flow into the blocks' diode-connected N
 
 Magic's extraction (capacitance only) puts 73.5 fF of wiring on tp (12.0 fF of it to tn), 74.1 fF on tn and 62 fF on each varactor gate node, 559 fF in all. That lowered band 15 by about 170 MHz at tt and left 90 MHz of range margin at ff, so the coil was re-centred from 1.0 to 0.94 nH (`doc/failures.md`).
 
-`signoff/vco_tank.toml` signs the cell off as an analog block: zero DRC errors in the PDK's KLayout deck, an LVS match, and the row tank_range_margin on signoff's own extraction at tt, ss and ff. Its bench `tank` (`bench/tank.sp`) runs band 0 at vctrl 0.30 V and band 15 at 0.85 V on the extracted tank with the coil, the bias block's vvar and the divider and buffer loads, and prints the smaller of the two margins past 6.20 and 6.50 GHz.
+`signoff/vco_tank.toml` signs the cell off as an analog block: zero DRC errors in the PDK's KLayout deck as signoff runs it, an LVS match, and the row tank_range_margin on signoff's own extraction at tt, ss and ff. Its bench `tank` (`bench/tank.sp`) runs band 0 at vctrl 0.30 V and band 15 at 0.85 V on the extracted tank with the coil, the bias block's vvar and the divider and buffer loads, and prints the smaller of the two margins past 6.20 and 6.50 GHz.
 
 | Corner | Band 0 at 0.30 V | Band 15 at 0.85 V | range_margin_mhz (limit at least 0) |
 |---|---|---|---|
-| tt | 5.864 GHz | 7.035 GHz | 336.0 |
-| ss | 5.879 GHz | 7.193 GHz | 320.5 |
-| ff | 5.807 GHz | 6.810 GHz | 310.2 |
+| tt | 5.864 GHz | 7.036 GHz | 335.8 |
+| ss | 5.880 GHz | 7.194 GHz | 320.5 |
+| ff | 5.807 GHz | 6.811 GHz | 311.3 |
 
-The frequencies are from `bench/tank.sp` run by hand on the gathered netlist below, and the margins from `signoff run signoff/vco_tank.toml` on signoff's single-finger extraction. The two agree within 0.3 MHz.
+The frequencies and margins are from `signoff run signoff/vco_tank.toml` on signoff's single-finger extraction, in the CI run of this revision. `bench/tank.sp` run by hand on the gathered netlist below gives the same margins within 0.05 MHz.
+
+That DRC run did not report spaces of 0.22 µm between two 0.4 µm Metal2 lines running side by side for 1.85 µm, which the PDK's rule M2.e forbids (0.24 µm beside a line wider than 0.39 µm over a run of more than 1.0 µm). A flat space check of that rule on Metal1 to Metal5, run by hand with klayout.db on the layout of this revision, finds no such space. It is not part of CI.
 
 `make crossings` runs the same range ends on the gathered netlist at the four crossings of the ranges (`doc/crossings.md`). The least margin there is 116.4 MHz, band 0 at 0.30 V with ss transistors and bcs passives at 125 °C and 1.14 V.
 
@@ -208,24 +210,24 @@ Two configurations are signed off. `signoff/vco_tank.toml` holds the drawn tank 
 
 The measurement code (`src/`) counts edges and cycles, extracts phase errors, integrates power, fits tuning curves, pump charges and noise. The model (`model/`) and its tools (`model/tools/`) carry the loop's arithmetic. Their unit tests (`tests/`, `tests/model/`) run on synthetic signals with known answers and on the malformed inputs in `tests/cases/`.
 
-The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 51 min 21 s of wall time and 292.6 CPU-minutes (user 289.9 and system 2.7, from `time`), faults, the controller's flow and both configurations included. That is far over the budget of 150, and `ci_cpu_minutes` stands in `signoff/pending`. Two things raised it from the previous release's 172.6. The static phase error deck and its fault now simulate the edge buffers, the halvers, the phase window and the bias block, and take about 42 CPU-minutes against 14. The machine was also slower that day: the tt divider sweep, which is unchanged, took 216 s of CPU time alone on it after the run, against 99 to 150 s in four runs of the previous release, and the blocks and loop benches, whose only change is the 2 s restart deck, took 1.58 to 1.64 times their CPU time in that release. signoff runs every bench and corner side by side, and each command bench runs two simulations at a time, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times, which bounds its CPU time from above. The flow's CPU time is the sum over its logged stages.
+The whole `.ci/run` of this revision ran on a clean clone with an empty HOME on an 8-core machine, with nothing else running. It took 22 min 31 s of wall time and 130.2 CPU-minutes (user 128.7 and system 1.5, from `time`), faults, the controller's flow and both configurations included, against the budget of 150. The margin depends on the machine: the previous revision's final run, with the same benches and decks, took 292.6 CPU-minutes and 51 min 21 s on a slower machine, on which the unchanged tt divider sweep took 216 s of CPU time alone. signoff runs every bench and corner side by side, and each command bench runs two simulations at a time, so a bench's wall time (from its first file to its last) includes waiting for cores. The CPU time of a command bench is the sum over its ngspice runs (user and system, from each run's `seconds.txt`). signoff records no time for a deck's runs, so the pfdcp rows give the sum of each run's wall time from its files' times, which bounds its CPU time from above. The flow's CPU time is the sum over the stages that its logs time; the extraction, the two timing runs and the power run after them took about 1 s of wall time each and are not timed.
 
 | Bench | Corner | ngspice runs | Wall time (min) | CPU time (min) |
 |---|---|---|---|---|
-| blocks | tt | 72 | 30 | 37.3 |
-| blocks | ss | 67 | 29 | 34.4 |
-| blocks | ff | 67 | 31 | 38.0 |
-| loop | tt | 29 | 36 | 41.9 |
-| loop | ss | 29 | 35 | 39.9 |
-| loop | ff | 29 | 36 | 42.0 |
-| flow (OpenROAD flow scripts and OpenSTA, one thread) | | 0 | 23.9 | about 16.1 |
-| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 33.9 |
-| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 8.1 |
+| blocks | tt | 72 | 14 | 16.9 |
+| blocks | ss | 67 | 13 | 15.4 |
+| blocks | ff | 67 | 14 | 17.0 |
+| loop | tt | 29 | 16 | 18.3 |
+| loop | ss | 29 | 16 | 17.3 |
+| loop | ff | 29 | 16 | 18.2 |
+| flow (OpenROAD flow scripts and OpenSTA, one thread) | | 0 | 11.0 | about 7.1 |
+| pfdcp | tt (3 points and 30 mismatch samples), ss, ff | 39 | | at most 14.8 |
+| fault cp_replica_open (pfdcp with the patch) | tt, ss, ff | 9 | | at most 3.9 |
 | fault filter_c1_small (`tests/model_rows_typical` with the patch) | tt | 1 | under 0.1 | under 0.1 |
 | faults lock_after_six and bypass_late (logic bench with the patch, its build included) | | 0 | under 0.5 each | not measured apart |
 | tank (`signoff/vco_tank.toml`, DRC, LVS, extraction and the bank_bit1_small fault included) | tt, ss, ff | 3 | under 1 | about 2 |
 
-The rest of the 292.6 CPU-minutes is the build (about 1.5 CPU-minutes since the measurement sources are compiled once), the unit tests, the model library's install and example, the logic bench and its faults. The `minutes` of each bench (blocks and loop 90, flow 30, pfdcp, logic and tank 10) are set for a machine with 2 cores. At this run's CPU time such a machine would need about 150 minutes for the whole run, over CI's limit of 120, so the budget row is a real limit on the project and not a formality.
+The rest of the 130.2 CPU-minutes is the build (about 1.5 CPU-minutes since the measurement sources are compiled once), the unit tests, the model library's install and example, the logic bench and its faults. The `minutes` of each bench (blocks and loop 90, flow 30, pfdcp, logic and tank 10) are set for a machine with 2 cores. At this run's CPU time such a machine would need about 65 minutes for the whole run, and at the previous revision's 292.6 about 150, over CI's limit of 120.
 
 ## Files
 

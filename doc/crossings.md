@@ -16,27 +16,27 @@ Limits: start_ok at least 1, vvar within 2 mV of its final value over the first 
 | Bench | Figure | Netlist | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
 | bias | start_ok | schematic | 1 (met) | 1 (met) | 1 (met) | 1 (met) |
-| vvar_settle | vvar_settle_mv | extracted tank | 0.273027 (met) | 0.744513 (met) | 0.406214 (met) | 0.24567 (met) |
+| vvar_settle | vvar_settle_mv | extracted tank | 0.272938 (met) | 0.744513 (met) | 0.406214 (met) | 0.245576 (met) |
 | bias | vcal_v | schematic | 0.506033 (met) | 0.502859 (met) | 0.501068 (met) | 0.50666 (met) |
 | bias | vth_in_hi_v | schematic | 0.681472 (met) | 0.677196 (met) | 0.674783 (met) | 0.682317 (met) |
 | bias | vth_in_lo_v | schematic | 0.471007 (met) | 0.46804 (met) | 0.466372 (met) | 0.471591 (met) |
 | bias | vth_out_hi_v | schematic | 0.821961 (met) | 0.816803 (met) | 0.813893 (met) | 0.82298 (met) |
 | bias | vth_out_lo_v | schematic | 0.330518 (met) | 0.328433 (met) | 0.327263 (met) | 0.330928 (met) |
-| startup0 | startup_ns | extracted tank | 8.16964 (met) | 3.27075 (met) | 6.31918 (met) | 2.32082 (met) |
-| startup15 | startup_ns | extracted tank | 4.15094 (met) | 2.64433 (met) | 4.07941 (met) | 1.92674 (met) |
+| startup0 | startup_ns | extracted tank | 8.24424 (met) | 3.27074 (met) | 6.31919 (met) | 2.32086 (met) |
+| startup15 | startup_ns | extracted tank | 4.1492 (met) | 2.64432 (met) | 4.0794 (met) | 1.92671 (met) |
 | vco_op | gm_ratio | extracted tank | 2.75144 (met) | 4.83303 (met) | 3.00547 (met) | 7.06381 (met) |
-| top | freq_ghz_7 | extracted tank | 7.28128 (recorded) | 7.02392 (recorded) | 7.3039 (recorded) | 6.86126 (recorded) |
-| band0_low | freq_ghz_1 | extracted tank | 5.90701 (met) | 5.88868 (met) | 6.08357 (met) | 5.62174 (met) |
+| top | freq_ghz_7 | extracted tank | 7.28128 (recorded) | 7.02395 (recorded) | 7.3039 (recorded) | 6.86138 (recorded) |
+| band0_low | freq_ghz_1 | extracted tank | 5.90697 (met) | 5.88868 (met) | 6.08357 (met) | 5.62174 (met) |
 | band0_low | margin_mhz | extracted tank | 293.0 (met) | 311.3 (met) | 116.4 (met) | 578.3 (met) |
-| band15_high | freq_ghz_1 | extracted tank | 7.2435 (met) | 6.93268 (met) | 7.23295 (met) | 6.7735 (met) |
-| band15_high | margin_mhz | extracted tank | 743.5 (met) | 432.7 (met) | 732.9 (met) | 273.5 (met) |
+| band15_high | freq_ghz_1 | extracted tank | 7.24349 (met) | 6.93268 (met) | 7.23295 (met) | 6.77336 (met) |
+| band15_high | margin_mhz | extracted tank | 743.5 (met) | 432.7 (met) | 732.9 (met) | 273.4 (met) |
 | divider | fmax_ghz | schematic | missing (not measured) | 8 (met) | 8 (met) | 8 (met) |
 | tspc | fmax_ghz | schematic | 5.75 (recorded) | 8 (recorded) | 5.5 (recorded) | 8 (recorded) |
 | buffer | output_swing_mvppd | schematic | 1046.86 (met) | 836.751 (met) | 787.505 (met) | 1072.3 (met) |
 | pump_cal | cal_offset_mv | schematic | 0.000343438 (met) | 0.00817214 (met) | 0.00954928 (met) | 0.000386639 (met) |
-| pfdcp_030 | spe_ps | schematic | 21.5626 (met) | 25.1274 (met) | 32.1554 (met) | 27.3503 (met) |
-| pfdcp_0575 | spe_ps | schematic | 0.257601 (met) | 11.6436 (met) | 5.61786 (met) | 12.92 (met) |
-| pfdcp_085 | spe_ps | schematic | 0.828733 (met) | 17.3849 (met) | 11.5118 (met) | 11.3755 (met) |
+| pfdcp_030 | spe_ps | schematic | 21.8511 (met) | 24.7543 (met) | 32.1554 (met) | 27.3503 (met) |
+| pfdcp_0575 | spe_ps | schematic | 0.855614 (met) | 10.5322 (met) | 6.17748 (met) | 13.2771 (met) |
+| pfdcp_085 | spe_ps | schematic | 0.132423 (met) | 16.154 (met) | 11.5118 (met) | 11.3755 (met) |
 | phase_window | phase_window_min_ps | schematic | 90.0175 (met) | 84.2525 (met) | 81.375 (met) | 96.2575 (met) |
 | phase_window | phase_window_max_ps | schematic | 91.97 (met) | 85.75 (met) | 81.7725 (met) | 96.33 (met) |
 | window | trip_hi_v | schematic | 0.682729 (recorded) | 0.678044 (recorded) | 0.675659 (recorded) | 0.683515 (recorded) |

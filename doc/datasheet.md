@@ -61,31 +61,31 @@ Every figure below is from the CI run of this release (`.ci/run` on a clean clon
 |---|---|---|---|---|---|---|---|---|
 | range_low | at most 6.2 | GHz | 5.863 | 5.878 | 5.807 | blocks | extracted tank, other blocks schematic | met |
 | range_high | at least 6.5 | GHz | 7.036 | 7.192 | 6.812 | blocks | extracted tank, other blocks schematic | met |
-| band_overlap | at least 20 | % | 71.93 | 71.09 | 73.61 | blocks | extracted tank, other blocks schematic | met |
-| divider_margin | at least 5 | % | 12.52 | 13.49 | 12.46 | blocks | extracted tank, other blocks schematic | met |
+| band_overlap | at least 20 | % | 71.9 | 71.1 | 73.66 | blocks | extracted tank, other blocks schematic | met |
+| divider_margin | at least 5 | % | 12.53 | 13.49 | 12.47 | blocks | extracted tank, other blocks schematic | met |
 | output_swing | at least 600 | mV | 958.8 | 911.7 | 928.1 | blocks | extracted tank, other blocks schematic | met |
-| oscillator_startup | at most 100 | ns | 3.869 | 8.17 | 2.705 | blocks | extracted tank, other blocks schematic | met |
-| vco_phase_noise | none | dBc/Hz | -112.2 | -111.3 | -111.6 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| bandwidth_low | at least 6 | MHz | 7.412 | 6.921 | 6.901 | blocks | model, from the extracted tank | met |
-| bandwidth_high | at most 12 | MHz | 9.554 | 10.44 | 8.826 | blocks | model, from the extracted tank | met |
-| phase_margin | at least 50 | deg | 62.26 | 59.74 | 62.43 | blocks | model, from the extracted tank | met |
-| jitter | at most 1.5 | ps | 0.3469 | 0.4901 | 0.2591 | blocks | model, from the extracted tank | met |
-| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | met |
-| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.33 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
-| drift_low | at least 0.3 | V | 0.485 | 0.4174 | 0.4503 | blocks | model, from the extracted tank | met |
-| drift_high | at most 0.85 | V | 0.6833 | 0.7557 | 0.728 | blocks | model, from the extracted tank | met |
+| oscillator_startup | at most 100 | ns | 3.869 | 8.244 | 2.705 | blocks | extracted tank, other blocks schematic | met |
+| vco_phase_noise | none | dBc/Hz | -112.1 | -111.3 | -112 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| bandwidth_low | at least 6 | MHz | 7.412 | 6.91 | 6.938 | blocks | model, from the extracted tank | met |
+| bandwidth_high | at most 12 | MHz | 9.557 | 10.45 | 8.832 | blocks | model, from the extracted tank | met |
+| phase_margin | at least 50 | deg | 62.26 | 59.76 | 62.43 | blocks | model, from the extracted tank | met |
+| jitter | at most 1.5 | ps | 0.3469 | 0.4902 | 0.2586 | blocks | model, from the extracted tank | met |
+| reference_spur | at most -40 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | met |
+| reference_spur_stretch | at most -45 | dBc | -61.78 | -59.62 | -64.32 | blocks | extracted tank, other blocks schematic | stretch, gates nothing |
+| drift_low | at least 0.3 | V | 0.485 | 0.4325 | 0.4504 | blocks | model, from the extracted tank | met |
+| drift_high | at most 0.85 | V | 0.6832 | 0.7557 | 0.7272 | blocks | model, from the extracted tank | met |
 | lock_time | at most 20 | us | 15.46 | 15.46 | 15.46 | blocks | model, from the extracted tank | met |
 | static_phase_error | at most 50 | ps | 7.715 to 23.06 | 5.346 to 29.83 | 10 to 24.16 | pfdcp | schematic | met |
 | static_phase_error_mismatch | at most 50 | ps | 1.08 to 30.9 |  |  | pfdcp, 10 samples | schematic | met |
-| lock_typical_frequency | at most 10 | ppm | 6.72 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_typical_frequency | at most 10 | ppm | 6.721 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_phase | at most 2 | ps | 4.78e-03 |  |  | loop | extracted tank, other blocks schematic | met |
 | lock_typical_count | 320 |  | 320 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_typical_correction | at least 0.1 | mV | 32.46 to 42.08 |  |  | loop | extracted tank, other blocks schematic | met |
-| lock_frequency | at most 10 | ppm | 6.72 | 7.305 | 2.637 | loop | extracted tank, other blocks schematic | met |
-| lock_phase | at most 2 | ps | 4.78e-03 | 0.03583 | 3.49e-04 | loop | extracted tank, other blocks schematic | met |
+| lock_typical_correction | at least 0.1 | mV | 32.4 to 42.13 |  |  | loop | extracted tank, other blocks schematic | met |
+| lock_frequency | at most 10 | ppm | 6.721 | 7.305 | 2.632 | loop | extracted tank, other blocks schematic | met |
+| lock_phase | at most 2 | ps | 4.78e-03 | 0.03583 | 3.46e-04 | loop | extracted tank, other blocks schematic | met |
 | lock_count | 320 |  | 320 | 320 | 320 | loop | extracted tank, other blocks schematic | met |
-| lock_correction | at least 0.1 | mV | 32.46 to 42.08 | 34.76 to 36.68 | 33.59 to 43.16 | loop | extracted tank, other blocks schematic | met |
-| model_agreement | at most 20 | % | 32.2 | 55.48 | 62.87 | loop | model against transistors, extracted tank | open |
+| lock_correction | at least 0.1 | mV | 32.4 to 42.13 | 34.9 to 36.56 | 33.3 to 43.4 | loop | extracted tank, other blocks schematic | met |
+| model_agreement | at most 20 | % | 32.64 | 61.17 | 63.35 | loop | model against transistors, extracted tank | open |
 | power | at most 36 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | met |
 | power_stretch | at most 24 | mW | 10.97 |  |  | loop | extracted tank, other blocks schematic | stretch, gates nothing |
 | logic_bench | at most 0 |  | 0 |  |  | logic bench | RTL | met |
@@ -96,8 +96,8 @@ Every figure below is from the CI run of this release (`.ci/run` on a clean clon
 | flow_routing | at most 0 |  | 0 |  |  | flow script | routed controller, slow and fast Liberty | met |
 | pump_cal_offset | at most 5 | mV | 3.56e-04 | 9.55e-03 | 3.88e-04 | blocks | schematic | met |
 | bias_reference_error | at most 15 | mV | 1.159 | 4.628 | 3.197 | blocks | schematic | met |
-| vvar_settle_mv | at most 2 | mV | 0.3691 | 0.05128 | 0.4617 | blocks | extracted tank, other blocks schematic | met |
-| jitter_aim | at most 0.5 | ps | 0.3469 | 0.4901 | 0.2591 | blocks | model, from the extracted tank | stretch, gates nothing |
+| vvar_settle_mv | at most 2 | mV | 0.3692 | 0.05128 | 0.4618 | blocks | extracted tank, other blocks schematic | met |
+| jitter_aim | at most 0.5 | ps | 0.3469 | 0.4902 | 0.2586 | blocks | model, from the extracted tank | stretch, gates nothing |
 | bias_restart | at most 5 | mV | 0 | 1.00e-03 | 0 | blocks | schematic | met |
 | pfd_pump_slope | at least 150 | uA | 203.8 to 217.6 | 165.3 to 197.9 | 239.4 to 261.9 | pfdcp | schematic | met |
 | pfd_pump_slope_mismatch | at least 150 | uA | 192.8 to 238.4 |  |  | pfdcp, 10 samples | schematic | met |
@@ -105,18 +105,18 @@ Every figure below is from the CI run of this release (`.ci/run` on a clean clon
 | oscillator_gm | at least 2 |  | 4.574 | 3.005 | 7.064 | blocks | extracted tank, other blocks schematic | met |
 | pump_gain_low | at least 0.9 |  | 0.8554 | 0.9032 | 0.8303 | blocks | schematic | open |
 | pump_gain_high | at most 1.1 |  | 1.147 | 1.137 | 1.182 | blocks | schematic | open |
-| pump_loop_gain_low | at least 0.9 |  | 0.7465 | 0.7971 | 0.7147 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_loop_gain_low | at least 0.9 |  | 0.7463 | 0.7979 | 0.7128 | blocks | schematic, on the extracted tank's capacitance | open |
 | pump_loop_gain_high | at most 1.1 |  | 1.102 | 1.071 | 1.127 | blocks | schematic, on the extracted tank's capacitance | open |
-| pump_memory | at most 5 | % | 5.753 | 10.58 | 8.248 | blocks | schematic, on the extracted tank's capacitance | open |
-| pump_memory_lock | at most 5 | % | 2.23 | 2.963 | 1.721 | loop | extracted tank, other blocks schematic | met |
+| pump_memory | at most 5 | % | 5.754 | 10.38 | 2.718 | blocks | schematic, on the extracted tank's capacitance | open |
+| pump_memory_lock | at most 5 | % | 2.267 | 2.876 | 1.724 | loop | extracted tank, other blocks schematic | met |
 | phase_window_narrow | at least 65 | ps | 89.56 | 97.61 | 81.65 | blocks | extracted tank, other blocks schematic | met |
 | phase_window_wide | at most 125 | ps | 90.53 | 98.14 | 82.06 | blocks | extracted tank, other blocks schematic | met |
-| settle_phase_offset | at most 50 | ps | 12.14 | 8.971 | 14.65 | loop | extracted tank, other blocks schematic | met |
+| settle_phase_offset | at most 50 | ps | 12.15 | 8.971 | 14.65 | loop | extracted tank, other blocks schematic | met |
 | settle_in_window | at most 0 | ns | 0 | 0 | 0 | loop | extracted tank, other blocks schematic | met |
-| oscillator_agreement | at most 0.5 | % | 0.1556 | 0.2943 | 0.02442 | loop | extracted tank, other blocks schematic | met |
+| oscillator_agreement | at most 0.5 | % | 0.1571 | 0.2927 | 0.02774 | loop | extracted tank, other blocks schematic | met |
 | fb_edge | at most 50 | ps | 31.04 | 44.72 | 22.43 | loop | extracted tank, other blocks schematic | met |
-| edge_alternation | at most 0.3 | ps | 0.04734 | 0.02695 | 0.06376 | loop | extracted tank, other blocks schematic | met |
-| edge_benches | at most 20 | % | 0.274 | 0.636 | 1.999 | loop | extracted tank, other blocks schematic | met |
+| edge_alternation | at most 0.3 | ps | 0.0396 | 0.04977 | 0.04476 | loop | extracted tank, other blocks schematic | met |
+| edge_benches | at most 20 | % | 0.273 | 0.6399 | 2.012 | loop | extracted tank, other blocks schematic | met |
 
 ## Power
 
@@ -249,9 +249,9 @@ Each row below is missed at the corner given and stands in `signoff/pending` wit
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| model_agreement | at most 20% | 32.2% at tt, 55.5% at ss, 62.9% at ff | The leading ten-cycle steps differ from the model by a third to three fifths and the small step at ff by 63%. The pump tables leave out the charge that follows the phase of the 12.8 GHz ripple on vctrl. Seven attempts |
+| model_agreement | at most 20% | 32.6% at tt, 61.2% at ss, 63.4% at ff | The leading ten-cycle steps differ from the model by a third to three fifths and the small step at ff by 63%. The pump tables leave out the charge that follows the phase of the 12.8 GHz ripple on vctrl. Seven attempts |
 | pump_gain_low, pump_gain_high | 0.9 to 1.1 | 0.830 to 1.182 | The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, and the down side delivers less per picosecond at 0.85 V. Five attempts |
-| pump_loop_gain_low, pump_loop_gain_high | 0.9 to 1.1 | 0.715 to 1.127 | The up switch's node follows vctrl while it is on, which costs up to a quarter of the slope at 0.85 V, and the PFD's excess shows at 0.30 V. Four attempts |
-| pump_memory | at most 5% | 5.8% at tt, 10.6% at ss, 8.2% at ff | A pulse after `hold` delivers up to 0.8 fC less than the same offset in a stream, and the worst share is at 0.30 V and -50 ps at ss, where the net charge is only 4.4 fC. At ff the worst single pulse (0.85 V, -50 ps) reads 2.5 to 8.2% for tank capacitances 3% apart. Six attempts |
+| pump_loop_gain_low, pump_loop_gain_high | 0.9 to 1.1 | 0.713 to 1.127 | The up switch's node follows vctrl while it is on, which costs up to a quarter of the slope at 0.85 V, and the PFD's excess shows at 0.30 V. Four attempts |
+| pump_memory | at most 5% | 5.8% at tt, 10.4% at ss (met at ff, 2.7%) | A pulse after `hold` delivers up to 0.8 fC less than the same offset in a stream, and the worst share is at 0.30 V and -50 ps at ss, where the net charge is only 4.4 fC. At ff the single pulse at 0.85 V and -50 ps reads 2.5 to 8.2% in hand runs with tank capacitances 3% apart, so the ff figure may move from run to run. Six attempts |
 
 None of these rows is a limit of the specification itself except model_agreement. The pump rows are the project's own, from its design review, and the loop meets its bandwidth, phase margin, jitter, spur and static phase error rows at every corner with the pump as it is. The model's figures take the pump's measured charge tables, so the pump rows' misses are carried into the model.

@@ -189,7 +189,7 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 
 - **STATUS showed LOCKED beside a locked bit of 0.** The status word took the sequencer's state straight from its register, while the `locked` and `fail` flags are flops of that state, one ref/2 cycle later. The model library's first test read LOCKED with the locked bit clear right after the `locked` output rose. The state now enters the status word one cycle late.
 - **The memory deck read the pump's own capacitance at the wrong operating point.** Its AC analysis left vctrl free, and with the filter open at DC the pump's leakage took vctrl to 1.06 V at ss, where the amplifier had no headroom, so the deck read 207 fF instead of 94 fF and every pulse after `hold` at ss was corrected by too much. The deck now holds vctrl at its set point through 1 kΩ for that reading and through 1 TΩ for the pulses.
-- **CI over its CPU budget.** The release before took 160.8 CPU-minutes. The pump bench's runs moved into the blocks bench, which shares its slides, its pump table and its capacitance run with them, three far sizes close the charge tables instead of six, the pumps slide at 2 ps and the loop bench's at 5 ps, and the measurement sources are compiled once. A whole run with the slides still at 1 ps took 152.2 CPU-minutes, but the final run took 172.6, because the same decks took 25 to 65% more CPU time in it (the tt divider sweep took 99, 105, 150 and 116 s in four runs of that day). The budget of 150 is missed. The static phase error deck on the edge buffers and the bias block then added about 28 CPU-minutes with its fault, and the final run took 292.6 on a machine on which the unchanged tt divider sweep took 216 s.
+- **CI over its CPU budget.** The release before took 160.8 CPU-minutes. The pump bench's runs moved into the blocks bench, which shares its slides, its pump table and its capacitance run with them, three far sizes close the charge tables instead of six, the pumps slide at 2 ps and the loop bench's at 5 ps, and the measurement sources are compiled once. A whole run with the slides still at 1 ps took 152.2 CPU-minutes, but the final run took 172.6, because the same decks took 25 to 65% more CPU time in it (the tt divider sweep took 99, 105, 150 and 116 s in four runs of that day). The budget of 150 is missed. The static phase error deck on the edge buffers and the bias block then added about 28 CPU-minutes with its fault, and the final run took 292.6 on a machine on which the unchanged tt divider sweep took 216 s. The final run of the next revision, with the same benches, took 130.2 CPU-minutes on a faster machine, within the budget.
 - **The detailed router's passes.** The controller's detailed routing starts with about 1,070 Metal2 violations at the pins and needs three passes to clear them, 6 of the flow's 7.6 CPU-minutes. A larger or smaller core, two sites of padding and a higher layer adjustment did not change that much.
 
 ## Static phase error through the edge buffers
@@ -202,8 +202,8 @@ The controller now declares lock from a phase window at the PFD, and its sequenc
 
 - **Pump gain on a source of 1.14 to 1.18 near zero offset.** The PFD's own width difference rises 1.09 to 1.11 times as fast as the offset near zero, because the late side's e and f have not settled when the reset comes. A resize that took that share to 1.04 to 1.06 lowered the least slope at 0.85 V at every corner, which points at the pump's down side there. Five attempts are recorded (`doc/attempts/pump_gain-1.md` to `-5.md`).
 - **Slope on the filter of 0.71 to 0.80 at 0.85 V.** Both switched nodes follow vctrl while their switches are on, and at 0.85 V the tank puts only 0.58 pF on vctrl. A plate on the dummy node met the low row at every corner, but the slope at 0.30 V then showed the PFD's excess, and the memory got worse at ss. Four attempts are recorded (`doc/attempts/pump_loop_gain-1.md` to `-4.md`). The model's table carries the loss.
-- **Memory of 5.8, 10.6 and 8.2% at tt, ss and ff.** With the pump's own capacitance read at the set point, every pulse after `hold` delivers less than the same offset in a slide, by up to 0.8 fC at 0.85 V. The worst share at ss is at 0.30 V and -50 ps, where the static offset leaves only 4.4 fC of net charge. At ff the worst is the single pulse at 0.85 V and -50 ps, which the same deck gives as 2.5, 8.2 and 7.2% with 0.390, 0.401 and 0.410 pF of tank capacitance on vctrl, so that figure is not smooth in its inputs and moved from 2.4% when the bias block changed. Six attempts are recorded (`doc/attempts/pump_memory-1.md` to `-6.md`), and a faster amplifier with a 0.45 pF plate on the dummy node is the variant to take up again once the PFD's excess near zero is down.
-- **The model agrees with the transistors within about a third (model_agreement).** With the transistors' start given to the model, the ten-cycle steps differ by 28 to 33% and the small step by 27% at tt. The charge that follows the phase of the ripple on vctrl is left out of the pump tables. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
+- **Memory of 5.8 and 10.4% at tt and ss (2.7% at ff).** With the pump's own capacitance read at the set point, every pulse after `hold` at tt and ss delivers less than the same offset in a slide, by up to 0.8 fC at 0.85 V. The worst share at ss is at 0.30 V and -50 ps, where the static offset leaves only 4.4 fC of net charge. At ff the worst is the single pulse at 0.85 V and -50 ps, which the same deck gives as 2.5, 8.2 and 7.2% with 0.390, 0.401 and 0.410 pF of tank capacitance on vctrl, so that figure is not smooth in its inputs: it moved from 2.4 to 8.2% when the bias block changed, and the final run of the next revision read 2.7% with 0.4008 pF. Six attempts are recorded (`doc/attempts/pump_memory-1.md` to `-6.md`), and a faster amplifier with a 0.45 pF plate on the dummy node is the variant to take up again once the PFD's excess near zero is down.
+- **The model agrees with the transistors within about a third (model_agreement).** With the transistors' start given to the model, the ten-cycle steps differ by 27 to 33% and the small step by 27% at tt. The charge that follows the phase of the ripple on vctrl is left out of the pump tables. Seven attempts are recorded (`doc/attempts/model_agreement-1.md` to `-7.md`).
 - **The controller draws 7.0 mW.** The flow's power report of the routed controller at the typical Liberty, with every clock at 100 MHz and an input activity of 0.1, gives 7.0 mW against the 1 mW that the plan allowed. No row bounds it, and the analog top and the controller together draw about 18 mW at tt.
 - **Oscillator bench 0.4% fast against the whole loop at tt.** The divider chain's 10 fF route capacitor on each tank node is missing from the oscillator bench, and the ripple on vctrl at twice the oscillator frequency, which the bench's ideal source hides, moves the other way by 0.17%. The row `oscillator_agreement` is met (0.20% at tt), and loading the oscillator bench with the route capacitors is the fix.
 - **Reset pulse outside 120 to 200 ps at ss.** It is 258 ps at ss and 133 ps at ff. Gate delay spreads about 1.9:1 from ff to ss, more than the window allows. No row bounds it, and the pump's slides see no dead zone.
