@@ -92,7 +92,7 @@ Every figure below is from the CI run of this revision (`.ci/run` on a clean clo
 Two commands do all the set-up on a machine with the tools listed under "Using it":
 
 ```sh
-make          # builds the tools, runs the loop bench at tt and prints its rows (13 to 25 minutes on 8 cores)
+make          # builds the tools, runs the loop bench at tt and prints its rows (9 to 25 minutes on 8 cores, by the machine)
 make check    # builds everything from source and runs the whole sign-off, as CI does
 ```
 
