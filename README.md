@@ -173,7 +173,7 @@ Magic's extraction (capacitance only) puts 73.5 fF of wiring on tp (12.0 fF of i
 
 The frequencies and margins are from `signoff run signoff/vco_tank.toml` on signoff's single-finger extraction, in the CI run of this revision. `bench/tank.sp` run by hand on the gathered netlist below gives the same margins within 0.05 MHz.
 
-That DRC run did not report spaces of 0.22 µm between two 0.4 µm Metal2 lines running side by side for 1.85 µm, which the PDK's rule M2.e forbids (0.24 µm beside a line wider than 0.39 µm over a run of more than 1.0 µm). A flat space check of that rule on Metal1 to Metal5, run by hand with klayout.db on the layout of this revision, finds no such space. It is not part of CI.
+signoff's DRC run passes a space of 0.22 µm between two 0.4 µm Metal2 lines that run side by side for 1.85 µm, which the PDK's rule M2.e forbids (0.24 µm beside a line wider than 0.39 µm over a run of more than 1.0 µm); it passed four such spaces in this cell's bank links, which are now 0.24 µm apart. A flat space check of that rule on Metal1 to Metal5, run by hand with klayout.db on the layout of this revision, finds no such space. It is not part of CI.
 
 `make crossings` runs the same range ends on the gathered netlist at the four crossings of the ranges (`doc/crossings.md`). The least margin there is 116.4 MHz, band 0 at 0.30 V with ss transistors and bcs passives at 125 °C and 1.14 V.
 
